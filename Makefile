@@ -1,0 +1,69 @@
+# ------------------------------------------------------------------------------
+# Makefile: builds, benches and tests of Hogback Quad Clock
+# ------------------------------------------------------------------------------
+PYTHON  ?= python3
+CORNER  ?= tt
+BUILD   := build
+RTL     := $(wildcard rtl/*.sv)
+
+.PHONY: all build lock test unit rtl-test signoff pending osc loop loop-full plots clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# builds from source
+# ------------------------------------------------------------------------------
+build: $(BUILD)/logic/quadclock_cosim.so $(BUILD)/model/ring_model.osdi
+
+$(BUILD)/logic/quadclock_cosim.so: rtl/quadclock_cosim.v $(RTL)
+	rm -rf $(BUILD)/logic && mkdir -p $(BUILD)/logic
+	cd $(BUILD)/logic && ngspice vlnggen -- $(abspath rtl/quadclock_cosim.v) $(abspath $(RTL)) > vlnggen.log 2>&1
+	test -f $@
+
+$(BUILD)/model/ring_model.osdi: model/va/ring_model.va
+	mkdir -p $(BUILD)/model
+	openvaf $< -o $@
+
+# ------------------------------------------------------------------------------
+# the main job: the loop at the typical corner
+# ------------------------------------------------------------------------------
+lock: build
+	QUADCLOCK_CORNER=tt $(PYTHON) model/bench.py loop
+	$(PYTHON) model/plots.py lock $(BUILD)/bench/loop-tt
+
+# ------------------------------------------------------------------------------
+# benches outside signoff, at one corner (CORNER=tt|ss|ff)
+# ------------------------------------------------------------------------------
+osc: build
+	QUADCLOCK_CORNER=$(CORNER) $(PYTHON) model/bench.py osc
+
+loop: build
+	QUADCLOCK_CORNER=$(CORNER) $(PYTHON) model/bench.py loop
+
+loop-full: build
+	$(PYTHON) model/bench.py loop-full
+
+plots:
+	$(PYTHON) model/plots.py tuning $(BUILD)/bench/osc-tt
+	$(PYTHON) model/plots.py lock $(BUILD)/bench/loop-tt
+
+# ------------------------------------------------------------------------------
+# what CI runs
+# ------------------------------------------------------------------------------
+test: build unit rtl-test signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+rtl-test:
+	bash tests/rtl/run.sh
+
+signoff:
+	signoff run signoff/quadclock.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,165 @@
+# ------------------------------------------------------------------------------
+# decks.py: ngspice decks for the oscillator and the core
+# ------------------------------------------------------------------------------
+import re
+
+from spice import ROOT
+
+CORE = ROOT / "cells" / "core.sp"
+FINE_FULL_SCALE = 1023
+
+
+# ------------------------------------------------------------------------------
+# codes
+# ------------------------------------------------------------------------------
+def fine_bits(code):
+    """Thermometer and binary bits of a 10-bit fine code."""
+    if not 0 <= code <= FINE_FULL_SCALE:
+        raise ValueError(f"fine code {code} outside 0..{FINE_FULL_SCALE}")
+    upper, lower = code >> 6, code & 63
+    thermometer = [1 if index < upper else 0 for index in range(15)]
+    binary = [(lower >> index) & 1 for index in range(6)]
+    return thermometer, binary
+
+
+def band_bits(band):
+    if not 0 <= band <= 15:
+        raise ValueError(f"band {band} outside 0..15")
+    return [(band >> index) & 1 for index in range(4)]
+
+
+def static_code_sources(band, fine):
+    """DC levels on the band and fine inputs; each block takes them through its own inverter."""
+    thermometer, binary = fine_bits(fine)
+    lines = []
+    for index, bit in enumerate(band_bits(band)):
+        lines.append(f"Vband{index} band{index} 0 {{{bit}*vdd}}")
+    for index, bit in enumerate(thermometer):
+        lines.append(f"Vt{index} t{index} 0 {{{bit}*vdd}}")
+    for index, bit in enumerate(binary):
+        lines.append(f"Vb{index} b{index} 0 {{{bit}*vdd}}")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# mismatch
+# ------------------------------------------------------------------------------
+DEVICE = re.compile(r"^(N\S*\s.*?\bnfin\s*=\s*(\d+))(.*)$", re.IGNORECASE)
+
+
+def with_mismatch(cells):
+    """Give every transistor a threshold offset of sigma_vt1 / sqrt(nfin).
+
+    ngspice draws agauss once per expanded device, so each instance of a cell
+    gets its own offsets; the run's seed option fixes them.
+    """
+    lines = []
+    count = 0
+    for line in cells.splitlines():
+        match = DEVICE.match(line)
+        if match and "delvtrand" not in line.lower():
+            fins = int(match.group(2))
+            line = f"{match.group(1)} delvtrand={{agauss(0, sigma_vt1/sqrt({fins}), 1)}}{match.group(3)}"
+            count += 1
+        elif line[:1] in ("N", "n") and "delvtrand" not in line.lower():
+            raise ValueError(f"a transistor with no plain nfin: {line}")
+        lines.append(line)
+    if count == 0:
+        raise ValueError("no transistor found for mismatch")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# oscillator deck
+# ------------------------------------------------------------------------------
+SUPPLIES_OSC = ("bias", "ring", "dac", "cbuf", "obuf")
+SUPPLIES_CORE = SUPPLIES_OSC + ("div", "ret", "int", "qnt")
+
+
+def supplies(names):
+    return "\n".join(f"Vdd_{name} vdd_{name} 0 {{vdd}}" for name in names)
+
+
+def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", "out270"),
+             seed=None, title="oscillator"):
+    """The oscillator alone, its clock buffers loaded like the divider and retimer."""
+    seed_line = f".option seed={seed}" if seed is not None else ""
+    currents = " ".join(f"i(Vdd_{name})" for name in SUPPLIES_OSC)
+    vectors = " ".join(f"v({name})" for name in save)
+    return f"""* {title}, band {band}, fine {fine}
+.include header.sp
+.include cells.sp
+.include {CORE}
+{seed_line}
+.options method=trap
+{supplies(SUPPLIES_OSC)}
+Ven en 0 pwl(0 0 20p 0 35p {{vdd}})
+{static_code_sources(band, fine)}
+Xosc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf 0 en band0 band1 band2 band3
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
++ c0 c45 c90 c135 c180 c225 c270 c315 out0 out90 out180 out270 rail pbias quadclock_osc
+* clock phases loaded like the divider and retimer clock pins
+Cc0   c0   0 2f
+Cc45  c45  0 1f
+Cc90  c90  0 1f
+Cc135 c135 0 1f
+Cc180 c180 0 1f
+Cc225 c225 0 1f
+Cc270 c270 0 1f
+Cc315 c315 0 1f
+.tran {step_ps}p {stop_ns}n 0 {step_ps}p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let reached_ns = time[length(time)-1]*1e9
+echo "reached_ns = $&reached_ns"
+wrdata waves.txt {vectors} {currents} v(rail)
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# whole core with static logic inputs, for power
+# ------------------------------------------------------------------------------
+def core_power_deck(band, fine, modulus, stop_ns):
+    """Every block running at one code, divider at a fixed modulus, reference on."""
+    levels = [f"Vm{index} m{index} 0 {{{(modulus >> index) & 1}*vdd}}" for index in range(5)]
+    levels += [f"Vq{index} q{index} 0 0" for index in range(2)]
+    levels += [f"Vw{index} w{index} 0 0" for index in range(4)]
+    ports = " ".join(f"vdd_{name}" for name in SUPPLIES_CORE)
+    currents = " ".join(f"i(Vdd_{name})" for name in SUPPLIES_CORE)
+    return f"""* core power, band {band}, fine {fine}, modulus {modulus}
+.include header.sp
+.include cells.sp
+.include {CORE}
+.options method=trap
+{supplies(SUPPLIES_CORE)}
+Ven en 0 pwl(0 0 20p 0 35p {{vdd}})
+{static_code_sources(band, fine)}
+{chr(10).join(levels)}
+Vrst rst 0 pwl(0 {{vdd}} 1n {{vdd}} 1.015n 0)
+Vref refsrc 0 pulse(0 {{vdd}} 0.5n 20p 20p 1.98n 4n)
+Rref refsrc ref_in 200
+Xcore {ports} 0 en band0 band1 band2 band3
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
++ rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3 ref_in
++ out0 out90 out180 out270 x0 div d clk_ref divout c0 quadclock_core
+Cout0 out0 0 20f
+Cout90 out90 0 20f
+Cout180 out180 0 20f
+Cout270 out270 0 20f
+Cclk_ref clk_ref 0 2f
+Cx0 x0 0 2f
+.tran 1p {stop_ns}n 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let reached_ns = time[length(time)-1]*1e9
+echo "reached_ns = $&reached_ns"
+wrdata waves.txt v(out0) v(divout) {currents}
+.endc
+.end
+"""

@@ -1,0 +1,176 @@
+# ------------------------------------------------------------------------------
+# spice.py: corners, run folders and ngspice runs
+# ------------------------------------------------------------------------------
+"""Runs plain ngspice decks in their own folders at one corner.
+
+A deck includes header.sp (models, temperature, corner parameters) and
+cells.sp (every leaf block). Under signoff both come from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST; outside it they are written here from the locked corners.
+"""
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "quadclock.limits.toml"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# corners
+# ------------------------------------------------------------------------------
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner_from_environment():
+    """The corner that signoff sets, or QUADCLOCK_CORNER (default tt) outside it."""
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        return corners()[os.environ.get("QUADCLOCK_CORNER") or "tt"]
+    params = {}
+    for key in ("rscale", "cscale", "wscale", "sigma_vt1"):
+        value = os.environ.get("SIGNOFF_" + key.upper())
+        if value is None:
+            raise SimulationError(f"SIGNOFF_{key.upper()} is not set")
+        params[key] = float(value)
+    return {
+        "name": name,
+        "process": os.environ["SIGNOFF_PROCESS"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "params": params,
+    }
+
+
+def header_text(corner):
+    lines = [
+        f"* corner {corner['name']}",
+        f".include {PDK_ROOT / 'asap7' / 'models' / 'ngspice' / MODEL_FILES[corner['process']]}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    for key, value in corner["params"].items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def cells_text(names=None):
+    files = sorted((ROOT / "cells").glob("*.sp"))
+    parts = []
+    for path in files:
+        if path.name == "core.sp":
+            continue
+        if names is not None and path.stem not in names:
+            continue
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+# ------------------------------------------------------------------------------
+# run folders
+# ------------------------------------------------------------------------------
+SPICEINIT = """set num_threads=1
+osdi {osdi}
+"""
+
+
+def prepare_folder(folder, corner=None, header=None, netlist=None, extra_osdi=()):
+    """Write header.sp, cells.sp and .spiceinit into folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if header:
+        (folder / "header.sp").write_text(Path(header).read_text())
+    else:
+        (folder / "header.sp").write_text(header_text(corner or corners()["tt"]))
+    if netlist:
+        (folder / "cells.sp").write_text(Path(netlist).read_text())
+    else:
+        (folder / "cells.sp").write_text(cells_text())
+    init = SPICEINIT.format(osdi=OSDI)
+    for path in extra_osdi:
+        init += f"osdi {path}\n"
+    (folder / ".spiceinit").write_text(init)
+    return folder
+
+
+def run(folder, deck_text, name="deck", timeout_s=None, stop_ns=None):
+    """Run one deck in folder; return the log text.
+
+    Fails on a non-zero exit, an error line, or a transient that stopped short:
+    ngspice can abort a transient on a too-small step and still exit 0.
+    """
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=folder, capture_output=True, text=True, timeout=timeout_s,
+            env={**os.environ, "OMP_NUM_THREADS": "1"},
+        )
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck}: no result within {timeout_s} s") from error
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exit {result.returncode}, see {log}")
+    for pattern in (r"^\s*Error", r"timestep too small", r"doAnalyses: TRAN:", r"simulation\(s\) aborted"):
+        match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
+        if match:
+            raise SimulationError(f"{deck}: '{match.group(0).strip()}' in {log}")
+    if stop_ns is not None:
+        reached = re.findall(r"^reached_ns\s*=\s*(\S+)", text, re.MULTILINE)
+        if not reached or float(reached[-1]) < stop_ns * 0.999:
+            raise SimulationError(f"{deck}: transient stopped short of {stop_ns} ns, see {log}")
+    return text
+
+
+def values(text):
+    """Every 'name = number' line of a log, the last one of each name."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE):
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    return found
+
+
+# ------------------------------------------------------------------------------
+# command line: run one block deck at one corner
+# ------------------------------------------------------------------------------
+def main(argv):
+    if len(argv) < 2 or argv[0] != "run":
+        print("usage: spice.py run benches/DECK.sp [--corner tt]", file=sys.stderr)
+        return 2
+    deck = Path(argv[1])
+    corner_name = "tt"
+    if "--corner" in argv:
+        corner_name = argv[argv.index("--corner") + 1]
+    corner = corners()[corner_name]
+    folder = ROOT / "build" / "runs" / f"{deck.stem}-{corner_name}"
+    prepare_folder(folder, corner)
+    text = run(folder, deck.read_text(), name=deck.stem)
+    for key, value in values(text).items():
+        print(f"{key} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
