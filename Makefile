@@ -6,7 +6,7 @@ CORNER  ?= tt
 BUILD   := build
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: all build lock test unit rtl-test signoff pending osc loop loop-full plots clean
+.PHONY: all build lock test unit rtl-test signoff pending osc loop loop-full swaps plots clean
 
 all: build
 
@@ -41,7 +41,15 @@ loop: build
 	QUADCLOCK_CORNER=$(CORNER) $(PYTHON) model/bench.py loop
 
 loop-full: build
-	$(PYTHON) model/bench.py loop-full
+	QUADCLOCK_CORNER=tt $(PYTHON) model/bench.py loop-full | tee $(BUILD)/loop-full.log
+
+# the model loop with one more block on transistors each time, at tt
+swaps: build
+	mkdir -p $(BUILD)
+	for level in 0 1 2 3 4; do \
+	    QUADCLOCK_CORNER=tt $(PYTHON) model/bench.py swap $$level > $(BUILD)/swap$$level.log 2>&1 & \
+	done; wait
+	grep -H "lock_ns\|hold_ps\|minutes" $(BUILD)/swap?.log
 
 plots:
 	$(PYTHON) model/plots.py tuning $(BUILD)/bench/osc-tt

@@ -30,10 +30,11 @@ Nrest     rail     pbias vdd_load vdd_load pmos_rvt nfin=2600 l=42n
 Nnload    nload    nbias 0 0 nmos_slvt nfin=4 l=42n
 Vnload    vdd_load nload 0
 
-.options method=trap
+* A 100 Mohm shunt on every node lets the operating point converge.
+.options method=trap rshunt=1e8
 .ic v(timer)=0
 .csparam supply = {vdd}
-.tran 10p {t_stop} 0 0.2n
+.tran 10p {t_stop} 0 20p
 
 .control
 run

@@ -16,6 +16,8 @@ Nei_p     en_i  en_b  vdd  vdd  pmos_rvt  nfin=1
 * ------------------------------------------------------------
 * N1 runs near its zero-TC point so the current follows the resistor alone
 Rref      nbias vss   {2k*rscale}
+* dominant pole of the core loop, which otherwise rings at start-up
+Ccomp     gate  vss   {50f*cscale}
 Nn1       gate  nbias vss  vss  nmos_slvt nfin=36  l=42n
 * wide follower so its V_GS leaves the P_y mirror in saturation at ss
 Nn2       core  gate  nbias vss  nmos_slvt nfin=96
@@ -23,9 +25,9 @@ Nn2       core  gate  nbias vss  nmos_slvt nfin=96
 Npc       core  core  vdd  vdd  pmos_lvt  nfin=144 l=42n
 Npy       gate  core  vdd  vdd  pmos_lvt  nfin=144 l=42n
 
-* output branch, twice the core current into the tuning-array diode
+* output branch, twice the core current into the tuning-array diode, 2.6 uA a fin
 Nno       raw   nbias vss  vss  nmos_slvt nfin=72  l=42n
-Npo       raw   raw   vdd  vdd  pmos_rvt  nfin=72  l=42n
+Npo       raw   raw   vdd  vdd  pmos_rvt  nfin=111 l=42n
 
 * power down
 Noff_g    gate  en_b  vss  vss  nmos_rvt  nfin=2

@@ -13,13 +13,13 @@
 * ------------------------------------------------------------------------------
 * oscillator: bias, fine DAC, ring, clock and output buffers
 * ------------------------------------------------------------------------------
-.subckt quadclock_osc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf vss en
+.subckt quadclock_osc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf vss en_bias en
 + band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
 + c0 c45 c90 c135 c180 c225 c270 c315 out0 out90 out180 out270
 + rail pbias
 
-Xbias vdd_bias vss en nbias pbias bias
+Xbias vdd_bias vss en_bias nbias pbias bias
 Xdac  vdd_dac vss pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 +     b0 b1 b2 b3 b4 b5 rail fine_dac
 Xring vdd_ring vss en pbias band0 band1 band2 band3 rail p0 p1 p2 p3 p4 p5 p6 p7 ring
@@ -66,12 +66,12 @@ Cw_p7 p7 vss {1f*wscale}
 * whole core: oscillator, divider, retimer, interpolator, quantizer
 * ------------------------------------------------------------------------------
 .subckt quadclock_core vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf vdd_div vdd_ret
-+ vdd_int vdd_qnt vss en band0 band1 band2 band3
++ vdd_int vdd_qnt vss en_bias en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
 + rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3 ref_in
 + out0 out90 out180 out270 x0 div d clk_ref divout c0
 
-Xosc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf vss en band0 band1 band2 band3
+Xosc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf vss en_bias en band0 band1 band2 band3
 +    t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
 +    c0 c45 c90 c135 c180 c225 c270 c315 out0 out90 out180 out270 rail pbias
 +    quadclock_osc

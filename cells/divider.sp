@@ -11,9 +11,10 @@ Np      y       a       vdd     vdd     pmos_rvt nfin={f}
 .ends divider_inv
 
 * TSPC back end, q = NOT x taken at the rising edge, reset to 0
+* While ck is high, y holds the value being taken, so y AND ck marks the edge that sets q.
 * The reset device sits at the bottom of the qb stack so that it also holds qb
 * while the clock is running; the release must come while ck is low.
-.subckt divider_back vdd vss ck x rstn q qb f=1
+.subckt divider_back vdd vss ck x rstn q qb y f=1
 Npy     y       ck      vdd     vdd     pmos_rvt nfin={f}
 Nny     y       x       ny      vss     nmos_rvt nfin={2*f}    $ discharges y before qb sags
 Nnyc    ny      ck      vss     vss     nmos_rvt nfin={2*f}
@@ -24,16 +25,16 @@ Nnqr    nq2     rstn    vss     vss     nmos_rvt nfin={2*f}
 Npqr    qb      rstn    vdd     vdd     pmos_rvt nfin=1
 Nno     q       qb      vss     vss     nmos_rvt nfin={f}
 Npo     q       qb      vdd     vdd     pmos_rvt nfin={f}
-Nnk     qb      q       vss     vss     nmos_rvt nfin=1 l=42n    $ weak keeper: qb shares charge with nq1 when ck falls
-Npk     qb      q       vdd     vdd     pmos_rvt nfin=1 l=42n
-Cw_y    y       vss     {0.15f*wscale}
+Npk1    pk      q       vdd     vdd     pmos_rvt nfin=1    $ keeper, on only while ck is low: qb shares charge with nq1 when y precharges
+Npk2    qb      ck      pk      vdd     pmos_rvt nfin=1
+Cw_pk   pk      vss     {0.15f*wscale}
 Cw_ny   ny      vss     {0.15f*wscale}
 Cw_nq1  nq1     vss     {0.15f*wscale}
 Cw_nq2  nq2     vss     {0.15f*wscale}
 .ends divider_back
 
 * TSPC back end, reset to 1
-.subckt divider_back1 vdd vss ck x rst q qb f=1
+.subckt divider_back1 vdd vss ck x rst q qb y f=1
 Npy     y       ck      vdd     vdd     pmos_rvt nfin={f}
 Nny     y       x       ny      vss     nmos_rvt nfin={2*f}
 Nnyc    ny      ck      vss     vss     nmos_rvt nfin={2*f}
@@ -44,9 +45,9 @@ Nnqc    nq1     ck      vss     vss     nmos_rvt nfin={f}
 Nnqr    qb      rst     vss     vss     nmos_rvt nfin=1
 Nno     q       qb      vss     vss     nmos_rvt nfin={f}
 Npo     q       qb      vdd     vdd     pmos_rvt nfin={f}
-Nnk     qb      q       vss     vss     nmos_rvt nfin=1 l=42n
-Npk     qb      q       vdd     vdd     pmos_rvt nfin=1 l=42n
-Cw_y    y       vss     {0.15f*wscale}
+Npk1    pk      q       vdd     vdd     pmos_rvt nfin=1
+Npk2    qb      ck      pk      vdd     pmos_rvt nfin=1
+Cw_pk   pk      vss     {0.15f*wscale}
 Cw_ny   ny      vss     {0.15f*wscale}
 Cw_pq   pq      vss     {0.15f*wscale}
 Cw_nq1  nq1     vss     {0.15f*wscale}
@@ -57,7 +58,8 @@ Cw_nq1  nq1     vss     {0.15f*wscale}
 Npx1    px      d       vdd     vdd     pmos_rvt nfin={f}
 Npx2    x       ck      px      vdd     pmos_rvt nfin={f}
 Nnx     x       d       vss     vss     nmos_rvt nfin={f}
-Xback   vdd vss ck x rstn q qb divider_back f={f}
+Xback   vdd vss ck x rstn q qb y divider_back f={f}
+Cw_y    y       vss     {0.15f*wscale}
 Cw_px   px      vss     {0.15f*wscale}
 Cw_x    x       vss     {0.15f*wscale}
 .ends divider_dff
@@ -67,7 +69,7 @@ Cw_x    x       vss     {0.15f*wscale}
 * ------------------------------------------------------------
 * Flop q: d = NOT(q OR mo AND p), flop mo: d = q AND modin. Both reset to 0.
 * pb is the programming bit already inverted by the input inverter.
-.subckt divider_cell vdd vss fin pb modin rstn fo mo f=1
+.subckt divider_cell vdd vss fin pb modin rstn fo mo ya f=1
 
 * toggle flop with swallow
 Npa1    xa      fin     pa1     vdd     pmos_rvt nfin={2*f}    $ clocked device next to xa, no charge sharing onto it
@@ -77,7 +79,7 @@ Npa4    pa1     pb      pa2     vdd     pmos_rvt nfin={2*f}
 Nna1    xa      qb      na1     vss     nmos_rvt nfin={2*f}
 Nna2    na1     mob     vss     vss     nmos_rvt nfin={2*f}
 Nna3    na1     pb      vss     vss     nmos_rvt nfin={2*f}
-Xq      vdd vss fin xa rstn fo qb divider_back f={f}
+Xq      vdd vss fin xa rstn fo qb ya divider_back f={f}
 
 * end-of-cycle flop
 Npb1    xb      fin     pb1     vdd     pmos_rvt nfin={2*f}
@@ -85,7 +87,7 @@ Npb2    pb1     fo      vdd     vdd     pmos_rvt nfin={f}
 Npb3    pb1     modin   vdd     vdd     pmos_rvt nfin={f}
 Nnb1    xb      fo      nb1     vss     nmos_rvt nfin={f}
 Nnb2    nb1     modin   vss     vss     nmos_rvt nfin={f}
-Xmo     vdd vss fin xb rstn mo mob divider_back f={f}
+Xmo     vdd vss fin xb rstn mo mob yb divider_back f={f}
 
 Cw_pa1  pa1     vss     {0.15f*wscale}
 Cw_pa2  pa2     vss     {0.15f*wscale}
@@ -96,13 +98,14 @@ Cw_pb1  pb1     vss     {0.15f*wscale}
 Cw_xb   xb      vss     {0.15f*wscale}
 Cw_nb1  nb1     vss     {0.15f*wscale}
 Cw_mob  mob     vss     {0.15f*wscale}
+Cw_yb   yb      vss     {0.15f*wscale}
 .ends divider_cell
 
 * last cell, taken out of the chain when m4 is low
 * With m4 low it is held at fo = 0, mo = 1, the state the full chain has at the end
 * of a cycle, so a change of m4 at a cycle boundary needs no resynchronisation.
 * Flop q resets to 1, so the first cycle after reset is the same in both ranges.
-.subckt divider_cellx vdd vss fin pb m4 m4b rst rstn fo mo f=1
+.subckt divider_cellx vdd vss fin pb m4 m4b rst rstn fo mo ya f=1
 
 * toggle flop with swallow and hold
 Npa1    xa      fin     pa1     vdd     pmos_rvt nfin={2*f}
@@ -114,7 +117,7 @@ Nna1    xa      qb      na1     vss     nmos_rvt nfin={3*f}
 Nna2    na1     mob     na2     vss     nmos_rvt nfin={3*f}
 Nna3    na1     pb      na2     vss     nmos_rvt nfin={3*f}
 Nna4    na2     m4      vss     vss     nmos_rvt nfin={3*f}
-Xq      vdd vss fin xa rst fo qb divider_back1 f={f}
+Xq      vdd vss fin xa rst fo qb ya divider_back1 f={f}
 
 * end-of-cycle flop, d = q OR NOT m4
 Npb1    xb      fin     pb1     vdd     pmos_rvt nfin={3*f}
@@ -122,7 +125,7 @@ Npb2    pb1     fo      pb2     vdd     pmos_rvt nfin={3*f}
 Npb3    pb2     m4b     vdd     vdd     pmos_rvt nfin={3*f}
 Nnb1    xb      fo      vss     vss     nmos_rvt nfin={f}
 Nnb2    xb      m4b     vss     vss     nmos_rvt nfin={f}
-Xmo     vdd vss fin xb rstn mo mob divider_back f={f}
+Xmo     vdd vss fin xb rstn mo mob yb divider_back f={f}
 
 Cw_pa1  pa1     vss     {0.15f*wscale}
 Cw_pa2  pa2     vss     {0.15f*wscale}
@@ -134,6 +137,7 @@ Cw_pb1  pb1     vss     {0.15f*wscale}
 Cw_pb2  pb2     vss     {0.15f*wscale}
 Cw_xb   xb      vss     {0.15f*wscale}
 Cw_mob  mob     vss     {0.15f*wscale}
+Cw_yb   yb      vss     {0.15f*wscale}
 .ends divider_cellx
 
 * ------------------------------------------------------------
@@ -158,23 +162,27 @@ Xrs1    vdd vss clk  rstb vdd   rs1  rs1b  divider_dff
 Xrs2    vdd vss clkb rs1  vdd   rstn rsth  divider_dff
 
 * chain
-Xc0     vdd vss clk  m0b mo1  rstn fo0 mo0 divider_cell f=2    $ toggles at up to 8 GHz
-Xc1     vdd vss fo0  m1b mo2  rstn fo1 mo1 divider_cell f=2
-Xc2     vdd vss fo1  m2b mo3  rstn fo2 mo2 divider_cell f=1
-Xc3     vdd vss fo2  m3b m4t m4b rsth rstn fo3 mo3 divider_cellx f=1
+Xc0     vdd vss clk  m0b mo1  rstn fo0 mo0 ya0 divider_cell f=2    $ toggles at up to 8 GHz
+Xc1     vdd vss fo0  m1b mo2  rstn fo1 mo1 ya1 divider_cell f=2
+Xc2     vdd vss fo1  m2b mo3  rstn fo2 mo2 ya2 divider_cell f=1
+Xc3     vdd vss fo2  m3b m4t m4b rsth rstn fo3 mo3 ya3 divider_cellx f=1
 
 * end of the high time
 * fo3 moves three flops after clk; one flop on fo0 brings it within one clk-to-q
 * of the fo0 edge so that the output flop sees it with a full period to spare.
+* In the short range, fo1 AND ya2 marks the fo1 edge that raises fo2, a stage
+* ahead of fo2 itself: fo2 reached the output flop too late at 6.8 GHz.
 Xf3     vdd vss fo0 fo3 rstn f3 f3b divider_dff
 Nha1    hold    m4t     ha1     vss     nmos_rvt nfin=1
 Nha2    ha1     f3      vss     vss     nmos_rvt nfin=1
-Nhb1    hold    m4b     hb1     vss     nmos_rvt nfin=1
-Nhb2    hb1     fo2     vss     vss     nmos_rvt nfin=1
+Nhb1    hold    m4b     hb1     vss     nmos_rvt nfin=2
+Nhb2    hb1     fo1     hb2     vss     nmos_rvt nfin=2
+Nhb3    hb2     ya2     vss     vss     nmos_rvt nfin=2
 Nhp1    hp1     m4t     vdd     vdd     pmos_rvt nfin=1
 Nhp2    hp1     f3      vdd     vdd     pmos_rvt nfin=1
 Nhp3    hold    m4b     hp1     vdd     pmos_rvt nfin=1
-Nhp4    hold    fo2     hp1     vdd     pmos_rvt nfin=1
+Nhp4    hold    fo1     hp1     vdd     pmos_rvt nfin=1
+Nhp5    hold    ya2     hp1     vdd     pmos_rvt nfin=1
 
 * output flop, d = mo2 OR out AND hold
 * mo2 rises two clk periods before the cell 0 swallow, so out leads every read of
@@ -186,7 +194,7 @@ Npo4    po2     hold    vdd     vdd     pmos_rvt nfin=4
 Nno1    xo      mo2     vss     vss     nmos_rvt nfin=2
 Nno2    xo      outi    no1     vss     nmos_rvt nfin=2
 Nno3    no1     hold    vss     vss     nmos_rvt nfin=2
-Xout    vdd vss clk xo rstn outi outb divider_back f=2
+Xout    vdd vss clk xo rstn outi outb yo divider_back f=2
 Xdrv    vdd vss outb    out     divider_inv f=3
 
 Cw_m0b  m0b     vss     {0.15f*wscale}
@@ -214,6 +222,12 @@ Cw_f3b  f3b     vss     {0.15f*wscale}
 Cw_hold hold    vss     {0.15f*wscale}
 Cw_ha1  ha1     vss     {0.15f*wscale}
 Cw_hb1  hb1     vss     {0.15f*wscale}
+Cw_hb2  hb2     vss     {0.15f*wscale}
+Cw_ya0  ya0     vss     {0.15f*wscale}
+Cw_ya1  ya1     vss     {0.15f*wscale}
+Cw_ya2  ya2     vss     {0.15f*wscale}
+Cw_ya3  ya3     vss     {0.15f*wscale}
+Cw_yo   yo      vss     {0.15f*wscale}
 Cw_hp1  hp1     vss     {0.15f*wscale}
 Cw_po1  po1     vss     {0.15f*wscale}
 Cw_po2  po2     vss     {0.15f*wscale}

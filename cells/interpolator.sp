@@ -25,29 +25,29 @@ Cw_phigh phigh  vss     {0.15f*wscale}
 
 * master, open while clk is low
 Nm1     d       clkb    master  vss     nmos_rvt nfin=1
-Npm1     d       clk     master  vdd     pmos_rvt nfin=1
+Npm1    d       clk     master  vdd     pmos_rvt nfin=1
 Nmi     masterb master  vss     vss     nmos_rvt nfin=1
-Npmi     masterb master  vdd     vdd     pmos_rvt nfin=1
+Npmi    masterb master  vdd     vdd     pmos_rvt nfin=1
 Nmf1    mfn     masterb vss     vss     nmos_rvt nfin=1
 Nmf2    master  clk     mfn     vss     nmos_rvt nfin=1
-Npmf2    master  clkb    mfp     vdd     pmos_rvt nfin=1
-Npmf1    mfp     masterb vdd     vdd     pmos_rvt nfin=1
+Npmf2   master  clkb    mfp     vdd     pmos_rvt nfin=1
+Npmf1   mfp     masterb vdd     vdd     pmos_rvt nfin=1
 
 * slave, open while clk is high
 Ns1     masterb clk     slave   vss     nmos_rvt nfin=1
-Nps1     masterb clkb    slave   vdd     pmos_rvt nfin=1
+Nps1    masterb clkb    slave   vdd     pmos_rvt nfin=1
 Nsi     slaveb  slave   vss     vss     nmos_rvt nfin=1
-Npsi     slaveb  slave   vdd     vdd     pmos_rvt nfin=1
+Npsi    slaveb  slave   vdd     vdd     pmos_rvt nfin=1
 Nsf1    sfn     slaveb  vss     vss     nmos_rvt nfin=1
 Nsf2    slave   clkb    sfn     vss     nmos_rvt nfin=1
-Npsf2    slave   clk     sfp     vdd     pmos_rvt nfin=1
-Npsf1    sfp     slaveb  vdd     vdd     pmos_rvt nfin=1
+Npsf2   slave   clk     sfp     vdd     pmos_rvt nfin=1
+Npsf1   sfp     slaveb  vdd     vdd     pmos_rvt nfin=1
 
 * outputs
 Nqo     q       slave   vss     vss     nmos_rvt nfin=1
 Npqo    q       slave   vdd     vdd     pmos_rvt nfin=1
 Nqbo    qb      q       vss     vss     nmos_rvt nfin=1
-Npqbo    qb      q       vdd     vdd     pmos_rvt nfin=1
+Npqbo   qb      q       vdd     vdd     pmos_rvt nfin=1
 
 Cw_master  master  vss {0.15f*wscale}
 Cw_masterb masterb vss {0.15f*wscale}
@@ -58,6 +58,23 @@ Cw_slaveb  slaveb  vss {0.15f*wscale}
 Cw_sfn     sfn     vss {0.15f*wscale}
 Cw_sfp     sfp     vss {0.15f*wscale}
 .ends interpolator_flop
+
+* static latch, open while en is high
+.subckt interpolator_latch vdd vss d en enb q qb
+Nt1     d       en      hold    vss     nmos_rvt nfin=1
+Npt1    d       enb     hold    vdd     pmos_rvt nfin=1
+Nhi     qb      hold    vss     vss     nmos_rvt nfin=1
+Nphi    qb      hold    vdd     vdd     pmos_rvt nfin=1
+Nf1     fn      qb      vss     vss     nmos_rvt nfin=1
+Nf2     hold    enb     fn      vss     nmos_rvt nfin=1
+Npf2    hold    en      fp      vdd     pmos_rvt nfin=1
+Npf1    fp      qb      vdd     vdd     pmos_rvt nfin=1
+Nqo     q       qb      vss     vss     nmos_rvt nfin=1
+Npqo    q       qb      vdd     vdd     pmos_rvt nfin=1
+Cw_hold hold    vss {0.15f*wscale}
+Cw_fn   fn      vss {0.15f*wscale}
+Cw_fp   fp      vss {0.15f*wscale}
+.ends interpolator_latch
 
 * ------------------------------------------------------------
 * interpolator
@@ -75,30 +92,46 @@ Xiw3    vdd vss w3 w3i interpolator_inv
 * code latch on the rising edge of x5
 Xck1    vdd vss x5   clkb interpolator_inv
 Xck2    vdd vss clkb clk  interpolator_inv
-Xfq0    vdd vss q0i clk clkb q0b q0l interpolator_flop
-Xfq1    vdd vss q1i clk clkb q1b q1l interpolator_flop
-Xfw0    vdd vss w0i clk clkb w0b w0l interpolator_flop
-Xfw1    vdd vss w1i clk clkb w1b w1l interpolator_flop
-Xfw2    vdd vss w2i clk clkb w2b w2l interpolator_flop
-Xfw3    vdd vss w3i clk clkb w3b w3l interpolator_flop
+Xfq0    vdd vss q0i clk clkb q0f q0fb interpolator_flop
+Xfq1    vdd vss q1i clk clkb q1f q1fb interpolator_flop
+Xfw0    vdd vss w0i clk clkb w0f w0fb interpolator_flop
+Xfw1    vdd vss w1i clk clkb w1f w1fb interpolator_flop
+Xfw2    vdd vss w2i clk clkb w2f w2fb interpolator_flop
+Xfw3    vdd vss w3i clk clkb w3f w3fb interpolator_flop
+
+* code hold while x4 is high
+* The edge can still be forming at x5 (290 ps fixed delay at ss), so the
+* mixer takes the new code only once x4 has fallen and every input is low.
+Xhx0    vdd vss x0 hx0  interpolator_inv    $ equal load on x0 to x3
+Xhx1    vdd vss x1 hx1  interpolator_inv
+Xhx2    vdd vss x2 hx2  interpolator_inv
+Xhx3    vdd vss x3 hx3  interpolator_inv
+Xhx4    vdd vss x4 open interpolator_inv
+Xhx5    vdd vss open shut interpolator_inv
+Xlq0    vdd vss q0f open shut q0b q0l interpolator_latch
+Xlq1    vdd vss q1f open shut q1b q1l interpolator_latch
+Xlw0    vdd vss w0f open shut w0b w0l interpolator_latch
+Xlw1    vdd vss w1f open shut w1b w1l interpolator_latch
+Xlw2    vdd vss w2f open shut w2b w2l interpolator_latch
+Xlw3    vdd vss w3f open shut w3b w3l interpolator_latch
 
 * quadrant decode, one-hot s0..s3 and complements
 Nd0a    s0      q1l     vss     vss     nmos_rvt nfin=1
 Nd0b    s0      q0l     vss     vss     nmos_rvt nfin=1
-Npd0a    d0p     q1l     vdd     vdd     pmos_rvt nfin=2
-Npd0b    s0      q0l     d0p     vdd     pmos_rvt nfin=2
+Npd0a   d0p     q1l     vdd     vdd     pmos_rvt nfin=2
+Npd0b   s0      q0l     d0p     vdd     pmos_rvt nfin=2
 Nd1a    s1      q1l     vss     vss     nmos_rvt nfin=1
 Nd1b    s1      q0b     vss     vss     nmos_rvt nfin=1
-Npd1a    d1p     q1l     vdd     vdd     pmos_rvt nfin=2
-Npd1b    s1      q0b     d1p     vdd     pmos_rvt nfin=2
+Npd1a   d1p     q1l     vdd     vdd     pmos_rvt nfin=2
+Npd1b   s1      q0b     d1p     vdd     pmos_rvt nfin=2
 Nd2a    s2      q1b     vss     vss     nmos_rvt nfin=1
 Nd2b    s2      q0l     vss     vss     nmos_rvt nfin=1
-Npd2a    d2p     q1b     vdd     vdd     pmos_rvt nfin=2
-Npd2b    s2      q0l     d2p     vdd     pmos_rvt nfin=2
+Npd2a   d2p     q1b     vdd     vdd     pmos_rvt nfin=2
+Npd2b   s2      q0l     d2p     vdd     pmos_rvt nfin=2
 Nd3a    s3      q1b     vss     vss     nmos_rvt nfin=1
 Nd3b    s3      q0b     vss     vss     nmos_rvt nfin=1
-Npd3a    d3p     q1b     vdd     vdd     pmos_rvt nfin=2
-Npd3b    s3      q0b     d3p     vdd     pmos_rvt nfin=2
+Npd3a   d3p     q1b     vdd     vdd     pmos_rvt nfin=2
+Npd3b   s3      q0b     d3p     vdd     pmos_rvt nfin=2
 Xsb0    vdd vss s0 s0b interpolator_inv
 Xsb1    vdd vss s1 s1b interpolator_inv
 Xsb2    vdd vss s2 s2b interpolator_inv
@@ -115,22 +148,22 @@ Xmb0    vdd vss x1 s0  s0b  bn interpolator_tri
 Xmb1    vdd vss x2 s1  s1b  bn interpolator_tri
 Xmb2    vdd vss x3 s2  s2b  bn interpolator_tri
 Xmb3    vdd vss x4 s3  s3b  bn interpolator_tri
-Xmd0    vdd vss x0 vss vdd  dn interpolator_tri
-Xmd4    vdd vss x4 vss vdd  dn interpolator_tri
-Nad     a       an      vss     vss     nmos_rvt nfin=2
-Npad     a       an      vdd     vdd     pmos_rvt nfin=4    $ rising a is the timed edge
-Nbd     b       bn      vss     vss     nmos_rvt nfin=2
-Npbd     b       bn      vdd     vdd     pmos_rvt nfin=4
+Xmd0    vdd vss x0 vss vdd  vss interpolator_tri
+Xmd4    vdd vss x4 vss vdd  vss interpolator_tri
+Nad     a       an      vss     vss     nmos_rvt nfin=4
+Npad    a       an      vdd     vdd     pmos_rvt nfin=8         $ rising a is the timed edge
+Nbd     b       bn      vss     vss     nmos_rvt nfin=4
+Npbd    b       bn      vdd     vdd     pmos_rvt nfin=8
 
 * mixer: 16 pull-down units on one node
 * Units are tri-stated pull-downs (select device on the mix side) with one
-* shared series pull-up, so no unit fights another while the edge forms. The
+* pull-up on a, so nothing fights the units while the edge forms. The
 * node integrates (16-w) unit currents from a and w from b; it must cross the
 * restorer's threshold after b has risen (T/4 = 89 ps at 2.8 GHz, ff), which
 * sets Cmix. Long units keep the current low and nearly constant.
-Nu0s    mix     vdd     u0      vss     nmos_rvt nfin=1 l=42n    $ base unit, always on a
+Nu0s    mix     vdd     u0      vss     nmos_rvt nfin=1 l=42n   $ base unit, always on a
 Nu0d    u0      a       vss     vss     nmos_rvt nfin=1 l=42n
-Nv0s    mix     vss     v0      vss     nmos_rvt nfin=1 l=42n    $ dummy on b, never on
+Nv0s    mix     vss     v0      vss     nmos_rvt nfin=1 l=42n   $ dummy on b, never on
 Nv0d    v0      b       vss     vss     nmos_rvt nfin=1 l=42n
 Nua1s   mix     w0b     ua1     vss     nmos_rvt nfin=1 l=42n
 Nua1d   ua1     a       vss     vss     nmos_rvt nfin=1 l=42n
@@ -148,17 +181,17 @@ Nua8s   mix     w3b     ua8     vss     nmos_rvt nfin=8 l=42n
 Nua8d   ua8     a       vss     vss     nmos_rvt nfin=8 l=42n
 Nub8s   mix     w3l     ub8     vss     nmos_rvt nfin=8 l=42n
 Nub8d   ub8     b       vss     vss     nmos_rvt nfin=8 l=42n
-Npua    pu      a       vdd     vdd     pmos_rvt nfin=2    $ restores mix after both inputs fall
-Npub    mix     b       pu      vdd     pmos_rvt nfin=2
-Cmix    mix     vss     {40f*cscale}
+Npua    mix     a       vdd     vdd     pmos_rvt nfin=16        $ restores mix before the next edge at ss
+Npub    vdd     b       vdd     vdd     pmos_rvt nfin=16        $ dummy, equal load on a and b
+Cmix    mix     vss     {60f*cscale}
 
 * restoring stage
 Nr1     r1      mix     vss     vss     nmos_rvt nfin=1
-Npr1     r1      mix     vdd     vdd     pmos_rvt nfin=1
+Npr1    r1      mix     vdd     vdd     pmos_rvt nfin=1
 Nr2     r2      r1      vss     vss     nmos_rvt nfin=2
-Npr2     r2      r1      vdd     vdd     pmos_rvt nfin=2
+Npr2    r2      r1      vdd     vdd     pmos_rvt nfin=2
 Nr3     out     r2      vss     vss     nmos_rvt nfin=4
-Npr3     out     r2      vdd     vdd     pmos_rvt nfin=4
+Npr3    out     r2      vdd     vdd     pmos_rvt nfin=4
 
 * wire loads
 Cw_q0i   q0i  vss {0.15f*wscale}
@@ -169,6 +202,24 @@ Cw_w2i   w2i  vss {0.15f*wscale}
 Cw_w3i   w3i  vss {0.15f*wscale}
 Cw_clk   clk  vss {0.15f*wscale}
 Cw_clkb  clkb vss {0.15f*wscale}
+Cw_q0f    q0f   vss {0.15f*wscale}
+Cw_q0fb   q0fb  vss {0.15f*wscale}
+Cw_q1f    q1f   vss {0.15f*wscale}
+Cw_q1fb   q1fb  vss {0.15f*wscale}
+Cw_w0f    w0f   vss {0.15f*wscale}
+Cw_w0fb   w0fb  vss {0.15f*wscale}
+Cw_w1f    w1f   vss {0.15f*wscale}
+Cw_w1fb   w1fb  vss {0.15f*wscale}
+Cw_w2f    w2f   vss {0.15f*wscale}
+Cw_w2fb   w2fb  vss {0.15f*wscale}
+Cw_w3f    w3f   vss {0.15f*wscale}
+Cw_w3fb   w3fb  vss {0.15f*wscale}
+Cw_hx0    hx0   vss {0.15f*wscale}
+Cw_hx1    hx1   vss {0.15f*wscale}
+Cw_hx2    hx2   vss {0.15f*wscale}
+Cw_hx3    hx3   vss {0.15f*wscale}
+Cw_open   open  vss {0.15f*wscale}
+Cw_shut   shut  vss {0.15f*wscale}
 Cw_q0l   q0l  vss {0.15f*wscale}
 Cw_q0b   q0b  vss {0.15f*wscale}
 Cw_q1l   q1l  vss {0.15f*wscale}
@@ -195,7 +246,6 @@ Cw_s2b   s2b  vss {0.15f*wscale}
 Cw_s3b   s3b  vss {0.15f*wscale}
 Cw_an    an   vss {0.15f*wscale}
 Cw_bn    bn   vss {0.15f*wscale}
-Cw_dn    dn   vss {0.15f*wscale}
 Cw_a     a    vss {0.15f*wscale}
 Cw_b     b    vss {0.15f*wscale}
 Cw_u0    u0   vss {0.15f*wscale}
@@ -208,7 +258,6 @@ Cw_ua4   ua4  vss {0.15f*wscale}
 Cw_ub4   ub4  vss {0.15f*wscale}
 Cw_ua8   ua8  vss {0.15f*wscale}
 Cw_ub8   ub8  vss {0.15f*wscale}
-Cw_pu    pu   vss {0.15f*wscale}
 Cw_mix   mix  vss {0.15f*wscale}
 Cw_r1    r1   vss {0.15f*wscale}
 Cw_r2    r2   vss {0.15f*wscale}

@@ -4,8 +4,10 @@
 # ------------------------------------------------------------------------------
 """Command benches, run by signoff at each corner or by make outside it.
 
-    bench.py osc     tuning, duty, quadrature over 20 seeds, power of every block
-    bench.py loop    fits, settling run, ten transistor cycles
+    bench.py osc          tuning, duty, quadrature over 20 seeds, power of every block
+    bench.py loop         fits, settling run, ten transistor cycles
+    bench.py loop-full    the whole loop on transistors from preset codes (long)
+    bench.py swap N       the model loop with its first N blocks on transistors
 
 Each figure is printed as 'name = number'; a bench that cannot measure a figure
 says why and exits non-zero.
@@ -104,21 +106,63 @@ def run_loop():
     return failures
 
 
-BENCHES = {"osc": run_osc, "loop": run_loop}
+# ------------------------------------------------------------------------------
+# long runs outside CI
+# ------------------------------------------------------------------------------
+FULL_SPAN = 0.8e-6
+SWAPS = ("all behavioural", "quantizer", "interpolator", "retimer", "divider")
+
+
+def run_loop_full():
+    corner = spice.corner_from_environment()
+    report = reporter()
+    bench = loop.LoopBench(work_folder("loop-full"), corner, report)
+    bench.tune()
+    started = clock.time()
+    lock, holding = bench.full(FULL_SPAN)
+    report("lock_ns", lock * 1e9)
+    report("hold_ps", holding * 1e12)
+    note("lock_ns, hold_ps: whole loop on transistors, logic through d_cosim, from preset codes")
+    report("full_run_minutes", (clock.time() - started) / 60)
+    return []
+
+
+def run_swap(level):
+    corner = spice.corner_from_environment()
+    report = reporter()
+    bench = loop.LoopBench(work_folder(f"swap{level}"), corner, report)
+    bench.tune()
+    delay = bench.divider_delay()
+    started = clock.time()
+    lock, holding = bench.settling(delay, swap=level, span=FULL_SPAN, name=f"swap{level}")
+    report("lock_ns", lock * 1e9)
+    report("hold_ps", holding * 1e12)
+    on = ", ".join(SWAPS[1:level + 1]) or "none"
+    note(f"swap {level}: blocks on transistors: {on}; oscillator behavioural, fitted at this corner")
+    report("swap_run_minutes", (clock.time() - started) / 60)
+    return []
+
+
+BENCHES = {"osc": run_osc, "loop": run_loop, "loop-full": run_loop_full}
 
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: bench.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+    if argv[:1] == ["swap"] and len(argv) == 2 and argv[1] in ("0", "1", "2", "3", "4"):
+        name, function = "swap", lambda: run_swap(int(argv[1]))
+    elif len(argv) == 1 and argv[0] in BENCHES:
+        name, function = argv[0], BENCHES[argv[0]]
+    else:
+        print(f"usage: bench.py {{{'|'.join(BENCHES)}}} | bench.py swap 0..4", file=sys.stderr)
         return 2
+    argv = [name]
     started = clock.time()
     try:
-        failures = BENCHES[argv[0]]()
+        failures = function()
     except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
         print(f"bench {argv[0]} failed: {error}", file=sys.stderr)
-        print(f"{argv[0]}_run_minutes = {(clock.time() - started) / 60:.3f}")
+        print(f"{argv[0].replace('-', '_')}_run_minutes = {(clock.time() - started) / 60:.3f}")
         return 1
-    print(f"{argv[0]}_run_minutes = {(clock.time() - started) / 60:.3f}")
+    print(f"{argv[0].replace('-', '_')}_run_minutes = {(clock.time() - started) / 60:.3f}")
     for failure in failures:
         print(f"bench {argv[0]}: {failure}", file=sys.stderr)
     return 1 if failures else 0

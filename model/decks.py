@@ -44,7 +44,7 @@ def static_code_sources(band, fine):
 # ------------------------------------------------------------------------------
 # mismatch
 # ------------------------------------------------------------------------------
-DEVICE = re.compile(r"^(N\S*\s.*?\bnfin\s*=\s*(\d+))(.*)$", re.IGNORECASE)
+DEVICE = re.compile(r"^(N\S*\s.*?\bnfin\s*=\s*(\d+|\{[^}]+\}))(.*)$", re.IGNORECASE)
 
 
 def with_mismatch(cells):
@@ -58,7 +58,7 @@ def with_mismatch(cells):
     for line in cells.splitlines():
         match = DEVICE.match(line)
         if match and "delvtrand" not in line.lower():
-            fins = int(match.group(2))
+            fins = match.group(2).strip("{}")
             line = f"{match.group(1)} delvtrand={{agauss(0, sigma_vt1/sqrt({fins}), 1)}}{match.group(3)}"
             count += 1
         elif line[:1] in ("N", "n") and "delvtrand" not in line.lower():
@@ -67,6 +67,20 @@ def with_mismatch(cells):
     if count == 0:
         raise ValueError("no transistor found for mismatch")
     return "\n".join(lines) + "\n"
+
+
+def buffer_nodesets(prefix):
+    """Start every self-biased buffer at mid-supply.
+
+    Sixteen self-biased stages in one deck can keep the operating point from
+    converging; a nodeset at vdd/2 on each bias and restore node gets it there.
+    """
+    lines = []
+    for kind in ("cb", "ob"):
+        for index in range(8):
+            name = f"{prefix}x{kind}{index}"
+            lines.append(f".nodeset v({name}.bias)={{vdd/2}} v({name}.restore)={{vdd/2}}")
+    return "\n".join(lines)
 
 
 # ------------------------------------------------------------------------------
@@ -80,7 +94,7 @@ def supplies(names):
     return "\n".join(f"Vdd_{name} vdd_{name} 0 {{vdd}}" for name in names)
 
 
-def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", "out270"),
+def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", "out270", "c0"),
              seed=None, title="oscillator"):
     """The oscillator alone, its clock buffers loaded like the divider and retimer."""
     seed_line = f".option seed={seed}" if seed is not None else ""
@@ -91,13 +105,15 @@ def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", 
 .include cells.sp
 .include {CORE}
 {seed_line}
-.options method=trap
+.options method=trap rshunt=1e9
 {supplies(SUPPLIES_OSC)}
+Ven_bias en_bias 0 {{vdd}}
 Ven en 0 pwl(0 0 20p 0 35p {{vdd}})
 {static_code_sources(band, fine)}
-Xosc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf 0 en band0 band1 band2 band3
+Xosc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf 0 en_bias en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
 + c0 c45 c90 c135 c180 c225 c270 c315 out0 out90 out180 out270 rail pbias quadclock_osc
+{buffer_nodesets("xosc.")}
 * clock phases loaded like the divider and retimer clock pins
 Cc0   c0   0 2f
 Cc45  c45  0 1f
@@ -107,6 +123,7 @@ Cc180 c180 0 1f
 Cc225 c225 0 1f
 Cc270 c270 0 1f
 Cc315 c315 0 1f
+.save {vectors} {currents} v(rail)
 .tran {step_ps}p {stop_ns}n 0 {step_ps}p
 .control
 set wr_singlescale
@@ -134,24 +151,27 @@ def core_power_deck(band, fine, modulus, stop_ns):
 .include header.sp
 .include cells.sp
 .include {CORE}
-.options method=trap
+.options method=trap rshunt=1e9
 {supplies(SUPPLIES_CORE)}
+Ven_bias en_bias 0 {{vdd}}
 Ven en 0 pwl(0 0 20p 0 35p {{vdd}})
 {static_code_sources(band, fine)}
 {chr(10).join(levels)}
 Vrst rst 0 pwl(0 {{vdd}} 1n {{vdd}} 1.015n 0)
 Vref refsrc 0 pulse(0 {{vdd}} 0.5n 20p 20p 1.98n 4n)
 Rref refsrc ref_in 200
-Xcore {ports} 0 en band0 band1 band2 band3
+Xcore {ports} 0 en_bias en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
 + rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3 ref_in
 + out0 out90 out180 out270 x0 div d clk_ref divout c0 quadclock_core
+{buffer_nodesets("xcore.xosc.")}
 Cout0 out0 0 20f
 Cout90 out90 0 20f
 Cout180 out180 0 20f
 Cout270 out270 0 20f
 Cclk_ref clk_ref 0 2f
 Cx0 x0 0 2f
+.save v(out0) v(divout) {currents}
 .tran 1p {stop_ns}n 0 1p
 .control
 set wr_singlescale

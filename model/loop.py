@@ -135,10 +135,17 @@ class LoopBench:
     # --------------------------------------------------------------------------
     def tune(self):
         """Band search at one sixth of the fine range, then a fit of the chosen band."""
-        band = 0
-        for bit in (8, 4, 2, 1):
-            trial = band | bit
-            if self.oscillator.frequency(trial, FINE_SEARCH) <= self.target:
+        # two rounds of three runs: which quarter, then which band in it
+        def below(band):
+            return self.oscillator.frequency(band, FINE_SEARCH) <= self.target
+        quarter = 0
+        for band, low in zip((4, 8, 12), osc.parallel(below, (4, 8, 12))):
+            if low:
+                quarter = band
+        band = quarter
+        trials = (quarter + 1, quarter + 2, quarter + 3)
+        for trial, low in zip(trials, osc.parallel(below, trials)):
+            if low:
                 band = trial
         codes = (0, 512, decks.FINE_FULL_SCALE)
         found = osc.parallel(lambda code: self.oscillator.frequency(band, code), codes)
@@ -167,7 +174,7 @@ class LoopBench:
         deck = f"""* divider fit
 .include header.sp
 .include cells.sp
-.options method=trap
+.options method=trap rshunt=1e9
 Vdd vdd 0 {{vdd}}
 Vclk clksrc 0 pulse(0 {{vdd}} 20p 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})
 Rclk clksrc clkin 100
@@ -180,7 +187,7 @@ Vm1 m1 0 0
 Vm0 m0 0 0
 Xdiv vdd 0 clk rst m0 m1 m2 m3 m4 out divider
 Cout out 0 3f
-.tran 1p 20n 0 1p
+.tran 1p 10.5n 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -191,7 +198,7 @@ wrdata waves.txt v(clk) v(out)
 .endc
 .end
 """
-        spice.run(folder, deck, name="divider", stop_ns=20)
+        spice.run(folder, deck, name="divider", stop_ns=10.5)
         time, data = measure.read_wrdata(folder / "waves.txt", ["v(clk)", "v(out)"])
         clock_edges = measure.crossings(time, data["v(clk)"], self.vdd / 2)
         out_edges = measure.crossings(time, data["v(out)"], self.vdd / 2)
@@ -257,7 +264,7 @@ wrdata waves.txt v(clk) v(out)
         return f"""* loop model run, swap level {swap}
 .include header.sp
 {cells}
-.options method=trap interp
+.options method=trap interp rshunt=1e9
 .save v(code)
 Vdd vdd 0 {{vdd}}
 Vzero zero 0 0
@@ -334,27 +341,30 @@ wrdata waves.txt v(code)
     # --------------------------------------------------------------------------
     # transistor run: every analog block, logic through d_cosim, started in lock
     # --------------------------------------------------------------------------
-    def transistor_deck(self, delay, stop, library, release):
+    def transistor_deck(self, delay, stop, library, release, save):
         names = ["m4", "m3", "m2", "m1", "m0", "q1", "q0", "w3", "w2", "w1", "w0"]
         names += [f"t{index}" for index in range(15)] + [f"b{index}" for index in range(6)]
         band = "\n".join(f"Vband{index} band{index} 0 {{{bit}*vdd}}"
                          for index, bit in enumerate(decks.band_bits(self.fit["band"])))
         supplies = decks.supplies(decks.SUPPLIES_CORE)
         ports = " ".join(f"vdd_{name}" for name in decks.SUPPLIES_CORE)
-        currents = " ".join(f"i(Vdd_{name})" for name in decks.SUPPLIES_CORE)
+        vectors = " ".join(save)
         return f"""* loop transistor run, every analog block on transistors
 .include header.sp
 .include cells.sp
 .include {decks.CORE}
-.options method=trap
+.options method=trap rshunt=1e9
+.save {vectors}
 {supplies}
+Ven_bias en_bias 0 {{vdd}}
 Ven en 0 pwl(0 0 20p 0 35p {{vdd}})
 {band}
 {reference_source(delay)}
-Xcore {ports} 0 en band0 band1 band2 band3
+Xcore {ports} 0 en_bias en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
 + rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3 ref_in
 + out0 out90 out180 out270 x0 div d clk_ref divout c0 quadclock_core
+{decks.buffer_nodesets("xcore.xosc.")}
 Cout0 out0 0 20f
 Cout90 out90 0 20f
 Cout180 out180 0 20f
@@ -366,43 +376,54 @@ Vrst rst 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 15e-12:.6e} 0)
 Aadc [x0 d rst] [dx0 dd drst] adc
 .model adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 {logic_instance(['dx0', 'dd', 'drst'], library)}
-.tran 1p {stop:.6e} 0 1p
+.tran 1p {stop:.6e} 0 {self.max_step}
 .control
 set wr_singlescale
 set wr_vecnames
 run
 let reached_ns = time[length(time)-1]*1e9
 echo "reached_ns = $&reached_ns"
-wrdata waves.txt v(ref_in) v(div) v(d) v(divout) v(c0) v(x0) v(m0) v(m1) v(m2) v(m3) v(m4) {currents}
+wrdata waves.txt {vectors}
 .endc
 .end
 """
 
-    def transistor(self):
-        folder = spice.prepare_folder(self.base / "transistor", self.corner)
-        fine = getattr(self, "settled_fine", self.fit["fine"])
-        library = build_logic(folder / "logic", self.presets(fine, gear=0))
+    def transistor_loop(self, name, fine, gear, span, phase_error, save):
+        """Every analog block on transistors, from the given codes.
+
+        A first run with the reference held low finds the interpolator's
+        edges; the reference's first edge is then placed phase_error periods
+        after the second of them, and the whole run repeats with it.
+        """
+        folder = spice.prepare_folder(self.base / name, self.corner)
+        library = build_logic(folder / "logic", self.presets(fine, gear=gear))
         release = 6e-9
         period = 1.0 / self.target
 
-        # the reference is held low at first to find the edges, then placed on one
         prerun_stop = release + 3.5 * REF_PERIOD
-        spice.run(folder, self.transistor_deck(None, prerun_stop, library, release), name="prerun",
-                  stop_ns=prerun_stop * 1e9)
+        spice.run(folder, self.transistor_deck(None, prerun_stop, library, release, ["v(div)"]),
+                  name="prerun", stop_ns=prerun_stop * 1e9)
         time, data = measure.read_wrdata(folder / "waves.txt", ["v(div)"])
         edges = measure.crossings(time, data["v(div)"], self.vdd / 2)
         edges = edges[edges > release]
         if edges.size < 2:
             raise measure.MeasurementError("fewer than two interpolator edges before the reference starts")
-        first_reference = edges[1]
-        delay = first_reference - 10e-12
-        stop = first_reference + (TRANSISTOR_CYCLES + 0.6) * REF_PERIOD
+        first_reference = edges[1] + phase_error * period
+        stop = first_reference + span
+        spice.run(folder, self.transistor_deck(first_reference - 10e-12, stop, library, release, save),
+                  name=name, stop_ns=stop * 1e9)
+        time, data = measure.read_wrdata(folder / "waves.txt", save)
+        return time, data, first_reference, release
 
-        spice.run(folder, self.transistor_deck(delay, stop, library, release), name="transistor",
-                  stop_ns=stop * 1e9)
-        names = ["v(ref_in)", "v(div)", "v(d)", "v(divout)", "v(c0)", "v(m0)", "v(m1)", "v(m2)", "v(m3)", "v(m4)"]
-        time, data = measure.read_wrdata(folder / "waves.txt", names)
+    def transistor(self):
+        """Ten reference cycles started at the settled codes: count and sign."""
+        fine = getattr(self, "settled_fine", self.fit["fine"])
+        save = ["v(ref_in)", "v(div)", "v(d)", "v(divout)", "v(c0)"] + [f"v(m{index})" for index in range(5)]
+        span = (TRANSISTOR_CYCLES + 0.6) * REF_PERIOD
+        time, data, first_reference, release = self.transistor_loop("transistor", fine, 0, span, 0.0, save)
+        period = 1.0 / self.target
         half = self.vdd / 2
+
         reference = measure.crossings(time, data["v(ref_in)"], half)
         reference = reference[reference >= first_reference - 20e-12]
         divider_edges = measure.crossings(time, data["v(div)"], half)
@@ -430,3 +451,20 @@ wrdata waves.txt v(ref_in) v(div) v(d) v(divout) v(c0) v(x0) v(m0) v(m1) v(m2) v
         self.report("transistor_worst_difference_ps", float(np.max(np.abs(differences))) * 1e12)
         self.report("transistor_division_cycles", len(moduli))
         return counts, signs
+
+    def full(self, span):
+        """The whole loop on transistors from preset codes with a phase and frequency error."""
+        start_fine = self.fit["fine"] + FREQUENCY_ERROR * self.target / self.fit["kdco"]
+        self.report("full_start_fine_code", start_fine)
+        save = ["v(ref_in)", "v(div)"]
+        time, data, first_reference, _ = self.transistor_loop("full", start_fine, 3, span, PHASE_ERROR, save)
+        half = self.vdd / 2
+        reference = measure.crossings(time, data["v(ref_in)"], half)
+        reference = reference[reference >= first_reference - 20e-12]
+        divider_edges = measure.crossings(time, data["v(div)"], half)
+        with open(self.base / "full_edges.csv", "w") as handle:
+            handle.write("reference_s,difference_s\n")
+            for edge, difference in zip(reference, measure.pair_edges(reference, divider_edges)):
+                handle.write(f"{edge - first_reference:.6e},{difference:.6e}\n")
+        lock = measure.lock_time(reference, divider_edges, WINDOW, start=first_reference, hold_cycles=HOLD_CYCLES)
+        return lock, measure.hold(reference, divider_edges, HOLD_CYCLES)

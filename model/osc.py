@@ -12,13 +12,17 @@ import measure
 import spice
 
 BANDS = range(16)
-SETTLE_NS = 2.5
+# The buffers' self-bias follows the ring's mean with a 5 ns time constant
+# after the ring starts, so duty and spacing are taken later than frequency.
+TUNE_NS = (3.0, 6.5)
+DUTY_NS = (8.0, 12.0)
+SEED_NS = (6.0, 9.0)
 OUTPUTS = ("out0", "out90", "out180", "out270")
 SEEDS = range(1, 21)
 
 
 def workers():
-    return max(1, min(int(os.environ.get("QUADCLOCK_WORKERS", "6")), os.cpu_count() or 1))
+    return max(1, min(int(os.environ.get("QUADCLOCK_WORKERS", "3")), os.cpu_count() or 1))
 
 
 def parallel(function, items):
@@ -41,37 +45,43 @@ class Oscillator:
     # --------------------------------------------------------------------------
     # one run
     # --------------------------------------------------------------------------
-    def run(self, name, band, fine, stop_ns, seed=None, mismatch=False):
+    def run(self, name, band, fine, span, seed=None, mismatch=False):
+        settle_ns, stop_ns = span
         folder = self.folder(name)
         if mismatch:
             cells = (folder / "cells.sp").read_text()
             (folder / "cells.sp").write_text(decks.with_mismatch(cells))
-        deck = decks.osc_deck(band, fine, stop_ns, seed=seed)
+        deck = decks.osc_deck(band, fine, stop_ns, step_ps=2.0, seed=seed)
         spice.run(folder, deck, name="osc", stop_ns=stop_ns)
-        time, data = measure.read_wrdata(folder / "waves.txt", OUTPUTS)
-        keep = time >= SETTLE_NS * 1e-9
+        time, data = measure.read_wrdata(folder / "waves.txt", [f"v({name})" for name in OUTPUTS])
+        keep = time >= settle_ns * 1e-9
         return time[keep], {key: value[keep] for key, value in data.items()}
 
     def edges(self, time, data, name, direction="rise"):
-        return measure.crossings(time, data[name], self.vdd / 2, direction)
+        return measure.crossings(time, data[f"v({name})"], self.vdd / 2, direction)
 
-    def frequency(self, band, fine):
-        time, data = self.run(f"tune_b{band:02d}_f{fine:04d}", band, fine, stop_ns=5.0)
-        return measure.frequency(self.edges(time, data, "out0"))
+    def frequency(self, band, fine, swing=False):
+        time, data = self.run(f"tune_b{band:02d}_f{fine:04d}", band, fine, TUNE_NS)
+        value = measure.frequency(self.edges(time, data, "out0"))
+        if swing:
+            return value, float(np.max(data["v(c0)"]) - np.min(data["v(c0)"]))
+        return value
 
     # --------------------------------------------------------------------------
     # figures
     # --------------------------------------------------------------------------
     def tuning(self):
         points = [(band, fine) for band in BANDS for fine in (0, decks.FINE_FULL_SCALE)]
-        found = parallel(lambda point: self.frequency(*point), points)
+        found = parallel(lambda point: self.frequency(*point, swing=point == (0, 0)), points)
+        self.lowest_band_swing = found[0][1]
+        found[0] = found[0][0]
         table = {}
         for (band, fine), value in zip(points, found):
             table.setdefault(band, {})[fine] = value
         return [(table[band][0], table[band][decks.FINE_FULL_SCALE]) for band in BANDS]
 
     def duty(self, band, fine, name):
-        time, data = self.run(name, band, fine, stop_ns=5.0)
+        time, data = self.run(name, band, fine, DUTY_NS)
         figures = {}
         for output in OUTPUTS:
             rising = self.edges(time, data, output, "rise")
@@ -83,7 +93,7 @@ class Oscillator:
 
     def quadrature(self, band, fine):
         def one(seed):
-            time, data = self.run(f"seed{seed:02d}", band, fine, stop_ns=5.0, seed=seed, mismatch=True)
+            time, data = self.run(f"seed{seed:02d}", band, fine, SEED_NS, seed=seed, mismatch=True)
             edges = [self.edges(time, data, output) for output in OUTPUTS]
             period = 1.0 / measure.frequency(edges[0])
             return measure.quadrature_error(edges, period)
@@ -122,6 +132,7 @@ def bench(base, corner, report):
     for band, (bottom, top) in enumerate(table):
         report(f"band{band:02d}_low_ghz", bottom / 1e9)
         report(f"band{band:02d}_high_ghz", top / 1e9)
+    report("clock_swing_lowest_band_v", oscillator.lowest_band_swing)
     report("fmin_ghz", table[0][0] / 1e9)
     report("fmax_ghz", table[-1][1] / 1e9)
     try:

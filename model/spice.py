@@ -128,17 +128,41 @@ def run(folder, deck_text, name="deck", timeout_s=None, stop_ns=None):
         raise SimulationError(f"{deck}: no result within {timeout_s} s") from error
     text = result.stdout + result.stderr
     log.write_text(text)
-    if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exit {result.returncode}, see {log}")
+    problem = judge_log(text, result.returncode, stop_ns)
+    if problem:
+        raise SimulationError(f"{deck}: {problem}, see {log}")
+    return text
+
+
+def judge_log(text, returncode, stop_ns=None):
+    """What is wrong with a finished run, or None.
+
+    ngspice can report a too-small step on the very last point, call the run
+    aborted and exit 1 with every point written; a run whose abort time is its
+    stop time is complete and is taken as such.
+    """
+    checked = text
+    if stop_ns is not None:
+        at_stop = re.compile(r"doAnalyses: TRAN:\s+Timestep too small; time = ([-+0-9.eE]+),[^\n]*")
+        found = [match for match in at_stop.finditer(text)
+                 if float(match.group(1)) >= stop_ns * 1e-9 * (1 - 1e-6)]
+        for match in found:
+            checked = checked.replace(match.group(0), "")
+        if found:
+            for line in ("run simulation(s) aborted", "Error: incomplete or empty netlist",
+                         'or no ".plot", ".print", or ".fourier" lines in batch mode;', "no simulations run!"):
+                checked = checked.replace(line, "")
+    if returncode != 0 and checked == text:
+        return f"ngspice exit {returncode}"
     for pattern in (r"^\s*Error", r"timestep too small", r"doAnalyses: TRAN:", r"simulation\(s\) aborted"):
-        match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
+        match = re.search(pattern, checked, re.MULTILINE | re.IGNORECASE)
         if match:
-            raise SimulationError(f"{deck}: '{match.group(0).strip()}' in {log}")
+            return f"'{match.group(0).strip()}'"
     if stop_ns is not None:
         reached = re.findall(r"^reached_ns\s*=\s*(\S+)", text, re.MULTILINE)
         if not reached or float(reached[-1]) < stop_ns * 0.999:
-            raise SimulationError(f"{deck}: transient stopped short of {stop_ns} ns, see {log}")
-    return text
+            return f"transient stopped short of {stop_ns} ns"
+    return None
 
 
 def values(text):

@@ -45,9 +45,14 @@ def test_mismatch_scales_with_fin_count():
     assert "l=42n" in result
 
 
+def test_mismatch_takes_a_fin_expression():
+    result = decks.with_mismatch(".subckt x a f=1\nNn1 a a 0 0 nmos_rvt nfin={2*f}\n.ends\n")
+    assert "sigma_vt1/sqrt(2*f)" in result
+
+
 def test_mismatch_refuses_a_device_without_fins():
     with pytest.raises(ValueError):
-        decks.with_mismatch(".subckt x a\nNn1 a a 0 0 nmos_rvt nfin={fins}\n.ends\n")
+        decks.with_mismatch(".subckt x a\nNn1 a a 0 0 nmos_rvt\n.ends\n")
     with pytest.raises(ValueError):
         decks.with_mismatch(".subckt x a\nR1 a 0 1k\n.ends\n")
 

@@ -1,0 +1,43 @@
+# ------------------------------------------------------------------------------
+# test_spice.py: judging a finished ngspice run
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import spice  # noqa: E402
+
+ABORT_AT = ('doAnalyses: TRAN:  Timestep too small; time = {time}, timestep = 2.5e-24: '
+            'trouble with node "vb5#branch"\nrun simulation(s) aborted\n')
+EPILOGUE = ('Error: incomplete or empty netlist\n       or no ".plot", ".print", or ".fourier" lines '
+            'in batch mode;\nno simulations run!\n')
+
+
+def test_clean_run_passes():
+    assert spice.judge_log("reached_ns = 6.5\n", 0, 6.5) is None
+
+
+def test_abort_on_the_last_point_is_complete():
+    text = ABORT_AT.format(time="6.5e-09") + "reached_ns = 6.5\n" + EPILOGUE
+    assert spice.judge_log(text, 1, 6.5) is None
+
+
+def test_abort_before_the_stop_fails():
+    text = ABORT_AT.format(time="3.2e-09") + "reached_ns = 3.2\n" + EPILOGUE
+    assert spice.judge_log(text, 1, 6.5) is not None
+
+
+def test_short_run_fails_even_with_exit_zero():
+    assert "short" in spice.judge_log("reached_ns = 4.0\n", 0, 6.5)
+    assert "short" in spice.judge_log("no time printed\n", 0, 6.5)
+
+
+def test_error_line_or_exit_code_fails():
+    assert spice.judge_log("Error: no such vector v(out0)\nreached_ns = 6.5\n", 0, 6.5) is not None
+    assert spice.judge_log("reached_ns = 6.5\n", 139, 6.5) is not None
+
+
+def test_values_take_the_last_of_each_name():
+    text = "a = 1\nb = 2.5e-3\na = 3\nnot a value = x\n"
+    assert spice.values(text) == {"a": 3.0, "b": 2.5e-3}
