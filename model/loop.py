@@ -174,7 +174,7 @@ class LoopBench:
         deck = f"""* divider fit
 .include header.sp
 .include cells.sp
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e9 klu
 Vdd vdd 0 {{vdd}}
 Vclk clksrc 0 pulse(0 {{vdd}} 20p 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})
 Rclk clksrc clkin 100
@@ -353,7 +353,7 @@ wrdata waves.txt v(code)
 .include header.sp
 .include cells.sp
 .include {decks.CORE}
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e9 klu
 .save {vectors}
 {supplies}
 Ven_bias en_bias 0 {{vdd}}
@@ -397,10 +397,11 @@ wrdata waves.txt {vectors}
         """
         folder = spice.prepare_folder(self.base / name, self.corner)
         library = build_logic(folder / "logic", self.presets(fine, gear=gear))
-        release = 6e-9
+        release = 2e-9
         period = 1.0 / self.target
 
-        prerun_stop = release + 3.5 * REF_PERIOD
+        # out rises seven periods after the release, then every modulus
+        prerun_stop = release + (10 + 2 * TARGET_RATIO) * period
         spice.run(folder, self.transistor_deck(None, prerun_stop, library, release, ["v(div)"]),
                   name="prerun", stop_ns=prerun_stop * 1e9)
         time, data = measure.read_wrdata(folder / "waves.txt", ["v(div)"])

@@ -108,7 +108,7 @@ def prepare_folder(folder, corner=None, header=None, netlist=None, extra_osdi=()
     return folder
 
 
-def run(folder, deck_text, name="deck", timeout_s=None, stop_ns=None):
+def run(folder, deck_text, name="deck", stop_ns=None):
     """Run one deck in folder; return the log text.
 
     Fails on a non-zero exit, an error line, or a transient that stopped short:
@@ -118,16 +118,14 @@ def run(folder, deck_text, name="deck", timeout_s=None, stop_ns=None):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    try:
+    # the log is written as the run goes, so a long run shows how far it got
+    with open(log, "w") as handle:
         result = subprocess.run(
             ["ngspice", "-b", deck.name],
-            cwd=folder, capture_output=True, text=True, timeout=timeout_s,
+            cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
             env={**os.environ, "OMP_NUM_THREADS": "1"},
         )
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{deck}: no result within {timeout_s} s") from error
-    text = result.stdout + result.stderr
-    log.write_text(text)
+    text = log.read_text(errors="replace")
     problem = judge_log(text, result.returncode, stop_ns)
     if problem:
         raise SimulationError(f"{deck}: {problem}, see {log}")
