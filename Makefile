@@ -6,7 +6,7 @@ CORNER  ?= tt
 BUILD   := build
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: all build lock test unit rtl-test signoff pending osc loop loop-full swaps plots clean
+.PHONY: all build lock test unit rtl-test signoff pending osc loop loop-full swaps blocks plots clean
 
 all: build
 
@@ -50,6 +50,12 @@ swaps: build
 	    QUADCLOCK_CORNER=tt $(PYTHON) model/bench.py swap $$level > $(BUILD)/swap$$level.log 2>&1 & \
 	done; wait
 	grep -H "lock_ns\|hold_ps\|minutes" $(BUILD)/swap?.log
+
+# every block bench (benches/*.sp) at one corner, two at a time
+BLOCK_BENCHES := $(wildcard benches/*.sp)
+blocks:
+	printf '%s\n' $(BLOCK_BENCHES) | xargs -P 2 -I{} sh -c \
+	    '$(PYTHON) model/spice.py run {} --corner $(CORNER) > $(BUILD)/$$(basename {} .sp)-$(CORNER).figures 2>&1 || echo "{} failed"'
 
 plots:
 	$(PYTHON) model/plots.py tuning $(BUILD)/bench/osc-tt

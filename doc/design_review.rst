@@ -92,3 +92,60 @@ A finding whose part is not built yet says so.
      - CI uses the two-run form; the whole transistor loop at tt is a make target.
      - Every bench prints its run time (osc_run_minutes, loop_run_minutes and each run's
        minutes); the whole loop's run time is recorded in the README.
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification, with no simulation, gave five more cases. Each
+is entered below in the same form, with what this revision does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - After a cold start at -40 °C the fine code may have a quarter of a band step left. When the
+       die warms to 125 °C the ring slows by more than that and the fine code reaches its end.
+     - Loses lock in use; every row passes because each starts and ends at one temperature.
+     - Held: the ring runs 391 MHz (about 1.2 band steps) slower at 125 °C than at -40 °C at a
+       fixed code on transistors, so the case is real. The bias needs a positive temperature
+       coefficient and the fine range more margin; not made yet.
+     - Open, in signoff/pending (temperature_drift_in_band). doc/notes has the measurement.
+   * - S2
+     - The flop samples the divider level, and a 2-period pulse gives the wrong sign once the edge
+       leads the reference by more than 2 periods, as after a 50 MHz frequency write.
+     - The loop runs away instead of relocking.
+     - The divider's output is a wide pulse (high for N-10 periods from modulus 16, N-4 below),
+       the retimer passes the level, and the model's quantizer samples the level as the flop
+       does. A 50 MHz step exceeds the widest gear's range, so whether the phase stays inside
+       the correct-sign span needs the model.
+     - Divider bench (high and low times); the 50 MHz steps both ways belong to the model bench,
+       in signoff/pending (frequency_step_50mhz).
+   * - S3
+     - With the fine code at its end and the ring 10 MHz low, the wide gear absorbs the error with
+       an average D of 0.32 and loss of lock is never declared.
+     - The PHY sees lock on a wrong frequency.
+     - gear_control also clears lock when the phase error stays outside its window for 64 cycles
+       or the fine code stays at either end for 64 cycles.
+     - tests/rtl/tb_gear_control.sv (each cause of loss). The 10 MHz case in the model is in
+       signoff/pending (loss_of_lock_model_case).
+   * - S4
+     - A frequency write from 3.0 to 4.75 GHz needs another band, which only the cold-start search
+       changes, so the loop never relocks.
+     - Breaks writes across bands.
+     - The sequencer must rerun the band search, fine search, acquisition and gain trim when a
+       write moves the target beyond the fine range. The sequencer is not built yet.
+     - In signoff/pending (band_change_on_write), with a 3.0 to 4.75 GHz write both ways for
+       the logic bench.
+   * - S5
+     - A ring that drifts 20 MHz in standby needs about 345 ns of the integrator's slow pole after
+       wake, so relock misses 1 µs.
+     - Blocks relock under drift.
+     - On wake, measure the offset from the average of D in a wide gear and preset the
+       integrator with the stored K_DCO. Standby and wake are not built yet.
+     - In signoff/pending (relock_after_standby_drift), with a relock run that includes the drift.

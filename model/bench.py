@@ -110,6 +110,7 @@ def run_loop():
 # long runs outside CI
 # ------------------------------------------------------------------------------
 FULL_SPAN = 0.8e-6
+SWAP_SPAN = 0.4e-6
 SWAPS = ("all behavioural", "quantizer", "interpolator", "retimer", "divider")
 
 
@@ -134,7 +135,7 @@ def run_swap(level):
     bench.tune()
     delay = bench.divider_delay()
     started = clock.time()
-    lock, holding = bench.settling(delay, swap=level, span=FULL_SPAN, name=f"swap{level}")
+    lock, holding = bench.settling(delay, swap=level, span=SWAP_SPAN, name=f"swap{level}")
     report("lock_ns", lock * 1e9)
     report("hold_ps", holding * 1e12)
     on = ", ".join(SWAPS[1:level + 1]) or "none"
@@ -163,6 +164,9 @@ def main(argv):
         print(f"{argv[0].replace('-', '_')}_run_minutes = {(clock.time() - started) / 60:.3f}")
         return 1
     print(f"{argv[0].replace('-', '_')}_run_minutes = {(clock.time() - started) / 60:.3f}")
+    print(f"{argv[0].replace('-', '_')}_strong_shunt_runs = {len(spice.FALLBACKS)}")
+    for deck in spice.FALLBACKS:
+        note(f"operating point with the 100 Mohm shunt: {deck}")
     for failure in failures:
         print(f"bench {argv[0]}: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -105,7 +105,7 @@ def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", 
 .include cells.sp
 .include {CORE}
 {seed_line}
-.options method=trap rshunt=1e9 klu
+.options method=trap rshunt=1e9
 {supplies(SUPPLIES_OSC)}
 Ven_bias en_bias 0 {{vdd}}
 Ven en 0 pwl(0 0 20p 0 35p {{vdd}})
@@ -151,7 +151,7 @@ def core_power_deck(band, fine, modulus, stop_ns):
 .include header.sp
 .include cells.sp
 .include {CORE}
-.options method=trap rshunt=1e9 klu
+.options method=trap rshunt=1e9
 {supplies(SUPPLIES_CORE)}
 Ven_bias en_bias 0 {{vdd}}
 Ven en 0 pwl(0 0 20p 0 35p {{vdd}})

@@ -25,6 +25,7 @@ SETTLE_SPAN = 1.5e-6
 TRANSISTOR_CYCLES = 10
 SIGN_THRESHOLD = 2e-12
 OUTPUT_DELAY = "20p"
+REF_LATENCY = 31e-12
 BRIDGE_EDGE = "15p"
 
 RTL = spice.ROOT / "rtl"
@@ -57,6 +58,31 @@ def build_settle_model(folder, parameters):
     sources = [str(BLOCKS / "settle_model.v"), str(BLOCKS / "blocks_model.v")]
     sources += sorted(str(path) for path in RTL.glob("*.sv"))
     return vlnggen(folder, options + ["--top-module", "settle_model"] + sources, "settle_model.so")
+
+
+def build_transistor_model(folder, parameters):
+    """The product logic and the bench's reference in one Verilated library."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    options = ["--timing", "-Wno-ZERODLY", "-Wno-PINCONNECTEMPTY"]
+    options += [f"-G{name}={value}" for name, value in parameters.items()]
+    sources = [str(BLOCKS / "transistor_model.v")] + sorted(str(path) for path in RTL.glob("*.sv"))
+    return vlnggen(folder, options + ["--top-module", "transistor_model"] + sources, "transistor_model.so")
+
+
+def port_order(library, direction):
+    """Ports of a Verilated library in the order the d_cosim instance lists them.
+
+    Verilator groups ports by width class, so the order is read from the
+    header that vlnggen wrote beside the library.
+    """
+    header = Path(library).parent / (Path(library).stem + "_obj_dir") / f"{direction}.h"
+    if not header.exists():
+        raise spice.SimulationError(f"{header}: missing")
+    ports = re.findall(r"VL_DATA\(\d*,(\w+),(\d+),(\d+)\)", header.read_text())
+    if not ports:
+        raise spice.SimulationError(f"{header}: no ports")
+    return [(name, int(msb), int(lsb)) for name, msb, lsb in ports]
 
 
 def vlnggen(folder, arguments, library):
@@ -174,7 +200,7 @@ class LoopBench:
         deck = f"""* divider fit
 .include header.sp
 .include cells.sp
-.options method=trap rshunt=1e9 klu
+.options method=trap rshunt=1e9
 Vdd vdd 0 {{vdd}}
 Vclk clksrc 0 pulse(0 {{vdd}} 20p 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})
 Rclk clksrc clkin 100
@@ -341,9 +367,17 @@ wrdata waves.txt v(code)
     # --------------------------------------------------------------------------
     # transistor run: every analog block, logic through d_cosim, started in lock
     # --------------------------------------------------------------------------
-    def transistor_deck(self, delay, stop, library, release, save):
+    def transistor_deck(self, stop, library, release, save):
         names = ["m4", "m3", "m2", "m1", "m0", "q1", "q0", "w3", "w2", "w1", "w0"]
         names += [f"t{index}" for index in range(15)] + [f"b{index}" for index in range(6)]
+        outputs = []
+        for port, msb, lsb in port_order(library, "outputs"):
+            if port == "ref_out":
+                outputs.append("lref")
+            elif port == "out_vec" and msb - lsb + 1 == len(names):
+                outputs.extend(f"l{name}" for name in names)
+            else:
+                raise spice.SimulationError(f"unexpected port {port} in {library}")
         band = "\n".join(f"Vband{index} band{index} 0 {{{bit}*vdd}}"
                          for index, bit in enumerate(decks.band_bits(self.fit["band"])))
         supplies = decks.supplies(decks.SUPPLIES_CORE)
@@ -353,13 +387,16 @@ wrdata waves.txt v(code)
 .include header.sp
 .include cells.sp
 .include {decks.CORE}
-.options method=trap rshunt=1e9 klu
+.options method=trap rshunt=1e9
 .save {vectors}
 {supplies}
 Ven_bias en_bias 0 {{vdd}}
 Ven en 0 pwl(0 0 20p 0 35p {{vdd}})
 {band}
-{reference_source(delay)}
+* reference: 250 MHz, 20 ps edges behind 200 ohm, started by the bench model
+Adac_ref [lref] [refsrc] ref_bridge
+.model ref_bridge dac_bridge out_low=0 out_high={{vdd}} t_rise=20p t_fall=20p
+Rref refsrc ref_in 200
 Xcore {ports} 0 en_bias en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
 + rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3 ref_in
@@ -373,9 +410,10 @@ Cclk_ref clk_ref 0 2f
 * reset from the bench, standing in for the sequencer
 Vrst rst 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 15e-12:.6e} 0)
 {logic_to_analog(names)}
-Aadc [x0 d rst] [dx0 dd drst] adc
+Aadc [x0 d rst div] [dx0 dd drst ddiv] adc
 .model adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
-{logic_instance(['dx0', 'dd', 'drst'], library)}
+Alogic [dx0 dd drst ddiv] [{' '.join(outputs)}] logic_model
+.model logic_model d_cosim simulation="{library}" delay={OUTPUT_DELAY}
 .tran 1p {stop:.6e} 0 {self.max_step}
 .control
 set wr_singlescale
@@ -391,30 +429,30 @@ wrdata waves.txt {vectors}
     def transistor_loop(self, name, fine, gear, span, phase_error, save):
         """Every analog block on transistors, from the given codes.
 
-        A first run with the reference held low finds the interpolator's
-        edges; the reference's first edge is then placed phase_error periods
-        after the second of them, and the whole run repeats with it.
+        The reference starts phase_error periods after the second interpolator
+        edge that follows the divider's release.
         """
         folder = spice.prepare_folder(self.base / name, self.corner)
-        library = build_logic(folder / "logic", self.presets(fine, gear=gear))
-        release = 2e-9
         period = 1.0 / self.target
+        parameters = self.presets(fine, gear=gear)
+        # the model's output delay, half the 20 ps edge and the input's RC put
+        # the crossing about 31 ps after the edge that started it, so the first
+        # reference edge is aimed at the next interpolator edge, one cycle on
+        parameters["REF_OFFSET_FS"] = int(round((REF_PERIOD - REF_LATENCY + phase_error * period) * 1e15))
+        library = build_transistor_model(folder / "logic", parameters)
+        release = 1.5e-9
 
-        # out rises seven periods after the release, then every modulus
-        prerun_stop = release + (10 + 2 * TARGET_RATIO) * period
-        spice.run(folder, self.transistor_deck(None, prerun_stop, library, release, ["v(div)"]),
-                  name="prerun", stop_ns=prerun_stop * 1e9)
-        time, data = measure.read_wrdata(folder / "waves.txt", ["v(div)"])
-        edges = measure.crossings(time, data["v(div)"], self.vdd / 2)
-        edges = edges[edges > release]
-        if edges.size < 2:
-            raise measure.MeasurementError("fewer than two interpolator edges before the reference starts")
-        first_reference = edges[1] + phase_error * period
-        stop = first_reference + span
-        spice.run(folder, self.transistor_deck(first_reference - 10e-12, stop, library, release, save),
-                  name=name, stop_ns=stop * 1e9)
+        # the first interpolator edge comes about ten periods and the
+        # interpolator's delay after the release
+        first_estimate = release + 10 * period + 0.4e-9 + REF_PERIOD
+        stop = first_estimate + phase_error * period + span
+        spice.run(folder, self.transistor_deck(stop, library, release, save), name=name,
+                  stop_ns=stop * 1e9)
         time, data = measure.read_wrdata(folder / "waves.txt", save)
-        return time, data, first_reference, release
+        reference = measure.crossings(time, data["v(ref_in)"], self.vdd / 2)
+        if reference.size == 0:
+            raise measure.MeasurementError("the reference never started")
+        return time, data, reference[0], release
 
     def transistor(self):
         """Ten reference cycles started at the settled codes: count and sign."""

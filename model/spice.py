@@ -22,6 +22,12 @@ OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 
+OP_FAILURE = "Transient op failed"
+WEAK_SHUNT = "rshunt=1e9"
+STRONG_SHUNT = "rshunt=1e8"
+FALLBACKS = []
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -126,6 +132,13 @@ def run(folder, deck_text, name="deck", stop_ns=None):
             env={**os.environ, "OMP_NUM_THREADS": "1"},
         )
     text = log.read_text(errors="replace")
+    if OP_FAILURE in text and STRONG_SHUNT not in deck_text and WEAK_SHUNT in deck_text:
+        # The ASAP7 models can return NaN in the operating point at -40 C; a
+        # 100 Mohm shunt on every node gets it to converge. It moves a buffer's
+        # self-bias by about 9 mV, so it is used only where the weaker one failed,
+        # and every such run is counted and reported.
+        FALLBACKS.append(str(deck))
+        return run(folder, deck_text.replace(WEAK_SHUNT, STRONG_SHUNT), name, stop_ns)
     problem = judge_log(text, result.returncode, stop_ns)
     if problem:
         raise SimulationError(f"{deck}: {problem}, see {log}")

@@ -51,7 +51,8 @@ module blocks_model #(
             count = count + 1;
             if (count == READ_PERIODS + 1)
                 length = {27'd0, modulus};
-            if (count == length / 2)
+            // low for the last 10 periods from modulus 16 up, the last 4 below it
+            if (count == length - (length >= 16 ? 10 : 4))
                 out <= #(DIV_DELAY_FS) 1'b0;
             if (count >= length) begin
                 count = 0;
