@@ -57,7 +57,8 @@ def run_osc():
     if 4.8e9 in codes:
         band, fine = codes[4.8e9]
         folder = spice.prepare_folder(base / "power", corner)
-        spice.run(folder, decks.core_power_deck(band, fine, 19, stop_ns=6.0), name="power", stop_ns=6.0)
+        spice.run(folder, decks.core_power_deck(band, fine, 19, stop_ns=6.0), name="power", stop_ns=6.0,
+                  retry_step=("0 1p\n", "0 0.97p\n"))
         names = [f"i(vdd_{name})" for name in decks.SUPPLIES_CORE]
         time, data = measure.read_wrdata(folder / "waves.txt", names)
         keep = time >= 3e-9
@@ -149,7 +150,8 @@ BENCHES = {"osc": run_osc, "loop": run_loop, "loop-full": run_loop_full}
 
 def main(argv):
     if argv[:1] == ["swap"] and len(argv) == 2 and argv[1] in ("0", "1", "2", "3", "4"):
-        name, function = "swap", lambda: run_swap(int(argv[1]))
+        level = int(argv[1])
+        name, function = "swap", lambda: run_swap(level)
     elif len(argv) == 1 and argv[0] in BENCHES:
         name, function = argv[0], BENCHES[argv[0]]
     else:
@@ -165,6 +167,9 @@ def main(argv):
         return 1
     print(f"{argv[0].replace('-', '_')}_run_minutes = {(clock.time() - started) / 60:.3f}")
     print(f"{argv[0].replace('-', '_')}_strong_shunt_runs = {len(spice.FALLBACKS)}")
+    print(f"{argv[0].replace('-', '_')}_step_retries = {len(spice.RETRIES)}")
+    for deck in spice.RETRIES:
+        note(f"rerun with a 0.97 ps largest step after a mid-run abort: {deck}")
     for deck in spice.FALLBACKS:
         note(f"operating point with the 100 Mohm shunt: {deck}")
     for failure in failures:

@@ -224,7 +224,7 @@ wrdata waves.txt v(clk) v(out)
 .endc
 .end
 """
-        spice.run(folder, deck, name="divider", stop_ns=10.5)
+        spice.run(folder, deck, name="divider", stop_ns=10.5, retry_step=("0 1p\n", "0 0.97p\n"))
         time, data = measure.read_wrdata(folder / "waves.txt", ["v(clk)", "v(out)"])
         clock_edges = measure.crossings(time, data["v(clk)"], self.vdd / 2)
         out_edges = measure.crossings(time, data["v(out)"], self.vdd / 2)
@@ -346,7 +346,7 @@ wrdata waves.txt v(code)
 
         stop = first_reference + span
         text = spice.run(folder, self.model_deck(swap, delay, stop, library), name="settling",
-                         stop_ns=stop * 1e9)
+                         stop_ns=stop * 1e9, retry_step=(f"0 {self.max_step}\n", "0 0.97p\n"))
         reference, divider = edges_from_log(text)
         lock = measure.lock_time(reference, divider, WINDOW, start=first_reference, hold_cycles=HOLD_CYCLES)
         holding = measure.hold(reference, divider, HOLD_CYCLES)
@@ -447,7 +447,7 @@ wrdata waves.txt {vectors}
         first_estimate = release + 10 * period + 0.4e-9 + REF_PERIOD
         stop = first_estimate + phase_error * period + span
         spice.run(folder, self.transistor_deck(stop, library, release, save), name=name,
-                  stop_ns=stop * 1e9)
+                  stop_ns=stop * 1e9, retry_step=(f"0 {self.max_step}\n", "0 0.97p\n"))
         time, data = measure.read_wrdata(folder / "waves.txt", save)
         reference = measure.crossings(time, data["v(ref_in)"], self.vdd / 2)
         if reference.size == 0:

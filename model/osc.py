@@ -52,7 +52,7 @@ class Oscillator:
             cells = (folder / "cells.sp").read_text()
             (folder / "cells.sp").write_text(decks.with_mismatch(cells))
         deck = decks.osc_deck(band, fine, stop_ns, step_ps=2.0, seed=seed)
-        spice.run(folder, deck, name="osc", stop_ns=stop_ns)
+        spice.run(folder, deck, name="osc", stop_ns=stop_ns, retry_step=("0 2.0p\n", "0 1.94p\n"))
         time, data = measure.read_wrdata(folder / "waves.txt", [f"v({name})" for name in OUTPUTS])
         keep = time >= settle_ns * 1e-9
         return time[keep], {key: value[keep] for key, value in data.items()}

@@ -26,6 +26,8 @@ OP_FAILURE = "Transient op failed"
 WEAK_SHUNT = "rshunt=1e9"
 STRONG_SHUNT = "rshunt=1e8"
 FALLBACKS = []
+MID_RUN_ABORT = "'doAnalyses: TRAN:'"
+RETRIES = []
 
 
 class SimulationError(RuntimeError):
@@ -114,7 +116,7 @@ def prepare_folder(folder, corner=None, header=None, netlist=None, extra_osdi=()
     return folder
 
 
-def run(folder, deck_text, name="deck", stop_ns=None):
+def run(folder, deck_text, name="deck", stop_ns=None, retry_step=None):
     """Run one deck in folder; return the log text.
 
     Fails on a non-zero exit, an error line, or a transient that stopped short:
@@ -138,8 +140,14 @@ def run(folder, deck_text, name="deck", stop_ns=None):
         # self-bias by about 9 mV, so it is used only where the weaker one failed,
         # and every such run is counted and reported.
         FALLBACKS.append(str(deck))
-        return run(folder, deck_text.replace(WEAK_SHUNT, STRONG_SHUNT), name, stop_ns)
+        return run(folder, deck_text.replace(WEAK_SHUNT, STRONG_SHUNT), name, stop_ns, retry_step)
     problem = judge_log(text, result.returncode, stop_ns)
+    if problem and MID_RUN_ABORT in problem and retry_step and retry_step[0] in deck_text:
+        # ngspice can cut a step to 1e-24 s just ahead of a breakpoint and
+        # abort; the same deck with a slightly different largest step moves the
+        # steps off that breakpoint. Each such rerun is counted and reported.
+        RETRIES.append(str(deck))
+        return run(folder, deck_text.replace(*retry_step), name, stop_ns)
     if problem:
         raise SimulationError(f"{deck}: {problem}, see {log}")
     return text
@@ -163,12 +171,12 @@ def judge_log(text, returncode, stop_ns=None):
             for line in ("run simulation(s) aborted", "Error: incomplete or empty netlist",
                          'or no ".plot", ".print", or ".fourier" lines in batch mode;', "no simulations run!"):
                 checked = checked.replace(line, "")
-    if returncode != 0 and checked == text:
-        return f"ngspice exit {returncode}"
-    for pattern in (r"^\s*Error", r"timestep too small", r"doAnalyses: TRAN:", r"simulation\(s\) aborted"):
+    for pattern in (r"doAnalyses: TRAN:", r"^\s*Error", r"timestep too small", r"simulation\(s\) aborted"):
         match = re.search(pattern, checked, re.MULTILINE | re.IGNORECASE)
         if match:
             return f"'{match.group(0).strip()}'"
+    if returncode != 0 and checked == text:
+        return f"ngspice exit {returncode}"
     if stop_ns is not None:
         reached = re.findall(r"^reached_ns\s*=\s*(\S+)", text, re.MULTILINE)
         if not reached or float(reached[-1]) < stop_ns * 0.999:
