@@ -151,7 +151,7 @@ def core_power_deck(band, fine, modulus, stop_ns):
 .include header.sp
 .include cells.sp
 .include {CORE}
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e9 itl4=100
 {supplies(SUPPLIES_CORE)}
 Ven_bias en_bias 0 {{vdd}}
 Ven en 0 pwl(0 0 20p 0 35p {{vdd}})

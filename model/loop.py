@@ -200,7 +200,7 @@ class LoopBench:
         deck = f"""* divider fit
 .include header.sp
 .include cells.sp
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e9 itl4=100
 Vdd vdd 0 {{vdd}}
 Vclk clksrc 0 pulse(0 {{vdd}} 20p 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})
 Rclk clksrc clkin 100
@@ -387,7 +387,7 @@ wrdata waves.txt v(code)
 .include header.sp
 .include cells.sp
 .include {decks.CORE}
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e9 itl4=100
 .save {vectors}
 {supplies}
 Ven_bias en_bias 0 {{vdd}}

@@ -32,7 +32,7 @@ def tuning(folder):
     axes.axhspan(2.8, 4.8, color="tab:green", alpha=0.1, label="2.8 to 4.8 GHz")
     axes.set_xlabel("fine code")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Tuning, 16 bands, transistors ({folder.name})")
+    axes.set_title(f"Tuning at {folder.name}, 16 bands: transistors", fontsize=10)
     axes.legend(loc="upper left")
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -49,7 +49,7 @@ def lock(folder):
     upper.axhline(25, color="tab:red", linewidth=0.8)
     upper.axhline(-25, color="tab:red", linewidth=0.8)
     upper.set_ylabel("divider - reference (ps)")
-    upper.set_title(f"Lock transient, settling run ({folder.name})")
+    upper.set_title(f"Lock transient at {folder.name}: model (behavioural blocks, logic via d_cosim)", fontsize=10)
     upper.grid(alpha=0.3)
     keep = codes["time_s"] >= 0
     lower.plot(codes["time_s"][keep] * 1e9, codes["fine_code"][keep], linewidth=0.8)

@@ -147,6 +147,7 @@ def run(folder, deck_text, name="deck", stop_ns=None, retry_step=None):
         # abort; the same deck with a slightly different largest step moves the
         # steps off that breakpoint. Each such rerun is counted and reported.
         RETRIES.append(str(deck))
+        log.rename(folder / f"{name}.aborted.log")
         return run(folder, deck_text.replace(*retry_step), name, stop_ns)
     if problem:
         raise SimulationError(f"{deck}: {problem}, see {log}")
