@@ -44,6 +44,17 @@ def static_code_sources(band, fine):
 # ------------------------------------------------------------------------------
 # mismatch
 # ------------------------------------------------------------------------------
+SEED_OPTION = re.compile(r"^\s*\.options?\s+seed\s*=.*$", re.IGNORECASE | re.MULTILINE)
+
+
+def without_seed(header):
+    """The corner header less its seed option.
+
+    ngspice keeps the first seed option it reads, so a run's own seed must be
+    the only one.
+    """
+    return SEED_OPTION.sub("", header)
+
 DEVICE = re.compile(r"^(N\S*\s.*?\bnfin\s*=\s*(\d+|\{[^}]+\}))(.*)$", re.IGNORECASE)
 
 

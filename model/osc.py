@@ -51,6 +51,9 @@ class Oscillator:
         if mismatch:
             cells = (folder / "cells.sp").read_text()
             (folder / "cells.sp").write_text(decks.with_mismatch(cells))
+        if seed is not None:
+            header = (folder / "header.sp").read_text()
+            (folder / "header.sp").write_text(decks.without_seed(header))
         deck = decks.osc_deck(band, fine, stop_ns, step_ps=2.0, seed=seed)
         spice.run(folder, deck, name="osc", stop_ns=stop_ns, retry_step=("0 2.0p\n", "0 1.94p\n"))
         time, data = measure.read_wrdata(folder / "waves.txt", [f"v({name})" for name in OUTPUTS])

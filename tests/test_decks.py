@@ -69,3 +69,10 @@ def test_code_for_takes_the_band_with_most_margin():
 def test_code_for_fails_out_of_range():
     with pytest.raises(measure.MeasurementError):
         osc.code_for([(2.6e9, 3.0e9)], 3.5e9)
+
+
+def test_without_seed_leaves_the_run_its_own_seed():
+    header = "* tt\n.include models.pm\n.option seed=1 \n.temp 25\n.OPTIONS SEED = 4\n"
+    result = decks.without_seed(header)
+    assert "seed" not in result.lower()
+    assert ".temp 25" in result and ".include models.pm" in result
