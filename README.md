@@ -40,7 +40,8 @@ specification's.
 
 The table below gives the rows of the specification at the three corners. "osc" is the oscillator
 bench (bench.py osc), "settling" the loop bench's settling run and "transistor" its ten transistor
-cycles (bench.py loop), all from the CI run of `signoff run` on this revision.
+cycles (bench.py loop), all from the CI run of `signoff run` on this revision (commit 1bde4c0; `.ci/run` took 76 minutes
+on eight cores, and its last line was SIGNOFF OPEN, so the revision is not signed off).
 
 | row | figure | tt | ss | ff | limit | run, source |
 |---|---|---|---|---|---|---|
@@ -48,14 +49,18 @@ cycles (bench.py loop), all from the CI run of `signoff run` on this revision.
 | range_high | highest frequency, GHz | 6.883 | 5.458 | 8.655 | at least 4.8 | osc, transistors |
 | band_overlap | least overlap over 2.8 to 4.8 GHz, % | 31.5 | 31.8 | 31.0 | at least 10 | osc, transistors |
 | duty_low, duty_high | duty of the four outputs at 2.8 and 4.8 GHz, % | 50.0 to 50.5 | 51.4 to 52.4 | 48.7 to 49.0 | 47 to 53 | osc, transistors |
-| quadrature | worst spacing error over 20 seeds at 4.8 GHz, degrees | QUAD_TT | QUAD_SS | QUAD_FF | at most 5 | osc, transistors |
-| power | every transistor block at 4.8 GHz, mW | POWER_TT | | | at most 30 | osc, transistors |
+| quadrature | worst spacing error over 20 seeds at 4.8 GHz, degrees | 2.67 | 3.09 | 2.05 | at most 5 | osc, transistors |
+| power | every transistor block at 4.8 GHz, mW | 4.43 | | | at most 30 | osc, transistors |
 | lock_typical, lock | lock time from 0.1 % and 0.3 period error, ns | 112.0 | 112.0 | 164.0 | at most 1000 | settling, model |
 | hold_typical, hold | largest quantizer input difference, last 50 cycles, ps | 9.16 | 9.16 | 9.59 | at most 25 | settling, model |
-| count | division cycles with a wrong count | COUNT_TT | COUNT_SS | COUNT_FF | 0 | transistor, transistors |
-| sign | decisions against a difference over 2 ps | SIGN_TT | SIGN_SS | SIGN_FF | 0 | transistor, transistors |
+| count | division cycles with a wrong count | 0 | 0 | 0 | 0 | transistor, transistors |
+| sign | decisions against a difference over 2 ps | 0 | 0 | 0 | 0 | transistor, transistors |
 
-Power leaves out the logic, whose power will come from the flow's report. The quadrature runs give
+Power leaves out the logic, whose power will come from the flow's report. At tt it splits into
+the ring and band legs 2.79 mW, output buffers 0.75, bias 0.41, fine DAC 0.24, clock buffers 0.19,
+retimer 0.015, interpolator 0.015, divider 0.014 and quantizer 0.001 mW (osc bench, power run,
+transistors). Two runs of the osc bench needed the 100 MΩ shunt for their operating point (tt band
+14 at fine code 0, and the ff power run); the bench names them in its log. The quadrature runs give
 every transistor a threshold offset drawn by ngspice's agauss with fixed seeds 1 to 20 (σ of 15 mV
 over the square root of its fin count), start from the operating point with the ring held, and are
 measured from 6 to 9 ns, after the buffers' self-bias has settled.
@@ -69,13 +74,21 @@ and quantizer with nominal delays. The logic is the product RTL through d_cosim.
 block on transistors and the logic through d_cosim; it starts at the settled fine code in the track
 gear with the reference placed on an interpolator edge, and runs ten reference cycles.
 
+The ten transistor cycles did not start in lock. The largest difference at the quantizer's inputs
+was 304 ps at tt and 137 ps at ss (496 ps at ff), growing from the first cycle, so the ring on
+the whole core runs off the frequency that the oscillator bench's fit gives for the preset code;
+the likely cause is that the fit's oscillator has its clock phases loaded by lumped capacitors
+while the core's clock buffers drive the real divider and retimer. Every decision had the sign of
+its difference and every division the commanded count, but the run does not yet show the
+transistor loop holding lock, which stays open in signoff/pending.
+
 The fits that the loop bench made at each corner are listed below.
 
 | corner | band | fine code for 4.075 GHz | K_DCO, MHz/LSB | divider delay, ps | run time, settling / transistor, min |
 |---|---|---|---|---|---|
-| tt | 5 | 272.4 | 0.474 | 33.8 | 1.8 / TIME_TT |
-| ss | 8 | 456.5 | 0.306 | 48.0 | 2.1 / TIME_SS |
-| ff | 2 | 797.9 | 0.698 | 24.4 | 1.9 / TIME_FF |
+| tt | 5 | 272.4 | 0.474 | 33.8 | 1.8 / 55 (one rerun) |
+| ss | 8 | 456.5 | 0.306 | 48.0 | 2.1 / 55 (one rerun) |
+| ff | 2 | 797.9 | 0.698 | 24.4 | 1.9 / 62 (one rerun, 100 MΩ shunt) |
 
 The block benches below were run once at each corner with `python3 model/spice.py run
 benches/NAME.sp --corner C` (all transistors). They cover review findings R1, R3, R8 and R9.
