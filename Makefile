@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 PYTHON  ?= python3
 CORNER  ?= tt
+# ngspice runs a bench may start at once outside signoff (inside it, one)
+WORKERS ?= 4
 BUILD   := build
 RTL     := $(wildcard rtl/*.sv)
 
@@ -28,26 +30,26 @@ $(BUILD)/model/ring_model.osdi: model/va/ring_model.va
 # the main job: the loop at the typical corner
 # ------------------------------------------------------------------------------
 lock: build
-	QUADCLOCK_CORNER=tt $(PYTHON) model/bench.py loop
-	$(PYTHON) model/plots.py lock $(BUILD)/bench/loop-tt
+	QUADCLOCK_WORKERS=$(WORKERS) QUADCLOCK_CORNER=tt $(PYTHON) benches/bench.py loop
+	$(PYTHON) benches/plots.py lock $(BUILD)/bench/loop-tt
 
 # ------------------------------------------------------------------------------
 # benches outside signoff, at one corner (CORNER=tt|ss|ff)
 # ------------------------------------------------------------------------------
 osc: build
-	QUADCLOCK_CORNER=$(CORNER) $(PYTHON) model/bench.py osc
+	QUADCLOCK_WORKERS=$(WORKERS) QUADCLOCK_CORNER=$(CORNER) $(PYTHON) benches/bench.py osc
 
 loop: build
-	QUADCLOCK_CORNER=$(CORNER) $(PYTHON) model/bench.py loop
+	QUADCLOCK_WORKERS=$(WORKERS) QUADCLOCK_CORNER=$(CORNER) $(PYTHON) benches/bench.py loop
 
 loop-full: build
-	QUADCLOCK_CORNER=tt $(PYTHON) model/bench.py loop-full | tee $(BUILD)/loop-full.log
+	QUADCLOCK_CORNER=tt $(PYTHON) benches/bench.py loop-full | tee $(BUILD)/loop-full.log
 
 # the model loop with one more block on transistors each time, at tt
 swaps: build
 	mkdir -p $(BUILD)
 	for level in 0 1 2 3 4; do \
-	    QUADCLOCK_CORNER=tt $(PYTHON) model/bench.py swap $$level > $(BUILD)/swap$$level.log 2>&1 & \
+	    QUADCLOCK_CORNER=tt $(PYTHON) benches/bench.py swap $$level > $(BUILD)/swap$$level.log 2>&1 & \
 	done; wait
 	grep -H "lock_ns\|hold_ps\|minutes" $(BUILD)/swap?.log
 
@@ -55,11 +57,11 @@ swaps: build
 BLOCK_BENCHES := $(wildcard benches/*.sp)
 blocks:
 	printf '%s\n' $(BLOCK_BENCHES) | xargs -P 2 -I{} sh -c \
-	    '$(PYTHON) model/spice.py run {} --corner $(CORNER) > $(BUILD)/$$(basename {} .sp)-$(CORNER).figures 2>&1 || echo "{} failed"'
+	    '$(PYTHON) benches/spice.py run {} --corner $(CORNER) > $(BUILD)/$$(basename {} .sp)-$(CORNER).figures 2>&1 || echo "{} failed"'
 
 plots:
-	$(PYTHON) model/plots.py tuning $(BUILD)/bench/osc-tt
-	$(PYTHON) model/plots.py lock $(BUILD)/bench/loop-tt
+	$(PYTHON) benches/plots.py tuning $(BUILD)/bench/osc-tt
+	$(PYTHON) benches/plots.py lock $(BUILD)/bench/loop-tt
 
 # ------------------------------------------------------------------------------
 # what CI runs
@@ -73,7 +75,7 @@ rtl-test:
 	bash tests/rtl/run.sh
 
 signoff:
-	signoff run signoff/quadclock.toml
+	env -u QUADCLOCK_WORKERS signoff run signoff/quadclock.toml
 
 pending:
 	@echo "signoff/pending:"

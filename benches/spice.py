@@ -13,6 +13,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -85,6 +86,22 @@ def cells_text(names=None):
             continue
         parts.append(path.read_text())
     return "\n".join(parts)
+
+
+# ------------------------------------------------------------------------------
+# workers
+# ------------------------------------------------------------------------------
+# signoff starts every bench at every corner side by side and counts each as
+# one core, so a bench runs one ngspice at a time unless QUADCLOCK_WORKERS
+# gives it more outside signoff.
+def workers():
+    return max(1, min(int(os.environ.get("QUADCLOCK_WORKERS", "1")), os.cpu_count() or 1))
+
+
+def parallel(function, items):
+    """Run function over items, one ngspice run a worker; any failure is raised."""
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        return list(pool.map(function, items))
 
 
 # ------------------------------------------------------------------------------

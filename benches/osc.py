@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------------------
 # osc.py: oscillator bench, tuning, duty, quadrature and power
 # ------------------------------------------------------------------------------
-import os
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,14 +19,7 @@ OUTPUTS = ("out0", "out90", "out180", "out270")
 SEEDS = range(1, 21)
 
 
-def workers():
-    return max(1, min(int(os.environ.get("QUADCLOCK_WORKERS", "3")), os.cpu_count() or 1))
-
-
-def parallel(function, items):
-    """Run function over items, one ngspice run a worker; any failure is raised."""
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
-        return list(pool.map(function, items))
+parallel = spice.parallel
 
 
 class Oscillator:
