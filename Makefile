@@ -17,9 +17,10 @@ all: build
 # ------------------------------------------------------------------------------
 build: $(BUILD)/logic/quadclock_cosim.so $(BUILD)/model/ring_model.osdi
 
-$(BUILD)/logic/quadclock_cosim.so: rtl/quadclock_cosim.v $(RTL)
+$(BUILD)/logic/quadclock_cosim.so: rtl/quadclock_cosim.v model/blocks/host.v $(RTL)
 	rm -rf $(BUILD)/logic && mkdir -p $(BUILD)/logic
-	cd $(BUILD)/logic && ngspice vlnggen -- $(abspath rtl/quadclock_cosim.v) $(abspath $(RTL)) > vlnggen.log 2>&1
+	cd $(BUILD)/logic && ngspice vlnggen -- --timing $(abspath rtl/quadclock_cosim.v) \
+	    $(abspath model/blocks/host.v) $(abspath $(RTL)) > vlnggen.log 2>&1
 	test -f $@
 
 $(BUILD)/model/ring_model.osdi: model/va/ring_model.va

@@ -1,24 +1,24 @@
 // ------------------------------------------------------------
 // fdc.sv: phase accumulator, divider modulus and interpolator code
 // ------------------------------------------------------------
-module fdc #(
-    parameter int unsigned N_INT        = 16,
-    parameter int unsigned N_FRAC       = 0,
-    parameter int unsigned PHASE_PRESET = 0
-) (
-    input  logic       clk,
-    input  logic       rst,
-    input  logic       d,
-    input  logic [1:0] gear,
-    output logic [4:0] modulus,
-    output logic [5:0] code,
-    output logic       range_error
+module fdc (
+    input  logic        clk,
+    input  logic        rst,
+    input  logic        d,
+    input  logic [5:0]  step,
+    input  logic        open,
+    input  logic        load,
+    input  logic        hold,
+    input  logic [4:0]  n_int,
+    input  logic [19:0] n_frac,
+    input  logic [5:0]  phase_preset,
+    output logic [4:0]  modulus,
+    output logic [5:0]  code,
+    output logic        range_error
 );
 
-    localparam logic [19:0] FRAC       = 20'(N_FRAC);
-    localparam logic [13:0] FRAC_LOW   = FRAC[13:0];
-    localparam int          PHASE_BASE = 64 * int'(N_INT) + int'(FRAC[19:14]);
-    localparam logic [15:0] LFSR_SEED  = 16'hACE1;
+    localparam logic [15:0] LFSR_SEED   = 16'hACE1;
+    localparam logic [4:0]  OPEN_MODULUS = 5'd16;
 
     // ------------------------------------------------------------
     // MASH 1-1 on the low fraction bits
@@ -37,9 +37,12 @@ module fdc #(
     logic signed [1:0]  carry1;
     logic        [14:0] sum2;
     logic signed [2:0]  mash_next;
+    logic               advance;
+
+    assign advance = !load && !open && !hold;
 
     always_comb begin
-        sum1      = $signed({3'b000, acc1}) + $signed({3'b000, FRAC_LOW})
+        sum1      = $signed({3'b000, acc1}) + $signed({3'b000, n_frac[13:0]})
                   + $signed({16'b0, lfsr[0]}) - $signed({16'b0, dither_last});
         carry1    = 2'(sum1 >>> 14);
         sum2      = {1'b0, acc2} + {1'b0, sum1[13:0]};
@@ -55,7 +58,14 @@ module fdc #(
             dither_last <= 1'b0;
             lfsr        <= LFSR_SEED;
             mash        <= '0;
-        end else begin
+        end else if (load) begin
+            acc1        <= '0;
+            acc2        <= '0;
+            carry2_last <= 1'b0;
+            dither_last <= 1'b0;
+            lfsr        <= LFSR_SEED;
+            mash        <= '0;
+        end else if (advance) begin
             acc1        <= sum1[13:0];
             acc2        <= sum2[13:0];
             carry2_last <= sum2[14];
@@ -71,18 +81,17 @@ module fdc #(
     // d is taken here with no synchroniser: the quantizer has already retimed
     // it, and any extra register lengthens the FDC loop past two cycles.
     logic signed [13:0] feedback;
+    logic signed [13:0] base;
     logic signed [13:0] phase;
     logic signed [7:0]  whole;
     logic        [4:0]  modulus_next;
     logic               range_next;
 
     always_comb begin
-        feedback = 14'sd1 <<< gear;
-        if (!d)
-            feedback = -feedback;
-        phase = $signed({8'b0, code}) + 14'(PHASE_BASE) + $signed({{11{mash[2]}}, mash})
-              + feedback;
-        whole = 8'(phase >>> 6);
+        feedback = d ? $signed({8'b0, step}) : -$signed({8'b0, step});
+        base     = $signed({3'b000, n_int, n_frac[19:14]});
+        phase    = $signed({8'b0, code}) + base + $signed({{11{mash[2]}}, mash}) + feedback;
+        whole    = 8'(phase >>> 6);
         range_next = 1'b0;
         if (whole < 8'sd8) begin
             modulus_next = 5'd8;
@@ -97,10 +106,18 @@ module fdc #(
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            modulus     <= 5'(N_INT);
-            code        <= 6'(PHASE_PRESET);
+            modulus     <= OPEN_MODULUS;
+            code        <= '0;
             range_error <= 1'b0;
-        end else begin
+        end else if (load) begin
+            modulus     <= n_int;
+            code        <= phase_preset;
+            range_error <= 1'b0;
+        end else if (open) begin
+            modulus     <= OPEN_MODULUS;
+            code        <= '0;
+            range_error <= 1'b0;
+        end else if (advance) begin
             modulus     <= modulus_next;
             code        <= phase[5:0];
             range_error <= range_next;

@@ -1,20 +1,22 @@
 // ------------------------------------------------------------
 // loop_filter.sv: phase error, proportional-integral fine code
 // ------------------------------------------------------------
-module loop_filter #(
-    parameter int unsigned FINE_PRESET = 32768
-) (
+module loop_filter (
     input  logic               clk,
     input  logic               rst,
     input  logic               d,
     input  logic [1:0]         gear,
     input  logic [11:0]        norm,
     input  logic               hold,
-    input  logic               preset,
+    input  logic               load_integral,
     input  logic [15:0]        preset_fine,
+    input  logic               load_error,
     input  logic signed [15:0] preset_error,
+    input  logic               correct,
+    input  logic signed [15:0] correction,
     output logic [15:0]        fine,
-    output logic signed [15:0] error
+    output logic signed [15:0] error,
+    output logic [15:0]        integral
 );
 
     // ------------------------------------------------------------
@@ -24,9 +26,9 @@ module loop_filter #(
     // norm in Q4.8 the integral step K_I norm e = 2^-8 (norm/256) e LSB is
     // exactly norm*e in these units, and the proportional term
     // K_P norm e = (115/256)(norm/256) e LSB is 115*norm*e.
-    localparam int unsigned K_P_NUM   = 115;
-    localparam int          INTEG_MAX = (1 << 26) - 1;
-    localparam logic [25:0] INTEG_PRESET = {16'(FINE_PRESET), 10'b0};
+    localparam int unsigned K_P_NUM      = 115;
+    localparam int          INTEG_MAX    = (1 << 26) - 1;
+    localparam logic [25:0] INTEG_PRESET = {16'h8000, 10'b0};
 
     logic [25:0] integ;
 
@@ -62,12 +64,15 @@ module loop_filter #(
         else
             error_next = error_sum[15:0];
 
-        integ_sum  = '0;
-        if (preset) begin
-            error_next = preset_error;
+        integ_sum = '0;
+        if (hold || load_error)
+            error_next = load_error ? preset_error : error;
+        if (load_integral) begin
             integ_next = {preset_fine, 10'b0};
-        end else if (hold) begin
-            error_next = error;
+        end else if (correct) begin
+            integ_sum  = $signed({12'b0, integ}) + $signed({{12{correction[15]}}, correction, 10'b0});
+            integ_next = clamp_integ(integ_sum);
+        end else if (hold || load_error) begin
             integ_next = integ;
         end else begin
             error_wide = 38'(error_next);
@@ -92,12 +97,14 @@ module loop_filter #(
         if (rst) begin
             error <= '0;
             integ <= INTEG_PRESET;
-            fine  <= 16'(FINE_PRESET);
+            fine  <= 16'h8000;
         end else begin
             error <= error_next;
             integ <= integ_next;
             fine  <= fine_next;
         end
     end
+
+    assign integral = integ[25:10];
 
 endmodule

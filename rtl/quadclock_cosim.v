@@ -1,63 +1,67 @@
 // ------------------------------------------------------------
-// quadclock_cosim.v: d_cosim wrapper with one vector each way
+// quadclock_cosim.v: d_cosim wrapper with the bus host
 // ------------------------------------------------------------
-// The d_cosim shim maps list position k of a vector to bit (msb - k), so both
-// lists run from the top bit down. The deck generator copies this instance:
-//
-//   Alogic [ck_div_d d_d rst_d]
-//   + [m4 m3 m2 m1 m0 q1 q0 w3 w2 w1 w0
-//   +  t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
-//   +  b5 b4 b3 b2 b1 b0] quadclock_logic_model
-//   .model quadclock_logic_model d_cosim simulation="./quadclock_cosim.so" delay=50p
-//
-// Vectors wider than 32 bits break the shim's (1 << bit) on an int, and a
-// second vector is left out because Verilator may reorder ports.
-module quadclock_cosim #(
-    parameter int unsigned N_INT        = 16,
-    parameter int unsigned N_FRAC       = 0,
-    parameter int unsigned BAND_PRESET  = 8,
-    parameter int unsigned FINE_PRESET  = 32768,
-    parameter int unsigned PHASE_PRESET = 0,
-    parameter int unsigned GEAR_PRESET  = 3,
-    parameter int unsigned NORM         = 256,
-    parameter int unsigned LOCK_WINDOW  = 8
-) (
-    input  logic [2:0]  in_vec,
-    output logic [31:0] out_vec
+// The Verilated library may list its ports in another order than below,
+// so a deck reads the order from the generated header. Each vector
+// is at most 32 bits, because the shim builds its masks as (1 << bit) on
+// an int. The d_cosim shim maps list position k of a vector to bit
+// (msb - k), so a deck lists every vector from its top bit down.
+`timescale 1fs/1fs
+
+module quadclock_cosim (
+    input  logic [3:0]  in_vec,
+    output logic [31:0] out_vec,
+    output logic [7:0]  control_vec
 );
 
+    logic        ck_ref;
+    logic        ck_div;
+    logic        rst;
+    logic        d;
+    logic [4:0]  bus_addr;
+    logic [15:0] bus_wdata;
+    logic        bus_write;
+    logic [15:0] bus_rdata;
     logic [4:0]  modulus;
     logic [5:0]  code;
     logic [14:0] therm;
     logic [5:0]  binary;
+    logic [3:0]  band;
+    logic        bias_en;
+    logic        ring_en;
+    logic        div_rst;
+    logic        lock;
 
-    // band, gear, lock and the range flag stay inside
-    /* verilator lint_off PINCONNECTEMPTY */
-    quadclock_logic #(
-        .N_INT        (N_INT),
-        .N_FRAC       (N_FRAC),
-        .BAND_PRESET  (BAND_PRESET),
-        .FINE_PRESET  (FINE_PRESET),
-        .PHASE_PRESET (PHASE_PRESET),
-        .GEAR_PRESET  (GEAR_PRESET),
-        .NORM         (NORM),
-        .LOCK_WINDOW  (LOCK_WINDOW)
-    ) core (
-        .ck_div      (in_vec[2]),
-        .d           (in_vec[1]),
-        .rst         (in_vec[0]),
-        .hold        (1'b0),
-        .modulus     (modulus),
-        .code        (code),
-        .therm       (therm),
-        .binary      (binary),
-        .band        (),
-        .gear        (),
-        .lock        (),
-        .range_error ()
-    );
-    /* verilator lint_on PINCONNECTEMPTY */
+    assign {ck_ref, ck_div, rst, d} = in_vec;
 
-    assign out_vec = {modulus, code, therm, binary};
+    host bus_host (
+        .ck_ref    (ck_ref),
+        .rst       (rst),
+        .bus_rdata (bus_rdata),
+        .bus_addr  (bus_addr),
+        .bus_wdata (bus_wdata),
+        .bus_write (bus_write));
+
+    quadclock_logic core (
+        .ck_ref    (ck_ref),
+        .ck_div    (ck_div),
+        .rst       (rst),
+        .d         (d),
+        .bus_addr  (bus_addr),
+        .bus_wdata (bus_wdata),
+        .bus_write (bus_write),
+        .bus_rdata (bus_rdata),
+        .modulus   (modulus),
+        .code      (code),
+        .therm     (therm),
+        .binary    (binary),
+        .band      (band),
+        .bias_en   (bias_en),
+        .ring_en   (ring_en),
+        .div_rst   (div_rst),
+        .lock      (lock));
+
+    assign out_vec     = {modulus, code, therm, binary};
+    assign control_vec = {band, bias_en, ring_en, div_rst, lock};
 
 endmodule

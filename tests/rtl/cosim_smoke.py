@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# cosim_smoke.py: builds the d_cosim library and checks its bit mapping
+# cosim_smoke.py: builds the d_cosim library, checks ports and host
 # ------------------------------------------------------------------------------
 import re
 import shutil
@@ -10,34 +10,29 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
+import loop   # noqa: E402
 import spice  # noqa: E402
 
 BUILD = ROOT / "build" / "rtl" / "cosim"
 RUN = ROOT / "build" / "runs" / "rtl-cosim-tt"
 DECK = ROOT / "tests" / "rtl" / "cosim_smoke.sp"
-STOP_NS = 25
+SCRIPT = ROOT / "tests" / "cases" / "host_track.txt"
+SAMPLES = 45
+STOP_NS = 182
+D_BITS = 0x9E3779B97F4A7C15
 
-# presets away from every default, so a -G that is lost shows
-PARAMS = {
-    "N_INT": 15,
-    "N_FRAC": 262144,
-    "PHASE_PRESET": 5,
-    "GEAR_PRESET": 1,
-    "FINE_PRESET": 330 * 64 + 17,
-    "BAND_PRESET": 6,
-    "NORM": 4095,
-}
+# values that the script writes before TRACK
+BAND_SET = 5
+N_INT = 15
+PHASE_SET = 17
+TRACK_STATE = 6
+LOAD_STATE = 11
 
-# ------------------------------------------------------------------------------
-# hand computation
-# ------------------------------------------------------------------------------
-# Fraction 0.25 gives 16 steps a cycle and a zero MASH input, K_FB is 2:
-# phase = code + 15*64 + 16 +- 2, modulus = phase // 64, code = phase % 64.
-# Sample 0 is in reset; d at the six edges is 1 0 1 1 0 0. Moduli 15 and 16
-# set every modulus bit both ways, and the codes do the same for q and w.
-HAND = [(15, 5), (15, 23), (15, 37), (15, 55), (16, 9), (15, 23), (15, 37)]
-PRESET_THERM = 0x001F
-PRESET_BINARY = 10
+OUT_BITS = (["m4", "m3", "m2", "m1", "m0", "q1", "q0", "w3", "w2", "w1", "w0"]
+            + [f"t{index}" for index in range(14, -1, -1)]
+            + [f"b{index}" for index in range(5, -1, -1)])
+CONTROL_BITS = ["band3", "band2", "band1", "band0", "bias_en", "ring_en", "div_rst", "lock"]
+VECTORS = {"out_vec": OUT_BITS, "control_vec": CONTROL_BITS}
 
 results = []
 
@@ -47,23 +42,16 @@ def check(name, ok, detail=""):
     print(f"PASS {name}" if ok else f"FAIL {name}: {detail}")
 
 
-def fields(word):
-    return {
-        "modulus": word >> 27,
-        "code": (word >> 21) & 0x3F,
-        "therm": (word >> 6) & 0x7FFF,
-        "binary": word & 0x3F,
-    }
+def sources():
+    return ([ROOT / "rtl" / "quadclock_cosim.v", ROOT / "model" / "blocks" / "host.v"]
+            + sorted((ROOT / "rtl").glob("*.sv")))
 
 
 def build():
     if BUILD.exists():
         shutil.rmtree(BUILD)
     BUILD.mkdir(parents=True)
-    sources = [ROOT / "rtl" / "quadclock_cosim.v"] + sorted((ROOT / "rtl").glob("*.sv"))
-    command = ["ngspice", "vlnggen", "--"]
-    command += [f"-G{key}={value}" for key, value in PARAMS.items()]
-    command += [str(path) for path in sources]
+    command = ["ngspice", "vlnggen", "--", "--timing"] + [str(path) for path in sources()]
     start = time.monotonic()
     result = subprocess.run(command, cwd=BUILD, capture_output=True, text=True)
     elapsed = time.monotonic() - start
@@ -72,60 +60,132 @@ def build():
     check("vlnggen_builds", result.returncode == 0 and library.exists(),
           f"see {BUILD / 'vlnggen.log'}")
     print(f"compile_s = {elapsed:.1f}")
-    print("build: cd build/rtl/cosim && " + " ".join(command[:2]) + " " +
-          " ".join(command[2:]).replace(str(ROOT) + "/", "../../../"))
     return library if library.exists() else None
 
 
-def cosim_words(library):
+# ------------------------------------------------------------------------------
+# deck, filled in from the library's own port order
+# ------------------------------------------------------------------------------
+def d_points():
+    points = [f"0 {{vdd*{D_BITS & 1}}}"]
+    for k in range(1, 64):
+        at = 2 + 4 * (k - 1)
+        before, after = (D_BITS >> (k - 1)) & 1, (D_BITS >> k) & 1
+        points.append(f"{at}n {{vdd*{before}}} {at + 0.015:.3f}n {{vdd*{after}}}")
+    return " ".join(points)
+
+
+def deck_text(order):
+    # d_cosim takes one output list, the library's vectors one after another
+    digital, analog = [], []
+    for name, msb, lsb in order:
+        bits = VECTORS[name]
+        if msb - lsb + 1 != len(bits):
+            raise spice.SimulationError(f"{name}: {msb - lsb + 1} bits in the library, {len(bits)} expected")
+        digital += [f"{bit}_d" for bit in bits]
+        analog += bits
+    loads = "\n".join(f"Cl_{bit:8s} {bit:8s} 0  1f" for bit in analog)
+    samples = []
+    for k in range(SAMPLES):
+        at = 3.5 + 4 * k
+        samples.append(f"let at = floor({at}e-9 / grid + 0.5)")
+        for name, bits in VECTORS.items():
+            for piece in range(0, len(bits), 16):
+                part = bits[piece:piece + 16]
+                terms = " + ".join(f"(v({bit})[at] gt 0.35) * {1 << (len(part) - 1 - i)}"
+                                   for i, bit in enumerate(part))
+                samples.append(f"let value = {terms}")
+                samples.append(f'echo "{name}_{k}_{piece} = $&value"')
+    text = DECK.read_text()
+    for marker, value in (("@D_POINTS@", d_points()), ("@OUTPUT_VECTORS@", "[" + " ".join(digital) + "]"),
+                          ("@DIGITAL_OUTPUTS@", " ".join(digital)), ("@ANALOG_OUTPUTS@", " ".join(analog)),
+                          ("@LOADS@", loads), ("@STOP_NS@", str(STOP_NS)), ("@SAMPLES@", "\n".join(samples))):
+        text = text.replace(marker, value)
+    return text
+
+
+def cosim_samples(library):
+    try:
+        order = loop.port_order(library, "outputs")
+        print("output vectors in library order: " + " ".join(name for name, _, _ in order))
+        text = deck_text(order)
+    except spice.SimulationError as error:
+        check("library_ports", False, str(error))
+        return None, ""
+    check("library_ports", True)
     spice.prepare_folder(RUN, spice.corners()["tt"])
     shutil.copy(library, RUN / library.name)
+    shutil.copy(SCRIPT, RUN / "host_script.txt")
     start = time.monotonic()
     try:
-        text = spice.run(RUN, DECK.read_text(), name="cosim_smoke", stop_ns=STOP_NS)
+        log = spice.run(RUN, text, name="cosim_smoke", stop_ns=STOP_NS)
     except spice.SimulationError as error:
         check("deck_runs", False, str(error))
-        return None
+        return None, ""
     print(f"deck_s = {time.monotonic() - start:.1f}")
-    found = spice.values(text)
-    words = []
-    for k in range(len(HAND)):
-        high, low = found.get(f"word_high_{k}"), found.get(f"word_low_{k}")
-        if high is None or low is None:
-            check("deck_prints_words", False, f"word {k} missing")
-            return None
-        words.append((int(high) << 16) | int(low))
-    return words
+    found = spice.values(log)
+    samples = []
+    for k in range(SAMPLES):
+        words = []
+        for name, bits in VECTORS.items():
+            word = 0
+            for piece in range(0, len(bits), 16):
+                key = f"{name}_{k}_{piece}"
+                if key not in found:
+                    check("deck_prints_samples", False, f"{key} missing")
+                    return None, log
+                width = len(bits[piece:piece + 16])
+                word = (word << width) | int(found[key])
+            words.append(word)
+        samples.append(tuple(words))
+    return samples, log
 
 
-def icarus_words():
-    vvp = BUILD / "reference.vvp"
-    command = ["iverilog", "-g2012", "-o", str(vvp)]
-    command += [f"-Ptb_cosim_reference.{key}={value}" for key, value in PARAMS.items()]
-    command += [str(ROOT / "tests" / "rtl" / "tb_cosim_reference.sv"), str(ROOT / "rtl" / "quadclock_cosim.v")]
-    command += [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
+def icarus_samples():
+    folder = BUILD / "icarus"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SCRIPT, folder / "host_script.txt")
+    vvp = folder / "reference.vvp"
+    command = ["iverilog", "-g2012", "-o", str(vvp), f"-Ptb_cosim_reference.SAMPLES={SAMPLES}",
+               f"-Ptb_cosim_reference.D_BITS=64'h{D_BITS:016x}",
+               str(ROOT / "tests" / "rtl" / "tb_cosim_reference.sv")] + [str(path) for path in sources()]
     subprocess.run(command, check=True, capture_output=True)
-    text = subprocess.run(["vvp", "-n", str(vvp)], check=True, capture_output=True, text=True).stdout
-    return [int(value) for value in re.findall(r"^word_\d+ = (\d+)", text, re.MULTILINE)]
+    text = subprocess.run(["vvp", "-n", str(vvp)], cwd=folder, check=True, capture_output=True,
+                          text=True).stdout
+    return [(int(out), int(control)) for out, control in
+            re.findall(r"^sample_\d+ = (\d+) (\d+)", text, re.MULTILINE)]
 
 
 def main():
     library = build()
-    words = cosim_words(library) if library else None
-    if words:
-        for k, (word, (modulus, code)) in enumerate(zip(words, HAND)):
-            got = fields(word)
-            check(f"cosim_hand_sample_{k}", got["modulus"] == modulus and got["code"] == code,
-                  f"modulus {got['modulus']} code {got['code']}, expected {modulus} and {code}")
-            print(f"  sample {k}: word {word:08x} modulus {got['modulus']} q {got['code'] >> 4} "
-                  f"w {got['code'] & 15} therm {got['therm']:04x} binary {got['binary']}")
-        preset = fields(words[0])
-        check("cosim_preset_segments", preset["therm"] == PRESET_THERM and preset["binary"] == PRESET_BINARY,
-              f"therm {preset['therm']:04x} binary {preset['binary']}")
-        reference = icarus_words()
-        check("cosim_matches_icarus", reference == words,
-              "ngspice " + " ".join(f"{w:08x}" for w in words)
-              + " against Icarus " + " ".join(f"{w:08x}" for w in reference))
+    samples, log = cosim_samples(library) if library else (None, "")
+    if samples:
+        reference = icarus_samples()
+        mismatched = [k for k, (ours, theirs) in enumerate(zip(samples, reference)) if ours != theirs]
+        check("cosim_matches_icarus", len(reference) == SAMPLES and not mismatched,
+              f"{len(reference)} Icarus samples, differing at {mismatched[:5]}")
+
+        # hand checks: the armed presets, then the TRACK outputs
+        armed = [k for k, (out, control) in enumerate(samples)
+                 if out >> 27 == N_INT and (out >> 21) & 0x3F == PHASE_SET and control & 0x2]
+        check("presets_during_divider_reset", bool(armed), "no sample with the loaded modulus and code")
+        out, control = samples[-1]
+        check("track_controls", control >> 4 == BAND_SET and control & 0xE == 0xC,
+              f"control {control:08b}")
+        for k in (0, SAMPLES - 1):
+            out, control = samples[k]
+            print(f"  sample {k}: modulus {out >> 27} code {(out >> 21) & 0x3F} therm {(out >> 6) & 0x7FFF:04x} "
+                  f"binary {out & 0x3F} band {control >> 4} bias {control >> 3 & 1} ring {control >> 2 & 1} "
+                  f"div_rst {control >> 1 & 1} lock {control & 1}")
+
+        # the host's status lines, in femtoseconds, LOAD then TRACK
+        states = [(int(at), int(value, 16) >> 1 & 0xF)
+                  for at, value in re.findall(r"^host (\d+) status ([0-9a-f]{4})$", log, re.MULTILINE)]
+        order = [state for _, state in states]
+        check("host_status_lines", LOAD_STATE in order and TRACK_STATE in order
+              and order.index(LOAD_STATE) < order.index(TRACK_STATE)
+              and all(10e6 < at < STOP_NS * 1e6 for at, _ in states),
+              f"states {states}")
     passed = sum(results)
     print(f"cosim_smoke: {passed} passed, {len(results) - passed} failed")
     return 0 if passed == len(results) else 1

@@ -26,8 +26,10 @@ module loop_model #(
     logic [4:0] modulus;
     logic [5:0] code;
 
-    fdc #(.N_INT(N_INT), .N_FRAC(N_FRAC), .PHASE_PRESET(0)) dut (
-        .clk (ck_div), .rst (rst), .d (d), .gear (gear),
+    // reset leaves the accumulator at modulus 16 and code 0, the run's start
+    fdc dut (
+        .clk (ck_div), .rst (rst), .d (d), .step (6'd1 << gear), .open (1'b0), .load (1'b0),
+        .hold (1'b0), .n_int (5'(N_INT)), .n_frac (20'(N_FRAC)), .phase_preset (6'd0),
         .modulus (modulus), .code (code), .range_error ());
 
     // ------------------------------------------------------------

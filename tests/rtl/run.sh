@@ -36,14 +36,15 @@ fail_bench() {
 # ------------------------------------------------------------
 # lint and synthesis
 # ------------------------------------------------------------
-if verilator --lint-only -Wall --top-module quadclock_cosim rtl/quadclock_cosim.v rtl/*.sv > "$OUT/lint.log" 2>&1; then
+if verilator --lint-only -Wall --timing --top-module quadclock_cosim rtl/quadclock_cosim.v model/blocks/host.v rtl/*.sv \
+        > "$OUT/lint.log" 2>&1; then
     echo "PASS verilator_lint"
     passed=$((passed + 1))
 else
     fail_bench verilator_lint "see $OUT/lint.log"
 fi
 
-if yosys -p "read_slang rtl/quadclock_cosim.v rtl/*.sv --top quadclock_cosim; synth -top quadclock_cosim; check -assert; select -assert-none t:\$dlatch t:\$_DLATCH_*; stat" \
+if yosys -p "read_slang rtl/*.sv --top quadclock_logic; synth -top quadclock_logic; check -assert; select -assert-none t:\$dlatch t:\$_DLATCH_*; stat" \
         > "$OUT/yosys.log" 2>&1; then
     echo "PASS yosys_synth_no_latch ($(grep -m1 -E '^ +[0-9]+ +cells$' "$OUT/yosys.log" | awk '{print $1}') cells)"
     passed=$((passed + 1))
@@ -60,10 +61,16 @@ declare -A SOURCES=(
     [tb_loop_filter]="rtl/loop_filter.sv"
     [tb_dco_control]="rtl/dco_control.sv"
     [tb_gear_control]="rtl/gear_control.sv"
-    [tb_reset]="rtl/quadclock_cosim.v rtl/fdc.sv rtl/loop_filter.sv rtl/dco_control.sv rtl/gear_control.sv rtl/quadclock_logic.sv"
+    [tb_registers]="rtl/registers.sv"
+    [tb_freq_counter]="rtl/freq_counter.sv rtl/synchroniser.sv"
+    [tb_arithmetic]="rtl/arithmetic.sv"
+    [tb_decision_average]="rtl/decision_average.sv"
+    [tb_track]="tests/rtl/track_unit.sv $(echo rtl/*.sv)"
+    [tb_reset]="$(echo rtl/*.sv)"
 )
 
-for bench in tb_fdc tb_r2 tb_loop_filter tb_dco_control tb_gear_control tb_reset; do
+for bench in tb_fdc tb_r2 tb_loop_filter tb_dco_control tb_gear_control tb_registers tb_freq_counter \
+             tb_arithmetic tb_decision_average tb_track tb_reset; do
     start=$(date +%s.%N)
     rm -f "$OUT/$bench.vvp"
     iverilog -g2012 -I tests/rtl -s "$bench" -o "$OUT/$bench.vvp" "tests/rtl/$bench.sv" ${SOURCES[$bench]} \

@@ -8,22 +8,35 @@ module tb_gear_control;
     logic               clk = 1'b0;
     logic               rst = 1'b0;
     logic               d = 1'b0;
+    logic               run = 1'b1;
     logic signed [15:0] error = '0;
     logic [9:0]         fine_int = 10'd512;
+    logic [7:0]         window = 8'd8;
+    logic               load = 1'b0;
+    logic               raise = 1'b0;
+    logic               freeze = 1'b0;
+    logic [1:0]         value = 2'd0;
+    logic               clear = 1'b0;
     logic [1:0]         gear;
     logic               lock;
+    logic               railed;
 
-    gear_control #(.GEAR_PRESET(0), .LOCK_WINDOW(8)) dut (.*);
+    gear_control dut (.*);
 
-    task automatic tick(input logic value);
-        d = value;
+    task automatic tick(input logic decision);
+        d = decision;
         #1 clk = 1'b1;
         #1 clk = 1'b0;
     endtask
 
-    task automatic reset();
+    // reset, then start in the given gear
+    task automatic start(input logic [1:0] first_gear);
         #1 rst = 1'b1;
         #1 rst = 1'b0;
+        value = first_gear;
+        load  = 1'b1;
+        tick(1'b0);
+        load = 1'b0;
     endtask
 
     // balanced decisions with no run longer than two
@@ -31,15 +44,13 @@ module tb_gear_control;
         return n[1];
     endfunction
 
-    int  cycles;
-    bit  early;
+    bit early;
 
     initial begin
         // ------------------------------------------------------------
         // widening
         // ------------------------------------------------------------
-        reset();
-        d = 1'b0;
+        start(2'd0);
         for (int n = 0; n < 7; n++)
             tick(1'b1);
         check("no_widen_after_7", gear == 0, $sformatf("gear %0d", gear));
@@ -59,8 +70,7 @@ module tb_gear_control;
         // narrowing
         // ------------------------------------------------------------
         // |sum| of 10 over 32 cycles (21 ones, 11 zeros, runs under 8) keeps the gear
-        reset();
-        dut.gear = 2'd3;
+        start(2'd3);
         for (int n = 0; n < 32; n++)
             tick((n % 3) != 2 || n >= 31);
         check("no_narrow_at_sum_10", gear == 3, $sformatf("gear %0d", gear));
@@ -78,9 +88,31 @@ module tb_gear_control;
         check("narrow_held_at_0", gear == 0, $sformatf("gear %0d", gear));
 
         // ------------------------------------------------------------
+        // frozen, raised and loaded gears
+        // ------------------------------------------------------------
+        start(2'd1);
+        value  = 2'd1;
+        freeze = 1'b1;
+        for (int n = 0; n < 40; n++)
+            tick(1'b1);
+        check("freeze_holds_against_a_run", gear == 1, $sformatf("gear %0d", gear));
+        for (int n = 0; n < 64; n++)
+            tick(balanced(n));
+        check("freeze_holds_when_balanced", gear == 1, $sformatf("gear %0d", gear));
+        freeze = 1'b0;
+        value  = 2'd0;
+        raise  = 1'b1;
+        tick(1'b0);
+        check("raise_never_narrows", gear == 1, $sformatf("gear %0d", gear));
+        value = 2'd3;
+        tick(1'b0);
+        raise = 1'b0;
+        check("raise_widens", gear == 3, $sformatf("gear %0d", gear));
+
+        // ------------------------------------------------------------
         // lock after 64 cycles in the window
         // ------------------------------------------------------------
-        reset();
+        start(2'd0);
         error = 16'sd30;
         for (int n = 0; n < 10; n++)
             tick(balanced(n));
@@ -95,19 +127,55 @@ module tb_gear_control;
             tick(balanced(n));
         check("lock_holds_in_window", lock == 1'b1, "lost");
 
+        // the window comes from its register
+        start(2'd0);
+        window = 8'd4;
+        error  = 16'sd5;
+        for (int n = 0; n < 100; n++)
+            tick(balanced(n));
+        check("narrow_window_keeps_lock_off", lock == 1'b0, "locked outside a window of 4");
+        error = 16'sd4;
+        for (int n = 0; n < 64; n++)
+            tick(balanced(n));
+        check("narrow_window_locks", lock == 1'b1, "not locked inside a window of 4");
+        window = 8'd8;
+
+        // clear and a stopped loop drop lock
+        clear = 1'b1;
+        tick(1'b0);
+        clear = 1'b0;
+        check("clear_drops_lock", lock == 1'b0, "still locked");
+        for (int n = 0; n < 64; n++)
+            tick(balanced(n));
+        run = 1'b0;
+        tick(1'b0);
+        run = 1'b1;
+        check("stopped_loop_drops_lock", lock == 1'b0, "still locked");
+
         // ------------------------------------------------------------
         // loss of lock, one check for each cause
         // ------------------------------------------------------------
-        // d holding one value for 32 cycles
+        // d holding one value counts only in the widest gear
+        start(2'd0);
+        error = 16'sd0;
+        value = 2'd0;
+        freeze = 1'b1;
+        for (int n = 0; n < 64; n++)
+            tick(balanced(n));
+        for (int n = 0; n < 40; n++)
+            tick(1'b1);
+        check("no_loss_run_40_in_gear_0", lock == 1'b1, "lost on a run below the widest gear");
+        value = 2'd3;
         tick(1'b0);
         for (int n = 0; n < 31; n++)
             tick(1'b1);
-        check("no_loss_run_31", lock == 1'b1, "lost early");
+        check("no_loss_run_31_in_gear_3", lock == 1'b1, "lost early");
         tick(1'b1);
-        check("loss_run_32", lock == 1'b0, "still locked");
+        check("loss_run_32_in_gear_3", lock == 1'b0, "still locked");
+        freeze = 1'b0;
 
         // e outside the window for 64 cycles
-        reset();
+        start(2'd0);
         error = 16'sd0;
         for (int n = 0; n < 64; n++)
             tick(balanced(n));
@@ -121,7 +189,7 @@ module tb_gear_control;
 
         // fine code at either end for 64 cycles with e inside the window
         for (int end_code = 0; end_code < 2; end_code++) begin
-            reset();
+            start(2'd0);
             error = 16'sd2;
             fine_int = 10'd512;
             for (int n = 0; n < 64; n++)
@@ -131,8 +199,8 @@ module tb_gear_control;
                 tick(balanced(n));
             early = lock;
             tick(balanced(63));
-            check($sformatf("loss_fine_at_%0d_after_64", fine_int), early && lock == 1'b0,
-                  $sformatf("lock %0b before and %0b after 64 cycles", early, lock));
+            check($sformatf("loss_fine_at_%0d_after_64", fine_int), early && lock == 1'b0 && railed,
+                  $sformatf("lock %0b before and %0b after 64 cycles, railed %0b", early, lock, railed));
             for (int n = 0; n < 100; n++)
                 tick(balanced(n));
             check($sformatf("no_relock_fine_at_%0d", fine_int), lock == 1'b0, "relocked on a railed code");

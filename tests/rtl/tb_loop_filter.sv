@@ -11,13 +11,17 @@ module tb_loop_filter;
     logic [1:0]         gear = 2'd0;
     logic [11:0]        norm = 12'd256;
     logic               hold = 1'b0;
-    logic               preset = 1'b0;
+    logic               load_integral = 1'b0;
     logic [15:0]        preset_fine = '0;
+    logic               load_error = 1'b0;
     logic signed [15:0] preset_error = '0;
+    logic               correct = 1'b0;
+    logic signed [15:0] correction = '0;
     logic [15:0]        fine;
     logic signed [15:0] error;
+    logic [15:0]        integral;
 
-    loop_filter #(.FINE_PRESET(32768)) dut (.*);
+    loop_filter dut (.*);
 
     task automatic tick(input logic value);
         d = value;
@@ -93,28 +97,57 @@ module tb_loop_filter;
               $sformatf("fine %0d error %0d, held %0d and %0d", fine, error, held_fine, held_error));
         hold = 1'b0;
 
-        // preset loads integ and e
-        preset       = 1'b1;
-        preset_fine  = 16'd64000;
-        preset_error = 16'sd0;
+        // preset loads integ and e; the integral reads back as it was loaded
+        load_integral = 1'b1;
+        load_error    = 1'b1;
+        preset_fine   = 16'd64000;
+        preset_error  = 16'sd0;
         tick(1'b1);
-        preset = 1'b0;
-        check("preset_loads", fine == 64000 && error == 0,
-              $sformatf("fine %0d error %0d", fine, error));
+        load_integral = 1'b0;
+        load_error    = 1'b0;
+        check("preset_loads", fine == 64000 && error == 0 && integral == 64000,
+              $sformatf("fine %0d error %0d integral %0d", fine, error, integral));
+
+        // an error preset alone keeps the integral: 64000 - 115*256*(-10)/1024
+        load_error   = 1'b1;
+        preset_error = -16'sd10;
+        tick(1'b1);
+        load_error = 1'b0;
+        check("error_preset_keeps_integral", integral == 64000 && error == -10 && fine == 64287,
+              $sformatf("fine %0d error %0d integral %0d", fine, error, integral));
+
+        // a correction moves the integral by whole 2^-6 LSB, both ways
+        hold       = 1'b1;
+        correct    = 1'b1;
+        correction = -16'sd1000;
+        tick(1'b1);
+        check("correct_down", integral == 63000 && error == -10,
+              $sformatf("integral %0d error %0d", integral, error));
+        correction = 16'sd2500;
+        tick(1'b0);
+        correct = 1'b0;
+        hold    = 1'b0;
+        check("correct_up", integral == 65500 && error == -10,
+              $sformatf("integral %0d error %0d", integral, error));
 
         // saturation at both ends, no wrap
-        preset      = 1'b1;
-        preset_fine = 16'hffff;
+        load_integral = 1'b1;
+        load_error    = 1'b1;
+        preset_error  = 16'sd0;
+        preset_fine   = 16'hffff;
         tick(1'b0);
-        preset = 1'b0;
+        load_integral = 1'b0;
+        load_error    = 1'b0;
         for (int n = 0; n < 10; n++)
             tick(1'b0);
         check("saturates_high", fine == 16'hffff && dut.integ == 26'h3ffffff,
               $sformatf("fine %0d", fine));
-        preset      = 1'b1;
-        preset_fine = 16'h0000;
+        load_integral = 1'b1;
+        load_error    = 1'b1;
+        preset_fine   = 16'h0000;
         tick(1'b1);
-        preset = 1'b0;
+        load_integral = 1'b0;
+        load_error    = 1'b0;
         for (int n = 0; n < 10; n++)
             tick(1'b1);
         check("saturates_low", fine == 16'h0000 && dut.integ == 0,

@@ -1,83 +1,111 @@
 // ------------------------------------------------------------
-// tb_reset.sv: presets under reset, no unknown bit after it
+// tb_reset.sv: reset values, no unknown output bit after reset
 // ------------------------------------------------------------
-`timescale 1ns/1ps
+`timescale 1ps/1ps
 module tb_reset;
     `include "check.svh"
 
-    localparam int N_INT        = 13;
-    localparam int N_FRAC       = 409600;
-    localparam int BAND_PRESET  = 6;
-    localparam int FINE_PRESET  = 300 * 64 + 17;
-    localparam int PHASE_PRESET = 41;
-    localparam int GEAR_PRESET  = 2;
-
+    logic        ck_ref = 1'b0;
     logic        ck_div = 1'b0;
     logic        rst = 1'b0;
     logic        d = 1'b0;
+    logic [4:0]  bus_addr = 5'h10;
+    logic [15:0] bus_wdata = '0;
+    logic        bus_write = 1'b0;
+    logic [15:0] bus_rdata;
     logic [4:0]  modulus;
     logic [5:0]  code;
     logic [14:0] therm;
     logic [5:0]  binary;
     logic [3:0]  band;
-    logic [1:0]  gear;
+    logic        bias_en;
+    logic        ring_en;
+    logic        div_rst;
     logic        lock;
-    logic        range_error;
-    logic [31:0] out_vec;
 
-    quadclock_logic #(
-        .N_INT (N_INT), .N_FRAC (N_FRAC), .BAND_PRESET (BAND_PRESET), .FINE_PRESET (FINE_PRESET),
-        .PHASE_PRESET (PHASE_PRESET), .GEAR_PRESET (GEAR_PRESET)
-    ) dut (.ck_div (ck_div), .rst (rst), .d (d), .hold (1'b0), .*);
+    quadclock_logic dut (.*);
 
-    quadclock_cosim #(
-        .N_INT (N_INT), .N_FRAC (N_FRAC), .BAND_PRESET (BAND_PRESET), .FINE_PRESET (FINE_PRESET),
-        .PHASE_PRESET (PHASE_PRESET), .GEAR_PRESET (GEAR_PRESET)
-    ) wrapper (.in_vec ({ck_div, d, rst}), .out_vec (out_vec));
+    wire [61:0] outputs = {bus_rdata, modulus, code, therm, binary, band, bias_en, ring_en, div_rst, lock};
 
-    wire [63:0] outputs = {out_vec, modulus, code, therm, binary, band, gear, lock, range_error};
-
-    function automatic int unknown_bits(input logic [63:0] value);
+    function automatic int unknown_bits(input logic [61:0] value);
         int count = 0;
-        for (int i = 0; i < 64; i++)
+        for (int i = 0; i < 62; i++)
             if (value[i] !== 1'b0 && value[i] !== 1'b1)
                 count++;
         return count;
     endfunction
 
-    task automatic check_presets(input string name);
-        check(name, modulus == N_INT && code == PHASE_PRESET && therm == 15'h000f && binary == 6'd44
-                    && band == BAND_PRESET && gear == GEAR_PRESET && lock == 1'b0 && range_error == 1'b0
-                    && out_vec == {modulus, code, therm, binary},
-              $sformatf("modulus %0d code %0d therm %h binary %0d band %0d gear %0d lock %b out_vec %h",
-                        modulus, code, therm, binary, band, gear, lock, out_vec));
+    task automatic check_reset_values(input string name);
+        check(name, modulus == 16 && code == 0 && therm == 15'h00ff && binary == 6'd0 && band == 4'd8
+                    && bias_en == 1'b0 && ring_en == 1'b0 && div_rst == 1'b1 && lock == 1'b0
+                    && bus_rdata == 16'd0,
+              $sformatf("modulus %0d code %0d therm %h binary %0d band %0d bias %b ring %b div_rst %b lock %b rdata %h",
+                        modulus, code, therm, binary, band, bias_en, ring_en, div_rst, lock, bus_rdata));
+    endtask
+
+    // ------------------------------------------------------------
+    // clocks: CK_DIV runs only while the divider is released
+    // ------------------------------------------------------------
+    bit running_clocks = 1'b0;
+
+    always begin
+        #2000 ck_ref = running_clocks ? !ck_ref : 1'b0;
+    end
+
+    always begin
+        #1000;
+        if (running_clocks && ring_en === 1'b1 && div_rst === 1'b0)
+            ck_div = 1'b1;
+        #1900 ck_div = 1'b0;
+        #1000;
+    end
+
+    always @(negedge ck_ref)
+        d <= $urandom % 2;
+
+    task automatic bus(input logic [4:0] address, input logic [15:0] data);
+        @(negedge ck_ref);
+        bus_addr  = address;
+        bus_wdata = data;
+        bus_write = 1'b1;
+        @(negedge ck_ref);
+        bus_write = 1'b0;
+        bus_addr  = 5'h10;
     endtask
 
     int unknowns = 0;
-    int seed = 7;
 
     initial begin
-        #5 rst = 1'b1;
-        #1 check_presets("presets_in_reset");
+        #500 rst = 1'b1;
+        #100 check_reset_values("values_in_reset");
 
-        // clocks and decisions while reset is held change nothing
-        for (int n = 0; n < 8; n++) begin
-            d = n[0];
-            #2 ck_div = 1'b1;
-            #2 ck_div = 1'b0;
-        end
-        check_presets("presets_held_with_clock");
+        // clocks while reset is held change nothing
+        running_clocks = 1'b1;
+        #40000;
+        check_reset_values("values_held_with_clock");
         unknowns += unknown_bits(outputs);
 
-        #1 rst = 1'b0;
-        for (int n = 0; n < 400; n++) begin
-            d = 1'($urandom(seed) % 2);
-            #2 ck_div = 1'b1;
-            #2 ck_div = 1'b0;
-            unknowns += unknown_bits(outputs);
-            if (out_vec != {modulus, code, therm, binary})
-                unknowns += 1000;
-        end
+        @(negedge ck_ref) rst = 1'b0;
+        fork
+            begin
+                repeat (4) @(negedge ck_ref);
+                bus(5'h06, 16'd5);
+                bus(5'h07, 16'h4321);
+                bus(5'h00, 16'h0010);
+                repeat (100) @(negedge ck_ref);
+                bus(5'h03, 16'd4);
+                repeat (100) @(negedge ck_ref);
+                bus(5'h00, 16'h0002);
+                repeat (100) @(negedge ck_ref);
+                bus(5'h00, 16'h0004);
+            end
+            begin
+                for (int n = 0; n < 600; n++) begin
+                    @(posedge ck_ref);
+                    #100 unknowns += unknown_bits(outputs);
+                end
+            end
+        join
         $display("reset_unknowns = %0d", unknowns);
         check("no_unknown_after_reset", unknowns == 0, $sformatf("%0d unknown output bits", unknowns));
         finish_checks("tb_reset");

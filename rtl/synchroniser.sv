@@ -1,0 +1,25 @@
+// ------------------------------------------------------------
+// synchroniser.sv: two-flop synchroniser for levels and toggles
+// ------------------------------------------------------------
+module synchroniser #(
+    parameter int WIDTH = 1
+) (
+    input  logic             clk,
+    input  logic             rst,
+    input  logic [WIDTH-1:0] source,
+    output logic [WIDTH-1:0] synced
+);
+
+    logic [WIDTH-1:0] first;
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            first  <= '0;
+            synced <= '0;
+        end else begin
+            first  <= source;
+            synced <= first;
+        end
+    end
+
+endmodule

@@ -48,15 +48,233 @@ input enters its block through an inverter of its own.
 
 ## 4. Logic
 
-The loop logic is SystemVerilog (rtl/), clocked by CK_DIV, with an asynchronous reset that loads
-its presets. Its modules are listed below.
+The loop logic is synthesisable SystemVerilog in rtl/, with quadclock_logic as its top. It runs in
+two clock domains. CK_REF, the reference buffered by the quantizer, clocks the register bus, the
+sequencer and the frequency counter's sampling side. CK_DIV, the buffered X0 of the retimer, clocks
+the phase accumulator, the loop filter, the DAC codes and the gears. CK_DIV stops while the divider
+is held in reset and runs at a sixteenth of the ring during the searches. Everything is set through
+the register bus, and no parameter is left on the top.
 
-| module | function |
+### 4.1 Ports
+
+The ports of quadclock_logic are listed below.
+
+| port | direction | width | clock | function |
+|---|---|---|---|---|
+| ck_ref | in | 1 | | reference clock from the quantizer (clk_ref) |
+| ck_div | in | 1 | | CK_DIV, the buffered X0 |
+| rst | in | 1 | async | chip reset, active high, released in each domain by its own synchroniser |
+| d | in | 1 | ck_div | quantizer decision, retimed on the falling REF edge, taken with no synchroniser |
+| bus_addr | in | 5 | ck_ref | register address |
+| bus_wdata | in | 16 | ck_ref | write data |
+| bus_write | in | 1 | ck_ref | write strobe, one cycle |
+| bus_rdata | out | 16 | ck_ref | read data of the address of the previous cycle |
+| modulus | out | 5 | ck_div | divider modulus m4..m0 |
+| code | out | 6 | ck_div | interpolator code {q1, q0, w3, w2, w1, w0} |
+| therm | out | 15 | ck_div | fine DAC thermometer cells t14..t0, from flops |
+| binary | out | 6 | ck_div | fine DAC binary cells b5..b0, from flops |
+| band | out | 4 | ck_ref | band switch band3..band0 |
+| bias_en | out | 1 | ck_ref | bias enable (core pin en_bias) |
+| ring_en | out | 1 | ck_ref | ring enable (core pin en) |
+| div_rst | out | 1 | ck_ref | divider and retimer reset (core pin rst), released on a REF edge |
+| lock | out | 1 | ck_ref | lock flag, also STATUS[0] |
+
+Lock rises one synchroniser after the CK_DIV domain declares it and falls at once when that
+domain loses it, so the flag clears even with the reference stopped.
+
+### 4.2 Modules
+
+The modules are listed below, one a file.
+
+| module | clock | function |
+|---|---|---|
+| quadclock_logic | both | top, wiring of the two domains |
+| registers | CK_REF | register bus, settings, commands and read-back |
+| sequencer | CK_REF | start-up, band and fine search, acquisition, gain trim, track, standby, wake, sleep |
+| decision_average | CK_REF | weighted sum of D between rising edges of D, for the trim and the wake |
+| arithmetic | CK_REF | serial multiply, divide and scale, two bits a cycle |
+| ref_link | CK_REF | command record and its handshake, read-back copies, synchronisers of D and lock |
+| freq_counter | both | divider pulses over 128 REF cycles, Gray-coded counter on CK_DIV |
+| loop_control | CK_DIV | command capture, open, armed and running modes, wake search, read-back shadow |
+| fdc | CK_DIV | phase accumulator in steps of T/64, MASH 1-1 with LSB dither, ±K_FB from D, modulus and code |
+| loop_filter | CK_DIV | phase error, proportional-integral filter (K_P 0.45, K_I 2^-8 at 0.4 MHz/LSB), NORM, hold, preset and correction |
+| dco_control | CK_DIV | fine code offset, first-order dither of the six fraction bits, thermometer decoder |
+| gear_control | CK_DIV | gear from the FDC's state, lock and its loss |
+| synchroniser, reset_synchroniser | any | two-flop synchroniser, and reset with synchronous release |
+
+The co-simulation wrapper rtl/quadclock_cosim.v holds the logic and the bus host
+(model/blocks/host.v) in one library, with the input vector {ck_ref, ck_div, rst, d} and the
+output vectors out_vec {modulus, code, therm, binary} and control_vec {band, bias_en, ring_en,
+div_rst, lock}. The library is built with `ngspice vlnggen -- --timing rtl/quadclock_cosim.v
+model/blocks/host.v rtl/*.sv`. d_cosim takes a single output list, so a deck lists both vectors in
+the order of the generated header. The host reads host_script.txt from the run folder, with one
+command a line (`<ref_cycle> W <addr> <data>` or `<ref_cycle> R <addr>`, hexadecimal address and
+data, `#` for a comment), where cycle 0 is the first REF cycle in which the logic takes a write.
+It prints `host <time_fs> read <addr> <data>` for each read and `host <time_fs> status <hex>` each
+time STATUS changes, and stops on a line it cannot read with `host: bad script line`.
+
+### 4.3 Clock-domain crossings
+
+The two clocks are asynchronous, and every path between them is one of the crossings below, so
+they can be constrained as asynchronous clock groups.
+
+| crossing | direction | method |
+|---|---|---|
+| command record (ratio, presets, settings) | CK_REF to CK_DIV | held still from a request toggle until its acknowledge returns, captured on the edge after the toggle's two-flop synchroniser |
+| read-back shadow | CK_DIV to CK_REF | the same handshake in the other direction, refreshed about every six REF cycles while CK_DIV runs |
+| frequency count | CK_DIV to CK_REF | 10-bit Gray counter, two-flop synchroniser |
+| D and lock | CK_DIV to CK_REF | two-flop synchronisers; D changes on the falling REF edge, so each value is seen exactly once |
+| div_rst | CK_REF to CK_DIV | clears the running flag asynchronously; its release comes a whole division cycle before the next CK_DIV edge |
+
+The first CK_DIV edge after a divider release carries a decision taken while the divider was
+stopped, so the CK_DIV domain only waits on it and runs the loop from the second edge. During the
+searches CK_DIV runs at a sixteenth of the ring, up to about 540 MHz on the top band at ff. Only
+the frequency counter, the command capture and the DAC code flops then change, while the
+accumulator, filter and gear registers hold their values. A ratio
+written through the bus reaches the accumulator as one record, so the integer and the fraction
+change together at a division-cycle boundary.
+
+### 4.4 Register map
+
+The registers are 16 bits wide and sit in the CK_REF domain. Fields not listed read as zero, and
+unmapped addresses read as zero.
+
+| address | name | bits | reset | access | function |
+|---|---|---|---|---|---|
+| 0x00 | CMD | 0 | 0 | W1S | START: cold start from bias to track |
+| | | 1 | 0 | W1S | STANDBY, taken in state TRACK |
+| | | 2 | 0 | W1S | WAKE, taken in states STANDBY and SLEEP |
+| | | 3 | 0 | W1S | SLEEP |
+| | | 4 | 0 | W1S | TRACK: close the loop at once from the *_SET registers |
+| 0x01 | N_INT | 4:0 | 16 | RW | integer part of the ratio |
+| 0x02 | N_FRAC_LO | 15:0 | 0 | RW | fraction bits 15:0 of 20 |
+| 0x03 | N_FRAC_HI | 3:0 | 0 | RW | fraction bits 19:16; the write applies N_INT and the whole fraction |
+| 0x04 | SEARCH | 9:0 | 171 | RW | fine code during the band search |
+| 0x05 | OVERRIDE | 0 | 0 | RW | band from BAND_SET |
+| | | 1 | 0 | RW | fine code from FINE_SET |
+| | | 2 | 0 | RW | gear frozen at GEAR_SET |
+| | | 3 | 0 | RW | gain from NORM_SET |
+| | | 4 | 0 | RW | filter held |
+| 0x06 | BAND_SET | 3:0 | 8 | RW | band for override and TRACK |
+| 0x07 | FINE_SET | 15:0 | 0x8000 | RW | fine code, 10 integer and 6 fraction bits, for override and TRACK |
+| 0x08 | GEAR_SET | 1:0 | 3 | RW | gear for override and TRACK (K_FB = 2^gear steps of T/64) |
+| 0x09 | NORM_SET | 11:0 | 256 | RW | gain normaliser in Q4.8 for override and TRACK |
+| 0x0A | PHASE_SET | 5:0 | 0 | RW | interpolator code loaded by TRACK |
+| 0x0B | ERROR_SET | 15:0 | 0 | RW | signed phase error loaded by TRACK, steps of T/64 |
+| 0x0C | WINDOW | 7:0 | 8 | RW | lock window of the phase error, steps of T/64 |
+| 0x10 | STATUS | 0 | 0 | R | lock |
+| | | 4:1 | 0 | R | sequencer state, encoded in section 4.5 |
+| | | 5 | 0 | R | band error: no band reaches the target |
+| | | 6 | 0 | R | gain error: K_DCO outside the trim range |
+| | | 7 | 0 | R | a modulus left 8 to 31 since the loop was last armed |
+| 0x11 | BAND | 3:0 | 8 | R | band in use |
+| 0x12 | FINE | 9:0 | 512 | R | fine code in use, integer part, with the proportional term and any trim offset |
+| 0x13 | KDCO | 15:0 | 0 | R | K_DCO from the last gain trim, kHz per LSB |
+| 0x14 | NORM | 11:0 | 256 | R | gain normaliser in use |
+| 0x15 | COUNT | 15:0 | 0 | R | last frequency count, divider pulses at modulus 16 over 128 REF cycles |
+| 0x16 | GEAR | 1:0 | 3 | R | gear in use |
+| 0x17 | PHASE | 5:0 | 0 | R | interpolator code |
+| 0x18 | ERROR | 15:0 | 0 | R | signed phase error, steps of T/64 |
+| 0x19 | FINE_FULL | 15:0 | 0x8000 | R | integrator, 10 integer and 6 fraction bits, as FINE_SET |
+
+CMD bits take effect on the cycle after the write and read as zero. BAND, FINE_FULL, GEAR, NORM,
+PHASE and ERROR written back to the *_SET registers before CMD.TRACK restart the loop from the
+same state, with the MASH, its dither and the DAC dither restarted, so two runs started this way
+from the same values and ratio run the same logic sequence. The overrides act in every state.
+At the target the frequency count is 8 N, so a count of 130 means about 4.06 GHz.
+
+### 4.5 Sequencer states
+
+The sequencer reports its state in STATUS[4:1] with the codes below.
+
+| code | state | what happens |
+|---|---|---|
+| 0 | IDLE | after reset: bias, ring and divider off, divider in reset |
+| 1 | BIAS | bias enabled, waiting for it to settle |
+| 2 | BAND | ring and divider running at modulus 16, binary search over the bands at the SEARCH code |
+| 3 | FINE | binary search over the four thermometer bits and the top two binary bits |
+| 4 | ACQUIRE | loop armed, divider reset and released on a REF edge, loop running from the widest gear |
+| 5 | TRIM | filter held, gear frozen, fine code stepped by +4 and -4 LSB, K_DCO and NORM computed |
+| 6 | TRACK | loop closed, lock flag shown, writes followed |
+| 7 | STANDBY | divider stopped, ring, bias and DAC running at the kept codes |
+| 8 | WAKE | divider released, phase search, averaging of D, integrator preset |
+| 9 | SLEEP | ring and divider stopped, bias kept |
+| 10 | HALT | a calibration could not succeed: loop open at modulus 16 at the nearest band, error flag set |
+| 11 | LOAD | TRACK command: the loop is armed from the *_SET registers and the divider released |
+
+Each step of the band and fine searches sends the search code to the CK_DIV domain, waits 10 REF
+cycles and counts for 128. A band is kept when its count is at most 8 N, and so is a fine bit. A
+band error is set when the fine search ends at code 0 or 1008 and the last count misses the target
+by more than two counts, when the loop does not lock within 2048 REF cycles of its release, or when
+CK_DIV does not answer a command within 64 REF cycles.
+
+The gain trim starts in gear 0 with the filter held at the code the loop acquired. It measures the
+weighted sum of D, each decision counting K_FB of the gear in use, from one rising edge of D to
+the first rising edge after 512 REF cycles (256 in a wider gear), first at +4 and then at -4 LSB.
+Both ends of such a window lie within K_FB plus the drift of the balance point, so each slope is
+good to about 30 kHz. When D shows no rising edge for 64 cycles, the step has left the gear's range
+and the trim starts again one gear wider, up to gear 2. K_DCO in kHz/LSB is the difference of the
+two slopes times 15625/2^17, and NORM is 858993 divided by that difference, which is 256 times
+0.4 MHz over K_DCO. A K_DCO outside 0.19 to 1.40 MHz/LSB sets the gain error, so the trim range of
+0.2 to 1.3 MHz/LSB passes with the trim's own 3 % error.
+
+### 4.6 Modes and timing
+
+The timing budgets of the modes are listed below, in REF cycles of 4 ns. Counts that follow the
+loop's own settling are given as typical values and limits.
+
+| mode | sequence | budget |
+|---|---|---|
+| cold start (START) | bias 250, band search 4 steps of about 140, fine search 6 steps of about 146, arm and release about 12, acquisition until lock (limit 2048), trim about 1100 in gear 0, lock flag 64 in-window cycles | about 13 µs, against 20 µs |
+| track | writes followed with a code step fed forward, lock kept | |
+| write while locked (N_FRAC_HI) | the code step dR NORM 2500/2^30 LSB is computed and sent with the ratio about 25 cycles after the write; the gear is raised to cover the step | applied within about 0.1 µs |
+| write beyond the fine range | a predicted code outside 8 to 1015 clears lock and reruns the band search, fine search, acquisition and trim | about 12 µs |
+| standby (STANDBY) | loop armed for the wake, divider held in reset, codes kept | about 10 cycles |
+| wake from standby (WAKE) | release, six search decisions of 32 down to 1 steps on top of the widest gear's feedback, average of D in gear 3 over at least 64 cycles, integrator preset by -S NORM 2500/(1024 M) in steps of 2^-6 LSB, loop closed in the 2^-4 gear, lock flag after 64 in-window cycles | about 200 cycles (0.8 µs), against 1 µs |
+| sleep (SLEEP) | loop opened, ring and divider stopped, bias kept | about 10 cycles |
+| wake from sleep (WAKE) | ring started, fine search in the kept band, acquisition, no trim | about 1200 cycles (4.5 µs) |
+| TRACK command | bias and ring enabled, divider released, loop armed from the *_SET registers, divider reset for 2 cycles and released | state 6 about 11 cycles after the write |
+
+Gears are chosen by the FDC's state in every mode. The loop widens one gear when D holds one value
+for 8 cycles and narrows one gear after 32 cycles with |ΣD| of 8 or less. Lock is declared after
+64 consecutive cycles with the phase error inside WINDOW, and cleared when D holds one sign for 32
+cycles in the widest gear, when the phase error stays outside WINDOW for 64 cycles, or when the
+fine code stays at either end for 64 cycles. A loss on a fine code at either end reruns the
+calibration from the band search when no override is set. A write's code step is fed forward
+because otherwise its phase error leaves the window for longer than 64 cycles at steps above about
+1.5 MHz, and lock would clear on a legal write.
+
+### 4.7 Logic bench
+
+The logic bench (`python3 benches/logic.py`) builds tests/logic with Verilator and closes the
+loops around a behavioural core in SystemVerilog. The core's ring runs in the phase domain from the
+tuning table of its corner (tests/cases/tuning_<corner>.txt, written by benches/tuning_tables.py
+from the osc bench's figures), with a 30 MHz rail pole, a bias that settles with a 150 ns time
+constant, K_DCO scaling and drift. Its divider reads the modulus two periods after its edge and
+gives a pulse of half its cycle, the interpolator places its edge code/64 of a period after X0
+with the code latched at X5, and the quantizer samples that edge at the REF edge and retimes D on
+the falling one. Each case writes SEARCH as 1023 (S - B)/(2 S), with S the fine span and B the
+band step averaged over bands 4 to 11 of its table, which centres a target between the ends of
+the fine range. The bench then runs the Icarus reset test (tests/rtl/tb_reset.sv). It prints
+failures, cases, reset_unknowns and logic_run_minutes. Its cases are listed below.
+
+| case | checks |
 |---|---|
-| fdc | phase accumulator in steps of T/64, MASH 1-1 with LSB dither on the 20-bit fraction, ±K_FB from D with no synchroniser, modulus and code out |
-| loop_filter | phase error, proportional-integral filter (K_P 0.45, K_I 2^-8 at 0.4 MHz/LSB), gain normalisation, hold and preset |
-| dco_control | first-order delta-sigma on the six fraction bits, thermometer decoder |
-| gear_control | gear from the FDC's state, lock after 64 cycles in the window, loss of lock on a run of 32 equal decisions, 64 cycles outside the window or 64 cycles at a fine-code end |
+| startup_lock | lock within 20 µs of START, STATUS, frequency within 100 ppm, lock held, KDCO within 3 % |
+| band_search_tt, _ss, _ff | targets from 2.8 to 4.8 GHz in 80 MHz steps, each with no band error, a band that brackets the target at its search point within a count, at least 20 MHz to either end of the fine range, and a fine code within a count and 8 LSB |
+| gain_trim | K_DCO of 0.2, 0.4, 0.8 and 1.3 MHz/LSB read within 3 %, NORM within 3 % |
+| lock_loss_reference | lock falls within 0.6 µs of stopping the reference, relocks when it returns |
+| lock_loss_rail | a drift of 2 MHz/µs saturates the fine code and leaves 10 MHz, lock falls within 1 µs, and the calibration relocks in another band |
+| registers | read-back against the ports and the core, writes and read-back of the settings, band override |
+| writes_3_to_40_mhz | writes of 3, 10, 20 and 40 MHz both ways with no loss of lock, frequency after each |
+| steps_50_mhz | relock in the same band after 50 MHz both ways, frequency |
+| band_change_writes | relock in another band from 3.0 to 4.75 GHz and back, frequency |
+| standby_wake | codes kept in standby, relock within 1 µs of WAKE |
+| standby_wake_drift | drifts of ±12 and ±24 MHz in standby, relock within 1 µs |
+| sleep | ring stopped, wake through the fine search to lock in the same band |
+| band_error | targets above the top and below the bottom end in HALT with the band error, no lock and the loop open at band 15 or 0 |
+| gain_error | K_DCO of 0.1 and 2.0 MHz/LSB end in HALT with the gain error and no lock |
+| track_handover | state read from one run and written back before TRACK: lock, band and NORM kept, frequency |
 
 ## 5. Performance
 
