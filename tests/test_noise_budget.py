@@ -1,0 +1,257 @@
+# ------------------------------------------------------------------------------
+# test_noise_budget.py: oscillator noise terms, integrals and the budget
+# ------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import loop_equations as le  # noqa: E402
+import noise_budget as nb    # noqa: E402
+
+FREQUENCIES = np.geomspace(1e3, 1e9, 25)
+STATES = 12
+SHARES = np.arange(STATES) / STATES
+
+
+def flat(value):
+    return np.full((STATES, FREQUENCIES.size), value)
+
+
+def one_device(node_gain, flicker, white, rail_gain=0.0):
+    terms = nb.empty_terms(FREQUENCIES)
+    nb.add_node_source(terms, node_gain, rail_gain, flicker, white)
+    return terms
+
+
+# ------------------------------------------------------------------------------
+# integrals of known spectra
+# ------------------------------------------------------------------------------
+def test_flat_spectrum_integrates_to_its_area():
+    # -100 dBc/Hz over 10 kHz..100 MHz: phi^2 = 2e-10 (1e8 - 1e4), 0.1414 rad, 5.627 ps at 4 GHz
+    frequencies = np.linspace(1e4, 1e8, 1001)
+    jitter = nb.integrate_jitter(frequencies, np.full(frequencies.size, -100.0), 4e9)
+    assert jitter == pytest.approx(math.sqrt(2e-10 * (1e8 - 1e4)) / (2 * math.pi * 4e9), rel=1e-9)
+    assert jitter == pytest.approx(5.627e-12, rel=1e-3)
+
+
+def test_one_over_f_squared_spectrum():
+    # L = L0 (f0/f)^2 integrates to 2 L0 f0^2 (1/f1 - 1/f2)
+    frequencies = np.geomspace(1e4, 1e8, 20001)
+    spectrum = -90 + 20 * np.log10(1e6 / frequencies)
+    expected = math.sqrt(2 * 1e-9 * 1e12 * (1 / 1e4 - 1 / 1e8)) / (2 * math.pi * 4e9)
+    assert nb.integrate_jitter(frequencies, spectrum, 4e9) == pytest.approx(expected, rel=1e-4)
+
+
+def test_integral_refuses_garbled_spectra():
+    with pytest.raises(nb.BudgetError):
+        nb.integrate_jitter([1e4, 1e5], [-100.0], 4e9)
+    with pytest.raises(nb.BudgetError):
+        nb.integrate_jitter([1e5, 1e4], [-100.0, -100.0], 4e9)
+    with pytest.raises(nb.BudgetError):
+        nb.integrate_jitter([1e4, 1e5], [-100.0, float("nan")], 4e9)
+
+
+# ------------------------------------------------------------------------------
+# oscillator noise from sensitivity and device noise
+# ------------------------------------------------------------------------------
+def test_constant_sensitivity_and_white_noise():
+    # dphi/dt = g i: S_phi = g^2 S_i / (2 pi f)^2
+    g, noise = 3e12, 4e-24
+    terms = one_device(np.full(STATES, g), flat(0.0), flat(noise))
+    value = nb.free_running(terms, FREQUENCIES, 1e6, None)
+    assert value == pytest.approx(g ** 2 * noise / (2 * math.pi * 1e6) ** 2, rel=1e-9)
+
+
+def test_sine_sensitivity_takes_half_the_white_noise_and_no_flicker():
+    # mean of g^2 is g0^2/2; a zero-mean ISF leaves flicker out
+    g0, noise = 3e12, 4e-24
+    sine = g0 * np.sin(2 * math.pi * SHARES)
+    white = nb.free_running(one_device(sine, flat(0.0), flat(noise)), FREQUENCIES, 1e6, None)
+    assert white == pytest.approx(g0 ** 2 / 2 * noise / (2 * math.pi * 1e6) ** 2, rel=1e-9)
+    flicker = np.tile(1e-18 / FREQUENCIES, (STATES, 1))
+    slow = nb.free_running(one_device(sine, flicker, flat(0.0)), FREQUENCIES, 1e4, None)
+    assert slow == pytest.approx(0.0, abs=1e-30)
+
+
+def test_flicker_through_the_mean_sensitivity():
+    g0 = 2e12
+    flicker = np.tile(1e-18 / FREQUENCIES, (STATES, 1))
+    gain = g0 * (1 + np.sin(2 * math.pi * SHARES))
+    value = nb.free_running(one_device(gain, flicker, flat(0.0)), FREQUENCIES, 1e5, None)
+    assert value == pytest.approx(g0 ** 2 * 1e-18 / 1e5 / (2 * math.pi * 1e5) ** 2, rel=1e-6)
+
+
+def test_noise_only_while_a_device_conducts():
+    # a device that is on half the cycle, where g = g_on: (g_on / 2)^2 at dc and g_on^2 / 4 from harmonics
+    g_on, noise = 1e12, 1e-23
+    on = SHARES < 0.5
+    white = np.where(on[:, None], noise, 0.0) * np.ones(FREQUENCIES.size)
+    gain = np.where(on, g_on, -g_on)
+    value = nb.free_running(one_device(gain, flat(0.0), white), FREQUENCIES, 1e6, None)
+    assert value == pytest.approx(g_on ** 2 * noise / 2 / (2 * math.pi * 1e6) ** 2, rel=1e-9)
+
+
+def test_device_between_equally_sensitive_nodes_adds_nothing():
+    g = 5e12
+    alone = g ** 2 * 1e-23 / (2 * math.pi * 1e6) ** 2
+    terms = one_device(np.full(STATES, g), flat(0.0), flat(1e-23), rail_gain=g)
+    assert nb.free_running(terms, FREQUENCIES, 1e6, None) == pytest.approx(0.0, abs=1e-9 * alone)
+    swapped = one_device(np.full(STATES, g), flat(0.0), flat(1e-23), rail_gain=-g)
+    assert nb.free_running(swapped, FREQUENCIES, 1e6, None) == pytest.approx(4 * alone, rel=1e-9)
+
+
+def test_rail_source_passes_the_rail_pole():
+    g, noise, pole = 4e12, 2e-22, 30e6
+    terms = nb.empty_terms(FREQUENCIES)
+    nb.add_rail_source(terms, g, flat(noise))
+    at_pole = nb.free_running(terms, FREQUENCIES, pole, pole)
+    assert at_pole == pytest.approx(g ** 2 * noise / 2 / (2 * math.pi * pole) ** 2, rel=1e-6)
+    below = nb.free_running(terms, FREQUENCIES, 1e5, pole)
+    assert below == pytest.approx(g ** 2 * noise / (2 * math.pi * 1e5) ** 2, rel=1e-4)
+
+
+def test_terms_refuse_garbled_input():
+    with pytest.raises(nb.BudgetError):
+        one_device(np.ones(STATES), flat(0.0)[:, :3], flat(0.0))
+    with pytest.raises(nb.BudgetError):
+        one_device(np.ones(STATES - 1), flat(0.0), flat(0.0))
+    with pytest.raises(nb.BudgetError):
+        one_device(np.ones(STATES), flat(-1.0), flat(0.0))
+    terms = nb.empty_terms(FREQUENCIES)
+    with pytest.raises(nb.BudgetError):
+        nb.free_running(terms, FREQUENCIES, 5e9, None)
+    del terms["ac"]
+    with pytest.raises(nb.BudgetError):
+        nb.free_running(terms, FREQUENCIES, 1e6, None)
+
+
+# ------------------------------------------------------------------------------
+# loop-side sources
+# ------------------------------------------------------------------------------
+def test_quantization_variance():
+    assert nb.quantization_variance(30 / 250e-12) == pytest.approx(1 - 2 / math.pi)
+    # triangle of half-width d: K = 2/d, sigma^2 = d^2/6, so 1 - 2/3
+    assert nb.quantization_variance(2 / 4e-12, math.sqrt(16e-24 / 6)) == pytest.approx(1 / 3)
+    with pytest.raises(nb.BudgetError):
+        nb.quantization_variance(2 / 4e-12, 4e-12)
+
+
+def test_inl_variance_takes_the_worst_window_in_either_order():
+    assert nb.inl_variance(np.zeros(64)) == 0.0
+    spike = np.zeros(64)
+    spike[10] = 1.0
+    assert nb.inl_variance(spike) == pytest.approx(0.1875)
+    wrapped = np.zeros(64)
+    wrapped[63] = 1.0
+    assert nb.inl_variance(wrapped) == pytest.approx(0.1875)
+    first, second = np.zeros(64), np.zeros(64)
+    first[5], first[40] = 0.5, 1.0
+    second[5], second[40] = 1.0, 0.5
+    assert nb.inl_variance(first) == pytest.approx(0.1875)
+    assert nb.inl_variance(second) == pytest.approx(0.1875)
+    alternating = 0.5 * (-1.0) ** np.arange(64)
+    assert nb.inl_variance(alternating) == pytest.approx(0.25)
+    with pytest.raises(nb.BudgetError):
+        nb.inl_variance(np.zeros(63))
+    with pytest.raises(nb.BudgetError):
+        nb.inl_variance(np.full(64, np.nan))
+
+
+# ------------------------------------------------------------------------------
+# the budget
+# ------------------------------------------------------------------------------
+T = 1 / 4e9
+
+
+def sources_with(ring_rate=0.0):
+    groups = {group: nb.empty_terms(FREQUENCIES) for group in nb.OSCILLATOR_GROUPS}
+    groups["ring"]["ac"] += ring_rate
+    return {"frequencies": FREQUENCIES.tolist(),
+            "groups": {name: {key: value.tolist() for key, value in terms.items()}
+                       for name, terms in groups.items()}}
+
+
+def nominal():
+    return le.response(0.4e6, 256, 30 / T, 0, 2, 30e6, 16)
+
+
+def test_ring_white_frequency_noise_through_the_high_pass():
+    rate = 1e5
+    result = nb.jitter(sources_with(rate), nominal(), 30 / T, np.zeros(64), 0.0)
+    offsets = np.geomspace(nb.LOW, nb.HIGH, nb.POINTS)
+    leave = np.abs(le.response(0.4e6, 256, 30 / T, 0, 2, 30e6, 16, frequencies=offsets)
+                   ["transfers"]["oscillator"]) ** 2
+    power = np.trapezoid(leave * rate / (2 * math.pi * offsets) ** 2, offsets)
+    assert result["by_source"]["ring"] == pytest.approx(math.sqrt(power) / (2 * math.pi * 4e9) * 1e12,
+                                                        rel=1e-9)
+    assert result["total_ps"] >= result["by_source"]["ring"]
+
+
+def test_reference_floor_in_band_is_raised_by_the_ratio():
+    result = nb.jitter(sources_with(), nominal(), 30 / T, np.zeros(64), 0.0)
+    spectrum = result["spectrum"]
+    inside = spectrum["by_source"]["reference"][0]
+    assert inside == pytest.approx(-150 + 20 * math.log10(16), abs=0.05)
+
+
+def test_quantization_in_band_level():
+    # S_phi = w0^2 2 var / (K_PQ^2 fref) = (2 pi)^2 2 (1 - 2/pi) / (30^2 fref) inside the band
+    result = nb.jitter(sources_with(), nominal(), 30 / T, np.zeros(64), 0.0)
+    level = result["spectrum"]["by_source"]["fdc_quantization"][0]
+    expected = 10 * math.log10((2 * math.pi) ** 2 * 2 * (1 - 2 / math.pi) / (900 * 250e6) / 2)
+    assert level == pytest.approx(expected, abs=0.05)
+    doubled = nb.jitter(sources_with(), le.response(0.4e6, 256, 60 / T, 0, 2, 30e6, 16),
+                        60 / T, np.zeros(64), 0.0)
+    assert doubled["by_source"]["fdc_quantization"] == pytest.approx(
+        result["by_source"]["fdc_quantization"] / 2, rel=0.15)
+
+
+def test_edge_jitter_and_inl_scale_as_expected():
+    base = nb.jitter(sources_with(), nominal(), 30 / T, np.zeros(64), 100e-15)
+    double = nb.jitter(sources_with(), nominal(), 30 / T, np.zeros(64), 200e-15)
+    assert double["by_source"]["edge_thermal"] == pytest.approx(2 * base["by_source"]["edge_thermal"])
+    spike = np.zeros(64)
+    spike[20] = 1.0
+    inl = nb.jitter(sources_with(), nominal(), 30 / T, spike, 0.0)
+    bigger = nb.jitter(sources_with(), nominal(), 30 / T, 2 * spike, 0.0)
+    assert bigger["by_source"]["interpolator_inl"] == pytest.approx(2 * inl["by_source"]["interpolator_inl"])
+
+
+def test_budget_refuses_missing_or_garbled_input():
+    good = sources_with()
+    with pytest.raises(nb.BudgetError):
+        nb.jitter(good, nominal(), 30 / T, np.zeros(64), None)
+    with pytest.raises(nb.BudgetError):
+        nb.jitter(good, nominal(), 45 / T, np.zeros(64), 0.0)
+    with pytest.raises(nb.BudgetError):
+        nb.jitter(good, nominal(), 30 / T, np.zeros(60), 0.0)
+    missing = sources_with()
+    del missing["groups"]["dac"]
+    with pytest.raises(nb.BudgetError):
+        nb.jitter(missing, nominal(), 30 / T, np.zeros(64), 0.0)
+    loop = dict(nominal())
+    del loop["rail_pole"]
+    with pytest.raises(nb.BudgetError):
+        nb.jitter(good, loop, 30 / T, np.zeros(64), 0.0)
+    short = sources_with()
+    short["frequencies"] = short["frequencies"][5:]
+    with pytest.raises(nb.BudgetError):
+        nb.jitter(short, nominal(), 30 / T, np.zeros(64), 0.0)
+
+
+def test_plot_writes_a_small_png(tmp_path):
+    result = nb.jitter(sources_with(1e5), nominal(), 30 / T, np.zeros(64), 100e-15)
+    path = tmp_path / "noise.png"
+    nb.plot(result, path, "synthetic sources")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert path.stat().st_size < 100_000
+
+
+def test_command_line_refuses_missing_options(tmp_path):
+    with pytest.raises(SystemExit):
+        nb.main(["plot", str(tmp_path / "sources.json"), str(tmp_path / "out.png")])
