@@ -69,7 +69,7 @@ Cw_x    x       vss     {0.15f*wscale}
 * ------------------------------------------------------------
 * Flop q: d = NOT(q OR mo AND p), flop mo: d = q AND modin. Both reset to 0.
 * pb is the programming bit already inverted by the input inverter.
-.subckt divider_cell vdd vss fin pb modin rstn fo mo ya f=1
+.subckt divider_cell vdd vss fin pb modin rstn fo mo f=1
 
 * toggle flop with swallow
 Npa1    xa      fin     pa1     vdd     pmos_rvt nfin={2*f}    $ clocked device next to xa, no charge sharing onto it
@@ -92,6 +92,7 @@ Xmo     vdd vss fin xb rstn mo mob yb divider_back f={f}
 Cw_pa1  pa1     vss     {0.15f*wscale}
 Cw_pa2  pa2     vss     {0.15f*wscale}
 Cw_xa   xa      vss     {0.15f*wscale}
+Cw_ya   ya      vss     {0.15f*wscale}
 Cw_na1  na1     vss     {0.15f*wscale}
 Cw_qb   qb      vss     {0.15f*wscale}
 Cw_pb1  pb1     vss     {0.15f*wscale}
@@ -105,7 +106,7 @@ Cw_yb   yb      vss     {0.15f*wscale}
 * With m4 low it is held at fo = 0, mo = 1, the state the full chain has at the end
 * of a cycle, so a change of m4 at a cycle boundary needs no resynchronisation.
 * Flop q resets to 1, so the first cycle after reset is the same in both ranges.
-.subckt divider_cellx vdd vss fin pb m4 m4b rst rstn fo mo ya f=1
+.subckt divider_cellx vdd vss fin pb m4 m4b rst rstn fo mo f=1
 
 * toggle flop with swallow and hold
 Npa1    xa      fin     pa1     vdd     pmos_rvt nfin={2*f}
@@ -130,6 +131,7 @@ Xmo     vdd vss fin xb rstn mo mob yb divider_back f={f}
 Cw_pa1  pa1     vss     {0.15f*wscale}
 Cw_pa2  pa2     vss     {0.15f*wscale}
 Cw_xa   xa      vss     {0.15f*wscale}
+Cw_ya   ya      vss     {0.15f*wscale}
 Cw_na1  na1     vss     {0.15f*wscale}
 Cw_na2  na2     vss     {0.15f*wscale}
 Cw_qb   qb      vss     {0.15f*wscale}
@@ -162,36 +164,41 @@ Xrs1    vdd vss clk  rstb vdd   rs1  rs1b  divider_dff
 Xrs2    vdd vss clkb rs1  vdd   rstn rsth  divider_dff
 
 * chain
-Xc0     vdd vss clk  m0b mo1  rstn fo0 mo0 ya0 divider_cell f=2    $ toggles at up to 8 GHz
-Xc1     vdd vss fo0  m1b mo2  rstn fo1 mo1 ya1 divider_cell f=2
-Xc2     vdd vss fo1  m2b mo3  rstn fo2 mo2 ya2 divider_cell f=1
-Xc3     vdd vss fo2  m3b m4t m4b rsth rstn fo3 mo3 ya3 divider_cellx f=1
+Xc0     vdd vss clk  m0b mo1  rstn fo0 mo0 divider_cell f=2    $ toggles at the full clock, up to 9.2 GHz
+Xc1     vdd vss fo0  m1b mo2  rstn fo1 mo1 divider_cell f=2
+Xc2     vdd vss fo1  m2b mo3  rstn fo2 mo2 divider_cell f=1
+Xc3     vdd vss fo2  m3b m4t m4b rsth rstn fo3 mo3 divider_cellx f=1
 
 * end of the high time
-* fo3 moves three flops after clk; one flop on fo0 brings it within one clk-to-q
-* of the fo0 edge so that the output flop sees it with a full period to spare.
-* In the short range, fo1 AND ya2 marks the fo1 edge that raises fo2, a stage
-* ahead of fo2 itself: fo2 reached the output flop too late at 6.8 GHz.
-Xf3     vdd vss fo0 fo3 rstn f3 f3b divider_dff
-Nha1    hold    m4t     ha1     vss     nmos_rvt nfin=1
-Nha2    ha1     f3      vss     vss     nmos_rvt nfin=1
-Nhb1    hold    m4b     hb1     vss     nmos_rvt nfin=2
-Nhb2    hb1     fo1     hb2     vss     nmos_rvt nfin=2
-Nhb3    hb2     ya2     vss     vss     nmos_rvt nfin=2
-Nhp1    hp1     m4t     vdd     vdd     pmos_rvt nfin=1
-Nhp2    hp1     f3      vdd     vdd     pmos_rvt nfin=1
-Nhp3    hold    m4b     hp1     vdd     pmos_rvt nfin=1
-Nhp4    hold    fo1     hp1     vdd     pmos_rvt nfin=1
-Nhp5    hold    ya2     hp1     vdd     pmos_rvt nfin=1
+* The pulse ends on the clk edge that closes one low phase of fo0, because no
+* signal of the chain moves while fo0 is low. In the short range that is the first
+* such phase after mo1 falls, five or six periods after out rises. In the long
+* range it is the phase with fo1 low and fo3 high, nine periods before the end.
+Xfo0b   vdd vss fo0     fo0b    divider_inv
+Xfo1b   vdd vss fo1     fo1b    divider_inv
+Xmo1b   vdd vss mo1     mo1b    divider_inv
+Nhn1    hold    fo0b    hn1     vss     nmos_rvt nfin=2    $ three high, falls well inside the fo0 low phase
+Nhn2    hn1     m4b     hn2     vss     nmos_rvt nfin=2
+Nhn3    hn2     mo1b    vss     vss     nmos_rvt nfin=2
+Nhn4    hn1     fo1b    hn3     vss     nmos_rvt nfin=2
+Nhn5    hn3     fo3     vss     vss     nmos_rvt nfin=2
+Nhp1    hold    fo0b    vdd     vdd     pmos_rvt nfin=1
+Nhp2    hp1     m4b     vdd     vdd     pmos_rvt nfin=1
+Nhp3    hp1     mo1b    vdd     vdd     pmos_rvt nfin=1
+Nhp4    hold    fo1b    hp1     vdd     pmos_rvt nfin=1
+Nhp5    hold    fo3     hp1     vdd     pmos_rvt nfin=1
 
-* output flop, d = mo2 OR out AND hold
+* output flop, d = mo2 AND fo1 OR out AND hold
 * mo2 rises two clk periods before the cell 0 swallow, so out leads every read of
-* the modulus bits by three clk edges.
+* the modulus bits by three clk edges. mo2 stays high for a whole fo1 period, six
+* clk periods at modulus 10, so only its first fo1 high phase sets out.
 Npo1    xo      clk     po1     vdd     pmos_rvt nfin=4
 Npo2    po1     mo2     po2     vdd     pmos_rvt nfin=4
+Npo5    po1     fo1     po2     vdd     pmos_rvt nfin=4
 Npo3    po2     outi    vdd     vdd     pmos_rvt nfin=4
 Npo4    po2     hold    vdd     vdd     pmos_rvt nfin=4
-Nno1    xo      mo2     vss     vss     nmos_rvt nfin=2
+Nno1    xo      mo2     no4     vss     nmos_rvt nfin=4    $ doubled for the two-high stack on the critical mo2 path
+Nno4    no4     fo1     vss     vss     nmos_rvt nfin=4
 Nno2    xo      outi    no1     vss     nmos_rvt nfin=2
 Nno3    no1     hold    vss     vss     nmos_rvt nfin=2
 Xout    vdd vss clk xo rstn outi outb yo divider_back f=2
@@ -217,22 +224,20 @@ Cw_mo0  mo0     vss     {0.15f*wscale}
 Cw_mo1  mo1     vss     {0.15f*wscale}
 Cw_mo2  mo2     vss     {0.15f*wscale}
 Cw_mo3  mo3     vss     {0.15f*wscale}
-Cw_f3   f3      vss     {0.15f*wscale}
-Cw_f3b  f3b     vss     {0.15f*wscale}
+Cw_fo0b fo0b    vss     {0.15f*wscale}
+Cw_fo1b fo1b    vss     {0.15f*wscale}
+Cw_mo1b mo1b    vss     {0.15f*wscale}
 Cw_hold hold    vss     {0.15f*wscale}
-Cw_ha1  ha1     vss     {0.15f*wscale}
-Cw_hb1  hb1     vss     {0.15f*wscale}
-Cw_hb2  hb2     vss     {0.15f*wscale}
-Cw_ya0  ya0     vss     {0.15f*wscale}
-Cw_ya1  ya1     vss     {0.15f*wscale}
-Cw_ya2  ya2     vss     {0.15f*wscale}
-Cw_ya3  ya3     vss     {0.15f*wscale}
+Cw_hn1  hn1     vss     {0.15f*wscale}
+Cw_hn2  hn2     vss     {0.15f*wscale}
+Cw_hn3  hn3     vss     {0.15f*wscale}
 Cw_yo   yo      vss     {0.15f*wscale}
 Cw_hp1  hp1     vss     {0.15f*wscale}
 Cw_po1  po1     vss     {0.15f*wscale}
 Cw_po2  po2     vss     {0.15f*wscale}
 Cw_xo   xo      vss     {0.15f*wscale}
 Cw_no1  no1     vss     {0.15f*wscale}
+Cw_no4  no4     vss     {0.15f*wscale}
 Cw_outi outi    vss     {0.15f*wscale}
 Cw_outb outb    vss     {0.15f*wscale}
 .ends divider
