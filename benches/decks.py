@@ -28,16 +28,30 @@ def band_bits(band):
     return [(band >> index) & 1 for index in range(4)]
 
 
+def code_levels(band, fine):
+    """Source name, node and bit of every band and fine input."""
+    thermometer, binary = fine_bits(fine)
+    levels = [(f"Vband{index}", f"band{index}", bit) for index, bit in enumerate(band_bits(band))]
+    levels += [(f"Vt{index}", f"t{index}", bit) for index, bit in enumerate(thermometer)]
+    levels += [(f"Vb{index}", f"b{index}", bit) for index, bit in enumerate(binary)]
+    return levels
+
+
 def static_code_sources(band, fine):
     """DC levels on the band and fine inputs; each block takes them through its own inverter."""
-    thermometer, binary = fine_bits(fine)
+    return "\n".join(f"{name} {node} 0 {{{bit}*vdd}}" for name, node, bit in code_levels(band, fine))
+
+
+def code_sources(band, fine, previous=None):
+    """The band and fine inputs, stepped from a previous code with 20 ps edges after 5 ps."""
+    if previous is None:
+        return static_code_sources(band, fine)
     lines = []
-    for index, bit in enumerate(band_bits(band)):
-        lines.append(f"Vband{index} band{index} 0 {{{bit}*vdd}}")
-    for index, bit in enumerate(thermometer):
-        lines.append(f"Vt{index} t{index} 0 {{{bit}*vdd}}")
-    for index, bit in enumerate(binary):
-        lines.append(f"Vb{index} b{index} 0 {{{bit}*vdd}}")
+    for (name, node, bit), (_, _, before) in zip(code_levels(band, fine), code_levels(*previous)):
+        if bit == before:
+            lines.append(f"{name} {node} 0 {{{bit}*vdd}}")
+        else:
+            lines.append(f"{name} {node} 0 pwl(0 {{{before}*vdd}} 5p {{{before}*vdd}} 25p {{{bit}*vdd}})")
     return "\n".join(lines)
 
 
@@ -95,6 +109,67 @@ def buffer_nodesets(prefix):
 
 
 # ------------------------------------------------------------------------------
+# run state
+# ------------------------------------------------------------------------------
+OUTPUT_NODES = {0: "out0", 2: "out90", 4: "out180", 6: "out270"}
+PHASE_NODES = ("c0", "c45", "c90", "c135", "c180", "c225", "c270", "c315")
+CLOCK_BUFFER_NODES = ("bias", "restore", "amplify", "square")
+OUTPUT_BUFFER_NODES = ("bias", "restore", "drive1", "drive2")
+
+
+def state_nodes():
+    """Every node of the oscillator deck that moves while the ring runs.
+
+    A run started from a recorded state holds these at their recorded values
+    for its operating point; every other node is solved there.
+    """
+    nodes = [f"xosc.p{index}" for index in range(8)] + ["rail"]
+    for index in range(8):
+        nodes += [f"xosc.xcb{index}.{name}" for name in CLOCK_BUFFER_NODES] + [PHASE_NODES[index]]
+        nodes += [f"xosc.xob{index}.{name}" for name in OUTPUT_BUFFER_NODES]
+        nodes.append(OUTPUT_NODES.get(index, f"xosc.dummy{index}"))
+    return nodes
+
+
+def bias_nodes():
+    """The self-biased input node of every buffer, the slowest states of the oscillator."""
+    return [f"xosc.x{kind}{index}.bias" for kind in ("cb", "ob") for index in range(8)]
+
+
+def operating_point(log):
+    """Node voltages of the operating point that ngspice prints before a transient."""
+    if "Initial Transient Solution" not in log:
+        raise ValueError("no operating point in the log")
+    table = log.split("Initial Transient Solution", 1)[1]
+    voltages = {}
+    started = False
+    for line in table.splitlines():
+        fields = line.split()
+        if not started:
+            started = fields[:2] == ["Node", "Voltage"]
+            continue
+        if not fields or fields[0].startswith("-"):
+            if voltages:
+                break
+            continue
+        if len(fields) != 2:
+            break
+        if "#" in fields[0]:
+            continue
+        voltages[fields[0]] = float(fields[1])
+    if not voltages:
+        raise ValueError("an empty operating point table")
+    return voltages
+
+
+def start_lines(held, guessed):
+    """.ic lines that hold the recorded nodes and .nodeset lines for the rest."""
+    lines = [f".ic v({node})={value:.7g}" for node, value in held.items()]
+    lines += [f".nodeset v({node})={value:.7g}" for node, value in guessed.items() if node not in held]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
 # oscillator deck
 # ------------------------------------------------------------------------------
 SUPPLIES_OSC = ("bias", "ring", "dac", "cbuf", "obuf")
@@ -106,11 +181,24 @@ def supplies(names):
 
 
 def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", "out270", "c0"),
-             seed=None, title="oscillator"):
-    """The oscillator alone, its clock buffers loaded like the divider and retimer."""
+             seed=None, title="oscillator", start=None, output_load=False, previous=None):
+    """The oscillator alone, its clock buffers loaded like the divider and retimer.
+
+    With start=(held, guessed) the ring runs from the operating point through
+    those node voltages (see start_lines) instead of starting from its clamp.
+    output_load puts the output buffers' 20 fF on the four used outputs, as on
+    their dummies. previous=(band, fine) steps the code from there (see code_sources).
+    """
     seed_line = f".option seed={seed}" if seed is not None else ""
     currents = " ".join(f"i(Vdd_{name})" for name in SUPPLIES_OSC)
-    vectors = " ".join(f"v({name})" for name in save)
+    vectors = " ".join(f"v({name})" for name in dict.fromkeys(list(save) + ["rail"]))
+    if start is None:
+        enable = "Ven en 0 pwl(0 0 20p 0 35p {vdd})"
+        initial = buffer_nodesets("xosc.")
+    else:
+        enable = "Ven en 0 {vdd}"
+        initial = start_lines(*start)
+    loads = "".join(f"\nCload_{name} {name} 0 20f" for name in OUTPUT_NODES.values()) if output_load else ""
     return f"""* {title}, band {band}, fine {fine}
 .include header.sp
 .include cells.sp
@@ -119,12 +207,12 @@ def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", 
 .options method=trap rshunt=1e9
 {supplies(SUPPLIES_OSC)}
 Ven_bias en_bias 0 {{vdd}}
-Ven en 0 pwl(0 0 20p 0 35p {{vdd}})
-{static_code_sources(band, fine)}
+{enable}
+{code_sources(band, fine, previous)}
 Xosc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf 0 en_bias en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
 + c0 c45 c90 c135 c180 c225 c270 c315 out0 out90 out180 out270 rail pbias quadclock_osc
-{buffer_nodesets("xosc.")}
+{initial}
 * clock phases loaded like the divider and retimer clock pins
 Cc0   c0   0 2f
 Cc45  c45  0 1f
@@ -133,8 +221,8 @@ Cc135 c135 0 1f
 Cc180 c180 0 1f
 Cc225 c225 0 1f
 Cc270 c270 0 1f
-Cc315 c315 0 1f
-.save {vectors} {currents} v(rail)
+Cc315 c315 0 1f{loads}
+.save {vectors} {currents}
 .tran {step_ps}p {stop_ns}n 0 {step_ps}p
 .control
 set wr_singlescale
@@ -142,7 +230,7 @@ set wr_vecnames
 run
 let reached_ns = time[length(time)-1]*1e9
 echo "reached_ns = $&reached_ns"
-wrdata waves.txt {vectors} {currents} v(rail)
+wrdata waves.txt {vectors} {currents}
 .endc
 .end
 """
@@ -151,7 +239,7 @@ wrdata waves.txt {vectors} {currents} v(rail)
 # ------------------------------------------------------------------------------
 # whole core with static logic inputs, for power
 # ------------------------------------------------------------------------------
-def core_power_deck(band, fine, modulus, stop_ns):
+def core_power_deck(band, fine, modulus, stop_ns, step_ps=1.0):
     """Every block running at one code, divider at a fixed modulus, reference on."""
     levels = [f"Vm{index} m{index} 0 {{{(modulus >> index) & 1}*vdd}}" for index in range(5)]
     levels += [f"Vq{index} q{index} 0 0" for index in range(2)]
@@ -183,7 +271,7 @@ Cout270 out270 0 20f
 Cclk_ref clk_ref 0 2f
 Cx0 x0 0 2f
 .save v(out0) v(divout) {currents}
-.tran 1p {stop_ns}n 0 1p
+.tran {step_ps:g}p {stop_ns}n 0 {step_ps:g}p
 .control
 set wr_singlescale
 set wr_vecnames

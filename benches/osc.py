@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # osc.py: oscillator bench, tuning, duty, quadrature and power
 # ------------------------------------------------------------------------------
+import math
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -10,88 +12,386 @@ import measure
 import spice
 
 BANDS = range(16)
-# The buffers' self-bias follows the ring's mean with a 5 ns time constant
-# after the ring starts, so duty and spacing are taken later than frequency.
-TUNE_NS = (3.0, 6.5)
-DUTY_NS = (8.0, 12.0)
-SEED_NS = (6.0, 9.0)
 OUTPUTS = ("out0", "out90", "out180", "out270")
 SEEDS = range(1, 21)
+MODULUS = 19
+STEP_PS = 2.0
+RETRY = ("0 2.0p\n", "0 1.94p\n")
 
+# run lengths, in ring periods where not in ns
+START_NS = 2.5
+RECODE_NS = 0.08
+TUNE_SETTLE = 0.4
+TUNE_MEASURE = 1.15
+SETTLE = 0.5
+MEASURE_SETTLE = 0.25
+NOMINAL_BLOCK = 2
+NOMINAL_BLOCKS = 3
+NOMINAL_MEASURE = 4
+SEED_BLOCK = 1
+SEED_BLOCKS = 2
+SEED_MEASURE = 3
+POWER_START_NS = 1.2
+
+# A run that may be slower than the one it starts from is made this much
+# longer, and half as much again if that was not enough; mismatch moves a
+# seed's frequency by up to 13 % at tt.
+SLOWER = 1.1
+
+# A buffer's self-bias may still be this far from its settled level when
+# duty and spacing are measured; 0.5 mV moves an edge by about 0.1 ps.
+RESIDUAL_LIMIT = 0.5e-3
+DRIFT_FLOOR = 20e-6
+ROUNDS = 3
 
 parallel = spice.parallel
+
+
+# ------------------------------------------------------------------------------
+# measurements
+# ------------------------------------------------------------------------------
+def ring_events(time, data):
+    """Crossings of the four differential ring pairs, eight a period, in time order."""
+    events = []
+    for index in range(4):
+        difference = data[f"v(xosc.p{index})"] - data[f"v(xosc.p{index + 4})"]
+        for direction in ("rise", "fall"):
+            events.append(measure.crossings(time, difference, 0.0, direction))
+    return np.sort(np.concatenate(events))
+
+
+def ring_period(events, after=0.0):
+    """Ring period from crossing times that come eight a period.
+
+    Each crossing is paired with the eighth one after it, so every estimate
+    spans one whole period and the spacing of the phases drops out.
+    """
+    events = np.asarray(events, dtype=float)
+    events = events[events >= after]
+    if events.size < 9:
+        raise measure.MeasurementError(f"only {events.size} ring crossings, nine needed")
+    gaps = np.diff(events)
+    typical = np.median(gaps)
+    if typical <= 0 or np.any(gaps < 0.4 * typical) or np.any(gaps > 1.6 * typical):
+        raise measure.MeasurementError("ring crossings are not evenly spaced")
+    return float(np.mean(events[8:] - events[:-8]))
+
+
+def whole_periods(events, after, count):
+    """Times that bound count whole ring periods, from the first crossing after a time."""
+    events = np.asarray(events, dtype=float)
+    first = int(np.searchsorted(events, after))
+    bounds = events[first::8][:count + 1]
+    if bounds.size < count + 1:
+        raise measure.MeasurementError(f"{max(bounds.size - 1, 0)} whole periods, {count} needed")
+    return bounds
+
+
+def period_means(time, values, bounds):
+    """Mean of each signal between consecutive bounds, one row per interval."""
+    time = np.asarray(time, dtype=float)
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds.size < 2 or bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise measure.MeasurementError("bounds outside the record")
+    rows = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = (time > start) & (time < stop)
+        points = np.concatenate(([start], time[inside], [stop]))
+        row = []
+        for value in values:
+            samples = np.interp(points, time, value)
+            row.append(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points)) / (stop - start))
+        rows.append(row)
+    return np.array(rows)
+
+
+def decay_ratio(first, second, third):
+    """Common ratio of a geometric decay seen in three successive block means.
+
+    first, second, third: one mean per signal. The ratio is fitted over all
+    signals at once, since they settle with one time constant.
+    """
+    early = np.asarray(second, dtype=float) - np.asarray(first, dtype=float)
+    late = np.asarray(third, dtype=float) - np.asarray(second, dtype=float)
+    spread = float(np.sum(early * early))
+    if spread < DRIFT_FLOOR ** 2 * early.size:
+        raise measure.MeasurementError("too little drift to find a time constant")
+    ratio = float(np.sum(early * late)) / spread
+    if not 0.05 < ratio < 0.98:
+        raise measure.MeasurementError(f"drift ratio {ratio:.3f} is not a decay")
+    return ratio
+
+
+def settled_levels(first, second, ratio):
+    """Levels that two successive block means decay towards by the given ratio."""
+    if not 0.0 < ratio < 1.0:
+        raise measure.MeasurementError(f"ratio {ratio} is not a decay")
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    return second + (second - first) * ratio / (1.0 - ratio)
+
+
+def residual(first, second, ratio):
+    """Largest distance of any signal's later block mean from the level it decays towards."""
+    return float(np.max(np.abs(settled_levels(first, second, ratio) - np.asarray(second, dtype=float))))
+
+
+# ------------------------------------------------------------------------------
+# runs
+# ------------------------------------------------------------------------------
+class Start:
+    """A state to run from: held and guessed node voltages, code and frequency."""
+
+    def __init__(self, held, guessed, code, measured):
+        self.held, self.guessed, self.code, self.measured = held, guessed, code, measured
+
+    @property
+    def state(self):
+        return self.held, self.guessed
+
+
+class Run(Start):
+    """The record of one oscillator run and the state it ended in."""
+
+    def __init__(self, folder, log, vdd, code):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        names = [f"v({node})" for node in decks.state_nodes()]
+        self.time, self.data = measure.read_wrdata(self.folder / "waves.txt", names)
+        held = {node: float(self.data[f"v({node})"][-1]) for node in decks.state_nodes()}
+        super().__init__(held, decks.operating_point(log), code, None)
+        self.events = ring_events(self.time, self.data)
+
+    def period(self, after):
+        return ring_period(self.events, self.time[0] + after)
+
+    def periods(self, after, count):
+        try:
+            return whole_periods(self.events, self.time[0] + after, count)
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"{self.folder.name}: {error}") from error
+
+    def bias_blocks(self, bounds, blocks):
+        """Mean of every buffer's self-bias over equal blocks of whole periods."""
+        values = [self.data[f"v({node})"] for node in decks.bias_nodes()]
+        means = period_means(self.time, values, bounds)
+        size = means.shape[0] // blocks
+        return np.array([means[index * size:(index + 1) * size].mean(axis=0) for index in range(blocks)])
+
+    def output_edges(self, direction="rise"):
+        """Crossings of each output inside the measuring window."""
+        found = []
+        for output in OUTPUTS:
+            crossing = measure.crossings(self.time, self.data[f"v({output})"], self.vdd / 2, direction)
+            found.append(crossing[(crossing >= self.window[0]) & (crossing <= self.window[-1])])
+        return found
 
 
 class Oscillator:
     """Runs the oscillator at one corner, in folders under base."""
 
-    def __init__(self, base, corner):
+    def __init__(self, base, corner, output_load=True):
         self.base = Path(base)
         self.corner = corner
         self.vdd = corner["vdd"]
+        self.output_load = output_load
 
     def folder(self, name):
         return spice.prepare_folder(self.base / name, self.corner)
 
-    # --------------------------------------------------------------------------
-    # one run
-    # --------------------------------------------------------------------------
-    def run(self, name, band, fine, span, seed=None, mismatch=False):
-        settle_ns, stop_ns = span
+    def run(self, name, band, fine, stop_ns, start=None, seed=None, previous=None, guess=False):
+        """One run from the clamp (start None) or from the state an earlier run ended in.
+
+        previous steps the code from there at the start. With guess every node
+        of the operating point is recorded too, for the next run's first guess.
+        """
         folder = self.folder(name)
-        if mismatch:
+        if seed is not None:
             cells = (folder / "cells.sp").read_text()
             (folder / "cells.sp").write_text(decks.with_mismatch(cells))
-        if seed is not None:
             header = (folder / "header.sp").read_text()
             (folder / "header.sp").write_text(decks.without_seed(header))
-        deck = decks.osc_deck(band, fine, stop_ns, step_ps=2.0, seed=seed)
-        spice.run(folder, deck, name="osc", stop_ns=stop_ns, retry_step=("0 2.0p\n", "0 1.94p\n"))
-        time, data = measure.read_wrdata(folder / "waves.txt", [f"v({name})" for name in OUTPUTS])
-        keep = time >= settle_ns * 1e-9
-        return time[keep], {key: value[keep] for key, value in data.items()}
+        save = decks.state_nodes()
+        if guess:
+            save += [node for node in start.guessed if node not in start.held]
+        stop_ns = round(stop_ns, 4)
+        deck = decks.osc_deck(band, fine, stop_ns, step_ps=STEP_PS, save=save, seed=seed,
+                              start=start.state if start is not None else None,
+                              output_load=self.output_load, previous=previous)
+        log = spice.run(folder, deck, name="osc", stop_ns=stop_ns, retry_step=RETRY)
+        return Run(folder, log, self.vdd, (band, fine))
 
-    def edges(self, time, data, name, direction="rise"):
-        return measure.crossings(time, data[f"v({name})"], self.vdd / 2, direction)
+    def recode(self, name, start, band, fine, seed=None):
+        """The state of start carried over to another code.
 
-    def frequency(self, band, fine, swing=False):
-        time, data = self.run(f"tune_b{band:02d}_f{fine:04d}", band, fine, TUNE_NS)
-        value = measure.frequency(self.edges(time, data, "out0"))
+        ngspice does not solve the operating point at a new code from a guess
+        made at the old one: a logic node guessed at the wrong rail stops the
+        Newton iterations, and the gmin stepping that follows costs some 600
+        iterations. The code is therefore stepped in a short run, whose end
+        gives the guess.
+        """
+        if start.code == (band, fine):
+            return start
+        run = self.run(f"{name}_code", band, fine, RECODE_NS, start=start, seed=seed,
+                       previous=start.code, guess=True)
+        guessed = {node: float(run.data[f"v({node})"][-1]) for node in start.guessed
+                   if f"v({node})" in run.data}
+        return Start(run.held, guessed, (band, fine), start.measured)
+
+    # --------------------------------------------------------------------------
+    # tuning
+    # --------------------------------------------------------------------------
+    def start_up(self, band=0, fine=0):
+        """The ring started from its clamp, a state for the tuning runs to begin from."""
+        run = self.run("start", band, fine, START_NS)
+        run.measured = 1.0 / run.period(after=START_NS * 0.6e-9)
+        return run
+
+    def frequency(self, band, fine, swing=False, start=None):
+        """Frequency at one code, run on from the state that start ended in.
+
+        Switching a band leg or DAC cell kicks the bias line through the
+        mirrors' gate capacitance, and its filter takes microseconds to
+        recover, so each code gets its own run from an operating point solved
+        at that code.
+        """
+        start = start or self.start_up()
+        period = 1.0 / start.measured
+        name = f"tune_b{band:02d}_f{fine:04d}"
+        recoded = self.recode(name, start, band, fine)
+        for slower in (SLOWER if fine < start.code[1] else 1.0, 1.5 * SLOWER):
+            stop = (TUNE_SETTLE + TUNE_MEASURE) * slower * period
+            run = self.run(name, band, fine, stop * 1e9, start=recoded)
+            try:
+                run.measured = 1.0 / run.period(after=TUNE_SETTLE * period)
+                break
+            except measure.MeasurementError:
+                if slower > SLOWER:
+                    raise
         if swing:
-            return value, float(np.max(data["v(c0)"]) - np.min(data["v(c0)"]))
-        return value
+            run.swing = float(np.max(run.data["v(c0)"]) - np.min(run.data["v(c0)"]))
+        return run
 
-    # --------------------------------------------------------------------------
-    # figures
-    # --------------------------------------------------------------------------
     def tuning(self):
-        points = [(band, fine) for band in BANDS for fine in (0, decks.FINE_FULL_SCALE)]
-        found = parallel(lambda point: self.frequency(*point, swing=point == (0, 0)), points)
-        self.lowest_band_swing = found[0][1]
-        found[0] = found[0][0]
-        table = {}
-        for (band, fine), value in zip(points, found):
-            table.setdefault(band, {})[fine] = value
-        return [(table[band][0], table[band][decks.FINE_FULL_SCALE]) for band in BANDS]
+        """Every band at fine codes 0 and full scale, each run on from the one before."""
+        self.tuned = {}
+        previous = self.start_up()
+        for band in BANDS:
+            for fine in (0, decks.FINE_FULL_SCALE):
+                previous = self.frequency(band, fine, swing=(band, fine) == (0, 0), start=previous)
+                self.tuned[band, fine] = previous
+        self.lowest_band_swing = self.tuned[0, 0].swing
+        return [(self.tuned[band, 0].measured, self.tuned[band, decks.FINE_FULL_SCALE].measured)
+                for band in BANDS]
 
-    def duty(self, band, fine, name):
-        time, data = self.run(name, band, fine, DUTY_NS)
+    def nearest(self, band, fine):
+        """The tuning run of this band whose fine code is nearest."""
+        codes = (0, decks.FINE_FULL_SCALE)
+        return self.tuned[band, min(codes, key=lambda code: abs(code - fine))]
+
+    # --------------------------------------------------------------------------
+    # settled runs
+    # --------------------------------------------------------------------------
+    def moved_ahead(self, run, bounds, blocks, decay_time=None):
+        """The end state of run with every buffer's self-bias moved to where it is settling.
+
+        Without decay_time the time constant is fitted from the last three blocks.
+        """
+        means = run.bias_blocks(bounds, blocks)
+        span = (bounds[-1] - bounds[0]) / blocks
+        if decay_time is None:
+            decay_time = -span / math.log(decay_ratio(*means[-3:]))
+        settled = settled_levels(means[-2], means[-1], math.exp(-span / decay_time))
+        left = math.exp(-(run.time[-1] - (bounds[-1] - span / 2)) / decay_time)
+        held = dict(run.held)
+        for node, mean, level in zip(decks.bias_nodes(), means[-1], settled):
+            held[node] = run.held[node] - (mean - level) * left
+        measured = (bounds.size - 1) / (bounds[-1] - bounds[0])
+        return Start(held, run.guessed, run.code, measured), decay_time
+
+    def settle(self, name, band, fine, start, periods, decay_time=None, seed=None):
+        """Runs at one code until every buffer's self-bias has settled, then measures there.
+
+        The self-bias settles with a time constant of several nanoseconds. It
+        is moved ahead to the level that its drift over a few periods points
+        to, and the measuring run starts from there and checks what is left.
+        The time constant is fitted when not given.
+        """
+        block, blocks = (NOMINAL_BLOCK, NOMINAL_BLOCKS) if decay_time is None else (SEED_BLOCK, SEED_BLOCKS)
+        period = 1.0 / start.measured
+        start = self.recode(name, start, band, fine, seed)
+        for slower in (SLOWER, 1.5 * SLOWER):
+            stop = (SETTLE + 0.2 + block * blocks) * slower * period
+            first = self.run(f"{name}_a", band, fine, stop * 1e9, start=start, seed=seed)
+            try:
+                bounds = first.periods(SETTLE * period, block * blocks)
+                break
+            except measure.MeasurementError:
+                if slower > SLOWER:
+                    raise
+        state, decay_time = self.moved_ahead(first, bounds, blocks, decay_time)
+
+        for attempt in range(ROUNDS):
+            period = 1.0 / state.measured
+            stop = (MEASURE_SETTLE + 0.2 + periods) * period
+            final = self.run(f"{name}_b{attempt}", band, fine, stop * 1e9, start=state, seed=seed)
+            bounds = final.periods(MEASURE_SETTLE * period, periods)
+            final.window = (bounds[0], final.time[-1])
+            final.measured = (bounds.size - 1) / (bounds[-1] - bounds[0])
+            final.decay_time = decay_time
+            halves = final.bias_blocks(bounds[:2 * (periods // 2) + 1], 2)
+            ratio = math.exp(-(bounds[periods // 2] - bounds[0]) / decay_time)
+            final.residual = residual(*halves, ratio)
+            if final.residual <= RESIDUAL_LIMIT:
+                return final
+            state, _ = self.moved_ahead(final, bounds[:2 * (periods // 2) + 1], 2, decay_time)
+        raise measure.MeasurementError(
+            f"{name}: a buffer's self-bias is still {final.residual * 1e3:.2f} mV from settled")
+
+    def duty(self, run):
+        """Duty of each output over the measuring window, and the supply power over whole periods."""
         figures = {}
-        for output in OUTPUTS:
-            rising = self.edges(time, data, output, "rise")
-            falling = self.edges(time, data, output, "fall")
+        for output, rising, falling in zip(OUTPUTS, run.output_edges("rise"), run.output_edges("fall")):
             figures[output] = measure.duty(rising, falling)
-        supply = {key: measure.average_power(time, -data[f"i(vdd_{key})"], self.vdd)
+        bounds = run.periods(run.window[0] - run.time[0], int((run.window[1] - run.window[0]) * run.measured))
+        keep = (run.time >= bounds[0]) & (run.time <= bounds[-1])
+        supply = {key: measure.average_power(run.time[keep], -run.data[f"i(vdd_{key})"][keep], self.vdd)
                   for key in decks.SUPPLIES_OSC}
-        return figures, measure.frequency(self.edges(time, data, "out0")), supply
+        return figures, supply
 
-    def quadrature(self, band, fine):
+    def quadrature(self, band, fine, nominal):
+        """Spacing error at one code for every mismatch seed, each run on from the nominal run."""
         def one(seed):
-            time, data = self.run(f"seed{seed:02d}", band, fine, SEED_NS, seed=seed, mismatch=True)
-            edges = [self.edges(time, data, output) for output in OUTPUTS]
-            period = 1.0 / measure.frequency(edges[0])
-            return measure.quadrature_error(edges, period)
-        return parallel(one, SEEDS)
+            run = self.settle(f"seed{seed:02d}", band, fine, nominal, SEED_MEASURE,
+                              decay_time=nominal.decay_time, seed=seed)
+            return measure.quadrature_error(run.output_edges(), 1.0 / run.measured), run.residual
+        found = parallel(one, SEEDS)
+        return [error for error, _ in found], max(residual for _, residual in found)
+
+    # --------------------------------------------------------------------------
+    # power of the whole core
+    # --------------------------------------------------------------------------
+    def power(self, band, fine, frequency, modulus=MODULUS):
+        """Supply power of every block of the core over one division cycle.
+
+        The core starts from its clamp, as the operating point of the divider,
+        retimer and quantizer has no guess to start from. The buffers' self-bias
+        and the bias line are then still settling, which moves the total by
+        well under 1 %, and the ring runs faster than settled, never slower.
+        """
+        folder = self.folder("power")
+        stop_ns = round((POWER_START_NS * 1e-9 + (modulus + 1.5) * 1.03 / frequency) * 1e9, 4)
+        deck = decks.core_power_deck(band, fine, modulus, stop_ns, step_ps=STEP_PS)
+        spice.run(folder, deck, name="power", stop_ns=stop_ns, retry_step=(f"0 {STEP_PS:g}p\n", "0 1.94p\n"))
+        names = [f"i(vdd_{name})" for name in decks.SUPPLIES_CORE]
+        time, data = measure.read_wrdata(folder / "waves.txt", ["v(out0)"] + names)
+        rising = measure.crossings(time, data["v(out0)"], self.vdd / 2, "rise")
+        rising = rising[rising >= POWER_START_NS * 1e-9]
+        if rising.size < modulus + 1:
+            raise measure.MeasurementError(f"power run: {rising.size} output edges, {modulus + 1} needed")
+        keep = (time >= rising[0]) & (time <= rising[modulus])
+        return {name: measure.average_power(time[keep], -data[f"i(vdd_{name})"][keep], self.vdd)
+                for name in decks.SUPPLIES_CORE}
 
 
 def code_for(table, target):
@@ -113,12 +413,25 @@ def code_for(table, target):
     return band, min(max(fine, 0), decks.FINE_FULL_SCALE)
 
 
-def bench(base, corner, report):
-    """The osc bench: every figure it can measure, then failure if any could not be."""
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60.0
+
+
+# ------------------------------------------------------------------------------
+# the bench at one corner
+# ------------------------------------------------------------------------------
+def bench(base, corner, report, power=False):
+    """The osc bench: every figure it can measure, then failure if any could not be.
+
+    With power the supply power of the whole core at 4.8 GHz is measured too.
+    """
+    started = cpu_minutes()
     oscillator = Oscillator(base, corner)
     failures = []
 
     table = oscillator.tuning()
+    report("osc_tuning_cpu_minutes", cpu_minutes() - started)
     with open(Path(base) / "tuning.csv", "w") as handle:
         handle.write("band,low_hz,high_hz\n")
         for band, (bottom, top) in enumerate(table):
@@ -134,20 +447,30 @@ def bench(base, corner, report):
     except measure.MeasurementError as error:
         failures.append(f"overlap: {error}")
 
-    duties = []
     codes = {}
     for target in (2.8e9, 4.8e9):
         try:
             codes[target] = code_for(table, target)
         except measure.MeasurementError as error:
             failures.append(str(error))
-            continue
+
+    def nominal(target):
         band, fine = codes[target]
-        figures, actual, supply = oscillator.duty(band, fine, f"duty_{target / 1e9:.1f}")
+        name = f"duty_{target / 1e9:.1f}"
+        return oscillator.settle(name, band, fine, oscillator.nearest(band, fine), NOMINAL_MEASURE)
+
+    part = cpu_minutes()
+    settled = dict(zip(codes, parallel(nominal, list(codes))))
+    report("osc_duty_cpu_minutes", cpu_minutes() - part)
+
+    duties = []
+    for target, run in settled.items():
+        figures, supply = oscillator.duty(run)
         label = f"{target / 1e9:.1f}".replace(".", "p")
-        report(f"duty_at_{label}_ghz", actual / 1e9)
+        report(f"duty_at_{label}_ghz", run.measured / 1e9)
         for output, value in figures.items():
             report(f"duty_{output}_{label}_pct", value)
+        report(f"bias_settling_{label}_ns", run.decay_time * 1e9)
         duties.extend(figures.values())
         if target == 4.8e9:
             for key, value in supply.items():
@@ -156,9 +479,23 @@ def bench(base, corner, report):
         report("duty_min_pct", min(duties))
         report("duty_max_pct", max(duties))
 
-    if 4.8e9 in codes:
-        errors = oscillator.quadrature(*codes[4.8e9])
+    if 4.8e9 in settled:
+        part = cpu_minutes()
+        errors, residual = oscillator.quadrature(*codes[4.8e9], settled[4.8e9])
+        report("osc_quadrature_cpu_minutes", cpu_minutes() - part)
         report("quad_error_median_deg", float(np.median(errors)))
         report("quad_error_deg", max(errors))
+        report("quad_bias_residual_mv", residual * 1e3)
 
+    if power and 4.8e9 in settled:
+        part = cpu_minutes()
+        found = oscillator.power(*codes[4.8e9], settled[4.8e9].measured)
+        report("osc_power_cpu_minutes", cpu_minutes() - part)
+        for name, value in found.items():
+            report(f"power_{name}_mw", value * 1e3)
+        report("power_mw", sum(found.values()) * 1e3)
+    elif power:
+        failures.append("no code for 4.8 GHz, so no power run")
+
+    report("osc_cpu_minutes", cpu_minutes() - started)
     return table, codes, failures

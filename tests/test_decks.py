@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_decks.py: codes, mismatch and band choice of the benches
+# test_decks.py: codes, mismatch, run state and band choice
 # ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -76,3 +76,71 @@ def test_without_seed_leaves_the_run_its_own_seed():
     result = decks.without_seed(header)
     assert "seed" not in result.lower()
     assert ".temp 25" in result and ".include models.pm" in result
+
+
+# ------------------------------------------------------------------------------
+# runs started from a recorded state
+# ------------------------------------------------------------------------------
+def test_code_sources_step_only_the_bits_that_change():
+    lines = decks.code_sources(3, 64, previous=(2, 63)).splitlines()
+    stepped = [line for line in lines if "pwl" in line]
+    assert [line.split()[0] for line in stepped] == ["Vband0", "Vt0", "Vb0", "Vb1", "Vb2", "Vb3", "Vb4", "Vb5"]
+    assert "Vband0 band0 0 pwl(0 {0*vdd} 5p {0*vdd} 25p {1*vdd})" in lines
+    assert "Vb0 b0 0 pwl(0 {1*vdd} 5p {1*vdd} 25p {0*vdd})" in lines
+    assert "Vband1 band1 0 {1*vdd}" in lines
+    assert decks.code_sources(3, 64) == decks.static_code_sources(3, 64)
+
+
+def test_state_nodes_cover_ring_buffers_and_every_output():
+    nodes = decks.state_nodes()
+    assert len(nodes) == len(set(nodes)) == 89
+    for name in ("xosc.p7", "rail", "c315", "out270", "xosc.dummy7", "xosc.xob6.drive2", "xosc.xcb1.square"):
+        assert name in nodes
+    assert set(decks.bias_nodes()) <= set(nodes)
+    assert len(decks.bias_nodes()) == 16
+
+
+OPERATING_POINT = """
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd_ring                                   0.7
+xosc.p0                            -0.00781538
+pbias                                 0.28347
+vdd_ring#branch                   -0.00108704
+
+ Reference value :  0.00000e+00
+"""
+
+
+def test_operating_point_reads_node_voltages_only():
+    assert decks.operating_point(OPERATING_POINT) == {"vdd_ring": 0.7, "xosc.p0": -0.00781538, "pbias": 0.28347}
+
+
+def test_operating_point_fails_when_missing_or_garbled():
+    with pytest.raises(ValueError):
+        decks.operating_point("reached_ns = 2\n")
+    with pytest.raises(ValueError):
+        decks.operating_point(OPERATING_POINT.replace("0.28347", "0.2834x"))
+    with pytest.raises(ValueError):
+        decks.operating_point("Initial Transient Solution\n\nNode  Voltage\n----  -------\n\n")
+
+
+def test_started_deck_holds_the_state_and_guesses_the_rest():
+    held = {"xosc.p0": 0.1, "rail": 0.35}
+    guessed = {"pbias": 0.28347, "rail": 0.2}
+    deck = decks.osc_deck(7, 600, 1.0, step_ps=2.0, start=(held, guessed), output_load=True)
+    assert ".ic v(xosc.p0)=0.1" in deck and ".ic v(rail)=0.35" in deck
+    assert ".nodeset v(pbias)=0.28347" in deck and ".nodeset v(rail)" not in deck
+    assert "Ven en 0 {vdd}" in deck and "xosc.xcb0.bias" not in deck
+    assert deck.count(" 20f\n") == 4 and "Cload_out270 out270 0 20f" in deck
+    plain = decks.osc_deck(7, 600, 1.0, step_ps=2.0)
+    assert "Ven en 0 pwl(" in plain and ".ic" not in plain and "Cload" not in plain
+    assert ".tran 2.0p 1.0n 0 2.0p" in plain
+
+
+def test_core_power_deck_keeps_its_step_text():
+    assert ".tran 1p 6.0n 0 1p\n" in decks.core_power_deck(7, 600, 19, 6.0)
+    assert ".tran 2p 5.5n 0 2p\n" in decks.core_power_deck(7, 600, 19, 5.5, step_ps=2.0)

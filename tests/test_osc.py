@@ -1,0 +1,199 @@
+# ------------------------------------------------------------------------------
+# test_osc.py: ring period, settling and run state of the osc bench
+# ------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import decks    # noqa: E402
+import osc      # noqa: E402
+from measure import MeasurementError  # noqa: E402
+
+
+def ring(frequency, span, step=1e-12, skew=None, swing=0.35, mean=0.2):
+    """Eight ring nodes 45 degrees apart, each a sine; skew adds seconds to one node's phase."""
+    time = np.arange(0.0, span, step)
+    data = {}
+    for index in range(8):
+        shift = index / 8.0 / frequency + (skew or {}).get(index, 0.0)
+        data[f"v(xosc.p{index})"] = mean + swing * np.sin(2 * np.pi * frequency * (time - shift))
+    return time, data
+
+
+# ------------------------------------------------------------------------------
+# ring period
+# ------------------------------------------------------------------------------
+def test_ring_period_of_a_known_ring():
+    time, data = ring(4.8e9, 2e-9)
+    events = osc.ring_events(time, data)
+    assert np.median(np.diff(events)) == pytest.approx(1 / 4.8e9 / 8, rel=1e-3)
+    assert osc.ring_period(events) == pytest.approx(1 / 4.8e9, rel=1e-5)
+    assert osc.ring_period(osc.ring_events(*ring(2.8e9, 2e-9))) == pytest.approx(1 / 2.8e9, rel=1e-5)
+
+
+def test_ring_period_ignores_uneven_phases_within_limits():
+    time, data = ring(4.0e9, 2e-9, skew={2: 8e-12, 5: -6e-12})
+    assert osc.ring_period(osc.ring_events(time, data)) == pytest.approx(1 / 4.0e9, rel=1e-5)
+
+
+def test_ring_period_only_after_a_time():
+    events = np.concatenate((np.arange(0, 10) * 30e-12, 300e-12 + np.arange(0, 20) * 25e-12))
+    assert osc.ring_period(events, after=300e-12) == pytest.approx(200e-12)
+
+
+def test_ring_period_fails_on_too_few_or_missing_crossings():
+    with pytest.raises(MeasurementError):
+        osc.ring_period(np.arange(8) * 25e-12)
+    events = np.delete(np.arange(20) * 25e-12, 10)
+    with pytest.raises(MeasurementError):
+        osc.ring_period(events)
+
+
+def test_whole_periods_start_at_the_first_crossing_after_a_time():
+    events = np.arange(40) * 25e-12
+    bounds = osc.whole_periods(events, 60e-12, 3)
+    assert bounds == pytest.approx([75e-12, 275e-12, 475e-12, 675e-12])
+    with pytest.raises(MeasurementError):
+        osc.whole_periods(events, 300e-12, 4)
+
+
+# ------------------------------------------------------------------------------
+# settling
+# ------------------------------------------------------------------------------
+def test_period_means_of_known_signals():
+    time = np.arange(0.0, 1e-9, 2e-12)
+    sine = 0.3 + 0.2 * np.sin(2 * np.pi * 5e9 * time)
+    ramp = time * 1e9
+    bounds = np.array([0.1e-9, 0.3e-9, 0.5e-9])
+    means = osc.period_means(time, [sine, ramp], bounds)
+    assert means[:, 0] == pytest.approx([0.3, 0.3], abs=1e-4)
+    assert means[:, 1] == pytest.approx([0.2, 0.4], rel=1e-6)
+    with pytest.raises(MeasurementError):
+        osc.period_means(time, [sine], np.array([0.5e-9, 1.2e-9]))
+
+
+def blocks(levels, errors, ratio, count):
+    return [np.asarray(levels) + np.asarray(errors) * ratio ** index for index in range(count)]
+
+
+def test_decay_ratio_and_settled_levels_recover_a_known_decay():
+    levels = [0.35, 0.34, 0.36]
+    errors = [4e-3, -3e-3, 1e-3]
+    first, second, third = blocks(levels, errors, 0.84, 3)
+    assert osc.decay_ratio(first, second, third) == pytest.approx(0.84, rel=1e-9)
+    assert osc.settled_levels(second, third, 0.84) == pytest.approx(levels, abs=1e-12)
+
+
+def test_settled_levels_from_above_and_below():
+    rising = blocks([0.30], [-2e-3], 0.5, 2)
+    falling = blocks([0.30], [2e-3], 0.5, 2)
+    assert osc.settled_levels(*rising, 0.5) == pytest.approx([0.30])
+    assert osc.settled_levels(*falling, 0.5) == pytest.approx([0.30])
+    assert osc.settled_levels(*rising, 0.5)[0] > rising[1][0]
+    assert osc.settled_levels(*falling, 0.5)[0] < falling[1][0]
+
+
+def test_decay_ratio_refuses_growth_and_no_drift():
+    with pytest.raises(MeasurementError):
+        osc.decay_ratio(*blocks([0.3, 0.3], [1e-3, -2e-3], 1.2, 3))
+    with pytest.raises(MeasurementError):
+        osc.decay_ratio(*blocks([0.3, 0.3], [1e-6, -1e-6], 0.8, 3))
+    with pytest.raises(MeasurementError):
+        osc.settled_levels([0.3], [0.31], 1.0)
+
+
+def test_residual_is_the_largest_distance_in_either_order():
+    small, large = 0.1e-3, 0.6e-3
+    first = [0.30 + small, 0.32 - large]
+    second = [0.30 + small / 2, 0.32 - large / 2]
+    assert osc.residual(first, second, 0.5) == pytest.approx(large / 2)
+    assert osc.residual(first[::-1], second[::-1], 0.5) == pytest.approx(large / 2)
+
+
+# ------------------------------------------------------------------------------
+# run record
+# ------------------------------------------------------------------------------
+LOG = """
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd_ring                                   0.7
+pbias                                 0.28347
+xosc.xbias.gate                       0.31234
+vdd_ring#branch                   -0.00108704
+
+reached_ns = 2
+"""
+
+
+def write_run(folder, frequency=4.8e9, span=2e-9, drift=0.0):
+    """A waves file with every state node and a log with an operating point."""
+    time, data = ring(frequency, span)
+    phase = 2 * np.pi * frequency * time
+    columns = {}
+    for node in decks.state_nodes():
+        key = f"v({node})"
+        if key in data:
+            columns[key] = data[key]
+        elif node in decks.OUTPUT_NODES.values():
+            index = {name: index for index, name in decks.OUTPUT_NODES.items()}[node]
+            columns[key] = 0.35 + 0.35 * np.tanh(8 * np.sin(phase - 2 * np.pi * index / 8 - 0.5))
+        elif node.endswith(".bias"):
+            columns[key] = 0.35 + drift * np.exp(-time / 3e-9) + 0.1 * np.sin(phase)
+        else:
+            columns[key] = np.full_like(time, 0.3)
+    names = ["time"] + list(columns)
+    table = np.column_stack([time] + list(columns.values()))
+    np.savetxt(folder / "waves.txt", table, header=" ".join(names), comments="")
+    (folder / "osc.log").write_text(LOG)
+    return LOG
+
+
+def test_run_reads_state_operating_point_and_outputs(tmp_path):
+    log = write_run(tmp_path)
+    run = osc.Run(tmp_path, log, 0.7, (7, 600))
+    assert set(run.held) == set(decks.state_nodes())
+    assert run.guessed == {"vdd_ring": 0.7, "pbias": 0.28347, "xosc.xbias.gate": 0.31234}
+    assert 1 / run.period(0.2e-9) == pytest.approx(4.8e9, rel=1e-5)
+    bounds = run.periods(0.2e-9, 4)
+    assert np.diff(bounds) == pytest.approx([1 / 4.8e9] * 4, rel=1e-4)
+    run.window = (bounds[0], bounds[-1])
+    rising = run.output_edges("rise")
+    assert [edges.size for edges in rising] == [4, 4, 4, 4]
+    spacing = (rising[1][0] - rising[0][0]) * 4.8e9
+    assert spacing == pytest.approx(0.25, abs=1e-3)
+
+
+def test_run_bias_blocks_follow_the_drift(tmp_path):
+    run = osc.Run(tmp_path, write_run(tmp_path, drift=4e-3), 0.7, (7, 600))
+    bounds = run.periods(0.2e-9, 6)
+    means = run.bias_blocks(bounds, 3)
+    assert means.shape == (3, 16)
+    ratio = osc.decay_ratio(*means)
+    span = (bounds[-1] - bounds[0]) / 3
+    assert -span / math.log(ratio) == pytest.approx(3e-9, rel=0.02)
+    assert osc.settled_levels(means[1], means[2], ratio) == pytest.approx([0.35] * 16, abs=2e-5)
+
+
+def test_run_fails_without_its_waves_or_operating_point(tmp_path):
+    with pytest.raises(MeasurementError):
+        osc.Run(tmp_path, LOG, 0.7, (7, 600))
+    write_run(tmp_path)
+    with pytest.raises(ValueError):
+        osc.Run(tmp_path, "reached_ns = 2\n", 0.7, (7, 600))
+
+
+def test_run_fails_when_a_state_node_is_missing(tmp_path):
+    write_run(tmp_path)
+    lines = (tmp_path / "waves.txt").read_text().splitlines()
+    lines[0] = lines[0].replace("v(rail)", "v(other)")
+    (tmp_path / "waves.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        osc.Run(tmp_path, LOG, 0.7, (7, 600))
