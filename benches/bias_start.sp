@@ -35,7 +35,7 @@ Vnload    vdd_load nload 0
 * The filter node and the switch side start at vdd and the timer empty, and the
 * rest settles in the 100 ns before enable.
 .options method=trap rshunt=1e8
-.ic v(pbias)={vdd} v(xbias.raw)={vdd} v(xbias.timer)=0
+.ic v(vdd_bias)={vdd} v(vdd_load)={vdd} v(pbias)={vdd} v(xbias.raw)={vdd} v(xbias.timer)=0
 .csparam supply = {vdd}
 .tran 10p {t_stop} 0 20p uic
 

@@ -31,17 +31,18 @@ TARGET_TOLERANCE = 0.03
 
 STEPS_PER_CYCLE = 200
 SETTLE_NS = 2.0
-KICKS = 20
+KICKS = 16
 REPEATS = 2
 KICK_CHARGE = 1e-15
 KICK_HALF_WIDTH = 1e-12
-KICK_SPACING = 1.3
+KICK_SPACING = 1.25
 GUARD = 0.5
 LEAD = 0.1
 LEAD_IN = 2.5
 TREND_ORDER = 3
 
 STATES = 10
+CYCLE_POINTS = 32
 NOISE_SWEEP = "dec 3 1k 1g"
 VECTORS_A_LINE = 24
 
@@ -49,6 +50,8 @@ RING_NODES = tuple(f"p{index}" for index in range(8))
 GROUPS = ("ring", "bias", "legs", "dac")
 ESTIMATE = ("estimate from simulated sensitivities (charge kicks) and device noise "
             "(.noise at held states of the cycle), transistors")
+EDGE_ESTIMATE = ("edge path thermal jitter: estimate from device noise at the switching points "
+                 "(.noise with every node held) and the edges' slew, transistors")
 
 
 # ------------------------------------------------------------------------------
@@ -101,16 +104,18 @@ def kick_source(times, charges, half_width=KICK_HALF_WIDTH):
 def kick_plan(period, settle=SETTLE_NS * 1e-9, kicks=KICKS, repeats=REPEATS, charge=KICK_CHARGE):
     """Kick times and charges: the plain kicks, then a few of twice the charge.
 
-    The plain kicks are spaced 1.3 periods plus 1/kicks; with twenty of them
-    each lands 7/20 of a period further on in the cycle, so together they fall
-    on every twentieth of it once. Each double kick comes a whole number of
-    periods after one of the last plain kicks and so lands at its phase.
+    The plain kicks are spaced 1.25 periods plus 1/kicks; with sixteen of
+    them each lands 5/16 of a period further on in the cycle, so together they
+    fall on every sixteenth of it once. Each double kick comes a whole number
+    of periods (three) after one of the last plain kicks and so lands at its
+    phase; few periods keep it there when the run's frequency is a little off
+    the one expected.
     """
     spacing = (KICK_SPACING + 1.0 / kicks) * period
     times = [settle + index * spacing for index in range(kicks)]
     charges = [charge] * kicks
     for repeat in range(repeats):
-        partner = times[kicks - 1 - repeat]
+        partner = times[kicks - repeats + repeat]
         earliest = times[-1] + KICK_SPACING * period
         times.append(partner + math.ceil((earliest - partner) / period - 1e-9) * period)
         charges.append(2 * charge)
@@ -214,6 +219,19 @@ class Runs:
         edges = measure.crossings(time[keep], data["v(c0)"][keep], self.vdd / 2)
         return measure.frequency(edges, skip=1), float(np.mean(data["v(rail)"][keep]))
 
+    def with_guesses(self, folder, deck):
+        """The deck with every node's voltage from one op of it as nodesets.
+
+        From a cold start every op of the held decks needs gmin stepping,
+        which took most of their time; the nodesets let later ones converge at once.
+        """
+        found = Path(folder) / "operating_point.txt"
+        found.unlink(missing_ok=True)
+        probe = set_block(deck, ".control", ".endc", ".control\nop\nprint all > operating_point.txt\n")
+        spice.run(folder, probe, name="operating_point")
+        guesses = nodesets(read_print(found))
+        return deck.replace(".control", guesses + "\n.control", 1)
+
     def hold_deck(self, band, fine, rail, nodes, control):
         deck = HOLD_DECK.read_text()
         deck = set_param(deck, "band", band)
@@ -245,7 +263,7 @@ class Runs:
             control += ["op", "let current = i(vhold_rail)", f'echo "current_{name} = $&current"']
         folder = self.folder("currents")
         deck = self.hold_deck(0, 0, rail, [rail] * 8, "\n".join(control))
-        text = spice.run(folder, deck, name="currents")
+        text = spice.run(folder, self.with_guesses(folder, deck), name="currents")
         found = spice.values(text)
         table = {}
         for name in settings:
@@ -466,6 +484,9 @@ def analyse_isf(time, data, times, charges, report):
     moments = clean[-1] - period + np.arange(STATES) / STATES * period
     states = [([float(np.interp(moment, time, data[f"v({name})"])) for name in RING_NODES],
                float(np.interp(moment, time, data["v(rail)"]))) for moment in moments]
+    shares = np.linspace(0.0, 1.0, CYCLE_POINTS + 1)
+    cycle = np.interp(clean[-1] - period + shares * period, time, data["v(p0)"])
+    cycle[-1] = cycle[0]
 
     report("noise_isf_frequency_ghz", 1e-9 / period)
     report("noise_isf_kicks", int(times.size))
@@ -474,7 +495,8 @@ def analyse_isf(time, data, times, charges, report):
     report("noise_isf_rms_rad_per_fc", float(np.sqrt(np.mean(gain ** 2))) * 1e-15)
     report("noise_isf_dc_rad_per_fc", float(np.mean(gain)) * 1e-15)
     return {"period": period, "phase": phase, "sensitivity": gain, "lags": lags,
-            "linearity_pct": linearity, "residual": residual, "states": states}
+            "linearity_pct": linearity, "residual": residual, "states": states,
+            "cycle": (shares * period, cycle)}
 
 
 # ------------------------------------------------------------------------------
@@ -496,6 +518,26 @@ def read_noise(path):
     if table.shape[1] != len(header) or table.shape[0] < 2 or not np.all(np.isfinite(table)):
         raise measure.MeasurementError(f"{path}: table does not fit its names")
     return table[:, 0], {name.lower(): table[:, index] for index, name in enumerate(header)}
+
+
+def read_print(path):
+    """Node voltages from an ngspice 'print all' of an operating point."""
+    path = Path(path)
+    if not path.exists():
+        raise measure.MeasurementError(f"{path}: no operating point")
+    voltages = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            voltages[match.group(1).lower()] = float(match.group(2))
+    if not voltages:
+        raise measure.MeasurementError(f"{path}: no node voltages")
+    return voltages
+
+
+def nodesets(voltages, per_line=8):
+    items = [f"v({node})={value:.6g}" for node, value in sorted(voltages.items())]
+    return "\n".join(".nodeset " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line))
 
 
 def noise_control(states, devices):
@@ -526,8 +568,9 @@ def device_noise(runs, band, fine, states):
     devices = classify((folder / "cells.sp").read_text())
     control = noise_control(states, devices)
     nodes, rail = states[0]
+
     deck = runs.hold_deck(band, fine, rail, nodes, control)
-    spice.run(folder, deck, name="hold")
+    spice.run(folder, runs.with_guesses(folder, deck), name="hold")
     frequencies = None
     flicker = {name: [] for name, *_ in devices}
     white = {name: [] for name, *_ in devices}
@@ -555,6 +598,543 @@ def device_noise(runs, band, fine, states):
 
 
 # ------------------------------------------------------------------------------
+# edge path: thermal jitter from device noise at the switching points
+# ------------------------------------------------------------------------------
+EDGE_STEP = 2e-12
+EDGE_RISE = 15e-12
+SUPPLY_RAMP = 20e-12
+LAUNCH = 150e-12
+DIVIDER_CYCLES = 1.8
+REFERENCE_EDGE = 150e-12
+DIVIDER_LEAD = 5e-12
+SLEW_SPAN = 2e-12
+HOP_LIMIT = 1.0
+WHITE_POINT = "lin 1 1g 1g"
+SLOW_POINT = "lin 1 1meg 1meg"
+RELEASED = 1e12
+SUPPLY_NODES = ("0", "vdd")
+BOLTZMANN = 1.380649e-23
+PHASE_SHARES = {"c0": 0.0, "c90": 0.25, "c180": 0.5, "c270": 0.75}
+
+# Each chain is followed from its start, one hop after the other. The divider
+# is left out: the retimer samples its edge on c180 and again on c0, so the
+# divider's jitter never reaches the compared edge.
+CLOCK_CHAIN = (("clock buffer", "xcb.restore", "fall"), ("clock buffer", "xcb.amplify", "rise"),
+               ("clock buffer", "xcb.square", "fall"), ("clock buffer", "cko", "rise"))
+DIVIDER_CHAIN = (("retimer", "xret.xx0.qb", "fall"), ("retimer", "x0", "rise"),
+                 ("interpolator", "xint.an", "fall"), ("interpolator", "xint.a", "rise"),
+                 ("interpolator", "xint.mix", "fall"), ("interpolator", "xint.r1", "rise"),
+                 ("interpolator", "xint.r2", "fall"), ("interpolator", "div", "rise"),
+                 ("quantizer", "xqa.diva", "fall"), ("quantizer", "xqa.divs", "rise"))
+REFERENCE_CHAIN = (("quantizer", "xqb.refa", "fall"), ("quantizer", "xqb.refs", "rise"))
+# The sense amplifier's outputs race, so the noise of both is taken at the
+# winner's switching point and counted at unit gain back to its inputs. That
+# overstates it, since regeneration only adds gain.
+SENSE_NODES = ("xqb.o1", "xqb.o2")
+# The clock buffer's input node is AC-coupled and held only by its feedback
+# resistor, so its noise is slow; it is taken at 1 MHz and counted at the
+# density it has inside the loop bandwidth.
+COUPLED_NODE = ("clock buffer", "xcb.bias")
+EDGE_GROUPS = ("clock buffer", "retimer", "interpolator", "quantizer")
+
+EDGE_INSTANCES = {
+    "clock": "Xcb  vdd 0 ring cko clock_buffer",
+    "divider": """Xret vdd 0 rst in c0 c90 c180 c270 x0 x1 x2 x3 x4 x5 retimer
+Xint vdd 0 x0 x1 x2 x3 x4 x5 q0 q1 w0 w1 w2 w3 div interpolator
+Xqa  vdd 0 ref_a div d_a clk_a quantizer""",
+    "reference": "Xqb  vdd 0 ref_b div_b d_b clk_b quantizer",
+}
+
+
+# ------------------------------------------------------------------------------
+# netlist below the edge path's instances
+# ------------------------------------------------------------------------------
+def subcircuits(text):
+    """Ports and element lines of every subcircuit, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    table, current = {}, None
+    for line in lines:
+        words = [word.lower() for word in line.split("$")[0].split()]
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            current = words[1]
+            table[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0].startswith(".ends"):
+            current = None
+        elif current is not None and words[0][0] in "nrcx":
+            table[current][1].append([word for word in words if "=" not in word])
+    return table
+
+
+def flatten(text, instances):
+    """Transistors (name, drain, gate, source) and resistors and capacitors (name, a, b)
+    below the given top-level instance lines, with the node names ngspice gives them."""
+    table = subcircuits(text)
+    devices = []
+
+    def expand(words, path, mapping):
+        def node(name):
+            if name in mapping:
+                return mapping[name]
+            return name if name == "0" or not path else f"{path}.{name}"
+
+        name = words[0]
+        full = f"{path}.{name}" if path else name
+        if name[0] == "n":
+            if len(words) < 6:
+                raise measure.MeasurementError(f"transistor line too short: {' '.join(words)}")
+            devices.append((f"n.{full}", node(words[1]), node(words[2]), node(words[3])))
+        elif name[0] in "rc":
+            if len(words) < 4:
+                raise measure.MeasurementError(f"element line too short: {' '.join(words)}")
+            devices.append((f"{name[0]}.{full}", node(words[1]), node(words[2])))
+        else:
+            cell = words[-1]
+            if cell not in table:
+                raise measure.MeasurementError(f"no subcircuit {cell}")
+            ports, body = table[cell]
+            if len(words) - 2 != len(ports):
+                raise measure.MeasurementError(f"{full}: {len(words) - 2} nodes for {len(ports)} ports")
+            inner = {port: node(outer) for port, outer in zip(ports, words[1:-1])}
+            for line in body:
+                expand(line, full, inner)
+
+    for line in instances.strip().splitlines():
+        expand([word for word in line.lower().split() if "=" not in word], "", {})
+    return devices
+
+
+def circuit_nodes(devices):
+    nodes = set()
+    for device in devices:
+        nodes.update(device[1:])
+    return sorted(nodes - set(SUPPLY_NODES))
+
+
+def released_nodes(devices, node):
+    """The nodes below and above a node through channels and resistors that drive no gate.
+
+    A held state pins every other node; these are left to the operating
+    point, so the noise of a stacked device still reaches the node it feeds.
+    """
+    gates = {device[2] for device in devices if device[0].startswith("n.")}
+    links = {}
+    for device in devices:
+        if device[0].startswith("c."):
+            continue
+        ends = (device[1], device[3]) if device[0].startswith("n.") else (device[1], device[2])
+        links.setdefault(ends[0], set()).add(ends[1])
+        links.setdefault(ends[1], set()).add(ends[0])
+    found, pending = set(), [node]
+    while pending:
+        for neighbour in links.get(pending.pop(), ()):
+            if neighbour in gates or neighbour in SUPPLY_NODES or neighbour == node or neighbour in found:
+                continue
+            found.add(neighbour)
+            pending.append(neighbour)
+    return sorted(found)
+
+
+# ------------------------------------------------------------------------------
+# edge path decks
+# ------------------------------------------------------------------------------
+def pwl(name, node, points, impedance, repeat=False):
+    """A piecewise-linear source behind a resistor."""
+    text = [f"{time:.6e} {value}" for time, value in points]
+    lines = [f"V{name} {node}_src 0 pwl(" + " ".join(text[:4])]
+    for start in range(4, len(text), 6):
+        lines.append("+ " + " ".join(text[start:start + 6]))
+    lines[-1] += ")" + (" r=0" if repeat else "")
+    lines.append(f"R{name} {node}_src {node} {impedance}")
+    return "\n".join(lines)
+
+
+def step_points(moment, rise=EDGE_RISE):
+    return [(0.0, "0"), (moment - rise / 2, "0"), (moment + rise / 2, "{vdd}")]
+
+
+def clock_points(first, period, stop, rise=EDGE_RISE):
+    """A square clock with rising edges at first + n periods, from its level at zero."""
+    edges = []
+    for cycle in range(-1, int(stop / period) + 2):
+        rising = first + cycle * period
+        edges += [(rising - period / 2, "0"), (rising, "{vdd}")]
+    edges = [(moment, level) for moment, level in edges if moment - rise / 2 > 0 and moment < stop]
+    initial = "0" if edges[0][1] == "{vdd}" else "{vdd}"
+    points = [(0.0, initial)]
+    level = initial
+    for moment, new in edges:
+        points += [(moment - rise / 2, level), (moment + rise / 2, new)]
+        level = new
+    return points
+
+
+def edge_timing(period):
+    """Stop of the clock buffer, divider and reference runs."""
+    return {"clock": 1.4 * period, "divider": LAUNCH + DIVIDER_CYCLES * period,
+            "reference": REFERENCE_EDGE + 0.3 * period}
+
+
+def initial_lines(states):
+    items = [f"v({node})={value}" for node, value in states]
+    return "\n".join(".ic " + " ".join(items[start:start + 8]) for start in range(0, len(items), 8))
+
+
+def quantizer_states(instance):
+    """A quantizer at rest with both inputs low: buffers settled, amplifier precharged, latch reset."""
+    return [(f"{instance}.{node}", level) for node, level in
+            (("refa", "{vdd}"), ("refs", "0"), ("diva", "{vdd}"), ("divs", "0"), ("o1", "{vdd}"),
+             ("o2", "{vdd}"), ("sq", "0"), ("sqb", "{vdd}"))]
+
+
+def clock_body(period, cycle):
+    """One ring node's own waveform, cycle from a rising edge, into a clock buffer loaded like c0."""
+    times, values = cycle
+    ring = pwl("ring", "ring", [(time, f"{value:.5f}") for time, value in zip(times, values)], 200, repeat=True)
+    return f"""* clock buffer on a ring node
+{ring}
+{EDGE_INSTANCES["clock"]}
+Ccko cko 0 {{2f + 4f*wscale}}
+"""
+
+
+def divider_body(period, devices):
+    """Retimer, interpolator at code 0 and the quantizer's div input, started just before x0.
+
+    The run starts from zero with the supply ramping up; the divider's output
+    and the retimer's first flop are already high, so x0 rises on the first c0 edge.
+    """
+    stop = edge_timing(period)["divider"]
+    clocks = "\n".join(pwl(name, name, clock_points(LAUNCH + share * period, period, stop), 100)
+                       + f"\nCw_{name} {name} 0 {{2f*wscale}}" for name, share in PHASE_SHARES.items())
+    levels = "\n".join(f"V{name} {name}_src 0 {level}\nR{name} {name}_src {name} 200"
+                       for name, level in (("in", "{vdd}"), ("rst", "0"), ("ref_a", "0"), ("q0", "0"),
+                                           ("q1", "0"), ("w0", "0"), ("w1", "0"), ("w2", "0"), ("w3", "0")))
+    wires = "\n".join(f"Cw_x{index} x{index} 0 {{1f*wscale}}" for index in range(6))
+    nodes = circuit_nodes(devices)
+    states = [(node, "{vdd}") for node in nodes if node.startswith("xret.x") and node.endswith(".qb")]
+    states += [("xret.a", "{vdd}"), ("xret.xa.qb", "0"), ("xret.xa.y", "{vdd}"), ("in", "{vdd}")]
+    states += [(node, "0") for node in nodes if node.startswith("xint.xf") and node.endswith(".slave")]
+    states += [(node, "{vdd}") for node in nodes if node.startswith("xint.xf") and node.endswith(".slaveb")]
+    states += [(f"x{index}", "0") for index in range(6)] + [("xret.rstb", "{vdd}")]
+    states += [("xint.an", "{vdd}"), ("xint.bn", "{vdd}"), ("xint.a", "0"), ("xint.b", "0"), ("xint.mix", "{vdd}"),
+               ("xint.r1", "0"), ("xint.r2", "{vdd}"), ("div", "0")]
+    states += quantizer_states("xqa")
+    return f"""* retimer, interpolator and the quantizer's div side
+{clocks}
+{levels}
+Cw_in in 0 {{2f*wscale}}
+{wires}
+{EDGE_INSTANCES["divider"]}
+Cw_div div 0 {{1f*wscale}}
+Cd_a d_a 0 5f
+Cclk_a clk_a 0 20f
+{initial_lines(states)}
+"""
+
+
+def reference_body():
+    """A quantizer deciding on a reference edge with the divider edge just ahead."""
+    return f"""* quantizer decision
+{pwl("ref_b", "ref_b", step_points(REFERENCE_EDGE), 200)}
+{pwl("div_b", "div_b", step_points(REFERENCE_EDGE - DIVIDER_LEAD), 200)}
+{EDGE_INSTANCES["reference"]}
+Cw_div_b div_b 0 {{1f*wscale}}
+Cd_b d_b 0 5f
+Cclk_b clk_b 0 20f
+{initial_lines(quantizer_states("xqb"))}
+"""
+
+
+def edge_transient(body, nodes, stop, ramp):
+    """A transient of one edge deck; a ramped deck starts from zero with its supply rising."""
+    vectors = [f"v({node})" for node in nodes]
+    chunks = [vectors[start:start + VECTORS_A_LINE] for start in range(0, len(vectors), VECTORS_A_LINE)]
+    saves = "\n".join(".save " + " ".join(chunk) for chunk in chunks)
+    writes = "\n".join(f"wrdata edge_{number:02d}.txt " + " ".join(chunk) for number, chunk in enumerate(chunks))
+    supply = f"pwl(0 0 {SUPPLY_RAMP:.4g} {{vdd}})" if ramp else "{vdd}"
+    return f"""* edge path
+.include header.sp
+.include cells.sp
+.options method=trap rshunt=1e9
+Vdd vdd 0 {supply}
+{body}
+{saves}
+.tran {EDGE_STEP:.4g} {stop:.6e} 0 {EDGE_STEP:.4g}{' uic' if ramp else ''}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let reached_ns = time[length(time)-1]*1e9
+echo "reached_ns = $&reached_ns"
+{writes}
+.endc
+.end
+"""
+
+
+def read_edge_waves(folder):
+    time, data = None, {}
+    paths = sorted(Path(folder).glob("edge_*.txt"))
+    if not paths:
+        raise measure.MeasurementError(f"{folder}: no edge waveforms")
+    for path in paths:
+        found, table = measure.read_wrdata(path)
+        if time is None:
+            time = found
+        elif found.shape != time.shape or not np.allclose(found, time, rtol=1e-9, atol=1e-18):
+            raise measure.MeasurementError(f"{path}: time points differ between files")
+        data.update({name[2:-1]: value for name, value in table.items() if name.startswith("v(")})
+    return time, data
+
+
+# ------------------------------------------------------------------------------
+# switching points
+# ------------------------------------------------------------------------------
+def switching_point(time, value, direction, after, supply, span=SLEW_SPAN):
+    """First crossing of half the supply after a moment, and the slew there."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    keep = time >= after
+    if np.count_nonzero(keep) < 3:
+        raise measure.MeasurementError("no record after the chain's start")
+    found = measure.crossings(time[keep], value[keep], supply / 2, direction)
+    if found.size == 0:
+        raise measure.MeasurementError(f"no {direction} crossing of half the supply")
+    moment = float(found[0])
+    slew = (np.interp(moment + span, time, value) - np.interp(moment - span, time, value)) / (2 * span)
+    if slew == 0 or (slew > 0) != (direction == "rise"):
+        raise measure.MeasurementError(f"slew of a {direction} edge has the wrong sign")
+    return moment, float(slew)
+
+
+def follow_chain(time, data, chain, start, period, supply, limit=HOP_LIMIT):
+    """Switching point of each stage in turn, each within a hop limit of the one before."""
+    points = []
+    previous = start
+    for group, node, direction in chain:
+        if node not in data:
+            raise measure.MeasurementError(f"no waveform of {node}")
+        moment, slew = switching_point(time, data[node], direction, previous, supply)
+        if moment - previous > limit * period:
+            raise measure.MeasurementError(f"{node} switches {(moment - previous) * 1e12:.0f} ps after the stage before")
+        points.append({"group": group, "node": node, "direction": direction, "time": moment, "slew": slew})
+        previous = moment
+    return points
+
+
+def decision_node(time, data, start, nodes=SENSE_NODES):
+    """The sense amplifier output that falls through to ground after start, and the other one.
+
+    Both outputs dip together before the latch takes over, so the decision
+    is read from where they end, not from which dips first.
+    """
+    time = np.asarray(time, dtype=float)
+    if np.count_nonzero(time >= start) < 3:
+        raise measure.MeasurementError("no record after the reference edge")
+    finals, swing = [], 0.0
+    for node in nodes:
+        if node not in data:
+            raise measure.MeasurementError(f"no waveform of {node}")
+        value = np.asarray(data[node], dtype=float)[time >= start]
+        finals.append(float(value[-1]))
+        swing = max(swing, float(np.max(value) - np.min(value)))
+    if max(finals) - min(finals) < swing / 2:
+        raise measure.MeasurementError("the sense amplifier outputs end too close to decide")
+    winner = int(np.argmin(finals))
+    return nodes[winner], nodes[1 - winner]
+
+
+# ------------------------------------------------------------------------------
+# jitter of one stage
+# ------------------------------------------------------------------------------
+def stage_jitter(noise, current, slew, swing, temperature):
+    """Rms time error (s) that one switching stage adds to its edge.
+
+    The node is taken as a capacitance C = I/slew charged by the current I
+    it carries at its switching point. Its white noise current (S, A^2/Hz,
+    one-sided) is integrated over the time the edge takes to reach
+    mid-swing (half the swing over the slew), the kT/C noise it held before
+    the edge is added, and the voltage error over the slew is the time error.
+    Every node of the path swings rail to rail, so swing is the supply.
+    """
+    for name, value in (("noise", noise), ("current", current), ("slew", slew), ("swing", swing)):
+        if not math.isfinite(value):
+            raise measure.MeasurementError(f"stage {name} is not a number")
+    if noise < 0 or swing <= 0 or slew == 0 or temperature <= -273.15:
+        raise measure.MeasurementError("stage noise, swing, slew or temperature out of range")
+    if current == 0 or (current > 0) != (slew > 0):
+        raise measure.MeasurementError("the held current does not drive the node the way it moves")
+    capacitance = current / slew
+    window = swing / 2 / abs(slew)
+    charge = noise * window / 2 + BOLTZMANN * (temperature + 273.15) * capacitance
+    return math.sqrt(charge) / abs(current)
+
+
+def coupled_jitter(density, slew, reference=noise_budget.loop_equations.FREF):
+    """Rms time error a reference cycle, white, with the low-frequency density of a slow node.
+
+    density: its voltage noise (V^2/Hz, one-sided) well below its corner;
+    a white error of rms sigma a reference cycle has the density 2 sigma^2 / fref.
+    """
+    if not math.isfinite(density) or density < 0 or not math.isfinite(slew) or slew == 0:
+        raise measure.MeasurementError("coupled node density or slew out of range")
+    return math.sqrt(density * reference / 2) / abs(slew)
+
+
+# ------------------------------------------------------------------------------
+# held states
+# ------------------------------------------------------------------------------
+def hold_control(states, nodes, outputs, released, slow=()):
+    """An op and the noise of each state's output nodes, with its released nodes let go.
+
+    states: {node: voltage} for each state; outputs and released: node lists
+    for each state. A node in slow is itself released and its noise voltage
+    taken at SLOW_POINT; the others give their held current and white noise.
+    """
+    index = {node: number for number, node in enumerate(nodes)}
+    lines = []
+    for number, state in enumerate(states):
+        lines += [f"alter vh{index[node]} = {state[node]:.6f}" for node in nodes]
+        lines += [f"alter rh{index[node]} = {RELEASED:g}" for node in released[number]]
+        lines.append("op")
+        for output in outputs[number]:
+            if output not in slow:
+                lines += [f"let held = i(vh{index[output]})",
+                          f'echo "edge_current_{number}_{index[output]} = $&held"']
+        for output in outputs[number]:
+            key = f"{number}_{index[output]}"
+            if output in slow:
+                lines += [f"noise v({output}) vnoise_in {SLOW_POINT} 1", "setplot noise1",
+                          "let density = onoise_spectrum^2", f'echo "edge_density_{key} = $&density"']
+            else:
+                lines += [f"noise v(hs{index[output]}) vnoise_in {WHITE_POINT} 1", "setplot noise1",
+                          "let white = onoise_spectrum^2", f'echo "edge_noise_{key} = $&white"']
+        lines.append("destroy all")
+        lines += [f"alter rh{index[node]} = 1" for node in released[number]]
+    return "\n".join(lines)
+
+
+def edge_hold_deck(bodies, nodes, outputs, control):
+    """Every edge deck together, each node held through 1 ohm, a current sensor on each output."""
+    bodies = ["\n".join(line for line in body.splitlines() if not line.startswith(".ic")) for body in bodies]
+    index = {node: number for number, node in enumerate(nodes)}
+    holds = "\n".join(f"Rh{number} {node} h{number} 1\nVh{number} h{number} 0 0" for number, node in enumerate(nodes))
+    sensors = "\n".join(f"Hs{index[node]} hs{index[node]} 0 Vh{index[node]} 1" for node in sorted(set(outputs)))
+    return f"""* edge path held at its switching points
+.include header.sp
+.include cells.sp
+.options method=trap rshunt=1e9
+Vdd vdd 0 {{vdd}}
+{chr(10).join(bodies)}
+* every node held through 1 ohm; sensors turn the held currents into voltages
+{holds}
+{sensors}
+Vnoise_in noise_in 0 dc 0 ac 1
+Rnoise_in noise_in 0 1k
+
+* KLU breaks .noise, so this deck uses the sparse solver.
+.options sparse
+.control
+{control}
+.endc
+.end
+"""
+
+
+def edge_path(runs, period, cycle, report):
+    """Thermal jitter of the compared edge: clock buffer, retimer, interpolator, quantizer."""
+    cells = spice.prepare_folder(runs.base / "edge_hold", runs.corner) / "cells.sp"
+    devices = {deck: flatten(cells.read_text(), text) for deck, text in EDGE_INSTANCES.items()}
+    bodies = {"clock": clock_body(period, cycle), "divider": divider_body(period, devices["divider"]),
+              "reference": reference_body()}
+    stops = edge_timing(period)
+    waves = {}
+    for deck in EDGE_INSTANCES:
+        folder = runs.folder(f"edge_{deck}")
+        for stale in folder.glob("edge_*.txt"):
+            stale.unlink()
+        nodes = circuit_nodes(devices[deck])
+        spice.run(folder, edge_transient(bodies[deck], nodes, stops[deck], ramp=deck != "clock"),
+                  name="edge", stop_ns=stops[deck] * 1e9)
+        waves[deck] = read_edge_waves(folder)
+
+    # switching points along each chain
+    supply = runs.vdd
+    points = [("clock", point) for point in follow_chain(*waves["clock"], CLOCK_CHAIN, period / 2, period, supply)]
+    points += [("divider", point) for point in follow_chain(*waves["divider"], DIVIDER_CHAIN,
+                                                            LAUNCH - period / 4, period, supply)]
+    points += [("reference", point) for point in follow_chain(*waves["reference"], REFERENCE_CHAIN,
+                                                              REFERENCE_EDGE - period / 4, period, supply)]
+    winner, other = decision_node(*waves["reference"], points[-1][1]["time"])
+    points += [("reference", point) for point in follow_chain(*waves["reference"], (("quantizer", winner, "fall"),),
+                                                              points[-1][1]["time"], period, supply)]
+
+    # the coupled input crosses the restorer's own threshold, not half the supply
+    time, data = waves["clock"]
+    level = float(np.interp(points[0][1]["time"], time, data[COUPLED_NODE[1]]))
+    buffer_input = switching_point(time, data[COUPLED_NODE[1]], "rise", period / 2, 2 * level)
+
+    # every node of every deck at each switching point, the other decks at their first one
+    nodes = sorted(set(sum((circuit_nodes(found) for found in devices.values()), [])))
+    first = {}
+    for deck, point in points:
+        first.setdefault(deck, point["time"])
+    states, outputs, released = [], [], []
+    for deck, point in points + [("clock", {"time": buffer_input[0], "node": COUPLED_NODE[1]})]:
+        state = {}
+        for other_deck, (time, data) in waves.items():
+            moment = point["time"] if other_deck == deck else first[other_deck]
+            state.update({node: float(np.interp(moment, time, data[node]))
+                          for node in circuit_nodes(devices[other_deck])})
+        states.append(state)
+        wanted = [point["node"]] + ([other] if point["node"] == winner else [])
+        outputs.append(wanted)
+        if point["node"] == COUPLED_NODE[1]:
+            released.append([COUPLED_NODE[1]])
+        else:
+            released.append(sorted(set(sum((released_nodes(devices[deck], node) for node in wanted), []))))
+
+    # held operating points and noise
+    control = hold_control(states, nodes, outputs, released, slow=(COUPLED_NODE[1],))
+    sensed = [node for wanted in outputs[:-1] for node in wanted]
+    text = spice.run(runs.folder("edge_hold"), edge_hold_deck(list(bodies.values()), nodes, sensed, control),
+                     name="edge_hold")
+    found = spice.values(text)
+    index = {node: number for number, node in enumerate(nodes)}
+    shares = {group: 0.0 for group in EDGE_GROUPS}
+    stages = []
+    for number, ((_, point), wanted) in enumerate(zip(points, outputs)):
+        keys = [f"edge_noise_{number}_{index[node]}" for node in wanted]
+        current_key = f"edge_current_{number}_{index[point['node']]}"
+        if current_key not in found or any(key not in found for key in keys):
+            raise measure.MeasurementError(f"held run printed no figures for {point['node']}")
+        noise = sum(found[key] for key in keys)
+        sigma = stage_jitter(noise, found[current_key], point["slew"], supply, runs.corner["temp"])
+        shares[point["group"]] += sigma ** 2
+        stages.append({**point, "current": found[current_key], "noise": noise, "jitter": sigma})
+    key = f"edge_density_{len(points)}_{index[COUPLED_NODE[1]]}"
+    if key not in found:
+        raise measure.MeasurementError("held run printed no noise of the clock buffer's input")
+    sigma = coupled_jitter(found[key], buffer_input[1])
+    shares[COUPLED_NODE[0]] += sigma ** 2
+    stages.append({"group": COUPLED_NODE[0], "node": COUPLED_NODE[1], "direction": "rise",
+                   "time": buffer_input[0], "slew": buffer_input[1], "density": found[key], "jitter": sigma})
+
+    total = math.sqrt(sum(shares.values()))
+    for group, share in shares.items():
+        report(f"noise_edge_{group.replace(' ', '_')}_fs", math.sqrt(share) * 1e15)
+    report("noise_edge_jitter_fs", total * 1e15)
+    return total, stages
+
+
+# ------------------------------------------------------------------------------
 # bench entry
 # ------------------------------------------------------------------------------
 def children_cpu():
@@ -563,7 +1143,8 @@ def children_cpu():
 
 
 def measure_sources(base, corner, report):
-    """ISF of the ring nodes and device noise of ring, bias, band legs and DAC, on transistors."""
+    """ISF of the ring nodes, device noise of ring, bias, band legs and DAC, and the edge
+    path's thermal jitter (edge_jitter_s), all on transistors."""
     started = children_cpu()
     runs = Runs(base, corner)
 
@@ -582,19 +1163,22 @@ def measure_sources(base, corner, report):
     shares = np.arange(STATES) / STATES
     frequencies, devices, flicker, white = device_noise(runs, band, fine, sensitivity["states"])
 
-    rail_gain = 2 * math.pi * tuning["rail_hz_per_amp"]
+    rail_phase_gain = 2 * math.pi * tuning["rail_hz_per_amp"]
     groups = {group: noise_budget.empty_terms(frequencies) for group in GROUPS}
     currents = {group: np.zeros(frequencies.size) for group in GROUPS}
     for name, group, node, carried in devices:
         currents[group] += np.mean(flicker[name] + white[name], axis=0)
         if node is None:
-            noise_budget.add_rail_source(groups[group], rail_gain, flicker[name] + white[name])
+            noise_budget.add_rail_source(groups[group], rail_phase_gain, flicker[name] + white[name])
             continue
         lag = sensitivity["lags"][RING_NODES.index(node)]
         node_gain = np.interp((shares - lag) % 1.0, sensitivity["phase"], sensitivity["sensitivity"],
                               period=1.0)
-        noise_budget.add_node_source(groups[group], node_gain, rail_gain if carried == "rail" else 0.0,
+        noise_budget.add_node_source(groups[group], node_gain, rail_phase_gain if carried == "rail" else 0.0,
                                      flicker[name], white[name])
+
+    # edge path
+    edge_jitter, edge_stages = edge_path(runs, sensitivity["period"], sensitivity["cycle"], report)
 
     # figures
     sources = {
@@ -614,7 +1198,10 @@ def measure_sources(base, corner, report):
         "groups": {group: {key: np.asarray(value).tolist() for key, value in terms.items()}
                    for group, terms in groups.items()},
         "current_density": {group: value.tolist() for group, value in currents.items()},
+        "edge_jitter_s": edge_jitter,
+        "edge_stages": [{key: value for key, value in stage.items()} for stage in edge_stages],
         "note": ESTIMATE,
+        "edge_note": EDGE_ESTIMATE,
     }
     at = int(np.argmin(np.abs(np.log(frequencies / 1e6))))
     for group, terms in groups.items():
@@ -645,6 +1232,7 @@ def main(argv):
         print(f"{name} = {value:.6g}", flush=True)
 
     print(f"# {ESTIMATE}, corner {corner_name}")
+    print(f"# {EDGE_ESTIMATE}")
     try:
         measure_sources(base, corner, report)
     except (spice.SimulationError, measure.MeasurementError) as error:

@@ -8,7 +8,7 @@ ring sensitivity to charge kicks on one node
 .param band   = 5
 .param fine   = 240
 .param step   = 1.25p
-.param stop   = 9.8325n
+.param stop   = 8.2969n
 
 * ------------------------------------------------------------
 * code bits
@@ -149,22 +149,20 @@ Cw_p7 p7 0 {1f*wscale}
 * ------------------------------------------------------------
 * charge kicks
 * ------------------------------------------------------------
-* Triangles of 2 ps base. Twenty plain ones come every 1.35 periods, so that
-* they fall on every twentieth of the cycle once. The last two carry twice the
-* charge at the phases of the two before them, to show that the response is
+* Triangles of 2 ps base. Sixteen plain ones come every 1.3125 periods, so
+* that they fall on every sixteenth of the cycle once. The last two carry twice
+* the charge at the phases of the two before them, to show that the response is
 * linear.
 Ikick 0 p0 pwl(0 0 1999.000p 0 2000.000p 0.001 2001.000p 0
-+ 2331.512p 0 2332.512p 0.001 2333.512p 0 2664.025p 0 2665.025p 0.001 2666.025p 0
-+ 2996.537p 0 2997.537p 0.001 2998.537p 0 3329.049p 0 3330.049p 0.001 3331.049p 0
-+ 3661.562p 0 3662.562p 0.001 3663.562p 0 3994.074p 0 3995.074p 0.001 3996.074p 0
-+ 4326.586p 0 4327.586p 0.001 4328.586p 0 4659.099p 0 4660.099p 0.001 4661.099p 0
-+ 4991.611p 0 4992.611p 0.001 4993.611p 0 5324.123p 0 5325.123p 0.001 5326.123p 0
-+ 5656.635p 0 5657.635p 0.001 5658.635p 0 5989.148p 0 5990.148p 0.001 5991.148p 0
-+ 6321.660p 0 6322.660p 0.001 6323.660p 0 6654.172p 0 6655.172p 0.001 6656.172p 0
-+ 6986.685p 0 6987.685p 0.001 6988.685p 0 7319.197p 0 7320.197p 0.001 7321.197p 0
-+ 7651.709p 0 7652.709p 0.001 7653.709p 0 7984.222p 0 7985.222p 0.001 7986.222p 0
-+ 8316.734p 0 8317.734p 0.001 8318.734p 0 8809.345p 0 8810.345p 0.002 8811.345p 0
-+ 9215.749p 0 9216.749p 0.002 9217.749p 0)
++ 2327.125p 0 2328.125p 0.001 2329.125p 0 2655.250p 0 2656.250p 0.001 2657.250p 0
++ 2983.375p 0 2984.375p 0.001 2985.375p 0 3311.500p 0 3312.500p 0.001 3313.500p 0
++ 3639.625p 0 3640.625p 0.001 3641.625p 0 3967.750p 0 3968.750p 0.001 3969.750p 0
++ 4295.875p 0 4296.875p 0.001 4297.875p 0 4624.000p 0 4625.000p 0.001 4626.000p 0
++ 4952.125p 0 4953.125p 0.001 4954.125p 0 5280.250p 0 5281.250p 0.001 5282.250p 0
++ 5608.375p 0 5609.375p 0.001 5610.375p 0 5936.500p 0 5937.500p 0.001 5938.500p 0
++ 6264.625p 0 6265.625p 0.001 6266.625p 0 6592.750p 0 6593.750p 0.001 6594.750p 0
++ 6920.875p 0 6921.875p 0.001 6922.875p 0 7342.750p 0 7343.750p 0.002 7344.750p 0
++ 7670.875p 0 7671.875p 0.002 7672.875p 0)
 
 * ------------------------------------------------------------
 * run

@@ -48,25 +48,34 @@ Nsu_inj   gate  sense vdd  vdd  pmos_rvt  nfin=2
 * ------------------------------------------------------------
 * gate line filter and start-up switch
 * ------------------------------------------------------------
+* corner near 25 kHz, far inside the loop bandwidth, so the resistor's noise is suppressed
+Cfilt     pbias vdd   {120p*cscale}
+* kept low: the tuning array's gate leakage (up to 4 nA at 125 C) drops 0.2 mV across it
 Rfilt     raw   pbias {52k*rscale}
-Cfilt     pbias vdd   {10p*cscale}
 
-* switch held closed for about 0.7 R C of the timer after en rises
-Rtimer    en_i  timer {360k*rscale}
-Ctimer    timer vss   {1p*cscale}
+* The switch stays closed for about 0.6 us (0.9 us at ss) so that the line
+* matches the output branch within 0.1 mV at release, because it then follows
+* only with R C = 6 us. The timer has its own driver: charging it from en_i
+* sagged the weak stack's gate and moved the reference for a microsecond.
+Ntd_n     en_t  en_b  vss  vss  nmos_rvt  nfin=1
+Ntd_p     en_t  en_b  vdd  vdd  pmos_rvt  nfin=1
+Rtimer    en_t  timer {360k*rscale}
+Ctimer    timer vss   {2.5p*cscale}
 Ntm_rst   timer en_b  vss  vss  nmos_rvt  nfin=2
 Ncl_n     close timer vss  vss  nmos_rvt  nfin=1   l=42n
 Ncl_p     close timer vdd  vdd  pmos_rvt  nfin=1   l=42n
 Ncb_n     close_b close vss vss nmos_rvt  nfin=1
 Ncb_p     close_b close vdd vdd pmos_rvt  nfin=1
-Nsw_n     raw   close   pbias vss  nmos_lvt  nfin=16
-Nsw_p     raw   close_b pbias vdd  pmos_lvt  nfin=16
+* wide enough that the diode's 1/gm, not the switch, sets the precharge of Cfilt
+Nsw_n     raw   close   pbias vss  nmos_lvt  nfin=48
+Nsw_p     raw   close_b pbias vdd  pmos_lvt  nfin=48
 
 * ------------------------------------------------------------
 * wire loads
 * ------------------------------------------------------------
 Cw_en_b   en_b    vss {0.15f*wscale}
 Cw_en_i   en_i    vss {0.15f*wscale}
+Cw_en_t   en_t    vss {0.15f*wscale}
 Cw_gate   gate    vss {0.15f*wscale}
 Cw_core   core    vss {0.15f*wscale}
 Cw_raw    raw     vss {0.15f*wscale}

@@ -317,16 +317,20 @@ def main(argv):
     plotting.add_argument("--inl", required=True, help="JSON list of 64 INL values, steps of T/64")
     plotting.add_argument("--k-pq", type=float, required=True, help="quantizer gain in units of 1/T")
     plotting.add_argument("--rail-pole", type=float, required=True, help="rail pole, Hz")
-    plotting.add_argument("--edge-jitter", type=float, required=True, help="edge path rms jitter, s")
+    plotting.add_argument("--edge-jitter", type=float,
+                          help="edge path rms jitter, s (default: the one the sources give)")
     arguments = parser.parse_args(argv)
 
     sources = json.loads(Path(arguments.sources).read_text())
     inl = json.loads(Path(arguments.inl).read_text())
+    edge = arguments.edge_jitter if arguments.edge_jitter is not None else sources.get("edge_jitter_s")
+    if edge is None:
+        raise BudgetError("the sources give no edge path jitter and none was given")
     loop = nominal_loop(sources, arguments.k_pq, arguments.rail_pole)
-    result = jitter(sources, loop, loop["k_pq"], inl, arguments.edge_jitter)
+    result = jitter(sources, loop, loop["k_pq"], inl, edge)
     title = (f"{sources['corner']}, {sources['frequency_hz'] / 1e9:.3f} GHz, ratio 16, "
              f"K_PQ {arguments.k_pq:g}/T, NORM {loop['norm']}, rail pole {arguments.rail_pole / 1e6:g} MHz"
-             f"{'' if arguments.edge_jitter else ', edge path not included'}\n"
+             f"{'' if edge else ', edge path not included'}\n"
              f"estimate from simulated sensitivities and device noise (transistors)")
     plot(result, arguments.output, title)
     for name, value in result["by_source"].items():

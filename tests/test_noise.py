@@ -75,14 +75,14 @@ def test_kick_source_carries_the_charge():
     assert text.startswith("Ikick 0 p0 pwl(")
     assert "1000.000p 0.001" in text and "2000.000p 0.002" in text
     assert text.count("(") == 1 and text.endswith(")")
-    times, charges, stop = noise.kick_plan(PERIOD, settle=1e-9, kicks=20, repeats=2)
-    assert len(times) == 22 and charges[20] == charges[21] == 2 * charges[0]
-    phases = ((np.array(times[:20]) - times[0]) / PERIOD) % 1.0
-    assert np.allclose(np.sort(phases), np.arange(20) / 20, atol=1e-9)
-    for double, plain in ((20, 19), (21, 18)):
+    times, charges, stop = noise.kick_plan(PERIOD, settle=1e-9, kicks=16, repeats=2)
+    assert len(times) == 18 and charges[16] == charges[17] == 2 * charges[0]
+    phases = ((np.array(times[:16]) - times[0]) / PERIOD) % 1.0
+    assert np.allclose(np.sort(phases), np.arange(16) / 16, atol=1e-9)
+    for double, plain in ((16, 14), (17, 15)):
         shift = (times[double] - times[plain]) / PERIOD
-        assert math.isclose(shift, round(shift), abs_tol=1e-9) and shift <= 6
-    assert np.all(np.diff(times) >= 1.3 * PERIOD - 1e-18)
+        assert math.isclose(shift, round(shift), abs_tol=1e-9) and shift <= 3
+    assert np.all(np.diff(times) >= noise.KICK_SPACING * PERIOD - 1e-18)
     assert stop > times[-1] + 2 * PERIOD
 
 

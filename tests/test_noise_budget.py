@@ -255,3 +255,23 @@ def test_plot_writes_a_small_png(tmp_path):
 def test_command_line_refuses_missing_options(tmp_path):
     with pytest.raises(SystemExit):
         nb.main(["plot", str(tmp_path / "sources.json"), str(tmp_path / "out.png")])
+
+
+def test_command_line_takes_the_edge_jitter_from_the_sources(tmp_path, capsys):
+    import json
+    sources = dict(sources_with(1e5), corner="tt", frequency_hz=4e9, k_dco_hz_per_lsb=0.4e6)
+    (tmp_path / "inl.json").write_text(json.dumps([0.0] * 64))
+    (tmp_path / "bare.json").write_text(json.dumps(sources))
+    arguments = ["--inl", str(tmp_path / "inl.json"), "--k-pq", "30", "--rail-pole", "30e6"]
+    with pytest.raises(nb.BudgetError):
+        nb.main(["plot", str(tmp_path / "bare.json"), str(tmp_path / "bare.png")] + arguments)
+    (tmp_path / "sources.json").write_text(json.dumps(dict(sources, edge_jitter_s=1e-12)))
+    assert nb.main(["plot", str(tmp_path / "sources.json"), str(tmp_path / "out.png")] + arguments) == 0
+    printed = capsys.readouterr().out
+    edge = float(printed.split("jitter_edge_thermal_ps_estimate = ")[1].split()[0])
+    quiet = float(printed.split("jitter_ps_estimate = ")[1].split()[0])
+    assert 0 < edge < quiet
+    nb.main(["plot", str(tmp_path / "sources.json"), str(tmp_path / "half.png")] + arguments
+            + ["--edge-jitter", "0.5e-12"])
+    halved = float(capsys.readouterr().out.split("jitter_edge_thermal_ps_estimate = ")[1].split()[0])
+    assert halved == pytest.approx(edge / 2, rel=1e-3)
