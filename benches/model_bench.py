@@ -1,0 +1,668 @@
+# ------------------------------------------------------------------------------
+# model_bench.py: behavioural loop figures at one corner
+# ------------------------------------------------------------------------------
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import block_fits
+import measure
+import model_loop
+import noise
+import spice
+import tuning
+
+sys.path.insert(0, str(spice.ROOT / "model"))
+
+import loop_equations  # noqa: E402
+import noise_budget    # noqa: E402
+
+FREF = 250e6
+REF_PERIOD = 1 / FREF
+RATIOS = (11.2, 16.0, 19.2)
+FRACTIONAL = 14.7
+SEEDS = (0, 1, 2, 3, 4)
+TUNING_STEP = "4p"
+
+# host script timing, in REF cycles after the chip reset's release
+SETUP_CYCLE = 2
+COLD_STOP = 20.8e-6
+STATE_CYCLE = 5000
+TRACK_SETTLE = 750
+
+# bandwidth check: reference phase steps, up and down
+STEP_SIZE = 8e-12
+STEP_HOLD = 250
+STEP_EDGES = 4
+STEP_SCALES = np.geomspace(0.25, 4.0, 97)
+RESPONSE_POINTS = 8192
+
+# relock after standby
+DRIFT_TEMPERATURE = 10.0
+STANDBY_CYCLE = 420
+STANDBY_CYCLES = 60
+RELOCK_SPAN = 3e-6
+
+# fractional spurs at ratio 16
+SPUR_FRACTIONS = (0.0043, 0.0131, 0.037, 0.1, 0.3)
+SPUR_RECORD = 1024
+SPUR_HARMONICS = 4
+
+# registers
+CMD, N_INT, N_FRAC_LO, N_FRAC_HI = 0x00, 0x01, 0x02, 0x03
+BAND_SET, FINE_SET, GEAR_SET, NORM_SET, PHASE_SET, ERROR_SET = 0x06, 0x07, 0x08, 0x09, 0x0A, 0x0B
+STATUS, BAND, KDCO, NORM, GEAR, PHASE, ERROR, FINE_FULL = 0x10, 0x11, 0x13, 0x14, 0x16, 0x17, 0x18, 0x19
+START, STANDBY, WAKE, TRACK = 0x01, 0x02, 0x04, 0x10
+STATE_REGISTERS = (BAND, FINE_FULL, GEAR, NORM, PHASE, ERROR, KDCO)
+
+
+# ------------------------------------------------------------------------------
+# host scripts
+# ------------------------------------------------------------------------------
+def ratio_words(ratio):
+    """N_INT and the 20-bit fraction of a ratio."""
+    whole = int(math.floor(ratio))
+    fraction = int(round((ratio - whole) * 2 ** 20))
+    if fraction == 2 ** 20:
+        whole, fraction = whole + 1, 0
+    if not 8 <= whole <= 31:
+        raise ValueError(f"ratio {ratio} outside the divider's range")
+    return whole, fraction
+
+
+def ratio_lines(cycle, ratio):
+    whole, fraction = ratio_words(ratio)
+    return [f"{cycle} W {N_INT:02X} {whole:04X}",
+            f"{cycle + 1} W {N_FRAC_LO:02X} {fraction & 0xFFFF:04X}",
+            f"{cycle + 2} W {N_FRAC_HI:02X} {fraction >> 16:04X}"]
+
+
+def read_lines(cycle, registers=STATE_REGISTERS):
+    return [f"{cycle + index} R {register:02X}" for index, register in enumerate(registers)]
+
+
+def cold_script(ratio, reads=False):
+    lines = ratio_lines(SETUP_CYCLE, ratio) + [f"{SETUP_CYCLE + 3} W {CMD:02X} {START:04X}"]
+    if reads:
+        lines += read_lines(STATE_CYCLE)
+    return lines
+
+
+def track_script(ratio, state, fine_shift=0.0):
+    """Close the loop at once from a state read back from the logic."""
+    fine = int(round(state[FINE_FULL] + 64 * fine_shift))
+    if not 0 <= fine <= 0xFFFF:
+        raise ValueError(f"fine code {fine / 64:.1f} outside the DAC")
+    writes = [(BAND_SET, state[BAND]), (FINE_SET, fine), (GEAR_SET, 0), (NORM_SET, state[NORM]),
+              (PHASE_SET, state[PHASE]), (ERROR_SET, 0)]
+    lines = ratio_lines(SETUP_CYCLE, ratio)
+    cycle = SETUP_CYCLE + 3
+    for address, value in writes:
+        lines.append(f"{cycle} W {address:02X} {value:04X}")
+        cycle += 1
+    lines.append(f"{cycle} W {CMD:02X} {TRACK:04X}")
+    return lines, cycle
+
+
+# ------------------------------------------------------------------------------
+# measurements
+# ------------------------------------------------------------------------------
+def status_changes(host_lines):
+    """(time, STATUS) for every status line of the host, in order."""
+    changes = []
+    for moment, words in host_lines:
+        parts = words.split()
+        if parts[0] == "status":
+            if len(parts) != 2:
+                raise measure.MeasurementError(f"garbled status line: {words}")
+            changes.append((moment, int(parts[1], 16)))
+    return changes
+
+
+def lock_time(host_lines, start):
+    """Time from start until STATUS shows lock for good.
+
+    The lock bit must be set in the last status line; the time is that of
+    its last rise. A run that never locks, or loses lock for good, fails.
+    """
+    changes = [(moment, value) for moment, value in status_changes(host_lines) if moment >= start]
+    if not changes:
+        raise measure.MeasurementError("no status line after the start")
+    if not changes[-1][1] & 1:
+        raise measure.MeasurementError("the loop is not locked at the end of the run")
+    rise = changes[-1][0]
+    for moment, value in reversed(changes):
+        if not value & 1:
+            break
+        rise = moment
+    return rise - start
+
+
+def register_reads(host_lines):
+    """Last value read from each register address."""
+    values = {}
+    for moment, words in host_lines:
+        parts = words.split()
+        if parts[0] == "read":
+            if len(parts) != 3:
+                raise measure.MeasurementError(f"garbled read line: {words}")
+            values[int(parts[1], 16)] = int(parts[2], 16)
+    return values
+
+
+def read_time(host_lines, address):
+    """Time of the first read of an address: the edge at which the logic takes a write one cycle later."""
+    for moment, words in host_lines:
+        parts = words.split()
+        if parts[0] == "read" and int(parts[1], 16) == address:
+            return moment
+    raise measure.MeasurementError(f"no read of register {address:02X}")
+
+
+def quantizer_gain(differences, decisions, offset):
+    """K_PQ = E{sgn(dt) dt} / E{dt^2}, with the sign taken from the decisions.
+
+    dt is the quantizer's input, positive when the divider edge leads the
+    reference by more than the offset (the case that gives a 1).
+    "A 5 GHz Digital Fractional-N PLL Using a 1-bit Delta-Sigma
+    Frequency-to-Digital Converter in 65 nm CMOS", Section II-B, eq. 6.
+    """
+    differences = np.asarray(differences, dtype=float)
+    decisions = np.asarray(decisions)
+    if differences.size != decisions.size or differences.size < 16:
+        raise measure.MeasurementError("K_PQ needs at least 16 paired differences and decisions")
+    if not np.all(np.isfinite(differences)):
+        raise measure.MeasurementError("a difference that is not a number")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise measure.MeasurementError("a decision that is not 0 or 1")
+    lead = -(differences + offset)
+    power = float(np.mean(lead ** 2))
+    if power <= 0:
+        raise measure.MeasurementError("the quantizer's input is zero throughout")
+    return float(np.mean((2 * decisions - 1) * lead)) / power
+
+
+def step_shifts(cycles, size=STEP_SIZE, hold=STEP_HOLD):
+    """REF edge shifts (s) of a square wave, 0 and size, starting with a rise."""
+    index = np.arange(cycles)
+    return np.where((index // hold) % 2 == 0, size, 0.0)
+
+
+def model_step(k_dco, norm, k_pq, rail_pole, ratio, samples, scale=1.0):
+    """Step response of the loop equations' closed loop at REF edges, from the step's edge on."""
+    count = RESPONSE_POINTS
+    frequencies = np.arange(1, count // 2) * FREF / count
+    closed = loop_equations.response(k_dco * scale, norm, k_pq, 0, loop_equations.DELAY_CYCLES, rail_pole,
+                                     ratio, frequencies=frequencies)["closed_loop"]
+    spectrum = np.concatenate(([1.0], closed, [closed[-1].real]))
+    impulse = np.fft.irfft(spectrum, count)
+    return np.cumsum(impulse)[:samples]
+
+
+def step_prediction(shifts, step):
+    """Delays of a linear loop with the given step response, driven by the reference's shifts."""
+    shifts = np.asarray(shifts, dtype=float)
+    changes = np.diff(np.concatenate(([0.0], shifts)))
+    return np.convolve(changes, step)[:shifts.size]
+
+
+def fitted_scale(delay, shifts, model, scales=STEP_SCALES):
+    """Loop-gain scale whose predicted delays are nearest, by least squares, to those measured.
+
+    model(scale, samples) gives the step response of the loop equations with
+    the loop gain scaled; a constant offset between the records is left out.
+    """
+    delay = np.asarray(delay, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    if delay.shape != shifts.shape or delay.size < 50:
+        raise measure.MeasurementError("delays and shifts differ in length or are too short")
+    if not (np.all(np.isfinite(delay)) and np.all(np.isfinite(shifts))):
+        raise measure.MeasurementError("a delay or shift that is not a number")
+    if np.ptp(shifts) <= 0:
+        raise measure.MeasurementError("the reference never moves")
+    errors = []
+    for scale in scales:
+        residual = delay - step_prediction(shifts, model(scale, delay.size))
+        errors.append(float(np.sum((residual - np.mean(residual)) ** 2)))
+    index = int(np.argmin(errors))
+    if index in (0, len(scales) - 1):
+        raise measure.MeasurementError("the best loop-gain scale lies at the end of the range searched")
+    return float(scales[index])
+
+
+def output_delay(reference_shift, phase, ratio, start=0):
+    """Delay (s) of the oscillator's edges at each REF edge, from its held phase (cycles).
+
+    The phase is held at each REF edge, so an oscillator that follows a
+    REF edge moved by x shows no change; its edges are then x late.
+    """
+    phase = np.asarray(phase, dtype=float)
+    reference_shift = np.asarray(reference_shift, dtype=float)
+    if phase.size != reference_shift.size:
+        raise measure.MeasurementError("phase and reference shift differ in length")
+    cycles = np.arange(start, start + phase.size, dtype=float)
+    deviation = phase - ratio * cycles
+    deviation = deviation - np.mean(deviation)
+    return reference_shift - deviation / (ratio * FREF)
+
+
+def spur_offsets(fraction, harmonics=SPUR_HARMONICS):
+    """Offsets of the fractional spur and its harmonics, folded into 0 .. fref/2."""
+    offsets = []
+    for harmonic in range(1, harmonics + 1):
+        offset = (harmonic * fraction * FREF) % FREF
+        offset = min(offset, FREF - offset)
+        if offset > 0:
+            offsets.append(offset)
+    if not offsets:
+        raise measure.MeasurementError(f"fraction {fraction} has no spur offset")
+    return offsets
+
+
+def fractional_spur(phase, ratio, offsets):
+    """Largest spur (dBc) at the offsets given, from the oscillator's phase held at REF edges.
+
+    phase: cycles at successive REF edges. Each offset is fitted as a
+    sinusoid, with an offset and a trend, by least squares; a line of A rad
+    peak in the phase is a spur of 20 log10(A/2) dBc.
+    """
+    phase = np.asarray(phase, dtype=float)
+    if phase.size < 64 or not np.all(np.isfinite(phase)):
+        raise measure.MeasurementError("too few or unreadable phase samples")
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size == 0 or np.any(offsets <= 0) or np.any(offsets >= FREF / 2):
+        raise measure.MeasurementError("spur offsets must lie between 0 and fref/2")
+    cycles = np.arange(phase.size, dtype=float)
+    radians = 2 * math.pi * (phase - ratio * cycles)
+    moments = cycles * REF_PERIOD
+    columns = [np.ones_like(moments), cycles / cycles[-1], (cycles / cycles[-1]) ** 2]
+    for offset in offsets:
+        columns += [np.cos(2 * math.pi * offset * moments), np.sin(2 * math.pi * offset * moments)]
+    fitted, _, _, _ = np.linalg.lstsq(np.array(columns).T, radians, rcond=None)
+    amplitude = np.hypot(fitted[3::2], fitted[4::2])
+    index = int(np.argmax(amplitude))
+    if amplitude[index] <= 0:
+        raise measure.MeasurementError("no line at any spur offset")
+    return 20 * math.log10(amplitude[index] / 2), float(offsets[index])
+
+
+# ------------------------------------------------------------------------------
+# the bench
+# ------------------------------------------------------------------------------
+class ModelBench:
+    def __init__(self, base, corner, report, note):
+        self.base = Path(base)
+        self.corner = corner
+        self.report = report
+        self.note = note
+        self.failures = []
+
+    # --------------------------------------------------------------------------
+    # transistor parts
+    # --------------------------------------------------------------------------
+    def fits(self):
+        started = model_loop.children_cpu()
+        table = tuning.band_table(self.base / "tuning", self.corner, TUNING_STEP)
+        for band, (low, high) in enumerate(table):
+            self.report(f"band{band:02d}_low_ghz", low / 1e9)
+            self.report(f"band{band:02d}_high_ghz", high / 1e9)
+        self.report("tuning_cpu_minutes", (model_loop.children_cpu() - started) / 60)
+        self.note(f"band table: core netlist, transistors, {TUNING_STEP} largest step")
+
+        blocks = block_fits.measure_blocks(self.base / "blocks", self.corner, self.report)
+        started = model_loop.children_cpu()
+        self.sources = noise.measure_sources(self.base / "noise", self.corner, self.report)
+        self.report("noise_sources_cpu_minutes", (model_loop.children_cpu() - started) / 60)
+        fits = dict(blocks)
+        fits["bands"] = table
+        return fits
+
+    def temperature_drift(self, band, fine):
+        """Relative frequency change for DRIFT_TEMPERATURE at the corner, on transistors.
+
+        Both runs are the same core deck at the locked band and fine code, a
+        half of the change below and above the corner's temperature, so the
+        deck's own error leaves the difference.
+        """
+        started = model_loop.children_cpu()
+        source = os.environ.get("SIGNOFF_HEADER")
+        text = Path(source).read_text() if source else spice.header_text(self.corner)
+        found = []
+        for name, delta in (("cool", -DRIFT_TEMPERATURE / 2), ("warm", DRIFT_TEMPERATURE / 2)):
+            folder = self.base / f"drift_{name}"
+            folder.mkdir(parents=True, exist_ok=True)
+            header = folder / "temperature_header.sp"
+            header.write_text(text + f".temp {self.corner['temp'] + delta}\n")
+            os.environ["SIGNOFF_HEADER"] = str(header)
+            try:
+                found.append(tuning.core_frequency(folder / "core", self.corner, band, fine, TUNING_STEP))
+            finally:
+                if source is None:
+                    del os.environ["SIGNOFF_HEADER"]
+                else:
+                    os.environ["SIGNOFF_HEADER"] = source
+        drift = (found[1] - found[0]) / (0.5 * (found[0] + found[1]))
+        self.report("drift_cool_ghz", found[0] / 1e9)
+        self.report("drift_warm_ghz", found[1] / 1e9)
+        self.report("drift_ppm", drift * 1e6)
+        self.report("drift_cpu_minutes", (model_loop.children_cpu() - started) / 60)
+        self.note(f"drift_ppm: frequency change for a {DRIFT_TEMPERATURE:g} C rise at band {band}, fine code "
+                  f"{fine}, core netlist, transistors")
+        return drift
+
+    # --------------------------------------------------------------------------
+    # cold start
+    # --------------------------------------------------------------------------
+    def cold_starts(self, loop):
+        worst = 0.0
+        states = {}
+        minutes = 0.0
+        for ratio in RATIOS + (FRACTIONAL,):
+            times = []
+            for seed in SEEDS:
+                reads = seed == SEEDS[0] and ratio in RATIOS
+                name = f"cold_{ratio:g}_{seed}"
+                result = loop.run(name, cold_script(ratio, reads), COLD_STOP, seed=seed, stop_on_lock=not reads)
+                minutes += result.minutes
+                if result.reset is None:
+                    raise measure.MeasurementError(f"{name}: no reset release")
+                try:
+                    elapsed = lock_time(result.host_lines, result.reset)
+                except measure.MeasurementError as error:
+                    elapsed = result.stop - result.reset
+                    self.note(f"{name}: {error}; cold start taken as the run's span, "
+                              f"{elapsed * 1e6:.2f} us, a lower bound")
+                    if reads:
+                        self.note(f"ratio {ratio:g} did not lock after its cold start, so its trim and loop "
+                                  "figures cannot be read")
+                        reads = False
+                times.append(elapsed)
+                if reads:
+                    values = register_reads(result.host_lines)
+                    missing = [address for address in STATE_REGISTERS if address not in values]
+                    if missing:
+                        raise measure.MeasurementError(f"{name}: registers not read: {missing}")
+                    states[ratio] = (values, result)
+            self.report(f"cold_start_{ratio:g}_worst_us", max(times) * 1e6)
+            self.report(f"cold_start_{ratio:g}_best_us", min(times) * 1e6)
+            worst = max(worst, max(times))
+        self.report("cold_start_us", worst * 1e6)
+        self.note(f"cold_start_us: model, reset release to lock, ratios {', '.join(map(str, RATIOS))} and "
+                  f"{FRACTIONAL}, start phases from seeds {SEEDS}")
+        self.report("cold_start_cpu_minutes", minutes)
+        return states
+
+    # --------------------------------------------------------------------------
+    # bandwidth and peaking
+    # --------------------------------------------------------------------------
+    def bandwidth(self, loop, states, k_pq):
+        minutes = 0.0
+        bandwidths, peaks = [], []
+        cycles = STEP_EDGES * STEP_HOLD + 2
+        shifts = step_shifts(cycles)
+        for ratio in RATIOS:
+            if ratio not in states:
+                continue
+            values, _ = states[ratio]
+            k_dco = values[KDCO] * 1e3
+            norm = values[NORM]
+            rail = loop.fits["rail_pole"]
+            self.report(f"trim_{ratio:g}_kdco_mhz", k_dco / 1e6)
+            self.report(f"trim_{ratio:g}_norm", norm)
+            equations = loop_equations.response(k_dco, norm, k_pq[ratio], 0, loop_equations.DELAY_CYCLES,
+                                                rail, ratio)
+            bandwidths.append(equations["bandwidth_hz"])
+            peaks.append(equations["peaking_db"])
+            self.report(f"bw_{ratio:g}_mhz", equations["bandwidth_hz"] / 1e6)
+            self.report(f"peaking_{ratio:g}_db", equations["peaking_db"])
+
+            script, last = track_script(ratio, values)
+            start = last + 1 + TRACK_SETTLE
+            increments = np.diff(np.concatenate(([0.0], shifts)))
+            steps = [(start + index, float(value)) for index, value in enumerate(increments) if value]
+            stop = model_loop.REF_START + (start + cycles) * REF_PERIOD
+            result = loop.run(f"steps_{ratio:g}", script, stop, reference={"phase_steps": steps},
+                              ring_preset=True)
+            minutes += result.minutes
+            if result.phase.size < start + cycles - 1:
+                raise measure.MeasurementError(f"steps_{ratio:g}: the run ended early")
+            window = slice(start - STEP_HOLD + 20, start + cycles - 1)
+            record = np.concatenate((np.zeros(STEP_HOLD - 20), shifts[:cycles - 1]))
+            delay = output_delay(record, result.phase[window], ratio)
+            scale = fitted_scale(delay, record, lambda value, samples: model_step(k_dco, norm, k_pq[ratio],
+                                                                                  rail, ratio, samples, value))
+            fitted = loop_equations.response(k_dco * scale, norm, k_pq[ratio], 0, loop_equations.DELAY_CYCLES,
+                                             rail, ratio)
+            self.report(f"bw_{ratio:g}_step_mhz", fitted["bandwidth_hz"] / 1e6)
+            self.report(f"peaking_{ratio:g}_step_db", fitted["peaking_db"])
+            self.report(f"bw_{ratio:g}_disagreement_pct",
+                        100 * (fitted["bandwidth_hz"] / equations["bandwidth_hz"] - 1))
+        if len(bandwidths) == len(RATIOS):
+            self.report("bw_min_mhz", min(bandwidths) / 1e6)
+            self.report("bw_max_mhz", max(bandwidths) / 1e6)
+            self.report("peaking_db", max(peaks))
+        self.note("bw_min_mhz, bw_max_mhz, peaking_db: loop equations with K_DCO and NORM read from the "
+                  "model's logic after its own trim and K_PQ from the model's decisions; *_step_*: the same "
+                  f"equations with the loop gain fitted to the model's response to {STEP_EDGES} reference "
+                  f"phase steps of {STEP_SIZE * 1e12:g} ps")
+        self.report("bandwidth_cpu_minutes", minutes)
+
+    # --------------------------------------------------------------------------
+    # relock
+    # --------------------------------------------------------------------------
+    def relock(self, loop, states, drift):
+        minutes = 0.0
+        worst = 0.0
+        for ratio in RATIOS:
+            if ratio not in states:
+                continue
+            values, _ = states[ratio]
+            for seed, sign in ((1, 1.0), (2, -1.0)):
+                script, last = track_script(ratio, values)
+                standby = max(STANDBY_CYCLE, last + TRACK_SETTLE)
+                wake = standby + STANDBY_CYCLES
+                script += [f"{standby} W {CMD:02X} {STANDBY:04X}", f"{wake - 1} R {STATUS:02X}",
+                           f"{wake} W {CMD:02X} {WAKE:04X}"]
+                begin = model_loop.REF_START + standby * REF_PERIOD
+                end = model_loop.REF_START + (wake - 4) * REF_PERIOD
+                points = [(0.0, 0.0), (begin, 0.0), (end, sign * drift)]
+                stop = model_loop.REF_START + wake * REF_PERIOD + RELOCK_SPAN
+                name = f"relock_{ratio:g}_{seed}"
+                result = loop.run(name, script, stop, drift=points, seed=seed, ring_preset=True,
+                                  stop_on_lock=True, stop_after=standby + 10)
+                minutes += result.minutes
+                woken = read_time(result.host_lines, STATUS)
+                changes = status_changes(result.host_lines)
+                if not any(moment < woken and value & 1 for moment, value in changes):
+                    raise measure.MeasurementError(f"{name}: no lock before standby")
+                try:
+                    elapsed = lock_time(result.host_lines, woken)
+                except measure.MeasurementError as error:
+                    elapsed = result.stop - woken
+                    self.note(f"{name}: {error}; relock taken as the run's span after wake, "
+                              f"{elapsed * 1e6:.2f} us, a lower bound")
+                self.report(f"relock_{ratio:g}_{seed}_us", elapsed * 1e6)
+                worst = max(worst, elapsed)
+        if all(ratio in states for ratio in RATIOS):
+            self.report("relock_us", worst * 1e6)
+        self.note(f"relock_us: model, standby exit to lock, codes kept, a drift of +-{abs(drift) * 1e6:.0f} ppm "
+                  f"({DRIFT_TEMPERATURE:g} C either way) applied during {STANDBY_CYCLES} REF cycles of standby")
+        self.report("relock_cpu_minutes", minutes)
+
+    # --------------------------------------------------------------------------
+    # jitter
+    # --------------------------------------------------------------------------
+    def jitter(self, loop, states, k_pq):
+        values, _ = states[16.0]
+        k_dco = values[KDCO] * 1e3
+        response = loop_equations.response(k_dco, values[NORM], k_pq[16.0], 0, loop_equations.DELAY_CYCLES,
+                                           loop.fits["rail_pole"], 16.0)
+        edge = self.sources.get("edge_jitter_s")
+        result = noise_budget.jitter(self.sources, response, k_pq[16.0], loop.fits["interpolator_inl"],
+                                     0.0 if edge is None else edge)
+        for name, value in result["by_source"].items():
+            self.report(f"jitter_{name}_ps", value)
+        self.note("jitter_*: estimates from simulated sensitivities and device noise (transistors) through "
+                  "the loop equations with the model's K_DCO, NORM and K_PQ at 4 GHz, ratio 16, "
+                  "10 kHz to 100 MHz")
+        if edge is None:
+            self.report("jitter_without_edge_path_ps", result["total_ps"])
+            self.note("jitter_ps is not printed: the noise sources give no thermal jitter of the divider, "
+                      "retimer, interpolator and quantizer path, and the total without it would understate it")
+            return
+        self.report("jitter_ps", result["total_ps"])
+
+    # --------------------------------------------------------------------------
+    # fractional spurs
+    # --------------------------------------------------------------------------
+    def spurs(self, loop, states):
+        values, _ = states[16.0]
+        k_dco = values[KDCO] * 1e3
+        minutes = 0.0
+        worst = -math.inf
+        for fraction in SPUR_FRACTIONS:
+            ratio = 16.0 + fraction
+            script, last = track_script(ratio, values, fine_shift=fraction * FREF / k_dco)
+            start = last + 1 + TRACK_SETTLE
+            stop = model_loop.REF_START + (start + SPUR_RECORD + 2) * REF_PERIOD
+            result = loop.run(f"spur_{fraction:g}", script, stop, ring_preset=True)
+            minutes += result.minutes
+            if result.phase.size < start + SPUR_RECORD:
+                raise measure.MeasurementError(f"spur_{fraction:g}: the run ended early")
+            level, offset = fractional_spur(result.phase[start:start + SPUR_RECORD], ratio,
+                                            spur_offsets(fraction))
+            self.report(f"spur_{fraction:g}_dbc", level)
+            self.report(f"spur_{fraction:g}_offset_mhz", offset / 1e6)
+            worst = max(worst, level)
+        self.report("spur_dbc", worst)
+        self.note(f"spur_dbc: model, largest line at the fractional offset and its first {SPUR_HARMONICS} "
+                  f"harmonics in the oscillator's phase over {SPUR_RECORD} REF cycles, ratios 16 + "
+                  f"{', '.join(map(str, SPUR_FRACTIONS))}")
+        self.report("spur_cpu_minutes", minutes)
+
+    # --------------------------------------------------------------------------
+    # all of it
+    # --------------------------------------------------------------------------
+    def run(self):
+        fits = self.fits()
+        started = model_loop.children_cpu()
+        loop = model_loop.ModelLoop(self.base / "loop", self.corner, fits)
+        self.report("model_build_cpu_minutes", (model_loop.children_cpu() - started) / 60)
+        states = self.cold_starts(loop)
+        missing = [ratio for ratio in RATIOS if ratio not in states]
+        if missing:
+            self.note(f"bw_min_mhz, bw_max_mhz, peaking_db and relock_us are not printed: ratio "
+                      f"{', '.join(f'{ratio:g}' for ratio in missing)} did not lock after its cold start")
+
+        k_pq = {}
+        for ratio in RATIOS:
+            if ratio not in states:
+                continue
+            _, result = states[ratio]
+            locked = lock_time(result.host_lines, result.reset) + result.reset
+            keep = (result.reference_edges > locked + 1e-6) & np.isfinite(result.differences)
+            k_pq[ratio] = quantizer_gain(result.differences[keep], result.decisions[keep],
+                                         fits["quantizer_offset"])
+            self.report(f"k_pq_{ratio:g}_per_period", k_pq[ratio] / (ratio * FREF))
+            self.report(f"k_pq_{ratio:g}_cycles", int(np.count_nonzero(keep)))
+        self.note("k_pq_*_per_period: K_PQ times T_DCO from the model's decisions in lock, at least 1 us "
+                  "after lock, seed 0")
+
+        self.bandwidth(loop, states, k_pq)
+        if states:
+            values = states[16.0 if 16.0 in states else next(iter(states))][0]
+            drift = self.temperature_drift(values[BAND], values[FINE_FULL] // 64)
+            self.relock(loop, states, drift)
+        if 16.0 in states:
+            try:
+                self.jitter(loop, states, k_pq)
+            except (measure.MeasurementError, noise_budget.BudgetError) as error:
+                self.failures.append(f"jitter: {error}")
+            self.spurs(loop, states)
+        else:
+            self.note("jitter_ps and spur_dbc are not printed: ratio 16 did not lock after its cold start")
+        return self.failures
+
+
+def run_bench():
+    """The model command bench at the corner that signoff sets; returns its failures."""
+    corner = spice.corner_from_environment()
+    folder = os.environ.get("SIGNOFF_DIR")
+    base = Path(folder) if folder else spice.ROOT / "build" / "bench" / f"model-{corner['name']}"
+
+    def report(name, value):
+        print(f"{name} = {value:.6g}", flush=True)
+
+    def note(text):
+        print(f"# {text}", flush=True)
+
+    note(f"model bench at {corner['name']}: block figures on transistors, loop figures from the model")
+    started = model_loop.children_cpu()
+    failures = ModelBench(base, corner, report, note).run()
+    report("model_cpu_minutes", (model_loop.children_cpu() - started) / 60)
+    return failures
+
+
+# ------------------------------------------------------------------------------
+# largest step that keeps the decisions
+# ------------------------------------------------------------------------------
+STEP_CHECK = ("25p", "50p", "100p", "200p", "400p", "800p")
+STEP_CHECK_SPAN = 4e-6
+
+
+def first_divergence(reference, other):
+    """Index of the first decision that differs, or the common length when none does."""
+    reference = np.asarray(reference)
+    other = np.asarray(other)
+    count = min(reference.size, other.size)
+    differ = np.nonzero(reference[:count] != other[:count])[0]
+    return int(differ[0]) if differ.size else count
+
+
+def step_check(fits, base, corner, report):
+    """Run one TRACK start at ratio 16 with each largest step and compare the decisions."""
+    loop = model_loop.ModelLoop(Path(base) / "loop", corner, fits, nominal="bands" not in fits)
+    low, high = loop.fits["bands"][6]
+    k_dco = (high - low) / 1023
+    state = {BAND: 6, FINE_FULL: int(round(64 * ((4e9 - low) / k_dco))), GEAR: 0,
+             NORM: int(round(256 * 0.4e6 / k_dco)), PHASE: 0, ERROR: 0, KDCO: int(k_dco / 1e3)}
+    if not 0 < state[FINE_FULL] / 64 < 1023:
+        raise measure.MeasurementError(f"4 GHz is not inside band 6 ({low / 1e9:.3f} to {high / 1e9:.3f} GHz)")
+    script, _ = track_script(16.0, state)
+    runs = {}
+    for step in STEP_CHECK:
+        seconds = float(step[:-1]) * 1e-12
+        result = loop.run(f"step_{step}", script, STEP_CHECK_SPAN, ring_preset=True, max_step=seconds)
+        running = np.isfinite(result.differences)
+        runs[step] = (result.decisions[running], result.differences[running], result.minutes)
+    first = STEP_CHECK[0]
+    for step in STEP_CHECK:
+        decisions, differences, minutes = runs[step]
+        same = first_divergence(runs[first][0], decisions)
+        count = min(same, runs[first][1].size, differences.size)
+        spread = float(np.max(np.abs(differences[:count] - runs[first][1][:count]))) if count else 0.0
+        report(f"step_{step}_identical_decisions", same)
+        report(f"step_{step}_decisions", decisions.size)
+        report(f"step_{step}_difference_spread_fs", spread * 1e15)
+        report(f"step_{step}_cpu_minutes", minutes)
+
+
+def main(argv):
+    if argv != ["steps"]:
+        print("usage: model_bench.py steps", file=sys.stderr)
+        return 2
+    corner = spice.corner_from_environment()
+
+    def report(name, value):
+        print(f"{name} = {value:.6g}", flush=True)
+
+    base = spice.ROOT / "build" / "work" / f"model-steps-{corner['name']}"
+    step_check(dict(model_loop.NOMINAL), base, corner, report)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,232 @@
+# ------------------------------------------------------------------------------
+# test_model_bench.py: measurements of the model bench
+# ------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import measure      # noqa: E402
+import model_bench  # noqa: E402
+
+FREF = 250e6
+
+
+# ------------------------------------------------------------------------------
+# lock time and register reads from host lines
+# ------------------------------------------------------------------------------
+def test_lock_time_is_last_rise_of_the_lock_bit():
+    lines = [(1e-6, "status 0004"), (3e-6, "status 000c"), (5e-6, "status 000d"),
+             (6e-6, "status 000c"), (7.5e-6, "status 000d"), (9e-6, "status 000d")]
+    assert model_bench.lock_time(lines, 0.5e-6) == pytest.approx(7.0e-6)
+
+
+def test_lock_time_counts_from_the_start_given():
+    lines = [(2e-6, "status 0001")]
+    assert model_bench.lock_time(lines, 0.5e-6) == pytest.approx(1.5e-6)
+    assert model_bench.lock_time(lines, 1.0e-6) == pytest.approx(1.0e-6)
+
+
+def test_lock_time_fails_without_lock_at_the_end():
+    lines = [(2e-6, "status 000d"), (3e-6, "status 000c")]
+    with pytest.raises(measure.MeasurementError):
+        model_bench.lock_time(lines, 0.0)
+
+
+def test_lock_time_fails_without_status_lines():
+    with pytest.raises(measure.MeasurementError):
+        model_bench.lock_time([(1e-6, "read 12 0100")], 0.0)
+    with pytest.raises(measure.MeasurementError):
+        model_bench.lock_time([(1e-6, "status 000d extra")], 0.0)
+
+
+def test_register_reads_keep_the_last_value():
+    lines = [(1e-6, "read 14 00d1"), (2e-6, "status 000d"), (3e-6, "read 14 00d2"), (4e-6, "read 19 9a2e")]
+    assert model_bench.register_reads(lines) == {0x14: 0xD2, 0x19: 0x9A2E}
+    assert model_bench.read_time(lines, 0x14) == pytest.approx(1e-6)
+    with pytest.raises(measure.MeasurementError):
+        model_bench.register_reads([(1e-6, "read 14")])
+    with pytest.raises(measure.MeasurementError):
+        model_bench.read_time(lines, 0x13)
+
+
+# ------------------------------------------------------------------------------
+# quantizer gain
+# ------------------------------------------------------------------------------
+def gaussian_inputs(sigma, count=20000, seed=3):
+    lead = np.random.default_rng(seed).normal(0.0, sigma, count)
+    return -lead, (lead > 0).astype(int)
+
+
+def test_quantizer_gain_of_a_gaussian_input():
+    differences, decisions = gaussian_inputs(4e-12)
+    gain = model_bench.quantizer_gain(differences, decisions, 0.0)
+    assert gain == pytest.approx(math.sqrt(2 / math.pi) / 4e-12, rel=0.03)
+
+
+def test_quantizer_gain_halves_when_the_input_doubles():
+    small = model_bench.quantizer_gain(*gaussian_inputs(2e-12), 0.0)
+    large = model_bench.quantizer_gain(*gaussian_inputs(4e-12), 0.0)
+    assert small / large == pytest.approx(2.0, rel=0.01)
+
+
+def test_quantizer_gain_takes_the_offset_off_the_input():
+    differences, decisions = gaussian_inputs(3e-12)
+    shifted = model_bench.quantizer_gain(differences - 1e-12, decisions, 1e-12)
+    assert shifted == pytest.approx(model_bench.quantizer_gain(differences, decisions, 0.0))
+
+
+def test_quantizer_gain_goes_negative_with_swapped_decisions():
+    differences, decisions = gaussian_inputs(3e-12)
+    assert model_bench.quantizer_gain(differences, 1 - decisions, 0.0) < 0
+
+
+def test_quantizer_gain_rejects_bad_input():
+    differences, decisions = gaussian_inputs(3e-12, count=100)
+    with pytest.raises(measure.MeasurementError):
+        model_bench.quantizer_gain(differences[:-1], decisions, 0.0)
+    bad = decisions.copy()
+    bad[5] = 2
+    with pytest.raises(measure.MeasurementError):
+        model_bench.quantizer_gain(differences, bad, 0.0)
+    broken = differences.copy()
+    broken[3] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        model_bench.quantizer_gain(broken, decisions, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        model_bench.quantizer_gain(differences[:8], decisions[:8], 0.0)
+
+
+# ------------------------------------------------------------------------------
+# step response and its fitted loop gain
+# ------------------------------------------------------------------------------
+LOOP = dict(k_dco=0.45e6, norm=228, k_pq=46 * 16 * FREF, rail_pole=40e6, ratio=16.0)
+
+
+def model(scale, samples=300):
+    return model_bench.model_step(LOOP["k_dco"], LOOP["norm"], LOOP["k_pq"], LOOP["rail_pole"], LOOP["ratio"],
+                                  samples, scale)
+
+
+def test_model_step_settles_to_one_and_faster_with_more_gain():
+    slow = model(0.7, 800)
+    fast = model(1.4, 800)
+    assert slow[0] == pytest.approx(0.0, abs=1e-6)
+    assert slow[-1] == pytest.approx(1.0, abs=0.02)
+    assert fast[10] > slow[10]
+
+
+def square_record(scale, noise=0.0, seed=5):
+    hold = model_bench.STEP_HOLD
+    shifts = np.concatenate((np.zeros(hold - 20), model_bench.step_shifts(model_bench.STEP_EDGES * hold)))
+    delay = model_bench.step_prediction(shifts, model(scale, shifts.size))
+    return delay + 2e-12 + np.random.default_rng(seed).normal(0.0, noise, delay.size), shifts
+
+
+def test_step_prediction_of_a_single_step_is_the_step_response():
+    shifts = np.concatenate((np.zeros(10), np.full(90, 3e-12)))
+    step = np.linspace(0.0, 1.0, 100)
+    assert np.allclose(model_bench.step_prediction(shifts, step)[10:], 3e-12 * step[:90])
+    assert np.allclose(model_bench.step_prediction(shifts, step)[:10], 0.0)
+
+
+def test_fitted_scale_recovers_a_known_loop_gain_through_noise():
+    for scale in (0.6, 1.7):
+        delay, shifts = square_record(scale, noise=1.5e-12)
+        assert model_bench.fitted_scale(delay, shifts, model) == pytest.approx(scale, rel=0.04)
+
+
+def test_fitted_scale_rejects_bad_input():
+    delay, shifts = square_record(1.0)
+    broken = delay.copy()
+    broken[300] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        model_bench.fitted_scale(broken, shifts, model)
+    with pytest.raises(measure.MeasurementError):
+        model_bench.fitted_scale(delay[:-1], shifts, model)
+    with pytest.raises(measure.MeasurementError):
+        model_bench.fitted_scale(delay, np.zeros_like(shifts), model)
+    faster, _ = square_record(8.0)
+    with pytest.raises(measure.MeasurementError):
+        model_bench.fitted_scale(faster, shifts, model)
+
+
+def test_output_delay_follows_a_reference_that_the_oscillator_tracks():
+    shifts = np.concatenate((np.zeros(50), np.full(50, 5e-12)))
+    phase = 16.0 * np.arange(100) + 0.3
+    assert np.allclose(model_bench.output_delay(shifts, phase, 16.0) - shifts, 0.0, atol=1e-18)
+    lagging = phase + np.concatenate((np.zeros(50), np.full(50, 5e-12 * 16 * FREF)))
+    delay = model_bench.output_delay(shifts, lagging, 16.0)
+    assert delay[-1] - delay[0] == pytest.approx(0.0, abs=1e-15)
+    with pytest.raises(measure.MeasurementError):
+        model_bench.output_delay(shifts[:-1], phase, 16.0)
+
+
+# ------------------------------------------------------------------------------
+# fractional spurs
+# ------------------------------------------------------------------------------
+def phase_with_tones(tones, ratio=16.0, count=1024):
+    cycles = np.arange(count, dtype=float)
+    radians = np.zeros(count)
+    for offset, amplitude in tones:
+        radians += amplitude * np.sin(2 * math.pi * offset * cycles / FREF + 0.4)
+    return ratio * cycles + 0.25 + 3e-5 * cycles + radians / (2 * math.pi)
+
+
+def test_fractional_spur_level_of_a_known_tone():
+    amplitude = 2 * 10 ** (-50 / 20)
+    level, offset = model_bench.fractional_spur(phase_with_tones([(3.3e6, amplitude)]), 16.0, [3.3e6])
+    assert level == pytest.approx(-50.0, abs=0.1)
+    assert offset == pytest.approx(3.3e6)
+
+
+def test_fractional_spur_picks_the_larger_line_in_either_order():
+    small, large = 2 * 10 ** (-60 / 20), 2 * 10 ** (-45 / 20)
+    for tones in ([(2e6, small), (6e6, large)], [(2e6, large), (6e6, small)]):
+        level, offset = model_bench.fractional_spur(phase_with_tones(tones), 16.0, [2e6, 6e6])
+        assert level == pytest.approx(-45.0, abs=0.1)
+        assert offset == pytest.approx([item[0] for item in tones if item[1] == large][0])
+
+
+def test_fractional_spur_rejects_bad_input():
+    phase = phase_with_tones([(2e6, 1e-3)])
+    broken = phase.copy()
+    broken[10] = np.inf
+    with pytest.raises(measure.MeasurementError):
+        model_bench.fractional_spur(broken, 16.0, [2e6])
+    with pytest.raises(measure.MeasurementError):
+        model_bench.fractional_spur(phase[:32], 16.0, [2e6])
+    with pytest.raises(measure.MeasurementError):
+        model_bench.fractional_spur(phase, 16.0, [200e6])
+
+
+def test_spur_offsets_fold_into_half_the_reference():
+    assert model_bench.spur_offsets(0.1, 2) == pytest.approx([25e6, 50e6])
+    assert model_bench.spur_offsets(0.7, 1) == pytest.approx([75e6])
+    with pytest.raises(measure.MeasurementError):
+        model_bench.spur_offsets(0.0)
+
+
+# ------------------------------------------------------------------------------
+# host scripts
+# ------------------------------------------------------------------------------
+def test_ratio_words_split_integer_and_fraction():
+    assert model_bench.ratio_words(16.0) == (16, 0)
+    assert model_bench.ratio_words(11.2) == (11, round(0.2 * 2 ** 20))
+    assert model_bench.ratio_words(19.25) == (19, 2 ** 18)
+    with pytest.raises(ValueError):
+        model_bench.ratio_words(7.5)
+
+
+def test_track_script_loads_the_state_before_the_command():
+    state = {0x11: 6, 0x19: 0x9A2E, 0x16: 2, 0x14: 0xD1, 0x17: 0x21, 0x18: 5, 0x13: 0x1E9}
+    lines, last = model_bench.track_script(16.0, state, fine_shift=1.0)
+    assert lines[-1] == f"{last} W 00 0010"
+    assert f"{last - 5} W 07 {0x9A2E + 64:04X}" in lines
+    assert any(line.endswith("W 06 0006") for line in lines)
+    with pytest.raises(ValueError):
+        model_bench.track_script(16.0, state, fine_shift=1e4)
