@@ -2,7 +2,6 @@
 # osc.py: oscillator bench, tuning, duty, quadrature and power
 # ------------------------------------------------------------------------------
 import math
-import resource
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +15,6 @@ OUTPUTS = ("out0", "out90", "out180", "out270")
 SEEDS = range(1, 21)
 MODULUS = 19
 STEP_PS = 2.0
-RETRY = ("0 2.0p\n", "0 1.94p\n")
 
 # run lengths, in ring periods where not in ns
 START_NS = 2.5
@@ -218,7 +216,7 @@ class Oscillator:
         deck = decks.osc_deck(band, fine, stop_ns, step_ps=STEP_PS, save=save, seed=seed,
                               start=start.state if start is not None else None,
                               output_load=self.output_load, previous=previous)
-        log = spice.run(folder, deck, name="osc", stop_ns=stop_ns, retry_step=RETRY)
+        log = spice.run(folder, deck, name="osc", stop_ns=stop_ns)
         return Run(folder, log, self.vdd, (band, fine))
 
     def recode(self, name, start, band, fine, seed=None):
@@ -382,7 +380,7 @@ class Oscillator:
         folder = self.folder("power")
         stop_ns = round((POWER_START_NS * 1e-9 + (modulus + 1.5) * 1.03 / frequency) * 1e9, 4)
         deck = decks.core_power_deck(band, fine, modulus, stop_ns, step_ps=STEP_PS)
-        spice.run(folder, deck, name="power", stop_ns=stop_ns, retry_step=(f"0 {STEP_PS:g}p\n", "0 1.94p\n"))
+        spice.run(folder, deck, name="power", stop_ns=stop_ns)
         names = [f"i(vdd_{name})" for name in decks.SUPPLIES_CORE]
         time, data = measure.read_wrdata(folder / "waves.txt", ["v(out0)"] + names)
         rising = measure.crossings(time, data["v(out0)"], self.vdd / 2, "rise")
@@ -414,8 +412,7 @@ def code_for(table, target):
 
 
 def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60.0
+    return spice.children_cpu() / 60.0
 
 
 # ------------------------------------------------------------------------------

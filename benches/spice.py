@@ -10,6 +10,7 @@ $SIGNOFF_NETLIST; outside it they are written here from the locked corners.
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -27,12 +28,16 @@ OP_FAILURE = "Transient op failed"
 WEAK_SHUNT = "rshunt=1e9"
 STRONG_SHUNT = "rshunt=1e8"
 FALLBACKS = []
-MID_RUN_ABORT = "'doAnalyses: TRAN:'"
-RETRIES = []
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def children_cpu():
+    """CPU seconds of every finished child process (ngspice, builds)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # ------------------------------------------------------------------------------
@@ -133,7 +138,7 @@ def prepare_folder(folder, corner=None, header=None, netlist=None, extra_osdi=()
     return folder
 
 
-def run(folder, deck_text, name="deck", stop_ns=None, retry_step=None):
+def run(folder, deck_text, name="deck", stop_ns=None):
     """Run one deck in folder; return the log text.
 
     Fails on a non-zero exit, an error line, or a transient that stopped short:
@@ -157,15 +162,8 @@ def run(folder, deck_text, name="deck", stop_ns=None, retry_step=None):
         # self-bias by about 9 mV, so it is used only where the weaker one failed,
         # and every such run is counted and reported.
         FALLBACKS.append(str(deck))
-        return run(folder, deck_text.replace(WEAK_SHUNT, STRONG_SHUNT), name, stop_ns, retry_step)
+        return run(folder, deck_text.replace(WEAK_SHUNT, STRONG_SHUNT), name, stop_ns)
     problem = judge_log(text, result.returncode, stop_ns)
-    if problem and MID_RUN_ABORT in problem and retry_step and retry_step[0] in deck_text:
-        # ngspice can cut a step to 1e-24 s just ahead of a breakpoint and
-        # abort; the same deck with a slightly different largest step moves the
-        # steps off that breakpoint. Each such rerun is counted and reported.
-        RETRIES.append(str(deck))
-        log.rename(folder / f"{name}.aborted.log")
-        return run(folder, deck_text.replace(*retry_step), name, stop_ns)
     if problem:
         raise SimulationError(f"{deck}: {problem}, see {log}")
     return text
@@ -218,14 +216,18 @@ def values(text):
 # ------------------------------------------------------------------------------
 def main(argv):
     if len(argv) < 2 or argv[0] != "run":
-        print("usage: spice.py run benches/DECK.sp [--corner tt]", file=sys.stderr)
+        print("usage: spice.py run benches/DECK.sp [--corner tt] [--temp C]", file=sys.stderr)
         return 2
     deck = Path(argv[1])
     corner_name = "tt"
     if "--corner" in argv:
         corner_name = argv[argv.index("--corner") + 1]
-    corner = corners()[corner_name]
-    folder = ROOT / "build" / "runs" / f"{deck.stem}-{corner_name}"
+    corner = dict(corners()[corner_name])
+    name = f"{deck.stem}-{corner_name}"
+    if "--temp" in argv:
+        corner["temp"] = float(argv[argv.index("--temp") + 1])
+        name += f"-{corner['temp']:g}C"
+    folder = ROOT / "build" / "runs" / name
     prepare_folder(folder, corner)
     text = run(folder, deck.read_text(), name=deck.stem)
     for key, value in values(text).items():
