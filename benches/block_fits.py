@@ -2,7 +2,6 @@
 # ------------------------------------------------------------------------------
 # block_fits.py: block parameters on transistors for the model
 # ------------------------------------------------------------------------------
-import resource
 import sys
 from pathlib import Path
 
@@ -25,8 +24,9 @@ CLOCK_START        = 100e-12
 CLOCK_IMPEDANCE    = 100
 PHASES             = ("c0", "c45", "c90", "c135", "c180", "c225", "c270", "c315")
 
-# divider: every modulus the loop uses, each after a different one
-DIVIDER_MODULI     = (10, 21, 11, 20, 12, 19, 13, 18, 14, 17, 15, 16)
+# divider: the moduli whose high shares were the lowest and highest of 10
+# to 21 at every corner, and 11, the highest below 14
+DIVIDER_MODULI     = (10, 21, 14, 11)
 MODULUS_CHANGE     = 1.6
 RELEASE            = CLOCK_START + 2 * PERIOD + 20e-12
 FIRST_EDGE_LIMIT   = 10
@@ -36,9 +36,12 @@ X_HIGH             = 2 * PERIOD
 INTERPOLATOR_CYCLE = 6 * PERIOD
 CODE_CHANGE        = 1.15 * PERIOD
 REPEAT_TOLERANCE   = 0.25
-# Gray order, so one code bit changes a cycle; code 0 comes again after code
-# 63, whose edge leaves the least time to restore the mixing node.
-INTERPOLATOR_CODES = (0,) + tuple(index ^ (index >> 1) for index in range(STEPS_PER_PERIOD)) + (63, 0)
+# Every fourth code in Gray order, so one code bit changes a cycle, and code
+# 63, with the codes between interpolated. Code 0 comes again after code 63,
+# whose edge leaves the least time to restore the mixing node.
+CODE_SPACING       = 4
+INTERPOLATOR_CODES = ((0,) + tuple(CODE_SPACING * (index ^ (index >> 1))
+                                   for index in range(STEPS_PER_PERIOD // CODE_SPACING)) + (63, 0))
 
 # quantizer: divider-minus-reference offsets swept up, then down
 QUANTIZER_START    = 1.5e-9
@@ -146,6 +149,30 @@ def retimed_offsets(x_edges, period):
     return offsets.mean(axis=0)
 
 
+def first_periods(clock, x0_edges, release, delay, period):
+    """Periods from the first clock edge after the release to the one that launches the first X0, less one.
+
+    The model's divider takes this count from its release, so that its first
+    X0 comes that many periods and one after the first ring edge. The
+    launching edge is the first X0 edge less the retimer's delay, which must
+    lie within a quarter period of a clock edge.
+    """
+    clock = np.asarray(clock, dtype=float)
+    x0_edges = np.asarray(x0_edges, dtype=float)
+    after = clock[clock > release]
+    later = x0_edges[x0_edges > release]
+    if after.size == 0 or later.size == 0:
+        raise MeasurementError("no clock or X0 edge after the release")
+    launch = later[0] - delay
+    nearest = after[np.argmin(np.abs(after - launch))]
+    if abs(nearest - launch) > period / 4:
+        raise MeasurementError(f"the first X0 edge is {(later[0] - nearest) * 1e12:.1f} ps from its clock edge")
+    count = int(np.count_nonzero(after < nearest))
+    if count < 1:
+        raise MeasurementError("the first X0 edge comes on the first clock edge after the release")
+    return count - 1
+
+
 def spacing_error(offsets, period):
     """Worst distance of X1..X4 from whole quarter periods after X0."""
     if len(offsets) < 5:
@@ -158,7 +185,9 @@ def interpolator_errors(x0_edges, out_edges, codes, period):
 
     The code given in cycle k forms the output edge of cycle k+1, which ends at
     the next X0 edge. An error is the edge's distance from X0 + delay + code
-    period/64, so code 0 has none. A code given twice must give the same edge
+    period/64, so code 0 has none. A code not given takes the error
+    interpolated between the nearest codes given on either side, which lie
+    at most CODE_SPACING apart. A code given twice must give the same edge
     within REPEAT_TOLERANCE steps; a mixing node left short of the supply by
     the cycle before moves it further than that.
     """
@@ -174,14 +203,17 @@ def interpolator_errors(x0_edges, out_edges, codes, period):
         if edge.size != 1:
             raise MeasurementError(f"code {code}: {edge.size} output edges in its cycle")
         found.setdefault(int(code), []).append(edge[0] - start)
-    missing = [code for code in range(STEPS_PER_PERIOD) if code not in found]
-    if missing:
-        raise MeasurementError(f"codes {missing} not measured")
+    given = sorted(found)
+    gaps = [high - low for low, high in zip(given[:-1], given[1:])]
+    if given[0] != 0 or given[-1] != STEPS_PER_PERIOD - 1 or max(gaps, default=0) > CODE_SPACING:
+        missing = [code for code in range(STEPS_PER_PERIOD) if code not in found]
+        raise MeasurementError(f"codes {missing} not measured, and some lie beyond interpolation")
     spread = max((max(times) - min(times)) / lsb for times in found.values())
     if spread > REPEAT_TOLERANCE:
         raise MeasurementError(f"a code moved by {spread:.3f} steps between its cycles")
     delay = float(np.mean(found[0]))
-    errors = [(float(np.mean(found[code])) - delay - code * lsb) / lsb for code in range(STEPS_PER_PERIOD)]
+    measured = [(float(np.mean(found[code])) - delay - code * lsb) / lsb for code in given]
+    errors = [float(value) for value in np.interp(np.arange(STEPS_PER_PERIOD), given, measured)]
     return delay, errors, float(spread)
 
 
@@ -403,8 +435,7 @@ class Runner:
         options, step = NUMERICS[block]
         folder = spice.prepare_folder(self.base / name, self.corner)
         text = body + deck_tail(vectors, options, step, stop, uic)
-        spice.run(folder, text, name=name, stop_ns=stop * 1e9,
-                  retry_step=(tran_line(step, stop, uic), tran_line(step * 0.97, stop, uic)))
+        spice.run(folder, text, name=name, stop_ns=stop * 1e9)
         return measure.read_wrdata(folder / "waves.txt", vectors)
 
     def edges(self, time, data, node, direction="rise"):
@@ -432,7 +463,9 @@ Xret vdd 0 rst in c0 c90 c180 c270 x0 x1 x2 x3 x4 x5 retimer
 
 def measure_retimer(runner):
     """Divider and retimer delays, the retimer's spacing, its X offsets and the divider's first edge."""
-    stop = RELEASE + (FIRST_EDGE_LIMIT + DIVIDER_MODULI[0] + 3) * PERIOD
+    # the first retimed edge only: the second gave the same delays and spacing
+    # to 0.01 ps at tt, ss and ff
+    stop = RELEASE + (FIRST_EDGE_LIMIT + 3) * PERIOD
     vectors = ["v(c0)", "v(in)"] + [f"v(x{index})" for index in range(6)]
     time, data = runner.run("retimer", "retimer", retimer_body(), vectors, stop)
     clock = runner.edges(time, data, "c0")
@@ -446,9 +479,11 @@ def measure_retimer(runner):
     if complete.size == 0:
         raise MeasurementError("no divider edge retimed within the run")
     offsets = retimed_offsets([complete] + x_edges[1:], PERIOD)
+    delay = float(np.median(launch_delays(clock, complete, PERIOD)))
     return {
         "divider_delay": float(np.median(launch_delays(clock, divider, PERIOD))),
-        "retimer_delay": float(np.median(launch_delays(clock, complete, PERIOD))),
+        "divider_first_periods": first_periods(clock, x_edges[0], RELEASE, delay, PERIOD),
+        "retimer_delay": delay,
         "retimer_spacing_error": spacing_error(offsets, PERIOD),
     }, offsets, divider[0]
 
@@ -698,11 +733,6 @@ def measure_bias(runner, codes):
 # ------------------------------------------------------------------------------
 # every block
 # ------------------------------------------------------------------------------
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def measure_blocks(base, corner, report, codes=RING_CODES):
     """Every block figure the model takes, at one corner, from transistor runs.
 
@@ -710,17 +740,18 @@ def measure_blocks(base, corner, report, codes=RING_CODES):
     """
     runner = Runner(base, corner)
     fits = {}
-    started = children_cpu()
+    started = spice.children_cpu()
     lap = [started]
 
     def cpu(part):
-        now = children_cpu()
+        now = spice.children_cpu()
         report(f"{part}_cpu_minutes", (now - lap[0]) / 60)
         lap[0] = now
 
     found, offsets, first = measure_retimer(runner)
     fits.update(found)
     report("divider_delay_ps", fits["divider_delay"] * 1e12)
+    report("divider_first_periods", fits["divider_first_periods"])
     report("retimer_delay_ps", fits["retimer_delay"] * 1e12)
     report("retimer_spacing_error_ps", fits["retimer_spacing_error"] * 1e12)
     cpu("retimer")
@@ -756,7 +787,7 @@ def measure_blocks(base, corner, report, codes=RING_CODES):
     report("bias_settle_ns", fits["bias_settle"] * 1e9)
     cpu("bias")
 
-    report("block_fits_cpu_minutes", (children_cpu() - started) / 60)
+    report("block_fits_cpu_minutes", (spice.children_cpu() - started) / 60)
     return fits
 
 

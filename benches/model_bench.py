@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -25,11 +26,17 @@ REF_PERIOD = 1 / FREF
 RATIOS = (11.2, 16.0, 19.2)
 FRACTIONAL = 14.7
 SEEDS = (0, 1, 2, 3, 4)
+
+# largest step of the transistor runs, 3 ps at ff, where the cold models stop a
+# 4 ps run of the core within its first nanosecond
 TUNING_STEP = "4p"
+TUNING_STEPS = {"ff": "3p"}
 
 # host script timing, in REF cycles after the chip reset's release
 SETUP_CYCLE = 2
-COLD_STOP = 20.8e-6
+# A cold start that has not locked by COLD_STOP is reported as the run's span,
+# a lower bound, so the span lies well above the specification's 20 us.
+COLD_STOP = 26e-6
 STATE_CYCLE = 5000
 TRACK_SETTLE = 750
 
@@ -50,6 +57,10 @@ RELOCK_SPAN = 3e-6
 SPUR_FRACTIONS = (0.0043, 0.0131, 0.037, 0.1, 0.3)
 SPUR_RECORD = 1024
 SPUR_HARMONICS = 4
+
+# The model's logic is clocked where the reference crosses half its swing,
+# this long after each REF edge, while its divider counts from the REF edge.
+LOGIC_DELAY = 0.5 * (REF_PERIOD - model_loop.REF_DROP)
 
 # registers
 CMD, N_INT, N_FRAC_LO, N_FRAC_HI = 0x00, 0x01, 0x02, 0x03
@@ -289,6 +300,26 @@ def fractional_spur(phase, ratio, offsets):
     return 20 * math.log10(amplitude[index] / 2), float(offsets[index])
 
 
+def model_first_count(fitted, ratio):
+    """The model divider's first count at a ratio, for a count fitted from the divider's release.
+
+    A first edge that the model's count puts inside LOGIC_DELAY would come
+    before the logic releases the divider and be lost, so the count is
+    lengthened by the ring periods of that delay. The first edge then comes
+    the fitted count after the release, within a ring period, as on
+    transistors.
+    """
+    if fitted < 0 or fitted != int(fitted):
+        raise measure.MeasurementError(f"first count {fitted} of the divider fit")
+    return int(fitted) + math.ceil(LOGIC_DELAY * ratio * FREF)
+
+
+def temperature_header(text, temperature):
+    """A run header with its temperature lines, if any, replaced by one at the temperature given."""
+    lines = [line for line in text.splitlines() if not re.match(r"\s*\.temp\b", line, re.IGNORECASE)]
+    return "\n".join(lines + [f".temp {temperature:g}"]) + "\n"
+
+
 # ------------------------------------------------------------------------------
 # the bench
 # ------------------------------------------------------------------------------
@@ -299,23 +330,32 @@ class ModelBench:
         self.report = report
         self.note = note
         self.failures = []
+        self.fitted_first = None
+
+    def at_ratio(self, loop, ratio):
+        """Set the model divider's first count for runs at this ratio."""
+        if self.fitted_first is not None:
+            loop.fits["divider_first_periods"] = model_first_count(self.fitted_first, ratio)
+        return loop
 
     # --------------------------------------------------------------------------
     # transistor parts
     # --------------------------------------------------------------------------
+    @property
+    def step(self):
+        return TUNING_STEPS.get(self.corner["name"], TUNING_STEP)
+
     def fits(self):
-        started = model_loop.children_cpu()
-        table = tuning.band_table(self.base / "tuning", self.corner, TUNING_STEP)
+        started = spice.children_cpu()
+        table = tuning.band_table(self.base / "tuning", self.corner, self.step)
         for band, (low, high) in enumerate(table):
             self.report(f"band{band:02d}_low_ghz", low / 1e9)
             self.report(f"band{band:02d}_high_ghz", high / 1e9)
-        self.report("tuning_cpu_minutes", (model_loop.children_cpu() - started) / 60)
-        self.note(f"band table: core netlist, transistors, {TUNING_STEP} largest step")
+        self.report("tuning_cpu_minutes", (spice.children_cpu() - started) / 60)
+        self.note(f"band table: core netlist, transistors, {self.step} largest step")
 
         blocks = block_fits.measure_blocks(self.base / "blocks", self.corner, self.report)
-        started = model_loop.children_cpu()
         self.sources = noise.measure_sources(self.base / "noise", self.corner, self.report)
-        self.report("noise_sources_cpu_minutes", (model_loop.children_cpu() - started) / 60)
         fits = dict(blocks)
         fits["bands"] = table
         return fits
@@ -323,11 +363,12 @@ class ModelBench:
     def temperature_drift(self, band, fine):
         """Relative frequency change for DRIFT_TEMPERATURE at the corner, on transistors.
 
-        Both runs are the same core deck at the locked band and fine code, a
-        half of the change below and above the corner's temperature, so the
-        deck's own error leaves the difference.
+        Both runs are the oscillator with its own loads at the locked band and
+        fine code, a half of the change below and above the corner's
+        temperature, so the deck's own error and its start-up leave the
+        difference.
         """
-        started = model_loop.children_cpu()
+        started = spice.children_cpu()
         source = os.environ.get("SIGNOFF_HEADER")
         text = Path(source).read_text() if source else spice.header_text(self.corner)
         found = []
@@ -335,22 +376,15 @@ class ModelBench:
             folder = self.base / f"drift_{name}"
             folder.mkdir(parents=True, exist_ok=True)
             header = folder / "temperature_header.sp"
-            header.write_text(text + f".temp {self.corner['temp'] + delta}\n")
-            os.environ["SIGNOFF_HEADER"] = str(header)
-            try:
-                found.append(tuning.core_frequency(folder / "core", self.corner, band, fine, TUNING_STEP))
-            finally:
-                if source is None:
-                    del os.environ["SIGNOFF_HEADER"]
-                else:
-                    os.environ["SIGNOFF_HEADER"] = source
+            header.write_text(temperature_header(text, self.corner["temp"] + delta))
+            found.append(tuning.change_frequency(folder / "osc", self.corner, band, fine, header=header))
         drift = (found[1] - found[0]) / (0.5 * (found[0] + found[1]))
         self.report("drift_cool_ghz", found[0] / 1e9)
         self.report("drift_warm_ghz", found[1] / 1e9)
         self.report("drift_ppm", drift * 1e6)
-        self.report("drift_cpu_minutes", (model_loop.children_cpu() - started) / 60)
+        self.report("drift_cpu_minutes", (spice.children_cpu() - started) / 60)
         self.note(f"drift_ppm: frequency change for a {DRIFT_TEMPERATURE:g} C rise at band {band}, fine code "
-                  f"{fine}, core netlist, transistors")
+                  f"{fine}, oscillator with its own loads from {tuning.START * 1e9:g} ns, transistors")
         return drift
 
     # --------------------------------------------------------------------------
@@ -365,7 +399,10 @@ class ModelBench:
             for seed in SEEDS:
                 reads = seed == SEEDS[0] and ratio in RATIOS
                 name = f"cold_{ratio:g}_{seed}"
-                result = loop.run(name, cold_script(ratio, reads), COLD_STOP, seed=seed, stop_on_lock=not reads)
+                after = STATE_CYCLE + len(STATE_REGISTERS) if reads else 0
+                result = self.at_ratio(loop, ratio).run(name, cold_script(ratio, reads), COLD_STOP, seed=seed,
+                                                        stop_on_lock=True,
+                                  stop_after=after)
                 minutes += result.minutes
                 if result.reset is None:
                     raise measure.MeasurementError(f"{name}: no reset release")
@@ -373,12 +410,17 @@ class ModelBench:
                     elapsed = lock_time(result.host_lines, result.reset)
                 except measure.MeasurementError as error:
                     elapsed = result.stop - result.reset
+                    times.append(elapsed)
                     self.note(f"{name}: {error}; cold start taken as the run's span, "
                               f"{elapsed * 1e6:.2f} us, a lower bound")
                     if reads:
                         self.note(f"ratio {ratio:g} did not lock after its cold start, so its trim and loop "
                                   "figures cannot be read")
-                        reads = False
+                    skipped = SEEDS[SEEDS.index(seed) + 1:]
+                    if skipped:
+                        self.note(f"cold_{ratio:g}: seeds {', '.join(map(str, skipped))} not run, because the "
+                                  f"worst of this ratio is already at least {elapsed * 1e6:.2f} us")
+                    break
                 times.append(elapsed)
                 if reads:
                     values = register_reads(result.host_lines)
@@ -424,7 +466,8 @@ class ModelBench:
             increments = np.diff(np.concatenate(([0.0], shifts)))
             steps = [(start + index, float(value)) for index, value in enumerate(increments) if value]
             stop = model_loop.REF_START + (start + cycles) * REF_PERIOD
-            result = loop.run(f"steps_{ratio:g}", script, stop, reference={"phase_steps": steps},
+            result = self.at_ratio(loop, ratio).run(f"steps_{ratio:g}", script, stop,
+                                                    reference={"phase_steps": steps},
                               ring_preset=True)
             minutes += result.minutes
             if result.phase.size < start + cycles - 1:
@@ -471,7 +514,8 @@ class ModelBench:
                 points = [(0.0, 0.0), (begin, 0.0), (end, sign * drift)]
                 stop = model_loop.REF_START + wake * REF_PERIOD + RELOCK_SPAN
                 name = f"relock_{ratio:g}_{seed}"
-                result = loop.run(name, script, stop, drift=points, seed=seed, ring_preset=True,
+                result = self.at_ratio(loop, ratio).run(name, script, stop, drift=points, seed=seed,
+                                                        ring_preset=True,
                                   stop_on_lock=True, stop_after=standby + 10)
                 minutes += result.minutes
                 woken = read_time(result.host_lines, STATUS)
@@ -528,7 +572,7 @@ class ModelBench:
             script, last = track_script(ratio, values, fine_shift=fraction * FREF / k_dco)
             start = last + 1 + TRACK_SETTLE
             stop = model_loop.REF_START + (start + SPUR_RECORD + 2) * REF_PERIOD
-            result = loop.run(f"spur_{fraction:g}", script, stop, ring_preset=True)
+            result = self.at_ratio(loop, ratio).run(f"spur_{fraction:g}", script, stop, ring_preset=True)
             minutes += result.minutes
             if result.phase.size < start + SPUR_RECORD:
                 raise measure.MeasurementError(f"spur_{fraction:g}: the run ended early")
@@ -548,9 +592,14 @@ class ModelBench:
     # --------------------------------------------------------------------------
     def run(self):
         fits = self.fits()
-        started = model_loop.children_cpu()
+        self.fitted_first = fits.get("divider_first_periods")
+        if self.fitted_first is not None:
+            self.note(f"divider first count: {self.fitted_first} from the release (transistors), "
+                      f"{', '.join(str(model_first_count(self.fitted_first, ratio)) for ratio in RATIOS)} in the "
+                      f"model at ratios {', '.join(f'{ratio:g}' for ratio in RATIOS)}, counted from the REF edge")
+        started = spice.children_cpu()
         loop = model_loop.ModelLoop(self.base / "loop", self.corner, fits)
-        self.report("model_build_cpu_minutes", (model_loop.children_cpu() - started) / 60)
+        self.report("model_build_cpu_minutes", (spice.children_cpu() - started) / 60)
         states = self.cold_starts(loop)
         missing = [ratio for ratio in RATIOS if ratio not in states]
         if missing:
@@ -584,6 +633,10 @@ class ModelBench:
             self.spurs(loop, states)
         else:
             self.note("jitter_ps and spur_dbc are not printed: ratio 16 did not lock after its cold start")
+        self.report("missed_ref_edges", loop.missed)
+        self.note("missed_ref_edges: REF edges of the model runs without a decision, whose logic clock edge "
+                  "d_cosim dropped (in the case looked into, a divider event had reached the library 0.14 ps "
+                  "before it)")
         return self.failures
 
 
@@ -600,9 +653,9 @@ def run_bench():
         print(f"# {text}", flush=True)
 
     note(f"model bench at {corner['name']}: block figures on transistors, loop figures from the model")
-    started = model_loop.children_cpu()
+    started = spice.children_cpu()
     failures = ModelBench(base, corner, report, note).run()
-    report("model_cpu_minutes", (model_loop.children_cpu() - started) / 60)
+    report("model_cpu_minutes", (spice.children_cpu() - started) / 60)
     return failures
 
 

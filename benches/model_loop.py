@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 import math
 import re
-import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -161,6 +160,31 @@ def reference_source(edges, stop):
     return "Vref ref 0 pwl(" + "\n+ ".join(points) + ")"
 
 
+def periodic(edges, start=REF_START):
+    """True when the edges are exactly those of an unshifted reference."""
+    expected = start + REF_PERIOD * np.arange(edges.size)
+    return edges.size > 0 and bool(np.all(edges == expected))
+
+
+def periodic_reference_source(start=REF_START):
+    """The reference of reference_source for unshifted edges, from two pulses and a step.
+
+    A cold start with the PWL source of 15000 points took 1.6 times the CPU
+    of the same run with this sum, whose corners are the same breakpoints.
+    The first pulse rises to half the swing and returns in the drop. The
+    second, lowered by half the swing from the first edge on by the step,
+    adds the upper half of the rise.
+    """
+    if start <= REF_DROP:
+        raise ValueError("the first REF edge must come after the drop time")
+    middle = 0.5 * (REF_PERIOD - REF_DROP)
+    return (f"Vref ref ref_upper pulse(0 0.5 {start:.12e} {middle:.12e} {REF_DROP:.12e} {middle:.12e} "
+            f"{REF_PERIOD:.12e})\n"
+            f"Vref_upper ref_upper ref_step pulse(0 -0.5 {start - REF_DROP:.12e} {REF_DROP:.12e} {middle:.12e} "
+            f"{middle:.12e} {REF_PERIOD:.12e})\n"
+            f"Vref_step ref_step 0 pwl(0 0 {start - REF_DROP:.12e} 0 {start:.12e} 0.5)")
+
+
 # ------------------------------------------------------------------------------
 # oscillator parameters
 # ------------------------------------------------------------------------------
@@ -223,6 +247,7 @@ class Result:
     stop: float
     reset: float = None
     minutes: float = 0.0
+    missed: int = 0
 
 
 # d_cosim prints these when the library makes an output at a time already past
@@ -235,12 +260,19 @@ MODEL_RESET = re.compile(r"^model reset (\d+)\s*$", re.MULTILINE)
 QUIT = re.compile(r"^stopped by the lock", re.MULTILINE)
 MODEL_LOCK = re.compile(r"^model lock (\d+) ([01])\s*$", re.MULTILINE)
 HOST = re.compile(r"^host (\d+) (status [0-9a-f]{4}|read [0-9a-f]{2} [0-9a-f]{4})\s*$", re.MULTILINE)
+# The message starts with the one-digit number of the deck's only stop
+# condition. A number of another width leaves a line that fails to parse or
+# to align with its REF edge.
+STOP_MESSAGE = re.compile(r"\d : condition met: stop[^\n]*\n(?:doAnalyses: pause requested\n)?\n?"
+                          r"(?:run simulation interrupted\n)?")
+MISSED_LIMIT = 2
 
 
 def parse_log(text):
     """Decisions, fine codes, lock changes and host lines printed by the library."""
-    # ngspice's message on a stop condition can land inside the library's
-    # last line, which is then dropped
+    # ngspice's message on a stop condition can land inside one of the
+    # library's lines, which is joined again around it
+    text = STOP_MESSAGE.sub("", text)
     text = re.sub(r"^.*condition met: stop.*$", "", text, flags=re.MULTILINE)
     error = re.search(r"^model: error: (.*)$", text, re.MULTILINE)
     if error:
@@ -259,6 +291,31 @@ def parse_log(text):
         if line.startswith("model ref") and not MODEL_REF.match(line):
             raise measure.MeasurementError(f"unparsed model line: {line}")
     return decisions, fine, lock, host
+
+
+def align_decisions(edges, decisions):
+    """Each REF edge's decision row, or None where the library printed none.
+
+    A decision belongs to the last REF edge before it and must come within a
+    REF period of it. Only the last edge may go without one, since the run
+    can stop before its logic clock. d_cosim dropped the logic's clock edge
+    in a run where a divider event reached the library 0.14 ps before it, so
+    such edges are counted, and more than MISSED_LIMIT fail.
+    Returns the rows and the count of edges missed before the last.
+    """
+    edges = np.asarray(edges, dtype=float)
+    rows = [None] * edges.size
+    for row in decisions:
+        index = int(np.searchsorted(edges, row[0], side="right")) - 1
+        if index < 0 or row[0] - edges[index] >= REF_PERIOD:
+            raise measure.MeasurementError(f"a decision at {row[0] * 1e9:.3f} ns follows no REF edge")
+        if rows[index] is not None:
+            raise measure.MeasurementError(f"two decisions for the REF edge at {edges[index] * 1e9:.3f} ns")
+        rows[index] = row
+    missed = sum(row is None for row in rows[:-1])
+    if missed > MISSED_LIMIT:
+        raise measure.MeasurementError(f"{missed} REF edges without a decision")
+    return rows, missed
 
 
 def nearest_lead(lead, window):
@@ -294,6 +351,7 @@ class ModelLoop:
         for key in missing:
             fits[key] = NOMINAL[key]
         self.fits = fits
+        self.missed = 0
         settings_words(fits)
         oscillator_parameters(fits, 0.0)
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -373,10 +431,15 @@ class ModelLoop:
         bridge_lines = "\n".join(bridges)
         return f"""* behavioural loop, phase-domain oscillator
 .options method=trap trtol=1e9 reltol=1e-10 vntol=1e-12 abstol=1e-15 interp
-{reference_source(edges, stop)}
+{periodic_reference_source() if periodic(edges) else reference_source(edges, stop)}
 Vdrift drift 0 pwl({drift_points})
-Aadc [ref passed {held}] [dref dpassed {held_digital}] adc
+* The reference's threshold sits just under half its swing: the source can
+* round to a hair below 0.5 at its middle corner, which put the logic's clock
+* edge one time step late.
+Aadc_ref [ref] [dref] adc_ref
+Aadc [passed {held}] [dpassed {held_digital}] adc
 .model adc adc_bridge in_low=0.4999 in_high=0.5 rise_delay=1p fall_delay=1p
+.model adc_ref adc_bridge in_low=0.49998 in_high=0.49999 rise_delay=1p fall_delay=1p
 Alogic [dref dpassed {held_digital}] [{digital}] logic
 .model logic d_cosim simulation="{self.library}" delay={OUTPUT_DELAY}
 {bridge_lines}
@@ -427,7 +490,7 @@ wrdata grid.txt v(frequency) v(sample) v(phase) v(origin)
         phase_start = float(np.random.default_rng(seed).random())
         reference = reference or {}
         steps = list(reference.get("phase_steps", ()))
-        started = children_cpu()
+        started = spice.children_cpu()
         if "first_offset" in reference:
             steps = self.placed_steps(folder, reference["first_offset"], steps, phase_start, drift,
                                       ring_preset, max_step)
@@ -440,7 +503,8 @@ wrdata grid.txt v(frequency) v(sample) v(phase) v(origin)
                 raise measure.MeasurementError(f"{name}: the run stopped at {reached * 1e9:.1f} ns "
                                                f"without lock")
         result = self.result(folder, text, edges[edges < reached], reached)
-        result.minutes = (children_cpu() - started) / 60
+        result.minutes = (spice.children_cpu() - started) / 60
+        self.missed += result.missed
         return result
 
     def placed_steps(self, folder, first_offset, steps, phase_start, drift, ring_preset, max_step):
@@ -484,15 +548,15 @@ wrdata grid.txt v(frequency) v(sample) v(phase) v(origin)
     def result(self, folder, text, edges, stop):
         decisions, fine, lock, host = parse_log(text)
         time, data = measure.read_wrdata(folder / "grid.txt", ["v(frequency)", "v(sample)"])
-        if len(decisions) < edges.size - 1 or len(decisions) > edges.size:
-            raise measure.MeasurementError(f"{len(decisions)} decisions for {edges.size} REF edges")
-        edges = edges[:len(decisions)]
+        rows, missed = align_decisions(edges, decisions)
+        if rows and rows[-1] is None:
+            edges, rows = edges[:-1], rows[:-1]
         if edges.size and edges[-1] + HOLD_READ > time[-1]:
-            edges = edges[:-1]
-            decisions = decisions[:-1]
+            edges, rows = edges[:-1], rows[:-1]
         values = oscillator_parameters(self.fits, 0.0)
         frequency, phase = sample_holds(time, data, edges, values["delay"])
-        table = np.array([row[1:] for row in decisions], dtype=float).reshape(-1, 4)
+        table = np.array([row[1:] if row is not None else (-1, 0, 16, 0) for row in rows],
+                         dtype=float).reshape(-1, 4)
         steps = nearest_lead(table[:, 1], table[:, 2])
         running = table[:, 3] > 0.5
         with np.errstate(divide="ignore", invalid="ignore"):
@@ -504,6 +568,7 @@ wrdata grid.txt v(frequency) v(sample) v(phase) v(origin)
             divider_edges=edges + differences,
             differences=differences,
             decisions=table[:, 0].astype(int),
+            missed=missed,
             frequency=frequency,
             phase=phase,
             fine_trace=fine,
@@ -520,7 +585,3 @@ def reached_time(text):
         raise measure.MeasurementError("the run did not say how far it got")
     return float(found[-1]) * 1e-9
 
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime

@@ -5,7 +5,6 @@
 import json
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -29,9 +28,11 @@ SEARCH_SPAN_NS = (1.4, 2.5)
 SEARCH_STEP_PS = 2.0
 TARGET_TOLERANCE = 0.03
 
+# kicked run: eighteen plain kicks and two double ones, the twenty that the
+# impulse sensitivity needs at the least
 STEPS_PER_CYCLE = 200
 SETTLE_NS = 2.0
-KICKS = 16
+KICKS = 18
 REPEATS = 2
 KICK_CHARGE = 1e-15
 KICK_HALF_WIDTH = 1e-12
@@ -104,14 +105,18 @@ def kick_source(times, charges, half_width=KICK_HALF_WIDTH):
 def kick_plan(period, settle=SETTLE_NS * 1e-9, kicks=KICKS, repeats=REPEATS, charge=KICK_CHARGE):
     """Kick times and charges: the plain kicks, then a few of twice the charge.
 
-    The plain kicks are spaced 1.25 periods plus 1/kicks; with sixteen of
-    them each lands 5/16 of a period further on in the cycle, so together they
-    fall on every sixteenth of it once. Each double kick comes a whole number
-    of periods (three) after one of the last plain kicks and so lands at its
-    phase; few periods keep it there when the run's frequency is a little off
-    the one expected.
+    The plain kicks are spaced one period and at least a quarter, by a whole
+    number of kicks' shares that has no factor in common with their number.
+    With eighteen of them each lands 5/18 of a period further on in the cycle,
+    so together they fall on every eighteenth of it once. Each double kick
+    comes a whole number of periods (three) after one of the last plain
+    kicks and so lands at its phase. Few periods keep it there when the run's
+    frequency is a little off the one expected.
     """
-    spacing = (KICK_SPACING + 1.0 / kicks) * period
+    share = math.ceil((KICK_SPACING - 1.0) * kicks)
+    while math.gcd(share, kicks) != 1:
+        share += 1
+    spacing = (1.0 + share / kicks) * period
     times = [settle + index * spacing for index in range(kicks)]
     charges = [charge] * kicks
     for repeat in range(repeats):
@@ -213,7 +218,7 @@ class Runs:
         start, stop = SEARCH_SPAN_NS
         folder = self.folder(name)
         deck = decks.osc_deck(band=band, fine=fine, stop_ns=stop, step_ps=SEARCH_STEP_PS, save=("c0",))
-        spice.run(folder, deck, name="osc", stop_ns=stop, retry_step=("0 2.0p\n", "0 1.94p\n"))
+        spice.run(folder, deck, name="osc", stop_ns=stop)
         time, data = measure.read_wrdata(folder / "waves.txt", ["v(c0)", "v(rail)"])
         keep = time >= start * 1e-9
         edges = measure.crossings(time[keep], data["v(c0)"][keep], self.vdd / 2)
@@ -1137,15 +1142,10 @@ def edge_path(runs, period, cycle, report):
 # ------------------------------------------------------------------------------
 # bench entry
 # ------------------------------------------------------------------------------
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def measure_sources(base, corner, report):
     """ISF of the ring nodes, device noise of ring, bias, band legs and DAC, and the edge
     path's thermal jitter (edge_jitter_s), all on transistors."""
-    started = children_cpu()
+    started = spice.children_cpu()
     runs = Runs(base, corner)
 
     # code for 4 GHz and the kicked run
@@ -1210,7 +1210,7 @@ def measure_sources(base, corner, report):
         report(f"noise_{group}_1mhz_dbc_estimate", 10 * math.log10(noise / 2))
     report("noise_rail_mhz_per_ua", tuning["rail_hz_per_amp"] * 1e-12)
     report("noise_kdco_mhz_per_lsb", tuning["k_dco_hz_per_lsb"] / 1e6)
-    sources["cpu_minutes"] = (children_cpu() - started) / 60
+    sources["cpu_minutes"] = (spice.children_cpu() - started) / 60
     report("noise_sources_cpu_minutes", sources["cpu_minutes"])
     with open(Path(base) / "sources.json", "w") as handle:
         json.dump(sources, handle, indent=1)

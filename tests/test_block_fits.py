@@ -129,6 +129,26 @@ def test_retimer_with_a_missing_output_fails():
         block_fits.retimed_offsets(edges[:5], PERIOD)
 
 
+def test_first_periods_counts_from_the_first_clock_edge_after_the_release():
+    clock = 50e-12 + PERIOD * np.arange(40)
+    release = clock[2] + 20e-12
+    for launched, count in ((7, 6), (10, 9)):
+        x0 = np.array([clock[3 + launched] + 24e-12, clock[13 + launched] + 24e-12])
+        assert block_fits.first_periods(clock, x0, release, 24e-12, PERIOD) == count
+
+
+def test_first_periods_fails_off_the_clock_or_without_edges():
+    clock = 50e-12 + PERIOD * np.arange(40)
+    release = clock[2] + 20e-12
+    x0 = np.array([clock[9] + 24e-12 + PERIOD / 2])
+    with pytest.raises(MeasurementError):
+        block_fits.first_periods(clock, x0, release, 24e-12, PERIOD)
+    with pytest.raises(MeasurementError):
+        block_fits.first_periods(clock, np.array([]), release, 24e-12, PERIOD)
+    with pytest.raises(MeasurementError):
+        block_fits.first_periods(clock[:3], np.array([clock[9]]), release, 0.0, PERIOD)
+
+
 # ------------------------------------------------------------------------------
 # interpolator
 # ------------------------------------------------------------------------------
@@ -169,6 +189,27 @@ def test_interpolator_code_given_twice():
     assert spread == pytest.approx(0.14)
     x0, out = interpolator_run(codes, [0.0] * 64, shifts=[0.0] * 65 + [-0.3])
     with pytest.raises(MeasurementError):
+        block_fits.interpolator_errors(x0, out, codes, PERIOD)
+
+
+def test_interpolator_codes_of_the_bench_give_every_code():
+    codes = list(block_fits.INTERPOLATOR_CODES)
+    assert sorted(set(codes)) == list(range(0, 64, 4)) + [63]
+    inl = [0.02 * code if code % 4 == 0 else 0.02 * code + 0.05 for code in range(64)]
+    inl[63] = -0.4
+    x0, out = interpolator_run(codes, inl)
+    delay, errors, _ = block_fits.interpolator_errors(x0[1:], out[1:], codes[1:], PERIOD)
+    assert delay == pytest.approx(180e-12, abs=1e-16)
+    assert errors[60] == pytest.approx(1.2, abs=1e-6) and errors[63] == pytest.approx(-0.4, abs=1e-6)
+    assert errors[30] == pytest.approx(0.6, abs=1e-6)
+    assert errors[62] == pytest.approx(1.2 - 1.6 * 2 / 3, abs=1e-6)
+    assert max(abs(value) for value in errors) == pytest.approx(1.2, abs=1e-6)
+
+
+def test_interpolator_with_a_gap_beyond_interpolation_fails():
+    codes = [code for code in range(64) if code not in (20, 21, 22, 23)]
+    x0, out = interpolator_run(codes, [0.0] * 64)
+    with pytest.raises(MeasurementError, match="20, 21, 22, 23"):
         block_fits.interpolator_errors(x0, out, codes, PERIOD)
 
 

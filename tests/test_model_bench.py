@@ -230,3 +230,27 @@ def test_track_script_loads_the_state_before_the_command():
     assert any(line.endswith("W 06 0006") for line in lines)
     with pytest.raises(ValueError):
         model_bench.track_script(16.0, state, fine_shift=1e4)
+
+
+# ------------------------------------------------------------------------------
+# temperature of the drift runs
+# ------------------------------------------------------------------------------
+def test_temperature_header_replaces_the_temperature():
+    text = "* corner ss\n.include models.pm\n.temp 125\n.param vdd=0.665\n"
+    found = model_bench.temperature_header(text, 130).splitlines()
+    assert found == ["* corner ss", ".include models.pm", ".param vdd=0.665", ".temp 130"]
+    assert model_bench.temperature_header(".TEMP -40\n", -35.0).splitlines() == [".temp -35"]
+    assert model_bench.temperature_header("* no temperature\n", 27).splitlines() == ["* no temperature", ".temp 27"]
+
+
+# ------------------------------------------------------------------------------
+# divider first count in the model
+# ------------------------------------------------------------------------------
+def test_model_first_count_adds_the_ring_periods_of_the_logic_delay():
+    assert model_bench.LOGIC_DELAY == pytest.approx(1.8e-9)
+    assert model_bench.model_first_count(6, 16.0) == 6 + 8
+    assert model_bench.model_first_count(6, 11.2) == 6 + 6
+    assert model_bench.model_first_count(7, 19.2) == 7 + 9
+    for bad in (-1, 6.5):
+        with pytest.raises(measure.MeasurementError):
+            model_bench.model_first_count(bad, 16.0)

@@ -83,6 +83,52 @@ def test_reference_source_is_at_zero_only_at_each_edge():
         model_loop.reference_source(np.array([1e-9, 1.5e-9]), 20e-9)
 
 
+def pulse_value(parameters, moment):
+    """An ngspice pulse source's value, for every parameter given and no zero width."""
+    low, high, delay, rise, fall, width, period = parameters
+    if moment < delay:
+        return low
+    phase = (moment - delay) % period
+    if phase < rise:
+        return low + (high - low) * phase / rise
+    if phase < rise + width:
+        return high
+    if phase < rise + width + fall:
+        return high + (low - high) * (phase - rise - width) / fall
+    return low
+
+
+def source_values(text, moments):
+    """Sum of the sources between ref and ground, pulses and PWL, at each moment."""
+    total = np.zeros(len(moments))
+    for line in text.replace("\n+ ", " ").splitlines():
+        kind = "pulse" if "pulse(" in line else "pwl"
+        numbers = [float(value) for value in line[line.index("(") + 1:line.rindex(")")].split()]
+        if kind == "pulse":
+            total += [pulse_value(numbers, moment) for moment in moments]
+        else:
+            total += np.interp(moments, numbers[0::2], numbers[1::2])
+    return total
+
+
+def test_periodic_reference_source_is_the_sawtooth_of_the_edges():
+    stop = 40e-9
+    edges = model_loop.reference_edges(stop)
+    moments = np.concatenate((np.linspace(0.0, stop - 4e-9, 4001), edges[:-1],
+                              edges[:-1] + 0.5 * (4e-9 - model_loop.REF_DROP), edges[1:] - model_loop.REF_DROP))
+    expected = source_values(model_loop.reference_source(edges, stop), moments)
+    found = source_values(model_loop.periodic_reference_source(), moments)
+    assert found == pytest.approx(expected, abs=1e-9)
+    assert found[4001:4001 + edges.size - 1] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_periodic_reference_only_for_unshifted_edges():
+    assert model_loop.periodic(model_loop.reference_edges(30e-9))
+    assert not model_loop.periodic(model_loop.reference_edges(30e-9, steps=[(3, 1e-12)]))
+    assert not model_loop.periodic(model_loop.reference_edges(30e-9) + 1e-12)
+    assert not model_loop.periodic(np.array([]))
+
+
 # ------------------------------------------------------------------------------
 # oscillator parameters
 # ------------------------------------------------------------------------------
@@ -143,6 +189,35 @@ def test_parse_log_reads_every_kind_of_line():
 def test_parse_log_fails_on_errors_and_garbled_lines(extra):
     with pytest.raises(measure.MeasurementError):
         model_loop.parse_log(LOG + extra + "\n")
+
+
+def test_parse_log_joins_a_line_split_by_the_stop_message():
+    split = ("model ref 1001800000 1 -40 16 1\nmodel re6 : condition met: stop  when v(c17) > 0.5\n"
+             "doAnalyses: pause requested\n\nrun simulation interrupted\nf 1005800000 0 8200 16 1\n")
+    decisions, _, _, _ = model_loop.parse_log(split)
+    assert [row[1:] for row in decisions] == [(1, -40, 16, 1), (0, 8200, 16, 1)]
+    split = ("model ref 10058006 : condition met: stop  when v(c17) > 0.5\ndoAnalyses: pause requested\n\n"
+             "run simulation interrupted\n000 0 8200 16 1\n")
+    decisions, _, _, _ = model_loop.parse_log(split)
+    assert decisions == [(pytest.approx(1.0058e-6), 0, 8200, 16, 1)]
+
+
+def test_align_decisions_by_time_counts_a_missed_edge():
+    edges = 1e-9 + 4e-9 * np.arange(6)
+    decisions = [(edge + 1.8e-9, 1, 0, 16, 1) for index, edge in enumerate(edges) if index not in (2, 5)]
+    rows, missed = model_loop.align_decisions(edges, decisions)
+    assert missed == 1 and rows[2] is None and rows[5] is None
+    assert rows[3][0] == pytest.approx(edges[3] + 1.8e-9)
+
+
+def test_align_decisions_fails_on_stray_double_or_many_missed():
+    edges = 1e-9 + 4e-9 * np.arange(8)
+    with pytest.raises(measure.MeasurementError):
+        model_loop.align_decisions(edges, [(0.5e-9, 1, 0, 16, 1)])
+    with pytest.raises(measure.MeasurementError):
+        model_loop.align_decisions(edges, [(2e-9, 1, 0, 16, 1), (3e-9, 0, 0, 16, 1)])
+    with pytest.raises(measure.MeasurementError):
+        model_loop.align_decisions(edges, [(edges[0] + 1e-9, 1, 0, 16, 1), (edges[7] + 1e-9, 1, 0, 16, 1)])
 
 
 def test_nearest_lead_folds_by_the_paired_cycle():

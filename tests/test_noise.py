@@ -86,6 +86,17 @@ def test_kick_source_carries_the_charge():
     assert stop > times[-1] + 2 * PERIOD
 
 
+def test_kick_plan_of_the_bench_has_twenty_kicks_on_every_eighteenth():
+    times, charges, _ = noise.kick_plan(PERIOD)
+    assert len(times) == 20 and charges.count(2 * charges[0]) == 2
+    phases = ((np.array(times[:18]) - times[0]) / PERIOD) % 1.0
+    assert np.allclose(np.sort(phases), np.arange(18) / 18, atol=1e-9)
+    for double, plain in ((18, 16), (19, 17)):
+        shift = (times[double] - times[plain]) / PERIOD
+        assert math.isclose(shift, round(shift), abs_tol=1e-9) and shift <= 3
+    assert np.all(np.diff(times) >= noise.KICK_SPACING * PERIOD - 1e-18)
+
+
 # ------------------------------------------------------------------------------
 # netlist
 # ------------------------------------------------------------------------------

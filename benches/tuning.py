@@ -1,0 +1,225 @@
+# ------------------------------------------------------------------------------
+# tuning.py: oscillator tuning on the whole core netlist
+# ------------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+
+import decks
+import measure
+import spice
+
+MODULUS = 16
+PHASES = ["v(c0)"] + [f"v(xcore.c{angle})" for angle in (45, 90, 135, 180, 225, 270, 315)]
+ENABLE = 20e-12
+EDGE = 15e-12
+RELEASE = 0.3e-9
+
+# A code change settles in about 0.3 ns (the rail's pole is fast), while the
+# buffers' self-bias takes a few nanoseconds after the ring starts: the ring
+# is still 0.1 % slow at 2 ns and settled from about 6 ns (tt, 0.5 ps step).
+# The table, which needs about 1 %, starts early; the precise fits start late.
+START = 1.5e-9
+PRECISE_START = 6.0e-9
+SETTLE = 0.15e-9
+
+# A table window holds 1.05 periods at the slowest frequency a band can have
+# at any corner, so that some of the eight ring phases show a whole period in
+# it. The precise windows hold a division cycle (16 periods) or more, so that
+# the divider's load pattern averages out.
+TABLE_PERIODS = 1.05
+SLOWEST = 1.5e9
+SLOWEST_PER_BAND = 0.22e9
+SINGLE_WINDOW = 4.2e-9
+LOCAL_SETTLE = 0.6e-9
+LOCAL_WINDOW = 4.2e-9
+LOCAL_CODES = (0, 256, 512, 768, 1023)
+
+# A change of frequency, such as with temperature, is taken on the oscillator
+# with its own loads from an early window, because the start-up error is
+# nearly the same in both runs. Its deck stops at 4 ps at the bias cell's
+# enable node, so it runs at the 2 ps of the noise bench's oscillator runs.
+CHANGE_WINDOW = 0.6e-9
+CHANGE_STEP_PS = 2.0
+
+
+# ------------------------------------------------------------------------------
+# deck
+# ------------------------------------------------------------------------------
+def code_sources(schedule):
+    """Band and fine bits that take each (time, band, fine) of the schedule, and the rest.
+
+    The ASAP7 models return NaN in the operating point at some code states,
+    so every run solves it with all codes at zero and sets them from 20 ps.
+    """
+    levels = {}
+    for moment, band, fine in schedule:
+        thermometer, binary = decks.fine_bits(fine)
+        bits = [(f"band{index}", bit) for index, bit in enumerate(decks.band_bits(band))]
+        bits += [(f"t{index}", bit) for index, bit in enumerate(thermometer)]
+        bits += [(f"b{index}", bit) for index, bit in enumerate(binary)]
+        for name, bit in bits:
+            levels.setdefault(name, []).append((moment, bit))
+    for index in range(5):
+        levels[f"m{index}"] = [(schedule[0][0], (MODULUS >> index) & 1)]
+    levels["rst"] = [(schedule[0][0], 1), (RELEASE, 0)]
+
+    lines = []
+    for name, changes in levels.items():
+        points = ["0 0"]
+        level = 0
+        for moment, bit in changes:
+            if bit == level:
+                continue
+            points.append(f"{moment:.6e} {{{level}*vdd}}")
+            points.append(f"{moment + EDGE:.6e} {{{bit}*vdd}}")
+            level = bit
+        if len(points) == 1:
+            lines.append(f"V{name} {name} 0 0")
+        else:
+            lines.append(f"V{name} {name} 0 pwl({' '.join(points)})")
+    lines += [f"Vq{index} q{index} 0 0" for index in range(2)]
+    lines += [f"Vw{index} w{index} 0 0" for index in range(4)]
+    return "\n".join(lines)
+
+
+def core_deck(schedule, stop, step):
+    """Every block of the core, the codes following the schedule, the divider at modulus 16."""
+    ports = " ".join(f"vdd_{name}" for name in decks.SUPPLIES_CORE)
+    # the 100 MOhm node shunt of the transistor run, whose fits these are
+    return f"""* core tuning over {len(schedule)} codes, {step} largest step
+.include header.sp
+.include cells.sp
+.include {decks.CORE}
+.options method=trap rshunt=1e8 itl4=100
+{decks.supplies(decks.SUPPLIES_CORE)}
+Ven_bias en_bias 0 {{vdd}}
+Ven en 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + EDGE:.4e} {{vdd}})
+{code_sources(schedule)}
+* The reference stays low: the quantizer's input buffers keep it off the ring,
+* and a sense amplifier deciding on unrelated edges can stop the run.
+Vref refsrc 0 0
+Rref refsrc ref_in 200
+Xcore {ports} 0 en_bias en band0 band1 band2 band3
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
++ rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3 ref_in
++ out0 out90 out180 out270 x0 div d clk_ref divout c0 quadclock_core
+{decks.buffer_nodesets("xcore.xosc.")}
+Cout0 out0 0 20f
+Cout90 out90 0 20f
+Cout180 out180 0 20f
+Cout270 out270 0 20f
+Cclk_ref clk_ref 0 2f
+.save {" ".join(PHASES)}
+.tran {step} {stop:.6e} 0 {step}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let reached_ns = time[length(time)-1]*1e9
+echo "reached_ns = $&reached_ns"
+wrdata waves.txt {" ".join(PHASES)}
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# measurements
+# ------------------------------------------------------------------------------
+def window_frequency(phases, start, stop):
+    """Mean frequency over the whole periods between start and stop of every phase given.
+
+    phases: rising edges of one or more clock phases of the same ring, one list each.
+    """
+    periods = []
+    for edges in phases:
+        edges = np.asarray(edges, dtype=float)
+        inside = edges[(edges >= start) & (edges <= stop)]
+        periods.extend(np.diff(inside))
+    if not periods:
+        raise measure.MeasurementError(f"no whole period between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return 1.0 / float(np.mean(periods))
+
+
+def table_window(band):
+    return TABLE_PERIODS / (SLOWEST + SLOWEST_PER_BAND * band)
+
+
+def schedule_for(points, settle, windows, start=START):
+    """Switch times for (band, fine) points, each with its settling and window.
+
+    Returns the schedule of (time, band, fine) and the (start, stop) of each window.
+    """
+    schedule, spans = [], []
+    moment = ENABLE
+    for index, ((band, fine), window) in enumerate(zip(points, windows)):
+        schedule.append((moment, band, fine))
+        begin = start if index == 0 else moment + settle
+        spans.append((begin, begin + window))
+        moment = begin + window
+    return schedule, spans
+
+
+def sweep(folder, corner, points, step, settle, windows, start=START):
+    """Frequency of c0 at each (band, fine) point, all in one run of the core."""
+    folder = spice.prepare_folder(folder, corner)
+    schedule, spans = schedule_for(points, settle, windows, start)
+    stop = spans[-1][1]
+    spice.run(folder, core_deck(schedule, stop, step), name="core", stop_ns=stop * 1e9)
+    time, data = measure.read_wrdata(folder / "waves.txt", PHASES)
+    edges = [measure.crossings(time, data[name], corner["vdd"] / 2) for name in PHASES]
+    return [window_frequency(edges, begin, end) for begin, end in spans]
+
+
+def core_frequency(folder, corner, band, fine, step):
+    """Frequency of c0 on the whole core at one band and fine code."""
+    return sweep(folder, corner, [(band, fine)], step, SETTLE, [SINGLE_WINDOW], PRECISE_START)[0]
+
+
+def change_frequency(folder, corner, band, fine, header=None):
+    """Frequency of the oscillator with its own loads from an early window, for comparing runs.
+
+    header: a header file to use instead of the corner's, for another temperature.
+    """
+    folder = spice.prepare_folder(folder, corner, header=header)
+    stop = START + CHANGE_WINDOW
+    deck = decks.osc_deck(band, fine, stop_ns=stop * 1e9, step_ps=CHANGE_STEP_PS, save=decks.PHASE_NODES,
+                          title="oscillator frequency")
+    spice.run(folder, deck, name="osc", stop_ns=stop * 1e9)
+    names = [f"v({name})" for name in decks.PHASE_NODES]
+    time, data = measure.read_wrdata(folder / "waves.txt", names)
+    edges = [measure.crossings(time, data[name], corner["vdd"] / 2) for name in names]
+    return window_frequency(edges, START, stop)
+
+
+def band_table(base, corner, step):
+    """Every band at fine codes 0 and full scale, in one run."""
+    points = [(band, fine) for band in range(16) for fine in (0, decks.FINE_FULL_SCALE)]
+    windows = [table_window(band) for band, _ in points]
+    found = sweep(Path(base) / "bands", corner, points, step, SETTLE, windows)
+    return [(found[2 * band], found[2 * band + 1]) for band in range(16)]
+
+
+def quadratic_fit(codes, frequencies):
+    """f0, k1, k2 of f = f0 + k1 code + k2 code^2 through the points given."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.size != frequencies.size:
+        raise measure.MeasurementError("codes and frequencies differ in number")
+    if np.unique(codes).size < 3:
+        raise measure.MeasurementError("a quadratic needs three different codes")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise measure.MeasurementError("a frequency that is not a positive number")
+    k2, k1, f0 = np.polyfit(codes, frequencies, 2)
+    return float(f0), float(k1), float(k2)
+
+
+def local_fit(base, corner, band, step, codes=LOCAL_CODES):
+    """Quadratic tuning curve of one band, a division cycle or more at each code."""
+    points = [(band, code) for code in codes]
+    found = sweep(Path(base) / f"local{band:02d}", corner, points, step, LOCAL_SETTLE,
+                  [LOCAL_WINDOW] * len(points), PRECISE_START)
+    f0, k1, k2 = quadratic_fit(codes, found)
+    return {"band": band, "f0": f0, "k1": k1, "k2": k2}
+

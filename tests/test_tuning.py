@@ -1,0 +1,109 @@
+# ------------------------------------------------------------------------------
+# test_tuning.py: known answers for the tuning fits
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import tuning  # noqa: E402
+from measure import MeasurementError  # noqa: E402
+
+
+def edges(frequency, start=0.013e-9, stop=10e-9):
+    period = 1.0 / frequency
+    count = int((stop - start) / period)
+    return [start + index * period for index in range(count)]
+
+
+# ------------------------------------------------------------------------------
+# quadratic fit
+# ------------------------------------------------------------------------------
+def test_quadratic_fit_returns_the_curve_it_was_given():
+    codes = (0, 256, 512, 768, 1023)
+    frequencies = [3.8e9 + 0.45e6 * code - 60.0 * code ** 2 for code in codes]
+    f0, k1, k2 = tuning.quadratic_fit(codes, frequencies)
+    assert f0 == pytest.approx(3.8e9, rel=1e-9)
+    assert k1 == pytest.approx(0.45e6, rel=1e-6)
+    assert k2 == pytest.approx(-60.0, rel=1e-4)
+
+
+def test_quadratic_fit_keeps_the_code_order_of_its_points():
+    codes = (1023, 0, 512)
+    frequencies = [4.3e9, 3.8e9, 4.05e9]
+    f0, k1, k2 = tuning.quadratic_fit(codes, frequencies)
+    assert f0 == pytest.approx(3.8e9, rel=1e-9)
+    assert f0 + k1 * 1023 + k2 * 1023 ** 2 == pytest.approx(4.3e9, rel=1e-9)
+
+
+def test_quadratic_fit_refuses_bad_input():
+    with pytest.raises(MeasurementError):
+        tuning.quadratic_fit((0, 512), (3.8e9, 4.0e9))
+    with pytest.raises(MeasurementError):
+        tuning.quadratic_fit((0, 0, 512), (3.8e9, 3.8e9, 4.0e9))
+    with pytest.raises(MeasurementError):
+        tuning.quadratic_fit((0, 512, 1023), (3.8e9, float("nan"), 4.2e9))
+    with pytest.raises(MeasurementError):
+        tuning.quadratic_fit((0, 512, 1023), (3.8e9, 4.0e9))
+
+
+# ------------------------------------------------------------------------------
+# windows
+# ------------------------------------------------------------------------------
+def test_window_frequency_of_a_known_clock():
+    assert tuning.window_frequency([edges(4.075e9)], 1e-9, 5e-9) == pytest.approx(4.075e9, rel=1e-9)
+
+
+def test_window_frequency_uses_only_its_window():
+    slow = [moment for moment in edges(2.0e9) if moment < 3e-9]
+    fast = [3.1e-9 + moment for moment in edges(4.0e9, 0.0)]
+    clock = slow + fast
+    assert tuning.window_frequency([clock], 3.05e-9, 6e-9) == pytest.approx(4.0e9, rel=1e-9)
+    assert tuning.window_frequency([clock], 0.0, 3.0e-9) == pytest.approx(2.0e9, rel=1e-9)
+
+
+def test_window_frequency_takes_a_period_from_any_phase():
+    frequency = 5.0e9
+    phases = [edges(frequency, start=0.013e-9 + index / (8 * frequency)) for index in range(8)]
+    # a window of 1.3 periods holds a whole period of only some phases
+    window = 1.3 / frequency
+    assert tuning.window_frequency(phases, 2e-9, 2e-9 + window) == pytest.approx(frequency, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        tuning.window_frequency(phases[:1], 2.0e-9 + 0.05 / frequency, 2.0e-9 + 0.9 / frequency)
+
+
+def test_window_frequency_fails_without_a_whole_period():
+    with pytest.raises(MeasurementError):
+        tuning.window_frequency([[]], 0.0, 1e-9)
+    with pytest.raises(MeasurementError):
+        tuning.window_frequency([edges(2.0e9)], 1.0e-9, 1.4e-9)
+
+
+def test_schedule_reserves_settling_and_windows_in_order():
+    schedule, spans = tuning.schedule_for([(3, 0), (3, 1023), (4, 0)], 0.3e-9, [1e-9, 2e-9, 1e-9], start=1.5e-9)
+    assert [band for _, band, _ in schedule] == [3, 3, 4]
+    assert [fine for _, _, fine in schedule] == [0, 1023, 0]
+    assert spans[0] == pytest.approx((1.5e-9, 2.5e-9))
+    assert schedule[1][0] == pytest.approx(2.5e-9)
+    assert spans[1] == pytest.approx((2.8e-9, 4.8e-9))
+    assert spans[2] == pytest.approx((5.1e-9, 6.1e-9))
+
+
+def test_table_windows_hold_a_period_of_the_slowest_band():
+    for band in range(16):
+        slowest = tuning.SLOWEST + tuning.SLOWEST_PER_BAND * band
+        assert tuning.table_window(band) * slowest >= 1.0
+    assert tuning.table_window(0) > tuning.table_window(15)
+
+
+def test_code_sources_follow_the_schedule():
+    text = tuning.code_sources([(20e-12, 5, 0), (2e-9, 5, 64 + 3)])
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert "{1*vdd}" in lines["Vband0"] and "{1*vdd}" in lines["Vband2"]
+    assert lines["Vband1"].endswith(" 0")
+    assert "2.000000e-09 {0*vdd} 2.015000e-09 {1*vdd}" in lines["Vt0"]
+    assert "2.000000e-09" in lines["Vb0"] and "2.000000e-09" in lines["Vb1"]
+    assert lines["Vt1"].endswith(" 0")
+    assert "{1*vdd}" in lines["Vm4"] and lines["Vm0"].endswith(" 0")
