@@ -5,14 +5,15 @@
 """Command benches, run by signoff at each corner or by make outside it.
 
     bench.py osc          tuning, duty, quadrature over 20 seeds, power of every block
-    bench.py loop         fits, settling run, ten transistor cycles
+    bench.py loop         fits, model runs, ten transistor cycles and a step against the model
     bench.py loop-full    the whole loop on transistors from preset codes (long)
-    bench.py swap N       the model loop with its first N blocks on transistors
+    bench.py loop-step    a plain frequency step on transistors and in the model (long)
 
 Each figure is printed as 'name = number'; a bench that cannot measure a figure
 says why and exits non-zero.
 """
 import os
+import resource
 import sys
 import time as clock
 from pathlib import Path
@@ -49,113 +50,159 @@ def work_folder(bench):
 # ------------------------------------------------------------------------------
 def run_osc():
     corner = spice.corner_from_environment()
-    base = work_folder("osc")
     report = reporter()
     note(f"osc bench at {corner['name']}: transistors (schematic with wire-load estimates)")
-    table, codes, failures = osc.bench(base, corner, report)
 
-    if 4.8e9 in codes:
-        band, fine = codes[4.8e9]
-        folder = spice.prepare_folder(base / "power", corner)
-        spice.run(folder, decks.core_power_deck(band, fine, 19, stop_ns=6.0), name="power", stop_ns=6.0,
-                  retry_step=("0 1p\n", "0 0.97p\n"))
-        names = [f"i(vdd_{name})" for name in decks.SUPPLIES_CORE]
-        time, data = measure.read_wrdata(folder / "waves.txt", names)
-        keep = time >= 3e-9
-        total = 0.0
-        for name in decks.SUPPLIES_CORE:
-            power = measure.average_power(time[keep], -data[f"i(vdd_{name})"][keep], corner["vdd"])
-            report(f"power_{name}_mw", power * 1e3)
-            total += power
-        report("power_mw", total * 1e3)
-        note("power_mw: every transistor block at 4.8 GHz, divider at modulus 19; logic not included")
-    else:
-        failures.append("no code for 4.8 GHz, so no power run")
+    # the specification states power at the typical corner only
+    power = corner["name"] == "tt"
+    _, _, failures = osc.bench(work_folder("osc"), corner, report, power=power)
+    if power:
+        note("power_mw: every transistor block of the core at 4.8 GHz over one division cycle "
+             "at modulus 19, 2 ps step; logic not included")
     return failures
 
 
 # ------------------------------------------------------------------------------
 # loop
 # ------------------------------------------------------------------------------
+def cpu_minutes():
+    """CPU minutes of this process and of every finished child (ngspice, builds)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def run_loop():
     corner = spice.corner_from_environment()
-    base = work_folder("loop")
     report = reporter()
-    bench = loop.LoopBench(base, corner, report)
+    bench = loop.LoopBench(work_folder("loop"), corner, report)
+    note(f"loop bench at {corner['name']}, transistor runs with a {bench.step} largest step")
     failures = []
-    bench.tune()
-    delay = bench.divider_delay()
 
-    started = clock.time()
+    started = cpu_minutes()
+    bench.fit()
+    report("fits_cpu_minutes", cpu_minutes() - started)
+    note("fits: band table, local fit and block figures on transistors at this corner")
+
+    started = cpu_minutes()
+    lock, holding = bench.settle()
+    report("lock_ns", lock * 1e9)
+    report("hold_ps", holding * 1e12)
+    note("lock_ns, hold_ps: model, from preset codes with a phase and frequency error")
+    bench.aim()
+    planned = True
     try:
-        lock, holding = bench.settling(delay)
-        report("lock_ns", lock * 1e9)
-        report("hold_ps", holding * 1e12)
-        note("lock_ns, hold_ps: settling run, behavioural oscillator and blocks fitted at this corner, "
-             "logic through d_cosim")
+        _, plan = bench.plan()
+        report("model_plan_settle_ns", plan["settle"] * 1e9)
     except measure.MeasurementError as error:
-        failures.append(f"settling run: {error}")
-    report("settling_run_minutes", (clock.time() - started) / 60)
+        planned = False
+        failures.append(f"step plan: {error}")
+    report("step_phase_ps", bench.shift * 1e12)
+    report("model_runs_cpu_minutes", cpu_minutes() - started)
 
-    started = clock.time()
-    counts, signs = bench.transistor()
-    report("count_errors", counts)
-    report("sign_errors", signs)
-    note("count_errors, sign_errors: transistor run, every analog block on transistors, "
-         "logic through d_cosim, ten reference cycles started at the settled codes")
-    report("transistor_run_minutes", (clock.time() - started) / 60)
-    return failures
+    # a failed transistor simulation ends the bench with a non-zero exit
+    started = cpu_minutes()
+    run = bench.transistor()
+    report("transistor_run_cpu_minutes", cpu_minutes() - started)
+    ten = bench.ten_cycles(run)
+    report("count_errors", ten["count_errors"])
+    report("sign_errors", ten["sign_errors"])
+    report("transistor_worst_difference_ps", ten["worst"] * 1e12)
+    report("transistor_first_difference_ps", ten["first"] * 1e12)
+    report("transistor_division_cycles", ten["division_cycles"])
+    report("transistor_judged_decisions", ten["judged"])
+    report("transistor_first_offset_ps", run.first_offset * 1e12)
+    note("count_errors, sign_errors, transistor_*: transistors, every analog block, logic through d_cosim, "
+         "ten reference cycles from the model's settled state")
+
+    transistor = model = None
+    try:
+        transistor = bench.transistor_response(run)
+        report("transistor_peak_ps", transistor["peak"] * 1e12)
+        report("transistor_left_pct", transistor["left_pct"])
+        if transistor["settle"] is None:
+            failures.append(f"transistor step: {transistor['unsettled']}")
+        else:
+            report("transistor_settle_ns", transistor["settle"] * 1e9)
+    except measure.MeasurementError as error:
+        failures.append(f"transistor step: {error}")
+    if planned and run.stepped_cycle is not None:
+        started = cpu_minutes()
+        try:
+            model = bench.model_response(run)
+            report("model_peak_ps", model["peak"] * 1e12)
+            report("model_left_pct", model["left_pct"])
+            if model["settle"] is None:
+                failures.append(f"model step: {model['unsettled']}")
+            else:
+                report("model_settle_ns", model["settle"] * 1e9)
+        except measure.MeasurementError as error:
+            failures.append(f"model step: {error}")
+        report("compare_cpu_minutes", cpu_minutes() - started)
+    note("transistor_*, model_* of the step: ring phase against the reference after the phase step, "
+         f"transistors and model from the same state, script and reference, {loop.RESPONSE_CYCLES} cycles "
+         "after the step; *_left_pct is the share of the step left at the end of the record; "
+         f"model_plan_settle_ns: the model alone, {loop.PLAN_CYCLES} cycles after the same step")
+    if transistor and model:
+        report("peak_error_pct", loop.disagreement_pct(model["peak"], transistor["peak"]))
+    else:
+        note("peak_error_pct: no comparison, because " + "; ".join(failures))
+    if transistor and model and transistor["settle"] is not None and model["settle"] is not None:
+        report("settle_error_pct", loop.disagreement_pct(model["settle"], transistor["settle"]))
+    else:
+        note("settle_error_pct: no comparison, because " + "; ".join(failures))
+    for failure in failures:
+        print(f"bench loop: {failure}", file=sys.stderr)
+    return []
 
 
 # ------------------------------------------------------------------------------
 # long runs outside CI
 # ------------------------------------------------------------------------------
-FULL_SPAN = 0.8e-6
-SWAP_SPAN = 0.4e-6
-SWAPS = ("all behavioural", "quantizer", "interpolator", "retimer", "divider")
-
-
 def run_loop_full():
     corner = spice.corner_from_environment()
     report = reporter()
     bench = loop.LoopBench(work_folder("loop-full"), corner, report)
-    bench.tune()
-    started = clock.time()
-    lock, holding = bench.full(FULL_SPAN)
+    bench.fit()
+    started = cpu_minutes()
+    lock, holding = bench.full()
     report("lock_ns", lock * 1e9)
     report("hold_ps", holding * 1e12)
-    note("lock_ns, hold_ps: whole loop on transistors, logic through d_cosim, from preset codes")
-    report("full_run_minutes", (clock.time() - started) / 60)
+    note("lock_ns, hold_ps: whole loop on transistors, logic through d_cosim, from preset codes "
+         "with a phase and frequency error")
+    report("full_run_cpu_minutes", cpu_minutes() - started)
     return []
 
 
-def run_swap(level):
+def run_loop_step():
     corner = spice.corner_from_environment()
     report = reporter()
-    bench = loop.LoopBench(work_folder(f"swap{level}"), corner, report)
-    bench.tune()
-    delay = bench.divider_delay()
-    started = clock.time()
-    lock, holding = bench.settling(delay, swap=level, span=SWAP_SPAN, name=f"swap{level}")
-    report("lock_ns", lock * 1e9)
-    report("hold_ps", holding * 1e12)
-    on = ", ".join(SWAPS[1:level + 1]) or "none"
-    note(f"swap {level}: blocks on transistors: {on}; oscillator behavioural, fitted at this corner")
-    report("swap_run_minutes", (clock.time() - started) / 60)
+    bench = loop.LoopBench(work_folder("loop-step"), corner, report)
+    bench.fit()
+    bench.settle()
+    bench.aim()
+    started = cpu_minutes()
+    transistor, model = bench.plain_step()
+    report("transistor_settle_ns", transistor["settle"] * 1e9)
+    report("transistor_peak_ps", transistor["peak"] * 1e12)
+    report("model_settle_ns", model["settle"] * 1e9)
+    report("model_peak_ps", model["peak"] * 1e12)
+    report("settle_error_pct", loop.disagreement_pct(model["settle"], transistor["settle"]))
+    report("peak_error_pct", loop.disagreement_pct(model["peak"], transistor["peak"]))
+    report("step_run_cpu_minutes", cpu_minutes() - started)
+    note("plain frequency step from the settled state: transistors and model, ring phase against the reference")
     return []
 
 
-BENCHES = {"osc": run_osc, "loop": run_loop, "loop-full": run_loop_full}
+BENCHES = {"osc": run_osc, "loop": run_loop, "loop-full": run_loop_full, "loop-step": run_loop_step}
+BENCHES["model"] = lambda: __import__("model_bench").run_bench()
 
 
 def main(argv):
-    if argv[:1] == ["swap"] and len(argv) == 2 and argv[1] in ("0", "1", "2", "3", "4"):
-        level = int(argv[1])
-        name, function = "swap", lambda: run_swap(level)
-    elif len(argv) == 1 and argv[0] in BENCHES:
+    if len(argv) == 1 and argv[0] in BENCHES:
         name, function = argv[0], BENCHES[argv[0]]
     else:
-        print(f"usage: bench.py {{{'|'.join(BENCHES)}}} | bench.py swap 0..4", file=sys.stderr)
+        print(f"usage: bench.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
     argv = [name]
     started = clock.time()
@@ -167,9 +214,8 @@ def main(argv):
         return 1
     print(f"{argv[0].replace('-', '_')}_run_minutes = {(clock.time() - started) / 60:.3f}")
     print(f"{argv[0].replace('-', '_')}_strong_shunt_runs = {len(spice.FALLBACKS)}")
-    print(f"{argv[0].replace('-', '_')}_step_retries = {len(spice.RETRIES)}")
-    for deck in spice.RETRIES:
-        note(f"rerun with a 0.97 ps largest step after a mid-run abort: {deck}")
+    # every deck runs once, at its own largest step; a collapsed step fails the bench
+    print(f"{argv[0].replace('-', '_')}_step_retries = 0")
     for deck in spice.FALLBACKS:
         note(f"operating point with the 100 Mohm shunt: {deck}")
     for failure in failures:

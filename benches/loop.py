@@ -1,73 +1,130 @@
 # ------------------------------------------------------------------------------
-# loop.py: loop bench, fits, settling run and transistor run
+# loop.py: transistor loop run and its comparison with the model
 # ------------------------------------------------------------------------------
 import re
-import shutil
 import subprocess
-import time as clock
 from pathlib import Path
 
 import numpy as np
 
+import block_fits
 import decks
 import measure
+import model_loop
 import osc
 import spice
+import tuning
 
 REF_PERIOD = 4e-9
+REF_START = 1e-9
+FRACTION_BITS = 20
 TARGET_RATIO = 16.3
-FINE_SEARCH = 170
-FREQUENCY_ERROR = 1.0e-3
-PHASE_ERROR = 0.3
-WINDOW = 25e-12
-HOLD_CYCLES = 50
-SETTLE_SPAN = 1.5e-6
 TRANSISTOR_CYCLES = 10
 SIGN_THRESHOLD = 2e-12
-OUTPUT_DELAY = "20p"
-REF_LATENCY = 31e-12
-BRIDGE_EDGE = "15p"
+
+# Largest steps, chosen in the note on the transistor runs' time step. At ff the
+# cold models stop a 4 ps run within the first nanosecond, and the loop deck
+# stopped at 3 ps on an event a rounding error past a time point, so ff runs
+# at 2.9 ps.
+STEPS = {"ff": "2.9p"}
+STEP = "4p"
+
+# fine codes of the local fit around the band table's estimate of the target
+LOCAL_OFFSETS = (-160, 0, 160)
+
+# settling run of the model
+FREQUENCY_ERROR = 1.0e-3
+PHASE_ERROR = 0.3
+SETTLE_SPAN = 1.5e-6
+WINDOW = 25e-12
+HOLD_CYCLES = 50
+AIM_CYCLES = 4
+AIM_ROUNDS = 2
+
+# The transistor run and its step. The reference's phase step comes on the
+# first edge after the ten compared ones. A fraction write is not part of
+# it, because the logic takes a write no sooner than about 19 cycles after
+# the loop closes (the plain frequency step of loop-step has one).
+RELEASES = 2
+SETUP_HALF = 125e-12
+LINK_HALF = 0.5e-9
+FIRST_RELEASE = 18
+RELEASE_SPAN = 60e-9
+RATIO_WRITE = 15
+STEP_AFTER_PLACED = TRANSISTOR_CYCLES
+STEP_PHASE = 0.1
+STEP_SCALES = (-0.8, 0.8)
+# The transistor run keeps six cycles after the step, enough for its peak.
+# Its settling takes 20 to 30 cycles more, over an hour a corner in all, so
+# the model's plan runs alone go on until settled.
+RESPONSE_CYCLES = 6
+PLAN_CYCLES = 40
+BEFORE_STEP = 6
+SETTLE_SHARE = 0.3
+PLAIN_SPAN = 1.0e-6
+FULL_SPAN = 1.0e-6
+
+# the model's logic clock follows each REF edge by this much
+LOGIC_DELAY = 0.5 * (REF_PERIOD - model_loop.REF_DROP)
+
+# ref_in crosses mid-supply this long after the reference event, less the
+# divider edge's delay to the logic
+PLACING_LATENCY = 30e-12
+
+# The host drives a script line of cycle c on REF edge c + 7: four cycles of
+# chip reset, two of the host's own release, one to register the bus.
+HOST_LAG = 7
+
+# Every bridge and co-simulation delay is an odd number of femtoseconds. An
+# event that lands a rounding error after an accepted time point makes
+# ngspice cut its step below the minimum and abort, and whole-picosecond
+# delays put events on the step grid.
+ADC_DELAY = "1.013p"
+COSIM_DELAY = "20.029p"
+LOGIC_EDGE = "15.007p"
+REF_EDGE = "20.011p"
+REF_IMPEDANCE = 200
+
+# register addresses
+CMD, N_INT, N_FRAC_LO, N_FRAC_HI = 0x00, 0x01, 0x02, 0x03
+BAND_SET, FINE_SET, GEAR_SET, NORM_SET, PHASE_SET, ERROR_SET = 0x06, 0x07, 0x08, 0x09, 0x0A, 0x0B
+BAND, GEAR, NORM, PHASE, ERROR, FINE_FULL = 0x11, 0x16, 0x14, 0x17, 0x18, 0x19
+TRACK = 0x0010
+STATE = (("band", BAND, BAND_SET), ("fine_full", FINE_FULL, FINE_SET), ("gear", GEAR, GEAR_SET),
+         ("norm", NORM, NORM_SET), ("phase", PHASE, PHASE_SET), ("error", ERROR, ERROR_SET))
 
 RTL = spice.ROOT / "rtl"
 BLOCKS = spice.ROOT / "model" / "blocks"
-RING_MODEL = spice.ROOT / "model" / "va" / "ring_model.va"
 
 LOGIC_OUTPUTS = (["m4", "m3", "m2", "m1", "m0", "q1", "q0", "w3", "w2", "w1", "w0"]
                  + [f"t{index}" for index in range(14, -1, -1)]
                  + [f"b{index}" for index in range(5, -1, -1)])
+CONTROL_OUTPUTS = ["band3", "band2", "band1", "band0", "ring_en", "rst", "ref", "done"]
+LOGIC_INPUTS = ["clk_ref", "x0", "d", "div"]
 
 
 # ------------------------------------------------------------------------------
-# builds
+# build
 # ------------------------------------------------------------------------------
-def build_logic(folder, parameters):
-    """Verilate the product logic with its presets into folder."""
+def vlnggen(folder, arguments, library):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    sources = [str(RTL / "quadclock_cosim.v")] + sorted(str(path) for path in RTL.glob("*.sv"))
-    options = [f"-G{name}={value}" for name, value in parameters.items()]
-    return vlnggen(folder, options + sources, "quadclock_cosim.so")
-
-
-def build_settle_model(folder, parameters):
-    """The product logic and the behavioural blocks in one Verilated library."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    options = ["--timing", "-Wno-ZERODLY", "-Wno-WIDTHTRUNC", "-Wno-WIDTHEXPAND", "-Wno-PINCONNECTEMPTY"]
-    options += [f"-G{name}={value}" for name, value in parameters.items()]
-    sources = [str(BLOCKS / "settle_model.v"), str(BLOCKS / "blocks_model.v")]
-    sources += sorted(str(path) for path in RTL.glob("*.sv"))
-    return vlnggen(folder, options + ["--top-module", "settle_model"] + sources, "settle_model.so")
+    result = subprocess.run(["ngspice", "vlnggen", "--"] + arguments, cwd=folder,
+                            capture_output=True, text=True)
+    (folder / "vlnggen.log").write_text(result.stdout + result.stderr)
+    target = folder / library
+    if result.returncode != 0 or not target.exists() or "%Error" in result.stdout + result.stderr:
+        raise spice.SimulationError(f"vlnggen failed in {folder}, see vlnggen.log")
+    return target
 
 
 def build_transistor_model(folder, parameters):
-    """The product logic and the bench's reference in one Verilated library."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    options = ["--timing", "-Wno-ZERODLY", "-Wno-PINCONNECTEMPTY"]
+    """The product logic, the host and the bench's reference in one Verilated library."""
+    options = ["--timing", "-Wno-ZERODLY", "--top-module", "transistor_model"]
     options += [f"-G{name}={value}" for name, value in parameters.items()]
-    sources = [str(BLOCKS / "transistor_model.v")] + sorted(str(path) for path in RTL.glob("*.sv"))
-    return vlnggen(folder, options + ["--top-module", "transistor_model"] + sources, "transistor_model.so")
+    sources = [str(BLOCKS / "transistor_model.v"), str(BLOCKS / "host.v")]
+    sources += sorted(str(path) for path in RTL.glob("*.sv"))
+    return vlnggen(folder, options + sources, "transistor_model.so")
 
 
 def port_order(library, direction):
@@ -85,318 +142,103 @@ def port_order(library, direction):
     return [(name, int(msb), int(lsb)) for name, msb, lsb in ports]
 
 
-def vlnggen(folder, arguments, library):
-    result = subprocess.run(["ngspice", "vlnggen", "--"] + arguments, cwd=folder,
-                            capture_output=True, text=True)
-    (folder / "vlnggen.log").write_text(result.stdout + result.stderr)
-    target = folder / library
-    if result.returncode != 0 or not target.exists() or "%Error" in result.stdout + result.stderr:
-        raise spice.SimulationError(f"vlnggen failed in {folder}, see vlnggen.log")
-    return target
-
-
-def build_ring_model(folder):
-    target = Path(folder) / "ring_model.osdi"
-    result = subprocess.run(["openvaf", str(RING_MODEL), "-o", str(target)],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not target.exists():
-        raise spice.SimulationError(f"openvaf failed: {result.stdout}{result.stderr}")
-    return target
+def cosim_nodes(library):
+    """Digital node lists of the transistor top, inputs then outputs, in header order."""
+    groups = {"in_vec": LOGIC_INPUTS, "out_vec": LOGIC_OUTPUTS, "control_vec": CONTROL_OUTPUTS}
+    lists = []
+    for direction in ("inputs", "outputs"):
+        nodes = []
+        for port, msb, lsb in port_order(library, direction):
+            names = groups.get(port)
+            if names is None or len(names) != msb - lsb + 1:
+                raise spice.SimulationError(f"unexpected port {port}[{msb}:{lsb}] in {library}")
+            nodes.extend(f"l{name}" for name in names)
+        lists.append(nodes)
+    return lists
 
 
 # ------------------------------------------------------------------------------
-# deck pieces
+# host scripts
 # ------------------------------------------------------------------------------
-def reference_source(delay):
-    """250 MHz reference with 20 ps edges behind 200 ohm."""
-    if delay is None:
-        return "Vref refsrc 0 0\nRref refsrc ref_in 200"
-    high = REF_PERIOD / 2 - 20e-12
-    return (f"Vref refsrc 0 pulse(0 {{vdd}} {delay:.6e} 20p 20p {high:.6e} {REF_PERIOD:.6e})\n"
-            f"Rref refsrc ref_in 200")
+def ratio_words(ratio):
+    """N_INT and the 20-bit fraction of a division ratio."""
+    whole = int(np.floor(ratio))
+    fraction = int(round((ratio - whole) * (1 << FRACTION_BITS)))
+    if fraction == 1 << FRACTION_BITS:
+        whole, fraction = whole + 1, 0
+    if not 8 <= whole <= 31:
+        raise measure.MeasurementError(f"ratio {ratio} outside the divider's range")
+    return whole, fraction
 
 
-def logic_instance(inputs, library):
-    outputs = " ".join(f"l{name}" for name in LOGIC_OUTPUTS)
-    return (f"Alogic [{' '.join(inputs)}] [{outputs}] logic_model\n"
-            f".model logic_model d_cosim simulation=\"{library}\" delay={OUTPUT_DELAY}")
+def ratio_lines(cycle, ratio):
+    whole, fraction = ratio_words(ratio)
+    return [f"{cycle} W {N_INT:02x} {whole:04x}",
+            f"{cycle + 1} W {N_FRAC_LO:02x} {fraction & 0xFFFF:04x}",
+            f"{cycle + 2} W {N_FRAC_HI:02x} {fraction >> 16:04x}"]
 
 
-def logic_to_analog(names):
-    """Bridges from the logic, 15 ps edges; each block takes them through its own inverter."""
-    digital = " ".join(f"l{name}" for name in names)
-    analog = " ".join(names)
-    return (f"Adac_logic [{digital}] [{analog}] logic_bridge\n"
-            f".model logic_bridge dac_bridge out_low=0 out_high={{vdd}} "
-            f"t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}")
+def track_script(state, ratio, first=0):
+    """Ratio, the loop state and TRACK, one write a cycle from cycle first."""
+    lines = ["# ratio, loop state, then TRACK"] + ratio_lines(first, ratio)
+    cycle = first + 3
+    for name, _, address in STATE:
+        lines.append(f"{cycle} W {address:02x} {int(state[name]) & 0xFFFF:04x}")
+        cycle += 1
+    lines.append(f"{cycle} W {CMD:02x} {TRACK:04x}")
+    return lines, cycle
 
 
-def code_voltage():
-    """Fine code as a voltage for the behavioural oscillator."""
-    terms = [f"64*v(t{index})" for index in range(15)] + [f"{1 << index}*v(b{index})" for index in range(6)]
-    return f"Bcode code 0 V = ({' + '.join(terms)})/{{vdd}}"
+def read_lines(cycle):
+    return [f"{cycle + index} R {address:02x}" for index, (_, address, _) in enumerate(STATE)]
 
 
-def edges_from_log(text):
-    reference = [float(value) * 1e-15 for value in re.findall(r"^edge ref (\d+)", text, re.MULTILINE)]
-    divider = [float(value) * 1e-15 for value in re.findall(r"^edge div (\d+)", text, re.MULTILINE)]
-    return np.array(reference), np.array(divider)
+HOST_READ = re.compile(r"^host (\d+) read ([0-9a-fA-F]{2}) ([0-9a-fA-F]{4})\s*$", re.MULTILINE)
+
+
+def state_from_host(lines):
+    """The loop state from the last read of each state register."""
+    values = {}
+    for line in lines:
+        match = HOST_READ.match(line.strip())
+        if match:
+            values[int(match.group(2), 16)] = int(match.group(3), 16)
+    state = {}
+    for name, address, _ in STATE:
+        if address not in values:
+            raise measure.MeasurementError(f"register {address:02x} was never read")
+        state[name] = values[address]
+    return state
 
 
 # ------------------------------------------------------------------------------
-# the bench at one corner
+# transistor deck
 # ------------------------------------------------------------------------------
-class LoopBench:
-    def __init__(self, base, corner, report, max_step="1p"):
-        self.base = Path(base)
-        self.max_step = max_step
-        self.corner = corner
-        self.vdd = corner["vdd"]
-        self.report = report
-        self.oscillator = osc.Oscillator(self.base / "tune", corner)
-        self.target = TARGET_RATIO / REF_PERIOD
+def transistor_deck(library, stop, step, save, half=0.35):
+    """Every analog block on transistors, the logic, host and reference through d_cosim.
 
-    # --------------------------------------------------------------------------
-    # tuning measurement at this corner
-    # --------------------------------------------------------------------------
-    def tune(self):
-        """Band search at one sixth of the fine range, then a fit of the chosen band."""
-        # two rounds of three runs: which quarter, then which band in it
-        def below(band):
-            return self.oscillator.frequency(band, FINE_SEARCH) <= self.target
-        quarter = 0
-        for band, low in zip((4, 8, 12), osc.parallel(below, (4, 8, 12))):
-            if low:
-                quarter = band
-        band = quarter
-        trials = (quarter + 1, quarter + 2, quarter + 3)
-        for trial, low in zip(trials, osc.parallel(below, trials)):
-            if low:
-                band = trial
-        codes = (0, 512, decks.FINE_FULL_SCALE)
-        found = osc.parallel(lambda code: self.oscillator.frequency(band, code), codes)
-        fit = np.polyfit(np.array(codes, dtype=float), np.array(found), 2)
-        k2, k1, f0 = (float(value) for value in fit)
-        if not found[0] < self.target < found[-1]:
-            raise measure.MeasurementError(
-                f"band {band} spans {found[0] / 1e9:.3f} to {found[-1] / 1e9:.3f} GHz, "
-                f"not {self.target / 1e9:.3f} GHz")
-        roots = np.roots([k2, k1, f0 - self.target])
-        real = [root.real for root in roots if abs(root.imag) < 1e-9 and 0 <= root.real <= 1023]
-        if not real:
-            raise measure.MeasurementError("no fine code reaches the target in the fit")
-        fine = real[0]
-        gain = k1 + 2 * k2 * fine
-        self.fit = {"band": band, "f0": f0, "k1": k1, "k2": k2, "fine": fine, "kdco": gain}
-        self.report("fit_band", band)
-        self.report("fit_fine_code", fine)
-        self.report("fit_kdco_mhz", gain / 1e6)
-        return self.fit
-
-    def divider_delay(self):
-        """Clock-to-output delay of the transistor divider at this corner."""
-        folder = spice.prepare_folder(self.base / "divider_fit", self.corner)
-        period = 1.0 / self.target
-        deck = f"""* divider fit
-.include header.sp
-.include cells.sp
-.options method=trap rshunt=1e9 itl4=100
-Vdd vdd 0 {{vdd}}
-Vclk clksrc 0 pulse(0 {{vdd}} 20p 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})
-Rclk clksrc clkin 100
-Xbuf vdd 0 clkin clk clock_buffer
-Vrst rst 0 pwl(0 {{vdd}} 300p {{vdd}} 315p 0)
-Vm4 m4 0 {{vdd}}
-Vm3 m3 0 0
-Vm2 m2 0 0
-Vm1 m1 0 0
-Vm0 m0 0 0
-Xdiv vdd 0 clk rst m0 m1 m2 m3 m4 out divider
-Cout out 0 3f
-.tran 1p 10.5n 0 1p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-let reached_ns = time[length(time)-1]*1e9
-echo "reached_ns = $&reached_ns"
-wrdata waves.txt v(clk) v(out)
-.endc
-.end
-"""
-        spice.run(folder, deck, name="divider", stop_ns=10.5, retry_step=("0 1p\n", "0 0.97p\n"))
-        time, data = measure.read_wrdata(folder / "waves.txt", ["v(clk)", "v(out)"])
-        clock_edges = measure.crossings(time, data["v(clk)"], self.vdd / 2)
-        out_edges = measure.crossings(time, data["v(out)"], self.vdd / 2)
-        if out_edges.size < 2:
-            raise measure.MeasurementError("the divider gave fewer than two edges")
-        delays = []
-        for edge in out_edges[1:]:
-            before = clock_edges[clock_edges < edge]
-            delays.append(edge - before[-1])
-        delay = float(np.median(delays))
-        self.report("fit_divider_delay_ps", delay * 1e12)
-        return delay
-
-    # --------------------------------------------------------------------------
-    # settling run: behavioural oscillator and blocks, logic through d_cosim
-    # --------------------------------------------------------------------------
-    def presets(self, fine, gear):
-        fraction = TARGET_RATIO - int(TARGET_RATIO)
-        return {
-            "N_INT": int(TARGET_RATIO),
-            "N_FRAC": int(round(fraction * 2 ** 20)),
-            "BAND_PRESET": self.fit["band"],
-            "FINE_PRESET": int(round(fine * 64)),
-            "PHASE_PRESET": 0,
-            "GEAR_PRESET": gear,
-            "NORM": int(round(256 * 0.4e6 / self.fit["kdco"])),
-            "LOCK_WINDOW": 8,
-        }
-
-    def model_deck(self, swap, delay, stop, library):
-        """The loop with the oscillator behavioural and the first swap blocks on transistors."""
-        fit = self.fit
-        fine_bits = " ".join(f"f{index}" for index in range(9, -1, -1))
-        fine_nodes = " ".join(f"lf{index}" for index in range(9, -1, -1))
-        terms = " + ".join(f"{1 << index}*v(f{index})" for index in range(10))
-        sensed = {"d": "zero", "x0": "zero", "div": "zero"}
-        blocks = []
-        if swap >= 1:
-            sensed["d"] = "d"
-            blocks.append("Xqnt vdd 0 ref_in div d clk_ref quantizer\nCclk_ref clk_ref 0 2f")
-            if swap == 1:
-                blocks.append("Adac_div [bdiv] [div] logic_bridge")
-        if swap >= 2:
-            sensed["div"] = "div"
-            blocks.append("Xint vdd 0 x0 x1 x2 x3 x4 x5 q0 q1 w0 w1 w2 w3 div interpolator")
-            blocks.append("Adac_code [lq1 lq0 lw3 lw2 lw1 lw0] [q1 q0 w3 w2 w1 w0] logic_bridge")
-            blocks.append("Cw_div div 0 {1f*wscale}")
-            if swap == 2:
-                blocks.append("Adac_x [bx0 bx1 bx2 bx3 bx4 bx5] [x0 x1 x2 x3 x4 x5] logic_bridge")
-        if swap >= 3:
-            sensed["x0"] = "x0"
-            blocks.append("Xret vdd 0 rsta divout c0 c90 c180 c270 x0 x1 x2 x3 x4 x5 retimer")
-            blocks.append("\n".join(f"Cw_x{index} x{index} 0 {{1f*wscale}}" for index in range(6)))
-            if swap == 3:
-                blocks.append("Adac_out [bout] [divout] logic_bridge")
-        if swap >= 4:
-            blocks.append("Xdiv vdd 0 c0 rsta m0 m1 m2 m3 m4 divout divider")
-            blocks.append("Adac_m [lm4 lm3 lm2 lm1 lm0] [m4 m3 m2 m1 m0] logic_bridge")
-            blocks.append("Cw_divout divout 0 {2f*wscale}")
-        transistors = "\n".join(blocks)
-        cells = ".include cells.sp" if swap >= 1 else ""
-        reference_load = "Cref ref_in 0 1f" if swap == 0 else ""
-        return f"""* loop model run, swap level {swap}
-.include header.sp
-{cells}
-.options method=trap interp rshunt=1e9
-.save v(code)
-Vdd vdd 0 {{vdd}}
-Vzero zero 0 0
-{reference_source(delay)}
-{reference_load}
-Nosc code c0 c90 c180 c270 ring
-.model ring ring_model f0={fit['f0']:.9e} k1={fit['k1']:.9e} k2={fit['k2']:.9e} f_rail=30e6 vhigh={{vdd}}
-Adac_fine [{fine_nodes}] [{fine_bits}] logic_bridge
-.model logic_bridge dac_bridge out_low=0 out_high={{vdd}} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}
-Bcode code 0 V = ({terms})/{{vdd}}
-Vrst rsta 0 pwl(0 {{vdd}} 5n {{vdd}} 5.015n 0)
-Aadc [c0 ref_in rsta {sensed['d']} {sensed['x0']} {sensed['div']}] [dc0 dref drst dd dx0 ddiv] adc
-.model adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
-Asettle [dc0 dref drst dd dx0 ddiv]
-+ [bx0 bd bdiv bout bx1 bx2 bx3 bx4 bx5 lm4 lm3 lm2 lm1 lm0 lq1 lq0 lw3 lw2 lw1 lw0 {fine_nodes}] settle
-.model settle d_cosim simulation="{library}" delay={OUTPUT_DELAY}
-{transistors}
-.tran 0.5n {stop:.6e} 0 {self.max_step}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-let reached_ns = time[length(time)-1]*1e9
-echo "reached_ns = $&reached_ns"
-wrdata waves.txt v(code)
-.endc
-.end
-"""
-
-    def settling(self, divider_delay, swap=0, span=SETTLE_SPAN, name="settling"):
-        folder = spice.prepare_folder(self.base / name, self.corner,
-                                      extra_osdi=[self.base / name / "ring_model.osdi"])
-        build_ring_model(folder)
-        offset = FREQUENCY_ERROR * self.target / self.fit["kdco"]
-        start_fine = self.fit["fine"] + offset
-        self.report("settle_start_fine_code", start_fine)
-        parameters = self.presets(start_fine, gear=3)
-        parameters["DIV_DELAY_FS"] = int(round(divider_delay * 1e15))
-        parameters["SWAP"] = swap
-        library = build_settle_model(folder / "model", parameters)
-
-        # a first run with the reference held low finds the divider's edges
-        prerun_stop = 40e-9
-        text = spice.run(folder, self.model_deck(swap, None, prerun_stop, library), name="prerun",
-                         stop_ns=prerun_stop * 1e9)
-        _, divider = edges_from_log(text)
-        later = divider[divider > 20e-9]
-        if later.size == 0:
-            raise measure.MeasurementError("no divider edge in the first 40 ns")
-        period = 1.0 / self.target
-        first_reference = later[0] + PHASE_ERROR * period
-        delay = first_reference - 10e-12
-
-        stop = first_reference + span
-        text = spice.run(folder, self.model_deck(swap, delay, stop, library), name="settling",
-                         stop_ns=stop * 1e9, retry_step=(f"0 {self.max_step}\n", "0 0.97p\n"))
-        reference, divider = edges_from_log(text)
-        lock = measure.lock_time(reference, divider, WINDOW, start=first_reference, hold_cycles=HOLD_CYCLES)
-        holding = measure.hold(reference, divider, HOLD_CYCLES)
-        time, data = measure.read_wrdata(folder / "waves.txt", ["v(code)"])
-        tail = data["v(code)"][time > stop - HOLD_CYCLES * REF_PERIOD]
-        self.settled_fine = float(np.mean(tail))
-        with open(self.base / "settling_edges.csv", "w") as handle:
-            handle.write("reference_s,difference_s\n")
-            for edge, difference in zip(reference, measure.pair_edges(reference, divider)):
-                handle.write(f"{edge - first_reference:.6e},{difference:.6e}\n")
-        with open(self.base / "settling_code.csv", "w") as handle:
-            handle.write("time_s,fine_code\n")
-            for moment, code in zip(time, data["v(code)"]):
-                handle.write(f"{moment - first_reference:.6e},{code:.4f}\n")
-        self.report("settle_final_fine_code", self.settled_fine)
-        return lock, holding
-
-    # --------------------------------------------------------------------------
-    # transistor run: every analog block, logic through d_cosim, started in lock
-    # --------------------------------------------------------------------------
-    def transistor_deck(self, stop, library, release, save):
-        names = ["m4", "m3", "m2", "m1", "m0", "q1", "q0", "w3", "w2", "w1", "w0"]
-        names += [f"t{index}" for index in range(15)] + [f"b{index}" for index in range(6)]
-        outputs = []
-        for port, msb, lsb in port_order(library, "outputs"):
-            if port == "ref_out":
-                outputs.append("lref")
-            elif port == "out_vec" and msb - lsb + 1 == len(names):
-                outputs.extend(f"l{name}" for name in names)
-            else:
-                raise spice.SimulationError(f"unexpected port {port} in {library}")
-        band = "\n".join(f"Vband{index} band{index} 0 {{{bit}*vdd}}"
-                         for index, bit in enumerate(decks.band_bits(self.fit["band"])))
-        supplies = decks.supplies(decks.SUPPLIES_CORE)
-        ports = " ".join(f"vdd_{name}" for name in decks.SUPPLIES_CORE)
-        vectors = " ".join(save)
-        return f"""* loop transistor run, every analog block on transistors
+    The run ends where the bench's Verilog raises done, or at stop.
+    """
+    inputs, outputs = cosim_nodes(library)
+    codes = [name for name in LOGIC_OUTPUTS] + ["band3", "band2", "band1", "band0", "rst"]
+    digital = " ".join(f"l{name}" for name in codes)
+    analog = " ".join(codes)
+    sensed = " ".join(name[1:] for name in inputs)
+    supplies = decks.supplies(decks.SUPPLIES_CORE)
+    ports = " ".join(f"vdd_{name}" for name in decks.SUPPLIES_CORE)
+    vectors = " ".join(save)
+    # A 100 MOhm shunt on every node: with 1 GOhm, Newton failed at a reference
+    # edge at 4 ps (tt), and the tuning decks use the same so the fits match.
+    return f"""* loop transistor run, every analog block on transistors
 .include header.sp
 .include cells.sp
 .include {decks.CORE}
-.options method=trap rshunt=1e9 itl4=100
-.save {vectors}
+.options method=trap rshunt=1e8 itl4=100
+.save {vectors} v(done)
 {supplies}
+* the bias runs from the start, because it needs a microsecond to settle
 Ven_bias en_bias 0 {{vdd}}
-Ven en 0 pwl(0 0 20p 0 35p {{vdd}})
-{band}
-* reference: 250 MHz, 20 ps edges behind 200 ohm, started by the bench model
-Adac_ref [lref] [refsrc] ref_bridge
-.model ref_bridge dac_bridge out_low=0 out_high={{vdd}} t_rise=20p t_fall=20p
-Rref refsrc ref_in 200
+Adac_en [lring_en] [en] logic_bridge
 Xcore {ports} 0 en_bias en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
 + rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3 ref_in
@@ -407,103 +249,702 @@ Cout90 out90 0 20f
 Cout180 out180 0 20f
 Cout270 out270 0 20f
 Cclk_ref clk_ref 0 2f
-* reset from the bench, standing in for the sequencer
-Vrst rst 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 15e-12:.6e} 0)
-{logic_to_analog(names)}
-Aadc [x0 d rst div] [dx0 dd drst ddiv] adc
-.model adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
-Alogic [dx0 dd drst ddiv] [{' '.join(outputs)}] logic_model
-.model logic_model d_cosim simulation="{library}" delay={OUTPUT_DELAY}
-.tran 1p {stop:.6e} 0 {self.max_step}
+Adac_ref [lref] [refsrc] ref_bridge
+.model ref_bridge dac_bridge out_low=0 out_high={{vdd}} t_rise={REF_EDGE} t_fall={REF_EDGE}
+Rref refsrc ref_in {REF_IMPEDANCE}
+Adac_logic [{digital}] [{analog}] logic_bridge
+Adac_done [ldone] [done] logic_bridge
+.model logic_bridge dac_bridge out_low=0 out_high={{vdd}} t_rise={LOGIC_EDGE} t_fall={LOGIC_EDGE}
+Aadc [{sensed}] [{' '.join(inputs)}] adc
+.model adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={ADC_DELAY} fall_delay={ADC_DELAY}
+Alogic [{' '.join(inputs)}] [{' '.join(outputs)}] logic_model
+.model logic_model d_cosim simulation="{library}" delay={COSIM_DELAY}
+.tran {step} {stop:.6e} 0 {step}
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
+stop when v(done) > {half:.4f}
 run
 let reached_ns = time[length(time)-1]*1e9
+let done_level = v(done)[length(time)-1]
 echo "reached_ns = $&reached_ns"
+echo "done_level = $&done_level"
 wrdata waves.txt {vectors}
 .endc
 .end
 """
 
-    def transistor_loop(self, name, fine, gear, span, phase_error, save):
-        """Every analog block on transistors, from the given codes.
 
-        The reference starts phase_error periods after the second interpolator
-        edge that follows the divider's release.
-        """
-        folder = spice.prepare_folder(self.base / name, self.corner)
-        period = 1.0 / self.target
-        parameters = self.presets(fine, gear=gear)
-        # the model's output delay, half the 20 ps edge and the input's RC put
-        # the crossing about 31 ps after the edge that started it, so the first
-        # reference edge is aimed at the next interpolator edge, one cycle on
-        parameters["REF_OFFSET_FS"] = int(round((REF_PERIOD - REF_LATENCY + phase_error * period) * 1e15))
-        library = build_transistor_model(folder / "logic", parameters)
-        release = 1.5e-9
+def finished(text, half):
+    """Time at which a transistor run ended, checked against its done signal."""
+    reached = re.findall(r"^reached_ns\s*=\s*(\S+)", text, re.MULTILINE)
+    level = re.findall(r"^done_level\s*=\s*(\S+)", text, re.MULTILINE)
+    if not reached or not level:
+        raise spice.SimulationError("the run did not say how far it got")
+    try:
+        reached, level = float(reached[-1]) * 1e-9, float(level[-1])
+    except ValueError as error:
+        raise spice.SimulationError(f"unreadable end of run: {error}")
+    if not level > half:
+        raise spice.SimulationError(f"the run ended at {reached * 1e9:.2f} ns before its last reference cycle")
+    return reached
 
-        # the first interpolator edge comes about ten periods and the
-        # interpolator's delay after the release
-        first_estimate = release + 10 * period + 0.4e-9 + REF_PERIOD
-        stop = first_estimate + phase_error * period + span
-        spice.run(folder, self.transistor_deck(stop, library, release, save), name=name,
-                  stop_ns=stop * 1e9, retry_step=(f"0 {self.max_step}\n", "0 0.97p\n"))
-        time, data = measure.read_wrdata(folder / "waves.txt", save)
-        reference = measure.crossings(time, data["v(ref_in)"], self.vdd / 2)
-        if reference.size == 0:
-            raise measure.MeasurementError("the reference never started")
-        return time, data, reference[0], release
 
-    def transistor(self):
-        """Ten reference cycles started at the settled codes: count and sign."""
-        fine = getattr(self, "settled_fine", self.fit["fine"])
-        save = ["v(ref_in)", "v(div)", "v(d)", "v(divout)", "v(c0)"] + [f"v(m{index})" for index in range(5)]
-        span = (TRANSISTOR_CYCLES + 0.6) * REF_PERIOD
-        time, data, first_reference, release = self.transistor_loop("transistor", fine, 0, span, 0.0, save)
-        period = 1.0 / self.target
-        half = self.vdd / 2
+# ------------------------------------------------------------------------------
+# figures of a run
+# ------------------------------------------------------------------------------
+EVENT = re.compile(r"^(release|placed) (\d+) (\d+)\s*$", re.MULTILINE)
+STEPPED = re.compile(r"^stepped (\d+) (\d+)\s*$", re.MULTILINE)
+TRACE = re.compile(r"^loop (\d+) (-?\d+) (\d+) (\d+) (\d+)\s*$", re.MULTILINE)
+PROGRESS = re.compile(r"[ \t]*Reference value\s*:\s*[-+0-9.]+(?:e[-+]?\d+)?[ \t]*\r?")
 
-        reference = measure.crossings(time, data["v(ref_in)"], half)
-        reference = reference[reference >= first_reference - 20e-12]
-        divider_edges = measure.crossings(time, data["v(div)"], half)
-        differences = measure.pair_edges(reference, divider_edges)
-        decisions = []
-        for edge in reference:
-            sample = edge + 0.75 * REF_PERIOD
-            if sample > time[-1]:
+
+def printed(text):
+    """The lines a run printed, with ngspice's progress counter taken out.
+
+    ngspice writes its progress with carriage returns and no newline, so a
+    line from the logic can start in the middle of one.
+    """
+    return PROGRESS.sub("\n", text.replace("\r", "\n"))
+
+
+def placement(text):
+    """Time of the divider's last release and of the reference's placing edge, from a log."""
+    text = printed(text)
+    releases = [int(match.group(3)) * 1e-15 for match in EVENT.finditer(text) if match.group(1) == "release"]
+    placed = [int(match.group(3)) * 1e-15 for match in EVENT.finditer(text) if match.group(1) == "placed"]
+    if not releases or len(placed) != 1:
+        raise measure.MeasurementError(f"{len(releases)} releases and {len(placed)} placings in the log")
+    return releases[-1], placed[0]
+
+
+def loop_trace(text):
+    """Per CK_DIV edge: time, phase error in steps, gear, fine code with fraction, fraction in use."""
+    rows = [(int(match.group(1)) * 1e-15,) + tuple(int(match.group(index)) for index in range(2, 6))
+            for match in TRACE.finditer(printed(text))]
+    if not rows:
+        raise measure.MeasurementError("no loop trace in the log")
+    return np.array(rows, dtype=float)
+
+
+def worst_difference(differences):
+    """Largest magnitude of the quantizer input differences."""
+    values = np.asarray(differences, dtype=float)
+    if values.size == 0:
+        raise measure.MeasurementError("no differences")
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasurementError("a difference that is not a number")
+    return float(np.max(np.abs(values)))
+
+
+def decisions_at(time, value, level, edges, delay):
+    """Level of a retimed decision a fixed delay after each edge, as 0 or 1."""
+    found = []
+    for edge in edges:
+        moment = edge + delay
+        if moment > time[-1]:
+            raise measure.MeasurementError(f"no record {delay * 1e9:.2f} ns after the edge at {edge * 1e9:.3f} ns")
+        found.append(1 if np.interp(moment, time, value) > level else 0)
+    return found
+
+
+def settling_time(times, errors, band, start):
+    """Time from start after which the error stays within band.
+
+    times and errors are samples in time order; the last sample must be
+    inside the band, or the response has not settled within the record.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.size != errors.size or times.size < 2:
+        raise measure.MeasurementError("too few samples for a settling time")
+    if not np.all(np.isfinite(errors)) or band <= 0:
+        raise measure.MeasurementError("errors or band not usable")
+    after = times >= start
+    if not np.any(after):
+        raise measure.MeasurementError("no sample after the step")
+    moments, values = times[after], np.abs(errors[after])
+    if values[-1] > band:
+        raise measure.MeasurementError("not settled at the end of the record")
+    outside = np.nonzero(values > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    share = (values[last] - band) / (values[last] - values[last + 1])
+    return float(moments[last] + share * (moments[last + 1] - moments[last]) - start)
+
+
+def peak_deviation(times, errors, start):
+    """Largest magnitude of the error from start on."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.size != errors.size:
+        raise measure.MeasurementError("times and errors differ in number")
+    after = errors[times >= start]
+    if after.size == 0:
+        raise measure.MeasurementError("no sample after the step")
+    if not np.all(np.isfinite(after)):
+        raise measure.MeasurementError("an error that is not a number")
+    return float(np.max(np.abs(after)))
+
+
+def disagreement_pct(model, transistors):
+    """Model against transistors, in percent of the transistor figure."""
+    if not (np.isfinite(model) and np.isfinite(transistors)) or transistors <= 0:
+        raise measure.MeasurementError(f"figures {model} and {transistors} cannot be compared")
+    return 100.0 * abs(model - transistors) / transistors
+
+
+def ring_phase(clock_edges, moments):
+    """Ring cycles counted at each moment, from rising clock edges, interpolated."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    moments = np.asarray(moments, dtype=float)
+    if clock_edges.size < 2:
+        raise measure.MeasurementError("fewer than two clock edges")
+    if moments.size and (moments[0] < clock_edges[0] or moments[-1] > clock_edges[-1]):
+        raise measure.MeasurementError("a moment outside the clock record")
+    return np.interp(moments, clock_edges, np.arange(clock_edges.size, dtype=float))
+
+
+def phase_deviation(phases, ratios, before):
+    """Ring phase against the ratio in force each cycle, less its mean over the first edges.
+
+    phases: ring cycles at successive reference edges; ratios: the division
+    ratio of each reference cycle, one fewer than the phases; before: how many
+    edges at the start hold the settled phase that the loop returns to.
+    """
+    phases = np.asarray(phases, dtype=float)
+    ratios = np.asarray(ratios, dtype=float)
+    if before < 1 or phases.size < before + 2 or ratios.size != phases.size - 1:
+        raise measure.MeasurementError(f"{phases.size} phases for {ratios.size} cycles, {before} before the step")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(ratios))):
+        raise measure.MeasurementError("a phase or ratio that is not a number")
+    expected = np.concatenate(([0.0], np.cumsum(ratios)))
+    deviation = phases - phases[0] - expected
+    return deviation - np.mean(deviation[:before])
+
+
+
+
+def fine_for(local, frequency):
+    """Fine code of a local fit at a frequency, the root inside 0..1023."""
+    roots = np.roots([local["k2"], local["k1"], local["f0"] - frequency])
+    codes = [root.real for root in roots if abs(root.imag) < 1e-9 and 0 <= root.real <= decks.FINE_FULL_SCALE]
+    if not codes:
+        raise measure.MeasurementError(f"no fine code of band {local['band']} reaches {frequency / 1e9:.4f} GHz")
+    return float(min(codes, key=lambda code: abs(code - decks.FINE_FULL_SCALE / 2)))
+
+
+def odd_femtoseconds(value):
+    """A time in whole femtoseconds, made odd, for a parameter of the Verilog top."""
+    return int(round(value * 1e15)) | 1
+
+
+# ------------------------------------------------------------------------------
+# loop dynamics
+# ------------------------------------------------------------------------------
+K_P = 115 / 256
+K_I = 2.0 ** -8
+
+
+def loop_poles(kdco, norm, fref=1 / REF_PERIOD):
+    """Slow and fast poles of the phase error, per reference cycle.
+
+    The phase error e in steps of T/64 moves by 64 K_DCO / fref per LSB of
+    fine code and cycle, and the filter sets the code to -(K_P e + K_I sum e)
+    times norm/256, so e'' + a K_P g e' + a K_I g e = 0 with a = 64 K_DCO / fref.
+    """
+    if kdco <= 0 or norm <= 0:
+        raise measure.MeasurementError(f"K_DCO {kdco} and norm {norm} must be positive")
+    gain = 64 * kdco / fref * norm / 256
+    first, second = gain * K_P, gain * K_I
+    discriminant = first * first - 4 * second
+    if discriminant <= 0:
+        raise measure.MeasurementError("the loop's poles are complex, so it has no slow real mode")
+    root = np.sqrt(discriminant)
+    return (first - root) / 2, (first + root) / 2
+
+
+def step_plan(kdco, norm, phase):
+    """Ratio step whose slow mode a reference delay of phase ring cycles cancels.
+
+    The phase error of a ratio step r and a phase step p is
+    (r + p s) / ((s + slow)(s + fast)), so r = p slow leaves p exp(-fast t).
+    """
+    slow, fast = loop_poles(kdco, norm)
+    return phase * slow, slow, fast
+
+
+# ------------------------------------------------------------------------------
+# model
+# ------------------------------------------------------------------------------
+class TrackModel(model_loop.ModelLoop):
+    """The model loop, its reference placed by the transistor run's rule.
+
+    TRACK releases the divider once to hand the state over and again to close
+    the loop. No reference edge comes between the last release and the placing
+    edge, which follows the first interpolator edge by a set offset. Every
+    placed run is measured again, so a release or an edge that moved fails it.
+    """
+
+    placing = None
+
+    def __init__(self, folder, corner, fits, nominal=False):
+        fits = dict(fits)
+        if "divider_first_periods" in fits:
+            fits["divider_first_periods"] = first_count(fits["divider_first_periods"])
+        super().__init__(folder, corner, fits, nominal)
+
+    @staticmethod
+    def last_release(text):
+        releases = list(model_loop.MODEL_RELEASE.finditer(text))
+        if len(releases) < RELEASES:
+            return None
+        return releases[RELEASES - 1]
+
+    def first_divider_edge(self, folder, text, phase_start):
+        release = self.last_release(text)
+        if release is None:
+            return None
+        return super().first_divider_edge(folder, text[release.start():], phase_start)
+
+    def placed_steps(self, folder, first_offset, steps, phase_start, drift, ring_preset, max_step):
+        probe = model_loop.reference_edges(20e-6, steps=steps)
+        stop = 0.4e-6
+        while stop <= 20e-6:
+            deck = self.deck(probe[probe < stop], stop, phase_start, drift, ring_preset, max_step)
+            text = spice.run(folder, deck, name="placement", stop_ns=stop * 1e9)
+            first = self.first_divider_edge(folder, text, phase_start)
+            if first is not None:
                 break
-            decisions.append(1 if np.interp(sample, time, data["v(d)"]) > half else 0)
-        differences = differences[:len(decisions)]
-        signs = measure.sign_errors(differences, decisions, SIGN_THRESHOLD)
+            stop *= 2
+        else:
+            raise measure.MeasurementError("no divider edge after the last release in the placement run")
+        release = int(self.last_release(text).group(1)) * 1e-15
+        cycle, shift = placing_shift(probe, release, first + first_offset)
+        self.placing = {"release": release, "cycle": cycle, "offset": first_offset, "phase_start": phase_start}
+        return list(steps) + [(cycle, shift)]
 
-        clock_edges = measure.crossings(time, data["v(c0)"], half)
-        out_edges = measure.crossings(time, data["v(divout)"], half)
-        out_edges = out_edges[out_edges > release]
-        moduli = []
-        for edge in out_edges[:-1]:
-            sample = edge + 2.0 * period
-            bits = [np.interp(sample, time, data[f"v(m{index})"]) > half for index in range(5)]
-            moduli.append(sum(int(bit) << index for index, bit in enumerate(bits)))
-        counts = measure.count_errors(clock_edges, out_edges, moduli)
-        self.report("transistor_cycles", len(decisions))
-        self.report("transistor_judged_decisions", int(np.count_nonzero(np.abs(differences) > SIGN_THRESHOLD)))
-        self.report("transistor_worst_difference_ps", float(np.max(np.abs(differences))) * 1e12)
-        self.report("transistor_division_cycles", len(moduli))
-        return counts, signs
+    def result(self, folder, text, edges, stop):
+        found = super().result(folder, text, edges, stop)
+        found.releases = [int(moment) * 1e-15 for moment, _ in model_loop.MODEL_RELEASE.findall(text)]
+        placing, self.placing = self.placing, None
+        if placing is not None:
+            release = self.last_release(text)
+            if release is None or abs(int(release.group(1)) * 1e-15 - placing["release"]) > 1e-15:
+                raise measure.MeasurementError("the model's last release moved once the reference was placed")
+            first = self.first_divider_edge(folder, text, placing["phase_start"])
+            if first is None or placing["cycle"] >= len(edges):
+                raise measure.MeasurementError("no placed reference edge in the model's run")
+            check_placing(edges[placing["cycle"]], first, placing["offset"])
+        return found
 
-    def full(self, span):
-        """The whole loop on transistors from preset codes with a phase and frequency error."""
-        start_fine = self.fit["fine"] + FREQUENCY_ERROR * self.target / self.fit["kdco"]
-        self.report("full_start_fine_code", start_fine)
-        save = ["v(ref_in)", "v(div)"]
-        time, data, first_reference, _ = self.transistor_loop("full", start_fine, 3, span, PHASE_ERROR, save)
-        half = self.vdd / 2
+
+def first_count(fitted, frequency=TARGET_RATIO / REF_PERIOD):
+    """The model divider's first count for a fitted count from the divider's release.
+
+    The model's divider counts from the ring edge after the REF edge, but its
+    logic releases the divider where the reference crosses half its swing,
+    later by LOGIC_DELAY. A first divider edge inside that delay is lost, so
+    the count is lengthened by the ring periods of the delay, which puts the
+    first edge the fitted count after the release as on transistors.
+    """
+    if fitted < 0 or fitted != int(fitted):
+        raise measure.MeasurementError(f"first count {fitted} of the divider fit")
+    return int(fitted) + int(np.ceil(LOGIC_DELAY * frequency))
+
+
+def placing_shift(probe, release, target):
+    """Edge index and shift that move the first edge after the release to target."""
+    probe = np.asarray(probe, dtype=float)
+    later = np.nonzero(probe > release)[0]
+    if later.size == 0 or later[0] == 0:
+        raise measure.MeasurementError("no reference edge around the last release")
+    cycle = int(later[0])
+    gap = target - probe[cycle - 1]
+    if target <= release or gap <= 0.5 * (REF_PERIOD - model_loop.REF_DROP) + 2 * model_loop.REF_DROP:
+        raise measure.MeasurementError(f"placing edge {target * 1e9:.3f} ns too close to the release")
+    return cycle, float(target - probe[cycle])
+
+
+def check_placing(edge, first, offset, tolerance=2e-12):
+    """A placed edge must follow the run's own first divider edge by the offset."""
+    if not np.isfinite(edge) or not np.isfinite(first) or abs(edge - first - offset) > tolerance:
+        raise measure.MeasurementError(f"the model's placed edge is {(edge - first - offset) * 1e12:+.1f} ps "
+                                       "off its place in the run")
+
+
+def placed_index(edges):
+    """Index of the first reference edge that follows a longer gap than a period."""
+    gaps = np.diff(np.asarray(edges, dtype=float))
+    later = np.nonzero(gaps > REF_PERIOD * 1.0001)[0]
+    if later.size == 0:
+        raise measure.MeasurementError("no placed reference edge")
+    return int(later[0]) + 1
+
+
+def running(result):
+    """Index, reference edges and differences of a model run from its placed edge on."""
+    edges = np.asarray(result.reference_edges, dtype=float)
+    differences = np.asarray(result.differences, dtype=float)
+    first = placed_index(edges)
+    edges, differences = edges[first:], differences[first:]
+    if edges.size < 2 or not np.all(np.isfinite(differences)):
+        raise measure.MeasurementError("the model's loop is not running at every placed edge")
+    return first, edges, differences
+
+
+# ------------------------------------------------------------------------------
+# figures of a transistor run
+# ------------------------------------------------------------------------------
+def placed_cycle(text):
+    found = [int(match.group(2)) for match in EVENT.finditer(printed(text)) if match.group(1) == "placed"]
+    if len(found) != 1:
+        raise measure.MeasurementError(f"{len(found)} placing lines in the log")
+    return found[0]
+
+
+def stepped_cycle(text):
+    """Index of the reference edge that took the phase step, or None without a step."""
+    found = [int(match.group(1)) for match in STEPPED.finditer(printed(text))]
+    if len(found) > 1:
+        raise measure.MeasurementError(f"{len(found)} phase steps in the log")
+    return found[0] if found else None
+
+
+class TransistorRun:
+    """Edges, decisions and phases of one transistor run."""
+
+    def __init__(self, time, data, text, half):
+        self.time, self.data, self.text, self.half = time, data, text, half
+        for warning in model_loop.COSIM_WARNINGS:
+            if warning in text:
+                raise measure.MeasurementError(f"d_cosim: '{warning}', so an output of the logic was lost")
+        self.release, self.placed = placement(text)
+        self.placed_cycle = placed_cycle(text)
+        self.stepped_cycle = stepped_cycle(text)
+        self.trace = loop_trace(text)
         reference = measure.crossings(time, data["v(ref_in)"], half)
-        reference = reference[reference >= first_reference - 20e-12]
-        divider_edges = measure.crossings(time, data["v(div)"], half)
-        with open(self.base / "full_edges.csv", "w") as handle:
+        self.reference = reference[reference > self.placed]
+        if self.reference.size < TRANSISTOR_CYCLES:
+            raise measure.MeasurementError(f"{self.reference.size} placed reference edges")
+        self.divider = measure.crossings(time, data["v(div)"], half)
+        after = self.divider[self.divider > self.release]
+        if after.size < 2:
+            raise measure.MeasurementError("fewer than two divider edges after the release")
+        self.first_offset = self.reference[0] - after[0]
+        self.first_cycle = after[1] - after[0]
+        self.clock = measure.crossings(time, data["v(c0)"], half)
+
+    def differences(self, count):
+        """Divider minus reference at the first count placed reference edges."""
+        return measure.pair_edges(self.reference[:count], self.divider)
+
+    def decisions(self, count):
+        """The retimed decision three quarters of a cycle after each of the first count edges."""
+        return decisions_at(self.time, self.data["v(d)"], self.half, self.reference[:count], 0.75 * REF_PERIOD)
+
+    def count_errors(self, count):
+        """Wrong counts among the division cycles that end before placed edge count."""
+        stop = self.reference[count - 1] + REF_PERIOD / 2
+        edges = measure.crossings(self.time, self.data["v(divout)"], self.half)
+        edges = edges[(edges > self.release) & (edges < stop)]
+        period = float(np.median(np.diff(self.clock[self.clock > self.release])))
+        moduli = []
+        for edge in edges[:-1]:
+            moment = edge + 2.0 * period
+            bits = [np.interp(moment, self.time, self.data[f"v(m{index})"]) > self.half for index in range(5)]
+            moduli.append(sum(int(bit) << index for index, bit in enumerate(bits)))
+        return measure.count_errors(self.clock, edges, moduli), len(moduli)
+
+    def applied_cycle(self, fraction):
+        """Index of the first placed reference edge after the logic took a new fraction."""
+        changed = self.trace[self.trace[:, 4] == fraction]
+        if changed.size == 0:
+            raise measure.MeasurementError("the new fraction never reached the loop")
+        later = np.nonzero(self.reference > changed[0, 0])[0]
+        if later.size == 0:
+            raise measure.MeasurementError("no reference edge after the new fraction")
+        return self.placed_cycle + int(later[0])
+
+    def phases(self):
+        """Placed reference edges inside the clock record, their indices and the ring's phase."""
+        inside = (self.reference > self.clock[0]) & (self.reference < self.clock[-1])
+        indices = self.placed_cycle + np.nonzero(inside)[0]
+        return indices, ring_phase(self.clock, self.reference[inside])
+
+
+def ratios_from(indices, before, after, step_cycle):
+    """The ratio in force over each cycle between successive indexed edges."""
+    indices = np.asarray(indices)
+    return np.where(indices[:-1] >= step_cycle, after, before)
+
+
+# ------------------------------------------------------------------------------
+# the bench at one corner
+# ------------------------------------------------------------------------------
+class LoopBench:
+    """Fits on the core netlist, the model's runs and the transistor run of one corner."""
+
+    def __init__(self, base, corner, report):
+        self.base = Path(base)
+        self.corner = corner
+        self.report = report
+        self.step = STEPS.get(corner["name"], STEP)
+        self.half = corner["vdd"] / 2
+        self.target = TARGET_RATIO / REF_PERIOD
+        self.ratio_step = 0.0
+        self.applied = None
+        self.releases = []
+
+    @staticmethod
+    def kdco_at(local, code):
+        return local["k1"] + 2 * local["k2"] * code
+
+    # --------------------------------------------------------------------------
+    # fits
+    # --------------------------------------------------------------------------
+    def fit(self):
+        """Tuning of the core at this corner and the block figures the model takes."""
+        bands = tuning.band_table(self.base / "bands", self.corner, self.step)
+        band, estimate = osc.code_for(bands, self.target)
+        codes = [min(max(estimate + offset, 0), decks.FINE_FULL_SCALE) for offset in LOCAL_OFFSETS]
+        local = tuning.local_fit(self.base / "local", self.corner, band, self.step, codes=codes)
+        code = fine_for(local, self.target)
+        self.report("fit_band", band)
+        self.report("fit_fine_code", code)
+        self.report("fit_kdco_mhz", self.kdco_at(local, code) / 1e6)
+        blocks = block_fits.measure_blocks(self.base / "blocks", self.corner, self.report)
+        self.fits = dict(blocks, bands=bands, local=local)
+        self.local, self.band, self.code = local, band, code
+        self.loop_model = TrackModel(self.base / "model", self.corner, self.fits)
+        return self.fits
+
+    # --------------------------------------------------------------------------
+    # model runs
+    # --------------------------------------------------------------------------
+    def preset(self):
+        """Codes near lock, the fine code off by FREQUENCY_ERROR, in the widest gear."""
+        kdco = self.kdco_at(self.local, self.code)
+        fine = self.code + FREQUENCY_ERROR * self.target / kdco
+        return {"band": self.band, "fine_full": int(round(fine * 64)), "gear": 3,
+                "norm": int(round(256 * 0.4e6 / kdco)), "phase": 0, "error": 0}
+
+    def settle(self):
+        """The model from preset codes with a phase and frequency error, to its settled state."""
+        lines, _ = track_script(self.preset(), TARGET_RATIO)
+        last = int((SETTLE_SPAN - REF_START) / REF_PERIOD) - HOST_LAG - len(STATE) - 4
+        script = lines + ["# state at the end"] + read_lines(last)
+        reference = {"first_offset": REF_PERIOD + PHASE_ERROR / self.target}
+        result = self.loop_model.run("settle", script, SETTLE_SPAN, reference=reference, ring_preset=True)
+        _, edges, differences = running(result)
+        lock = measure.lock_time(edges, edges + differences, WINDOW, start=edges[0], hold_cycles=HOLD_CYCLES)
+        holding = float(np.max(np.abs(differences[-HOLD_CYCLES:])))
+        self.settled = state_from_host([f"host {round(moment * 1e15)} {words}"
+                                        for moment, words in result.host_lines])
+        self.balance = float(np.median(differences[-HOLD_CYCLES:]))
+        self.write_settling(edges, differences, result.fine_trace)
+        return lock, holding
+
+    def write_settling(self, edges, differences, fine_trace):
+        with open(self.base / "settling_edges.csv", "w") as handle:
             handle.write("reference_s,difference_s\n")
-            for edge, difference in zip(reference, measure.pair_edges(reference, divider_edges)):
-                handle.write(f"{edge - first_reference:.6e},{difference:.6e}\n")
-        lock = measure.lock_time(reference, divider_edges, WINDOW, start=first_reference, hold_cycles=HOLD_CYCLES)
-        return lock, measure.hold(reference, divider_edges, HOLD_CYCLES)
+            for edge, difference in zip(edges, differences):
+                handle.write(f"{edge - edges[0]:.6e},{difference:.6e}\n")
+        with open(self.base / "settling_code.csv", "w") as handle:
+            handle.write("time_s,fine_code\n")
+            for moment, code in fine_trace:
+                handle.write(f"{moment - edges[0]:.6e},{code:.4f}\n")
+
+    def aim(self):
+        """First offset that puts the first compared divider edge at the model's settled difference."""
+        lines, _ = track_script(self.settled, TARGET_RATIO)
+        offset = REF_PERIOD
+        stop = 2.5e-7
+        for _ in range(AIM_ROUNDS):
+            result = self.loop_model.run("aim", lines, stop, reference={"first_offset": offset}, ring_preset=True)
+            placed, edges, differences = running(result)
+            offset += differences[0] - self.balance
+            stop = edges[0] + (AIM_CYCLES + 1) * REF_PERIOD
+        if len(result.releases) < RELEASES:
+            raise measure.MeasurementError("the model's divider was never released")
+        self.first_offset = offset
+        self.placed = placed
+        self.releases = result.releases[:RELEASES]
+        return offset
+
+    def step_script(self):
+        lines, _ = track_script(self.settled, TARGET_RATIO)
+        if self.ratio_step:
+            lines += ["# frequency step, taken once the loop runs"]
+            lines += ratio_lines(RATIO_WRITE, TARGET_RATIO + self.ratio_step)
+        return lines
+
+    def plan(self):
+        """Phase step after the ten compared cycles, its sign chosen on the model for the shortest settling."""
+        step_cycle = self.placed + STEP_AFTER_PLACED
+        best, problems = None, []
+        self.shift = STEP_PHASE / self.target
+        for scale in STEP_SCALES:
+            shift = scale * STEP_PHASE / self.target
+            try:
+                figures = self.model_step(f"plan_{scale:+.2f}", self.first_offset, shift, step_cycle, None,
+                                          PLAN_CYCLES)
+            except measure.MeasurementError as error:
+                problems.append(f"{shift * 1e12:+.1f} ps: {error}")
+                continue
+            if figures["settle"] is None:
+                problems.append(f"{shift * 1e12:+.1f} ps: {figures['unsettled']}")
+                continue
+            if best is None or figures["settle"] < best[1]["settle"]:
+                best = (shift, figures)
+        if best is None:
+            raise measure.MeasurementError("no phase step settles in the model: " + "; ".join(problems))
+        self.shift = best[0]
+        return best
+
+    def model_step(self, name, first_offset, shift, step_cycle, applied, cycles=RESPONSE_CYCLES):
+        """The model on the step script, with its settling time and peak phase deviation."""
+        stop = REF_START + (step_cycle + cycles + 2) * REF_PERIOD
+        steps = [(step_cycle, shift)] if shift else []
+        reference = {"first_offset": first_offset, "phase_steps": steps}
+        result = self.loop_model.run(name, self.step_script(), stop, reference=reference, ring_preset=True)
+        placed, edges, _ = running(result)
+        if placed != self.placed:
+            raise measure.MeasurementError(f"the model placed edge {placed}, not {self.placed} as when aimed")
+        edges = edges[:step_cycle + cycles + 1 - placed]
+        phases = np.asarray(result.phase, dtype=float)[placed:placed + edges.size]
+        indices = placed + np.arange(edges.size)
+        return self.response(indices, edges, phases, step_cycle, shift, applied, name)
+
+    def response(self, indices, edges, phases, step_cycle, shift, applied, name):
+        """Settling time and peak of the ring's phase against the reference after the step.
+
+        applied is the index of the first cycle run at the new ratio, or None
+        without a frequency step. The deviation is written to
+        NAME_response.csv in the bench folder.
+        """
+        keep = indices >= step_cycle - BEFORE_STEP
+        indices, edges, phases = indices[keep], edges[keep], phases[keep]
+        if indices.size < BEFORE_STEP + 2:
+            raise measure.MeasurementError(f"{indices.size} reference edges around step edge {step_cycle}")
+        if applied is None:
+            ratios = np.full(indices.size - 1, TARGET_RATIO)
+        else:
+            ratios = ratios_from(indices, TARGET_RATIO, TARGET_RATIO + self.ratio_step, applied)
+        deviation = phase_deviation(phases, ratios, BEFORE_STEP) / self.target
+        start = edges[indices == step_cycle]
+        if start.size != 1:
+            raise measure.MeasurementError(f"no reference edge {step_cycle} in the record")
+        with open(self.base / f"{name}_response.csv", "w") as handle:
+            handle.write("cycle,time_s,deviation_s\n")
+            for index, edge, value in zip(indices, edges, deviation):
+                handle.write(f"{index},{edge - start[0]:.6e},{value:.6e}\n")
+        figures = {"peak": peak_deviation(edges, deviation, start[0]), "edges": edges,
+                   "indices": indices, "deviation": deviation, "start": start[0], "settle": None,
+                   "left_pct": 100.0 * abs(deviation[-1]) / abs(shift) if shift else None}
+        if shift:
+            try:
+                figures["settle"] = settling_time(edges, deviation, SETTLE_SHARE * abs(shift), start[0])
+            except measure.MeasurementError as error:
+                figures["unsettled"] = str(error)
+        return figures
+
+    # --------------------------------------------------------------------------
+    # transistor run
+    # --------------------------------------------------------------------------
+    def transistor_stop(self, cycles):
+        """Latest end of a transistor run whose reference runs cycles after the placed edge.
+
+        The bench's Verilog ends the run earlier, once the last cycle is in.
+        The bound takes the model's time between the releases, which ran at
+        the full reference period, or RELEASE_SPAN without a model run.
+        """
+        between = self.releases[-1] - self.releases[0] if self.releases else RELEASE_SPAN
+        return REF_START + FIRST_RELEASE * 2 * SETUP_HALF + between + (cycles + 3) * REF_PERIOD
+
+    def transistor(self, name="transistor", script=None, first_offset=None, shift=None, cycles=None,
+                   step_after=STEP_AFTER_PLACED):
+        """Every analog block on transistors from the settled state: ten cycles, then the step."""
+        folder = spice.prepare_folder(self.base / name, self.corner)
+        script = self.step_script() if script is None else script
+        first_offset = self.first_offset if first_offset is None else first_offset
+        shift = self.shift if shift is None else shift
+        cycles = STEP_AFTER_PLACED + RESPONSE_CYCLES if cycles is None else cycles
+        (folder / "host_script.txt").write_text("\n".join(script) + "\n")
+        fraction = ratio_words(TARGET_RATIO + self.ratio_step)[1] if self.ratio_step else -1
+        parameters = {"SETUP_HALF_FS": odd_femtoseconds(SETUP_HALF), "LINK_HALF_FS": odd_femtoseconds(LINK_HALF),
+                      "FIRST_OFFSET_FS": odd_femtoseconds(first_offset - PLACING_LATENCY),
+                      "STEP_AFTER": step_after, "STEP_FRACTION": fraction,
+                      "STEP_SHIFT_FS": odd_femtoseconds(shift), "DONE_AFTER": cycles}
+        library = build_transistor_model(folder / "logic", parameters)
+        save = ["v(ref_in)", "v(div)", "v(d)", "v(divout)", "v(c0)"] + [f"v(m{index})" for index in range(5)]
+        deck = transistor_deck(library, self.transistor_stop(cycles), self.step, save, self.half)
+        text = spice.run(folder, deck, name=name)
+        finished(printed(text), self.half)
+        time, data = measure.read_wrdata(folder / "waves.txt", save)
+        return TransistorRun(time, data, text, self.half)
+
+    def full(self):
+        """The whole loop on transistors from preset codes with a phase and frequency error."""
+        lines, _ = track_script(self.preset(), TARGET_RATIO)
+        run = self.transistor("full", script=lines, first_offset=REF_PERIOD + PHASE_ERROR / self.target,
+                              shift=0.0, cycles=int(FULL_SPAN / REF_PERIOD), step_after=-1)
+        edges = run.reference
+        lock = measure.lock_time(edges, run.divider, WINDOW, start=edges[0], hold_cycles=HOLD_CYCLES)
+        return lock, measure.hold(edges, run.divider, HOLD_CYCLES)
+
+    # --------------------------------------------------------------------------
+    # figures
+    # --------------------------------------------------------------------------
+    def ten_cycles(self, run):
+        """Count, sign and largest quantizer input difference over the first ten placed edges."""
+        differences = run.differences(TRANSISTOR_CYCLES)
+        decisions = run.decisions(TRANSISTOR_CYCLES)
+        signs = measure.sign_errors(differences, decisions, SIGN_THRESHOLD)
+        counts, cycles = run.count_errors(TRANSISTOR_CYCLES)
+        return {"count_errors": counts, "division_cycles": cycles, "sign_errors": signs,
+                "judged": int(np.count_nonzero(np.abs(differences) > SIGN_THRESHOLD)),
+                "worst": worst_difference(differences), "first": float(differences[0])}
+
+    def transistor_response(self, run, shift=None):
+        """Settling time and peak of the transistor run's step."""
+        shift = self.shift if shift is None else shift
+        if run.stepped_cycle is None:
+            raise measure.MeasurementError("the transistor run never took the step")
+        self.applied = None
+        if self.ratio_step:
+            self.applied = run.applied_cycle(ratio_words(TARGET_RATIO + self.ratio_step)[1])
+        indices, phases = run.phases()
+        edges = run.reference[:indices.size]
+        return self.response(indices, edges, phases, run.stepped_cycle, shift, self.applied, "transistor")
+
+    def model_response(self, run, shift=None, cycles=RESPONSE_CYCLES):
+        """The model on the same state, script and reference as the transistor run.
+
+        Cycles are counted from the placed edge, because the transistor run's
+        reference runs faster before it.
+        """
+        shift = self.shift if shift is None else shift
+        if run.stepped_cycle is None:
+            raise measure.MeasurementError("the transistor run never took the step")
+        step_cycle = self.placed + run.stepped_cycle - run.placed_cycle
+        applied = None if self.applied is None else self.placed + self.applied - run.placed_cycle
+        return self.model_step("compare", run.first_offset, shift, step_cycle, applied, cycles)
+
+    def plain_step(self):
+        """A frequency write alone from the settled state, on transistors and in the model."""
+        settled_code = (self.settled["fine_full"] & 0xFFFF) / 64
+        kdco = self.kdco_at(self.local, settled_code)
+        self.ratio_step = step_plan(kdco, self.settled["norm"], STEP_PHASE)[0]
+        cycles = int(PLAIN_SPAN / REF_PERIOD)
+        run = self.transistor("plain", shift=0.0, cycles=cycles, step_after=-1)
+        transistor = self.transistor_response(run, shift=0.0)
+        model = self.model_response(run, shift=0.0, cycles=cycles - (run.stepped_cycle - run.placed_cycle) - 2)
+        band = SETTLE_SHARE * max(transistor["peak"], model["peak"])
+        if band <= 0:
+            raise measure.MeasurementError("the frequency step moved neither loop")
+        for figures in (transistor, model):
+            figures["settle"] = settling_time(figures["edges"], figures["deviation"], band, figures["start"])
+        return transistor, model

@@ -43,6 +43,6 @@ def test_values_take_the_last_of_each_name():
     assert spice.values(text) == {"a": 3.0, "b": 2.5e-3}
 
 
-def test_mid_run_abort_is_named():
+def test_mid_run_abort_fails_and_is_named():
     text = ABORT_AT.format(time="1.2153e-08") + "reached_ns = 12.153\n" + EPILOGUE
-    assert spice.judge_log(text, 1, 50) == spice.MID_RUN_ABORT
+    assert "doAnalyses: TRAN:" in spice.judge_log(text, 1, 50)

@@ -1,0 +1,53 @@
+# Loop bench over its CPU budget
+
+## 1. What failed
+
+The loop bench must take at most 35 minutes of CPU at a corner on one worker. The runs below
+took 62 to 76 minutes, so the bench is over its budget at every corner. Each figure is from
+`QUADCLOCK_CORNER=C python3 benches/bench.py loop` on a machine loaded with six to seven other
+simulations, and is printed by the bench itself (transistor runs at a 4 ps largest step at tt
+and ss, 2.9 ps at ff).
+
+| part | tt, CPU min | ss, CPU min | ff, CPU min |
+|---|---|---|---|
+| fits (band table, local fit, block figures) | 20.5 | 19.5 | 19.3 |
+| model runs (settling, aim, two plan runs) | 0.05 | 0.06 | 0.08 |
+| transistor run (180 ns simulated) | 45.2 | 42.6 | 56.4 |
+| model comparison run | 0.01 | 0.01 | 0.01 |
+| wall time of the bench | 66.2 | 62.6 | 76.2 |
+
+## 2. Cause
+
+The transistor run costs 14 to 15 s of CPU per simulated nanosecond on this machine (19 s at ff), and it
+simulates 180 ns. The span is set by the sequence and by the loop's own bandwidth, as the table
+below shows for the tt run (transistors).
+
+| span | from, ns | to, ns | reason |
+|---|---|---|---|
+| register writes at 4 GHz | 1.0 | 5.6 | state and TRACK through the host |
+| handover to the CK_DIV domain | 5.6 | 28.2 | the ARM record needs five CK_DIV edges to cross and return |
+| release to first compared edge | 28.2 | 34.3 | first interpolator edge, then the placed offset |
+| ten compared cycles | 34.3 | 74.3 | count, sign and quantizer input difference |
+| step response | 74.3 | 180.3 | 26 cycles, the model's settling to 30 % takes 24 |
+
+The fits are being cut separately, and a later run of them (loop-step bench at tt) took about
+13 minutes of wall time. Even at 3 minutes of fits the transistor run would have to end
+near 130 ns, which leaves about 14 cycles after the step, while the model's loop needs about 24
+cycles to settle to 30 % of a phase step and the transistor loop needs more.
+
+## 3. Changes made
+
+The reference now runs at 1 GHz between the divider's first and last release instead of 250 MHz,
+which moved the last release from 43.7 ns to 28.2 ns (the logic's command link times out after
+64 reference cycles, and the handover takes about 23). The phase step follows the ten compared
+cycles at once, and the frequency write that used to wait about 18 cycles for the loop is left
+out, as the note on the step's design describes. The bench's Verilog ends the run half a cycle
+after its last needed reference edge, and the deck stops there. The plan runs on the model are
+two, one for each sign of the step. Together these cut the transistor run from 305 ns to 180 ns.
+
+## 4. What stays open
+
+The bench meets its budget only with a response window too short to measure settling to 30 % of
+the step. Either the budget or the measure of agreement must change. Settling to a larger share
+of the step, a wider loop bandwidth, or a cheaper transistor deck (a lower cost per nanosecond)
+would each bring the run within budget, and none is made here.

@@ -1,0 +1,61 @@
+# Transistor loop slower than the model after a phase step
+
+## 1. What failed
+
+At tt and ss the transistor loop did not settle to 30 % of the 19.6 ps phase step within the
+26 reference cycles of the loop bench's record, while the model did so in 88.6 ns (tt) and
+76.2 ns (ss). The settling and peak comparison could therefore not be made. Every other figure of
+the runs passed (no count or sign error, largest quantizer input difference 9.2 ps at tt and
+9.3 ps at ss over the ten compared cycles).
+
+The table below gives the ring's phase deviation as a share of its value at the step, at the
+step and 5 to 26 cycles later (loop bench at tt and ss, 4 ps largest step on transistors, model
+from the same state, script and reference).
+
+| run | 0 | 5 | 10 | 15 | 20 | 26 cycles |
+|---|---|---|---|---|---|---|
+| tt, transistors | 100 % | 104 % | 83 % | 68 % | 57 % | 45 % |
+| tt, model | 100 % | 91 % | 64 % | 50 % | 35 % | 20 % |
+| ss, transistors | 100 % | 105 % | 91 % | 82 % | 72 % | 63 % |
+| ss, model | 100 % | 92 % | 69 % | 50 % | 27 % | 14 % |
+
+## 2. Cause
+
+The transistor loop was not at rest when the step came. Over the six cycles before the step its
+deviation rose by 0.8 ps at tt and 3.2 ps at ss, where the model's stayed within 0.7 ps. The
+logic's phase error in the transistor run at ss grew from 0 to 4 steps of T/64 over the ten
+compared cycles. The transistor ring therefore runs slightly off the frequency that the model's
+tuning fit gives for the settled fine code, and the loop's slow mode, which takes hundreds of
+nanoseconds, is still taking up that offset when the step comes.
+
+The model reproduces this when its oscillator is given the same kind of offset. The table below
+comes from the model at ss (fits of the loop bench's ss run, the same state, script and +19.6 ps
+step) with a constant relative frequency error added through the oscillator's drift input.
+
+| frequency error | deviation before the step, ps | 0 | 5 | 10 | 15 | 20 | 26 cycles |
+|---|---|---|---|---|---|---|---|
+| none | 0.3 to -0.3 | 100 % | 92 % | 72 % | 57 % | 39 % | 25 % |
+| 1e-4 | -0.9 to 1.1 | 100 % | 101 % | 83 % | 70 % | 57 % | 45 % |
+| 2e-4 | -1.3 to 1.7 | 100 % | 104 % | 90 % | 78 % | 76 % | 69 % |
+| 4e-4 | -3.2 to 3.2 | 100 % | 111 % | 106 % | 98 % | 92 % | 90 % |
+
+An error of 2e-4 (0.02 %, about 0.8 MHz) gives the ss transistor run's ramp before the step and
+its slow return within a few percent of the step. With 1e-4 the shares match those of the tt
+transistor run to within 3 %, although the model ran at ss. The transistor
+loop at tt also widened its gear from 0 to 1 at 102 ns, after eight equal decisions in a row.
+
+The model's own settling time also moved with small changes of its start. The same step at ss
+settled in 76.2 ns in the bench's comparison run, which takes the transistor run's measured first
+offset, and in 97.8 ns with the offset aimed on the model.
+
+At ff the transistor run was at rest before the step (its deviation within 0.5 ps over the six
+cycles before it), and the two runs agreed: settling in 78.1 ns on transistors and 79.5 ns in the
+model (1.7 %), peaks of 19.57 and 19.61 ps (loop bench at ff, 2.9 ps largest step).
+
+## 3. Next steps
+
+The comparison needs both runs to start from rest at their own frequency. Either the model is
+given the transistor ring's frequency error through its drift input, estimated from the ten
+compared cycles, or the transistor run starts from a state settled on transistors. A settling
+time that moves by a fifth with the start also calls for the comparison to average over more
+than one step. None of these was run in this revision.
