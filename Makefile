@@ -8,24 +8,20 @@ WORKERS ?= 4
 BUILD   := build
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: all build lock test unit rtl-test signoff pending osc loop loop-full swaps blocks plots clean
+.PHONY: all build lock test unit rtl-test signoff pending osc model logic loop loop-step loop-full blocks plots clean
 
 all: build
 
 # ------------------------------------------------------------------------------
 # builds from source
 # ------------------------------------------------------------------------------
-build: $(BUILD)/logic/quadclock_cosim.so $(BUILD)/model/ring_model.osdi
+build: $(BUILD)/logic/quadclock_cosim.so
 
 $(BUILD)/logic/quadclock_cosim.so: rtl/quadclock_cosim.v model/blocks/host.v $(RTL)
 	rm -rf $(BUILD)/logic && mkdir -p $(BUILD)/logic
 	cd $(BUILD)/logic && ngspice vlnggen -- --timing $(abspath rtl/quadclock_cosim.v) \
 	    $(abspath model/blocks/host.v) $(abspath $(RTL)) > vlnggen.log 2>&1
 	test -f $@
-
-$(BUILD)/model/ring_model.osdi: model/va/ring_model.va
-	mkdir -p $(BUILD)/model
-	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # the main job: the loop at the typical corner
@@ -43,16 +39,18 @@ osc: build
 loop: build
 	QUADCLOCK_WORKERS=$(WORKERS) QUADCLOCK_CORNER=$(CORNER) $(PYTHON) benches/bench.py loop
 
+model: build
+	QUADCLOCK_WORKERS=$(WORKERS) QUADCLOCK_CORNER=$(CORNER) $(PYTHON) benches/bench.py model
+
+logic:
+	$(PYTHON) benches/logic.py
+
+# the plain frequency step, about 1 us on transistors and in the model
+loop-step: build
+	QUADCLOCK_CORNER=$(CORNER) $(PYTHON) benches/bench.py loop-step | tee $(BUILD)/loop-step-$(CORNER).log
+
 loop-full: build
 	QUADCLOCK_CORNER=tt $(PYTHON) benches/bench.py loop-full | tee $(BUILD)/loop-full.log
-
-# the model loop with one more block on transistors each time, at tt
-swaps: build
-	mkdir -p $(BUILD)
-	for level in 0 1 2 3 4; do \
-	    QUADCLOCK_CORNER=tt $(PYTHON) benches/bench.py swap $$level > $(BUILD)/swap$$level.log 2>&1 & \
-	done; wait
-	grep -H "lock_ns\|hold_ps\|minutes" $(BUILD)/swap?.log
 
 # every block bench (benches/*.sp) at one corner, two at a time
 BLOCK_BENCHES := $(wildcard benches/*.sp)

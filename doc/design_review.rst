@@ -52,27 +52,27 @@ A finding whose part is not built yet says so.
      - A band search at mid-scale fine code leaves a quarter of the targets out of reach.
      - Blocks cold start at about 25 % of frequencies.
      - The band search runs at one sixth of the fine range.
-     - The loop bench's tuning measurement searches this way. The sweep of targets across 2.8 to
-       4.8 GHz in the logic bench belongs to the band-search logic, which is not built yet.
+     - Logic bench cases band_search_tt, band_search_ss and band_search_ff (targets from 2.8 to
+       4.8 GHz in 80 MHz steps on each corner's tuning table), and the model's cold start.
    * - R5
      - The divider closed the loop at a random phase and gears narrowed on a timer, so 22 to 27
        of 60 starts never locked.
      - Blocks cold start, loss-of-lock recovery and register writes.
      - Divider released on a reference edge retimed onto c0; gears chosen by the FDC state.
-     - tests/rtl/tb_gear_control.sv (gears by state). Cold start over random phases belongs to
-       the model and sequencer, not built yet.
+     - tests/rtl/tb_gear_control.sv (gears by state), and model.cold_start_us, the worst over
+       ratios 11.2, 16, 19.2 and a fractional ratio from five start phases each.
    * - R6
      - Wake with an unknown phase: 35 to 49 of 60 wakes never relocked.
      - Blocks relock.
      - Ring, bias and DAC keep running in standby; divider and retimer have a synchronous reset.
-     - Divider and retimer reset in their benches. The relock runs belong to the sequencer and
-       model, not built yet.
+     - Divider and retimer reset in their benches, logic bench cases standby_wake and
+       standby_wake_drift, and model.relock_us.
    * - R7
      - K_P 0.5 and K_I 2^-7 gave 3.75 to 4.16 MHz and 2.0 to 2.2 dB with delay and the rail pole.
      - Blocks peaking and bandwidth.
      - K_P 0.45 and K_I 2^-8, normalised by the gain trim.
-     - tests/rtl/tb_loop_filter.sv (the gains as built). Bandwidth and peaking over corners
-       belong to the model bench, not built yet.
+     - tests/rtl/tb_loop_filter.sv (the gains as built), and model.bw_min_mhz, model.bw_max_mhz
+       and model.peaking_db at every corner after the loop's own gain trim.
    * - R8
      - The reference was buffered on one side of the quantizer only, so the loop balanced the
        flop with its inputs 15 to 30 ps apart.
@@ -84,14 +84,14 @@ A finding whose part is not built yet says so.
        search starts.
      - Blocks jitter or cold start.
      - Filter below 0.5 MHz with a start-up switch across its resistor, 1 us allowed.
-     - benches/bias_start.sp (start-up time). The output current noise belongs to the noise
-       budget, not built yet.
+     - benches/bias_start.sp (start-up time), the model bench's bias settling figure
+       (model.bias_settle_ns), and the bias source of the noise budget (model.jitter_ps).
    * - R10
      - The whole transistor loop takes 65 to 160 minutes a corner, past CI's budget.
      - Breaks CI as budgeted.
      - CI uses the two-run form; the whole transistor loop at tt is a make target.
-     - Every bench prints its run time (osc_run_minutes, loop_run_minutes and each run's
-       minutes); the whole loop's run time is recorded in the README.
+     - Every bench prints its run time and the CPU minutes of its parts; the whole loop's run
+       time is recorded in the README. See also L2 and L3.
 
 2. Second review of the plan
 ============================
@@ -120,32 +120,113 @@ is entered below in the same form, with what this revision does about it.
      - The flop samples the divider level, and a 2-period pulse gives the wrong sign once the edge
        leads the reference by more than 2 periods, as after a 50 MHz frequency write.
      - The loop runs away instead of relocking.
-     - The divider's output is a wide pulse (high for N-10 periods from modulus 16, N-4 below),
-       the retimer passes the level, and the model's quantizer samples the level as the flop
-       does. A 50 MHz step exceeds the widest gear's range, so whether the phase stays inside
-       the correct-sign span needs the model.
-     - Divider bench (high and low times); the 50 MHz steps both ways belong to the model bench,
-       in signoff/pending (frequency_step_50mhz).
+     - The divider's output is high for 5 or 6 periods below modulus 16 and N-9 periods from
+       16, the retimer passes the level, and the model's quantizer samples the level as the
+       flop does.
+     - benches/divider_duty.sp and model.divider_high_min_pct and model.divider_high_max_pct
+       (30 to 70 % at every modulus from 10 to 21), and logic bench case steps_50_mhz (50 MHz
+       both ways, relock in the same band).
    * - S3
      - With the fine code at its end and the ring 10 MHz low, the wide gear absorbs the error with
        an average D of 0.32 and loss of lock is never declared.
      - The PHY sees lock on a wrong frequency.
      - gear_control also clears lock when the phase error stays outside its window for 64 cycles
        or the fine code stays at either end for 64 cycles.
-     - tests/rtl/tb_gear_control.sv (each cause of loss). The 10 MHz case in the model is in
-       signoff/pending (loss_of_lock_model_case).
+     - tests/rtl/tb_gear_control.sv (each cause of loss), and logic bench case lock_loss_rail
+       (a saturated fine code leaving 10 MHz, lock falls and the calibration relocks).
    * - S4
      - A frequency write from 3.0 to 4.75 GHz needs another band, which only the cold-start search
        changes, so the loop never relocks.
      - Breaks writes across bands.
-     - The sequencer must rerun the band search, fine search, acquisition and gain trim when a
-       write moves the target beyond the fine range. The sequencer is not built yet.
-     - In signoff/pending (band_change_on_write), with a 3.0 to 4.75 GHz write both ways for
-       the logic bench.
+     - The sequencer reruns the band search, fine search, acquisition and gain trim when a
+       write moves the target beyond the fine range of the band in use.
+     - Logic bench case band_change_writes (3.0 to 4.75 GHz and back).
    * - S5
      - A ring that drifts 20 MHz in standby needs about 345 ns of the integrator's slow pole after
        wake, so relock misses 1 µs.
      - Blocks relock under drift.
-     - On wake, measure the offset from the average of D in a wide gear and preset the
-       integrator with the stored K_DCO. Standby and wake are not built yet.
-     - In signoff/pending (relock_after_standby_drift), with a relock run that includes the drift.
+     - On wake the integrator is preset from the average of D in a wide gear and the stored
+       K_DCO.
+     - Logic bench case standby_wake_drift (±12 and ±24 MHz), and model.relock_us, which
+       includes the drift of a temperature change in standby.
+
+3. Review of the first loop
+===========================
+
+The first loop was reviewed after it was built, by reading its netlists, benches, logs and CI
+figures and by rerunning its transistor deck at tt, and the revised plan was read once more. The
+table below gives each finding and what covers it in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The ten transistor cycles did not start in lock. The fit came from an oscillator deck with
+       lumped clock loads (the core runs 0.58 % faster at the same code), and the first
+       interpolator edge after release came one ring period earlier than the bench assumed.
+     - The transistor run shows counts and signs but not a loop in lock.
+     - Every fit that serves the model or the transistor run is made on the whole core netlist at
+       the run's own step. The transistor run is loaded with the model's settled state through
+       the registers before TRACK, and its reference is placed from the first interpolator edge
+       measured in the run.
+     - Project row transistor_in_lock (loop.transistor_worst_difference_ps at most 25 ps at
+       every corner). Notes "Transistor run that did not start in lock" and "Model that loses
+       its placed reference after TRACK".
+   * - L2
+     - A 1 ps deck stopped at 11.88 ns with a 1e-24 s step, and every deck was rerun.
+     - CI time.
+     - Every bridge and co-simulation delay is an odd number of femtoseconds, so no event lands a
+       rounding error after a step-grid point. The rerun is removed: a collapsed step fails its
+       run.
+     - Every bench prints its step retries (0), and note "ngspice: time-step collapse at a
+       reference edge".
+   * - L3
+     - The transistor loop costs 10 to 27 s of CPU per simulated ns.
+     - A long transistor step response overruns CI.
+     - The transistor run's largest step is 4 ps (3 ps at ff), chosen from a measured table of
+       cost and accuracy, and its fits use the same step. One setting (QUADCLOCK_WORKERS, one
+       under signoff) sets the ngspice runs of every bench.
+     - Note "Largest time step of the transistor runs", and the CPU minutes that each bench
+       prints for its parts.
+   * - L4
+     - The ring drifts 391 MHz from -40 to 125 °C at a fixed code.
+     - A loop locked cold loses lock when the die warms.
+     - See L5.
+     - Open, in signoff/pending (temperature_drift_in_band).
+   * - L5
+     - A quarter band of drift rails the fine code after a band search at one sixth of the range.
+     - Breaks a temperature ramp and relock after drift.
+     - Fine range of twice the band step, band search at a quarter of it, and a bias temperature
+       coefficient that keeps the drift inside the margin. Not made in this revision.
+     - Open, in signoff/pending (temperature_drift_in_band).
+   * - L6
+     - A plain frequency step settles only after about 0.85 µs, 140 minutes a corner on
+       transistors.
+     - The agreement rows cannot be shown in CI by a plain step.
+     - After its ten cycles the transistor run takes a frequency write with a reference phase
+       step chosen on the model's loop, and the model runs the same step from the same state.
+       The plain step runs as `make loop-step`.
+     - loop.settle_error_pct and loop.peak_error_pct at every corner, and the README's record of
+       `make loop-step`. Note "Step that compares the model with the transistor loop".
+   * - L7
+     - Gain trim read K_DCO as half at high gain, because the gear widened during the trim.
+     - Bandwidth and peaking at ff.
+     - The gear is frozen during the trim and each D is weighted by the K_FB in use.
+     - Logic bench case gain_trim (0.2 to 1.3 MHz/LSB within 3 %), its planted fault
+       (tests/faults/logic_trim_weight.patch), and the model's bandwidth and peaking at every
+       corner.
+   * - L8
+     - Writes of more than about 19 MHz cleared lock, and the divider was high for 11 of 15
+       periods at modulus 15.
+     - False loss of lock on legal writes, and a wrong sign after a large step.
+     - A write starts the loop in the gear that covers its size, and the same-sign loss rule
+       counts only in the widest gear. The divider's output is high for 35 to 57 % of its cycle.
+     - Logic bench case writes_3_to_40_mhz, benches/divider_duty.sp, and project rows
+       divider_high_least and divider_high_most (model.divider_high_min_pct at least 30,
+       model.divider_high_max_pct at most 70, at every corner).

@@ -6,9 +6,11 @@ Hogback Quad Clock makes 2.8 to 4.8 GHz in four quadrature phases from a 250 MHz
 write clock and strobes of an LPDDR5X-class PHY. A four-stage current-starved ring is tuned by 16
 bands and a 10-bit fine DAC. The loop's phase detector is a first-order 1-bit delta-sigma
 frequency-to-digital converter whose fractional divider is a phase interpolator after a
-multi-modulus divider. This revision is a first cut on the ASAP7 predictive models, simulated as
-schematics with estimated wire loads. The sequencer, band search, gain trim, registers and standby
-are not built yet, so the loop starts from preset codes.
+multi-modulus divider. The logic calibrates the loop by itself after reset: it waits for the bias,
+searches the band and the fine code with a frequency counter, acquires through three gears, trims
+the loop gain from the measured oscillator gain and then tracks. Standby keeps the codes and wakes
+within a microsecond. This revision is simulated as schematics with estimated wire loads on the
+ASAP7 predictive models, and nothing of it is drawn.
 
 ## 2. Operating conditions
 
