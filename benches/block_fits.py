@@ -373,14 +373,7 @@ def deck_tail(vectors, options, step, stop, uic=False):
     return f""".options {options} rshunt=1e9
 .save {names}
 {tran_line(step, stop, uic)}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-let reached_ns = time[length(time)-1]*1e9
-echo "reached_ns = $&reached_ns"
-wrdata waves.txt {names}
-.endc
+{spice.control(f"wrdata waves.txt {names}")}
 .end
 """
 

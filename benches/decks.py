@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------------------
 import re
 
-from spice import ROOT
+import spice
 
-CORE = ROOT / "cells" / "core.sp"
+CORE = spice.ROOT / "cells" / "core.sp"
 FINE_FULL_SCALE = 1023
 
 
@@ -224,14 +224,7 @@ Cc270 c270 0 1f
 Cc315 c315 0 1f{loads}
 .save {vectors} {currents}
 .tran {step_ps}p {stop_ns}n 0 {step_ps}p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-let reached_ns = time[length(time)-1]*1e9
-echo "reached_ns = $&reached_ns"
-wrdata waves.txt {vectors} {currents}
-.endc
+{spice.control(f"wrdata waves.txt {vectors} {currents}")}
 .end
 """
 
@@ -272,13 +265,6 @@ Cclk_ref clk_ref 0 2f
 Cx0 x0 0 2f
 .save v(out0) v(divout) {currents}
 .tran {step_ps:g}p {stop_ns}n 0 {step_ps:g}p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-let reached_ns = time[length(time)-1]*1e9
-echo "reached_ns = $&reached_ns"
-wrdata waves.txt v(out0) v(divout) {currents}
-.endc
+{spice.control(f"wrdata waves.txt v(out0) v(divout) {currents}")}
 .end
 """

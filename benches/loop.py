@@ -9,15 +9,17 @@ import numpy as np
 
 import block_fits
 import decks
+import host_script
 import measure
 import model_loop
 import osc
 import spice
 import tuning
+from host_script import (BAND, BAND_SET, CMD, ERROR, ERROR_SET, FINE_FULL, FINE_SET, GEAR, GEAR_SET, NORM,
+                         NORM_SET, PHASE, PHASE_SET, TRACK, ratio_lines, ratio_words)
 
 REF_PERIOD = 4e-9
 REF_START = 1e-9
-FRACTION_BITS = 20
 TARGET_RATIO = 16.3
 TRANSISTOR_CYCLES = 10
 SIGN_THRESHOLD = 2e-12
@@ -85,11 +87,6 @@ LOGIC_EDGE = "15.007p"
 REF_EDGE = "20.011p"
 REF_IMPEDANCE = 200
 
-# register addresses
-CMD, N_INT, N_FRAC_LO, N_FRAC_HI = 0x00, 0x01, 0x02, 0x03
-BAND_SET, FINE_SET, GEAR_SET, NORM_SET, PHASE_SET, ERROR_SET = 0x06, 0x07, 0x08, 0x09, 0x0A, 0x0B
-BAND, GEAR, NORM, PHASE, ERROR, FINE_FULL = 0x11, 0x16, 0x14, 0x17, 0x18, 0x19
-TRACK = 0x0010
 STATE = (("band", BAND, BAND_SET), ("fine_full", FINE_FULL, FINE_SET), ("gear", GEAR, GEAR_SET),
          ("norm", NORM, NORM_SET), ("phase", PHASE, PHASE_SET), ("error", ERROR, ERROR_SET))
 
@@ -160,24 +157,6 @@ def cosim_nodes(library):
 # ------------------------------------------------------------------------------
 # host scripts
 # ------------------------------------------------------------------------------
-def ratio_words(ratio):
-    """N_INT and the 20-bit fraction of a division ratio."""
-    whole = int(np.floor(ratio))
-    fraction = int(round((ratio - whole) * (1 << FRACTION_BITS)))
-    if fraction == 1 << FRACTION_BITS:
-        whole, fraction = whole + 1, 0
-    if not 8 <= whole <= 31:
-        raise measure.MeasurementError(f"ratio {ratio} outside the divider's range")
-    return whole, fraction
-
-
-def ratio_lines(cycle, ratio):
-    whole, fraction = ratio_words(ratio)
-    return [f"{cycle} W {N_INT:02x} {whole:04x}",
-            f"{cycle + 1} W {N_FRAC_LO:02x} {fraction & 0xFFFF:04x}",
-            f"{cycle + 2} W {N_FRAC_HI:02x} {fraction >> 16:04x}"]
-
-
 def track_script(state, ratio, first=0):
     """Ratio, the loop state and TRACK, one write a cycle from cycle first."""
     lines = ["# ratio, loop state, then TRACK"] + ratio_lines(first, ratio)
@@ -190,7 +169,7 @@ def track_script(state, ratio, first=0):
 
 
 def read_lines(cycle):
-    return [f"{cycle + index} R {address:02x}" for index, (_, address, _) in enumerate(STATE)]
+    return host_script.read_lines(cycle, [address for _, address, _ in STATE])
 
 
 HOST_READ = re.compile(r"^host (\d+) read ([0-9a-fA-F]{2}) ([0-9a-fA-F]{4})\s*$", re.MULTILINE)

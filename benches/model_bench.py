@@ -10,11 +10,14 @@ from pathlib import Path
 import numpy as np
 
 import block_fits
+import host_script
 import measure
 import model_loop
 import noise
 import spice
 import tuning
+from host_script import (BAND, BAND_SET, CMD, ERROR, ERROR_SET, FINE_FULL, FINE_SET, GEAR, GEAR_SET, KDCO, NORM,
+                         NORM_SET, PHASE, PHASE_SET, START, STANDBY, STATUS, TRACK, WAKE, ratio_lines)
 
 sys.path.insert(0, str(spice.ROOT / "model"))
 
@@ -62,37 +65,14 @@ SPUR_HARMONICS = 4
 # this long after each REF edge, while its divider counts from the REF edge.
 LOGIC_DELAY = 0.5 * (REF_PERIOD - model_loop.REF_DROP)
 
-# registers
-CMD, N_INT, N_FRAC_LO, N_FRAC_HI = 0x00, 0x01, 0x02, 0x03
-BAND_SET, FINE_SET, GEAR_SET, NORM_SET, PHASE_SET, ERROR_SET = 0x06, 0x07, 0x08, 0x09, 0x0A, 0x0B
-STATUS, BAND, KDCO, NORM, GEAR, PHASE, ERROR, FINE_FULL = 0x10, 0x11, 0x13, 0x14, 0x16, 0x17, 0x18, 0x19
-START, STANDBY, WAKE, TRACK = 0x01, 0x02, 0x04, 0x10
 STATE_REGISTERS = (BAND, FINE_FULL, GEAR, NORM, PHASE, ERROR, KDCO)
 
 
 # ------------------------------------------------------------------------------
 # host scripts
 # ------------------------------------------------------------------------------
-def ratio_words(ratio):
-    """N_INT and the 20-bit fraction of a ratio."""
-    whole = int(math.floor(ratio))
-    fraction = int(round((ratio - whole) * 2 ** 20))
-    if fraction == 2 ** 20:
-        whole, fraction = whole + 1, 0
-    if not 8 <= whole <= 31:
-        raise ValueError(f"ratio {ratio} outside the divider's range")
-    return whole, fraction
-
-
-def ratio_lines(cycle, ratio):
-    whole, fraction = ratio_words(ratio)
-    return [f"{cycle} W {N_INT:02X} {whole:04X}",
-            f"{cycle + 1} W {N_FRAC_LO:02X} {fraction & 0xFFFF:04X}",
-            f"{cycle + 2} W {N_FRAC_HI:02X} {fraction >> 16:04X}"]
-
-
 def read_lines(cycle, registers=STATE_REGISTERS):
-    return [f"{cycle + index} R {register:02X}" for index, register in enumerate(registers)]
+    return host_script.read_lines(cycle, registers)
 
 
 def cold_script(ratio, reads=False):

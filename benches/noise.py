@@ -872,14 +872,7 @@ Vdd vdd 0 {supply}
 {body}
 {saves}
 .tran {EDGE_STEP:.4g} {stop:.6e} 0 {EDGE_STEP:.4g}{' uic' if ramp else ''}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-let reached_ns = time[length(time)-1]*1e9
-echo "reached_ns = $&reached_ns"
-{writes}
-.endc
+{spice.control(writes)}
 .end
 """
 

@@ -34,6 +34,21 @@ class SimulationError(RuntimeError):
     pass
 
 
+CONTROL = """.control
+set wr_singlescale
+set wr_vecnames
+run
+let reached_ns = time[length(time)-1]*1e9
+echo "reached_ns = $&reached_ns"
+{writes}
+.endc"""
+
+
+def control(writes):
+    """Control block that runs the transient, prints how far it got and writes the waves."""
+    return CONTROL.format(writes=writes)
+
+
 def children_cpu():
     """CPU seconds of every finished child process (ngspice, builds)."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -112,14 +112,7 @@ Cout270 out270 0 20f
 Cclk_ref clk_ref 0 2f
 .save {" ".join(PHASES)}
 .tran {step} {stop:.6e} 0 {step}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-let reached_ns = time[length(time)-1]*1e9
-echo "reached_ns = $&reached_ns"
-wrdata waves.txt {" ".join(PHASES)}
-.endc
+{spice.control("wrdata waves.txt " + " ".join(PHASES))}
 .end
 """
 

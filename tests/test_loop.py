@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import host_script  # noqa: E402
 import loop  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasurementError  # noqa: E402
@@ -125,7 +126,7 @@ def test_track_script_writes_the_state_before_track():
     writes = [line.split() for line in lines if not line.startswith("#")]
     assert [int(words[0]) for words in writes] == list(range(2, 2 + len(writes)))
     table = {int(words[2], 16): int(words[3], 16) for words in writes}
-    assert table[loop.N_INT] == 16 and table[loop.N_FRAC_LO] == 0 and table[loop.N_FRAC_HI] == 4
+    assert table[host_script.N_INT] == 16 and table[host_script.N_FRAC_LO] == 0 and table[host_script.N_FRAC_HI] == 4
     assert table[loop.FINE_SET] == 0x4410 and table[loop.PHASE_SET] == 33
     assert table[loop.ERROR_SET] == 0xFFFD
     assert writes[-1] == [str(cycle), "W", "00", f"{loop.TRACK:04x}"]

@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import host_script  # noqa: E402
 import measure      # noqa: E402
 import model_bench  # noqa: E402
 
@@ -215,11 +216,11 @@ def test_spur_offsets_fold_into_half_the_reference():
 # host scripts
 # ------------------------------------------------------------------------------
 def test_ratio_words_split_integer_and_fraction():
-    assert model_bench.ratio_words(16.0) == (16, 0)
-    assert model_bench.ratio_words(11.2) == (11, round(0.2 * 2 ** 20))
-    assert model_bench.ratio_words(19.25) == (19, 2 ** 18)
+    assert host_script.ratio_words(16.0) == (16, 0)
+    assert host_script.ratio_words(11.2) == (11, round(0.2 * 2 ** 20))
+    assert host_script.ratio_words(19.25) == (19, 2 ** 18)
     with pytest.raises(ValueError):
-        model_bench.ratio_words(7.5)
+        host_script.ratio_words(7.5)
 
 
 def test_track_script_loads_the_state_before_the_command():
