@@ -119,7 +119,7 @@ def build_transistor_model(folder, parameters):
     """The product logic, the host and the bench's reference in one Verilated library."""
     options = ["--timing", "-Wno-ZERODLY", "--top-module", "transistor_model"]
     options += [f"-G{name}={value}" for name, value in parameters.items()]
-    sources = [str(BLOCKS / "transistor_model.v"), str(BLOCKS / "host.v")]
+    sources = [str(BLOCKS / "transistor_model.v"), str(RTL / "quadclock_cosim.v"), str(BLOCKS / "host.v")]
     sources += sorted(str(path) for path in RTL.glob("*.sv"))
     return vlnggen(folder, options + sources, "transistor_model.so")
 

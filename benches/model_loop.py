@@ -373,7 +373,8 @@ class ModelLoop:
     def build_library(self):
         folder = self.folder / "library"
         folder.mkdir(parents=True, exist_ok=True)
-        sources = [str(BLOCKS / name) for name in VERILOG] + sorted(str(path) for path in RTL.glob("*.sv"))
+        sources = [str(BLOCKS / name) for name in VERILOG] + [str(RTL / "quadclock_cosim.v")]
+        sources += sorted(str(path) for path in RTL.glob("*.sv"))
         options = ["--timing", "-Wno-ZERODLY", "-Wno-WIDTHTRUNC", "-Wno-WIDTHEXPAND",
                    "-Wno-PINCONNECTEMPTY", "-Wno-UNUSEDSIGNAL", "--top-module", "model_top"]
         result = subprocess.run(["ngspice", "vlnggen", "--"] + options + sources, cwd=folder,

@@ -45,10 +45,6 @@ module model_top #(
     // -------------------------------------------------------------------------
     wire        ck_div;
     wire        d;
-    wire [4:0]  bus_addr;
-    wire [15:0] bus_wdata;
-    wire        bus_write;
-    wire [15:0] bus_rdata;
     wire [4:0]  modulus;
     wire [5:0]  code;
     wire [14:0] therm;
@@ -60,33 +56,10 @@ module model_top #(
     wire        lock;
     wire        run = started & ~div_rst;
 
-    host bus_host (
-        .ck_ref    (ck_ref),
-        .rst       (rst),
-        .bus_rdata (bus_rdata),
-        .bus_addr  (bus_addr),
-        .bus_wdata (bus_wdata),
-        .bus_write (bus_write)
-    );
-
-    quadclock_logic logic_core (
-        .ck_ref    (ck_ref),
-        .ck_div    (ck_div),
-        .rst       (rst),
-        .d         (d),
-        .bus_addr  (bus_addr),
-        .bus_wdata (bus_wdata),
-        .bus_write (bus_write),
-        .bus_rdata (bus_rdata),
-        .modulus   (modulus),
-        .code      (code),
-        .therm     (therm),
-        .binary    (binary),
-        .band      (band),
-        .bias_en   (bias_en),
-        .ring_en   (ring_en),
-        .div_rst   (div_rst),
-        .lock      (lock)
+    quadclock_cosim hosted (
+        .in_vec      ({ck_ref, ck_div, rst, d}),
+        .out_vec     ({modulus, code, therm, binary}),
+        .control_vec ({band, bias_en, ring_en, div_rst, lock})
     );
 
     always @(lock)

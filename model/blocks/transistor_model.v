@@ -26,10 +26,6 @@ module transistor_model #(
     wire div_sense = in_vec[0];
 
     reg         rst = 1'b0;
-    wire [4:0]  bus_addr;
-    wire [15:0] bus_wdata;
-    wire        bus_write;
-    wire [15:0] bus_rdata;
     wire [4:0]  modulus;
     wire [5:0]  code;
     wire [14:0] therm;
@@ -53,33 +49,10 @@ module transistor_model #(
             rst <= 1'b0;
     end
 
-    host bus_host (
-        .ck_ref    (ck_ref),
-        .rst       (rst),
-        .bus_rdata (bus_rdata),
-        .bus_addr  (bus_addr),
-        .bus_wdata (bus_wdata),
-        .bus_write (bus_write)
-    );
-
-    quadclock_logic logic_core (
-        .ck_ref    (ck_ref),
-        .ck_div    (ck_div),
-        .rst       (rst),
-        .d         (d),
-        .bus_addr  (bus_addr),
-        .bus_wdata (bus_wdata),
-        .bus_write (bus_write),
-        .bus_rdata (bus_rdata),
-        .modulus   (modulus),
-        .code      (code),
-        .therm     (therm),
-        .binary    (binary),
-        .band      (band),
-        .bias_en   (bias_en),
-        .ring_en   (ring_en),
-        .div_rst   (div_rst),
-        .lock      (lock)
+    quadclock_cosim hosted (
+        .in_vec      ({ck_ref, ck_div, rst, d}),
+        .out_vec     ({modulus, code, therm, binary}),
+        .control_vec ({band, bias_en, ring_en, div_rst, lock})
     );
 
     assign out_vec     = {modulus, code, therm, binary};
@@ -107,7 +80,7 @@ module transistor_model #(
     integer first    = 0;
 
     always @(posedge ck_div)
-        if (placed && !stepped && STEP_AFTER < 0 && {12'd0, logic_core.n_frac} == STEP_FRACTION) begin
+        if (placed && !stepped && STEP_AFTER < 0 && {12'd0, hosted.core.n_frac} == STEP_FRACTION) begin
             stepping = 1'b1;
             stepped  = 1'b1;
         end
@@ -165,6 +138,6 @@ module transistor_model #(
     // loop trace
     // ---------------------------------------------------------------------------
     always @(posedge ck_div)
-        $display("loop %0t %0d %0d %0d %0d", $time, logic_core.error, logic_core.gear, logic_core.filter_fine,
-                 logic_core.n_frac);
+        $display("loop %0t %0d %0d %0d %0d", $time, hosted.core.error, hosted.core.gear, hosted.core.filter_fine,
+                 hosted.core.n_frac);
 endmodule
