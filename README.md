@@ -52,9 +52,46 @@ corner) or the logic alone. The limits are the specification's.
 
 The table below gives every row at the three corners, from the CI run of `signoff run` on this
 revision. "osc" is the oscillator bench, "model" the model bench, "loop" the loop bench and
-"logic" the logic bench (benches/bench.py and benches/logic.py). @@CIRUN@@
+"logic" the logic bench (benches/bench.py and benches/logic.py). It ran on commit e0dbc22, where `.ci/run` took 72 minutes on eight cores. Its last line was
+SIGNOFF FAIL, so the revision is not signed off. Every failing row stood in signoff/pending, but the
+planted circuit fault moved cold_start at tt (13.04 to 25.98 µs) and stopped the model bench's bias
+fit at ff, so signoff did not count the row as moved, and that item has been listed in
+signoff/pending since. The commits after e0dbc22 moved the host script lines, the decks' control
+block and the logic's wrapper into shared code; the decks written before and after were compared
+and are the same, and one model run gave the same 375 decisions before and after.
 
-@@ROWS@@
+The logic rows hold at one corner, because the logic bench simulates none. A blank cell was not
+run or not printed, and the reason stands in signoff/pending.
+
+| row | figure | tt | ss | ff | limit | bench, source |
+|---|---|---|---|---|---|---|
+| range_low | lowest frequency, GHz | 1.890 | 1.602 | 2.300 | at most 2.8 | osc, transistors |
+| range_high | highest frequency, GHz | 6.814 | 5.432 | 8.500 | at least 4.8 | osc, transistors |
+| band_overlap | least band overlap over 2.8 to 4.8 GHz, % | 31.9 | 32.1 | 31.6 | at least 10 | osc, transistors |
+| quadrature | worst phase spacing error over 20 seeds at 4.8 GHz, degrees | 2.73 | 3.23 | 2.39 | at most 5 | osc, transistors |
+| duty_low | lowest duty of the four outputs, % | 49.6 | 50.0 | 48.6 | at least 47 | osc, transistors |
+| duty_high | highest duty of the four outputs, % | 49.9 | 50.8 | 48.9 | at most 53 | osc, transistors |
+| power | every transistor block at 4.8 GHz, mW | 4.43 |  |  | at most 30 (tt) | osc, transistors |
+| bandwidth_low | least bandwidth after trim, MHz | 2.39 | 2.40 | 2.38 | at least 2.1 | model, model |
+| bandwidth_high | largest bandwidth after trim, MHz | 2.40 | 2.40 | 2.40 | at most 3.9 | model, model |
+| peaking | largest peaking after trim, dB | 1.06 | 1.06 | 1.06 | at most 2 | model, model |
+| jitter | rms jitter, 10 kHz to 100 MHz, 4 GHz, ps | 2.11 | 1.85 | 2.47 | at most 5 | model, model (estimate) |
+| relock | standby exit to lock, µs | 0.780 | 0.816 | 0.864 | at most 1 | model, model |
+| cold_start | reset release to lock, µs | 13.04 | 13.18 | 13.42 | at most 20 | model, model |
+| spur | largest fractional spur, dBc (stretch) | -46.1 | -47.7 | -47.1 | at most -35 | model, model |
+| lock_typical, lock | lock from 0.1 % and 0.3 period error, ns | 236 | 236 | 236 | at most 1000 | loop, model (settling run) |
+| hold_typical, hold | largest quantizer input difference, last 50 cycles, ps | 8.64 | 9.07 | 8.19 | at most 25 | loop, model (settling run) |
+| count | division cycles with a wrong count | 0 | 0 | 0 | 0 | loop, transistors |
+| sign | decisions against a difference over 2 ps | 0 | 0 | 0 | 0 | loop, transistors |
+| agree_settling | settling, model against transistors, % |  |  |  | at most 20 | loop, model and transistors |
+| agree_peak | peak deviation, model against transistors, % | 8.7 | 12.7 | 0.2 | at most 20 | loop, model and transistors |
+| transistor_in_lock (project) | largest quantizer input difference over the ten cycles, ps | 8.99 | 9.20 | 6.74 | at most 25 | loop, transistors |
+| divider_high_least (project) | least high share of the divider output, % | 35.5 | 35.5 | 35.6 | at least 30 | model, transistors |
+| divider_high_most (project) | largest high share of the divider output, % | 57.0 | 57.0 | 57.1 | at most 70 | model, transistors |
+| logic_failures | failed checks of the logic bench | 0 | | | 0 | logic, logic |
+| logic_cases | cases run | 17 | | | at least 8 | logic, logic |
+| reset_unknowns | output bits unknown after reset, Icarus | 0 | | | 0 | logic, logic |
+| route_violations, setup_slack, hold_slack | the logic through the OpenROAD flow | | | | 0, at least 0, at least 0 | not built |
 
 ### 2.2 The loop on transistors
 
@@ -136,11 +173,43 @@ benches/spice.py run benches/bias_start.sp --corner C --temp T`.
 | ss, 0.665 V | 591 ns | | 669 ns | 1 µs |
 | ff, 0.735 V | 212 ns | | 256 ns | 1 µs |
 
-@@BLOCKS@@
+The block figures that the model takes, and the loop bench's fits, are listed below (model bench
+and loop bench of the CI run, transistors unless the model is named).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| divider clock to output, ps | 31.4 | 42.3 | 24.0 |
+| retimer delay, ps | 24.3 | 33.4 | 18.1 |
+| interpolator delay, ps | 183 | 293 | 113 |
+| interpolator INL, largest, steps of T/64 | 0.102 | 0.206 | 0.157 |
+| quantizer balance point, ps | 0.375 | 0.500 | 0.500 |
+| quantizer hysteresis, ps | 0.500 | 0.625 | 0.375 |
+| quantizer decision time for 1 ps, ps | 24.7 | 34.7 | 18.7 |
+| rail pole after a fine-code step, GHz | 25.7 | 15.0 | 36.0 |
+| bias settling in the core, ns | 377 | 669 | 213 |
+| frequency drift for +10 °C at the locked code, ppm | -3357 | -1982 | -2995 |
+| K_PQ T_DCO at ratio 16 (model) | 45.6 | 44.9 | 47.3 |
+| band of 4.075 GHz (loop fit) | 5 | 8 | 2 |
+| fine code of 4.075 GHz (loop fit) | 295.9 | 477.0 | 811.7 |
+| K_DCO at that code, MHz/LSB (loop fit) | 0.476 | 0.311 | 0.700 |
 
 ### 2.6 Run time
 
-@@TIME@@
+Every bench prints its own minutes. The table below gives the CPU minutes of each bench and part,
+and the loop bench's wall time, in the CI run, where signoff starts every bench at every corner side by side (ten runs on eight
+cores) and then the planted faults, which rerun the model and logic benches at every corner.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| osc | 8.7 | 6.9 | 5.5 |
+| model | 17.1 | 16.1 | 19.1 |
+| loop: fits | 13.7 | 13.7 | 18.8 |
+| loop: model runs | 0.1 | 0.1 | 0.1 |
+| loop: transistor run | 25.4 | 24.0 | 32.3 |
+| loop: whole bench, wall | 39.7 | 38.1 | 51.4 |
+
+The whole of `.ci/run` took 72 minutes, over the hour allowed, which stays open in
+signoff/pending (ci_wall_time).
 
 ## 3. Use
 
@@ -174,8 +243,11 @@ reason in signoff/pending, which CI prints.
 
 - agree_settling: the transistor loop settles more slowly than the model after the same phase
   step at tt and ss, because the model is not yet started at the ring's measured frequency.
-- CI takes more than its hour: the loop bench costs 40 to 50 CPU minutes a corner, and the model
+- CI takes more than its hour: the loop bench takes 38 to 51 minutes a corner, and the model
   bench reruns after it as the planted circuit fault.
+- The planted circuit fault (three times the fins of every fine-DAC source) moves cold_start at
+  tt, but the bias fit of the model bench stops at ff under it, so signoff does not yet count it
+  as caught. The same fit needs the 100 MΩ shunt rerun for its operating point at ss and ff.
 - The ring drifts 391 MHz from -40 to 125 °C at a fixed code, past the fine range left after a
   band search (review findings L4 and L5), and the doubled wire loads and the corner crossings
   have not been run.
