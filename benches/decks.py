@@ -232,6 +232,25 @@ Cc315 c315 0 1f{loads}
 # ------------------------------------------------------------------------------
 # whole core with static logic inputs, for power
 # ------------------------------------------------------------------------------
+def core_instance():
+    """The whole core on its supplies, with the loads of the outputs and clk_ref.
+
+    The tuning fits and the transistor loop run take the core from here, so
+    that the fit sees the same loads as the run it serves.
+    """
+    ports = " ".join(f"vdd_{name}" for name in SUPPLIES_CORE)
+    return f"""Xcore {ports} 0 en_bias en band0 band1 band2 band3
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
++ rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3 ref_in
++ out0 out90 out180 out270 x0 div d clk_ref divout c0 quadclock_core
+{buffer_nodesets("xcore.xosc.")}
+Cout0 out0 0 20f
+Cout90 out90 0 20f
+Cout180 out180 0 20f
+Cout270 out270 0 20f
+Cclk_ref clk_ref 0 2f"""
+
+
 def core_power_deck(band, fine, modulus, stop_ns, step_ps=1.0):
     """Every block running at one code, divider at a fixed modulus, reference on."""
     levels = [f"Vm{index} m{index} 0 {{{(modulus >> index) & 1}*vdd}}" for index in range(5)]
@@ -252,16 +271,7 @@ Ven en 0 pwl(0 0 20p 0 35p {{vdd}})
 Vrst rst 0 pwl(0 {{vdd}} 1n {{vdd}} 1.015n 0)
 Vref refsrc 0 pulse(0 {{vdd}} 0.5n 20p 20p 1.98n 4n)
 Rref refsrc ref_in 200
-Xcore {ports} 0 en_bias en band0 band1 band2 band3
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
-+ rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3 ref_in
-+ out0 out90 out180 out270 x0 div d clk_ref divout c0 quadclock_core
-{buffer_nodesets("xcore.xosc.")}
-Cout0 out0 0 20f
-Cout90 out90 0 20f
-Cout180 out180 0 20f
-Cout270 out270 0 20f
-Cclk_ref clk_ref 0 2f
+{core_instance()}
 Cx0 x0 0 2f
 .save v(out0) v(divout) {currents}
 .tran {step_ps:g}p {stop_ns}n 0 {step_ps:g}p

@@ -218,16 +218,7 @@ def transistor_deck(library, stop, step, save, half=0.35):
 * the bias runs from the start, because it needs a microsecond to settle
 Ven_bias en_bias 0 {{vdd}}
 Adac_en [lring_en] [en] logic_bridge
-Xcore {ports} 0 en_bias en band0 band1 band2 band3
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
-+ rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3 ref_in
-+ out0 out90 out180 out270 x0 div d clk_ref divout c0 quadclock_core
-{decks.buffer_nodesets("xcore.xosc.")}
-Cout0 out0 0 20f
-Cout90 out90 0 20f
-Cout180 out180 0 20f
-Cout270 out270 0 20f
-Cclk_ref clk_ref 0 2f
+{decks.core_instance()}
 Adac_ref [lref] [refsrc] ref_bridge
 .model ref_bridge dac_bridge out_low=0 out_high={{vdd}} t_rise={REF_EDGE} t_fall={REF_EDGE}
 Rref refsrc ref_in {REF_IMPEDANCE}
