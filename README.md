@@ -141,14 +141,17 @@ measures on the oscillator at that corner (-3357 ppm per 10 °C at tt). Bandwidt
 from the loop equations of the FDC paper (Section III-A) with K_DCO and NORM read from the model's
 logic after its own trim and K_PQ from its decisions, checked against the model's step response.
 The jitter is an estimate from simulated sensitivities and device noise, summed over the sources
-below at 4 GHz, ratio 16, 10 kHz to 100 MHz (model bench at tt).
+below at 4 GHz, ratio 16, 10 kHz to 100 MHz (model bench at tt in the CI run, model with
+transistor sensitivities and device noise).
 
 | source | ring | bias | band legs | fine DAC | FDC quantization | edge thermal | interpolator INL | modulator | code dither | reference | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | jitter, ps rms | 1.53 | 1.11 | 0.62 | 0.27 | 0.61 | 0.12 | 0.02 | 0.07 | 0.12 | 0.06 | 2.11 |
 
-The phase noise by source at tt is in doc/plots/phase_noise_tt.png, the lock transient of the loop
-bench's settling run at tt in doc/plots/lock_tt.png and the tuning curves at tt (osc bench) in
+The phase noise by source at tt (doc/plots/phase_noise_tt.png) was plotted from an earlier run of
+the noise bench at tt, before the model bench's last changes, and was not redrawn. The lock
+transient of the loop bench's settling run at tt (model, development run) is in
+doc/plots/lock_tt.png, and the tuning curves at tt (osc bench, transistors) in
 doc/plots/tuning_tt.png.
 
 ### 2.4 The logic
@@ -243,6 +246,8 @@ reason in signoff/pending, which CI prints.
 
 - agree_settling: the transistor loop settles more slowly than the model after the same phase
   step at tt and ss, because the model is not yet started at the ring's measured frequency.
+- signoff starts every bench at every corner at once, so CI ran nine ngspice processes on eight
+  cores for its first nine minutes.
 - CI takes more than its hour: the loop bench takes 38 to 51 minutes a corner, and the model
   bench reruns after it as the planted circuit fault.
 - The planted circuit fault (three times the fins of every fine-DAC source) moves cold_start at
