@@ -3,8 +3,10 @@
 # ------------------------------------------------------------------------------
 PYTHON  ?= python3
 CORNER  ?= tt
-# ngspice runs a bench may start at once outside signoff (inside it, one)
-WORKERS ?= 4
+# ngspice runs a bench may start at once (under signoff, the default: the
+# cores); every ngspice run of every bench on the machine also waits for one
+# of as many slots as there are cores (benches/spice.py)
+WORKERS ?= $(shell nproc)
 BUILD   := build
 RTL     := $(wildcard rtl/*.sv)
 

@@ -58,6 +58,7 @@ RAIL_BEFORE        = 0.6e-9
 RAIL_AFTER         = 0.8e-9
 BIAS_ENABLE        = 20e-9
 BIAS_STOP          = 5e-6
+BIAS_FIRST_STEP    = 1e-12
 SETTLE_TOLERANCE   = 1e-3
 
 # Integration and largest step of each run. Where edges follow each other
@@ -368,18 +369,19 @@ Vdd vdd 0 {supply}
 """
 
 
-def deck_tail(vectors, options, step, stop, uic=False):
+def deck_tail(vectors, options, step, stop, uic=False, first=None):
     names = " ".join(vectors)
     return f""".options {options} rshunt=1e9
 .save {names}
-{tran_line(step, stop, uic)}
+{tran_line(step, stop, uic, first)}
 {spice.control(f"wrdata waves.txt {names}")}
 .end
 """
 
 
-def tran_line(step, stop, uic=False):
-    return f".tran {step:.4g} {stop:.6e} 0 {step:.4g}{' uic' if uic else ''}\n"
+def tran_line(step, stop, uic=False, first=None):
+    """The transient line; first, if given, is the printing step, which also bounds the first time step."""
+    return f".tran {first or step:.4g} {stop:.6e} 0 {step:.4g}{' uic' if uic else ''}\n"
 
 
 def clock_source(name, node, delay, period, impedance):
@@ -424,10 +426,10 @@ class Runner:
         self.corner = corner
         self.half = corner["vdd"] / 2
 
-    def run(self, name, block, body, vectors, stop, uic=False):
+    def run(self, name, block, body, vectors, stop, uic=False, first=None):
         options, step = NUMERICS[block]
         folder = spice.prepare_folder(self.base / name, self.corner)
-        text = body + deck_tail(vectors, options, step, stop, uic)
+        text = body + deck_tail(vectors, options, step, stop, uic, first)
         spice.run(folder, text, name=name, stop_ns=stop * 1e9)
         return measure.read_wrdata(folder / "waves.txt", vectors)
 
@@ -712,11 +714,18 @@ Xring vdd 0 en pbias band0 band1 band2 band3 rail p0 p1 p2 p3 p4 p5 p6 p7 ring
 Cw_nbias nbias 0 {{4f*wscale}}
 Cw_pbias pbias 0 {{4f*wscale}}
 Cw_rail rail 0 {{1f*wscale}}
+* No operating point: with the bias disabled it failed at ss and ff (-40 C) with
+* the 1 Gohm shunt, and at ff with three times the DAC's fins even with 100 Mohm.
+* The run starts from the disabled state instead, the supply, the gate line and
+* the switch side at vdd and the timer empty; the rest settles in the 20 ns
+* before enable, and a 1 ps first step lets the solver start on it.
+.ic v(vdd)={{vdd}} v(pbias)={{vdd}} v(xbias.raw)={{vdd}} v(xbias.timer)=0
 """
 
 
 def measure_bias(runner, codes):
-    time, data = runner.run("bias", "bias", bias_body(*codes), ["v(en_bias)", "v(pbias)"], BIAS_STOP)
+    time, data = runner.run("bias", "bias", bias_body(*codes), ["v(en_bias)", "v(pbias)"], BIAS_STOP,
+                            uic=True, first=BIAS_FIRST_STEP)
     enable = runner.edges(time, data, "en_bias")
     if enable.size != 1:
         raise MeasurementError(f"{enable.size} enable edges")
@@ -733,54 +742,63 @@ def measure_blocks(base, corner, report, codes=RING_CODES):
     """
     runner = Runner(base, corner)
     fits = {}
-    started = spice.children_cpu()
-    lap = [started]
+    started = spice.thread_cpu()
 
-    def cpu(part):
-        now = spice.children_cpu()
-        report(f"{part}_cpu_minutes", (now - lap[0]) / 60)
-        lap[0] = now
+    def timed(function, *arguments):
+        """function's result and the CPU minutes of its runs, in the worker that runs it."""
+        def part():
+            begun = spice.thread_cpu()
+            return function(runner, *arguments), (spice.thread_cpu() - begun) / 60
+        return part
 
-    found, offsets, first = measure_retimer(runner)
+    (found, offsets, first), minutes = timed(measure_retimer)()
     fits.update(found)
     report("divider_delay_ps", fits["divider_delay"] * 1e12)
     report("divider_first_periods", fits["divider_first_periods"])
     report("retimer_delay_ps", fits["retimer_delay"] * 1e12)
     report("retimer_spacing_error_ps", fits["retimer_spacing_error"] * 1e12)
-    cpu("retimer")
+    report("retimer_cpu_minutes", minutes)
 
-    fits.update(measure_divider(runner, first))
+    # the other blocks side by side, each from the retimer's figures where it needs them
+    divider, interpolator, quantizer, rail, bias = spice.side_by_side(
+        timed(measure_divider, first), timed(measure_interpolator, offsets), timed(measure_quantizer),
+        timed(measure_rail, codes), timed(measure_bias, codes))
+
+    found, minutes = divider
+    fits.update(found)
     report("divider_high_min_pct", fits["divider_high_min_pct"])
     report("divider_high_max_pct", fits["divider_high_max_pct"])
-    cpu("divider")
+    report("divider_cpu_minutes", minutes)
 
-    found, spread = measure_interpolator(runner, offsets)
+    (found, spread), minutes = interpolator
     fits.update(found)
     inl = np.array(fits["interpolator_inl"])
     report("interpolator_delay_ps", fits["interpolator_delay"] * 1e12)
     report("interpolator_inl_max_steps", float(np.max(np.abs(inl))))
     report("interpolator_inl_midrange_steps", float((np.max(inl) - np.min(inl)) / 2))
     report("interpolator_repeat_steps", spread)
-    cpu("interpolator")
+    report("interpolator_cpu_minutes", minutes)
 
-    fits.update(measure_quantizer(runner))
+    found, minutes = quantizer
+    fits.update(found)
     report("quantizer_offset_ps", fits["quantizer_offset"] * 1e12)
     report("quantizer_hysteresis_ps", fits["quantizer_hysteresis"] * 1e12)
     report("quantizer_decision_time_ps", fits["quantizer_decision_time"] * 1e12)
-    cpu("quantizer")
+    report("quantizer_cpu_minutes", minutes)
 
-    found, size, ring = measure_rail(runner, codes)
+    (found, size, ring), minutes = rail
     fits.update(found)
     report("rail_pole_mhz", fits["rail_pole"] / 1e6)
     report("rail_step_uv", size * 1e6)
     report("rail_ring_ghz", ring / 1e9)
-    cpu("rail")
+    report("rail_cpu_minutes", minutes)
 
-    fits.update(measure_bias(runner, codes))
+    found, minutes = bias
+    fits.update(found)
     report("bias_settle_ns", fits["bias_settle"] * 1e9)
-    cpu("bias")
+    report("bias_cpu_minutes", minutes)
 
-    report("block_fits_cpu_minutes", (spice.children_cpu() - started) / 60)
+    report("block_fits_cpu_minutes", (spice.thread_cpu() - started) / 60)
     return fits
 
 

@@ -33,6 +33,8 @@ STEP = "4p"
 
 # fine codes of the local fit around the band table's estimate of the target
 LOCAL_OFFSETS = (-160, 0, 160)
+# the band table in four runs side by side, each of four bands
+BAND_PARTS = 4
 
 # settling run of the model
 FREQUENCY_ERROR = 1.0e-3
@@ -56,10 +58,11 @@ RATIO_WRITE = 15
 STEP_AFTER_PLACED = TRANSISTOR_CYCLES
 STEP_PHASE = 0.1
 STEP_SCALES = (-0.8, 0.8)
-# The transistor run keeps six cycles after the step, enough for its peak.
-# Its settling takes 20 to 30 cycles more, over an hour a corner in all, so
-# the model's plan runs alone go on until settled.
-RESPONSE_CYCLES = 6
+# The transistor run keeps three cycles after the step, enough for its peak,
+# which comes at the step itself. Its settling takes 20 to 30 cycles more,
+# over an hour a corner in all, so the model's plan runs alone go on until
+# settled.
+RESPONSE_CYCLES = 3
 PLAN_CYCLES = 40
 BEFORE_STEP = 6
 SETTLE_SHARE = 0.3
@@ -106,8 +109,9 @@ LOGIC_INPUTS = ["clk_ref", "x0", "d", "div"]
 def vlnggen(folder, arguments, library):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run(["ngspice", "vlnggen", "--"] + arguments, cwd=folder,
-                            capture_output=True, text=True)
+    with spice.slot():
+        result = subprocess.run(["ngspice", "vlnggen", "--"] + arguments, cwd=folder,
+                                capture_output=True, text=True)
     (folder / "vlnggen.log").write_text(result.stdout + result.stderr)
     target = folder / library
     if result.returncode != 0 or not target.exists() or "%Error" in result.stdout + result.stderr:
@@ -677,15 +681,22 @@ class LoopBench:
     # --------------------------------------------------------------------------
     def fit(self):
         """Tuning of the core at this corner and the block figures the model takes."""
-        bands = tuning.band_table(self.base / "bands", self.corner, self.step)
-        band, estimate = osc.code_for(bands, self.target)
-        codes = [min(max(estimate + offset, 0), decks.FINE_FULL_SCALE) for offset in LOCAL_OFFSETS]
-        local = tuning.local_fit(self.base / "local", self.corner, band, self.step, codes=codes)
+        def tuned():
+            bands = tuning.band_table(self.base / "bands", self.corner, self.step, parts=BAND_PARTS)
+            band, estimate = osc.code_for(bands, self.target)
+            codes = [min(max(estimate + offset, 0), decks.FINE_FULL_SCALE) for offset in LOCAL_OFFSETS]
+            local = tuning.local_fit(self.base / "local", self.corner, band, self.step, codes=codes, apart=True)
+            return bands, band, local
+
+        def blocks():
+            return block_fits.measure_blocks(self.base / "blocks", self.corner, self.report)
+
+        # the tuning and the block figures side by side, each part in its own runs
+        (bands, band, local), blocks = spice.side_by_side(tuned, blocks)
         code = fine_for(local, self.target)
         self.report("fit_band", band)
         self.report("fit_fine_code", code)
         self.report("fit_kdco_mhz", self.kdco_at(local, code) / 1e6)
-        blocks = block_fits.measure_blocks(self.base / "blocks", self.corner, self.report)
         self.fits = dict(blocks, bands=bands, local=local)
         self.local, self.band, self.code = local, band, code
         self.loop_model = TrackModel(self.base / "model", self.corner, self.fits)

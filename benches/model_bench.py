@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # model_bench.py: behavioural loop figures at one corner
 # ------------------------------------------------------------------------------
+import copy
 import math
 import os
 import re
@@ -34,6 +35,8 @@ SEEDS = (0, 1, 2, 3, 4)
 # 4 ps run of the core within its first nanosecond
 TUNING_STEP = "4p"
 TUNING_STEPS = {"ff": "3p"}
+# the band table in four runs side by side, each of four bands
+BAND_PARTS = 4
 
 # host script timing, in REF cycles after the chip reset's release
 SETUP_CYCLE = 2
@@ -326,16 +329,24 @@ class ModelBench:
         return TUNING_STEPS.get(self.corner["name"], TUNING_STEP)
 
     def fits(self):
-        started = spice.children_cpu()
-        table = tuning.band_table(self.base / "tuning", self.corner, self.step)
+        def tuned():
+            started = spice.thread_cpu()
+            table = tuning.band_table(self.base / "tuning", self.corner, self.step, parts=BAND_PARTS)
+            return table, (spice.thread_cpu() - started) / 60
+
+        def blocks():
+            return block_fits.measure_blocks(self.base / "blocks", self.corner, self.report)
+
+        def sources():
+            return noise.measure_sources(self.base / "noise", self.corner, self.report)
+
+        # the band table, the block figures and the noise sources side by side
+        (table, minutes), blocks, self.sources = spice.side_by_side(tuned, blocks, sources)
         for band, (low, high) in enumerate(table):
             self.report(f"band{band:02d}_low_ghz", low / 1e9)
             self.report(f"band{band:02d}_high_ghz", high / 1e9)
-        self.report("tuning_cpu_minutes", (spice.children_cpu() - started) / 60)
-        self.note(f"band table: core netlist, transistors, {self.step} largest step")
-
-        blocks = block_fits.measure_blocks(self.base / "blocks", self.corner, self.report)
-        self.sources = noise.measure_sources(self.base / "noise", self.corner, self.report)
+        self.report("tuning_cpu_minutes", minutes)
+        self.note(f"band table: core netlist, transistors, {self.step} largest step, in {BAND_PARTS} runs")
         fits = dict(blocks)
         fits["bands"] = table
         return fits
@@ -348,7 +359,7 @@ class ModelBench:
         temperature, so the deck's own error and its start-up leave the
         difference.
         """
-        started = spice.children_cpu()
+        started = spice.thread_cpu()
         source = os.environ.get("SIGNOFF_HEADER")
         text = Path(source).read_text() if source else spice.header_text(self.corner)
         found = []
@@ -362,7 +373,7 @@ class ModelBench:
         self.report("drift_cool_ghz", found[0] / 1e9)
         self.report("drift_warm_ghz", found[1] / 1e9)
         self.report("drift_ppm", drift * 1e6)
-        self.report("drift_cpu_minutes", (spice.children_cpu() - started) / 60)
+        self.report("drift_cpu_minutes", (spice.thread_cpu() - started) / 60)
         self.note(f"drift_ppm: frequency change for a {DRIFT_TEMPERATURE:g} C rise at band {band}, fine code "
                   f"{fine}, oscillator with its own loads from {tuning.START * 1e9:g} ns, transistors")
         return drift
@@ -370,44 +381,62 @@ class ModelBench:
     # --------------------------------------------------------------------------
     # cold start
     # --------------------------------------------------------------------------
+    def cold_ratio(self, loop, ratio):
+        """Cold starts of one ratio from each seed on a copy of the loop; returns times, state, minutes, notes.
+
+        The seeds run in turn, and stop at the first start that does not lock.
+        """
+        loop = copy.copy(loop)
+        loop.fits = dict(loop.fits)
+        loop.missed = 0
+        times, state, minutes, notes = [], None, 0.0, []
+        for seed in SEEDS:
+            reads = seed == SEEDS[0] and ratio in RATIOS
+            name = f"cold_{ratio:g}_{seed}"
+            after = STATE_CYCLE + len(STATE_REGISTERS) if reads else 0
+            result = self.at_ratio(loop, ratio).run(name, cold_script(ratio, reads), COLD_STOP, seed=seed,
+                                                    stop_on_lock=True, stop_after=after)
+            minutes += result.minutes
+            if result.reset is None:
+                raise measure.MeasurementError(f"{name}: no reset release")
+            try:
+                elapsed = lock_time(result.host_lines, result.reset)
+            except measure.MeasurementError as error:
+                elapsed = result.stop - result.reset
+                times.append(elapsed)
+                notes.append(f"{name}: {error}; cold start taken as the run's span, "
+                             f"{elapsed * 1e6:.2f} us, a lower bound")
+                if reads:
+                    notes.append(f"ratio {ratio:g} did not lock after its cold start, so its trim and loop "
+                                 "figures cannot be read")
+                skipped = SEEDS[SEEDS.index(seed) + 1:]
+                if skipped:
+                    notes.append(f"cold_{ratio:g}: seeds {', '.join(map(str, skipped))} not run, because the "
+                                 f"worst of this ratio is already at least {elapsed * 1e6:.2f} us")
+                break
+            times.append(elapsed)
+            if reads:
+                values = register_reads(result.host_lines)
+                missing = [address for address in STATE_REGISTERS if address not in values]
+                if missing:
+                    raise measure.MeasurementError(f"{name}: registers not read: {missing}")
+                state = (values, result)
+        return times, state, minutes, notes, loop.missed
+
     def cold_starts(self, loop):
+        """Every ratio's cold starts, the ratios side by side."""
         worst = 0.0
         states = {}
         minutes = 0.0
-        for ratio in RATIOS + (FRACTIONAL,):
-            times = []
-            for seed in SEEDS:
-                reads = seed == SEEDS[0] and ratio in RATIOS
-                name = f"cold_{ratio:g}_{seed}"
-                after = STATE_CYCLE + len(STATE_REGISTERS) if reads else 0
-                result = self.at_ratio(loop, ratio).run(name, cold_script(ratio, reads), COLD_STOP, seed=seed,
-                                                        stop_on_lock=True,
-                                  stop_after=after)
-                minutes += result.minutes
-                if result.reset is None:
-                    raise measure.MeasurementError(f"{name}: no reset release")
-                try:
-                    elapsed = lock_time(result.host_lines, result.reset)
-                except measure.MeasurementError as error:
-                    elapsed = result.stop - result.reset
-                    times.append(elapsed)
-                    self.note(f"{name}: {error}; cold start taken as the run's span, "
-                              f"{elapsed * 1e6:.2f} us, a lower bound")
-                    if reads:
-                        self.note(f"ratio {ratio:g} did not lock after its cold start, so its trim and loop "
-                                  "figures cannot be read")
-                    skipped = SEEDS[SEEDS.index(seed) + 1:]
-                    if skipped:
-                        self.note(f"cold_{ratio:g}: seeds {', '.join(map(str, skipped))} not run, because the "
-                                  f"worst of this ratio is already at least {elapsed * 1e6:.2f} us")
-                    break
-                times.append(elapsed)
-                if reads:
-                    values = register_reads(result.host_lines)
-                    missing = [address for address in STATE_REGISTERS if address not in values]
-                    if missing:
-                        raise measure.MeasurementError(f"{name}: registers not read: {missing}")
-                    states[ratio] = (values, result)
+        ratios = RATIOS + (FRACTIONAL,)
+        found = spice.parallel(lambda ratio: self.cold_ratio(loop, ratio), list(ratios))
+        for ratio, (times, state, spent, notes, missed) in zip(ratios, found):
+            for text in notes:
+                self.note(text)
+            minutes += spent
+            loop.missed += missed
+            if state is not None:
+                states[ratio] = state
             self.report(f"cold_start_{ratio:g}_worst_us", max(times) * 1e6)
             self.report(f"cold_start_{ratio:g}_best_us", min(times) * 1e6)
             worst = max(worst, max(times))

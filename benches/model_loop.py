@@ -377,8 +377,9 @@ class ModelLoop:
         sources += sorted(str(path) for path in RTL.glob("*.sv"))
         options = ["--timing", "-Wno-ZERODLY", "-Wno-WIDTHTRUNC", "-Wno-WIDTHEXPAND",
                    "-Wno-PINCONNECTEMPTY", "-Wno-UNUSEDSIGNAL", "--top-module", "model_top"]
-        result = subprocess.run(["ngspice", "vlnggen", "--"] + options + sources, cwd=folder,
-                                capture_output=True, text=True)
+        with spice.slot():
+            result = subprocess.run(["ngspice", "vlnggen", "--"] + options + sources, cwd=folder,
+                                    capture_output=True, text=True)
         (folder / "vlnggen.log").write_text(result.stdout + result.stderr)
         target = folder / "model_top.so"
         if result.returncode != 0 or not target.exists() or "%Error" in result.stdout + result.stderr:
@@ -491,7 +492,7 @@ wrdata grid.txt v(frequency) v(sample) v(phase) v(origin)
         phase_start = float(np.random.default_rng(seed).random())
         reference = reference or {}
         steps = list(reference.get("phase_steps", ()))
-        started = spice.children_cpu()
+        started = spice.thread_cpu()
         if "first_offset" in reference:
             steps = self.placed_steps(folder, reference["first_offset"], steps, phase_start, drift,
                                       ring_preset, max_step)
@@ -504,7 +505,7 @@ wrdata grid.txt v(frequency) v(sample) v(phase) v(origin)
                 raise measure.MeasurementError(f"{name}: the run stopped at {reached * 1e9:.1f} ns "
                                                f"without lock")
         result = self.result(folder, text, edges[edges < reached], reached)
-        result.minutes = (spice.children_cpu() - started) / 60
+        result.minutes = (spice.thread_cpu() - started) / 60
         self.missed += result.missed
         return result
 

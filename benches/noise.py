@@ -1138,7 +1138,7 @@ def edge_path(runs, period, cycle, report):
 def measure_sources(base, corner, report):
     """ISF of the ring nodes, device noise of ring, bias, band legs and DAC, and the edge
     path's thermal jitter (edge_jitter_s), all on transistors."""
-    started = spice.children_cpu()
+    started = spice.thread_cpu()
     runs = Runs(base, corner)
 
     # code for 4 GHz and the kicked run
@@ -1203,7 +1203,7 @@ def measure_sources(base, corner, report):
         report(f"noise_{group}_1mhz_dbc_estimate", 10 * math.log10(noise / 2))
     report("noise_rail_mhz_per_ua", tuning["rail_hz_per_amp"] * 1e-12)
     report("noise_kdco_mhz_per_lsb", tuning["k_dco_hz_per_lsb"] / 1e6)
-    sources["cpu_minutes"] = (spice.children_cpu() - started) / 60
+    sources["cpu_minutes"] = (spice.thread_cpu() - started) / 60
     report("noise_sources_cpu_minutes", sources["cpu_minutes"])
     with open(Path(base) / "sources.json", "w") as handle:
         json.dump(sources, handle, indent=1)

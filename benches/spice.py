@@ -8,13 +8,18 @@ cells.sp (every leaf block). Under signoff both come from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST; outside it they are written here from the locked corners.
 """
 
+import fcntl
 import os
 import re
 import resource
 import subprocess
 import sys
+import tempfile
+import threading
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,12 +27,6 @@ LIMITS = ROOT / "signoff" / "quadclock.limits.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
-
-
-OP_FAILURE = "Transient op failed"
-WEAK_SHUNT = "rshunt=1e9"
-STRONG_SHUNT = "rshunt=1e8"
-FALLBACKS = []
 
 
 class SimulationError(RuntimeError):
@@ -55,73 +54,127 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+# CPU of the ngspice runs that each thread started, for the parts of a bench
+# that run side by side (children_cpu counts every thread's runs).
+_THREAD = threading.local()
+
+
+def thread_cpu():
+    """CPU seconds of the ngspice runs that this thread has finished."""
+    return getattr(_THREAD, "cpu", 0.0)
+
+
+def _add_thread_cpu(seconds):
+    _THREAD.cpu = thread_cpu() + seconds
+
+
 # ------------------------------------------------------------------------------
-# corners
+# ngspice slots
 # ------------------------------------------------------------------------------
-def corners():
-    with open(LIMITS, "rb") as handle:
-        table = tomllib.load(handle)
-    return {corner["name"]: corner for corner in table["corner"]}
+# signoff starts every bench at every corner side by side, and each bench may
+# run several decks at once. Every ngspice process takes one of as many slots
+# as the machine has cores, a lock file shared by every bench on the machine,
+# and waits for one to come free, so no more ngspice processes run than cores.
+#
+# A bench whose later runs are the longest (the loop bench's transistor run)
+# asks for its slots first: while one of its runs waits, it holds a shared
+# lock on the file 'first', and the other benches take no free slot. The
+# locks go with the process that holds them, so a killed bench leaves none.
+SLOTS = Path(tempfile.gettempdir()) / f"quadclock-ngspice-slots-{os.getuid()}"
+SLOT_POLL = 0.2
+WAITED = [0.0]
+FIRST = [False]
 
 
-def corner_from_environment():
-    """The corner that signoff sets, or QUADCLOCK_CORNER (default tt) outside it."""
-    name = os.environ.get("SIGNOFF_CORNER")
-    if not name:
-        return corners()[os.environ.get("QUADCLOCK_CORNER") or "tt"]
-    params = {}
-    for key in ("rscale", "cscale", "wscale", "sigma_vt1"):
-        value = os.environ.get("SIGNOFF_" + key.upper())
-        if value is None:
-            raise SimulationError(f"SIGNOFF_{key.upper()} is not set")
-        params[key] = float(value)
-    return {
-        "name": name,
-        "process": os.environ["SIGNOFF_PROCESS"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "temp": float(os.environ["SIGNOFF_TEMP"]),
-        "params": params,
-    }
+def slot_count():
+    return os.cpu_count() or 1
 
 
-def header_text(corner):
-    lines = [
-        f"* corner {corner['name']}",
-        f".include {PDK_ROOT / 'asap7' / 'models' / 'ngspice' / MODEL_FILES[corner['process']]}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-    ]
-    for key, value in corner["params"].items():
-        lines.append(f".param {key}={value}")
-    return "\n".join(lines) + "\n"
+def runs_first():
+    """This bench's ngspice runs take free slots before those of the other benches."""
+    FIRST[0] = True
 
 
-def cells_text(names=None):
-    files = sorted((ROOT / "cells").glob("*.sp"))
-    parts = []
-    for path in files:
-        if path.name == "core.sp":
+def _others_first():
+    """Whether a bench that runs first is waiting for a slot."""
+    with open(SLOTS / "first", "w") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        return False
+
+
+def _take_free_slot():
+    """A held lock on a free slot, or None."""
+    for index in range(slot_count()):
+        handle = open(SLOTS / f"slot{index}", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
             continue
-        if names is not None and path.stem not in names:
-            continue
-        parts.append(path.read_text())
-    return "\n".join(parts)
+        return handle
+    return None
+
+
+@contextmanager
+def slot():
+    """Hold one ngspice slot of the machine for the block's duration."""
+    SLOTS.mkdir(parents=True, exist_ok=True)
+    began = time.monotonic()
+    waiting = None
+    if FIRST[0]:
+        waiting = open(SLOTS / "first", "w")
+        fcntl.flock(waiting, fcntl.LOCK_SH)
+    try:
+        while True:
+            handle = None if (not FIRST[0] and _others_first()) else _take_free_slot()
+            if handle is not None:
+                break
+            time.sleep(SLOT_POLL)
+    finally:
+        if waiting is not None:
+            fcntl.flock(waiting, fcntl.LOCK_UN)
+            waiting.close()
+    WAITED[0] += time.monotonic() - began
+    try:
+        yield
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
 
 
 # ------------------------------------------------------------------------------
 # workers
 # ------------------------------------------------------------------------------
-# signoff starts every bench at every corner side by side and counts each as
-# one core, so a bench runs one ngspice at a time unless QUADCLOCK_WORKERS
-# gives it more outside signoff.
+# The one setting of a bench's workers: QUADCLOCK_WORKERS, by default the
+# machine's cores. Whatever the workers, the slots above hold every ngspice
+# process of every bench on the machine to the cores.
 def workers():
-    return max(1, min(int(os.environ.get("QUADCLOCK_WORKERS", "1")), os.cpu_count() or 1))
+    return max(1, min(int(os.environ.get("QUADCLOCK_WORKERS", str(slot_count()))), slot_count()))
 
 
 def parallel(function, items):
-    """Run function over items, one ngspice run a worker; any failure is raised."""
+    """Run function over items, one ngspice run a worker; any failure is raised.
+
+    The workers' ngspice CPU is added to the calling thread's.
+    """
+    def counted(item):
+        started = thread_cpu()
+        result = function(item)
+        return result, thread_cpu() - started
+
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        return list(pool.map(function, items))
+        done = list(pool.map(counted, items))
+    _add_thread_cpu(sum(seconds for _, seconds in done))
+    return [result for result, _ in done]
+
+
+def side_by_side(*functions):
+    """Run each function (no arguments) in its own worker and return their results in order."""
+    return parallel(lambda function: function(), list(functions))
 
 
 # ------------------------------------------------------------------------------
@@ -164,21 +217,17 @@ def run(folder, deck_text, name="deck", stop_ns=None):
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     # the log is written as the run goes, so a long run shows how far it got
-    with open(log, "w") as handle:
-        result = subprocess.run(
+    with slot(), open(log, "w") as handle:
+        process = subprocess.Popen(
             ["ngspice", "-b", deck.name],
             cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
             env={**os.environ, "OMP_NUM_THREADS": "1"},
         )
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    _add_thread_cpu(usage.ru_utime + usage.ru_stime)
     text = log.read_text(errors="replace")
-    if OP_FAILURE in text and STRONG_SHUNT not in deck_text and WEAK_SHUNT in deck_text:
-        # The ASAP7 models can return NaN in the operating point at -40 C; a
-        # 100 Mohm shunt on every node gets it to converge. It moves a buffer's
-        # self-bias by about 9 mV, so it is used only where the weaker one failed,
-        # and every such run is counted and reported.
-        FALLBACKS.append(str(deck))
-        return run(folder, deck_text.replace(WEAK_SHUNT, STRONG_SHUNT), name, stop_ns)
-    problem = judge_log(text, result.returncode, stop_ns)
+    problem = judge_log(text, process.returncode, stop_ns)
     if problem:
         raise SimulationError(f"{deck}: {problem}, see {log}")
     return text

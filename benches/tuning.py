@@ -177,11 +177,21 @@ def change_frequency(folder, corner, band, fine, header=None):
     return window_frequency(edges, START, stop)
 
 
-def band_table(base, corner, step):
-    """Every band at fine codes 0 and full scale, in one run."""
-    points = [(band, fine) for band in range(16) for fine in (0, decks.FINE_FULL_SCALE)]
-    windows = [table_window(band) for band, _ in points]
-    found = sweep(Path(base) / "bands", corner, points, step, SETTLE, windows)
+def band_table(base, corner, step, parts=1):
+    """Every band at fine codes 0 and full scale, in parts runs side by side.
+
+    A part is a run of consecutive bands; each starts the core afresh, so more
+    parts cost more CPU for a shorter wall time.
+    """
+    groups = [list(part) for part in np.array_split(np.arange(16), parts)]
+
+    def one(index):
+        points = [(int(band), fine) for band in groups[index] for fine in (0, decks.FINE_FULL_SCALE)]
+        windows = [table_window(band) for band, _ in points]
+        name = "bands" if parts == 1 else f"bands{index}"
+        return sweep(Path(base) / name, corner, points, step, SETTLE, windows)
+
+    found = [value for part in spice.parallel(one, list(range(parts))) for value in part]
     return [(found[2 * band], found[2 * band + 1]) for band in range(16)]
 
 
@@ -199,11 +209,18 @@ def quadratic_fit(codes, frequencies):
     return float(f0), float(k1), float(k2)
 
 
-def local_fit(base, corner, band, step, codes=LOCAL_CODES):
-    """Quadratic tuning curve of one band, a division cycle or more at each code."""
-    points = [(band, code) for code in codes]
-    found = sweep(Path(base) / f"local{band:02d}", corner, points, step, LOCAL_SETTLE,
-                  [LOCAL_WINDOW] * len(points), PRECISE_START)
+def local_fit(base, corner, band, step, codes=LOCAL_CODES, apart=False):
+    """Quadratic tuning curve of one band, a division cycle or more at each code.
+
+    apart: each code in its own run, side by side, for a shorter wall time at
+    more CPU (each run waits PRECISE_START for the buffers' self-bias).
+    """
+    folder = Path(base) / f"local{band:02d}"
+    if apart:
+        found = spice.parallel(lambda code: core_frequency(folder / f"code{int(code):04d}", corner, band, code, step),
+                               list(codes))
+    else:
+        points = [(band, code) for code in codes]
+        found = sweep(folder, corner, points, step, LOCAL_SETTLE, [LOCAL_WINDOW] * len(points), PRECISE_START)
     f0, k1, k2 = quadratic_fit(codes, found)
     return {"band": band, "f0": f0, "k1": k1, "k2": k2}
-

@@ -2,6 +2,7 @@
 # test_spice.py: judging a finished ngspice run
 # ------------------------------------------------------------------------------
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -46,3 +47,43 @@ def test_values_take_the_last_of_each_name():
 def test_mid_run_abort_fails_and_is_named():
     text = ABORT_AT.format(time="1.2153e-08") + "reached_ns = 12.153\n" + EPILOGUE
     assert "doAnalyses: TRAN:" in spice.judge_log(text, 1, 50)
+
+
+# ------------------------------------------------------------------------------
+# ngspice slots
+# ------------------------------------------------------------------------------
+def test_slots_hold_runs_to_the_count(tmp_path, monkeypatch):
+    import threading
+    monkeypatch.setattr(spice, "SLOTS", tmp_path)
+    monkeypatch.setattr(spice, "slot_count", lambda: 2)
+    monkeypatch.setattr(spice, "SLOT_POLL", 0.01)
+    release = threading.Event()
+    inside = []
+
+    def hold():
+        with spice.slot():
+            inside.append(1)
+            release.wait(5)
+
+    holders = [threading.Thread(target=hold) for _ in range(3)]
+    for holder in holders:
+        holder.start()
+    deadline = time.monotonic() + 5
+    while len(inside) < 2 and time.monotonic() < deadline:
+        time.sleep(0.01)
+    time.sleep(0.1)
+    assert len(inside) == 2
+    release.set()
+    for holder in holders:
+        holder.join(5)
+    assert len(inside) == 3
+
+
+def test_a_waiting_first_bench_keeps_free_slots_from_the_others(tmp_path, monkeypatch):
+    import fcntl
+    monkeypatch.setattr(spice, "SLOTS", tmp_path)
+    monkeypatch.setattr(spice, "slot_count", lambda: 1)
+    with open(tmp_path / "first", "w") as waiting:
+        fcntl.flock(waiting, fcntl.LOCK_SH)
+        assert spice._others_first()
+    assert not spice._others_first()

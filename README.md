@@ -221,8 +221,10 @@ the specification and judges each figure. Only a last line of SIGNOFF PASS is si
 OPEN means that everything failing is listed in signoff/pending, and the revision is not signed
 off.
 
-The make targets are listed below. Outside signoff, WORKERS (default 4) sets how many ngspice runs
-a bench may start at once; under signoff every bench runs one at a time.
+The make targets are listed below. WORKERS (by default the number of cores, as under signoff) sets
+how many ngspice runs a bench may start at once. Whatever the workers, every ngspice process of
+every bench on the machine first takes one of as many lock-file slots as there are cores, so the
+benches that signoff starts side by side never run more ngspice processes than cores.
 
 | command | what it does |
 |---|---|
