@@ -8,6 +8,7 @@
     bench.py loop         fits, model runs, ten transistor cycles and a step against the model
     bench.py loop-full    the whole loop on transistors from preset codes (long)
     bench.py loop-step    a plain frequency step on transistors and in the model (long)
+    bench.py loop-settle  the loop bench with 26 cycles after the phase step, to settling (long)
 
 Each figure is printed as 'name = number'; a bench that cannot measure a figure
 says why and exits non-zero.
@@ -72,14 +73,17 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
-def run_loop():
+def run_loop(name="loop", cycles=loop.RESPONSE_CYCLES):
+    """The loop bench; cycles is the record kept after the phase step."""
     corner = spice.corner_from_environment()
     report = reporter()
     # Its transistor run is the longest run of the sign-off, so its fits take
     # free ngspice slots before the other benches' runs do.
     spice.runs_first()
-    bench = loop.LoopBench(work_folder("loop"), corner, report)
-    note(f"loop bench at {corner['name']}, transistor runs with a {bench.step} largest step")
+    bench = loop.LoopBench(work_folder(name), corner, report)
+    bench.response_cycles = cycles
+    note(f"loop bench at {corner['name']}, transistor runs with a {bench.step} largest step, "
+         f"{cycles} cycles after the phase step")
     failures = []
 
     started = cpu_minutes()
@@ -129,10 +133,14 @@ def run_loop():
             report("transistor_settle_ns", transistor["settle"] * 1e9)
     except measure.MeasurementError as error:
         failures.append(f"transistor step: {error}")
-    if planned and run.stepped_cycle is not None:
+    if planned and run.stepped_cycle is not None and transistor is not None:
         started = cpu_minutes()
         try:
-            model = bench.model_response(run)
+            offset = bench.ring_offset(run, transistor)
+            report("ring_offset_ppm", offset * 1e6)
+            note("ring_offset_ppm: the transistor ring's frequency error against the model's fit, fitted on the "
+                 f"model over the {loop.BEFORE_STEP} cycles before the step; the model's step run takes it")
+            model = bench.model_response(run, offset=offset)
             report("model_peak_ps", model["peak"] * 1e12)
             report("model_left_pct", model["left_pct"])
             if model["settle"] is None:
@@ -143,7 +151,7 @@ def run_loop():
             failures.append(f"model step: {error}")
         report("compare_cpu_minutes", cpu_minutes() - started)
     note("transistor_*, model_* of the step: ring phase against the reference after the phase step, "
-         f"transistors and model from the same state, script and reference, {loop.RESPONSE_CYCLES} cycles "
+         f"transistors and model from the same state, script and reference, {bench.response_cycles} cycles "
          "after the step; *_left_pct is the share of the step left at the end of the record; "
          f"model_plan_settle_ns: the model alone, {loop.PLAN_CYCLES} cycles after the same step")
     if transistor and model:
@@ -197,7 +205,8 @@ def run_loop_step():
     return []
 
 
-BENCHES = {"osc": run_osc, "loop": run_loop, "loop-full": run_loop_full, "loop-step": run_loop_step}
+BENCHES = {"osc": run_osc, "loop": run_loop, "loop-full": run_loop_full, "loop-step": run_loop_step,
+           "loop-settle": lambda: run_loop("loop-settle", loop.SETTLE_RECORD_CYCLES)}
 BENCHES["model"] = lambda: __import__("model_bench").run_bench()
 
 

@@ -63,6 +63,14 @@ STEP_SCALES = (-0.8, 0.8)
 # over an hour a corner in all, so the model's plan runs alone go on until
 # settled.
 RESPONSE_CYCLES = 3
+# The long variant (make loop-settle) keeps 26 cycles, enough for both runs
+# to settle to SETTLE_SHARE of the step.
+SETTLE_RECORD_CYCLES = 26
+# The transistor ring runs a little off the frequency that the model's fit
+# gives for the same code, and the loop is still taking that up when the
+# step comes. The model is given the ring's error, fitted over the cycles
+# before the step from its response to this trial error.
+OFFSET_PROBE = 2e-4
 PLAN_CYCLES = 40
 BEFORE_STEP = 6
 SETTLE_SHARE = 0.3
@@ -370,6 +378,28 @@ def disagreement_pct(model, transistors):
     return 100.0 * abs(model - transistors) / transistors
 
 
+def offset_fit(transistor, model, probed, probe):
+    """Relative frequency error that takes the model's deviation onto the transistor run's.
+
+    transistor, model: the phase deviations of the two runs over the same
+    cycles, the model with no error; probed: the model's with the trial error
+    probe. The deviation moves nearly in proportion to a small error, so the
+    error is the least-squares scale of (probed - model) / probe that fits
+    transistor - model.
+    """
+    transistor, model, probed = (np.asarray(values, dtype=float) for values in (transistor, model, probed))
+    if not transistor.size == model.size == probed.size or transistor.size < 2:
+        raise measure.MeasurementError("deviations of different lengths, or fewer than two")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model)) and np.all(np.isfinite(probed))):
+        raise measure.MeasurementError("a deviation that is not a number")
+    if not np.isfinite(probe) or probe == 0:
+        raise measure.MeasurementError("the trial error must be a nonzero number")
+    gain = (probed - model) / probe
+    if float(np.dot(gain, gain)) <= 0:
+        raise measure.MeasurementError("the trial error did not move the model's deviation")
+    return float(np.dot(gain, transistor - model) / np.dot(gain, gain))
+
+
 def ring_phase(clock_edges, moments):
     """Ring cycles counted at each moment, from rising clock edges, interpolated."""
     clock_edges = np.asarray(clock_edges, dtype=float)
@@ -671,6 +701,7 @@ class LoopBench:
         self.ratio_step = 0.0
         self.applied = None
         self.releases = []
+        self.response_cycles = RESPONSE_CYCLES
 
     @staticmethod
     def kdco_at(local, code):
@@ -785,12 +816,17 @@ class LoopBench:
         self.shift = best[0]
         return best
 
-    def model_step(self, name, first_offset, shift, step_cycle, applied, cycles=RESPONSE_CYCLES):
-        """The model on the step script, with its settling time and peak phase deviation."""
+    def model_step(self, name, first_offset, shift, step_cycle, applied, cycles=RESPONSE_CYCLES, offset=0.0):
+        """The model on the step script, with its settling time and peak phase deviation.
+
+        offset: a relative frequency error of the model's ring, from the start.
+        """
         stop = REF_START + (step_cycle + cycles + 2) * REF_PERIOD
         steps = [(step_cycle, shift)] if shift else []
         reference = {"first_offset": first_offset, "phase_steps": steps}
-        result = self.loop_model.run(name, self.step_script(), stop, reference=reference, ring_preset=True)
+        drift = [(0.0, offset)] if offset else None
+        result = self.loop_model.run(name, self.step_script(), stop, reference=reference, drift=drift,
+                                     ring_preset=True)
         placed, edges, _ = running(result)
         if placed != self.placed:
             raise measure.MeasurementError(f"the model placed edge {placed}, not {self.placed} as when aimed")
@@ -852,7 +888,7 @@ class LoopBench:
         script = self.step_script() if script is None else script
         first_offset = self.first_offset if first_offset is None else first_offset
         shift = self.shift if shift is None else shift
-        cycles = STEP_AFTER_PLACED + RESPONSE_CYCLES if cycles is None else cycles
+        cycles = STEP_AFTER_PLACED + self.response_cycles if cycles is None else cycles
         (folder / "host_script.txt").write_text("\n".join(script) + "\n")
         fraction = ratio_words(TARGET_RATIO + self.ratio_step)[1] if self.ratio_step else -1
         parameters = {"SETUP_HALF_FS": odd_femtoseconds(SETUP_HALF), "LINK_HALF_FS": odd_femtoseconds(LINK_HALF),
@@ -901,18 +937,33 @@ class LoopBench:
         edges = run.reference[:indices.size]
         return self.response(indices, edges, phases, run.stepped_cycle, shift, self.applied, "transistor")
 
-    def model_response(self, run, shift=None, cycles=RESPONSE_CYCLES):
+    def model_response(self, run, shift=None, cycles=None, offset=0.0, name="compare"):
         """The model on the same state, script and reference as the transistor run.
 
         Cycles are counted from the placed edge, because the transistor run's
-        reference runs faster before it.
+        reference runs faster before it. offset: the model ring's relative
+        frequency error.
         """
         shift = self.shift if shift is None else shift
+        cycles = self.response_cycles if cycles is None else cycles
         if run.stepped_cycle is None:
             raise measure.MeasurementError("the transistor run never took the step")
         step_cycle = self.placed + run.stepped_cycle - run.placed_cycle
         applied = None if self.applied is None else self.placed + self.applied - run.placed_cycle
-        return self.model_step("compare", run.first_offset, shift, step_cycle, applied, cycles)
+        return self.model_step(name, run.first_offset, shift, step_cycle, applied, cycles, offset)
+
+    def ring_offset(self, run, transistor):
+        """The transistor ring's relative frequency error against the model, from the cycles before the step.
+
+        The model runs the transistor run's state, script and reference with
+        no error and with OFFSET_PROBE, and offset_fit takes its deviation over
+        the BEFORE_STEP cycles before the step onto the transistor run's.
+        """
+        plain = self.model_response(run, cycles=1, name="offset_none")
+        probed = self.model_response(run, cycles=1, offset=OFFSET_PROBE, name="offset_probe")
+        before = slice(0, BEFORE_STEP)
+        return offset_fit(transistor["deviation"][before], plain["deviation"][before],
+                          probed["deviation"][before], OFFSET_PROBE)
 
     def plain_step(self):
         """A frequency write alone from the settled state, on transistors and in the model."""

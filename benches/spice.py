@@ -147,6 +147,59 @@ def slot():
 
 
 # ------------------------------------------------------------------------------
+# corners
+# ------------------------------------------------------------------------------
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner_from_environment():
+    """The corner that signoff sets, or QUADCLOCK_CORNER (default tt) outside it."""
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        return corners()[os.environ.get("QUADCLOCK_CORNER") or "tt"]
+    params = {}
+    for key in ("rscale", "cscale", "wscale", "sigma_vt1"):
+        value = os.environ.get("SIGNOFF_" + key.upper())
+        if value is None:
+            raise SimulationError(f"SIGNOFF_{key.upper()} is not set")
+        params[key] = float(value)
+    return {
+        "name": name,
+        "process": os.environ["SIGNOFF_PROCESS"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "params": params,
+    }
+
+
+def header_text(corner):
+    lines = [
+        f"* corner {corner['name']}",
+        f".include {PDK_ROOT / 'asap7' / 'models' / 'ngspice' / MODEL_FILES[corner['process']]}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    for key, value in corner["params"].items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def cells_text(names=None):
+    files = sorted((ROOT / "cells").glob("*.sp"))
+    parts = []
+    for path in files:
+        if path.name == "core.sp":
+            continue
+        if names is not None and path.stem not in names:
+            continue
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+# ------------------------------------------------------------------------------
 # workers
 # ------------------------------------------------------------------------------
 # The one setting of a bench's workers: QUADCLOCK_WORKERS, by default the

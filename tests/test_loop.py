@@ -425,11 +425,13 @@ def test_model_takes_the_step_counted_from_its_own_placed_edge(tmp_path):
     bench = bench_at(tmp_path)
     bench.placed, bench.shift = 30, 20e-12
     taken = {}
-    bench.model_step = lambda name, offset, shift, step_cycle, applied, cycles: taken.update(
-        step=step_cycle, applied=applied, cycles=cycles)
+    bench.model_step = lambda name, offset, shift, step_cycle, applied, cycles, drift=0.0: taken.update(
+        step=step_cycle, applied=applied, cycles=cycles, drift=drift)
     run = synthetic_run()
     bench.model_response(run)
-    assert taken == {"step": 30 + 40 - 28, "applied": None, "cycles": loop.RESPONSE_CYCLES}
+    assert taken == {"step": 30 + 40 - 28, "applied": None, "cycles": loop.RESPONSE_CYCLES, "drift": 0.0}
+    bench.model_response(run, offset=1e-4)
+    assert taken["drift"] == 1e-4
     bench.applied = 45
     bench.model_response(run)
     assert taken["applied"] == 30 + 45 - 28
@@ -447,3 +449,35 @@ def test_first_count_covers_the_logic_delay():
         loop.first_count(-1)
     with pytest.raises(MeasurementError):
         loop.first_count(6.5)
+
+
+# ------------------------------------------------------------------------------
+# the ring's frequency error fitted on the model
+# ------------------------------------------------------------------------------
+def test_offset_fit_known_answer():
+    cycles = np.arange(6, dtype=float)
+    model = 0.1e-12 * np.sin(cycles)
+    gain = 1e-12 * (cycles - cycles.mean()) / 2e-4
+    probed = model + 2e-4 * gain
+    transistor = model + 1.3e-4 * gain
+    assert loop.offset_fit(transistor, model, probed, 2e-4) == pytest.approx(1.3e-4)
+
+
+def test_offset_fit_negative_error():
+    cycles = np.arange(6, dtype=float)
+    model = np.zeros(6)
+    probed = 1e-12 * cycles
+    transistor = -0.5e-12 * cycles
+    assert loop.offset_fit(transistor, model, probed, 2e-4) == pytest.approx(-1e-4)
+
+
+@pytest.mark.parametrize("transistor, model, probed, probe", [
+    ([0.0, 1.0], [0.0, 0.0, 0.0], [0.0, 1.0], 2e-4),
+    ([0.0, float("nan")], [0.0, 0.0], [0.0, 1.0], 2e-4),
+    ([0.0, 1.0], [0.0, 0.0], [0.0, 0.0], 2e-4),
+    ([0.0, 1.0], [0.0, 0.0], [0.0, 1.0], 0.0),
+    ([1.0], [0.0], [1.0], 2e-4),
+])
+def test_offset_fit_refuses_garbled_input(transistor, model, probed, probe):
+    with pytest.raises(MeasurementError):
+        loop.offset_fit(transistor, model, probed, probe)

@@ -87,3 +87,7 @@ def test_a_waiting_first_bench_keeps_free_slots_from_the_others(tmp_path, monkey
         fcntl.flock(waiting, fcntl.LOCK_SH)
         assert spice._others_first()
     assert not spice._others_first()
+
+
+def test_the_locked_corners_are_read():
+    assert set(spice.corners()) >= {"tt", "ss", "ff"}

@@ -97,18 +97,22 @@ run or not printed, and the reason stands in signoff/pending.
 
 The loop bench fits the whole core netlist at its own corner and step (a table of all 16 bands at
 both ends of the fine range, a quadratic over three fine codes of the band that holds 4.075 GHz,
-and the block figures of the model bench), then runs the model from 0.1 % frequency and 0.3
-period phase error until it settles (lock_ns and hold_ps). The settled state (band, fine code with
-its fraction, gear, NORM, accumulator phase and error) is read back through the registers and
-loaded into the transistor run before the TRACK command. In the transistor run every analog block
-is on transistors and the logic and host run through d_cosim. The bench's Verilog places the
-reference a set offset after the first interpolator edge that follows the divider's last
-release, and the offset is aimed on the model so that its first compared difference equals the
-settled one. Ten reference cycles are then compared (count, sign and the largest quantizer input
-difference), and a reference phase step of about 19.6 ps follows at once. The model runs the same
-script from the same state with the same reference, and the peaks of the two responses are
-compared. The largest step is 4 ps at tt and ss and 2.9 ps at ff (note "Largest time step of the
-transistor runs"), and no deck is rerun.
+and the block figures of the model bench, the parts side by side), then runs the model from 0.1 %
+frequency and 0.3 period phase error until it settles (lock_ns and hold_ps). The settled state
+(band, fine code with its fraction, gear, NORM, accumulator phase and error) is read back through
+the registers and loaded into the transistor run before the TRACK command. In the transistor run
+every analog block is on transistors and the logic and host run through d_cosim. The bench's
+Verilog places the reference a set offset after the first interpolator edge that follows the
+divider's last release, and the offset is aimed on the model so that its first compared
+difference equals the settled one. Ten reference cycles are then compared (count, sign and the
+largest quantizer input difference), and a reference phase step of about 19.6 ps follows at once;
+the run keeps three cycles after it. The model runs the same script from the same state with the
+same reference. The transistor ring runs a little off the frequency that the model's fit gives for
+the same code, so the model's ring is given a constant frequency error fitted over the six cycles
+before the step (ring_offset_ppm: the model is run with no error and with 200 ppm, and the error
+is the least-squares scale that takes its deviation onto the transistor run's), and the peaks of
+the two responses are compared. The largest step is 4 ps at tt and ss and 2.9 ps at ff (note
+"Largest time step of the transistor runs"), and no deck is rerun.
 
 The transistor loop settles more slowly than the model after the step. In the development runs of
 the loop bench with 26 cycles after the step, 45 % (tt) and 63 % (ss) of the step was left at the

@@ -51,3 +51,25 @@ The bench meets its budget only with a response window too short to measure sett
 the step. Either the budget or the measure of agreement must change. Settling to a larger share
 of the step, a wider loop bandwidth, or a cheaper transistor deck (a lower cost per nanosecond)
 would each bring the run within budget, and none is made here.
+
+## 5. Later changes: fits side by side, the loop bench first, three cycles after the step
+
+The next revision cut the bench's wall time without cutting what it measures:
+
+- The band table runs in four parts side by side (four bands each), the three codes of the local
+  fit in three runs side by side, and the block fits beside them (the retimer first, then the
+  other five blocks side by side). Each core run solves its own operating point (about a minute
+  of CPU at ff), so the parts cost more CPU than one run, for a shorter wall time.
+- Every ngspice process of every bench takes one of as many slots as there are cores
+  (benches/spice.py), and the loop bench's runs take free slots before the other benches' runs,
+  because its transistor run is the longest run of the sign-off.
+- The transistor run keeps three cycles after the phase step instead of six: the peak comes at
+  the step itself (19.57 ps against a 19.63 ps step at ff in the CI run on commit e0dbc22).
+
+A run of the loop bench at ff with the band table in four parts, the local fit's codes side by
+side and the block fits still one after the other (`QUADCLOCK_CORNER=ff python3 benches/bench.py
+loop`, beside the model bench at ff and the plain frequency step at tt) took 45.1 minutes: 12.3
+minutes of fits and 33.0 minutes of CPU for the transistor run of about 89 ns at the 2.9 ps step
+(22 s of CPU per simulated ns with two or three other runs on the machine). The transistor
+run sets the floor of the bench at ff: its first 29 ns are the register writes and the logic's
+handover to the divider's clock (releases at 5.5 and 29.2 ns), which the logic's sequence fixes.
