@@ -52,6 +52,8 @@ def work_folder(bench):
 def run_osc():
     corner = spice.corner_from_environment()
     report = reporter()
+    # its end lets the jobs that signoff queues start (see spice.LEVELS)
+    spice.runs_first("osc")
     note(f"osc bench at {corner['name']}: transistors (schematic with wire-load estimates)")
 
     # the specification states power at the typical corner only
@@ -77,9 +79,8 @@ def run_loop(name="loop", cycles=loop.RESPONSE_CYCLES):
     """The loop bench; cycles is the record kept after the phase step."""
     corner = spice.corner_from_environment()
     report = reporter()
-    # Its transistor run is the longest run of the sign-off, so its fits take
-    # free ngspice slots before the other benches' runs do.
-    spice.runs_first()
+    # its transistor run is the longest of the sign-off (see spice.LEVELS)
+    spice.runs_first("loop", corner["name"])
     bench = loop.LoopBench(work_folder(name), corner, report)
     bench.response_cycles = cycles
     note(f"loop bench at {corner['name']}, transistor runs with a {bench.step} largest step, "

@@ -71,39 +71,47 @@ def _add_thread_cpu(seconds):
 # ------------------------------------------------------------------------------
 # ngspice slots
 # ------------------------------------------------------------------------------
-# signoff starts every bench at every corner side by side, and each bench may
-# run several decks at once. Every ngspice process takes one of as many slots
+# signoff runs the benches side by side, and each bench may run several
+# decks at once. Every ngspice process takes one of as many slots
 # as the machine has cores, a lock file shared by every bench on the machine,
 # and waits for one to come free, so no more ngspice processes run than cores.
 #
-# A bench whose later runs are the longest (the loop bench's transistor run)
-# asks for its slots first: while one of its runs waits, it holds a shared
-# lock on the file 'first', and the other benches take no free slot. The
-# locks go with the process that holds them, so a killed bench leaves none.
+# signoff runs at most as many bench jobs as cores, in the order of the
+# specification's rows: the osc bench at three corners, the model bench at
+# three, the loop bench at tt and ss, and only then the loop bench at ff,
+# whose transistor run (at the 2.9 ps step of ff) is the longest of the
+# sign-off. So the osc bench's runs take free slots first, because its end
+# lets the queued jobs start; then the loop bench's at ff, then the loop
+# bench's at the other corners, then the others. While a run of a bench with
+# a higher level waits, it holds a shared lock on the file 'levelN', and a
+# bench of a lower level takes no free slot. Locks go with the process that
+# holds them, so a killed bench leaves none.
 SLOTS = Path(tempfile.gettempdir()) / f"quadclock-ngspice-slots-{os.getuid()}"
 SLOT_POLL = 0.2
 WAITED = [0.0]
-FIRST = [False]
+LEVEL = [0]
+LEVELS = {"osc": 3, "loop-ff": 2, "loop": 1}
 
 
 def slot_count():
     return os.cpu_count() or 1
 
 
-def runs_first():
-    """This bench's ngspice runs take free slots before those of the other benches."""
-    FIRST[0] = True
+def runs_first(bench, corner=None):
+    """This process's ngspice runs take free slots at the level of the bench (at the corner) named."""
+    LEVEL[0] = LEVELS.get(f"{bench}-{corner}", LEVELS.get(bench, 0))
 
 
-def _others_first():
-    """Whether a bench that runs first is waiting for a slot."""
-    with open(SLOTS / "first", "w") as handle:
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            return True
-        fcntl.flock(handle, fcntl.LOCK_UN)
-        return False
+def _higher_waiting(level):
+    """Whether a run of a bench with a higher level is waiting for a slot."""
+    for above in range(level + 1, max(LEVELS.values()) + 1):
+        with open(SLOTS / f"level{above}", "w") as handle:
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                return True
+            fcntl.flock(handle, fcntl.LOCK_UN)
+    return False
 
 
 def _take_free_slot():
@@ -124,13 +132,14 @@ def slot():
     """Hold one ngspice slot of the machine for the block's duration."""
     SLOTS.mkdir(parents=True, exist_ok=True)
     began = time.monotonic()
+    level = LEVEL[0]
     waiting = None
-    if FIRST[0]:
-        waiting = open(SLOTS / "first", "w")
+    if level:
+        waiting = open(SLOTS / f"level{level}", "w")
         fcntl.flock(waiting, fcntl.LOCK_SH)
     try:
         while True:
-            handle = None if (not FIRST[0] and _others_first()) else _take_free_slot()
+            handle = None if _higher_waiting(level) else _take_free_slot()
             if handle is not None:
                 break
             time.sleep(SLOT_POLL)

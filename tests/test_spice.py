@@ -79,14 +79,27 @@ def test_slots_hold_runs_to_the_count(tmp_path, monkeypatch):
     assert len(inside) == 3
 
 
-def test_a_waiting_first_bench_keeps_free_slots_from_the_others(tmp_path, monkeypatch):
+def test_a_waiting_bench_of_a_higher_level_keeps_free_slots_from_the_lower(tmp_path, monkeypatch):
     import fcntl
     monkeypatch.setattr(spice, "SLOTS", tmp_path)
-    monkeypatch.setattr(spice, "slot_count", lambda: 1)
-    with open(tmp_path / "first", "w") as waiting:
+    with open(tmp_path / f"level{spice.LEVELS['loop']}", "w") as waiting:
         fcntl.flock(waiting, fcntl.LOCK_SH)
-        assert spice._others_first()
-    assert not spice._others_first()
+        assert spice._higher_waiting(0)
+        assert not spice._higher_waiting(spice.LEVELS["loop"])
+        assert not spice._higher_waiting(spice.LEVELS["osc"])
+    assert not spice._higher_waiting(0)
+
+
+def test_the_loop_bench_at_ff_runs_before_the_loop_bench_elsewhere(monkeypatch):
+    monkeypatch.setattr(spice, "LEVEL", [0])
+    spice.runs_first("loop", "ff")
+    at_ff = spice.LEVEL[0]
+    spice.runs_first("loop", "tt")
+    assert at_ff > spice.LEVEL[0] > 0
+    spice.runs_first("osc", "ff")
+    assert spice.LEVEL[0] > at_ff
+    spice.runs_first("model", "tt")
+    assert spice.LEVEL[0] == 0
 
 
 def test_the_locked_corners_are_read():

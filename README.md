@@ -117,10 +117,14 @@ the two responses are compared. The largest step is 4 ps at tt and ss and 2.9 ps
 The transistor loop settles more slowly than the model after the step. In the development runs of
 the loop bench with 26 cycles after the step, 45 % (tt) and 63 % (ss) of the step was left at the
 end of the record, where the model settled to 30 % in 89 and 76 ns. At ff both settled, in 78.1
-and 79.5 ns (1.7 % apart). The transistor ring runs 0.01 to 0.02 % off the model's settled fine
-code, and the model reproduces the ss response when it is given that offset (note "Transistor
-loop slower than the model after a phase step"). A settled record costs over an hour a corner, so
-the CI run keeps six cycles after the step, enough for the peak, and agree_settling stays open.
+and 79.5 ns (1.7 % apart). The transistor ring runs off the frequency that the model's fit gives
+for the same code, and the loop is still taking that error up when the step comes. A second
+attempt gave the model the ring's error fitted before the step (`make loop-settle CORNER=ss`,
+652 ppm): the peaks then agreed within 0.9 %, but neither run settled to 30 % of the step within
+26 cycles (104.5 % and 119.6 % left), so settling cannot be judged from this start (note
+"Transistor loop slower than the model after a phase step"). A settled record costs about an hour
+a corner, so the CI run keeps three cycles after the step, enough for the peak, and agree_settling
+stays open.
 
 The plain frequency step (`make loop-step`) was started once at tt. Its fits took about 13
 minutes, and its transistor run reached 217 ns of about 1035 ns before it was stopped to free the

@@ -52,10 +52,36 @@ At ff the transistor run was at rest before the step (its deviation within 0.5 p
 cycles before it), and the two runs agreed: settling in 78.1 ns on transistors and 79.5 ns in the
 model (1.7 %), peaks of 19.57 and 19.61 ps (loop bench at ff, 2.9 ps largest step).
 
-## 3. Next steps
+## 3. Second attempt: the model given the ring's measured error
+
+The loop bench now fits the transistor ring's constant frequency error on the model: the model
+runs the transistor run's state, script and reference with no error and with 200 ppm, and the
+error is the least-squares scale that takes its phase deviation over the six cycles before the
+step onto the transistor run's (benches/loop.py, offset_fit). The model's comparison run takes that
+error from its start.
+
+Run: `make loop-settle CORNER=ss` (the loop bench with 26 cycles after the step; transistors at a
+4 ps largest step; 51.7 minutes, 45.1 of them the transistor run's CPU), and the loop bench at tt
+with three cycles after the step (27.5 minutes).
+
+| corner | fitted error | peak, transistors | peak, model | peak error | left after 26 cycles, transistors | model |
+|---|---|---|---|---|---|---|
+| tt (3 cycles) | 395 ppm | 24.47 ps | 25.61 ps | 4.7 % | | |
+| ss | 652 ppm | 26.42 ps | 26.67 ps | 0.9 % | 104.5 % | 119.6 % |
+
+The fitted error is two to four times the one estimated before (section 2), and with it the model
+follows the transistor run: over the six cycles before the step both rise by about 7 ps (1.4 ps a
+cycle at ss), the peaks agree within 1 %, and 26 cycles after the step the two deviations are 20.5
+and 23.5 ps. Neither run settles to 30 % of the step: the loop is still taking up the ring's
+error of 0.065 % when the step comes, and the deviation that settling is judged against still
+ramps. So agree_settling cannot be judged from this start either; attempt 2 of the row, not met.
+
+## 4. Next steps
 
 The comparison needs both runs to start from rest at their own frequency. Either the model is
 given the transistor ring's frequency error through its drift input, estimated from the ten
 compared cycles, or the transistor run starts from a state settled on transistors. A settling
 time that moves by a fifth with the start also calls for the comparison to average over more
-than one step. None of these was run in this revision.
+than one step. The second attempt above gave the model the ring's error; what stays is to start
+both runs from rest, that is from a state settled on transistors, or to judge the step against a
+second run without it from the same state, which doubles the transistor run.
