@@ -211,11 +211,14 @@ table below gives each finding and what covers it in this revision.
      - A plain frequency step settles only after about 0.85 µs, 140 minutes a corner on
        transistors.
      - The agreement rows cannot be shown in CI by a plain step.
-     - After its ten cycles the transistor run takes a frequency write with a reference phase
-       step chosen on the model's loop, and the model runs the same step from the same state.
-       The plain step runs as `make loop-step`.
-     - loop.settle_error_pct and loop.peak_error_pct at every corner, and the README's record of
-       `make loop-step`. Note "Step that compares the model with the transistor loop".
+     - After its ten cycles the transistor run takes a reference phase step chosen on the
+       model's loop, and the model runs the same step from the same state, its ring given the
+       transistor ring's frequency error fitted before the step. The plain step runs as
+       `make loop-step`, and the step with 26 cycles after it as `make loop-settle`.
+     - loop.peak_error_pct at every corner in CI. loop.settle_error_pct is open in
+       signoff/pending (agree_settling, two attempts, note "Transistor loop slower than the
+       model after a phase step"), and `make loop-step` is not yet recorded (loop_step_runs).
+       Note "Step that compares the model with the transistor loop".
    * - L7
      - Gain trim read K_DCO as half at high gain, because the gear widened during the trim.
      - Bandwidth and peaking at ff.

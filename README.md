@@ -254,15 +254,9 @@ and Python 3 with NumPy (pytest for the tests, Matplotlib for the plots).
 Every row of the specification not yet met, and every part not yet built, is listed with its
 reason in signoff/pending, which CI prints.
 
-- agree_settling: the transistor loop settles more slowly than the model after the same phase
-  step at tt and ss, because the model is not yet started at the ring's measured frequency.
-- signoff starts every bench at every corner at once, so CI ran nine ngspice processes on eight
-  cores for its first nine minutes.
-- CI takes more than its hour: the loop bench takes 38 to 51 minutes a corner, and the model
-  bench reruns after it as the planted circuit fault.
-- The planted circuit fault (three times the fins of every fine-DAC source) moves cold_start at
-  tt, but the bias fit of the model bench stops at ff under it, so signoff does not yet count it
-  as caught. The same fit needs the 100 MΩ shunt rerun for its operating point at ss and ff.
+- agree_settling: the transistor loop is still taking up its ring's frequency error when the
+  phase step comes, so its settling cannot be judged against the model's; two attempts are
+  recorded, and CI keeps only three cycles after the step.
 - The ring drifts 391 MHz from -40 to 125 °C at a fixed code, past the fine range left after a
   band search (review findings L4 and L5), and the doubled wire loads and the corner crossings
   have not been run.

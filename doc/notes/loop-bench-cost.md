@@ -61,8 +61,14 @@ The next revision cut the bench's wall time without cutting what it measures:
   other five blocks side by side). Each core run solves its own operating point (about a minute
   of CPU at ff), so the parts cost more CPU than one run, for a shorter wall time.
 - Every ngspice process of every bench takes one of as many slots as there are cores
-  (benches/spice.py), and the loop bench's runs take free slots before the other benches' runs,
-  because its transistor run is the longest run of the sign-off.
+  (benches/spice.py). signoff runs at most eight bench jobs at once in the order of the
+  specification's rows, so the loop bench at ff, whose transistor run is the longest, is queued
+  behind the osc, model and loop benches at the other corners. Its runs take free slots first,
+  then the osc bench's (whose end lets it start), then the loop bench's at tt and ss, then the
+  model bench's. In a CI run with the osc bench first and the loop bench at ff second, the loop
+  bench at ff was queued 4 minutes and its fits took 11 minutes behind the osc benches' runs.
+- The whole core's operating point is solved without gmin stepping at tt and ff (18 and 22 s of
+  CPU against 25 and 60 s); at ss it fails that way, so ss keeps it.
 - The transistor run keeps three cycles after the phase step instead of six: the peak comes at
   the step itself (19.57 ps against a 19.63 ps step at ff in the CI run on commit e0dbc22).
 
