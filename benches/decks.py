@@ -278,20 +278,3 @@ Cx0 x0 0 2f
 {spice.control(f"wrdata waves.txt v(out0) v(divout) {currents}")}
 .end
 """
-
-
-# ------------------------------------------------------------------------------
-# operating point of the whole core
-# ------------------------------------------------------------------------------
-# The core's operating point converges without gmin stepping at tt and ff, in
-# 18 and 22 s of CPU against 25 and 60 s with it (loop and model decks of the
-# CI run on commit a814e17, the planted DAC fault among them); at ss it fails
-# without (trouble at the bias cell's en_b), so ss and every other corner keep
-# ngspice's default.
-NO_GMIN_STEPPING = ("tt", "ff")
-
-
-def op_options(corner):
-    """Operating-point options of the whole core's decks at this corner."""
-    return "gminsteps=0" if corner["name"] in NO_GMIN_STEPPING else ""
-

@@ -33,8 +33,8 @@ STEP = "4p"
 
 # fine codes of the local fit around the band table's estimate of the target
 LOCAL_OFFSETS = (-160, 0, 160)
-# the band table in eight runs side by side, each of two bands
-BAND_PARTS = 8
+# the band table in four runs side by side, each of four bands
+BAND_PARTS = 4
 
 # settling run of the model
 FREQUENCY_ERROR = 1.0e-3
@@ -205,7 +205,7 @@ def state_from_host(lines):
 # ------------------------------------------------------------------------------
 # transistor deck
 # ------------------------------------------------------------------------------
-def transistor_deck(library, stop, step, save, half=0.35, options=""):
+def transistor_deck(library, stop, step, save, half=0.35):
     """Every analog block on transistors, the logic, host and reference through d_cosim.
 
     The run ends where the bench's Verilog raises done, or at stop.
@@ -224,7 +224,7 @@ def transistor_deck(library, stop, step, save, half=0.35, options=""):
 .include header.sp
 .include cells.sp
 .include {decks.CORE}
-.options method=trap rshunt=1e8 itl4=100 {options}
+.options method=trap rshunt=1e8 itl4=100
 .save {vectors} v(done)
 {supplies}
 * the bias runs from the start, because it needs a microsecond to settle
@@ -897,8 +897,7 @@ class LoopBench:
                       "STEP_SHIFT_FS": odd_femtoseconds(shift), "DONE_AFTER": cycles}
         library = build_transistor_model(folder / "logic", parameters)
         save = ["v(ref_in)", "v(div)", "v(d)", "v(divout)", "v(c0)"] + [f"v(m{index})" for index in range(5)]
-        deck = transistor_deck(library, self.transistor_stop(cycles), self.step, save, self.half,
-                               decks.op_options(self.corner))
+        deck = transistor_deck(library, self.transistor_stop(cycles), self.step, save, self.half)
         text = spice.run(folder, deck, name=name)
         finished(printed(text), self.half)
         time, data = measure.read_wrdata(folder / "waves.txt", save)

@@ -83,7 +83,7 @@ def code_sources(schedule):
     return "\n".join(lines)
 
 
-def core_deck(schedule, stop, step, options=""):
+def core_deck(schedule, stop, step):
     """Every block of the core, the codes following the schedule, the divider at modulus 16."""
     ports = " ".join(f"vdd_{name}" for name in decks.SUPPLIES_CORE)
     # the 100 MOhm node shunt of the transistor run, whose fits these are
@@ -91,7 +91,7 @@ def core_deck(schedule, stop, step, options=""):
 .include header.sp
 .include cells.sp
 .include {decks.CORE}
-.options method=trap rshunt=1e8 itl4=100 {options}
+.options method=trap rshunt=1e8 itl4=100
 {decks.supplies(decks.SUPPLIES_CORE)}
 Ven_bias en_bias 0 {{vdd}}
 Ven en 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + EDGE:.4e} {{vdd}})
@@ -150,7 +150,7 @@ def sweep(folder, corner, points, step, settle, windows, start=START):
     folder = spice.prepare_folder(folder, corner)
     schedule, spans = schedule_for(points, settle, windows, start)
     stop = spans[-1][1]
-    spice.run(folder, core_deck(schedule, stop, step, decks.op_options(corner)), name="core", stop_ns=stop * 1e9)
+    spice.run(folder, core_deck(schedule, stop, step), name="core", stop_ns=stop * 1e9)
     time, data = measure.read_wrdata(folder / "waves.txt", PHASES)
     edges = [measure.crossings(time, data[name], corner["vdd"] / 2) for name in PHASES]
     return [window_frequency(edges, begin, end) for begin, end in spans]

@@ -144,10 +144,3 @@ def test_started_deck_holds_the_state_and_guesses_the_rest():
 def test_core_power_deck_keeps_its_step_text():
     assert ".tran 1p 6.0n 0 1p\n" in decks.core_power_deck(7, 600, 19, 6.0)
     assert ".tran 2p 5.5n 0 2p\n" in decks.core_power_deck(7, 600, 19, 5.5, step_ps=2.0)
-
-
-def test_gmin_stepping_is_left_out_only_where_measured():
-    assert decks.op_options({"name": "tt"}) == "gminsteps=0"
-    assert decks.op_options({"name": "ff"}) == "gminsteps=0"
-    assert decks.op_options({"name": "ss"}) == ""
-    assert decks.op_options({"name": "nokit_corner"}) == ""

@@ -67,8 +67,12 @@ The next revision cut the bench's wall time without cutting what it measures:
   then the osc bench's (whose end lets it start), then the loop bench's at tt and ss, then the
   model bench's. In a CI run with the osc bench first and the loop bench at ff second, the loop
   bench at ff was queued 4 minutes and its fits took 11 minutes behind the osc benches' runs.
-- The whole core's operating point is solved without gmin stepping at tt and ff (18 and 22 s of
-  CPU against 25 and 60 s); at ss it fails that way, so ss keeps it.
+- Tried and taken back: the whole core's operating point without gmin stepping at tt and ff (18
+  and 22 s of CPU against 25 and 60 s; at ss it fails that way). With it and the band table in
+  eight parts, the loop bench's transistor run at ff stopped at 6.17 ns with a 3.6e-24 s step
+  (CI run on commit 78485b1), the time-step collapse of note "ngspice: time-step collapse at a
+  reference edge", met again with other event times. The benches went back to the decks and fits
+  of the CI run on commit a814e17, whose transistor runs reached their ends at every corner.
 - The transistor run keeps three cycles after the phase step instead of six: the peak comes at
   the step itself (19.57 ps against a 19.63 ps step at ff in the CI run on commit e0dbc22).
 
