@@ -52,13 +52,9 @@ corner) or the logic alone. The limits are the specification's.
 
 The table below gives every row at the three corners, from the CI run of `signoff run` on this
 revision. "osc" is the oscillator bench, "model" the model bench, "loop" the loop bench and
-"logic" the logic bench (benches/bench.py and benches/logic.py). It ran on commit e0dbc22, where `.ci/run` took 72 minutes on eight cores. Its last line was
-SIGNOFF FAIL, so the revision is not signed off. Every failing row stood in signoff/pending, but the
-planted circuit fault moved cold_start at tt (13.04 to 25.98 µs) and stopped the model bench's bias
-fit at ff, so signoff did not count the row as moved, and that item has been listed in
-signoff/pending since. The commits after e0dbc22 moved the host script lines, the decks' control
-block and the logic's wrapper into shared code; the decks written before and after were compared
-and are the same, and one model run gave the same 375 decisions before and after.
+"logic" the logic bench (benches/bench.py and benches/logic.py). It ran on commit 7dcb5ff, where
+`.ci/run` took 60.6 minutes on eight cores, and its last line was SIGNOFF OPEN, so the revision is
+not signed off. Every failing row stood in signoff/pending, and both planted faults were caught.
 
 The logic rows hold at one corner, because the logic bench simulates none. A blank cell was not
 run or not printed, and the reason stands in signoff/pending.
@@ -72,20 +68,20 @@ run or not printed, and the reason stands in signoff/pending.
 | duty_low | lowest duty of the four outputs, % | 49.6 | 50.0 | 48.6 | at least 47 | osc, transistors |
 | duty_high | highest duty of the four outputs, % | 49.9 | 50.8 | 48.9 | at most 53 | osc, transistors |
 | power | every transistor block at 4.8 GHz, mW | 4.43 |  |  | at most 30 (tt) | osc, transistors |
-| bandwidth_low | least bandwidth after trim, MHz | 2.39 | 2.40 | 2.38 | at least 2.1 | model, model |
-| bandwidth_high | largest bandwidth after trim, MHz | 2.40 | 2.40 | 2.40 | at most 3.9 | model, model |
+| bandwidth_low | least bandwidth after trim, MHz | 2.40 | 2.40 | 2.38 | at least 2.1 | model, model |
+| bandwidth_high | largest bandwidth after trim, MHz | 2.41 | 2.40 | 2.40 | at most 3.9 | model, model |
 | peaking | largest peaking after trim, dB | 1.06 | 1.06 | 1.06 | at most 2 | model, model |
 | jitter | rms jitter, 10 kHz to 100 MHz, 4 GHz, ps | 2.11 | 1.85 | 2.47 | at most 5 | model, model (estimate) |
-| relock | standby exit to lock, µs | 0.780 | 0.816 | 0.864 | at most 1 | model, model |
-| cold_start | reset release to lock, µs | 13.04 | 13.18 | 13.42 | at most 20 | model, model |
-| spur | largest fractional spur, dBc (stretch) | -46.1 | -47.7 | -47.1 | at most -35 | model, model |
+| relock | standby exit to lock, µs | 0.840 | 0.840 | 0.864 | at most 1 | model, model |
+| cold_start | reset release to lock, µs | 13.19 | 13.07 | 13.18 | at most 20 | model, model |
+| spur | largest fractional spur, dBc (stretch) | -49.4 | -49.6 | -49.0 | at most -35 | model, model |
 | lock_typical, lock | lock from 0.1 % and 0.3 period error, ns | 236 | 236 | 236 | at most 1000 | loop, model (settling run) |
-| hold_typical, hold | largest quantizer input difference, last 50 cycles, ps | 8.64 | 9.07 | 8.19 | at most 25 | loop, model (settling run) |
+| hold_typical, hold | largest quantizer input difference, last 50 cycles, ps | 9.48 | 9.19 | 9.73 | at most 25 | loop, model (settling run) |
 | count | division cycles with a wrong count | 0 | 0 | 0 | 0 | loop, transistors |
 | sign | decisions against a difference over 2 ps | 0 | 0 | 0 | 0 | loop, transistors |
 | agree_settling | settling, model against transistors, % |  |  |  | at most 20 | loop, model and transistors |
-| agree_peak | peak deviation, model against transistors, % | 8.7 | 12.7 | 0.2 | at most 20 | loop, model and transistors |
-| transistor_in_lock (project) | largest quantizer input difference over the ten cycles, ps | 8.99 | 9.20 | 6.74 | at most 25 | loop, transistors |
+| agree_peak | peak deviation, model against transistors, % | 4.7 | 0.9 | 5.7 | at most 20 | loop, model and transistors |
+| transistor_in_lock (project) | largest quantizer input difference over the ten cycles, ps | 8.67 | 12.86 | 8.06 | at most 25 | loop, transistors |
 | divider_high_least (project) | least high share of the divider output, % | 35.5 | 35.5 | 35.6 | at least 30 | model, transistors |
 | divider_high_most (project) | largest high share of the divider output, % | 57.0 | 57.0 | 57.1 | at most 70 | model, transistors |
 | logic_failures | failed checks of the logic bench | 0 | | | 0 | logic, logic |
@@ -197,30 +193,35 @@ and loop bench of the CI run, transistors unless the model is named).
 | quantizer hysteresis, ps | 0.500 | 0.625 | 0.375 |
 | quantizer decision time for 1 ps, ps | 24.7 | 34.7 | 18.7 |
 | rail pole after a fine-code step, GHz | 25.7 | 15.0 | 36.0 |
-| bias settling in the core, ns | 377 | 669 | 213 |
-| frequency drift for +10 °C at the locked code, ppm | -3357 | -1982 | -2995 |
-| K_PQ T_DCO at ratio 16 (model) | 45.6 | 44.9 | 47.3 |
+| bias settling in the core, ns | 378 | 654 | 206 |
+| frequency drift for +10 °C at the locked code, ppm | -3366 | -2031 | -2995 |
+| K_PQ T_DCO at ratio 16 (model) | 44.7 | 44.3 | 46.8 |
 | band of 4.075 GHz (loop fit) | 5 | 8 | 2 |
-| fine code of 4.075 GHz (loop fit) | 295.9 | 477.0 | 811.7 |
-| K_DCO at that code, MHz/LSB (loop fit) | 0.476 | 0.311 | 0.700 |
+| fine code of 4.075 GHz (loop fit) | 297.9 | 481.6 | 812.4 |
+| K_DCO at that code, MHz/LSB (loop fit) | 0.472 | 0.305 | 0.698 |
 
 ### 2.6 Run time
 
-Every bench prints its own minutes. The table below gives the CPU minutes of each bench and part,
-and the loop bench's wall time, in the CI run, where signoff starts every bench at every corner side by side (ten runs on eight
-cores) and then the planted faults, which rerun the model and logic benches at every corner.
+Every bench prints its own minutes. The table below gives each bench's wall time and CPU minutes
+in the CI run on commit 7dcb5ff. signoff runs at most eight bench jobs at once, in the order of
+the specification's rows, so the loop bench at ff waits for the first osc job to end; every
+ngspice process of every bench takes one of eight slots (benches/spice.py), the loop bench at ff
+first, then the osc bench, then the loop bench at tt and ss, then the model bench. The planted
+faults then rerun the model and logic benches at every corner.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 8.7 | 6.9 | 5.5 |
-| model | 17.1 | 16.1 | 19.1 |
-| loop: fits | 13.7 | 13.7 | 18.8 |
-| loop: model runs | 0.1 | 0.1 | 0.1 |
-| loop: transistor run | 25.4 | 24.0 | 32.3 |
-| loop: whole bench, wall | 39.7 | 38.1 | 51.4 |
+| osc, wall | 10.7 | 9.6 | 7.0 |
+| model, wall | 23.1 | 23.8 | 22.2 |
+| model, CPU | 18.7 | 17.5 | 21.9 |
+| loop: fits, CPU | 20.6 | 20.3 | 21.8 |
+| loop: transistor run, CPU | 24.2 | 21.8 | 32.8 |
+| loop: whole bench, wall | 35.9 | 32.7 | 40.3 |
 
-The whole of `.ci/run` took 72 minutes, over the hour allowed, which stays open in
-signoff/pending (ci_wall_time).
+The whole of `.ci/run` took 60.6 minutes (3638 s): about 2 minutes of builds and tests, 47.3
+minutes of benches, of which the loop bench at ff was queued 7 minutes and ran 40.3, and 11.4
+minutes of planted faults. That is just over the hour allowed, which stays open in signoff/pending
+(ci_wall_time).
 
 ## 3. Use
 
