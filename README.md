@@ -181,7 +181,7 @@ benches/spice.py run benches/bias_start.sp --corner C --temp T`.
 | ff, 0.735 V | 212 ns | | 256 ns | 1 µs |
 
 The block figures that the model takes, and the loop bench's fits, are listed below (model bench
-and loop bench of the CI run, transistors unless the model is named).
+and loop bench of the CI run on commit 7dcb5ff, transistors unless the model is named).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
