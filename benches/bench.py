@@ -53,7 +53,7 @@ def run_osc():
     corner = spice.corner_from_environment()
     report = reporter()
     # its end lets the jobs that signoff queues start (see spice.LEVELS)
-    spice.runs_first("osc")
+    spice.runs_first("osc", corner["name"])
     note(f"osc bench at {corner['name']}: transistors (schematic with wire-load estimates)")
 
     # the specification states power at the typical corner only
@@ -90,7 +90,8 @@ def run_loop(name="loop", cycles=loop.RESPONSE_CYCLES):
     started = cpu_minutes()
     bench.fit()
     report("fits_cpu_minutes", cpu_minutes() - started)
-    note("fits: band table, local fit and block figures on transistors at this corner")
+    note("fits: operating point, band table, local fit and block figures on transistors at this corner, "
+         "with the builds of the model and of the transistor run's logic")
 
     started = cpu_minutes()
     lock, holding = bench.settle()

@@ -232,18 +232,26 @@ Cc315 c315 0 1f{loads}
 # ------------------------------------------------------------------------------
 # whole core with static logic inputs, for power
 # ------------------------------------------------------------------------------
-def core_instance():
+def point_nodesets(voltages):
+    """A nodeset at every node of a solved operating point."""
+    return "\n".join(f".nodeset v({node})={value:.7g}" for node, value in voltages.items())
+
+
+def core_instance(guess=None):
     """The whole core on its supplies, with the loads of the outputs and clk_ref.
 
     The tuning fits and the transistor loop run take the core from here, so
-    that the fit sees the same loads as the run it serves.
+    that the fit sees the same loads as the run it serves. guess: node
+    voltages of a solved operating point to start from, in place of the
+    buffers' mid-supply nodesets.
     """
     ports = " ".join(f"vdd_{name}" for name in SUPPLIES_CORE)
+    start = point_nodesets(guess) if guess else buffer_nodesets("xcore.xosc.")
     return f"""Xcore {ports} 0 en_bias en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
 + rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3 ref_in
 + out0 out90 out180 out270 x0 div d clk_ref divout c0 quadclock_core
-{buffer_nodesets("xcore.xosc.")}
+{start}
 Cout0 out0 0 20f
 Cout90 out90 0 20f
 Cout180 out180 0 20f

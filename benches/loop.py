@@ -127,10 +127,9 @@ def vlnggen(folder, arguments, library):
     return target
 
 
-def build_transistor_model(folder, parameters):
+def build_transistor_model(folder):
     """The product logic, the host and the bench's reference in one Verilated library."""
     options = ["--timing", "-Wno-ZERODLY", "--top-module", "transistor_model"]
-    options += [f"-G{name}={value}" for name, value in parameters.items()]
     sources = [str(BLOCKS / "transistor_model.v"), str(RTL / "quadclock_cosim.v"), str(BLOCKS / "host.v")]
     sources += sorted(str(path) for path in RTL.glob("*.sv"))
     return vlnggen(folder, options + sources, "transistor_model.so")
@@ -164,6 +163,27 @@ def cosim_nodes(library):
             nodes.extend(f"l{name}" for name in names)
         lists.append(nodes)
     return lists
+
+
+# words of transistor_plan.hex, in the order transistor_model.v reads them
+PLAN = ("setup_half_fs", "link_half_fs", "first_offset_fs", "step_after", "step_fraction", "step_shift_fs",
+        "done_after")
+PLAN_WORDS = 8
+PLAN_CLOSE = 0x600D5E75
+
+
+def plan_text(plan):
+    """transistor_plan.hex for a run: one 32-bit word a line, the closing word last."""
+    if set(plan) != set(PLAN):
+        raise ValueError(f"a plan needs exactly {', '.join(PLAN)}")
+    words = []
+    for name in PLAN:
+        value = plan[name]
+        if not isinstance(value, int) or not -(1 << 31) <= value < (1 << 31):
+            raise ValueError(f"{name} = {value!r} is not a 32-bit integer")
+        words.append(value & 0xFFFFFFFF)
+    words += [0] * (PLAN_WORDS - 1 - len(words)) + [PLAN_CLOSE]
+    return "".join(f"{word:08x}\n" for word in words)
 
 
 # ------------------------------------------------------------------------------
@@ -205,10 +225,11 @@ def state_from_host(lines):
 # ------------------------------------------------------------------------------
 # transistor deck
 # ------------------------------------------------------------------------------
-def transistor_deck(library, stop, step, save, half=0.35):
+def transistor_deck(library, stop, step, save, half=0.35, guess=None):
     """Every analog block on transistors, the logic, host and reference through d_cosim.
 
-    The run ends where the bench's Verilog raises done, or at stop.
+    The run ends where the bench's Verilog raises done, or at stop. guess: the
+    core's operating point to start from, as node voltages.
     """
     inputs, outputs = cosim_nodes(library)
     codes = [name for name in LOGIC_OUTPUTS] + ["band3", "band2", "band1", "band0", "rst"]
@@ -230,7 +251,7 @@ def transistor_deck(library, stop, step, save, half=0.35):
 * the bias runs from the start, because it needs a microsecond to settle
 Ven_bias en_bias 0 {{vdd}}
 Adac_en [lring_en] [en] logic_bridge
-{decks.core_instance()}
+{decks.core_instance(guess)}
 Adac_ref [lref] [refsrc] ref_bridge
 .model ref_bridge dac_bridge out_low=0 out_high={{vdd}} t_rise={REF_EDGE} t_fall={REF_EDGE}
 Rref refsrc ref_in {REF_IMPEDANCE}
@@ -494,11 +515,11 @@ class TrackModel(model_loop.ModelLoop):
 
     placing = None
 
-    def __init__(self, folder, corner, fits, nominal=False):
+    def __init__(self, folder, corner, fits, nominal=False, built=None):
         fits = dict(fits)
         if "divider_first_periods" in fits:
             fits["divider_first_periods"] = first_count(fits["divider_first_periods"])
-        super().__init__(folder, corner, fits, nominal)
+        super().__init__(folder, corner, fits, nominal, built)
 
     @staticmethod
     def last_release(text):
@@ -702,6 +723,8 @@ class LoopBench:
         self.applied = None
         self.releases = []
         self.response_cycles = RESPONSE_CYCLES
+        self.point = None
+        self.library = None
 
     @staticmethod
     def kdco_at(local, code):
@@ -712,25 +735,32 @@ class LoopBench:
     # --------------------------------------------------------------------------
     def fit(self):
         """Tuning of the core at this corner and the block figures the model takes."""
+        # The band table's runs solve the core's operating point themselves, and
+        # the later runs start from the one that the first of them printed.
         def tuned():
             bands = tuning.band_table(self.base / "bands", self.corner, self.step, parts=BAND_PARTS)
+            self.point = tuning.logged_point(tuning.part_folder(self.base / "bands", BAND_PARTS, 0))
             band, estimate = osc.code_for(bands, self.target)
             codes = [min(max(estimate + offset, 0), decks.FINE_FULL_SCALE) for offset in LOCAL_OFFSETS]
-            local = tuning.local_fit(self.base / "local", self.corner, band, self.step, codes=codes, apart=True)
+            local = tuning.local_fit(self.base / "local", self.corner, band, self.step, codes=codes, apart=True,
+                                     guess=self.point)
             return bands, band, local
 
         def blocks():
             return block_fits.measure_blocks(self.base / "blocks", self.corner, self.report)
 
-        # the tuning and the block figures side by side, each part in its own runs
-        (bands, band, local), blocks = spice.side_by_side(tuned, blocks)
+        def builds():
+            return model_loop.build(self.base / "model"), build_transistor_model(self.base / "logic")
+
+        # the tuning, the block figures and the builds side by side, each part in its own runs
+        (bands, band, local), blocks, (built, self.library) = spice.side_by_side(tuned, blocks, builds)
         code = fine_for(local, self.target)
         self.report("fit_band", band)
         self.report("fit_fine_code", code)
         self.report("fit_kdco_mhz", self.kdco_at(local, code) / 1e6)
         self.fits = dict(blocks, bands=bands, local=local)
         self.local, self.band, self.code = local, band, code
-        self.loop_model = TrackModel(self.base / "model", self.corner, self.fits)
+        self.loop_model = TrackModel(self.base / "model", self.corner, self.fits, built=built)
         return self.fits
 
     # --------------------------------------------------------------------------
@@ -891,14 +921,17 @@ class LoopBench:
         cycles = STEP_AFTER_PLACED + self.response_cycles if cycles is None else cycles
         (folder / "host_script.txt").write_text("\n".join(script) + "\n")
         fraction = ratio_words(TARGET_RATIO + self.ratio_step)[1] if self.ratio_step else -1
-        parameters = {"SETUP_HALF_FS": odd_femtoseconds(SETUP_HALF), "LINK_HALF_FS": odd_femtoseconds(LINK_HALF),
-                      "FIRST_OFFSET_FS": odd_femtoseconds(first_offset - PLACING_LATENCY),
-                      "STEP_AFTER": step_after, "STEP_FRACTION": fraction,
-                      "STEP_SHIFT_FS": odd_femtoseconds(shift), "DONE_AFTER": cycles}
-        library = build_transistor_model(folder / "logic", parameters)
+        plan = {"setup_half_fs": odd_femtoseconds(SETUP_HALF), "link_half_fs": odd_femtoseconds(LINK_HALF),
+                "first_offset_fs": odd_femtoseconds(first_offset - PLACING_LATENCY),
+                "step_after": step_after, "step_fraction": fraction,
+                "step_shift_fs": odd_femtoseconds(shift), "done_after": cycles}
+        (folder / "transistor_plan.hex").write_text(plan_text(plan))
+        library = self.library or build_transistor_model(folder / "logic")
         save = ["v(ref_in)", "v(div)", "v(d)", "v(divout)", "v(c0)"] + [f"v(m{index})" for index in range(5)]
-        deck = transistor_deck(library, self.transistor_stop(cycles), self.step, save, self.half)
+        deck = transistor_deck(library, self.transistor_stop(cycles), self.step, save, self.half, self.point)
         text = spice.run(folder, deck, name=name)
+        if "plan: error" in text:
+            raise spice.SimulationError(f"{folder / 'transistor_plan.hex'} was not read as written")
         finished(printed(text), self.half)
         time, data = measure.read_wrdata(folder / "waves.txt", save)
         return TransistorRun(time, data, text, self.half)

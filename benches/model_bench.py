@@ -321,6 +321,13 @@ class ModelBench:
             loop.fits["divider_first_periods"] = model_first_count(self.fitted_first, ratio)
         return loop
 
+    def copy_at(self, loop, ratio):
+        """A copy of the loop for runs at this ratio beside others, with its own fits and count of misses."""
+        loop = copy.copy(loop)
+        loop.fits = dict(loop.fits)
+        loop.missed = 0
+        return self.at_ratio(loop, ratio)
+
     # --------------------------------------------------------------------------
     # transistor parts
     # --------------------------------------------------------------------------
@@ -331,7 +338,8 @@ class ModelBench:
     def fits(self):
         def tuned():
             started = spice.thread_cpu()
-            table = tuning.band_table(self.base / "tuning", self.corner, self.step, parts=BAND_PARTS)
+            point = tuning.operating_point(self.base / "tuning" / "point", self.corner)
+            table = tuning.band_table(self.base / "tuning", self.corner, self.step, parts=BAND_PARTS, guess=point)
             return table, (spice.thread_cpu() - started) / 60
 
         def blocks():
@@ -362,13 +370,16 @@ class ModelBench:
         started = spice.thread_cpu()
         source = os.environ.get("SIGNOFF_HEADER")
         text = Path(source).read_text() if source else spice.header_text(self.corner)
-        found = []
-        for name, delta in (("cool", -DRIFT_TEMPERATURE / 2), ("warm", DRIFT_TEMPERATURE / 2)):
+
+        def one(setting):
+            name, delta = setting
             folder = self.base / f"drift_{name}"
             folder.mkdir(parents=True, exist_ok=True)
             header = folder / "temperature_header.sp"
             header.write_text(temperature_header(text, self.corner["temp"] + delta))
-            found.append(tuning.change_frequency(folder / "osc", self.corner, band, fine, header=header))
+            return tuning.change_frequency(folder / "osc", self.corner, band, fine, header=header)
+
+        found = spice.parallel(one, [("cool", -DRIFT_TEMPERATURE / 2), ("warm", DRIFT_TEMPERATURE / 2)])
         drift = (found[1] - found[0]) / (0.5 * (found[0] + found[1]))
         self.report("drift_cool_ghz", found[0] / 1e9)
         self.report("drift_warm_ghz", found[1] / 1e9)
@@ -386,9 +397,7 @@ class ModelBench:
 
         The seeds run in turn, and stop at the first start that does not lock.
         """
-        loop = copy.copy(loop)
-        loop.fits = dict(loop.fits)
-        loop.missed = 0
+        loop = self.copy_at(loop, ratio)
         times, state, minutes, notes = [], None, 0.0, []
         for seed in SEEDS:
             reads = seed == SEEDS[0] and ratio in RATIOS
@@ -505,45 +514,53 @@ class ModelBench:
     # --------------------------------------------------------------------------
     # relock
     # --------------------------------------------------------------------------
+    def relock_run(self, loop, ratio, values, seed, sign, drift):
+        """One standby and wake at a ratio on a copy of the loop; returns its name, time, notes, minutes, misses."""
+        loop = self.copy_at(loop, ratio)
+        script, last = track_script(ratio, values)
+        standby = max(STANDBY_CYCLE, last + TRACK_SETTLE)
+        wake = standby + STANDBY_CYCLES
+        script += [f"{standby} W {CMD:02X} {STANDBY:04X}", f"{wake - 1} R {STATUS:02X}",
+                   f"{wake} W {CMD:02X} {WAKE:04X}"]
+        begin = model_loop.REF_START + standby * REF_PERIOD
+        end = model_loop.REF_START + (wake - 4) * REF_PERIOD
+        points = [(0.0, 0.0), (begin, 0.0), (end, sign * drift)]
+        stop = model_loop.REF_START + wake * REF_PERIOD + RELOCK_SPAN
+        name = f"relock_{ratio:g}_{seed}"
+        result = loop.run(name, script, stop, drift=points, seed=seed, ring_preset=True,
+                          stop_on_lock=True, stop_after=standby + 10)
+        woken = read_time(result.host_lines, STATUS)
+        changes = status_changes(result.host_lines)
+        if not any(moment < woken and value & 1 for moment, value in changes):
+            raise measure.MeasurementError(f"{name}: no lock before standby")
+        notes = []
+        try:
+            elapsed = lock_time(result.host_lines, woken)
+        except measure.MeasurementError as error:
+            elapsed = result.stop - woken
+            notes.append(f"{name}: {error}; relock taken as the run's span after wake, "
+                         f"{elapsed * 1e6:.2f} us, a lower bound")
+        return name, elapsed, notes, result.minutes, loop.missed
+
     def relock(self, loop, states, drift):
+        """Standby and wake at every locked ratio, both signs of the drift, the runs side by side."""
+        jobs = [(ratio, states[ratio][0], seed, sign) for ratio in RATIOS if ratio in states
+                for seed, sign in ((1, 1.0), (2, -1.0))]
+        found = spice.parallel(lambda job: self.relock_run(loop, *job, drift), jobs)
         minutes = 0.0
         worst = 0.0
-        for ratio in RATIOS:
-            if ratio not in states:
-                continue
-            values, _ = states[ratio]
-            for seed, sign in ((1, 1.0), (2, -1.0)):
-                script, last = track_script(ratio, values)
-                standby = max(STANDBY_CYCLE, last + TRACK_SETTLE)
-                wake = standby + STANDBY_CYCLES
-                script += [f"{standby} W {CMD:02X} {STANDBY:04X}", f"{wake - 1} R {STATUS:02X}",
-                           f"{wake} W {CMD:02X} {WAKE:04X}"]
-                begin = model_loop.REF_START + standby * REF_PERIOD
-                end = model_loop.REF_START + (wake - 4) * REF_PERIOD
-                points = [(0.0, 0.0), (begin, 0.0), (end, sign * drift)]
-                stop = model_loop.REF_START + wake * REF_PERIOD + RELOCK_SPAN
-                name = f"relock_{ratio:g}_{seed}"
-                result = self.at_ratio(loop, ratio).run(name, script, stop, drift=points, seed=seed,
-                                                        ring_preset=True,
-                                  stop_on_lock=True, stop_after=standby + 10)
-                minutes += result.minutes
-                woken = read_time(result.host_lines, STATUS)
-                changes = status_changes(result.host_lines)
-                if not any(moment < woken and value & 1 for moment, value in changes):
-                    raise measure.MeasurementError(f"{name}: no lock before standby")
-                try:
-                    elapsed = lock_time(result.host_lines, woken)
-                except measure.MeasurementError as error:
-                    elapsed = result.stop - woken
-                    self.note(f"{name}: {error}; relock taken as the run's span after wake, "
-                              f"{elapsed * 1e6:.2f} us, a lower bound")
-                self.report(f"relock_{ratio:g}_{seed}_us", elapsed * 1e6)
-                worst = max(worst, elapsed)
+        for name, elapsed, notes, spent, _ in found:
+            for text in notes:
+                self.note(text)
+            minutes += spent
+            self.report(f"{name}_us", elapsed * 1e6)
+            worst = max(worst, elapsed)
         if all(ratio in states for ratio in RATIOS):
             self.report("relock_us", worst * 1e6)
         self.note(f"relock_us: model, standby exit to lock, codes kept, a drift of +-{abs(drift) * 1e6:.0f} ppm "
                   f"({DRIFT_TEMPERATURE:g} C either way) applied during {STANDBY_CYCLES} REF cycles of standby")
         self.report("relock_cpu_minutes", minutes)
+        return sum(missed for *_, missed in found)
 
     # --------------------------------------------------------------------------
     # jitter
@@ -571,22 +588,28 @@ class ModelBench:
     # --------------------------------------------------------------------------
     # fractional spurs
     # --------------------------------------------------------------------------
+    def spur_run(self, loop, values, k_dco, fraction):
+        """The phase record of one fractional word on a copy of the loop; returns level, offset, minutes, misses."""
+        ratio = 16.0 + fraction
+        loop = self.copy_at(loop, ratio)
+        script, last = track_script(ratio, values, fine_shift=fraction * FREF / k_dco)
+        start = last + 1 + TRACK_SETTLE
+        stop = model_loop.REF_START + (start + SPUR_RECORD + 2) * REF_PERIOD
+        result = loop.run(f"spur_{fraction:g}", script, stop, ring_preset=True)
+        if result.phase.size < start + SPUR_RECORD:
+            raise measure.MeasurementError(f"spur_{fraction:g}: the run ended early")
+        level, offset = fractional_spur(result.phase[start:start + SPUR_RECORD], ratio, spur_offsets(fraction))
+        return level, offset, result.minutes, loop.missed
+
     def spurs(self, loop, states):
+        """Every fractional word of the sweep, the runs side by side."""
         values, _ = states[16.0]
         k_dco = values[KDCO] * 1e3
+        found = spice.parallel(lambda fraction: self.spur_run(loop, values, k_dco, fraction), list(SPUR_FRACTIONS))
         minutes = 0.0
         worst = -math.inf
-        for fraction in SPUR_FRACTIONS:
-            ratio = 16.0 + fraction
-            script, last = track_script(ratio, values, fine_shift=fraction * FREF / k_dco)
-            start = last + 1 + TRACK_SETTLE
-            stop = model_loop.REF_START + (start + SPUR_RECORD + 2) * REF_PERIOD
-            result = self.at_ratio(loop, ratio).run(f"spur_{fraction:g}", script, stop, ring_preset=True)
-            minutes += result.minutes
-            if result.phase.size < start + SPUR_RECORD:
-                raise measure.MeasurementError(f"spur_{fraction:g}: the run ended early")
-            level, offset = fractional_spur(result.phase[start:start + SPUR_RECORD], ratio,
-                                            spur_offsets(fraction))
+        for fraction, (level, offset, spent, _) in zip(SPUR_FRACTIONS, found):
+            minutes += spent
             self.report(f"spur_{fraction:g}_dbc", level)
             self.report(f"spur_{fraction:g}_offset_mhz", offset / 1e6)
             worst = max(worst, level)
@@ -595,6 +618,7 @@ class ModelBench:
                   f"harmonics in the oscillator's phase over {SPUR_RECORD} REF cycles, ratios 16 + "
                   f"{', '.join(map(str, SPUR_FRACTIONS))}")
         self.report("spur_cpu_minutes", minutes)
+        return sum(missed for *_, missed in found)
 
     # --------------------------------------------------------------------------
     # all of it
@@ -630,18 +654,26 @@ class ModelBench:
                   "after lock, seed 0")
 
         self.bandwidth(loop, states, k_pq)
-        if states:
-            values = states[16.0 if 16.0 in states else next(iter(states))][0]
-            drift = self.temperature_drift(values[BAND], values[FINE_FULL] // 64)
-            self.relock(loop, states, drift)
         if 16.0 in states:
             try:
                 self.jitter(loop, states, k_pq)
             except (measure.MeasurementError, noise_budget.BudgetError) as error:
                 self.failures.append(f"jitter: {error}")
-            self.spurs(loop, states)
         else:
             self.note("jitter_ps and spur_dbc are not printed: ratio 16 did not lock after its cold start")
+
+        def drift_and_relock():
+            if not states:
+                return 0
+            values = states[16.0 if 16.0 in states else next(iter(states))][0]
+            drift = self.temperature_drift(values[BAND], values[FINE_FULL] // 64)
+            return self.relock(loop, states, drift)
+
+        def spurs():
+            return self.spurs(loop, states) if 16.0 in states else 0
+
+        # the drift and relock runs beside the spur runs
+        loop.missed += sum(spice.side_by_side(drift_and_relock, spurs))
         self.report("missed_ref_edges", loop.missed)
         self.note("missed_ref_edges: REF edges of the model runs without a decision, whose logic clock edge "
                   "d_cosim dropped (in the case looked into, a divider event had reached the library 0.14 ps "

@@ -336,12 +336,49 @@ def sample_holds(time, data, edges, delay):
 
 
 # ------------------------------------------------------------------------------
+# builds
+# ------------------------------------------------------------------------------
+def build_oscillator(folder):
+    target = Path(folder) / "phase_osc.osdi"
+    result = subprocess.run(["openvaf", str(OSCILLATOR), "-o", str(target)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise spice.SimulationError(f"openvaf failed: {result.stdout}{result.stderr}")
+    return target
+
+
+def build_library(folder):
+    folder = Path(folder) / "library"
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [str(BLOCKS / name) for name in VERILOG] + [str(RTL / "quadclock_cosim.v")]
+    sources += sorted(str(path) for path in RTL.glob("*.sv"))
+    options = ["--timing", "-Wno-ZERODLY", "-Wno-WIDTHTRUNC", "-Wno-WIDTHEXPAND",
+               "-Wno-PINCONNECTEMPTY", "-Wno-UNUSEDSIGNAL", "--top-module", "model_top"]
+    with spice.slot():
+        result = subprocess.run(["ngspice", "vlnggen", "--"] + options + sources, cwd=folder,
+                                capture_output=True, text=True)
+    (folder / "vlnggen.log").write_text(result.stdout + result.stderr)
+    target = folder / "model_top.so"
+    if result.returncode != 0 or not target.exists() or "%Error" in result.stdout + result.stderr:
+        raise spice.SimulationError(f"vlnggen failed in {folder}, see vlnggen.log")
+    return target
+
+
+def build(folder):
+    """The oscillator model and the logic's Verilated library of a model loop, in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    return build_oscillator(folder), build_library(folder)
+
+
+# ------------------------------------------------------------------------------
 # the loop
 # ------------------------------------------------------------------------------
 class ModelLoop:
     """Behavioural loop at one corner: phase-domain oscillator, blocks and product logic."""
 
-    def __init__(self, folder, corner, fits, nominal=False):
+    def __init__(self, folder, corner, fits, nominal=False, built=None):
+        """built: the (oscillator, library) of build(), made beforehand, or None to build them here."""
         self.folder = Path(folder)
         self.corner = corner
         fits = dict(fits)
@@ -355,36 +392,8 @@ class ModelLoop:
         settings_words(fits)
         oscillator_parameters(fits, 0.0)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.osdi = self.build_oscillator()
-        self.library = self.build_library()
+        self.osdi, self.library = built or build(self.folder)
         self.outputs = self.output_nodes()
-
-    # --------------------------------------------------------------------------
-    # builds
-    # --------------------------------------------------------------------------
-    def build_oscillator(self):
-        target = self.folder / "phase_osc.osdi"
-        result = subprocess.run(["openvaf", str(OSCILLATOR), "-o", str(target)],
-                                capture_output=True, text=True)
-        if result.returncode != 0 or not target.exists():
-            raise spice.SimulationError(f"openvaf failed: {result.stdout}{result.stderr}")
-        return target
-
-    def build_library(self):
-        folder = self.folder / "library"
-        folder.mkdir(parents=True, exist_ok=True)
-        sources = [str(BLOCKS / name) for name in VERILOG] + [str(RTL / "quadclock_cosim.v")]
-        sources += sorted(str(path) for path in RTL.glob("*.sv"))
-        options = ["--timing", "-Wno-ZERODLY", "-Wno-WIDTHTRUNC", "-Wno-WIDTHEXPAND",
-                   "-Wno-PINCONNECTEMPTY", "-Wno-UNUSEDSIGNAL", "--top-module", "model_top"]
-        with spice.slot():
-            result = subprocess.run(["ngspice", "vlnggen", "--"] + options + sources, cwd=folder,
-                                    capture_output=True, text=True)
-        (folder / "vlnggen.log").write_text(result.stdout + result.stderr)
-        target = folder / "model_top.so"
-        if result.returncode != 0 or not target.exists() or "%Error" in result.stdout + result.stderr:
-            raise spice.SimulationError(f"vlnggen failed in {folder}, see vlnggen.log")
-        return target
 
     def output_nodes(self):
         """Digital output nodes in the order the Verilated library lists its ports."""

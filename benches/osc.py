@@ -42,6 +42,11 @@ RESIDUAL_LIMIT = 0.5e-3
 DRIFT_FLOOR = 20e-6
 ROUNDS = 3
 
+# The tuning runs go in this many chains of consecutive bands, side by side.
+# It is fixed, not taken from the workers, because each chain's first band
+# starts from the start-up run and the figures depend on where chains begin.
+CHAINS = 4
+
 parallel = spice.parallel
 
 
@@ -270,14 +275,36 @@ class Oscillator:
             run.swing = float(np.max(run.data["v(c0)"]) - np.min(run.data["v(c0)"]))
         return run
 
-    def tuning(self):
-        """Every band at fine codes 0 and full scale, each run on from the one before."""
+    def tuning(self, chains=CHAINS):
+        """Every band at fine codes 0 and full scale, in chains of bands run side by side.
+
+        Every chain starts from the state of the one start-up run, which its
+        first run recodes to its lowest band. Within a chain each run goes on
+        from the one before, fine code 0 before full scale.
+        """
+        start = self.start_up()
+        lowest = self.frequency(*start.code, swing=True, start=start)
+
+        # The chains take their guess from the run at the start-up's code, which
+        # solved the operating point their recodes need. The start-up's own guess
+        # is the clamped ring's, and from it each recode took some 600 iterations
+        # of gmin stepping.
+        start = Start(start.held, lowest.guessed, start.code, start.measured)
+
+        def chain(bands):
+            previous, tuned = start, {}
+            for band in bands:
+                for fine in (0, decks.FINE_FULL_SCALE):
+                    if (band, fine) == start.code:
+                        previous = lowest
+                    else:
+                        previous = self.frequency(band, fine, start=previous)
+                    tuned[band, fine] = previous
+            return tuned
+
         self.tuned = {}
-        previous = self.start_up()
-        for band in BANDS:
-            for fine in (0, decks.FINE_FULL_SCALE):
-                previous = self.frequency(band, fine, swing=(band, fine) == (0, 0), start=previous)
-                self.tuned[band, fine] = previous
+        for tuned in parallel(chain, band_chains(BANDS, chains)):
+            self.tuned.update(tuned)
         self.lowest_band_swing = self.tuned[0, 0].swing
         return [(self.tuned[band, 0].measured, self.tuned[band, decks.FINE_FULL_SCALE].measured)
                 for band in BANDS]
@@ -392,6 +419,21 @@ class Oscillator:
                 for name in decks.SUPPLIES_CORE}
 
 
+def band_chains(bands, count):
+    """Consecutive bands split into count chains, any longer chains last.
+
+    The lower bands run slower and cost more simulated time a run, so the
+    chains that hold them are kept the shorter ones.
+    """
+    bands = list(bands)
+    if not 1 <= count <= len(bands):
+        raise ValueError(f"{count} chains for {len(bands)} bands")
+    size, longer = divmod(len(bands), count)
+    lengths = [size] * (count - longer) + [size + 1] * longer
+    ends = np.cumsum(lengths)
+    return [bands[end - length:end] for end, length in zip(ends, lengths)]
+
+
 def code_for(table, target):
     """Band and fine code for a frequency: the band with the target nearest mid-span.
 
@@ -412,6 +454,7 @@ def code_for(table, target):
 
 
 def cpu_minutes():
+    """CPU minutes of every finished child of this process, whichever worker thread waited for it."""
     return spice.children_cpu() / 60.0
 
 

@@ -81,8 +81,9 @@ def _add_thread_cpu(seconds):
 # three, the loop bench at tt and ss, and only then the loop bench at ff,
 # whose transistor run (at the 2.9 ps step of ff) is the longest of the
 # sign-off. So the loop bench's runs at ff take free slots first, then the
-# osc bench's (while the loop bench at ff is queued, the end of an osc job
-# lets it start), then the loop bench's at the other corners, then the
+# osc bench's at ff and then at the other corners (while the loop bench at
+# ff is queued, the end of an osc job lets it start, and the osc bench at ff
+# is the shortest), then the loop bench's at the other corners, then the
 # others. While a run of a bench with a higher level waits, it holds a shared
 # lock on the file 'levelN', and a bench of a lower level takes no free slot.
 # Locks go with the process that holds them, so a killed bench leaves none.
@@ -90,7 +91,7 @@ SLOTS = Path(tempfile.gettempdir()) / f"quadclock-ngspice-slots-{os.getuid()}"
 SLOT_POLL = 0.2
 WAITED = [0.0]
 LEVEL = [0]
-LEVELS = {"loop-ff": 3, "osc": 2, "loop": 1}
+LEVELS = {"loop-ff": 4, "osc-ff": 3, "osc": 2, "loop": 1}
 
 
 def slot_count():

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # tuning.py: oscillator tuning on the whole core netlist
 # ------------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import numpy as np
@@ -83,12 +84,10 @@ def code_sources(schedule):
     return "\n".join(lines)
 
 
-def core_deck(schedule, stop, step):
-    """Every block of the core, the codes following the schedule, the divider at modulus 16."""
-    ports = " ".join(f"vdd_{name}" for name in decks.SUPPLIES_CORE)
+def core_circuit(schedule, guess=None):
+    """Every block of the core on its supplies, the codes following the schedule."""
     # the 100 MOhm node shunt of the transistor run, whose fits these are
-    return f"""* core tuning over {len(schedule)} codes, {step} largest step
-.include header.sp
+    return f""".include header.sp
 .include cells.sp
 .include {decks.CORE}
 .options method=trap rshunt=1e8 itl4=100
@@ -100,12 +99,91 @@ Ven en 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + EDGE:.4e} {{vdd}})
 * and a sense amplifier deciding on unrelated edges can stop the run.
 Vref refsrc 0 0
 Rref refsrc ref_in 200
-{decks.core_instance()}
+{decks.core_instance(guess)}"""
+
+
+def core_deck(schedule, stop, step, guess=None):
+    """The core with the divider at modulus 16, run through the schedule."""
+    return f"""* core tuning over {len(schedule)} codes, {step} largest step
+{core_circuit(schedule, guess)}
 .save {" ".join(PHASES)}
 .tran {step} {stop:.6e} 0 {step}
 {spice.control("wrdata waves.txt " + " ".join(PHASES))}
 .end
 """
+
+
+# ------------------------------------------------------------------------------
+# operating point
+# ------------------------------------------------------------------------------
+# Every core run starts from the same point: the ring off and every code at
+# zero. Solved from nothing it takes gmin stepping, some 4000 Newton
+# iterations (30 to 60 s at ff); from this point as a nodeset it takes about
+# a dozen. One run per bench and corner solves it for all the others.
+POINT_FILE = "operating_point.txt"
+POINT_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def point_deck():
+    """The core at its starting codes, its operating point printed node by node."""
+    return f"""* core operating point with the ring off and every code at zero
+{core_circuit([(ENABLE, 0, 0)])}
+.control
+op
+set width=1000
+print all > {POINT_FILE}
+.endc
+.end
+"""
+
+
+def read_point(text):
+    """Node voltages of a 'print all' listing, without branch currents and device nodes."""
+    voltages = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = POINT_LINE.match(line)
+        if not match:
+            raise measure.MeasurementError(f"unreadable operating point line: {line.strip()!r}")
+        name, value = match.groups()
+        if "#" in name:
+            continue
+        try:
+            voltages[name] = float(value)
+        except ValueError:
+            raise measure.MeasurementError(f"operating point of {name} is not a number: {value!r}") from None
+        if not np.isfinite(voltages[name]):
+            raise measure.MeasurementError(f"operating point of {name} is not finite")
+    if not voltages:
+        raise measure.MeasurementError("an empty operating point")
+    return voltages
+
+
+def operating_point(folder, corner):
+    """Node voltages of the core with the ring off and every code at zero."""
+    folder = spice.prepare_folder(folder, corner)
+    spice.run(folder, point_deck(), name="point")
+    listing = folder / POINT_FILE
+    if not listing.exists():
+        raise measure.MeasurementError(f"the operating point run wrote no {POINT_FILE}")
+    return read_point(listing.read_text())
+
+
+def logged_point(folder):
+    """The same point, from the log of a core run that solved it before its transient."""
+    log = Path(folder) / "core.log"
+    if not log.exists():
+        raise measure.MeasurementError(f"no core run in {folder}")
+    try:
+        return decks.operating_point(log.read_text(errors="replace"))
+    except ValueError as error:
+        raise measure.MeasurementError(f"{log}: {error}") from None
+
+
+def part_folder(base, parts, index):
+    """Run folder of one part of the band table."""
+    return Path(base) / ("bands" if parts == 1 else f"bands{index}")
 
 
 # ------------------------------------------------------------------------------
@@ -145,20 +223,23 @@ def schedule_for(points, settle, windows, start=START):
     return schedule, spans
 
 
-def sweep(folder, corner, points, step, settle, windows, start=START):
-    """Frequency of c0 at each (band, fine) point, all in one run of the core."""
+def sweep(folder, corner, points, step, settle, windows, start=START, guess=None):
+    """Frequency of c0 at each (band, fine) point, all in one run of the core.
+
+    guess: the operating point to start from, as node voltages.
+    """
     folder = spice.prepare_folder(folder, corner)
     schedule, spans = schedule_for(points, settle, windows, start)
     stop = spans[-1][1]
-    spice.run(folder, core_deck(schedule, stop, step), name="core", stop_ns=stop * 1e9)
+    spice.run(folder, core_deck(schedule, stop, step, guess), name="core", stop_ns=stop * 1e9)
     time, data = measure.read_wrdata(folder / "waves.txt", PHASES)
     edges = [measure.crossings(time, data[name], corner["vdd"] / 2) for name in PHASES]
     return [window_frequency(edges, begin, end) for begin, end in spans]
 
 
-def core_frequency(folder, corner, band, fine, step):
+def core_frequency(folder, corner, band, fine, step, guess=None):
     """Frequency of c0 on the whole core at one band and fine code."""
-    return sweep(folder, corner, [(band, fine)], step, SETTLE, [SINGLE_WINDOW], PRECISE_START)[0]
+    return sweep(folder, corner, [(band, fine)], step, SETTLE, [SINGLE_WINDOW], PRECISE_START, guess)[0]
 
 
 def change_frequency(folder, corner, band, fine, header=None):
@@ -177,7 +258,7 @@ def change_frequency(folder, corner, band, fine, header=None):
     return window_frequency(edges, START, stop)
 
 
-def band_table(base, corner, step, parts=1):
+def band_table(base, corner, step, parts=1, guess=None):
     """Every band at fine codes 0 and full scale, in parts runs side by side.
 
     A part is a run of consecutive bands; each starts the core afresh, so more
@@ -188,8 +269,7 @@ def band_table(base, corner, step, parts=1):
     def one(index):
         points = [(int(band), fine) for band in groups[index] for fine in (0, decks.FINE_FULL_SCALE)]
         windows = [table_window(band) for band, _ in points]
-        name = "bands" if parts == 1 else f"bands{index}"
-        return sweep(Path(base) / name, corner, points, step, SETTLE, windows)
+        return sweep(part_folder(base, parts, index), corner, points, step, SETTLE, windows, guess=guess)
 
     found = [value for part in spice.parallel(one, list(range(parts))) for value in part]
     return [(found[2 * band], found[2 * band + 1]) for band in range(16)]
@@ -209,7 +289,7 @@ def quadratic_fit(codes, frequencies):
     return float(f0), float(k1), float(k2)
 
 
-def local_fit(base, corner, band, step, codes=LOCAL_CODES, apart=False):
+def local_fit(base, corner, band, step, codes=LOCAL_CODES, apart=False, guess=None):
     """Quadratic tuning curve of one band, a division cycle or more at each code.
 
     apart: each code in its own run, side by side, for a shorter wall time at
@@ -217,10 +297,11 @@ def local_fit(base, corner, band, step, codes=LOCAL_CODES, apart=False):
     """
     folder = Path(base) / f"local{band:02d}"
     if apart:
-        found = spice.parallel(lambda code: core_frequency(folder / f"code{int(code):04d}", corner, band, code, step),
-                               list(codes))
+        found = spice.parallel(lambda code: core_frequency(folder / f"code{int(code):04d}", corner, band, code, step,
+                                                           guess), list(codes))
     else:
         points = [(band, code) for code in codes]
-        found = sweep(folder, corner, points, step, LOCAL_SETTLE, [LOCAL_WINDOW] * len(points), PRECISE_START)
+        found = sweep(folder, corner, points, step, LOCAL_SETTLE, [LOCAL_WINDOW] * len(points), PRECISE_START,
+                      guess)
     f0, k1, k2 = quadratic_fit(codes, found)
     return {"band": band, "f0": f0, "k1": k1, "k2": k2}

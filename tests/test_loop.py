@@ -481,3 +481,30 @@ def test_offset_fit_negative_error():
 def test_offset_fit_refuses_garbled_input(transistor, model, probed, probe):
     with pytest.raises(MeasurementError):
         loop.offset_fit(transistor, model, probed, probe)
+
+
+# ------------------------------------------------------------------------------
+# run plan of the transistor run
+# ------------------------------------------------------------------------------
+PLAN = {"setup_half_fs": 125001, "link_half_fs": 500001, "first_offset_fs": 3970013, "step_after": 10,
+        "step_fraction": -1, "step_shift_fs": -19629, "done_after": 13}
+
+
+def test_plan_text_writes_the_words_in_order_with_the_closing_word():
+    words = loop.plan_text(PLAN).split()
+    assert len(words) == loop.PLAN_WORDS
+    assert words[:3] == ["0001e849", "0007a121", "003c93dd"]
+    assert words[4] == "ffffffff"
+    assert int(words[5], 16) - (1 << 32) == -19629
+    assert words[-1] == "600d5e75"
+
+
+def test_plan_text_refuses_missing_extra_and_wide_words():
+    with pytest.raises(ValueError):
+        loop.plan_text({name: value for name, value in PLAN.items() if name != "done_after"})
+    with pytest.raises(ValueError):
+        loop.plan_text(dict(PLAN, release_count=2))
+    with pytest.raises(ValueError):
+        loop.plan_text(dict(PLAN, step_shift_fs=1 << 31))
+    with pytest.raises(ValueError):
+        loop.plan_text(dict(PLAN, link_half_fs=500001.0))

@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------------------
-# test_osc.py: ring period, settling and run state of the osc bench
+# test_osc.py: ring period, settling, run state and tuning chains
 # ------------------------------------------------------------------------------
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import decks    # noqa: E402
 import osc      # noqa: E402
+import spice    # noqa: E402
 from measure import MeasurementError  # noqa: E402
 
 
@@ -197,3 +200,74 @@ def test_run_fails_when_a_state_node_is_missing(tmp_path):
     (tmp_path / "waves.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError):
         osc.Run(tmp_path, LOG, 0.7, (7, 600))
+
+
+# ------------------------------------------------------------------------------
+# tuning chains
+# ------------------------------------------------------------------------------
+def test_band_chains_of_known_splits():
+    assert osc.band_chains(range(16), 4) == [[0, 1, 2, 3], [4, 5, 6, 7], [8, 9, 10, 11], [12, 13, 14, 15]]
+    assert osc.band_chains(range(16), 5) == [[0, 1, 2], [3, 4, 5], [6, 7, 8], [9, 10, 11], [12, 13, 14, 15]]
+    assert osc.band_chains(range(16), 1) == [list(range(16))]
+    assert [len(chain) for chain in osc.band_chains(range(16), 7)] == [2, 2, 2, 2, 2, 3, 3]
+
+
+def test_band_chains_refuse_too_few_or_too_many():
+    with pytest.raises(ValueError):
+        osc.band_chains(range(16), 0)
+    with pytest.raises(ValueError):
+        osc.band_chains(range(16), 17)
+
+
+class ChainedOscillator(osc.Oscillator):
+    """An oscillator whose runs only record the state they start from."""
+
+    def __init__(self):
+        super().__init__("unused", {"vdd": 0.7})
+        self.started = osc.Start({"rail": 0.6}, {"pbias": 0.1}, (0, 0), 2.0e9)
+        self.starts = {}
+
+    def start_up(self, band=0, fine=0):
+        return self.started
+
+    def frequency(self, band, fine, swing=False, start=None):
+        self.starts[band, fine] = start
+        run = osc.Start({"rail": 0.6}, {"pbias": 0.3 + band}, (band, fine), 2.0e9 + 0.4e9 * band + 1e5 * fine)
+        run.swing = 0.8 if swing else None
+        return run
+
+
+@pytest.mark.parametrize("workers", ["1", "4"])
+def test_tuning_starts_each_chain_from_the_start_up_state(monkeypatch, workers):
+    monkeypatch.setenv("QUADCLOCK_WORKERS", workers)
+    oscillator = ChainedOscillator()
+    table = oscillator.tuning(chains=4)
+    full = decks.FINE_FULL_SCALE
+    assert table == [(2.0e9 + 0.4e9 * band, 2.0e9 + 0.4e9 * band + 1e5 * full) for band in osc.BANDS]
+    assert oscillator.lowest_band_swing == 0.8
+    assert len(oscillator.starts) == 2 * len(osc.BANDS)
+    assert oscillator.starts[0, 0] is oscillator.started
+    for band in osc.BANDS:
+        first = oscillator.starts[band, 0]
+        if band in (4, 8, 12):
+            assert first.held is oscillator.started.held
+            assert first.guessed == {"pbias": 0.3}
+            assert (first.code, first.measured) == ((0, 0), 2.0e9)
+        elif band:
+            assert first.code == (band - 1, full)
+        assert oscillator.starts[band, full].code == (band, 0)
+
+
+def test_cpu_minutes_count_runs_in_worker_threads():
+    busy = "import time\nend = time.process_time() + 0.2\nwhile time.process_time() < end:\n    pass\n"
+
+    def child(_):
+        process = subprocess.Popen([sys.executable, "-c", busy])
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        return usage.ru_utime + usage.ru_stime
+
+    before = osc.cpu_minutes()
+    seconds = spice.parallel(child, range(3))
+    assert (osc.cpu_minutes() - before) * 60 == pytest.approx(sum(seconds), abs=0.01)
+    assert sum(seconds) >= 0.6

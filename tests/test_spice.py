@@ -97,7 +97,9 @@ def test_the_loop_bench_at_ff_runs_before_the_loop_bench_elsewhere(monkeypatch):
     spice.runs_first("loop", "tt")
     assert at_ff > spice.LEVEL[0] > 0
     spice.runs_first("osc", "ff")
-    assert at_ff > spice.LEVEL[0] > spice.LEVELS["loop"]
+    osc_at_ff = spice.LEVEL[0]
+    spice.runs_first("osc", "ss")
+    assert at_ff > osc_at_ff > spice.LEVEL[0] > spice.LEVELS["loop"]
     spice.runs_first("model", "tt")
     assert spice.LEVEL[0] == 0
 

@@ -107,3 +107,74 @@ def test_code_sources_follow_the_schedule():
     assert "2.000000e-09" in lines["Vb0"] and "2.000000e-09" in lines["Vb1"]
     assert lines["Vt1"].endswith(" 0")
     assert "{1*vdd}" in lines["Vm4"] and lines["Vm0"].endswith(" 0")
+
+
+# ------------------------------------------------------------------------------
+# operating point
+# ------------------------------------------------------------------------------
+LISTING = """b0 = 0.000000e+00
+vdd_ring = 7.350000e-01
+xcore.xosc.xbias.timer = 7.305860e-01
+n.xcore.xdiv.xc0.xmo.npk2#di = 7.348257e-01
+vdd_bias#branch = -1.234000e-05
+"""
+
+
+def test_read_point_keeps_node_voltages_only():
+    point = tuning.read_point(LISTING)
+    assert point == {"b0": 0.0, "vdd_ring": 0.735, "xcore.xosc.xbias.timer": pytest.approx(0.730586)}
+
+
+def test_read_point_refuses_garbled_or_empty_listings():
+    with pytest.raises(MeasurementError):
+        tuning.read_point(LISTING + "xcore.c45 0.35\n")
+    with pytest.raises(MeasurementError):
+        tuning.read_point("xcore.c45 = nan\n")
+    with pytest.raises(MeasurementError):
+        tuning.read_point("xcore.c45 = high\n")
+    with pytest.raises(MeasurementError):
+        tuning.read_point("\n\n")
+
+
+def test_core_deck_starts_from_a_guess_in_place_of_the_buffer_nodesets():
+    schedule = [(tuning.ENABLE, 3, 100)]
+    plain = tuning.core_deck(schedule, 2e-9, "4p")
+    guessed = tuning.core_deck(schedule, 2e-9, "4p", guess={"xcore.xosc.xcb0.bias": 0.41, "ref_in": 0.0})
+    assert ".nodeset v(xcore.xosc.xcb0.bias)={vdd/2}" in plain
+    assert "{vdd/2}" not in guessed
+    assert ".nodeset v(xcore.xosc.xcb0.bias)=0.41" in guessed
+    assert ".nodeset v(ref_in)=0" in guessed
+
+
+def test_point_deck_solves_the_operating_point_alone():
+    deck = tuning.point_deck()
+    assert "\nop\n" in deck and f"print all > {tuning.POINT_FILE}" in deck
+    assert ".tran" not in deck
+
+
+def test_logged_point_reads_the_initial_solution_of_a_core_run(tmp_path):
+    (tmp_path / "core.log").write_text("""Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd_ring                                 0.735
+xcore.xosc.xbias.timer                0.730586
+vdd_bias#branch                    -1.234e-05
+
+ Reference value :  0.00000e+00
+""")
+    assert tuning.logged_point(tmp_path) == {"vdd_ring": 0.735, "xcore.xosc.xbias.timer": 0.730586}
+
+
+def test_logged_point_fails_without_a_run_or_its_table(tmp_path):
+    with pytest.raises(MeasurementError):
+        tuning.logged_point(tmp_path)
+    (tmp_path / "core.log").write_text("Note: no operating point here\n")
+    with pytest.raises(MeasurementError):
+        tuning.logged_point(tmp_path)
+
+
+def test_band_table_parts_have_their_own_folders(tmp_path):
+    assert tuning.part_folder(tmp_path, 1, 0) == tmp_path / "bands"
+    assert tuning.part_folder(tmp_path, 4, 0) == tmp_path / "bands0"

@@ -4,17 +4,10 @@
 `timescale 1fs/1fs
 
 module transistor_model #(
-    parameter integer RESET_CYCLES    = 4,
-    parameter integer REF_START_FS    = 1000000,
-    parameter integer REF_HALF_FS     = 2000000,
-    parameter integer SETUP_HALF_FS   = 250000,
-    parameter integer LINK_HALF_FS    = 2000000,
-    parameter integer RELEASES        = 2,
-    parameter integer FIRST_OFFSET_FS = 4000000,
-    parameter integer STEP_AFTER      = -1,
-    parameter integer STEP_FRACTION   = -1,
-    parameter integer STEP_SHIFT_FS   = 0,
-    parameter integer DONE_AFTER      = 100
+    parameter integer RESET_CYCLES = 4,
+    parameter integer REF_START_FS = 1000000,
+    parameter integer REF_HALF_FS  = 2000000,
+    parameter integer RELEASES     = 2
 ) (
     input  wire [3:0]  in_vec,
     output wire [31:0] out_vec,
@@ -59,18 +52,53 @@ module transistor_model #(
     assign control_vec = {band, ring_en, div_rst, ref_out, done};
 
     // ---------------------------------------------------------------------------
+    // run plan, read from transistor_plan.hex in the run folder
+    // ---------------------------------------------------------------------------
+    // One library serves every run of a corner and is built while the fits
+    // run, so the plan comes at run time. $readmemh, because the d_cosim shim
+    // frees the Verilated context that $fopen needs. Errors are printed for
+    // the bench to find, because $fatal hangs ngspice.
+    localparam integer PLAN_WORDS = 8;
+    localparam [31:0]  PLAN_CLOSE = 32'h600d5e75;
+
+    reg [31:0] plan [PLAN_WORDS];
+    integer    setup_half_fs;
+    integer    link_half_fs;
+    integer    first_offset_fs;
+    integer    step_after;
+    integer    step_fraction;
+    integer    step_shift_fs;
+    integer    done_after;
+
+    initial begin : read_plan
+        integer k;
+        for (k = 0; k < PLAN_WORDS; k = k + 1)
+            plan[k] = '0;
+        $readmemh("transistor_plan.hex", plan);
+        setup_half_fs   = plan[0];
+        link_half_fs    = plan[1];
+        first_offset_fs = plan[2];
+        step_after      = plan[3];
+        step_fraction   = plan[4];
+        step_shift_fs   = plan[5];
+        done_after      = plan[6];
+        if (plan[PLAN_WORDS - 1] != PLAN_CLOSE || setup_half_fs <= 0 || link_half_fs <= 0 || done_after <= 0)
+            $display("plan: error: bad plan in transistor_plan.hex");
+    end
+
+    // ---------------------------------------------------------------------------
     // reference
     // ---------------------------------------------------------------------------
     // The register writes run on a fast clock, because nothing analog moves
     // before TRACK and every nanosecond costs as much as a locked one. Between
-    // the divider's first and last release the reference runs at LINK_HALF_FS,
+    // the divider's first and last release the reference runs at link_half_fs,
     // which leaves the logic's command link well inside its time-out. After
     // the last release the reference waits, and its next rising edge is placed
-    // FIRST_OFFSET_FS after the first interpolator edge, so that it meets the
-    // second one where the loop's state puts it. From rising edge STEP_AFTER
+    // first_offset_fs after the first interpolator edge, so that it meets the
+    // second one where the loop's state puts it. From rising edge step_after
     // after the placed one, or from the first after the loop takes the
-    // fraction STEP_FRACTION, every edge comes STEP_SHIFT_FS late. Cycles
-    // count rising edges, and done rises half a cycle after edge DONE_AFTER.
+    // fraction step_fraction, every edge comes step_shift_fs late. Cycles
+    // count rising edges, and done rises half a cycle after edge done_after.
     integer releases = 0;
     reg     waiting  = 1'b0;
     reg     placed   = 1'b0;
@@ -80,7 +108,7 @@ module transistor_model #(
     integer first    = 0;
 
     always @(posedge ck_div)
-        if (placed && !stepped && STEP_AFTER < 0 && {12'd0, hosted.core.n_frac} == STEP_FRACTION) begin
+        if (placed && !stepped && step_after < 0 && {12'd0, hosted.core.n_frac} == step_fraction) begin
             stepping = 1'b1;
             stepped  = 1'b1;
         end
@@ -97,9 +125,9 @@ module transistor_model #(
         while (!waiting) begin
             ref_out = 1'b1;
             cycle = cycle + 1;
-            #(releases == 0 ? SETUP_HALF_FS : LINK_HALF_FS);
+            #(releases == 0 ? setup_half_fs : link_half_fs);
             ref_out = 1'b0;
-            #(releases == 0 ? SETUP_HALF_FS : LINK_HALF_FS);
+            #(releases == 0 ? setup_half_fs : link_half_fs);
         end
     end
 
@@ -109,22 +137,22 @@ module transistor_model #(
             first  = cycle;
             $display("placed %0d %0t", cycle, $time);
             fork begin
-                #(FIRST_OFFSET_FS);
+                #(first_offset_fs);
                 forever begin
-                    if (STEP_AFTER >= 0 && !stepped && cycle == first + STEP_AFTER) begin
+                    if (step_after >= 0 && !stepped && cycle == first + step_after) begin
                         stepping = 1'b1;
                         stepped  = 1'b1;
                     end
                     if (stepping) begin
                         stepping = 1'b0;
                         $display("stepped %0d %0t", cycle, $time);
-                        #(STEP_SHIFT_FS);
+                        #(step_shift_fs);
                     end
                     ref_out = 1'b1;
                     cycle = cycle + 1;
                     #(REF_HALF_FS);
                     ref_out = 1'b0;
-                    if (cycle == first + DONE_AFTER + 1) begin
+                    if (cycle == first + done_after + 1) begin
                         done = 1'b1;
                         $display("done %0d %0t", cycle - 1, $time);
                     end

@@ -30,9 +30,10 @@ bias line starts settled at each code (see the note "Bias line: kick from switch
 array"). A guess made at another code stops the Newton iterations, so a run that changes the code
 is preceded by a run of 80 ps that steps the code and supplies the guess.
 
-The tuning runs are chained through the 32 points in band order, each fine code 0 before full
-scale. Each takes the period from 0.4 periods after its start, over 1.15 periods, from the
-crossings of the four differential ring pairs, which come eight a period.
+The tuning runs go through the 32 points in four chains of four bands, side by side (see
+section 5). Within a chain each run goes on from the one before, fine code 0 before full scale.
+Each takes the period from 0.4 periods after its start, over 1.15 periods, from the crossings of
+the four differential ring pairs, which come eight a period.
 
 The duty and mismatch runs move every buffer's self-bias ahead to the level that its drift points
 to. At each duty code the time constant of that drift is fitted over three blocks of two periods
@@ -83,3 +84,93 @@ The power run at ff ran twice, because its operating point needed the 100 MΩ sh
 Oscillator.power took 3.2 min at tt. With it the bench costs about 9.5 min at tt, and since the
 power row is judged at tt alone, the bench costs 5.4 to 7.1 min at ss and ff if it measures power
 only at tt.
+
+## 5. Tuning chains side by side
+
+### 5.1 Method
+
+Under signoff the loop bench at ff starts only when one of the first eight bench jobs ends, and
+in CI that was the osc bench at ff. Its tuning was one chain of 32 points after the start-up run,
+and it now runs as four chains of four consecutive bands in the bench's workers. Every chain begins from the state that
+the start-up run ended in, at band 0 and fine code 0, and the usual 80 ps recode run carries it to
+the chain's lowest band. Every code still gets one measuring run, after a recode run for all but
+band 0 at fine code 0, so there are 31 recode runs as before.
+
+Every run lasts 1.55 periods of the run it starts from, so the first runs at bands 4, 8 and 12
+last 0.674 ns at ff, as long as the run at band 0, where the single chain ran them for 0.23 to
+0.37 ns. This adds 1.15 ns to the 12.80 ns of tuning runs after the start-up at ff. The chain of bands 0 to 3 is the
+longest, at 4.67 ns in 15 runs, against 2.76 to 3.49 ns in 16 runs for the others. When the bands
+do not split evenly, the last chains take the extra bands.
+
+The bench always uses four chains, whatever its workers. The figures depend on where the chains
+begin, and with fewer workers the chains only wait for one another.
+
+### 5.2 Recode from the start-up state
+
+In the first runs with four chains, each recode from the start-up state took 16 to 20 s of wall
+time, against 1 to 2 s within a chain. The start-up run begins at the clamp, so the guess it
+passes on is the clamped ring's operating point. Newton iterations fail from that guess, and ngspice falls back on
+dynamic gmin stepping. The single chain paid for this once, in its first run at band 0.
+
+The run at band 0 and fine code 0 now comes first, and the other chains use its operating point
+as their guess. A recode run solves that same operating point, because it holds the same nodes at
+the same code at time zero. The recode runs from the start-up state now converge without gmin
+stepping, and no printed figure changed.
+
+### 5.3 Run time
+
+The table lists the bench's own lines and the phases read from the run folders' file times. The
+figures come from `make osc CORNER=ff WORKERS=4` on transistors, with one chain and with four
+chains. Both ran on the same eight-core machine beside the transistor run of a loop bench at ff,
+and a model bench at tt started in the last minute of the run with one chain. The run with four
+chains took its ngspice slots at the level that the osc bench at ff now has above the other
+corners. Beside a loop bench at ff and a model bench that level changes nothing, since the one
+ranks above every osc run and the other below.
+
+| quantity, ff | one chain | four chains |
+|---|---|---|
+| osc_run_minutes | 4.40 | 2.79 |
+| start-up run, min | 0.60 | 0.42 |
+| tuning after the start-up, min | 2.23 | 0.77 |
+| duty, min | 0.51 | 0.54 |
+| quadrature, min | 1.06 | 1.06 |
+| osc_tuning_cpu_minutes | 2.80 | 2.67 |
+| osc_duty_cpu_minutes | 0.83 | 1.03 |
+| osc_quadrature_cpu_minutes | 3.79 | 3.70 |
+| osc_cpu_minutes | 7.42 | 7.39 |
+| osc_slot_wait_minutes | 0.12 | 0.00 |
+
+CPU minutes vary by about 15 % with the machine's load. An earlier run with one chain gave 2.42
+tuning minutes, and four runs with four chains gave 2.51 to 3.30. The CPU lines count the work
+done in the workers, since the bench reads the CPU of every finished child of its process,
+whichever thread waited for it. The run with four chains reported 7.39 CPU minutes, and the
+process's own user and system time was 7.45 minutes, which includes the bench's Python. The duty
+line rose because the run at 4.8 GHz needed a second measuring round (section 5.4). Under signoff
+the osc jobs at all three corners take slots at the same level, so the ff chains share the slots
+with those at tt and ss. The saving in a CI run has not been measured.
+
+### 5.4 Figures
+
+The table compares the figures of the same two runs. With four chains, every printed figure was
+the same in four runs, two of them made before the change of section 5.2.
+
+| figure, ff | one chain | four chains |
+|---|---|---|
+| fmin, GHz | 2.30008 | 2.30008 |
+| fmax, GHz | 8.49990 | 8.49995 |
+| overlap, % | 31.5958 | 31.5958 |
+| code for 4.8 GHz, band and fine | 4, 595 | 4, 594 |
+| duty at 2.8 GHz, % | 48.645 to 48.676 | 48.645 to 48.676 |
+| duty at 4.8 GHz, % | 48.839 to 48.865 | 48.833 to 48.854 |
+| bias settling at 4.8 GHz, ns | 2.362 | 2.304 |
+| measuring rounds at 4.8 GHz | 1 | 2 |
+| quadrature, median of 20 seeds, degrees | 1.068 | 1.070 |
+| quadrature, worst seed, degrees | 2.395 | 2.451 |
+| self-bias residual of the seeds, mV | 0.419 | 0.491 |
+
+Bands 0 to 3 repeat to every digit. The ends of the other bands move by -99 to +117 ppm, because
+a run of 1.15 periods still carries some of the state it starts from. That was enough to move
+the fine code for 4.8 GHz down by one step. The duty and mismatch runs at 4.8 GHz start from the
+run of band 4 at full scale, which now belongs to a chain that begins at band 4. The worst seed
+moved by 0.056 degrees, about as much as it moved when run on for 5 ns at ff (section 3).
+
