@@ -735,11 +735,9 @@ class LoopBench:
     # --------------------------------------------------------------------------
     def fit(self):
         """Tuning of the core at this corner and the block figures the model takes."""
-        # The band table's runs solve the core's operating point themselves, and
-        # the later runs start from the one that the first of them printed.
         def tuned():
-            bands = tuning.band_table(self.base / "bands", self.corner, self.step, parts=BAND_PARTS)
-            self.point = tuning.logged_point(tuning.part_folder(self.base / "bands", BAND_PARTS, 0))
+            self.point = tuning.operating_point(self.base / "point", self.corner)
+            bands = tuning.band_table(self.base / "bands", self.corner, self.step, parts=BAND_PARTS, guess=self.point)
             band, estimate = osc.code_for(bands, self.target)
             codes = [min(max(estimate + offset, 0), decks.FINE_FULL_SCALE) for offset in LOCAL_OFFSETS]
             local = tuning.local_fit(self.base / "local", self.corner, band, self.step, codes=codes, apart=True,

@@ -170,17 +170,6 @@ def operating_point(folder, corner):
     return read_point(listing.read_text())
 
 
-def logged_point(folder):
-    """The same point, from the log of a core run that solved it before its transient."""
-    log = Path(folder) / "core.log"
-    if not log.exists():
-        raise measure.MeasurementError(f"no core run in {folder}")
-    try:
-        return decks.operating_point(log.read_text(errors="replace"))
-    except ValueError as error:
-        raise measure.MeasurementError(f"{log}: {error}") from None
-
-
 def part_folder(base, parts, index):
     """Run folder of one part of the band table."""
     return Path(base) / ("bands" if parts == 1 else f"bands{index}")

@@ -189,8 +189,9 @@ table below gives each finding and what covers it in this revision.
    * - L3
      - The transistor loop costs 10 to 27 s of CPU per simulated ns.
      - A long transistor step response overruns CI.
-     - The transistor run's largest step is 4 ps (3 ps at ff), chosen from a measured table of
-       cost and accuracy, and its fits use the same step. One setting (QUADCLOCK_WORKERS, by
+     - The transistor run's largest step is 4 ps (2.9 ps at ff), chosen from a measured table of
+       cost and accuracy, and its fits use the same step. The core's operating point is solved
+       once a bench and corner, and the later runs start from it. One setting (QUADCLOCK_WORKERS, by
        default the cores) sets the workers of every bench, and every ngspice process of every
        bench on the machine takes one of as many lock-file slots as there are cores
        (benches/spice.py), so signoff never runs more ngspice processes than cores.

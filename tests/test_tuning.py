@@ -152,29 +152,6 @@ def test_point_deck_solves_the_operating_point_alone():
     assert ".tran" not in deck
 
 
-def test_logged_point_reads_the_initial_solution_of_a_core_run(tmp_path):
-    (tmp_path / "core.log").write_text("""Initial Transient Solution
---------------------------
-
-Node                                   Voltage
-----                                   -------
-vdd_ring                                 0.735
-xcore.xosc.xbias.timer                0.730586
-vdd_bias#branch                    -1.234e-05
-
- Reference value :  0.00000e+00
-""")
-    assert tuning.logged_point(tmp_path) == {"vdd_ring": 0.735, "xcore.xosc.xbias.timer": 0.730586}
-
-
-def test_logged_point_fails_without_a_run_or_its_table(tmp_path):
-    with pytest.raises(MeasurementError):
-        tuning.logged_point(tmp_path)
-    (tmp_path / "core.log").write_text("Note: no operating point here\n")
-    with pytest.raises(MeasurementError):
-        tuning.logged_point(tmp_path)
-
-
 def test_band_table_parts_have_their_own_folders(tmp_path):
     assert tuning.part_folder(tmp_path, 1, 0) == tmp_path / "bands"
     assert tuning.part_folder(tmp_path, 4, 0) == tmp_path / "bands0"

@@ -83,3 +83,39 @@ minutes of fits and 33.0 minutes of CPU for the transistor run of about 89 ns at
 (22 s of CPU per simulated ns with two or three other runs on the machine). The transistor
 run sets the floor of the bench at ff: its first 29 ns are the register writes and the logic's
 handover to the divider's clock (releases at 5.5 and 29.2 ns), which the logic's sequence fixes.
+
+## 6. Later changes: one operating point, builds beside the fits
+
+Every run of the whole core starts from the same operating point, with the ring off and every
+code at zero. Solved from nothing it takes gmin stepping, about 4000 Newton iterations (29 s of
+CPU at ff on an idle machine for a tuning deck, 57 s for the transistor deck). Started from that
+point as a nodeset, the transistor deck at ff converged in 13 iterations (0.9 s) to within
+12 µV of its own solution, at the output buffer's drive node. One operating point run of the
+core now solves the point beside the block fits, and the band table's, the local fit's and the
+transistor run's decks take it as nodesets. The transistor run's logic no longer takes its plan
+as Verilog parameters: the bench writes transistor_plan.hex into each run folder, and one
+library, built beside the fits with the model's, serves every run of the corner.
+
+The run below is `make loop CORNER=ff` (transistors, every block, the transistor run at 2.9 ps),
+beside an osc and a model bench.
+
+| part | CI run on commit 7dcb5ff, wall min | this run, wall min |
+|---|---|---|
+| operating point run | none | 0.9 |
+| band table, four runs | 2.7 | 2.2 |
+| local fit, three runs | 3.7 | 3.3 |
+| builds after the fits | 1.1 | none |
+| transistor run, CPU min | 32.8 | 28.8 |
+| whole bench | 40.3 | 35.6 |
+
+The figures did not move beyond the run's own repeat: transistor_worst_difference_ps 8.04 (8.06 in
+CI), peak_error_pct 5.7 (5.7), count and sign errors 0, band 2, fine code 812.4. The local fit
+gained little, because its six nanoseconds for the buffers' self-bias, not its operating point,
+set its length. A second run at ff, alone on the machine, let the band table's four runs solve
+the point themselves and gave the later runs the point printed in the first one's log. Its band
+table took 4.5 minutes of wall time against 3.1 for the operating point run and the band table
+above, and its fits 31.2 minutes of CPU against 23.7, so it was stopped in its transistor run and
+the separate operating point run kept. The loop bench at ff remains the floor of the sign-off: its transistor run
+covers the register writes and the handover to the divider's clock (5 and 24 ns, fixed by the
+logic's sequence), ten compared cycles and three after the step, about 89 ns at 15 to 22 s of CPU
+a nanosecond at ff depending on the machine's load.

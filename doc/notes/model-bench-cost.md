@@ -85,3 +85,20 @@ whose 32 points of at least a period each set its length, the cold starts, and t
 run. Taking the noise bench's code for 4 GHz from the band table instead of its two search runs
 of the oscillator would save about 0.8 minutes at each corner. It was not done, because it changes
 how the noise sources' tuning gain is found.
+
+## 6. Later changes: one operating point for the band table, the last runs side by side
+
+The band table's four runs now start from one operating point run of the core, as nodesets (see
+the note on the loop bench's cost, section 6), so only that run pays gmin stepping. The last
+runs of the bench, the temperature drift's two oscillator runs, the six relock runs and the five
+spur runs, each ran one after the other; they now run side by side, the drift and relock runs
+beside the spur runs, each model run on its own copy of the loop.
+
+In `make model CORNER=tt WORKERS=4` (beside the loop bench at ff and an osc bench) the band table
+took 6.07 minutes of CPU against 8.98 in the CI run on commit 7dcb5ff, and the bench 6.9 minutes of
+wall time. Every transistor figure repeated. The model's figures moved by the amount that a
+change in the seventh digit of the band table makes: the cold starts by up to 0.056 µs, the trim
+at ratio 16 by one step of NORM (220 against 221), the bandwidth by 0.5 % and the jitter estimate
+from 2.107 to 2.111 ps. The fractional spur at the smallest word (16.0043, 1.075 MHz, inside the
+loop's bandwidth) moved from -49.4 to -45.1 dBc, so the spur figure over a 1024-cycle record
+depends on single decisions of the loop; it is a stretch row and gates nothing.
