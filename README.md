@@ -52,8 +52,8 @@ corner) or the logic alone. The limits are the specification's.
 
 The table below gives every row at the three corners, from the CI run of `signoff run` on this
 revision. "osc" is the oscillator bench, "model" the model bench, "loop" the loop bench and
-"logic" the logic bench (benches/bench.py and benches/logic.py). It ran on commit 7dcb5ff, where
-`.ci/run` took 60.6 minutes on eight cores, and its last line was SIGNOFF OPEN, so the revision is
+"logic" the logic bench (benches/bench.py and benches/logic.py). It ran on commit 01cf59e, where
+`.ci/run` took 53.9 minutes on eight cores, and its last line was SIGNOFF OPEN, so the revision is
 not signed off. Every failing row stood in signoff/pending, and both planted faults were caught.
 
 The logic rows hold at one corner, because the logic bench simulates none. A blank cell was not
@@ -64,24 +64,24 @@ run or not printed, and the reason stands in signoff/pending.
 | range_low | lowest frequency, GHz | 1.890 | 1.602 | 2.300 | at most 2.8 | osc, transistors |
 | range_high | highest frequency, GHz | 6.814 | 5.432 | 8.500 | at least 4.8 | osc, transistors |
 | band_overlap | least band overlap over 2.8 to 4.8 GHz, % | 31.9 | 32.1 | 31.6 | at least 10 | osc, transistors |
-| quadrature | worst phase spacing error over 20 seeds at 4.8 GHz, degrees | 2.73 | 3.23 | 2.39 | at most 5 | osc, transistors |
-| duty_low | lowest duty of the four outputs, % | 49.6 | 50.0 | 48.6 | at least 47 | osc, transistors |
+| quadrature | worst phase spacing error over 20 seeds at 4.8 GHz, degrees | 2.80 | 3.21 | 2.45 | at most 5 | osc, transistors |
+| duty_low | lowest duty of the four outputs, % | 49.6 | 49.9 | 48.6 | at least 47 | osc, transistors |
 | duty_high | highest duty of the four outputs, % | 49.9 | 50.8 | 48.9 | at most 53 | osc, transistors |
 | power | every transistor block at 4.8 GHz, mW | 4.43 |  |  | at most 30 (tt) | osc, transistors |
-| bandwidth_low | least bandwidth after trim, MHz | 2.40 | 2.40 | 2.38 | at least 2.1 | model, model |
-| bandwidth_high | largest bandwidth after trim, MHz | 2.41 | 2.40 | 2.40 | at most 3.9 | model, model |
+| bandwidth_low | least bandwidth after trim, MHz | 2.40 | 2.40 | 2.39 | at least 2.1 | model, model |
+| bandwidth_high | largest bandwidth after trim, MHz | 2.40 | 2.40 | 2.40 | at most 3.9 | model, model |
 | peaking | largest peaking after trim, dB | 1.06 | 1.06 | 1.06 | at most 2 | model, model |
-| jitter | rms jitter, 10 kHz to 100 MHz, 4 GHz, ps | 2.11 | 1.85 | 2.47 | at most 5 | model, model (estimate) |
-| relock | standby exit to lock, µs | 0.840 | 0.840 | 0.864 | at most 1 | model, model |
-| cold_start | reset release to lock, µs | 13.19 | 13.07 | 13.18 | at most 20 | model, model |
-| spur | largest fractional spur, dBc (stretch) | -49.4 | -49.6 | -49.0 | at most -35 | model, model |
+| jitter | rms jitter, 10 kHz to 100 MHz, 4 GHz, ps | 2.11 | 1.85 | 2.48 | at most 5 | model, model (estimate) |
+| relock | standby exit to lock, µs | 0.840 | 0.820 | 0.864 | at most 1 | model, model |
+| cold_start | reset release to lock, µs | 13.19 | 13.07 | 13.15 | at most 20 | model, model |
+| spur | largest fractional spur, dBc (stretch) | -45.1 | -47.4 | -54.1 | at most -35 | model, model |
 | lock_typical, lock | lock from 0.1 % and 0.3 period error, ns | 236 | 236 | 236 | at most 1000 | loop, model (settling run) |
-| hold_typical, hold | largest quantizer input difference, last 50 cycles, ps | 9.48 | 9.19 | 9.73 | at most 25 | loop, model (settling run) |
+| hold_typical, hold | largest quantizer input difference, last 50 cycles, ps | 8.64 | 9.25 | 9.31 | at most 25 | loop, model (settling run) |
 | count | division cycles with a wrong count | 0 | 0 | 0 | 0 | loop, transistors |
 | sign | decisions against a difference over 2 ps | 0 | 0 | 0 | 0 | loop, transistors |
 | agree_settling | settling, model against transistors, % |  |  |  | at most 20 | loop, model and transistors |
-| agree_peak | peak deviation, model against transistors, % | 4.7 | 0.9 | 5.7 | at most 20 | loop, model and transistors |
-| transistor_in_lock (project) | largest quantizer input difference over the ten cycles, ps | 8.67 | 12.86 | 8.06 | at most 25 | loop, transistors |
+| agree_peak | peak deviation, model against transistors, % | 1.9 | 0.9 | 5.7 | at most 20 | loop, model and transistors |
+| transistor_in_lock (project) | largest quantizer input difference over the ten cycles, ps | 8.55 | 12.85 | 8.04 | at most 25 | loop, transistors |
 | divider_high_least (project) | least high share of the divider output, % | 35.5 | 35.5 | 35.6 | at least 30 | model, transistors |
 | divider_high_most (project) | largest high share of the divider output, % | 57.0 | 57.0 | 57.1 | at most 70 | model, transistors |
 | logic_failures | failed checks of the logic bench | 0 | | | 0 | logic, logic |
@@ -93,7 +93,8 @@ run or not printed, and the reason stands in signoff/pending.
 
 The loop bench fits the whole core netlist at its own corner and step (a table of all 16 bands at
 both ends of the fine range, a quadratic over three fine codes of the band that holds 4.075 GHz,
-and the block figures of the model bench, the parts side by side), then runs the model from 0.1 %
+and the block figures of the model bench, the parts side by side, every core run started from
+one solved operating point), then runs the model from 0.1 %
 frequency and 0.3 period phase error until it settles (lock_ns and hold_ps). The settled state
 (band, fine code with its fraction, gear, NORM, accumulator phase and error) is read back through
 the registers and loaded into the transistor run before the TRACK command. In the transistor run
@@ -141,16 +142,16 @@ phase-domain Verilog-A oscillator, the product logic and host through d_cosim, a
 divider, retimer, interpolator and quantizer with the measured figures. Cold start is the worst of
 ratios 11.2, 16, 19.2 and 14.7 from five start phases each. Relock is the worst of standby exits
 at three ratios with a 10 °C temperature change in standby either way, whose drift the bench
-measures on the oscillator at that corner (-3357 ppm per 10 °C at tt). Bandwidth and peaking come
+measures on the oscillator at that corner (-3366 ppm per 10 °C at tt in the CI run on commit 01cf59e). Bandwidth and peaking come
 from the loop equations of the FDC paper (Section III-A) with K_DCO and NORM read from the model's
 logic after its own trim and K_PQ from its decisions, checked against the model's step response.
 The jitter is an estimate from simulated sensitivities and device noise, summed over the sources
-below at 4 GHz, ratio 16, 10 kHz to 100 MHz (model bench at tt in the CI run, model with
-transistor sensitivities and device noise).
+below at 4 GHz, ratio 16, 10 kHz to 100 MHz (model bench at tt in the CI run on commit 01cf59e,
+model with transistor sensitivities and device noise).
 
 | source | ring | bias | band legs | fine DAC | FDC quantization | edge thermal | interpolator INL | modulator | code dither | reference | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| jitter, ps rms | 1.53 | 1.11 | 0.62 | 0.27 | 0.61 | 0.12 | 0.02 | 0.07 | 0.12 | 0.06 | 2.11 |
+| jitter, ps rms | 1.53 | 1.11 | 0.62 | 0.27 | 0.62 | 0.12 | 0.02 | 0.07 | 0.12 | 0.06 | 2.11 |
 
 The phase noise by source at tt (doc/plots/phase_noise_tt.png) was plotted from an earlier run of
 the noise bench at tt, before the model bench's last changes, and was not redrawn. The lock
@@ -181,7 +182,7 @@ benches/spice.py run benches/bias_start.sp --corner C --temp T`.
 | ff, 0.735 V | 212 ns | | 256 ns | 1 µs |
 
 The block figures that the model takes, and the loop bench's fits, are listed below (model bench
-and loop bench of the CI run on commit 7dcb5ff, transistors unless the model is named).
+and loop bench of the CI run on commit 01cf59e, transistors unless the model is named).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -195,7 +196,7 @@ and loop bench of the CI run on commit 7dcb5ff, transistors unless the model is 
 | rail pole after a fine-code step, GHz | 25.7 | 15.0 | 36.0 |
 | bias settling in the core, ns | 378 | 654 | 206 |
 | frequency drift for +10 °C at the locked code, ppm | -3366 | -2031 | -2995 |
-| K_PQ T_DCO at ratio 16 (model) | 44.7 | 44.3 | 46.8 |
+| K_PQ T_DCO at ratio 16 (model) | 44.8 | 44.3 | 45.3 |
 | band of 4.075 GHz (loop fit) | 5 | 8 | 2 |
 | fine code of 4.075 GHz (loop fit) | 297.9 | 481.6 | 812.4 |
 | K_DCO at that code, MHz/LSB (loop fit) | 0.472 | 0.305 | 0.698 |
@@ -203,25 +204,28 @@ and loop bench of the CI run on commit 7dcb5ff, transistors unless the model is 
 ### 2.6 Run time
 
 Every bench prints its own minutes. The table below gives each bench's wall time and CPU minutes
-in the CI run on commit 7dcb5ff. signoff runs at most eight bench jobs at once, in the order of
-the specification's rows, so the loop bench at ff waits for the first osc job to end; every
-ngspice process of every bench takes one of eight slots (benches/spice.py), the loop bench at ff
-first, then the osc bench, then the loop bench at tt and ss, then the model bench. The planted
+in the CI run on commit 01cf59e. signoff runs at most eight bench jobs at once, in the order of
+the specification's rows, so the loop bench at ff waits for the first osc job to end. Every
+ngspice process of every bench takes one of eight slots (benches/spice.py): the loop bench at ff
+first, then the osc bench at ff (the shortest job, whose end lets the loop bench at ff start),
+then the osc bench elsewhere, then the loop bench at tt and ss, then the model bench. The planted
 faults then rerun the model and logic benches at every corner.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| osc, wall | 10.7 | 9.6 | 7.0 |
-| model, wall | 23.1 | 23.8 | 22.2 |
-| model, CPU | 18.7 | 17.5 | 21.9 |
-| loop: fits, CPU | 20.6 | 20.3 | 21.8 |
-| loop: transistor run, CPU | 24.2 | 21.8 | 32.8 |
-| loop: whole bench, wall | 35.9 | 32.7 | 40.3 |
+| osc, wall | 9.2 | 6.3 | 2.6 |
+| model, wall | 23.0 | 21.5 | 22.6 |
+| model, CPU | 20.4 | 17.7 | 23.7 |
+| loop: fits, CPU | 16.9 | 15.9 | 24.1 |
+| loop: transistor run, CPU | 24.7 | 23.7 | 33.2 |
+| loop: whole bench, wall | 37.1 | 36.2 | 42.4 |
 
-The whole of `.ci/run` took 60.6 minutes (3638 s): about 2 minutes of builds and tests, 47.3
-minutes of benches, of which the loop bench at ff was queued 7 minutes and ran 40.3, and 11.4
-minutes of planted faults. That is just over the hour allowed, which stays open in signoff/pending
-(ci_wall_time).
+The whole of `.ci/run` took 53.9 minutes (3236 s): about 2 minutes of builds and tests, 45.0
+minutes of benches, of which the loop bench at ff was queued 3 minutes and ran 42.4 (fits 8.9,
+then its transistor run of 89 ns at the 2.9 ps step of ff), and 6.8 minutes of planted faults.
+The transistor run at ff sets the floor: its cost follows the number of steps (about 23 s of CPU
+a simulated nanosecond at 2.9 ps against 17 at the 4 ps of tt), and the core at ff stops with
+larger steps, with trap and with gear (note "Largest time step of the transistor runs").
 
 ## 3. Use
 

@@ -56,3 +56,21 @@ line is taken out, the c0 edges stay within 0.075 ps rms of the 0.5 ps run. The 
 feed the model and place the transistor run are made on the same netlist at the same step, so the
 offset enters both sides alike. The band table needs about 1 %, because the band search keeps the
 target half a band step (about 4 %) inside either end of the fine range.
+
+## 4. Larger steps at ff, tried again
+
+The ff transistor run costs about 23 s of CPU a simulated nanosecond against 17 at tt, in the
+ratio of the steps, and it is the longest run of the sign-off, so larger steps were tried again on
+the first band table run of the loop bench at ff (whole core, started from the solved operating
+point, 4 ns, transistors).
+
+| method and largest step | result |
+|---|---|
+| trap, 2.9 ps | reached 4 ns |
+| trap, 3.5 ps | stopped at 1.92 ns, step too small at the bias cell's enable node |
+| trap, 4 ps | stopped at 0.60 ns at the same node |
+| trap with xmu 0.4, 4 ps | stopped at 0.60 ns at ref_in |
+| gear, 4 ps | stopped at 0.09 ns at the bias line |
+| gear, 5 ps | stopped at 0.08 ns in the bias cell |
+
+Damped trap and gear both stop sooner, so the ff runs stay at 2.9 ps.
