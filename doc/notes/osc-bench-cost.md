@@ -146,8 +146,9 @@ done in the workers, since the bench reads the CPU of every finished child of it
 whichever thread waited for it. The run with four chains reported 7.39 CPU minutes, and the
 process's own user and system time was 7.45 minutes, which includes the bench's Python. The duty
 line rose because the run at 4.8 GHz needed a second measuring round (section 5.4). Under signoff
-the osc jobs at all three corners take slots at the same level, so the ff chains share the slots
-with those at tt and ss. The saving in a CI run has not been measured.
+the osc bench at ff takes slots ahead of the osc benches at tt and ss. In the CI run on commit
+01cf59e it took 2.6 minutes of wall time (7.0 in the CI run on commit 7dcb5ff), and the loop bench
+at ff started 3 minutes after the benches began instead of 7.
 
 ### 5.4 Figures
 
