@@ -232,11 +232,6 @@ Cc315 c315 0 1f{loads}
 # ------------------------------------------------------------------------------
 # whole core with static logic inputs, for power
 # ------------------------------------------------------------------------------
-def point_nodesets(voltages):
-    """A nodeset at every node of a solved operating point."""
-    return "\n".join(f".nodeset v({node})={value:.7g}" for node, value in voltages.items())
-
-
 def core_instance(guess=None):
     """The whole core on its supplies, with the loads of the outputs and clk_ref.
 
@@ -246,7 +241,7 @@ def core_instance(guess=None):
     buffers' mid-supply nodesets.
     """
     ports = " ".join(f"vdd_{name}" for name in SUPPLIES_CORE)
-    start = point_nodesets(guess) if guess else buffer_nodesets("xcore.xosc.")
+    start = start_lines({}, guess) if guess else buffer_nodesets("xcore.xosc.")
     return f"""Xcore {ports} 0 en_bias en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
 + rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3 ref_in

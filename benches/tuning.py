@@ -170,11 +170,6 @@ def operating_point(folder, corner):
     return read_point(listing.read_text())
 
 
-def part_folder(base, parts, index):
-    """Run folder of one part of the band table."""
-    return Path(base) / ("bands" if parts == 1 else f"bands{index}")
-
-
 # ------------------------------------------------------------------------------
 # measurements
 # ------------------------------------------------------------------------------
@@ -258,7 +253,8 @@ def band_table(base, corner, step, parts=1, guess=None):
     def one(index):
         points = [(int(band), fine) for band in groups[index] for fine in (0, decks.FINE_FULL_SCALE)]
         windows = [table_window(band) for band, _ in points]
-        return sweep(part_folder(base, parts, index), corner, points, step, SETTLE, windows, guess=guess)
+        name = "bands" if parts == 1 else f"bands{index}"
+        return sweep(Path(base) / name, corner, points, step, SETTLE, windows, guess=guess)
 
     found = [value for part in spice.parallel(one, list(range(parts))) for value in part]
     return [(found[2 * band], found[2 * band + 1]) for band in range(16)]

@@ -150,8 +150,3 @@ def test_point_deck_solves_the_operating_point_alone():
     deck = tuning.point_deck()
     assert "\nop\n" in deck and f"print all > {tuning.POINT_FILE}" in deck
     assert ".tran" not in deck
-
-
-def test_band_table_parts_have_their_own_folders(tmp_path):
-    assert tuning.part_folder(tmp_path, 1, 0) == tmp_path / "bands"
-    assert tuning.part_folder(tmp_path, 4, 0) == tmp_path / "bands0"

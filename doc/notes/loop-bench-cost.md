@@ -90,7 +90,9 @@ Every run of the whole core starts from the same operating point, with the ring 
 code at zero. Solved from nothing it takes gmin stepping, about 4000 Newton iterations (29 s of
 CPU at ff on an idle machine for a tuning deck, 57 s for the transistor deck). Started from that
 point as a nodeset, the transistor deck at ff converged in 13 iterations (0.9 s) to within
-12 µV of its own solution, at the output buffer's drive node. One operating point run of the
+12 µV of its own solution, at the output buffer's drive node. These figures are transistor
+operating points of the first band table deck and the transistor deck of the loop bench at ff
+from the CI run on commit 7dcb5ff, each rerun alone with `ngspice -b` and only an operating point. One operating point run of the
 core now solves the point beside the block fits, and the band table's, the local fit's and the
 transistor run's decks take it as nodesets. The transistor run's logic no longer takes its plan
 as Verilog parameters: the bench writes transistor_plan.hex into each run folder, and one

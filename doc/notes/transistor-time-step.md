@@ -61,8 +61,9 @@ target half a band step (about 4 %) inside either end of the fine range.
 
 The ff transistor run costs about 23 s of CPU a simulated nanosecond against 17 at tt, in the
 ratio of the steps, and it is the longest run of the sign-off, so larger steps were tried again on
-the first band table run of the loop bench at ff (whole core, started from the solved operating
-point, 4 ns, transistors).
+the deck of the first band table run of the loop bench at ff from the CI run on commit 01cf59e
+(whole core on transistors, started from the solved operating point), rerun alone with
+`ngspice -b` for 4 ns at each step.
 
 | method and largest step | result |
 |---|---|
