@@ -227,6 +227,12 @@ The transistor run at ff sets the floor: its cost follows the number of steps (a
 a simulated nanosecond at 2.9 ps against 17 at the 4 ps of tt), and the core at ff stops with
 larger steps, with trap and with gear (note "Largest time step of the transistor runs").
 
+The same revision, rerun on a fresh clone after a change that left every deck as it was (commit
+4f80cd0), printed the same figures and took 46.1 minutes (2763 s): 36.6 minutes of benches, in
+which the loop bench at ff ran 33.4 (its transistor run 26.8 minutes of CPU), and 7.6 minutes of
+planted faults. The CPU minutes of every bench were 10 to 20 % lower than in the first run, so
+the machine's own speed moves the whole by several minutes.
+
 ## 3. Use
 
 The project needs the `signoff` command of this machine, which runs every bench at the corners of
