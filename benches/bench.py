@@ -15,6 +15,7 @@ says why and exits non-zero.
 """
 import os
 import resource
+import subprocess
 import sys
 import time as clock
 from pathlib import Path
@@ -44,6 +45,25 @@ def work_folder(bench):
         return Path(folder)
     corner = spice.corner_from_environment()["name"]
     return spice.ROOT / "build" / "bench" / f"{bench}-{corner}"
+
+
+def write_run(bench):
+    """run.txt in the bench's folder: the bench, its corner, the commit and whether signoff started it."""
+    def git(*words):
+        return subprocess.run(["git", "--no-optional-locks", "-C", str(spice.ROOT), *words], capture_output=True,
+                              text=True, check=True).stdout.strip()
+
+    try:
+        commit = git("rev-parse", "--short", "HEAD")
+        if git("status", "--porcelain"):
+            commit += "-dirty"
+    except (OSError, subprocess.CalledProcessError):
+        commit = "unknown"
+    folder = work_folder(bench)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"bench   = {bench}", f"corner  = {spice.corner_from_environment()['name']}", f"commit  = {commit}",
+             f"signoff = {'yes' if os.environ.get('SIGNOFF_DIR') else 'no'}"]
+    (folder / "run.txt").write_text("\n".join(lines) + "\n")
 
 
 # ------------------------------------------------------------------------------
@@ -221,6 +241,7 @@ def main(argv):
     argv = [name]
     started = clock.time()
     try:
+        write_run(name)
         failures = function()
     except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
         print(f"bench {argv[0]} failed: {error}", file=sys.stderr)

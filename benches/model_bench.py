@@ -584,6 +584,23 @@ class ModelBench:
                       "retimer, interpolator and quantizer path, and the total without it would understate it")
             return
         self.report("jitter_ps", result["total_ps"])
+        self.write_budget(result)
+        self.note("phase_noise.csv, jitter_budget.csv: the budget by source and its total, in the bench folder")
+
+    def write_budget(self, result):
+        """phase_noise.csv (L(f) in dBc/Hz by source and in total) and jitter_budget.csv (ps rms)."""
+        spectrum = result["spectrum"]
+        names = list(spectrum["by_source"])
+        columns = [spectrum["by_source"][name] for name in names] + [spectrum["total"]]
+        with open(self.base / "phase_noise.csv", "w") as handle:
+            handle.write(",".join(["offset_hz", *names, "total"]) + "\n")
+            for index, offset in enumerate(spectrum["frequencies"]):
+                handle.write(f"{offset:.6e}," + ",".join(f"{column[index]:.2f}" for column in columns) + "\n")
+        with open(self.base / "jitter_budget.csv", "w") as handle:
+            handle.write("source,jitter_ps\n")
+            for name, value in result["by_source"].items():
+                handle.write(f"{name},{value:.6g}\n")
+            handle.write(f"total,{result['total_ps']:.6g}\n")
 
     # --------------------------------------------------------------------------
     # fractional spurs
