@@ -30,7 +30,7 @@ $(BUILD)/logic/quadclock_cosim.so: rtl/quadclock_cosim.v model/blocks/host.v $(R
 # ------------------------------------------------------------------------------
 lock: build
 	QUADCLOCK_WORKERS=$(WORKERS) QUADCLOCK_CORNER=tt $(PYTHON) benches/bench.py loop
-	$(PYTHON) benches/plots.py lock $(BUILD)/bench/loop-tt
+	$(PYTHON) benches/plots.py $(BUILD)/bench lock --out $(BUILD)/plots
 
 # ------------------------------------------------------------------------------
 # benches outside signoff, at one corner (CORNER=tt|ss|ff)
@@ -61,20 +61,26 @@ loop-full: build
 # every block bench (benches/*.sp) at one corner, two at a time
 BLOCK_BENCHES := $(wildcard benches/*.sp)
 blocks:
+	mkdir -p $(BUILD)
 	printf '%s\n' $(BLOCK_BENCHES) | xargs -P 2 -I{} sh -c \
 	    '$(PYTHON) benches/spice.py run {} --corner $(CORNER) > $(BUILD)/$$(basename {} .sp)-$(CORNER).figures 2>&1 || echo "{} failed"'
 
+# ------------------------------------------------------------------------------
+# the documents' plots at tt from one run (RUN=build/signoff/quadclock/spec
+# after signoff, RUN=build/bench after the make targets)
+# ------------------------------------------------------------------------------
 plots:
-	$(PYTHON) benches/plots.py tuning $(BUILD)/bench/osc-tt
-	$(PYTHON) benches/plots.py lock $(BUILD)/bench/loop-tt
+	@test -n "$(RUN)" || { echo "make plots RUN=FOLDER, the folder of one run's bench folders" >&2; exit 2; }
+	$(PYTHON) benches/plots.py $(RUN)
 
 # ------------------------------------------------------------------------------
 # what CI runs
 # ------------------------------------------------------------------------------
 test: build unit rtl-test signoff pending
 
+# pytest's cache goes under build/, to leave nothing untracked elsewhere
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -o cache_dir=$(BUILD)/pytest-cache tests
 
 rtl-test:
 	bash tests/rtl/run.sh

@@ -153,11 +153,22 @@ model with transistor sensitivities and device noise).
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | jitter, ps rms | 1.53 | 1.11 | 0.62 | 0.27 | 0.62 | 0.12 | 0.02 | 0.07 | 0.12 | 0.06 | 2.11 |
 
-The phase noise by source at tt (doc/plots/phase_noise_tt.png) was plotted from an earlier run of
-the noise bench at tt, before the model bench's last changes, and was not redrawn. The lock
-transient of the loop bench's settling run at tt (model, development run) is in
-doc/plots/lock_tt.png, and the tuning curves at tt (osc bench, transistors) in
-doc/plots/tuning_tt.png.
+The plots of doc/plots are drawn at tt from the files of one run by `make plots RUN=FOLDER`
+(benches/plots.py, section 3). Each names in its footer the bench, the corner, the commit and
+whether signoff started the run, with its source. The table below gives the files that each plot
+reads from its bench's folder.
+
+| plot | bench, source | files read |
+|---|---|---|
+| phase_noise_tt.png, phase noise and jitter by source and in total | model, model with transistor sensitivities and device noise | jitter_budget.csv, phase_noise.csv |
+| lock_tt.png, lock transient of the settling run | loop, model | settling_edges.csv, settling_code.csv |
+| tuning_tt.png, both ends of the fine range in every band | osc, transistors | tuning.csv |
+| step_tt.png, reference phase step on one axis | loop, transistors and model | transistor_response.csv, model_response.csv |
+
+The PNG files committed at this revision were drawn before the benches named their runs, so they
+name none, and step_tt.png has not been drawn yet. The phase noise plot still shows an earlier run
+of the noise bench at tt, whose total of 9.77 ps was 9.57 ps of bias noise, where the model bench
+above gives 2.11 ps.
 
 ### 2.4 The logic
 
@@ -254,8 +265,17 @@ benches that signoff starts side by side never run more ngspice processes than c
 | `make logic` | the logic bench and the reset test |
 | `make loop-step CORNER=tt` | the plain frequency step, about 1 µs on transistors and in the model |
 | `make loop-full` | the whole loop on transistors at tt from preset codes (hours) |
-| `make lock` | the loop bench at tt and the plot of its settling run |
+| `make lock` | the loop bench at tt and the plot of its settling run (build/plots/lock_tt.png) |
 | `make blocks CORNER=tt` | every block deck in benches/ at one corner |
+| `make plots RUN=build/signoff/quadclock/spec` | redraws the four plots of doc/plots at tt from one run |
+
+Every bench writes run.txt into its folder when it starts, with the bench, the corner, the commit
+(`git rev-parse --short HEAD`, with -dirty when the tree has changes) and whether signoff started
+it. Under signoff each bench works in build/signoff/quadclock/spec/BENCH/CORNER, and outside it in
+build/bench/BENCH-CORNER, so RUN=build/bench draws from the benches last run by make. The plot
+script checks every file it reads and writes no plot when run.txt or a data file is missing,
+garbled or older than run.txt. `make plots` rewrites the files of doc/plots, and every other
+target writes only under build/.
 
 The tools are those of this machine: ngspice 45 with d_cosim, Verilator 5, OpenVAF, Icarus Verilog
 and Python 3 with NumPy (pytest for the tests, Matplotlib for the plots).
