@@ -263,7 +263,7 @@ def draw_tuning(found, target):
     axes.set_xlabel("fine code (ends of the range measured, joined by lines)")
     axes.set_ylabel("frequency (GHz)")
     axes.set_title(f"Tuning at {found['corner']}, {table['band'].size} bands", fontsize=10)
-    axes.legend(loc="upper left")
+    axes.legend(loc="lower right")
     axes.grid(alpha=0.3)
     finish(figure, found["footer"], target)
 
