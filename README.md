@@ -269,13 +269,13 @@ benches that signoff starts side by side never run more ngspice processes than c
 | `make blocks CORNER=tt` | every block deck in benches/ at one corner |
 | `make plots RUN=build/signoff/quadclock/spec` | redraws the four plots of doc/plots at tt from one run |
 
-Every bench writes run.txt into its folder when it starts, with the bench, the corner, the commit
-(`git rev-parse --short HEAD`, with -dirty when the tree has changes) and whether signoff started
-it. Under signoff each bench works in build/signoff/quadclock/spec/BENCH/CORNER, and outside it in
-build/bench/BENCH-CORNER, so RUN=build/bench draws from the benches last run by make. The plot
-script checks every file it reads and writes no plot when run.txt or a data file is missing,
-garbled or older than run.txt. `make plots` rewrites the files of doc/plots, and every other
-target writes only under build/.
+Every bench of benches/bench.py (osc, model, loop and the long loop runs) writes run.txt into its
+folder when it starts, with the bench, the corner, the commit (`git rev-parse --short HEAD`, with
+-dirty when the tree has changes) and whether signoff started it. Under signoff each bench works
+in build/signoff/quadclock/spec/BENCH/CORNER, and outside it in build/bench/BENCH-CORNER, so
+RUN=build/bench draws from the benches last run by make. The plot script checks every file it
+reads and writes no plot when run.txt or a data file is missing, garbled or older than run.txt.
+`make plots` rewrites the files of doc/plots, and every other target writes only under build/.
 
 The tools are those of this machine: ngspice 45 with d_cosim, Verilator 5, OpenVAF, Icarus Verilog
 and Python 3 with NumPy (pytest for the tests, Matplotlib for the plots).
