@@ -9,6 +9,7 @@ RUN is the folder that holds the bench folders of one run: build/bench
 under it. PLOT is phase_noise, lock, tuning or step, by default all four.
 """
 import argparse
+import io
 import math
 import re
 import sys
@@ -18,6 +19,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np               # noqa: E402
+from PIL import Image            # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
@@ -204,8 +206,12 @@ def run_text(folder, provenance, source):
 def finish(figure, footer, target):
     figure.text(0.01, 0.01, footer, fontsize=6, color="0.3", va="bottom")
     figure.tight_layout(rect=(0, 0.06, 1, 1))
-    figure.savefig(target, dpi=DPI)
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=DPI, format="png")
     plt.close(figure)
+
+    # A palette of 256 colours keeps a plot of many antialiased curves to a few tens of kB.
+    Image.open(buffer).convert("RGB").quantize(colors=256).save(target, optimize=True)
 
 
 def hertz(value):
@@ -227,7 +233,7 @@ def draw_phase_noise(found, target):
     top = 10 * math.ceil(np.max(noise["total"]) / 10) + 10
     axes.set_ylim(top - 100, top)
     axes.set_xlim(offsets[0], offsets[-1])
-    axes.set_xlabel("offset (Hz)")
+    axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"Phase noise by source at {found['corner']} (jitter over {hertz(offsets[0])} to "
                    f"{hertz(offsets[-1])})", fontsize=10)

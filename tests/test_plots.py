@@ -212,7 +212,7 @@ def test_every_plot_of_a_run(tmp_path):
     names = sorted(path.name for path in (tmp_path / "out").iterdir())
     assert names == ["lock_tt.png", "phase_noise_tt.png", "step_tt.png", "tuning_tt.png"]
     for name in names:
-        assert 5e3 < (tmp_path / "out" / name).stat().st_size < 150e3
+        assert 5e3 < (tmp_path / "out" / name).stat().st_size < 60e3
 
 
 def test_footer_names_the_run_and_the_source(tmp_path):
