@@ -1,8 +1,6 @@
-#!/usr/bin/env python3
 # ------------------------------------------------------------------------------
 # noise_budget.py: phase noise and jitter of the loop by source
 # ------------------------------------------------------------------------------
-import json
 import math
 import sys
 from pathlib import Path
@@ -262,7 +260,7 @@ def integrate_jitter(frequencies, ssb_dbc, carrier):
 
 
 # ------------------------------------------------------------------------------
-# plot
+# source names in plots
 # ------------------------------------------------------------------------------
 LABELS = {
     "ring": "ring devices", "bias": "bias reference", "band_legs": "band legs", "fine_dac": "fine DAC",
@@ -270,77 +268,3 @@ LABELS = {
     "modulator": "modulator", "code_dither": "code dither", "edge_thermal": "edge path thermal",
     "reference": "reference",
 }
-
-
-def plot(result, path, title):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    spectrum = result["spectrum"]
-    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=90)
-    for name, values in spectrum["by_source"].items():
-        if result["by_source"][name] == 0:
-            continue
-        axes.semilogx(spectrum["frequencies"], values, linewidth=1.0,
-                      label=f"{LABELS.get(name, name)} {result['by_source'][name]:.2f} ps")
-    axes.semilogx(spectrum["frequencies"], spectrum["total"], color="black", linewidth=2.0,
-                  label=f"total {result['total_ps']:.2f} ps")
-    axes.set_xlabel("offset from 4 GHz, Hz")
-    axes.set_ylabel("L(f), dBc/Hz")
-    axes.set_ylim(-170, -70)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.set_title(title, fontsize=9)
-    axes.legend(fontsize=6, ncol=2, loc="lower left")
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
-
-
-def nominal_loop(sources, k_pq_periods, rail_pole, delay_cycles=loop_equations.DELAY_CYCLES,
-                 gear=0, ratio=16):
-    """Loop at the tuning that the sources were measured at, NORM from 256 x 0.4 MHz / K_DCO."""
-    k_dco = sources["k_dco_hz_per_lsb"]
-    period = 1 / (ratio * loop_equations.FREF)
-    return loop_equations.response(k_dco, loop_equations.nominal_norm(k_dco), k_pq_periods / period,
-                                   gear, delay_cycles, rail_pole, ratio)
-
-
-def main(argv):
-    import argparse
-
-    parser = argparse.ArgumentParser(prog="noise_budget.py")
-    commands = parser.add_subparsers(dest="command", required=True)
-    plotting = commands.add_parser("plot", help="phase noise by source, from a run of the noise bench")
-    plotting.add_argument("sources", help="sources.json written by benches/noise.py")
-    plotting.add_argument("output", help="PNG to write")
-    plotting.add_argument("--inl", required=True, help="JSON list of 64 INL values, steps of T/64")
-    plotting.add_argument("--k-pq", type=float, required=True, help="quantizer gain in units of 1/T")
-    plotting.add_argument("--rail-pole", type=float, required=True, help="rail pole, Hz")
-    plotting.add_argument("--edge-jitter", type=float,
-                          help="edge path rms jitter, s (default: the one the sources give)")
-    arguments = parser.parse_args(argv)
-
-    sources = json.loads(Path(arguments.sources).read_text())
-    inl = json.loads(Path(arguments.inl).read_text())
-    edge = arguments.edge_jitter if arguments.edge_jitter is not None else sources.get("edge_jitter_s")
-    if edge is None:
-        raise BudgetError("the sources give no edge path jitter and none was given")
-    loop = nominal_loop(sources, arguments.k_pq, arguments.rail_pole)
-    result = jitter(sources, loop, loop["k_pq"], inl, edge)
-    title = (f"{sources['corner']}, {sources['frequency_hz'] / 1e9:.3f} GHz, ratio 16, "
-             f"K_PQ {arguments.k_pq:g}/T, NORM {loop['norm']}, rail pole {arguments.rail_pole / 1e6:g} MHz"
-             f"{'' if edge else ', edge path not included'}\n"
-             f"estimate from simulated sensitivities and device noise (transistors)")
-    plot(result, arguments.output, title)
-    for name, value in result["by_source"].items():
-        print(f"jitter_{name}_ps_estimate = {value:.4g}")
-    print(f"jitter_ps_estimate = {result['total_ps']:.4g}")
-    print(f"bandwidth_mhz = {result['bandwidth_hz'] / 1e6:.4g}")
-    print(f"peaking_db = {result['peaking_db']:.4g}")
-    print(f"# {ESTIMATE}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

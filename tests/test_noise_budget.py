@@ -244,34 +244,9 @@ def test_budget_refuses_missing_or_garbled_input():
         nb.jitter(short, nominal(), 30 / T, np.zeros(64), 0.0)
 
 
-def test_plot_writes_a_small_png(tmp_path):
-    result = nb.jitter(sources_with(1e5), nominal(), 30 / T, np.zeros(64), 100e-15)
-    path = tmp_path / "noise.png"
-    nb.plot(result, path, "synthetic sources")
-    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
-    assert path.stat().st_size < 100_000
-
-
-def test_command_line_refuses_missing_options(tmp_path):
-    with pytest.raises(SystemExit):
-        nb.main(["plot", str(tmp_path / "sources.json"), str(tmp_path / "out.png")])
-
-
-def test_command_line_takes_the_edge_jitter_from_the_sources(tmp_path, capsys):
-    import json
-    sources = dict(sources_with(1e5), corner="tt", frequency_hz=4e9, k_dco_hz_per_lsb=0.4e6)
-    (tmp_path / "inl.json").write_text(json.dumps([0.0] * 64))
-    (tmp_path / "bare.json").write_text(json.dumps(sources))
-    arguments = ["--inl", str(tmp_path / "inl.json"), "--k-pq", "30", "--rail-pole", "30e6"]
-    with pytest.raises(nb.BudgetError):
-        nb.main(["plot", str(tmp_path / "bare.json"), str(tmp_path / "bare.png")] + arguments)
-    (tmp_path / "sources.json").write_text(json.dumps(dict(sources, edge_jitter_s=1e-12)))
-    assert nb.main(["plot", str(tmp_path / "sources.json"), str(tmp_path / "out.png")] + arguments) == 0
-    printed = capsys.readouterr().out
-    edge = float(printed.split("jitter_edge_thermal_ps_estimate = ")[1].split()[0])
-    quiet = float(printed.split("jitter_ps_estimate = ")[1].split()[0])
-    assert 0 < edge < quiet
-    nb.main(["plot", str(tmp_path / "sources.json"), str(tmp_path / "half.png")] + arguments
-            + ["--edge-jitter", "0.5e-12"])
-    halved = float(capsys.readouterr().out.split("jitter_edge_thermal_ps_estimate = ")[1].split()[0])
-    assert halved == pytest.approx(edge / 2, rel=1e-3)
+def test_edge_term_follows_the_edge_jitter():
+    sources = sources_with(1e5)
+    full = nb.jitter(sources, nominal(), 30 / T, np.zeros(64), 1e-12)
+    half = nb.jitter(sources, nominal(), 30 / T, np.zeros(64), 0.5e-12)
+    assert 0 < full["by_source"]["edge_thermal"] < full["total_ps"]
+    assert half["by_source"]["edge_thermal"] == pytest.approx(full["by_source"]["edge_thermal"] / 2, rel=1e-3)
