@@ -28,8 +28,8 @@ STEPS = 64
 # DAC moves two reference cycles after the decision.
 DELAY_CYCLES = 2
 
-# loop_filter.sv rounds K_P = 0.45 to 115/256 in its arithmetic
-K_P = 115 / 256
+# 148/256 (0.578) in the arithmetic of loop_filter.sv, 3.0 MHz after trim
+K_P = 148 / 256
 K_I = 2.0 ** -8
 NORM_UNITY = 256
 

@@ -25,8 +25,8 @@ module loop_filter (
     // integ counts 2^-16 fine LSB (10 integer bits, 16 fraction bits). With
     // norm in Q4.8 the integral step K_I norm e = 2^-8 (norm/256) e LSB is
     // exactly norm*e in these units, and the proportional term
-    // K_P norm e = (115/256)(norm/256) e LSB is 115*norm*e.
-    localparam int unsigned K_P_NUM      = 115;
+    // K_P norm e = (148/256)(norm/256) e LSB is 148*norm*e.
+    localparam int unsigned K_P_NUM      = 148;
     localparam int          INTEG_MAX    = (1 << 26) - 1;
     localparam logic [25:0] INTEG_PRESET = {16'h8000, 10'b0};
 
@@ -37,7 +37,7 @@ module loop_filter (
     logic signed [15:0] error_next;
     logic signed [37:0] integ_sum;
     logic [25:0]        integ_next;
-    logic [18:0]        kp_norm;
+    logic [19:0]        kp_norm;
     logic signed [37:0] error_wide;
     logic signed [37:0] fine_sum;
     logic signed [27:0] fine_whole;
@@ -81,9 +81,9 @@ module loop_filter (
         end
 
         // fine code with 6 fraction bits, saturating at both ends
-        kp_norm    = 19'(K_P_NUM) * {7'b0, norm};
+        kp_norm    = 20'(K_P_NUM) * {8'b0, norm};
         error_wide = 38'(error_next);
-        fine_sum   = $signed({12'b0, integ_next}) - error_wide * $signed({19'b0, kp_norm});
+        fine_sum   = $signed({12'b0, integ_next}) - error_wide * $signed({18'b0, kp_norm});
         fine_whole = 28'(fine_sum >>> 10);
         if (fine_whole < 0)
             fine_next = '0;

@@ -88,17 +88,17 @@ def test_stf_pole_and_interpolator_bound():
 # loop gain
 # ------------------------------------------------------------------------------
 def test_unity_gain_is_64_kdco_kp_for_every_gear():
-    # 0.4 MHz/LSB x 115/256 x 64 = 1.15e7 rad/s
+    # 0.4 MHz/LSB x 148/256 x 64 = 1.48e7 rad/s
     for gear in range(4):
-        assert le.unity_gain(0.4e6, 256, gear) == pytest.approx(1.15e7)
-    assert le.unity_gain(0.4e6, 512) == pytest.approx(2.3e7)
+        assert le.unity_gain(0.4e6, 256, gear) == pytest.approx(1.48e7)
+    assert le.unity_gain(0.4e6, 512) == pytest.approx(2.96e7)
 
 
 def test_filter_gains_follow_the_register_arithmetic():
     k_p, k_i = le.filter_gains(256)
-    assert k_p == pytest.approx(115 / 256)
+    assert k_p == pytest.approx(148 / 256)
     assert k_i == pytest.approx(1 / 256)
-    assert le.filter_gains(128)[0] == pytest.approx(115 / 512)
+    assert le.filter_gains(128)[0] == pytest.approx(148 / 512)
     with pytest.raises(le.LoopError):
         le.filter_gains(0)
 
@@ -195,11 +195,11 @@ def test_register_simulation_sees_a_swapped_sign():
 
 
 def test_closed_loop_figures_of_the_nominal_loop():
-    result = le.response(0.4e6, 256, 30 / T, 0, 2, 30e6, 16)
-    assert 2.0e6 < result["bandwidth_hz"] < 3.5e6
-    assert 0.0 < result["peaking_db"] < 2.0
-    assert 55 < result["phase_margin_deg"] < 80
-    assert result["stf_pole_hz"] == pytest.approx(30 / 64 / T_REF / (2 * math.pi))
+    result = le.response(0.4e6, 256, 45 / T, 0, 2, 15e9, 16)
+    assert 2.9e6 < result["bandwidth_hz"] < 3.1e6
+    assert 0.0 < result["peaking_db"] < 1.4
+    assert 70 < result["phase_margin_deg"] < 85
+    assert result["stf_pole_hz"] == pytest.approx(45 / 64 / T_REF / (2 * math.pi))
     low = result["closed_loop"][0]
     assert abs(low) == pytest.approx(1.0, abs=1e-3)
     transfers = result["transfers"]

@@ -38,10 +38,10 @@ module tb_loop_filter;
     // expected codes, worked by hand
     // ------------------------------------------------------------
     // integ in 2^-16 LSB starts at 512 << 16; each cycle integ -= norm*e and
-    // fine = floor((integ - 115*norm*e) / 1024)
+    // fine = floor((integ - 148*norm*e) / 1024)
     int sequence_d    [5] = '{1, 1, 1, 0, 0};
     int sequence_e    [5] = '{1, 2, 3, 2, 1};
-    int sequence_fine [5] = '{32739, 32709, 32680, 32708, 32737};
+    int sequence_fine [5] = '{32730, 32693, 32655, 32692, 32728};
     logic [15:0] held_fine;
     logic signed [15:0] held_error;
 
@@ -61,22 +61,22 @@ module tb_loop_filter;
         // d = 0 (divider late) raises the code
         reset();
         tick(1'b0);
-        check("sign_late_raises", fine == 32797 && error == -1,
-              $sformatf("fine %0d error %0d, expected 32797 and -1", fine, error));
+        check("sign_late_raises", fine == 32805 && error == -1,
+              $sformatf("fine %0d error %0d, expected 32805 and -1", fine, error));
 
-        // twice the gain, and twice K_FB, each double the step: 32768 - 116
+        // twice the gain, and twice K_FB, each double the step: 32768 - 149
         reset();
         norm = 12'd512;
         gear = 2'd1;
         tick(1'b1);
-        check("norm_and_gear_scale", fine == 32652 && error == 2,
-              $sformatf("fine %0d error %0d, expected 32652 and 2", fine, error));
+        check("norm_and_gear_scale", fine == 32619 && error == 2,
+              $sformatf("fine %0d error %0d, expected 32619 and 2", fine, error));
         reset();
         norm = 12'd256;
         gear = 2'd2;
         tick(1'b1);
-        check("gear_counts_steps", fine == 32652 && error == 4,
-              $sformatf("fine %0d error %0d, expected 32652 and 4", fine, error));
+        check("gear_counts_steps", fine == 32619 && error == 4,
+              $sformatf("fine %0d error %0d, expected 32619 and 4", fine, error));
 
         // K_I: 256 cycles at e = -1 add exactly one LSB (64 counts)
         reset();
@@ -108,12 +108,12 @@ module tb_loop_filter;
         check("preset_loads", fine == 64000 && error == 0 && integral == 64000,
               $sformatf("fine %0d error %0d integral %0d", fine, error, integral));
 
-        // an error preset alone keeps the integral: 64000 - 115*256*(-10)/1024
+        // an error preset alone keeps the integral: 64000 - 148*256*(-10)/1024
         load_error   = 1'b1;
         preset_error = -16'sd10;
         tick(1'b1);
         load_error = 1'b0;
-        check("error_preset_keeps_integral", integral == 64000 && error == -10 && fine == 64287,
+        check("error_preset_keeps_integral", integral == 64000 && error == -10 && fine == 64370,
               $sformatf("fine %0d error %0d integral %0d", fine, error, integral));
 
         // a correction moves the integral by whole 2^-6 LSB, both ways

@@ -122,7 +122,7 @@ module tb_track;
         check("read_band", value == 16'd11, $sformatf("%h", value));
         held.read(5'h19, value);
         check("read_fine_full", value == 16'h2345, $sformatf("%h", value));
-        // fine in use saturates high: 141 LSB plus 115*777*32765/2^16 from the held error
+        // fine in use saturates high: 141 LSB plus 148*777*32765/2^16 from the held error
         held.read(5'h12, value);
         check("read_fine", value == 16'd1023, $sformatf("%h", value));
         held.read(5'h16, value);
