@@ -2,13 +2,16 @@
 # test_loop_equations.py: FDC loop equations against known answers
 # ------------------------------------------------------------------------------
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
 
 import loop_equations as le  # noqa: E402
 
@@ -213,6 +216,62 @@ def test_more_delay_gives_less_margin_and_a_wider_loop():
     assert three["phase_margin_deg"] < two["phase_margin_deg"]
     assert three["peaking_db"] > two["peaking_db"]
     assert three["bandwidth_hz"] > two["bandwidth_hz"]
+
+
+# ------------------------------------------------------------------------------
+# design gains and the logic's delay
+# ------------------------------------------------------------------------------
+def logic_latency(folder):
+    """CK_DIV edges from D at the logic's input to its fine code, as tb_track measures them."""
+    binary = folder / "tb_track.vvp"
+    sources = [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tests" / "rtl"), "-s", "tb_track", "-o", str(binary),
+                    str(ROOT / "tests" / "rtl" / "tb_track.sv"), str(ROOT / "tests" / "rtl" / "track_unit.sv")]
+                   + sources, check=True, capture_output=True)
+    text = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
+    found = re.findall(r"^dac_latency_cycles = (-?\d+)$", text, re.MULTILINE)
+    assert len(found) == 1, text
+    return int(found[0])
+
+
+def test_equations_delay_is_the_logic_latency(tmp_path):
+    assert le.DELAY_CYCLES in (2, 3)
+    assert logic_latency(tmp_path) == le.DELAY_CYCLES
+
+
+def test_design_gains_centre_the_trimmed_loop_at_3_mhz():
+    # K_PQ 45/T, as the model measures it, with the rail pole at its lowest measured (15 GHz)
+    for ratio in (11.2, 16.0, 19.2):
+        for k_dco in (0.2e6, 0.47e6, 1.3e6):
+            result = le.response(k_dco, le.nominal_norm(k_dco), 45 * ratio / T_REF, 0, le.DELAY_CYCLES, 15e9,
+                                 ratio)
+            assert result["bandwidth_hz"] == pytest.approx(3.0e6, rel=0.02)
+
+
+def design_figures(delay):
+    """Least and largest bandwidth and largest peaking over K_PQ 30/T to 50/T, K_DCO and the rail pole."""
+    bandwidths, peaks = [], []
+    for ratio in (11.2, 16.0, 19.2):
+        for k_pq in np.arange(30, 51, 5) * ratio / T_REF:
+            for k_dco in (0.2e6, 0.47e6, 1.3e6):
+                for rail_pole in (None, 15e9):
+                    result = le.response(k_dco, le.nominal_norm(k_dco), k_pq, 0, delay, rail_pole, ratio)
+                    bandwidths.append(result["bandwidth_hz"])
+                    peaks.append(result["peaking_db"])
+    return min(bandwidths), max(bandwidths), max(peaks)
+
+
+@pytest.mark.parametrize("delay", [2, 3])
+def test_design_gains_hold_at_two_and_three_cycles_of_delay(delay):
+    low, high, peaking = design_figures(delay)
+    assert low > 2.1e6
+    assert high < 3.9e6
+    assert peaking < 1.4
+
+
+def test_five_cycles_of_delay_leave_the_specification():
+    _, high, _ = design_figures(5)
+    assert high > 3.9e6
 
 
 def test_norm_scales_the_gain_for_kdco():

@@ -51,6 +51,7 @@ module tb_track;
     logic [15:0] status;
     int          differences;
     int          first_difference;
+    int          dac_latency;
     int          load_cycles;
     logic [5:0]  codes [16];
     bit          phase_seen;
@@ -114,6 +115,20 @@ module tb_track;
                 first_difference = k;
         check("r2_no_register_before_the_accumulator", first_difference == FLIP,
               $sformatf("first difference at edge %0d, decision flipped at edge %0d", first_difference, FLIP));
+
+        // ------------------------------------------------------------
+        // loop delay: CK_DIV edges from D at the input to the fine code
+        // ------------------------------------------------------------
+        // The edge that takes D counts as the first. The loop equations assume
+        // exactly this count (DELAY_CYCLES), and 3 is the most they tolerate.
+        first_difference = -1;
+        for (int k = 0; k < 200; k++)
+            if (first.words[k][20:0] !== flipped.words[k][20:0] && first_difference < 0)
+                first_difference = k;
+        dac_latency = first_difference < 0 ? -1 : first_difference - FLIP + 1;
+        $display("dac_latency_cycles = %0d", dac_latency);
+        check("dac_latency_two_cycles_three_at_most", dac_latency >= 2 && dac_latency <= 3,
+              $sformatf("fine code first differs %0d edges after D, decision flipped at edge %0d", dac_latency, FLIP));
 
         // ------------------------------------------------------------
         // read-back with the filter held and the gear overridden
