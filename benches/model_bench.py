@@ -46,12 +46,15 @@ COLD_STOP = 26e-6
 STATE_CYCLE = 5000
 TRACK_SETTLE = 750
 
-# bandwidth check: reference phase steps, up and down
-STEP_SIZE = 8e-12
-STEP_HOLD = 250
-STEP_EDGES = 4
-STEP_SCALES = np.geomspace(0.25, 4.0, 97)
-RESPONSE_POINTS = 8192
+# bandwidth check: three reference phase tones, 1.5, 3 and 6 MHz
+# The tones move the REF edge by at most 1.1 ps a cycle, a third of the one
+# interpolator step a cycle that the FDC can follow at 4.8 GHz. Phase steps
+# of 8 ps overloaded it (note "Bandwidth fitted to phase steps").
+TONE_PERIODS = (12, 24, 48)
+TONE_RECORD = 2000
+TONE_LEAD = 250
+TONE_AMPLITUDE = 4e-12
+LOOP_SCALES = np.geomspace(0.5, 2.0, 241)
 
 # relock after standby
 DRIFT_TEMPERATURE = 10.0
@@ -179,52 +182,66 @@ def quantizer_gain(differences, decisions, offset):
     return float(np.mean((2 * decisions - 1) * lead)) / power
 
 
-def step_shifts(cycles, size=STEP_SIZE, hold=STEP_HOLD):
-    """REF edge shifts (s) of a square wave, 0 and size, starting with a rise."""
+def tone_shifts(cycles, amplitude=TONE_AMPLITUDE, periods=TONE_PERIODS, record=TONE_RECORD):
+    """REF edge shifts (s) of the tones, each a whole number of periods in a record of that many cycles."""
     index = np.arange(cycles)
-    return np.where((index // hold) % 2 == 0, size, 0.0)
+    return sum(amplitude * np.sin(2 * math.pi * count * index / record) for count in periods)
 
 
-def model_step(k_dco, norm, k_pq, rail_pole, ratio, samples, scale=1.0):
-    """Step response of the loop equations' closed loop at REF edges, from the step's edge on."""
-    count = RESPONSE_POINTS
-    frequencies = np.arange(1, count // 2) * FREF / count
-    closed = loop_equations.response(k_dco * scale, norm, k_pq, 0, loop_equations.DELAY_CYCLES, rail_pole,
-                                     ratio, frequencies=frequencies)["closed_loop"]
-    spectrum = np.concatenate(([1.0], closed, [closed[-1].real]))
-    impulse = np.fft.irfft(spectrum, count)
-    return np.cumsum(impulse)[:samples]
+def tone_frequencies(periods=TONE_PERIODS, record=TONE_RECORD):
+    return np.array([count * FREF / record for count in periods])
 
 
-def step_prediction(shifts, step):
-    """Delays of a linear loop with the given step response, driven by the reference's shifts."""
-    shifts = np.asarray(shifts, dtype=float)
-    changes = np.diff(np.concatenate(([0.0], shifts)))
-    return np.convolve(changes, step)[:shifts.size]
-
-
-def fitted_scale(delay, shifts, model, scales=STEP_SCALES):
-    """Loop-gain scale whose predicted delays are nearest, by least squares, to those measured.
-
-    model(scale, samples) gives the step response of the loop equations with
-    the loop gain scaled; a constant offset between the records is left out.
-    """
+def tone_transfer(delay, shifts, periods=TONE_PERIODS):
+    """Output delay over reference shift at each tone, complex, from a record of whole periods."""
     delay = np.asarray(delay, dtype=float)
     shifts = np.asarray(shifts, dtype=float)
-    if delay.shape != shifts.shape or delay.size < 50:
+    if delay.shape != shifts.shape or delay.size < 4 * max(periods):
         raise measure.MeasurementError("delays and shifts differ in length or are too short")
     if not (np.all(np.isfinite(delay)) and np.all(np.isfinite(shifts))):
         raise measure.MeasurementError("a delay or shift that is not a number")
-    if np.ptp(shifts) <= 0:
-        raise measure.MeasurementError("the reference never moves")
-    errors = []
-    for scale in scales:
-        residual = delay - step_prediction(shifts, model(scale, delay.size))
-        errors.append(float(np.sum((residual - np.mean(residual)) ** 2)))
+    index = np.arange(delay.size)
+    turns = [np.exp(-2j * math.pi * count * index / delay.size) for count in periods]
+    drives = np.array([np.sum(shifts * turn) for turn in turns])
+    if np.max(np.abs(drives)) <= 0 or np.min(np.abs(drives)) < 0.1 * np.max(np.abs(drives)):
+        raise measure.MeasurementError("a tone is missing from the reference shifts")
+    return np.array([np.sum(delay * turn) for turn in turns]) / drives
+
+
+def model_transfer(k_dco, norm, k_pq, rail_pole, ratio, frequencies, scale=1.0):
+    """Closed loop of the loop equations at the frequencies given, with the loop gain scaled."""
+    return loop_equations.response(k_dco * scale, norm, k_pq, 0, loop_equations.DELAY_CYCLES, rail_pole, ratio,
+                                   frequencies=frequencies)["closed_loop"]
+
+
+def fitted_scale(transfer, model, scales=LOOP_SCALES):
+    """Loop-gain scale whose closed loop is nearest, by least squares, to the transfer measured.
+
+    model(scale) gives the loop equations' closed loop at the tones. The
+    error is a parabola in the log of the scale around its least, so the
+    scale is placed between grid points.
+    """
+    transfer = np.asarray(transfer)
+    if transfer.size == 0 or not np.all(np.isfinite(transfer)):
+        raise measure.MeasurementError("a transfer that is not a number")
+    errors = np.array([float(np.sum(np.abs(transfer - model(scale)) ** 2)) for scale in scales])
     index = int(np.argmin(errors))
     if index in (0, len(scales) - 1):
         raise measure.MeasurementError("the best loop-gain scale lies at the end of the range searched")
-    return float(scales[index])
+    low, middle, high = errors[index - 1:index + 2]
+    curve = low - 2 * middle + high
+    shift = 0.5 * (low - high) / curve if curve > 0 else 0.0
+    step = math.log(scales[index + 1] / scales[index])
+    return float(scales[index] * math.exp(shift * step))
+
+
+def extremes(figures):
+    """Least and largest bandwidth and largest peaking over (bandwidth, peaking) pairs."""
+    figures = list(figures)
+    if not figures:
+        raise measure.MeasurementError("no bandwidth figures")
+    bandwidths = [bandwidth for bandwidth, _ in figures]
+    return min(bandwidths), max(bandwidths), max(peaking for _, peaking in figures)
 
 
 def output_delay(reference_shift, phase, ratio, start=0):
@@ -458,58 +475,72 @@ class ModelBench:
     # --------------------------------------------------------------------------
     # bandwidth and peaking
     # --------------------------------------------------------------------------
+    def tone_run(self, loop, ratio, values):
+        """Output delay over the tones' record at one ratio, on a copy of the loop; returns it, minutes, misses."""
+        loop = self.copy_at(loop, ratio)
+        cycles = TONE_LEAD + TONE_RECORD
+        shifts = tone_shifts(cycles + 1)
+        script, last = track_script(ratio, values)
+        start = last + 1 + TRACK_SETTLE
+        increments = np.diff(np.concatenate(([0.0], shifts)))
+        steps = [(start + index, float(value)) for index, value in enumerate(increments) if value]
+        stop = model_loop.REF_START + (start + cycles + 1) * REF_PERIOD
+        result = loop.run(f"tones_{ratio:g}", script, stop, reference={"phase_steps": steps}, ring_preset=True)
+        if result.phase.size < start + cycles:
+            raise measure.MeasurementError(f"tones_{ratio:g}: the run ended early")
+        record = slice(TONE_LEAD, cycles)
+        delay = output_delay(shifts[record], result.phase[start + TONE_LEAD:start + cycles], ratio)
+        return delay, shifts[record], result.minutes, loop.missed
+
     def bandwidth(self, loop, states, k_pq):
-        minutes = 0.0
-        bandwidths, peaks = [], []
-        cycles = STEP_EDGES * STEP_HOLD + 2
-        shifts = step_shifts(cycles)
-        for ratio in RATIOS:
-            if ratio not in states:
-                continue
+        ratios = [ratio for ratio in RATIOS if ratio in states]
+        runs = spice.parallel(lambda ratio: self.tone_run(loop, ratio, states[ratio][0]), ratios)
+        rail = loop.fits["rail_pole"]
+        frequencies = tone_frequencies()
+        figures = []
+        loop.missed += sum(missed for *_, missed in runs)
+        for ratio, (delay, shifts, *_) in zip(ratios, runs):
             values, _ = states[ratio]
             k_dco = values[KDCO] * 1e3
             norm = values[NORM]
-            rail = loop.fits["rail_pole"]
             self.report(f"trim_{ratio:g}_kdco_mhz", k_dco / 1e6)
             self.report(f"trim_{ratio:g}_norm", norm)
             equations = loop_equations.response(k_dco, norm, k_pq[ratio], 0, loop_equations.DELAY_CYCLES,
                                                 rail, ratio)
-            bandwidths.append(equations["bandwidth_hz"])
-            peaks.append(equations["peaking_db"])
+            figures.append((equations["bandwidth_hz"], equations["peaking_db"]))
             self.report(f"bw_{ratio:g}_mhz", equations["bandwidth_hz"] / 1e6)
             self.report(f"peaking_{ratio:g}_db", equations["peaking_db"])
 
-            script, last = track_script(ratio, values)
-            start = last + 1 + TRACK_SETTLE
-            increments = np.diff(np.concatenate(([0.0], shifts)))
-            steps = [(start + index, float(value)) for index, value in enumerate(increments) if value]
-            stop = model_loop.REF_START + (start + cycles) * REF_PERIOD
-            result = self.at_ratio(loop, ratio).run(f"steps_{ratio:g}", script, stop,
-                                                    reference={"phase_steps": steps},
-                              ring_preset=True)
-            minutes += result.minutes
-            if result.phase.size < start + cycles - 1:
-                raise measure.MeasurementError(f"steps_{ratio:g}: the run ended early")
-            window = slice(start - STEP_HOLD + 20, start + cycles - 1)
-            record = np.concatenate((np.zeros(STEP_HOLD - 20), shifts[:cycles - 1]))
-            delay = output_delay(record, result.phase[window], ratio)
-            scale = fitted_scale(delay, record, lambda value, samples: model_step(k_dco, norm, k_pq[ratio],
-                                                                                  rail, ratio, samples, value))
+            try:
+                transfer = tone_transfer(delay, shifts)
+                scale = fitted_scale(transfer, lambda value: model_transfer(k_dco, norm, k_pq[ratio], rail, ratio,
+                                                                            frequencies, value))
+            except measure.MeasurementError as error:
+                self.failures.append(f"tones_{ratio:g}: {error}")
+                continue
+            for frequency, gain in zip(frequencies, transfer):
+                self.report(f"tone_{ratio:g}_{frequency / 1e6:g}mhz_gain", abs(gain))
             fitted = loop_equations.response(k_dco * scale, norm, k_pq[ratio], 0, loop_equations.DELAY_CYCLES,
                                              rail, ratio)
-            self.report(f"bw_{ratio:g}_step_mhz", fitted["bandwidth_hz"] / 1e6)
-            self.report(f"peaking_{ratio:g}_step_db", fitted["peaking_db"])
+            figures.append((fitted["bandwidth_hz"], fitted["peaking_db"]))
+            self.report(f"bw_{ratio:g}_fit_scale", scale)
+            self.report(f"bw_{ratio:g}_fit_mhz", fitted["bandwidth_hz"] / 1e6)
+            self.report(f"peaking_{ratio:g}_fit_db", fitted["peaking_db"])
             self.report(f"bw_{ratio:g}_disagreement_pct",
                         100 * (fitted["bandwidth_hz"] / equations["bandwidth_hz"] - 1))
-        if len(bandwidths) == len(RATIOS):
-            self.report("bw_min_mhz", min(bandwidths) / 1e6)
-            self.report("bw_max_mhz", max(bandwidths) / 1e6)
-            self.report("peaking_db", max(peaks))
-        self.note("bw_min_mhz, bw_max_mhz, peaking_db: loop equations with K_DCO and NORM read from the "
-                  "model's logic after its own trim and K_PQ from the model's decisions; *_step_*: the same "
-                  f"equations with the loop gain fitted to the model's response to {STEP_EDGES} reference "
-                  f"phase steps of {STEP_SIZE * 1e12:g} ps")
-        self.report("bandwidth_cpu_minutes", minutes)
+        if len(figures) == 2 * len(RATIOS):
+            low, high, peaking = extremes(figures)
+            self.report("bw_min_mhz", low / 1e6)
+            self.report("bw_max_mhz", high / 1e6)
+            self.report("peaking_db", peaking)
+        elif len(ratios) == len(RATIOS):
+            self.note("bw_min_mhz, bw_max_mhz and peaking_db are not printed: a ratio has no fitted figure")
+        self.note("bw_min_mhz, bw_max_mhz, peaking_db: least, largest and largest of both methods at every ratio; "
+                  "bw_*_mhz: loop equations with K_DCO and NORM read from the model's logic after its own trim and "
+                  "K_PQ from the model's decisions; bw_*_fit_*: the same equations with the loop gain fitted to "
+                  f"the model's response to reference phase tones of {TONE_AMPLITUDE * 1e12:g} ps at "
+                  f"{', '.join(f'{frequency / 1e6:g}' for frequency in frequencies)} MHz over {TONE_RECORD} cycles")
+        self.report("bandwidth_cpu_minutes", sum(minutes for _, _, minutes, _ in runs))
 
     # --------------------------------------------------------------------------
     # relock

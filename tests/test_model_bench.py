@@ -103,57 +103,83 @@ def test_quantizer_gain_rejects_bad_input():
 
 
 # ------------------------------------------------------------------------------
-# step response and its fitted loop gain
+# response to reference tones and its fitted loop gain
 # ------------------------------------------------------------------------------
 LOOP = dict(k_dco=0.45e6, norm=228, k_pq=46 * 16 * FREF, rail_pole=40e6, ratio=16.0)
+FREQUENCIES = model_bench.tone_frequencies()
 
 
-def model(scale, samples=300):
-    return model_bench.model_step(LOOP["k_dco"], LOOP["norm"], LOOP["k_pq"], LOOP["rail_pole"], LOOP["ratio"],
-                                  samples, scale)
+def model(scale):
+    return model_bench.model_transfer(LOOP["k_dco"], LOOP["norm"], LOOP["k_pq"], LOOP["rail_pole"], LOOP["ratio"],
+                                      FREQUENCIES, scale)
 
 
-def test_model_step_settles_to_one_and_faster_with_more_gain():
-    slow = model(0.7, 800)
-    fast = model(1.4, 800)
-    assert slow[0] == pytest.approx(0.0, abs=1e-6)
-    assert slow[-1] == pytest.approx(1.0, abs=0.02)
-    assert fast[10] > slow[10]
+def test_tones_stay_inside_the_range_the_fdc_follows():
+    shifts = model_bench.tone_shifts(model_bench.TONE_LEAD + model_bench.TONE_RECORD)
+    # a third of one interpolator step at 4.8 GHz (3.26 ps) a cycle
+    assert np.max(np.abs(np.diff(shifts))) < 3.26e-12 / 3
+    assert np.max(np.abs(shifts)) > 2 * model_bench.TONE_AMPLITUDE
+    assert FREQUENCIES == pytest.approx([1.5e6, 3.0e6, 6.0e6])
 
 
-def square_record(scale, noise=0.0, seed=5):
-    hold = model_bench.STEP_HOLD
-    shifts = np.concatenate((np.zeros(hold - 20), model_bench.step_shifts(model_bench.STEP_EDGES * hold)))
-    delay = model_bench.step_prediction(shifts, model(scale, shifts.size))
-    return delay + 2e-12 + np.random.default_rng(seed).normal(0.0, noise, delay.size), shifts
+def test_tone_transfer_of_a_known_gain_and_delay():
+    # delay[n] = 0.5 shift[n - 3]: 0.5 at -3 cycles of each tone
+    shifts = model_bench.tone_shifts(model_bench.TONE_LEAD + model_bench.TONE_RECORD)
+    record = slice(model_bench.TONE_LEAD, None)
+    delayed = 0.5 * np.roll(shifts, 3)
+    transfer = model_bench.tone_transfer(delayed[record] + 3e-12, shifts[record])
+    expected = 0.5 * np.exp(-2j * math.pi * FREQUENCIES * 3 / FREF)
+    assert transfer == pytest.approx(expected, rel=1e-9)
+    inverted = model_bench.tone_transfer(-delayed[record], shifts[record])
+    assert inverted == pytest.approx(-expected, rel=1e-9)
 
 
-def test_step_prediction_of_a_single_step_is_the_step_response():
-    shifts = np.concatenate((np.zeros(10), np.full(90, 3e-12)))
-    step = np.linspace(0.0, 1.0, 100)
-    assert np.allclose(model_bench.step_prediction(shifts, step)[10:], 3e-12 * step[:90])
-    assert np.allclose(model_bench.step_prediction(shifts, step)[:10], 0.0)
-
-
-def test_fitted_scale_recovers_a_known_loop_gain_through_noise():
-    for scale in (0.6, 1.7):
-        delay, shifts = square_record(scale, noise=1.5e-12)
-        assert model_bench.fitted_scale(delay, shifts, model) == pytest.approx(scale, rel=0.04)
-
-
-def test_fitted_scale_rejects_bad_input():
-    delay, shifts = square_record(1.0)
+def test_tone_transfer_rejects_bad_input():
+    shifts = model_bench.tone_shifts(model_bench.TONE_RECORD)
+    delay = 0.9 * shifts
     broken = delay.copy()
     broken[300] = np.nan
     with pytest.raises(measure.MeasurementError):
-        model_bench.fitted_scale(broken, shifts, model)
+        model_bench.tone_transfer(broken, shifts)
     with pytest.raises(measure.MeasurementError):
-        model_bench.fitted_scale(delay[:-1], shifts, model)
+        model_bench.tone_transfer(delay[:-1], shifts)
     with pytest.raises(measure.MeasurementError):
-        model_bench.fitted_scale(delay, np.zeros_like(shifts), model)
-    faster, _ = square_record(8.0)
+        model_bench.tone_transfer(delay, np.zeros_like(shifts))
+    two = model_bench.tone_shifts(model_bench.TONE_RECORD, periods=model_bench.TONE_PERIODS[:2])
     with pytest.raises(measure.MeasurementError):
-        model_bench.fitted_scale(faster, shifts, model)
+        model_bench.tone_transfer(delay, two)
+
+
+def test_model_transfer_is_one_at_low_frequency_and_follows_the_gain():
+    low = model_bench.model_transfer(LOOP["k_dco"], LOOP["norm"], LOOP["k_pq"], LOOP["rail_pole"],
+                                     LOOP["ratio"], [1e4], 1.0)
+    assert abs(low[0]) == pytest.approx(1.0, abs=1e-3)
+    assert abs(model(2.0)[2]) > 1.5 * abs(model(1.0)[2])
+
+
+def test_fitted_scale_recovers_a_known_loop_gain_through_noise():
+    generator = np.random.default_rng(5)
+    for scale in (0.7, 1.4):
+        noise = generator.normal(0.0, 0.02, 3) + 1j * generator.normal(0.0, 0.02, 3)
+        assert model_bench.fitted_scale(model(scale) + noise, model) == pytest.approx(scale, rel=0.04)
+        assert model_bench.fitted_scale(model(scale), model) == pytest.approx(scale, rel=2e-3)
+
+
+def test_fitted_scale_rejects_bad_input():
+    with pytest.raises(measure.MeasurementError):
+        model_bench.fitted_scale(np.array([1.0, np.nan, 0.5]), model)
+    with pytest.raises(measure.MeasurementError):
+        model_bench.fitted_scale(np.array([]), model)
+    with pytest.raises(measure.MeasurementError):
+        model_bench.fitted_scale(model(3.0), model)
+
+
+def test_extremes_take_both_methods_in_either_order():
+    figures = [(2.9e6, 0.8), (3.1e6, 0.7), (2.7e6, 1.1), (3.3e6, 0.6)]
+    for order in (figures, figures[::-1]):
+        assert model_bench.extremes(order) == (2.7e6, 3.3e6, 1.1)
+    with pytest.raises(measure.MeasurementError):
+        model_bench.extremes([])
 
 
 def test_output_delay_follows_a_reference_that_the_oscillator_tracks():
