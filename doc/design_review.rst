@@ -70,7 +70,9 @@ A finding whose part is not built yet says so.
    * - R7
      - K_P 0.5 and K_I 2^-7 gave 3.75 to 4.16 MHz and 2.0 to 2.2 dB with delay and the rail pole.
      - Blocks peaking and bandwidth.
-     - K_P 0.45 and K_I 2^-8, normalised by the gain trim.
+     - K_P 0.45 and K_I 2^-8, normalised by the gain trim. K_P was later raised to 148/256,
+       because the measured rail pole and delay left the loop at 2.4 MHz (note "Loop bandwidth
+       below its centre").
      - tests/rtl/tb_loop_filter.sv (the gains as built), and model.bw_min_mhz, model.bw_max_mhz
        and model.peaking_db at every corner after the loop's own gain trim.
    * - R8

@@ -50,11 +50,12 @@ corner) or the logic alone. The limits are the specification's.
 
 ### 2.1 Rows of the specification
 
-The table below gives every row at the three corners, from the CI run of `signoff run` on this
-revision. "osc" is the oscillator bench, "model" the model bench, "loop" the loop bench and
-"logic" the logic bench (benches/bench.py and benches/logic.py). It ran on commit 01cf59e, where
-`.ci/run` took 53.9 minutes on eight cores, and its last line was SIGNOFF OPEN, so the revision is
-not signed off. Every failing row stood in signoff/pending, and both planted faults were caught.
+The table below gives every row at the three corners, from the CI run of `signoff run` on commit
+01cf59e. "osc" is the oscillator bench, "model" the model bench, "loop" the loop bench and
+"logic" the logic bench (benches/bench.py and benches/logic.py). `.ci/run` took 53.9 minutes on
+eight cores, and its last line was SIGNOFF OPEN, so that revision is not signed off. Every failing
+row stood in signoff/pending, and both planted faults were caught. The loop's gain has changed
+since, and the model rows at tt after the change are given below the table.
 
 The logic rows hold at one corner, because the logic bench simulates none. A blank cell was not
 run or not printed, and the reason stands in signoff/pending.
@@ -88,6 +89,24 @@ run or not printed, and the reason stands in signoff/pending.
 | logic_cases | cases run | 17 | | | at least 8 | logic, logic |
 | reset_unknowns | output bits unknown after reset, Icarus | 0 | | | 0 | logic, logic |
 | route_violations, setup_slack, hold_slack | the logic through the OpenROAD flow | | | | 0, at least 0, at least 0 | not built |
+
+The loop filter's K_P was then raised from 115/256 to 148/256, which centres the trimmed loop at
+3.0 MHz (note "Loop bandwidth below its centre"), and the model bench's second bandwidth figure now
+comes from reference phase tones instead of phase steps (note "Bandwidth fitted to phase steps").
+The model rows below come from the model bench at tt after both changes (`make model CORNER=tt
+WORKERS=3`, commit e24328d, model). The model bench at ss and ff and the loop bench have not been
+rerun with the new gain, and the logic bench (`make logic`, commit e24328d) gave 0 failures over
+17 cases.
+
+| row | figure | tt | limit |
+|---|---|---|---|
+| bandwidth_low | least bandwidth after trim, both methods, MHz | 2.94 | at least 2.1 |
+| bandwidth_high | largest bandwidth after trim, both methods, MHz | 3.03 | at most 3.9 |
+| peaking | largest peaking after trim, dB | 0.72 | at most 2 |
+| jitter | rms jitter, 10 kHz to 100 MHz, 4 GHz, ps | 1.92 | at most 5 |
+| relock | standby exit to lock, µs | 0.844 | at most 1 |
+| cold_start | reset release to lock, µs | 13.47 | at most 20 |
+| spur | largest fractional spur, dBc (stretch) | -53.6 | at most -35 |
 
 ### 2.2 The loop on transistors
 
@@ -142,16 +161,27 @@ phase-domain Verilog-A oscillator, the product logic and host through d_cosim, a
 divider, retimer, interpolator and quantizer with the measured figures. Cold start is the worst of
 ratios 11.2, 16, 19.2 and 14.7 from five start phases each. Relock is the worst of standby exits
 at three ratios with a 10 °C temperature change in standby either way, whose drift the bench
-measures on the oscillator at that corner (-3366 ppm per 10 °C at tt in the CI run on commit 01cf59e). Bandwidth and peaking come
-from the loop equations of the FDC paper (Section III-A) with K_DCO and NORM read from the model's
-logic after its own trim and K_PQ from its decisions, checked against the model's step response.
+measures on the oscillator at that corner (-3366 ppm per 10 °C at tt in the CI run on commit
+01cf59e). Bandwidth and peaking come by two methods at ratios 11.2, 16 and 19.2. The first is the
+loop equations of the FDC paper (Section III-A) with K_DCO and NORM read from the model's logic
+after its own trim and K_PQ from its decisions. The second is the same equations with the loop
+gain fitted to the model's response to three reference phase tones of 4 ps at 1.5, 3 and 6 MHz.
+The rows take the least and largest of both. The figures at tt are listed below (model bench at
+tt, commit e24328d, model).
+
+| ratio | K_DCO from the trim, MHz/LSB | NORM | K_PQ T_DCO | equations, MHz | fitted to the tones, MHz | difference | peaking, dB |
+|---|---|---|---|---|---|---|---|
+| 11.2 | 0.631 | 162 | 44.8 | 3.003 | 2.945 | -1.9 % | 0.70 to 0.72 |
+| 16 | 0.463 | 221 | 46.2 | 2.996 | 3.028 | +1.1 % | 0.70 |
+| 19.2 | 0.415 | 246 | 44.4 | 3.002 | 2.940 | -2.1 % | 0.71 to 0.72 |
+
 The jitter is an estimate from simulated sensitivities and device noise, summed over the sources
-below at 4 GHz, ratio 16, 10 kHz to 100 MHz (model bench at tt in the CI run on commit 01cf59e,
-model with transistor sensitivities and device noise).
+below at 4 GHz, ratio 16, 10 kHz to 100 MHz (model bench at tt, commit e24328d, model with
+transistor sensitivities and device noise).
 
 | source | ring | bias | band legs | fine DAC | FDC quantization | edge thermal | interpolator INL | modulator | code dither | reference | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| jitter, ps rms | 1.53 | 1.11 | 0.62 | 0.27 | 0.62 | 0.12 | 0.02 | 0.07 | 0.12 | 0.06 | 2.11 |
+| jitter, ps rms | 1.36 | 0.97 | 0.55 | 0.24 | 0.69 | 0.14 | 0.02 | 0.09 | 0.12 | 0.07 | 1.92 |
 
 The phase noise by source at tt (doc/plots/phase_noise_tt.png) was plotted from an earlier run of
 the noise bench at tt, before the model bench's last changes, and was not redrawn. The lock
@@ -275,3 +305,5 @@ reason in signoff/pending, which CI prints.
   not yet recorded.
 - The OpenROAD flow of the logic, its planted fault and the osc bench's planted circuit fault are
   not built.
+- The loop filter's K_P was raised after the last CI run. The model bench at ss and ff, the loop
+  bench and the model bench's planted fault have not been rerun with it.

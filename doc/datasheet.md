@@ -99,7 +99,7 @@ The modules are listed below, one a file.
 | freq_counter | both | divider pulses over 128 REF cycles, Gray-coded counter on CK_DIV |
 | loop_control | CK_DIV | command capture, open, armed and running modes, wake search, read-back shadow |
 | fdc | CK_DIV | phase accumulator in steps of T/64, MASH 1-1 with LSB dither, ±K_FB from D, modulus and code |
-| loop_filter | CK_DIV | phase error, proportional-integral filter (K_P 0.45, K_I 2^-8 at 0.4 MHz/LSB), NORM, hold, preset and correction |
+| loop_filter | CK_DIV | phase error, proportional-integral filter (K_P 148/256, K_I 2^-8 at 0.4 MHz/LSB), NORM, hold, preset and correction |
 | dco_control | CK_DIV | fine code offset, first-order dither of the six fraction bits, thermometer decoder |
 | gear_control | CK_DIV | gear from the FDC's state, lock and its loss |
 | synchroniser, reset_synchroniser | any | two-flop synchroniser, and reset with synchronous release |
@@ -281,3 +281,30 @@ failures, cases, reset_unknowns and logic_run_minutes. Its cases are listed belo
 ## 5. Performance
 
 The figures are given in the README's results table, each with the run that made it.
+
+### 5.1 Loop
+
+The loop's gains and delays are listed below. K_P and K_I are in DAC LSB per interpolator step of
+phase error at NORM 256, and the trim sets NORM so that the loop gain is the same at every K_DCO.
+
+| quantity | value |
+|---|---|
+| K_P | 148/256 (0.578) |
+| K_I | 2^-8 |
+| NORM | 256 times 0.4 MHz/LSB over the trimmed K_DCO |
+| FDC latency | D moves the divider edge compared two REF edges later |
+| delay from D to the fine code | 2 CK_DIV cycles, counting the edge that takes D (3 tolerated) |
+
+The loop equations (model/loop_equations.py, Section III-A of the FDC paper) give the bandwidth
+and peaking below over K_PQ 30/T to 50/T, K_DCO 0.2 to 1.3 MHz/LSB and ratios 11.2 to 19.2, with
+the rail pole of 15 GHz or more that the model bench measures. At K_PQ 45/T, as the model measures
+it, the loop is at 3.0 MHz with 0.70 dB of peaking, and at 60/T the peaking reaches 1.7 dB.
+
+| delay | bandwidth | largest peaking |
+|---|---|---|
+| 2 cycles | 2.97 to 3.19 MHz | 0.72 dB |
+| 3 cycles | 3.22 to 3.49 MHz | 0.75 dB |
+| 5 cycles | 3.93 to 4.34 MHz | 0.82 dB |
+
+A delay of five cycles would take the loop past the specification's 3.9 MHz, so tests/rtl/tb_track.sv
+measures the delay and tests/test_loop_equations.py holds the equations to it.
