@@ -2,13 +2,16 @@
 # test_loop_equations.py: FDC loop equations against known answers
 # ------------------------------------------------------------------------------
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
 
 import loop_equations as le  # noqa: E402
 
@@ -88,17 +91,17 @@ def test_stf_pole_and_interpolator_bound():
 # loop gain
 # ------------------------------------------------------------------------------
 def test_unity_gain_is_64_kdco_kp_for_every_gear():
-    # 0.4 MHz/LSB x 115/256 x 64 = 1.15e7 rad/s
+    # 0.4 MHz/LSB x 148/256 x 64 = 1.48e7 rad/s
     for gear in range(4):
-        assert le.unity_gain(0.4e6, 256, gear) == pytest.approx(1.15e7)
-    assert le.unity_gain(0.4e6, 512) == pytest.approx(2.3e7)
+        assert le.unity_gain(0.4e6, 256, gear) == pytest.approx(1.48e7)
+    assert le.unity_gain(0.4e6, 512) == pytest.approx(2.96e7)
 
 
 def test_filter_gains_follow_the_register_arithmetic():
     k_p, k_i = le.filter_gains(256)
-    assert k_p == pytest.approx(115 / 256)
+    assert k_p == pytest.approx(148 / 256)
     assert k_i == pytest.approx(1 / 256)
-    assert le.filter_gains(128)[0] == pytest.approx(115 / 512)
+    assert le.filter_gains(128)[0] == pytest.approx(148 / 512)
     with pytest.raises(le.LoopError):
         le.filter_gains(0)
 
@@ -195,11 +198,11 @@ def test_register_simulation_sees_a_swapped_sign():
 
 
 def test_closed_loop_figures_of_the_nominal_loop():
-    result = le.response(0.4e6, 256, 30 / T, 0, 2, 30e6, 16)
-    assert 2.0e6 < result["bandwidth_hz"] < 3.5e6
-    assert 0.0 < result["peaking_db"] < 2.0
-    assert 55 < result["phase_margin_deg"] < 80
-    assert result["stf_pole_hz"] == pytest.approx(30 / 64 / T_REF / (2 * math.pi))
+    result = le.response(0.4e6, 256, 45 / T, 0, 2, 15e9, 16)
+    assert 2.9e6 < result["bandwidth_hz"] < 3.1e6
+    assert 0.0 < result["peaking_db"] < 1.4
+    assert 70 < result["phase_margin_deg"] < 85
+    assert result["stf_pole_hz"] == pytest.approx(45 / 64 / T_REF / (2 * math.pi))
     low = result["closed_loop"][0]
     assert abs(low) == pytest.approx(1.0, abs=1e-3)
     transfers = result["transfers"]
@@ -213,6 +216,62 @@ def test_more_delay_gives_less_margin_and_a_wider_loop():
     assert three["phase_margin_deg"] < two["phase_margin_deg"]
     assert three["peaking_db"] > two["peaking_db"]
     assert three["bandwidth_hz"] > two["bandwidth_hz"]
+
+
+# ------------------------------------------------------------------------------
+# design gains and the logic's delay
+# ------------------------------------------------------------------------------
+def logic_latency(folder):
+    """CK_DIV edges from D at the logic's input to its fine code, as tb_track measures them."""
+    binary = folder / "tb_track.vvp"
+    sources = [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tests" / "rtl"), "-s", "tb_track", "-o", str(binary),
+                    str(ROOT / "tests" / "rtl" / "tb_track.sv"), str(ROOT / "tests" / "rtl" / "track_unit.sv")]
+                   + sources, check=True, capture_output=True)
+    text = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
+    found = re.findall(r"^dac_latency_cycles = (-?\d+)$", text, re.MULTILINE)
+    assert len(found) == 1, text
+    return int(found[0])
+
+
+def test_equations_delay_is_the_logic_latency(tmp_path):
+    assert le.DELAY_CYCLES in (2, 3)
+    assert logic_latency(tmp_path) == le.DELAY_CYCLES
+
+
+def test_design_gains_centre_the_trimmed_loop_at_3_mhz():
+    # K_PQ 45/T, as the model measures it, with the rail pole at its lowest measured (15 GHz)
+    for ratio in (11.2, 16.0, 19.2):
+        for k_dco in (0.2e6, 0.47e6, 1.3e6):
+            result = le.response(k_dco, le.nominal_norm(k_dco), 45 * ratio / T_REF, 0, le.DELAY_CYCLES, 15e9,
+                                 ratio)
+            assert result["bandwidth_hz"] == pytest.approx(3.0e6, rel=0.02)
+
+
+def design_figures(delay):
+    """Least and largest bandwidth and largest peaking over K_PQ 30/T to 50/T, K_DCO and the rail pole."""
+    bandwidths, peaks = [], []
+    for ratio in (11.2, 16.0, 19.2):
+        for k_pq in np.arange(30, 51, 5) * ratio / T_REF:
+            for k_dco in (0.2e6, 0.47e6, 1.3e6):
+                for rail_pole in (None, 15e9):
+                    result = le.response(k_dco, le.nominal_norm(k_dco), k_pq, 0, delay, rail_pole, ratio)
+                    bandwidths.append(result["bandwidth_hz"])
+                    peaks.append(result["peaking_db"])
+    return min(bandwidths), max(bandwidths), max(peaks)
+
+
+@pytest.mark.parametrize("delay", [2, 3])
+def test_design_gains_hold_at_two_and_three_cycles_of_delay(delay):
+    low, high, peaking = design_figures(delay)
+    assert low > 2.1e6
+    assert high < 3.9e6
+    assert peaking < 1.4
+
+
+def test_five_cycles_of_delay_leave_the_specification():
+    _, high, _ = design_figures(5)
+    assert high > 3.9e6
 
 
 def test_norm_scales_the_gain_for_kdco():
