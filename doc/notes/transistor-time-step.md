@@ -75,3 +75,14 @@ the deck of the first band table run of the loop bench at ff from the CI run on 
 | gear, 5 ps | stopped at 0.08 ns in the bias cell |
 
 Damped trap and gear both stop sooner, so the ff runs stay at 2.9 ps.
+
+The nodes named in this section and in section 2 need not be where the runs failed. On the loop
+deck at ff every stop checked (3.3, 3.5 and 4 ps, trap and gear) was a Newton iterate that turned NaN, after which every retry
+failed down to the minimum step, and ngspice named the first unknown in its list, the bias cell's
+node en_b, whatever had failed. The core decks above were not rerun with that diagnosis. On the
+loop deck the first nodes to fail were the quantizer's sense amplifier nodes at a reference
+edge, and the retimer's flops and the clock buffers once the ring started. Trials at 3.3 to
+4.01 ps, with trap, gear and damped trap, and with the bench's ref_in, clk_ref and enable loaded
+or fed otherwise, all stopped within 8 ns. With the error check on (chgtol 1e-17 or 1e-18) the runs
+went on but cost about three times the 2.9 ps step. The note "Largest step at ff: the loop deck
+stops on a NaN inside the core" records the trials.

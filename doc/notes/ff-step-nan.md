@@ -1,0 +1,112 @@
+# Largest step at ff: the loop deck stops on a NaN inside the core
+
+## 1. Result
+
+The transistor run at ff stays at a 2.9 ps largest step. At every largest step from 3.3 to
+4.01 ps, with trap and with gear, the loop deck at ff stopped within its first 8 ns, and no change
+to the bench's own circuit moved the stop past the second reference edge at 4 ps. The nodes that
+the earlier records name (ref_in, the bias cell's enable, the bias line) are not where the runs
+fail. They are the first node in ngspice's list that no source holds, which ngspice names when the
+whole solution has gone NaN. The first nodes to fail are the quantizer's sense amplifier nodes at a
+reference edge, and after those the retimer's flops and the clock buffers once the ring runs. Both
+are inside the core.
+
+The bench's Verilog can shorten the span before the first compared edge by 3.4 ns of 34.4 ns (the
+REF side of the handover), which is about 2 % of the 180 ns record. It is not taken, because it
+shortens the divider's reset pulse to 0.5 ns and would need the loop bench at every corner to
+confirm, for a small part of the 40 ns that the record would have to lose.
+
+## 2. How the runs stop
+
+Every stop at a largest step above 2.9 ps ended the same way: "Timestep too small ... timestep =
+5e-24: cause unrecorded" at 4 ps, which is the minimum step (1e-11 of the largest) cut once more by
+eight. The step is cut by eight after each failed Newton solve, from the largest step down past the
+minimum, so the solve fails at every step size. With `set ngdebug` ngspice prints the reason,
+"non-convergence, node xcore.xosc.xbias.en_b is nan", for every attempt.
+
+The NaN comes from one Newton iterate that runs away. ngspice's OSDI interface evaluates the
+devices at the previous iterate, not at a prediction from the accepted time points, so once an
+iterate holds a NaN every retry starts from it and the run cannot recover. The named node is only the first unknown in
+ngspice's order: en_b is the first node of the first subcircuit after the supplies and the two
+enables. With the bias cell's enable fed through 1 kΩ the same stop named en_bias instead, which
+had become the first unknown, and once ngspice reported a singular matrix at the internal drain
+node of the quantizer's dummy load device Npdp.
+
+The last accepted point before the stop at 1.042 ns (the first reference edge, ring off) showed
+where the run went wrong. In the 4 ps step before it refs rose from 0.016 to 0.382 V, and the sense
+amplifier's nodes stood above the 0.735 V supply (x2 at 0.828 V, o2 at 0.793 V, x1 at 0.781 V,
+o1 at 0.788 V). These nodes carry 0.15 fF of wire each. With 1 fF added on x1, x2, o1, o2 and tail
+(a diagnosis only, the quantizer is not changed) the run passed every register write and stopped at
+6.10 ns as the ring started, where the retimer's flops (nq, ny) and the clock phase c90 moved most
+in the last accepted step. The sense amplifier needs all five: with tail alone or x1 and x2 alone the run
+stopped at the falling reference edge at 1.129 ns, with o1 and o2 alone at 1.042 ns.
+
+## 3. Trials
+
+The trials below are the transistor deck of the loop bench at ff (`make loop CORNER=ff WORKERS=3`
+on commit 742c302, every analog block on transistors, the logic through d_cosim, started from the
+solved operating point), copied and rerun with `ngspice -b`, one thread each, two or three side by
+side on a loaded machine. Each ran to its first stop or to the time given, and CPU is ngspice's own
+total analysis time. The reference bridge's first edge starts at 1.02 ns, its second (falling) at
+1.145 ns, and the ring starts at 5.55 ns.
+
+| largest step | change against the bench's deck | stopped at, ns | CPU |
+|---|---|---|---|
+| 2.9 ps | none | reached 40 | 460 s, 6.5 s/ns before the ring starts, 12.5 s/ns after |
+| 4 ps | none | 1.042 | |
+| 3.99 ps | none | 1.042 | |
+| 4.01 ps | none | 1.042 | |
+| 3.5 ps | none | 6.169 | |
+| 3.3 ps | none | 8.054 | |
+| 4 ps | 10 fF on ref_in (2 ps behind the 200 Ω source) | 1.046 | |
+| 4 ps | clk_ref loaded with 20 fF, as in the quantizer's block fit, not 2 fF | 1.046 | |
+| 4 ps | adc bridges with thresholds at 0.45 and 0.55 of the supply | 1.042 | |
+| 4 ps | bias cell's enable fed through 1 kΩ with 1 fF | 1.042 | |
+| 4 ps | enable through 1 kΩ and 10 fF on ref_in | 1.133 | |
+| 4 ps | 10 or 20 Newton iterations a point, not 100 | 1.042 | |
+| 4 ps | gmin 1e-9 | 1.042 | |
+| 4 ps | xmu 0 (backward Euler) | 1.042 | |
+| 4 ps | xmu 0.25 | 1.038 | |
+| 4 ps | gear | 1.042 | |
+| 4 ps | cshunt 0.1 fF on every node | 1.695 | |
+| 4 ps | chgtol 1e-16, so the error check sets the step | 1.688 | |
+| 4 ps | chgtol 1e-17 | stopped by hand at 6.86 | 40 s/ns with the ring running |
+| 4 ps | chgtol 1e-18 | stopped by hand at 6.24 | 37 s/ns with the ring running |
+| 4 ps | gear, chgtol 1e-18 | stopped by hand at 4.91 | 23 s/ns before the ring starts |
+| 4 ps | diagnosis: 1 fF on the sense amplifier's x1, x2, o1, o2, tail | 6.103 | |
+| 4 ps | diagnosis: 1 fF on tail | 1.129 | |
+| 4 ps | diagnosis: 1 fF on x1, x2 | 1.129 | |
+| 4 ps | diagnosis: 1 fF on o1, o2 | 1.042 | |
+
+With the error check active the runs passed the first reference edges but cost about three times
+the fixed 2.9 ps step once the ring ran.
+
+## 4. Span before the first compared edge
+
+The table below is the 2.9 ps run of section 3, read with benches/run_spans.py (its log and
+transistor_plan.hex). The placing offset is the plan's, so the span ends where the reference event
+is placed, about 30 ps before ref_in crosses mid-supply.
+
+| span | from, ns | to, ns | length, ns | set by |
+|---|---|---|---|---|
+| register writes | 1.00 | 5.55 | 4.55 | 18 REF cycles at 4 GHz, up to TRACK and the first release |
+| ring start and first division | 5.55 | 7.88 | 2.33 | the ring's start and the divider's first count |
+| CK_DIV crossing | 7.88 | 24.45 | 16.58 | five CK_DIV edges: the CK_DIV reset synchroniser, the request synchroniser, the capture |
+| REF side of the handover | 24.45 | 29.17 | 4.72 | five REF cycles at 1 GHz: acknowledge synchroniser, link done, two reset cycles |
+| first division after the release | 29.17 | 31.49 | 2.32 | the divider's first count |
+| placing offset | 31.49 | 35.39 | 3.90 | one division cycle, to meet the second interpolator edge |
+
+Only the register writes and the REF side run on a clock of the bench's choosing. The writes cost
+little, because the ring is off (6.5 s of CPU a nanosecond against 12.5), so halving them would save
+about 15 s. For the REF side, a trial library whose reference goes back to 4 GHz once the logic's
+CK_DIV side has taken the record (the bench's Verilog watching the acknowledge, the product logic
+unchanged) released the divider at 25.80 ns instead of 29.17 ns. The first compared differences were
+-3.0 and -6.5 ps against -4.3 and -7.6 ps of the unchanged run (2.9 ps largest step, 40 ns, 487 s
+of CPU). The divider's reset pulse is then two REF cycles of 250 ps.
+
+## 5. What stays open
+
+A 4 ps run at ff needs the core's fastest nodes to survive a 4 ps step at -40 °C, which is a matter
+of the cells (their node capacitances) or of the simulator (a solve that restarts from the last
+accepted point after a failure), not of the bench. The span before the first compared edge is set
+by the logic's handover on CK_DIV. The record at ff therefore keeps the cost of the 2.9 ps step.
