@@ -78,6 +78,12 @@ total analysis time. The reference bridge's first edge starts at 1.02 ns, its se
 | 4 ps | diagnosis: 1 fF on x1, x2 | 1.129 | |
 | 4 ps | diagnosis: 1 fF on o1, o2 | 1.042 | |
 
+The 2.9 ps step also carried the record that the loop bench is to keep: the same deck with
+done_after raised from 13 to 36 (ten compared cycles, the phase step, 26 cycles after it) reached
+its done signal at 181.4 ns in 2228 s of CPU (12.3 s a simulated nanosecond on this machine, beside
+two other runs). Its ten compared cycles were those of the bench's run, with no count or sign error
+and a largest quantizer input difference of 8.04 ps.
+
 With the error check active the runs passed the first reference edges but cost about three times
 the fixed 2.9 ps step once the ring ran.
 
