@@ -10,7 +10,7 @@ WORKERS ?= $(shell nproc)
 BUILD   := build
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: all build lock test unit rtl-test signoff pending osc model logic loop loop-step loop-settle loop-full blocks plots clean
+.PHONY: all build lock test unit rtl-test signoff pending osc model logic loop loop-step loop-full blocks plots clean
 
 all: build
 
@@ -50,10 +50,6 @@ logic:
 # the plain frequency step, about 1 us on transistors and in the model
 loop-step: build
 	QUADCLOCK_CORNER=$(CORNER) $(PYTHON) benches/bench.py loop-step | tee $(BUILD)/loop-step-$(CORNER).log
-
-# the loop bench with 26 cycles after the phase step, long enough to settle
-loop-settle: build
-	QUADCLOCK_WORKERS=$(WORKERS) QUADCLOCK_CORNER=$(CORNER) $(PYTHON) benches/bench.py loop-settle | tee $(BUILD)/loop-settle-$(CORNER).log
 
 loop-full: build
 	QUADCLOCK_CORNER=tt $(PYTHON) benches/bench.py loop-full | tee $(BUILD)/loop-full.log

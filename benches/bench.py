@@ -8,7 +8,6 @@
     bench.py loop         fits, model runs, ten transistor cycles and a step against the model
     bench.py loop-full    the whole loop on transistors from preset codes (long)
     bench.py loop-step    a plain frequency step on transistors and in the model (long)
-    bench.py loop-settle  the loop bench with 26 cycles after the phase step, to settling (long)
 
 Each figure is printed as 'name = number'; a bench that cannot measure a figure
 says why and exits non-zero.
@@ -75,43 +74,48 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
-def run_loop(name="loop", cycles=loop.RESPONSE_CYCLES):
-    """The loop bench; cycles is the record kept after the phase step."""
+def run_loop():
+    """The loop bench: fits, the model's runs, the transistor run and its step against the model."""
     corner = spice.corner_from_environment()
     report = reporter()
     # its transistor run is the longest of the sign-off (see spice.LEVELS)
     spice.runs_first("loop", corner["name"])
-    bench = loop.LoopBench(work_folder(name), corner, report)
-    bench.response_cycles = cycles
-    note(f"loop bench at {corner['name']}, transistor runs with a {bench.step} largest step, "
-         f"{cycles} cycles after the phase step")
+    bench = loop.LoopBench(work_folder("loop"), corner, report)
+    note(f"loop bench at {corner['name']}, transistor runs with a {bench.step} largest step")
     failures = []
 
     started = cpu_minutes()
     bench.fit()
     report("fits_cpu_minutes", cpu_minutes() - started)
-    note("fits: operating point, band table, local fit and block figures on transistors at this corner, "
-         "with the builds of the model and of the transistor run's logic")
+    note("fits: operating point, band table, local fit of the settled ring and block figures on transistors at "
+         "this corner, with the builds of the model and of the transistor run's logic")
 
+    # model: settling, aim and the step's plan
     started = cpu_minutes()
     lock, holding = bench.settle()
     report("lock_ns", lock * 1e9)
     report("hold_ps", holding * 1e12)
+    report("settled_gear", bench.settled["gear"])
     note("lock_ns, hold_ps: model, from preset codes with a phase and frequency error")
     bench.aim()
-    planned = True
     try:
-        _, plan = bench.plan()
-        report("model_plan_settle_ns", plan["settle"] * 1e9)
+        kept, other = bench.plan()
+        report("model_plan_settle_ns", kept["settle"] * 1e9)
+        if other["settle"] is not None:
+            report("model_plan_other_settle_ns", other["settle"] * 1e9)
     except measure.MeasurementError as error:
-        planned = False
         failures.append(f"step plan: {error}")
     report("step_phase_ps", bench.shift * 1e12)
+    report("step_period_fs", bench.change * 1e15)
+    report("transistor_record_cycles", bench.record)
     report("model_runs_cpu_minutes", cpu_minutes() - started)
+    note("step_*: the reference's phase step and the change of its period, whose sign the model's plan took "
+         "(model_plan_settle_ns, the other sign model_plan_other_settle_ns); transistor_record_cycles: "
+         "reference cycles kept after the step")
 
-    # a failed transistor simulation ends the bench with a non-zero exit
+    # transistors; a failed simulation ends the bench with a non-zero exit
     started = cpu_minutes()
-    run = bench.transistor()
+    run = bench.compared_run()
     report("transistor_run_cpu_minutes", cpu_minutes() - started)
     ten = bench.ten_cycles(run)
     report("count_errors", ten["count_errors"])
@@ -124,49 +128,110 @@ def run_loop(name="loop", cycles=loop.RESPONSE_CYCLES):
     note("count_errors, sign_errors, transistor_*: transistors, every analog block, logic through d_cosim, "
          "ten reference cycles from the model's settled state")
 
-    transistor = model = None
+    transistor = None
     try:
         transistor = bench.transistor_response(run)
-        report("transistor_peak_ps", transistor["peak"] * 1e12)
-        report("transistor_left_pct", transistor["left_pct"])
-        if transistor["settle"] is None:
-            failures.append(f"transistor step: {transistor['unsettled']}")
-        else:
-            report("transistor_settle_ns", transistor["settle"] * 1e9)
+        report_response("transistor", transistor, report, failures)
+        if not transistor["turned"]:
+            failures.append("transistor step: the record shows no turn of D before the step edge")
     except measure.MeasurementError as error:
         failures.append(f"transistor step: {error}")
-    if planned and run.stepped_cycle is not None and transistor is not None:
-        started = cpu_minutes()
-        try:
-            offset = bench.ring_offset(run, transistor)
-            report("ring_offset_ppm", offset * 1e6)
-            note("ring_offset_ppm: the transistor ring's frequency error against the model's fit, fitted on the "
-                 f"model over the {loop.BEFORE_STEP} cycles before the step; the model's step run takes it")
-            model = bench.model_response(run, offset=offset)
-            report("model_peak_ps", model["peak"] * 1e12)
-            report("model_left_pct", model["left_pct"])
-            if model["settle"] is None:
-                failures.append(f"model step: {model['unsettled']}")
-            else:
-                report("model_settle_ns", model["settle"] * 1e9)
-        except measure.MeasurementError as error:
-            failures.append(f"model step: {error}")
-        report("compare_cpu_minutes", cpu_minutes() - started)
-    note("transistor_*, model_* of the step: ring phase against the reference after the phase step, "
-         f"transistors and model from the same state, script and reference, {bench.response_cycles} cycles "
-         "after the step; *_left_pct is the share of the step left at the end of the record; "
-         f"model_plan_settle_ns: the model alone, {loop.PLAN_CYCLES} cycles after the same step")
+
+    started = cpu_minutes()
+    offset = 0.0
+    try:
+        offset = bench.ring_offset(run)
+        report("ring_offset_ppm", offset * 1e6)
+        report("ring_offset_abs_ppm", abs(offset) * 1e6)
+        note("ring_offset_*: the transistor ring's frequency error against the model's local fit over the "
+             f"{loop.STEP_AFTER_PLACED} compared cycles, at the fine codes the run applied, through the model's "
+             "rail pole; the model's step runs take it")
+    except measure.MeasurementError as error:
+        failures.append(f"ring offset: {error}")
+    model, scaled = bench.compared_models(run, offset)
+    if isinstance(model, str):
+        failures.append(f"model step: {model}")
+        model = None
+    else:
+        report_response("model", model, report, failures)
+    report("compare_cpu_minutes", cpu_minutes() - started)
+    note("transistor_*, model_* of the step: ring phase against the reference and ring frequency over "
+         f"{loop.FREQUENCY_SPAN} cycles, transistors and model from the same state, script and reference, each "
+         "stepped on the first edge from the planned one that follows a turn of D from -1 to +1 (step_cycle, "
+         "counted from the placed edge); wander: peak to peak before the step; *_left_pct: share of the step "
+         "left at the end of the record")
+
     if transistor and model:
-        report("peak_error_pct", loop.disagreement_pct(model["peak"], transistor["peak"]))
+        compare(transistor, model, report, failures)
     else:
-        note("peak_error_pct: no comparison, because " + "; ".join(failures))
-    if transistor and model and transistor["settle"] is not None and model["settle"] is not None:
-        report("settle_error_pct", loop.disagreement_pct(model["settle"], transistor["settle"]))
-    else:
-        note("settle_error_pct: no comparison, because " + "; ".join(failures))
+        note("settle_error_pct, peak_error_pct: no comparison, because " + "; ".join(failures))
+    if model:
+        sensitivity(model, scaled, report, failures)
     for failure in failures:
         print(f"bench loop: {failure}", file=sys.stderr)
     return []
+
+
+def report_response(name, figures, report, failures):
+    """The figures of one run's step, and its gear changes and wander as failures of the comparison."""
+    report(f"{name}_step_cycle", figures["step_cycle"])
+    report(f"{name}_wander_ps", figures["wander"] * 1e12)
+    report(f"{name}_frequency_wander_ppm", figures["frequency_wander"] * 1e6)
+    report(f"{name}_phase_peak_ps", figures["peak"] * 1e12)
+    report(f"{name}_frequency_peak_ppm", figures["frequency_peak"] * 1e6)
+    report(f"{name}_left_pct", figures["left_pct"])
+    report(f"{name}_gear_changes", len(figures["gear_changes"]))
+    for moment, before, after in figures["gear_changes"]:
+        failures.append(f"{name} step: gear {before} to {after} at {moment * 1e9:.2f} ns")
+    if figures["settle"] is None:
+        failures.append(f"{name} step: {figures['unsettled']}")
+    else:
+        report(f"{name}_settle_ns", figures["settle"] * 1e9)
+    if figures["peak"] < loop.WANDER_RATIO * figures["wander"]:
+        failures.append(f"{name} step: deviation {figures['peak'] * 1e12:.2f} ps is under {loop.WANDER_RATIO:g} "
+                        f"times the wander of {figures['wander'] * 1e12:.2f} ps before it")
+
+
+def compare(transistor, model, report, failures):
+    """settle_error_pct and peak_error_pct, the larger error of the phase and frequency peaks."""
+    phase = loop.disagreement_pct(model["peak"], transistor["peak"])
+    frequency = loop.disagreement_pct(model["frequency_peak"], transistor["frequency_peak"])
+    report("phase_peak_error_pct", phase)
+    report("frequency_peak_error_pct", frequency)
+    report("peak_error_pct", max(phase, frequency))
+    if transistor["settle"] is not None and model["settle"] is not None:
+        report("settle_error_pct", loop.disagreement_pct(model["settle"], transistor["settle"]))
+    else:
+        note("settle_error_pct: no comparison, because " + "; ".join(failures))
+
+
+def sensitivity(model, scaled, report, failures):
+    """The compared figures of the model at each gain scale, and how far the scales move them."""
+    found = []
+    for scale, figures in scaled.items():
+        label = f"model_gain_{round(10 * scale):02d}"
+        if isinstance(figures, str):
+            failures.append(f"{label}: {figures}")
+            continue
+        report(f"{label}_step_cycle", figures["step_cycle"])
+        report(f"{label}_phase_peak_ps", figures["peak"] * 1e12)
+        report(f"{label}_frequency_peak_ppm", figures["frequency_peak"] * 1e6)
+        report(f"{label}_gear_changes", len(figures["gear_changes"]))
+        if figures["settle"] is None:
+            failures.append(f"{label}: {figures['unsettled']}")
+            continue
+        report(f"{label}_settle_ns", figures["settle"] * 1e9)
+        found.append(figures)
+        if model["settle"] is not None:
+            report(f"{label}_move_pct", loop.sensitivity_pct(model, [figures]))
+    if len(found) == len(scaled) and model["settle"] is not None:
+        report("agree_sensitivity_pct", loop.sensitivity_pct(model, found))
+        note("agree_sensitivity_pct: the model with K_DCO scaled by "
+             f"{' and '.join(f'{scale:g}' for scale in scaled)} at the settled code, from the same state; for "
+             "each scale the largest relative move of settling, phase peak and frequency peak against the "
+             "nominal model, and the smaller of the two")
+    else:
+        note("agree_sensitivity_pct: not every model run settled, see the failures")
 
 
 # ------------------------------------------------------------------------------
@@ -191,6 +256,8 @@ def run_loop_step():
     corner = spice.corner_from_environment()
     report = reporter()
     bench = loop.LoopBench(work_folder("loop-step"), corner, report)
+    # the fraction write needs the gears free, as in operation
+    bench.hold_gear = False
     bench.fit()
     bench.settle()
     bench.aim()
@@ -207,8 +274,7 @@ def run_loop_step():
     return []
 
 
-BENCHES = {"osc": run_osc, "loop": run_loop, "loop-full": run_loop_full, "loop-step": run_loop_step,
-           "loop-settle": lambda: run_loop("loop-settle", loop.SETTLE_RECORD_CYCLES)}
+BENCHES = {"osc": run_osc, "loop": run_loop, "loop-full": run_loop_full, "loop-step": run_loop_step}
 BENCHES["model"] = lambda: __import__("model_bench").run_bench()
 
 

@@ -1,8 +1,10 @@
 # ------------------------------------------------------------------------------
 # loop.py: transistor loop run and its comparison with the model
 # ------------------------------------------------------------------------------
+import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +18,11 @@ import osc
 import spice
 import tuning
 from host_script import (BAND, BAND_SET, CMD, ERROR, ERROR_SET, FINE_FULL, FINE_SET, GEAR, GEAR_SET, NORM,
-                         NORM_SET, PHASE, PHASE_SET, TRACK, ratio_lines, ratio_words)
+                         NORM_SET, OVERRIDE, PHASE, PHASE_SET, TRACK, ratio_lines, ratio_words)
+
+sys.path.insert(0, str(spice.ROOT / "model"))
+
+from loop_equations import K_I, K_P, NORM_UNITY, nominal_norm  # noqa: E402
 
 REF_PERIOD = 4e-9
 REF_START = 1e-9
@@ -45,10 +51,14 @@ HOLD_CYCLES = 50
 AIM_CYCLES = 4
 AIM_ROUNDS = 2
 
-# The transistor run and its step. The reference's phase step comes on the
-# first edge after the ten compared ones. A fraction write is not part of
-# it, because the logic takes a write no sooner than about 19 cycles after
-# the loop closes (the plain frequency step of loop-step has one).
+# The transistor run and its step. After the ten compared cycles the
+# reference takes a frequency step with a phase step set against it, so
+# that the loop's slow mode is hardly excited and the response is the
+# loop's own (step_plan). Both come from the reference source alone, on the
+# first edge from STEP_AFTER_PLACED that follows a turn of D from -1 to +1,
+# so that both runs step at the same state of the FDC. The edge comes late
+# only, because the bench's Verilog decides on the step where the edge is
+# due; the sign of the period change is taken on the model.
 RELEASES = 2
 SETUP_HALF = 125e-12
 LINK_HALF = 0.5e-9
@@ -57,22 +67,28 @@ RELEASE_SPAN = 60e-9
 RATIO_WRITE = 15
 STEP_AFTER_PLACED = TRANSISTOR_CYCLES
 STEP_PHASE = 0.1
-STEP_SCALES = (-0.8, 0.8)
-# The transistor run keeps three cycles after the step, enough for its peak,
-# which comes at the step itself. Its settling takes 20 to 30 cycles more,
-# over an hour a corner in all, so the model's plan runs alone go on until
-# settled.
-RESPONSE_CYCLES = 3
-# The long variant (make loop-settle) keeps 26 cycles, enough for both runs
-# to settle to SETTLE_SHARE of the step.
-SETTLE_RECORD_CYCLES = 26
-# The transistor ring runs a little off the frequency that the model's fit
-# gives for the same code, and the loop is still taking that up when the
-# step comes. The model is given the ring's error, fitted over the cycles
-# before the step from its response to this trial error.
-OFFSET_PROBE = 2e-4
-PLAN_CYCLES = 40
-BEFORE_STEP = 6
+TURN_WAIT = 16
+
+# The gear is held at track in every run that is compared, because a step
+# of 26 ps trips the widen rule in most phases of the limit cycle.
+TRACK_GEAR = 0
+HOLD_GEAR = 0x04
+
+# The FDC's limit cycle in track is about eight cycles long, and the rest
+# level before the step is the mean over that many edges.
+LIMIT_CYCLE = 8
+FREQUENCY_SPAN = 4
+WANDER_RATIO = 3.0
+GAIN_SCALES = (0.7, 1.3)
+
+# The transistor record after the step is the model's plan settling time with
+# a margin of the 20 % that agree_settling allows, beyond which the row
+# fails whatever the record. The model's own runs go on for twice that.
+RECORD_MARGIN = 1.2
+RECORD_EXTRA = 2
+PLAN_CYCLES = 72
+UNPLANNED_RECORD = 40
+
 SETTLE_SHARE = 0.3
 PLAIN_SPAN = 1.0e-6
 FULL_SPAN = 1.0e-6
@@ -167,8 +183,8 @@ def cosim_nodes(library):
 
 # words of transistor_plan.hex, in the order transistor_model.v reads them
 PLAN = ("setup_half_fs", "link_half_fs", "first_offset_fs", "step_after", "step_fraction", "step_shift_fs",
-        "done_after")
-PLAN_WORDS = 8
+        "step_half_fs", "step_turn", "record_after", "done_after")
+PLAN_WORDS = 11
 PLAN_CLOSE = 0x600D5E75
 
 
@@ -182,6 +198,10 @@ def plan_text(plan):
         if not isinstance(value, int) or not -(1 << 31) <= value < (1 << 31):
             raise ValueError(f"{name} = {value!r} is not a 32-bit integer")
         words.append(value & 0xFFFFFFFF)
+    if plan["step_shift_fs"] < 0 or plan["step_half_fs"] % 2 or plan["step_turn"] not in (0, 1):
+        raise ValueError("a step comes late, with an even change of each half cycle, and step_turn is 0 or 1")
+    if plan["record_after"] < 0 or plan["done_after"] <= 0:
+        raise ValueError("record_after must not be negative and done_after must be positive")
     words += [0] * (PLAN_WORDS - 1 - len(words)) + [PLAN_CLOSE]
     return "".join(f"{word:08x}\n" for word in words)
 
@@ -189,12 +209,19 @@ def plan_text(plan):
 # ------------------------------------------------------------------------------
 # host scripts
 # ------------------------------------------------------------------------------
-def track_script(state, ratio, first=0):
-    """Ratio, the loop state and TRACK, one write a cycle from cycle first."""
+def track_script(state, ratio, first=0, hold_gear=False):
+    """Ratio, the loop state and TRACK, one write a cycle from cycle first.
+
+    hold_gear writes the track gear and the override that holds it.
+    """
     lines = ["# ratio, loop state, then TRACK"] + ratio_lines(first, ratio)
+    state = dict(state, gear=TRACK_GEAR) if hold_gear else state
     cycle = first + 3
     for name, _, address in STATE:
         lines.append(f"{cycle} W {address:02x} {int(state[name]) & 0xFFFF:04x}")
+        cycle += 1
+    if hold_gear:
+        lines.append(f"{cycle} W {OVERRIDE:02x} {HOLD_GEAR:04x}")
         cycle += 1
     lines.append(f"{cycle} W {CMD:02x} {TRACK:04x}")
     return lines, cycle
@@ -300,6 +327,7 @@ def finished(text, half):
 EVENT = re.compile(r"^(release|placed) (\d+) (\d+)\s*$", re.MULTILINE)
 STEPPED = re.compile(r"^stepped (\d+) (\d+)\s*$", re.MULTILINE)
 TRACE = re.compile(r"^loop (\d+) (-?\d+) (\d+) (\d+) (\d+)\s*$", re.MULTILINE)
+FINE = re.compile(r"^fine (\d+) (\d+)\s*$", re.MULTILINE)
 PROGRESS = re.compile(r"[ \t]*Reference value\s*:\s*[-+0-9.]+(?:e[-+]?\d+)?[ \t]*\r?")
 
 
@@ -329,6 +357,18 @@ def loop_trace(text):
     if not rows:
         raise measure.MeasurementError("no loop trace in the log")
     return np.array(rows, dtype=float)
+
+
+def fine_trace(text):
+    """(time, fine code) at every change of the code the logic applies."""
+    text = printed(text)
+    found = [(int(moment) * 1e-15, int(code)) for moment, code in FINE.findall(text)]
+    garbled = [line for line in text.splitlines() if line.startswith("fine ") and not FINE.match(line)]
+    if garbled:
+        raise measure.MeasurementError(f"unparsed fine code line: {garbled[0]}")
+    if not found:
+        raise measure.MeasurementError("no fine code in the log")
+    return found
 
 
 def worst_difference(differences):
@@ -399,26 +439,51 @@ def disagreement_pct(model, transistors):
     return 100.0 * abs(model - transistors) / transistors
 
 
-def offset_fit(transistor, model, probed, probe):
-    """Relative frequency error that takes the model's deviation onto the transistor run's.
+def predicted_cycles(codes, local, rail_pole, start, stop):
+    """Ring cycles from start to stop that a local fit predicts for the codes applied.
 
-    transistor, model: the phase deviations of the two runs over the same
-    cycles, the model with no error; probed: the model's with the trial error
-    probe. The deviation moves nearly in proportion to a small error, so the
-    error is the least-squares scale of (probed - model) / probe that fits
-    transistor - model.
+    codes: (time, fine code) at every change of the applied code, in time
+    order, the first well before start. The fit's frequency at each code
+    reaches the ring through the rail's first-order pole, followed from the
+    first code on.
     """
-    transistor, model, probed = (np.asarray(values, dtype=float) for values in (transistor, model, probed))
-    if not transistor.size == model.size == probed.size or transistor.size < 2:
-        raise measure.MeasurementError("deviations of different lengths, or fewer than two")
-    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model)) and np.all(np.isfinite(probed))):
-        raise measure.MeasurementError("a deviation that is not a number")
-    if not np.isfinite(probe) or probe == 0:
-        raise measure.MeasurementError("the trial error must be a nonzero number")
-    gain = (probed - model) / probe
-    if float(np.dot(gain, gain)) <= 0:
-        raise measure.MeasurementError("the trial error did not move the model's deviation")
-    return float(np.dot(gain, transistor - model) / np.dot(gain, gain))
+    if len(codes) == 0 or not codes[0][0] < start < stop or not rail_pole > 0:
+        raise measure.MeasurementError("no code before the window, or a window or rail pole out of order")
+    moments = [moment for moment, _ in codes]
+    if not np.all(np.isfinite(moments)) or np.any(np.diff(moments) < 0):
+        raise measure.MeasurementError("code changes out of order")
+    tau = 1.0 / (2 * np.pi * rail_pole)
+
+    def frequency(code):
+        if not 0 <= code <= decks.FINE_FULL_SCALE:
+            raise measure.MeasurementError(f"fine code {code} outside the DAC")
+        return local["f0"] + local["k1"] * code + local["k2"] * code ** 2
+
+    level, cycles = frequency(codes[0][1]), 0.0
+    for (begin, code), end in zip(codes, moments[1:] + [stop]):
+        end = min(end, stop)
+        target = frequency(code)
+        if begin < start:
+            span = max(min(start, end) - begin, 0.0)
+            level = target + (level - target) * np.exp(-span / tau)
+            begin = min(start, end)
+        if end > begin:
+            decay = np.exp(-(end - begin) / tau)
+            cycles += target * (end - begin) + (level - target) * tau * (1 - decay)
+            level = target + (level - target) * decay
+        if end >= stop:
+            break
+    return cycles
+
+
+def ring_error(clock_edges, codes, local, rail_pole, start, stop):
+    """The ring's relative frequency error against a local fit from start to stop, at the codes it ran.
+
+    The measured and the predicted ring run the same codes, so the error
+    does not depend on which decisions the loop took.
+    """
+    measured = float(np.diff(ring_phase(clock_edges, [start, stop]))[0])
+    return measured / predicted_cycles(codes, local, rail_pole, start, stop) - 1.0
 
 
 def ring_phase(clock_edges, moments):
@@ -432,24 +497,173 @@ def ring_phase(clock_edges, moments):
     return np.interp(moments, clock_edges, np.arange(clock_edges.size, dtype=float))
 
 
-def phase_deviation(phases, ratios, before):
-    """Ring phase against the ratio in force each cycle, less its mean over the first edges.
+def phase_deviation(phases, ratios, rest):
+    """Ring phase against the ratio in force each cycle, less its mean over the rest edges.
 
     phases: ring cycles at successive reference edges; ratios: the division
-    ratio of each reference cycle, one fewer than the phases; before: how many
-    edges at the start hold the settled phase that the loop returns to.
+    ratio of each reference cycle, one fewer than the phases; rest: (first,
+    stop) indices of the edges that hold the settled phase the loop returns to.
     """
     phases = np.asarray(phases, dtype=float)
     ratios = np.asarray(ratios, dtype=float)
-    if before < 1 or phases.size < before + 2 or ratios.size != phases.size - 1:
-        raise measure.MeasurementError(f"{phases.size} phases for {ratios.size} cycles, {before} before the step")
+    first, stop = rest
+    if not 0 <= first < stop <= phases.size or phases.size < 2 or ratios.size != phases.size - 1:
+        raise measure.MeasurementError(f"{phases.size} phases for {ratios.size} cycles, rest edges {first} to {stop}")
     if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(ratios))):
         raise measure.MeasurementError("a phase or ratio that is not a number")
     expected = np.concatenate(([0.0], np.cumsum(ratios)))
     deviation = phases - phases[0] - expected
-    return deviation - np.mean(deviation[:before])
+    return deviation - np.mean(deviation[first:stop])
 
 
+def ring_frequency(edges, phases, ratios, span=FREQUENCY_SPAN):
+    """Relative frequency error of the ring over every span of reference cycles.
+
+    Element k is the ring's cycles from edge k to edge k + span over the time
+    between those edges, against the ratios in force times the nominal
+    reference frequency. A late reference edge lengthens that time as much as
+    it adds cycles, so a phase step of the reference leaves no mark of its own.
+    """
+    edges = np.asarray(edges, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    ratios = np.asarray(ratios, dtype=float)
+    if span < 1 or edges.size != phases.size or ratios.size != phases.size - 1 or phases.size <= span:
+        raise measure.MeasurementError(f"{edges.size} edges, {phases.size} phases and {ratios.size} ratios "
+                                       f"for spans of {span}")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(phases)) and np.all(np.isfinite(ratios))):
+        raise measure.MeasurementError("an edge, phase or ratio that is not a number")
+    times = edges[span:] - edges[:-span]
+    if np.any(times <= 0):
+        raise measure.MeasurementError("reference edges out of order")
+    expected = np.convolve(ratios, np.ones(span), "valid") / (span * REF_PERIOD)
+    return (phases[span:] - phases[:-span]) / times / expected - 1.0
+
+
+def step_response(edges, phases, ratios, step, shift, frequency):
+    """Deviation, settling and peaks of the ring after a step on edge step.
+
+    edges, phases: reference edges and the ring's cycles at them, from the
+    first compared edge; ratios: the ratio of each cycle; shift: the phase
+    step in seconds, which sets the settling band; frequency: the ring's
+    frequency at the target, which turns cycles into seconds. The rest level
+    is the mean over the limit cycle before the step, and the wander is the
+    deviation's peak to peak over every edge before it.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if step < LIMIT_CYCLE or step >= edges.size - 1:
+        raise measure.MeasurementError(f"step on edge {step} of {edges.size}, {LIMIT_CYCLE} needed before it")
+    deviation = phase_deviation(phases, ratios, (step - LIMIT_CYCLE, step)) / frequency
+    relative = ring_frequency(edges, phases, ratios)
+    before, after = relative[:step - FREQUENCY_SPAN + 1], relative[step - FREQUENCY_SPAN + 1:]
+    if before.size < 2 or after.size < 1:
+        raise measure.MeasurementError("too few frequency windows around the step")
+    figures = {"deviation": deviation, "frequency": relative, "start": float(edges[step]),
+               "peak": peak_deviation(edges, deviation, edges[step]),
+               "frequency_peak": float(np.max(np.abs(after))),
+               "wander": float(np.ptp(deviation[:step])), "frequency_wander": float(np.ptp(before)),
+               "settle": None, "left_pct": 100.0 * abs(deviation[-1]) / abs(shift) if shift else None}
+    if shift:
+        try:
+            figures["settle"] = settling_time(edges, deviation, SETTLE_SHARE * abs(shift), edges[step])
+        except measure.MeasurementError as error:
+            figures["unsettled"] = str(error)
+    return figures
+
+
+def turn_edge(decisions, planned):
+    """First edge from planned whose two edges before decided -1 then +1.
+
+    decisions: D of every edge from edge 0, as 0 or 1. D of an edge is on
+    the retimed output from the falling edge after it, so the edge that
+    follows a turn is the first that sees it.
+    """
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 1 or not np.all((decisions == 0) | (decisions == 1)):
+        raise measure.MeasurementError("decisions must be 0 or 1")
+    if planned < 2:
+        raise measure.MeasurementError(f"planned edge {planned} has fewer than two decisions before it")
+    for edge in range(planned, decisions.size + 1):
+        if decisions[edge - 2] == 0 and decisions[edge - 1] == 1:
+            return edge
+    raise measure.MeasurementError(f"D never turned from -1 to +1 between edges {planned} and {decisions.size}")
+
+
+def gear_changes(trace, after):
+    """(time, from, to) of every gear change later than after.
+
+    trace: (time, gear) pairs in time order, one at every CK_DIV edge or one
+    at every change; the first pair gives the gear in force.
+    """
+    if len(trace) == 0:
+        raise measure.MeasurementError("no gear in the trace")
+    changes, last, previous = [], None, -math.inf
+    for moment, gear in trace:
+        if not np.isfinite(moment) or moment < previous or gear not in (0, 1, 2, 3):
+            raise measure.MeasurementError(f"gear trace entry ({moment}, {gear}) out of order or range")
+        if last is not None and gear != last and moment > after:
+            changes.append((float(moment), int(last), int(gear)))
+        last, previous = gear, moment
+    return changes
+
+
+COMPARED = ("settle", "peak", "frequency_peak")
+
+
+def sensitivity_pct(nominal, scaled):
+    """How far a gain error moves the compared figures, in percent.
+
+    For each scaled run the largest relative move of a compared figure from
+    the nominal model; the smaller of those largest moves is the figure, so
+    that it shows how well the comparison sees the gain error it sees least.
+    """
+    if not scaled:
+        raise measure.MeasurementError("no scaled run")
+    moves = []
+    for figures in scaled:
+        worst = 0.0
+        for name in COMPARED:
+            value, reference = figures.get(name), nominal.get(name)
+            if value is None or reference is None or not (np.isfinite(value) and np.isfinite(reference)) \
+                    or reference <= 0:
+                raise measure.MeasurementError(f"{name}: {value} against {reference}")
+            worst = max(worst, abs(value - reference) / reference)
+        moves.append(worst)
+    return 100.0 * min(moves)
+
+
+def scaled_local(local, code, scale):
+    """A local fit whose slope is scale times as steep, with the same frequency at code."""
+    if not np.isfinite(scale) or scale <= 0:
+        raise measure.MeasurementError(f"gain scale {scale}")
+    settled = local["f0"] + local["k1"] * code + local["k2"] * code ** 2
+    return dict(local, f0=settled + scale * (local["f0"] - settled), k1=scale * local["k1"], k2=scale * local["k2"])
+
+
+def tail(deviation, count=LIMIT_CYCLE):
+    """Magnitude of the mean deviation over the last count edges of a record."""
+    deviation = np.asarray(deviation, dtype=float)
+    if deviation.size < count or not np.all(np.isfinite(deviation[-count:])):
+        raise measure.MeasurementError(f"a record of {deviation.size} edges has no tail of {count}")
+    return float(abs(np.mean(deviation[-count:])))
+
+
+def record_cycles(settle, margin=RECORD_MARGIN, extra=RECORD_EXTRA):
+    """Reference cycles to keep after the step for a planned settling time."""
+    if settle is None or not np.isfinite(settle) or settle < 0:
+        raise measure.MeasurementError(f"planned settling {settle}")
+    return int(math.ceil(margin * settle / REF_PERIOD)) + extra
+
+
+def period_change(shift, slow):
+    """Change of the reference period that cancels the slow mode of a phase step shift.
+
+    A period change c adds c of phase each cycle, a ratio step of c f, so
+    step_plan's r = p slow gives c = shift slow. It is rounded to 4 fs, an
+    even number of femtoseconds on each half cycle.
+    """
+    if not (np.isfinite(shift) and np.isfinite(slow)) or shift <= 0 or slow <= 0:
+        raise measure.MeasurementError(f"phase step {shift} and slow pole {slow}")
+    return 4e-15 * round(shift * slow / 4e-15)
 
 
 def fine_for(local, frequency):
@@ -469,20 +683,17 @@ def odd_femtoseconds(value):
 # ------------------------------------------------------------------------------
 # loop dynamics
 # ------------------------------------------------------------------------------
-K_P = 115 / 256
-K_I = 2.0 ** -8
-
-
 def loop_poles(kdco, norm, fref=1 / REF_PERIOD):
     """Slow and fast poles of the phase error, per reference cycle.
 
     The phase error e in steps of T/64 moves by 64 K_DCO / fref per LSB of
     fine code and cycle, and the filter sets the code to -(K_P e + K_I sum e)
-    times norm/256, so e'' + a K_P g e' + a K_I g e = 0 with a = 64 K_DCO / fref.
+    times norm/NORM_UNITY, so e'' + a K_P g e' + a K_I g e = 0 with
+    a = 64 K_DCO / fref.
     """
     if kdco <= 0 or norm <= 0:
         raise measure.MeasurementError(f"K_DCO {kdco} and norm {norm} must be positive")
-    gain = 64 * kdco / fref * norm / 256
+    gain = 64 * kdco / fref * norm / NORM_UNITY
     first, second = gain * K_P, gain * K_I
     discriminant = first * first - 4 * second
     if discriminant <= 0:
@@ -650,6 +861,7 @@ class TransistorRun:
         self.placed_cycle = placed_cycle(text)
         self.stepped_cycle = stepped_cycle(text)
         self.trace = loop_trace(text)
+        self.fine = fine_trace(text)
         reference = measure.crossings(time, data["v(ref_in)"], half)
         self.reference = reference[reference > self.placed]
         if self.reference.size < TRANSISTOR_CYCLES:
@@ -720,15 +932,21 @@ class LoopBench:
         self.half = corner["vdd"] / 2
         self.target = TARGET_RATIO / REF_PERIOD
         self.ratio_step = 0.0
-        self.applied = None
+        self.hold_gear = True
         self.releases = []
-        self.response_cycles = RESPONSE_CYCLES
+        self.shift = odd_femtoseconds(STEP_PHASE / self.target) * 1e-15
+        self.change = 0.0
+        self.record = None
         self.point = None
         self.library = None
+        self.built = None
 
     @staticmethod
     def kdco_at(local, code):
         return local["k1"] + 2 * local["k2"] * code
+
+    def settled_code(self):
+        return (self.settled["fine_full"] & 0xFFFF) / 64
 
     # --------------------------------------------------------------------------
     # fits
@@ -740,8 +958,7 @@ class LoopBench:
             bands = tuning.band_table(self.base / "bands", self.corner, self.step, parts=BAND_PARTS, guess=self.point)
             band, estimate = osc.code_for(bands, self.target)
             codes = [min(max(estimate + offset, 0), decks.FINE_FULL_SCALE) for offset in LOCAL_OFFSETS]
-            local = tuning.local_fit(self.base / "local", self.corner, band, self.step, codes=codes, apart=True,
-                                     guess=self.point)
+            local = tuning.local_fit(self.base / "local", self.corner, band, self.step, codes=codes, guess=self.point)
             return bands, band, local
 
         def blocks():
@@ -751,15 +968,26 @@ class LoopBench:
             return model_loop.build(self.base / "model"), build_transistor_model(self.base / "logic")
 
         # the tuning, the block figures and the builds side by side, each part in its own runs
-        (bands, band, local), blocks, (built, self.library) = spice.side_by_side(tuned, blocks, builds)
+        (bands, band, local), blocks, (self.built, self.library) = spice.side_by_side(tuned, blocks, builds)
         code = fine_for(local, self.target)
         self.report("fit_band", band)
         self.report("fit_fine_code", code)
         self.report("fit_kdco_mhz", self.kdco_at(local, code) / 1e6)
         self.fits = dict(blocks, bands=bands, local=local)
         self.local, self.band, self.code = local, band, code
-        self.loop_model = TrackModel(self.base / "model", self.corner, self.fits, built=built)
+        self.loop_model = self.model_for()
         return self.fits
+
+    def model_for(self, scale=1.0):
+        """A model loop of this corner, its K_DCO scaled at the settled code.
+
+        Runs side by side each take their own instance, because an instance
+        keeps the placing of its run until the run is read.
+        """
+        fits = self.fits
+        if scale != 1.0:
+            fits = dict(fits, local=scaled_local(self.local, self.settled_code(), scale))
+        return TrackModel(self.base / "model", self.corner, fits, built=self.built)
 
     # --------------------------------------------------------------------------
     # model runs
@@ -769,7 +997,7 @@ class LoopBench:
         kdco = self.kdco_at(self.local, self.code)
         fine = self.code + FREQUENCY_ERROR * self.target / kdco
         return {"band": self.band, "fine_full": int(round(fine * 64)), "gear": 3,
-                "norm": int(round(256 * 0.4e6 / kdco)), "phase": 0, "error": 0}
+                "norm": nominal_norm(kdco), "phase": 0, "error": 0}
 
     def settle(self):
         """The model from preset codes with a phase and frequency error, to its settled state."""
@@ -797,9 +1025,17 @@ class LoopBench:
             for moment, code in fine_trace:
                 handle.write(f"{moment - edges[0]:.6e},{code:.4f}\n")
 
+    def script(self, ratio_write=True):
+        """TRACK from the settled state, and the plain step's fraction write when it has one."""
+        lines, _ = track_script(self.settled, TARGET_RATIO, hold_gear=self.hold_gear)
+        if self.ratio_step and ratio_write:
+            lines += ["# frequency step, taken once the loop runs"]
+            lines += ratio_lines(RATIO_WRITE, TARGET_RATIO + self.ratio_step)
+        return lines
+
     def aim(self):
         """First offset that puts the first compared divider edge at the model's settled difference."""
-        lines, _ = track_script(self.settled, TARGET_RATIO)
+        lines = self.script(ratio_write=False)
         offset = REF_PERIOD
         stop = 2.5e-7
         for _ in range(AIM_ROUNDS):
@@ -814,90 +1050,89 @@ class LoopBench:
         self.releases = result.releases[:RELEASES]
         return offset
 
-    def step_script(self):
-        lines, _ = track_script(self.settled, TARGET_RATIO)
-        if self.ratio_step:
-            lines += ["# frequency step, taken once the loop runs"]
-            lines += ratio_lines(RATIO_WRITE, TARGET_RATIO + self.ratio_step)
-        return lines
+    def model_run(self, name, first_offset, last, step=None, offset=0.0, model=None):
+        """The model on the bench's script from the settled state, through reference edge last.
 
-    def plan(self):
-        """Phase step after the ten compared cycles, its sign chosen on the model for the shortest settling."""
-        step_cycle = self.placed + STEP_AFTER_PLACED
-        best, problems = None, []
-        self.shift = STEP_PHASE / self.target
-        for scale in STEP_SCALES:
-            shift = scale * STEP_PHASE / self.target
-            try:
-                figures = self.model_step(f"plan_{scale:+.2f}", self.first_offset, shift, step_cycle, None,
-                                          PLAN_CYCLES)
-            except measure.MeasurementError as error:
-                problems.append(f"{shift * 1e12:+.1f} ps: {error}")
-                continue
-            if figures["settle"] is None:
-                problems.append(f"{shift * 1e12:+.1f} ps: {figures['unsettled']}")
-                continue
-            if best is None or figures["settle"] < best[1]["settle"]:
-                best = (shift, figures)
-        if best is None:
-            raise measure.MeasurementError("no phase step settles in the model: " + "; ".join(problems))
-        self.shift = best[0]
-        return best
-
-    def model_step(self, name, first_offset, shift, step_cycle, applied, cycles=RESPONSE_CYCLES, offset=0.0):
-        """The model on the step script, with its settling time and peak phase deviation.
-
-        offset: a relative frequency error of the model's ring, from the start.
+        step: (edge, shift, period change) of the reference, or None. offset:
+        the model ring's relative frequency error from the start. Returns the
+        result, and the edges and ring phases from the placed edge on.
         """
-        stop = REF_START + (step_cycle + cycles + 2) * REF_PERIOD
-        steps = [(step_cycle, shift)] if shift else []
-        reference = {"first_offset": first_offset, "phase_steps": steps}
+        model = model or self.loop_model
+        reference = {"first_offset": first_offset}
+        if step is not None:
+            edge, shift, change = step
+            reference["phase_steps"] = [(edge, shift)]
+            reference["period_steps"] = [(edge, change)]
+        stop = REF_START + (last + 4) * REF_PERIOD
         drift = [(0.0, offset)] if offset else None
-        result = self.loop_model.run(name, self.step_script(), stop, reference=reference, drift=drift,
-                                     ring_preset=True)
+        result = model.run(name, self.script(), stop, reference=reference, drift=drift, ring_preset=True)
         placed, edges, _ = running(result)
         if placed != self.placed:
-            raise measure.MeasurementError(f"the model placed edge {placed}, not {self.placed} as when aimed")
-        edges = edges[:step_cycle + cycles + 1 - placed]
-        phases = np.asarray(result.phase, dtype=float)[placed:placed + edges.size]
-        indices = placed + np.arange(edges.size)
-        return self.response(indices, edges, phases, step_cycle, shift, applied, name)
+            raise measure.MeasurementError(f"{name}: the model placed edge {placed}, not {self.placed} as when aimed")
+        count = last + 1 - placed
+        if edges.size < count:
+            raise measure.MeasurementError(f"{name}: {edges.size} placed reference edges, {count} needed")
+        return result, edges[:count], np.asarray(result.phase, dtype=float)[placed:placed + count]
 
-    def response(self, indices, edges, phases, step_cycle, shift, applied, name):
-        """Settling time and peak of the ring's phase against the reference after the step.
+    def model_turn(self, name, first_offset, offset=0.0, model=None):
+        """The model's step edge: the first from the planned one that follows a turn of D, from a run without the step."""
+        planned = self.placed + STEP_AFTER_PLACED
+        result, _, _ = self.model_run(name, first_offset, planned + TURN_WAIT, offset=offset, model=model)
+        return planned - 2 + turn_edge(result.decisions[planned - 2:planned + TURN_WAIT], 2)
 
-        applied is the index of the first cycle run at the new ratio, or None
-        without a frequency step. The deviation is written to
-        NAME_response.csv in the bench folder.
-        """
-        keep = indices >= step_cycle - BEFORE_STEP
-        indices, edges, phases = indices[keep], edges[keep], phases[keep]
-        if indices.size < BEFORE_STEP + 2:
-            raise measure.MeasurementError(f"{indices.size} reference edges around step edge {step_cycle}")
-        if applied is None:
-            ratios = np.full(indices.size - 1, TARGET_RATIO)
-        else:
-            ratios = ratios_from(indices, TARGET_RATIO, TARGET_RATIO + self.ratio_step, applied)
-        deviation = phase_deviation(phases, ratios, BEFORE_STEP) / self.target
-        start = edges[indices == step_cycle]
-        if start.size != 1:
-            raise measure.MeasurementError(f"no reference edge {step_cycle} in the record")
-        with open(self.base / f"{name}_response.csv", "w") as handle:
-            handle.write("cycle,time_s,deviation_s\n")
-            for index, edge, value in zip(indices, edges, deviation):
-                handle.write(f"{index},{edge - start[0]:.6e},{value:.6e}\n")
-        figures = {"peak": peak_deviation(edges, deviation, start[0]), "edges": edges,
-                   "indices": indices, "deviation": deviation, "start": start[0], "settle": None,
-                   "left_pct": 100.0 * abs(deviation[-1]) / abs(shift) if shift else None}
-        if shift:
-            try:
-                figures["settle"] = settling_time(edges, deviation, SETTLE_SHARE * abs(shift), start[0])
-            except measure.MeasurementError as error:
-                figures["unsettled"] = str(error)
+    def model_step(self, name, first_offset, edge, change, offset=0.0, model=None, record=PLAN_CYCLES):
+        """The model's response to the step on edge, with its gear changes after the placed edge."""
+        result, edges, phases = self.model_run(name, first_offset, edge + record, (edge, self.shift, change),
+                                               offset, model)
+        figures = step_response(edges, phases, np.full(edges.size - 1, TARGET_RATIO), edge - self.placed,
+                                self.shift, self.target)
+        figures.update(step_cycle=edge - self.placed, edges=edges,
+                       gear_changes=gear_changes(result.gear_trace, edges[0]))
+        self.write_response(name, edges, figures)
         return figures
 
+    def write_response(self, name, edges, figures):
+        """NAME_response.csv in the bench folder, cycles and time counted from the step."""
+        step = figures["step_cycle"]
+        with open(self.base / f"{name}_response.csv", "w") as handle:
+            handle.write("cycle,time_s,deviation_s\n")
+            for index, (edge, value) in enumerate(zip(edges, figures["deviation"])):
+                handle.write(f"{index - step},{edge - edges[step]:.6e},{value:.6e}\n")
+
+    def plan(self):
+        """The period change set against the phase step, its sign taken on the model, and the record.
+
+        Both signs run from the aimed state. The one that cancels the slow
+        mode leaves the smaller tail at the end of the record; the other can
+        pass through the settling band sooner on its way to a slow tail of the
+        other sign. Returns the figures of both, the kept first.
+        """
+        slow, _ = loop_poles(self.kdco_at(self.local, self.settled_code()), self.settled["norm"])
+        change = period_change(self.shift, slow)
+        edge = self.model_turn("plan_rest", self.first_offset)
+
+        def one(sign):
+            try:
+                return self.model_step(f"plan_{'longer' if sign > 0 else 'shorter'}", self.first_offset, edge,
+                                       sign * change, model=self.model_for())
+            except measure.MeasurementError as error:
+                return {"settle": None, "unsettled": str(error)}
+
+        longer, shorter = spice.parallel(one, (1, -1))
+        self.change, self.record = change, UNPLANNED_RECORD
+        found = [(sign, figures) for sign, figures in ((1, longer), (-1, shorter)) if "deviation" in figures]
+        if not found:
+            raise measure.MeasurementError(f"no plan run of either sign: {longer['unsettled']}; "
+                                           f"{shorter['unsettled']}")
+        sign, kept = min(found, key=lambda item: tail(item[1]["deviation"]))
+        self.change = sign * change
+        if kept["settle"] is None:
+            raise measure.MeasurementError(f"the kept sign does not settle in the model: {kept.get('unsettled')}")
+        self.record = record_cycles(kept["settle"])
+        return (longer, shorter) if sign > 0 else (shorter, longer)
+
     # --------------------------------------------------------------------------
-    # transistor run
+    # transistor runs
     # --------------------------------------------------------------------------
     def transistor_stop(self, cycles):
         """Latest end of a transistor run whose reference runs cycles after the placed edge.
@@ -909,24 +1144,24 @@ class LoopBench:
         between = self.releases[-1] - self.releases[0] if self.releases else RELEASE_SPAN
         return REF_START + FIRST_RELEASE * 2 * SETUP_HALF + between + (cycles + 3) * REF_PERIOD
 
-    def transistor(self, name="transistor", script=None, first_offset=None, shift=None, cycles=None,
-                   step_after=STEP_AFTER_PLACED):
-        """Every analog block on transistors from the settled state: ten cycles, then the step."""
+    def transistor(self, name, script, first_offset, done_after, step_after=-1, fraction=-1, shift=0.0,
+                   change=0.0, turn=0, record_after=0):
+        """Every analog block on transistors from a host script, with the reference's plan.
+
+        The run ends half a cycle after placed edge done_after, or after edge
+        record_after past the step; see transistor_model.v for the step.
+        """
         folder = spice.prepare_folder(self.base / name, self.corner)
-        script = self.step_script() if script is None else script
-        first_offset = self.first_offset if first_offset is None else first_offset
-        shift = self.shift if shift is None else shift
-        cycles = STEP_AFTER_PLACED + self.response_cycles if cycles is None else cycles
         (folder / "host_script.txt").write_text("\n".join(script) + "\n")
-        fraction = ratio_words(TARGET_RATIO + self.ratio_step)[1] if self.ratio_step else -1
         plan = {"setup_half_fs": odd_femtoseconds(SETUP_HALF), "link_half_fs": odd_femtoseconds(LINK_HALF),
                 "first_offset_fs": odd_femtoseconds(first_offset - PLACING_LATENCY),
-                "step_after": step_after, "step_fraction": fraction,
-                "step_shift_fs": odd_femtoseconds(shift), "done_after": cycles}
+                "step_after": step_after, "step_fraction": fraction, "step_shift_fs": odd_femtoseconds(shift),
+                "step_half_fs": int(round(change * 1e15 / 2)), "step_turn": turn, "record_after": record_after,
+                "done_after": done_after}
         (folder / "transistor_plan.hex").write_text(plan_text(plan))
         library = self.library or build_transistor_model(folder / "logic")
         save = ["v(ref_in)", "v(div)", "v(d)", "v(divout)", "v(c0)"] + [f"v(m{index})" for index in range(5)]
-        deck = transistor_deck(library, self.transistor_stop(cycles), self.step, save, self.half, self.point)
+        deck = transistor_deck(library, self.transistor_stop(done_after), self.step, save, self.half, self.point)
         text = spice.run(folder, deck, name=name)
         if "plan: error" in text:
             raise spice.SimulationError(f"{folder / 'transistor_plan.hex'} was not read as written")
@@ -934,11 +1169,16 @@ class LoopBench:
         time, data = measure.read_wrdata(folder / "waves.txt", save)
         return TransistorRun(time, data, text, self.half)
 
+    def compared_run(self):
+        """Ten compared cycles from the settled state, then the planned step to settling."""
+        return self.transistor("transistor", self.script(), self.first_offset,
+                               STEP_AFTER_PLACED + TURN_WAIT + self.record, step_after=STEP_AFTER_PLACED,
+                               shift=self.shift, change=self.change, turn=1, record_after=self.record)
+
     def full(self):
         """The whole loop on transistors from preset codes with a phase and frequency error."""
         lines, _ = track_script(self.preset(), TARGET_RATIO)
-        run = self.transistor("full", script=lines, first_offset=REF_PERIOD + PHASE_ERROR / self.target,
-                              shift=0.0, cycles=int(FULL_SPAN / REF_PERIOD), step_after=-1)
+        run = self.transistor("full", lines, REF_PERIOD + PHASE_ERROR / self.target, int(FULL_SPAN / REF_PERIOD))
         edges = run.reference
         lock = measure.lock_time(edges, run.divider, WINDOW, start=edges[0], hold_cycles=HOLD_CYCLES)
         return lock, measure.hold(edges, run.divider, HOLD_CYCLES)
@@ -956,58 +1196,82 @@ class LoopBench:
                 "judged": int(np.count_nonzero(np.abs(differences) > SIGN_THRESHOLD)),
                 "worst": worst_difference(differences), "first": float(differences[0])}
 
-    def transistor_response(self, run, shift=None):
-        """Settling time and peak of the transistor run's step."""
-        shift = self.shift if shift is None else shift
+    def transistor_response(self, run):
+        """Deviation, settling, peaks and gear changes of the transistor run's step.
+
+        The decisions read from the record must show the turn of D before the
+        step edge, as the bench's Verilog saw it.
+        """
         if run.stepped_cycle is None:
             raise measure.MeasurementError("the transistor run never took the step")
-        self.applied = None
-        if self.ratio_step:
-            self.applied = run.applied_cycle(ratio_words(TARGET_RATIO + self.ratio_step)[1])
         indices, phases = run.phases()
         edges = run.reference[:indices.size]
-        return self.response(indices, edges, phases, run.stepped_cycle, shift, self.applied, "transistor")
+        step = run.stepped_cycle - run.placed_cycle
+        figures = step_response(edges, phases, np.full(edges.size - 1, TARGET_RATIO), step, self.shift,
+                                self.target)
+        turned = decisions_at(run.time, run.data["v(d)"], self.half, edges[step - 2:step], 0.75 * REF_PERIOD)
+        figures.update(step_cycle=step, edges=edges, turned=turned == [0, 1],
+                       gear_changes=gear_changes([(row[0], int(row[2])) for row in run.trace], run.placed))
+        self.write_response("transistor", edges, figures)
+        return figures
 
-    def model_response(self, run, shift=None, cycles=None, offset=0.0, name="compare"):
-        """The model on the same state, script and reference as the transistor run.
+    def ring_offset(self, run):
+        """The transistor ring's relative frequency error against the model's fit, over the compared cycles.
 
-        Cycles are counted from the placed edge, because the transistor run's
-        reference runs faster before it. offset: the model ring's relative
-        frequency error.
+        It is measured on the transistor run alone, from the placed edge to
+        the planned step, against the local fit at the codes the run applied.
         """
-        shift = self.shift if shift is None else shift
-        cycles = self.response_cycles if cycles is None else cycles
-        if run.stepped_cycle is None:
-            raise measure.MeasurementError("the transistor run never took the step")
-        step_cycle = self.placed + run.stepped_cycle - run.placed_cycle
-        applied = None if self.applied is None else self.placed + self.applied - run.placed_cycle
-        return self.model_step(name, run.first_offset, shift, step_cycle, applied, cycles, offset)
+        if self.settled["band"] != self.local["band"]:
+            raise measure.MeasurementError(f"settled in band {self.settled['band']}, fitted in {self.local['band']}")
+        if run.reference.size <= STEP_AFTER_PLACED or (run.stepped_cycle is not None
+                                                       and run.stepped_cycle < run.placed_cycle + STEP_AFTER_PLACED):
+            raise measure.MeasurementError("no compared cycles before the step")
+        return ring_error(run.clock, run.fine, self.local, self.fits["rail_pole"], run.reference[0],
+                          run.reference[STEP_AFTER_PLACED])
 
-    def ring_offset(self, run, transistor):
-        """The transistor ring's relative frequency error against the model, from the cycles before the step.
+    def compared_models(self, run, offset):
+        """The model and its gain scales on the transistor run's state, script, reference and ring error.
 
-        The model runs the transistor run's state, script and reference with
-        no error and with OFFSET_PROBE, and offset_fit takes its deviation over
-        the BEFORE_STEP cycles before the step onto the transistor run's.
+        Each finds its own step edge by the rule of the transistor run. Returns
+        the nominal figures, and the figures or the failure of each scale.
         """
-        plain = self.model_response(run, cycles=1, name="offset_none")
-        probed = self.model_response(run, cycles=1, offset=OFFSET_PROBE, name="offset_probe")
-        before = slice(0, BEFORE_STEP)
-        return offset_fit(transistor["deviation"][before], plain["deviation"][before],
-                          probed["deviation"][before], OFFSET_PROBE)
+        record = max(PLAN_CYCLES, 2 * self.record)
+
+        def one(scale):
+            name = "model" if scale == 1.0 else f"model_gain_{scale:g}"
+            try:
+                model = self.model_for(scale)
+                edge = self.model_turn(f"{name}_rest", run.first_offset, offset, model)
+                return self.model_step(name, run.first_offset, edge, self.change, offset, model, record)
+            except measure.MeasurementError as error:
+                return str(error)
+
+        found = spice.parallel(one, (1.0,) + GAIN_SCALES)
+        return found[0], dict(zip(GAIN_SCALES, found[1:]))
 
     def plain_step(self):
         """A frequency write alone from the settled state, on transistors and in the model."""
-        settled_code = (self.settled["fine_full"] & 0xFFFF) / 64
-        kdco = self.kdco_at(self.local, settled_code)
+        kdco = self.kdco_at(self.local, self.settled_code())
         self.ratio_step = step_plan(kdco, self.settled["norm"], STEP_PHASE)[0]
+        fraction = ratio_words(TARGET_RATIO + self.ratio_step)[1]
         cycles = int(PLAIN_SPAN / REF_PERIOD)
-        run = self.transistor("plain", shift=0.0, cycles=cycles, step_after=-1)
-        transistor = self.transistor_response(run, shift=0.0)
-        model = self.model_response(run, shift=0.0, cycles=cycles - (run.stepped_cycle - run.placed_cycle) - 2)
+        run = self.transistor("plain", self.script(), self.first_offset, cycles, fraction=fraction)
+        if run.stepped_cycle is None:
+            raise measure.MeasurementError("the transistor run never took the new fraction")
+        applied = run.applied_cycle(fraction) - run.placed_cycle
+        step = run.stepped_cycle - run.placed_cycle
+        indices, phases = run.phases()
+        edges = run.reference[:indices.size]
+        before, after = TARGET_RATIO, TARGET_RATIO + self.ratio_step
+        transistor = step_response(edges, phases, ratios_from(np.arange(edges.size), before, after, applied),
+                                   step, 0.0, self.target)
+        _, model_edges, model_phases = self.model_run("plain", run.first_offset, self.placed + edges.size - 1)
+        model = step_response(model_edges, model_phases,
+                              ratios_from(np.arange(model_edges.size), before, after, applied), step, 0.0,
+                              self.target)
         band = SETTLE_SHARE * max(transistor["peak"], model["peak"])
         if band <= 0:
             raise measure.MeasurementError("the frequency step moved neither loop")
-        for figures in (transistor, model):
-            figures["settle"] = settling_time(figures["edges"], figures["deviation"], band, figures["start"])
+        for figures, found in ((transistor, edges), (model, model_edges)):
+            figures["settle"] = settling_time(found, figures["deviation"], band, figures["start"])
         return transistor, model

@@ -122,14 +122,23 @@ def settings_words(fits, stop_cycles=0, stop_after=0):
 # ------------------------------------------------------------------------------
 # reference
 # ------------------------------------------------------------------------------
-def reference_edges(stop, start=REF_START, steps=()):
-    """Rising REF edges up to stop, each later cycle shifted by the steps given."""
-    count = int(math.floor((stop - start) / REF_PERIOD)) + 1
+def reference_edges(stop, start=REF_START, steps=(), period_steps=()):
+    """Rising REF edges up to stop, each later cycle shifted by the steps given.
+
+    period_steps: (cycle, change) pairs that lengthen every period from that
+    edge on by change, so that edge cycle + k comes k times change later.
+    """
+    lengthened = sum(min(change, 0.0) for _, change in period_steps)
+    count = int(math.floor((stop - start) / (REF_PERIOD + lengthened))) + 1
     edges = start + REF_PERIOD * np.arange(count)
     for cycle, shift in steps:
         if cycle < 0:
             raise ValueError(f"phase step at cycle {cycle}")
         edges[cycle:] += shift
+    for cycle, change in period_steps:
+        if cycle < 0 or abs(change) >= 0.01 * REF_PERIOD:
+            raise ValueError(f"period step of {change} s at cycle {cycle}")
+        edges[cycle:] += change * np.arange(max(count - cycle, 0))
     return edges[edges < stop]
 
 
@@ -248,6 +257,7 @@ class Result:
     reset: float = None
     minutes: float = 0.0
     missed: int = 0
+    gear_trace: list = None
 
 
 # d_cosim prints these when the library makes an output at a time already past
@@ -259,6 +269,7 @@ MODEL_RELEASE = re.compile(r"^model release (\d+) (\d+)\s*$", re.MULTILINE)
 MODEL_RESET = re.compile(r"^model reset (\d+)\s*$", re.MULTILINE)
 QUIT = re.compile(r"^stopped by the lock", re.MULTILINE)
 MODEL_LOCK = re.compile(r"^model lock (\d+) ([01])\s*$", re.MULTILINE)
+MODEL_GEAR = re.compile(r"^model gear (\d+) ([0-3])\s*$", re.MULTILINE)
 HOST = re.compile(r"^host (\d+) (status [0-9a-f]{4}|read [0-9a-f]{2} [0-9a-f]{4})\s*$", re.MULTILINE)
 # The message starts with the one-digit number of the deck's only stop
 # condition. A number of another width leaves a line that fails to parse or
@@ -268,12 +279,19 @@ STOP_MESSAGE = re.compile(r"\d : condition met: stop[^\n]*\n(?:doAnalyses: pause
 MISSED_LIMIT = 2
 
 
+def joined(text):
+    """The log with ngspice's stop message taken out.
+
+    The message can land inside one of the library's lines, which is joined
+    again around it.
+    """
+    text = STOP_MESSAGE.sub("", text)
+    return re.sub(r"^.*condition met: stop.*$", "", text, flags=re.MULTILINE)
+
+
 def parse_log(text):
     """Decisions, fine codes, lock changes and host lines printed by the library."""
-    # ngspice's message on a stop condition can land inside one of the
-    # library's lines, which is joined again around it
-    text = STOP_MESSAGE.sub("", text)
-    text = re.sub(r"^.*condition met: stop.*$", "", text, flags=re.MULTILINE)
+    text = joined(text)
     error = re.search(r"^model: error: (.*)$", text, re.MULTILINE)
     if error:
         raise measure.MeasurementError(f"model library: {error.group(1)}")
@@ -290,7 +308,14 @@ def parse_log(text):
             raise measure.MeasurementError(f"unparsed host line: {line}")
         if line.startswith("model ref") and not MODEL_REF.match(line):
             raise measure.MeasurementError(f"unparsed model line: {line}")
+        if line.startswith("model gear") and not MODEL_GEAR.match(line):
+            raise measure.MeasurementError(f"unparsed model line: {line}")
     return decisions, fine, lock, host
+
+
+def gear_trace(text):
+    """(time, gear) of every gear change the library printed."""
+    return [(int(time) * 1e-15, int(gear)) for time, gear in MODEL_GEAR.findall(joined(text))]
 
 
 def align_decisions(edges, decisions):
@@ -485,7 +510,8 @@ wrdata grid.txt v(frequency) v(sample) v(phase) v(origin)
             stop_on_lock=False, stop_after=0, max_step=MAX_STEP):
         """Run the loop on a host script; see Result for what comes back.
 
-        reference: optional dict with phase_steps [(ref_cycle, shift_s)] and
+        reference: optional dict with phase_steps [(ref_cycle, shift_s)],
+        period_steps [(ref_cycle, change_s)] (see reference_edges) and
         first_offset (s after the first divider edge after the divider's
         release at which the first REF edge is placed; a short first run finds
         that edge). drift: [(time_s, relative frequency change)] points.
@@ -505,7 +531,7 @@ wrdata grid.txt v(frequency) v(sample) v(phase) v(origin)
         if "first_offset" in reference:
             steps = self.placed_steps(folder, reference["first_offset"], steps, phase_start, drift,
                                       ring_preset, max_step)
-        edges = reference_edges(stop, steps=steps)
+        edges = reference_edges(stop, steps=steps, period_steps=reference.get("period_steps", ()))
         deck = self.deck(edges, stop, phase_start, drift, ring_preset, max_step, stop_on_lock)
         text = spice.run(folder, deck, name=name, stop_ns=None if stop_on_lock else stop * 1e9)
         reached = reached_time(text)
@@ -587,6 +613,7 @@ wrdata grid.txt v(frequency) v(sample) v(phase) v(origin)
             lock_trace=lock,
             stop=stop,
             reset=int(reset.group(1)) * 1e-15 if reset else None,
+            gear_trace=gear_trace(text),
         )
 
 

@@ -17,23 +17,25 @@ EDGE = 15e-12
 RELEASE = 0.3e-9
 
 # A code change settles in about 0.3 ns (the rail's pole is fast), while the
-# buffers' self-bias takes a few nanoseconds after the ring starts: the ring
-# is still 0.1 % slow at 2 ns and settled from about 6 ns (tt, 0.5 ps step).
-# The table, which needs about 1 %, starts early; the precise fits start late.
+# buffers' self-bias settles with a time constant of about 3.5 ns at tt and
+# 4.8 ns at ss after the ring starts: the core runs 876 to 898 ppm slow from
+# 2 to 6 ns and 253 to 274 ppm slow from 6 to 10 ns (tt, against 20 to 30 ns).
+# The table, which needs about 1 %, starts early. The precise fits place the
+# transistor run, which is compared 30 ns and more after its ring starts, so
+# they start after five time constants at ss.
 START = 1.5e-9
-PRECISE_START = 6.0e-9
+PRECISE_START = 24e-9
 SETTLE = 0.15e-9
 
 # A table window holds 1.05 periods at the slowest frequency a band can have
 # at any corner, so that some of the eight ring phases show a whole period in
-# it. The precise windows hold a division cycle (16 periods) or more, so that
-# the divider's load pattern averages out.
+# it. The precise windows hold many division cycles (16 periods each), so that
+# the divider's load pattern averages out; 4 to 6 ns windows of the settled
+# ring scattered by +-50 ppm.
 TABLE_PERIODS = 1.05
 SLOWEST = 1.5e9
 SLOWEST_PER_BAND = 0.22e9
-SINGLE_WINDOW = 4.2e-9
-LOCAL_SETTLE = 0.6e-9
-LOCAL_WINDOW = 4.2e-9
+SINGLE_WINDOW = 8.0e-9
 LOCAL_CODES = (0, 256, 512, 768, 1023)
 
 # A change of frequency, such as with temperature, is taken on the oscillator
@@ -188,6 +190,33 @@ def window_frequency(phases, start, stop):
     return 1.0 / float(np.mean(periods))
 
 
+def fitted_frequency(phases, start, stop):
+    """Frequency from a least-squares line through the edges of every phase given.
+
+    Each phase has its own offset and all share the period, so the noise of
+    the window's first and last edges, which sets the error of a count of
+    whole periods, is averaged over every edge in the window.
+    """
+    moments, counts = [], []
+    for edges in phases:
+        edges = np.asarray(edges, dtype=float)
+        if not np.all(np.isfinite(edges)):
+            raise measure.MeasurementError("an edge time that is not a number")
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < 2:
+            continue
+        index = np.arange(inside.size, dtype=float)
+        moments.append(inside - inside.mean())
+        counts.append(index - index.mean())
+    if not moments:
+        raise measure.MeasurementError(f"no whole period between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    moments, counts = np.concatenate(moments), np.concatenate(counts)
+    period = float(np.dot(counts, moments) / np.dot(counts, counts))
+    if period <= 0:
+        raise measure.MeasurementError("edges out of order")
+    return 1.0 / period
+
+
 def table_window(band):
     return TABLE_PERIODS / (SLOWEST + SLOWEST_PER_BAND * band)
 
@@ -207,23 +236,27 @@ def schedule_for(points, settle, windows, start=START):
     return schedule, spans
 
 
-def sweep(folder, corner, points, step, settle, windows, start=START, guess=None):
+def sweep(folder, corner, points, step, settle, windows, start=START, guess=None, measure_window=None):
     """Frequency of c0 at each (band, fine) point, all in one run of the core.
 
     guess: the operating point to start from, as node voltages.
+    measure_window: the function that takes a frequency from the edges of a
+    window, window_frequency by default.
     """
+    measure_window = measure_window or window_frequency
     folder = spice.prepare_folder(folder, corner)
     schedule, spans = schedule_for(points, settle, windows, start)
     stop = spans[-1][1]
     spice.run(folder, core_deck(schedule, stop, step, guess), name="core", stop_ns=stop * 1e9)
     time, data = measure.read_wrdata(folder / "waves.txt", PHASES)
     edges = [measure.crossings(time, data[name], corner["vdd"] / 2) for name in PHASES]
-    return [window_frequency(edges, begin, end) for begin, end in spans]
+    return [measure_window(edges, begin, end) for begin, end in spans]
 
 
 def core_frequency(folder, corner, band, fine, step, guess=None):
-    """Frequency of c0 on the whole core at one band and fine code."""
-    return sweep(folder, corner, [(band, fine)], step, SETTLE, [SINGLE_WINDOW], PRECISE_START, guess)[0]
+    """Settled frequency of the whole core's ring at one band and fine code."""
+    return sweep(folder, corner, [(band, fine)], step, SETTLE, [SINGLE_WINDOW], PRECISE_START, guess,
+                 fitted_frequency)[0]
 
 
 def change_frequency(folder, corner, band, fine, header=None):
@@ -274,19 +307,14 @@ def quadratic_fit(codes, frequencies):
     return float(f0), float(k1), float(k2)
 
 
-def local_fit(base, corner, band, step, codes=LOCAL_CODES, apart=False, guess=None):
-    """Quadratic tuning curve of one band, a division cycle or more at each code.
+def local_fit(base, corner, band, step, codes=LOCAL_CODES, guess=None):
+    """Quadratic tuning curve of one band from the settled ring at each code.
 
-    apart: each code in its own run, side by side, for a shorter wall time at
-    more CPU (each run waits PRECISE_START for the buffers' self-bias).
+    Each code has its own run, side by side, because a code change in a run
+    kicks the buffers' self-bias, which then settles for PRECISE_START again.
     """
     folder = Path(base) / f"local{band:02d}"
-    if apart:
-        found = spice.parallel(lambda code: core_frequency(folder / f"code{int(code):04d}", corner, band, code, step,
-                                                           guess), list(codes))
-    else:
-        points = [(band, code) for code in codes]
-        found = sweep(folder, corner, points, step, LOCAL_SETTLE, [LOCAL_WINDOW] * len(points), PRECISE_START,
-                      guess)
+    found = spice.parallel(lambda code: core_frequency(folder / f"code{int(code):04d}", corner, band, code, step,
+                                                       guess), list(codes))
     f0, k1, k2 = quadratic_fit(codes, found)
     return {"band": band, "f0": f0, "k1": k1, "k2": k2}

@@ -132,6 +132,22 @@ def test_track_script_writes_the_state_before_track():
     assert writes[-1] == [str(cycle), "W", "00", f"{loop.TRACK:04x}"]
 
 
+def test_track_script_holds_the_track_gear_before_track():
+    state = {"band": 5, "fine_full": 0x4410, "gear": 2, "norm": 0xd8, "phase": 33, "error": -3}
+    lines, cycle = loop.track_script(state, 16.3, hold_gear=True)
+    writes = [line.split() for line in lines if not line.startswith("#")]
+    assert [int(words[0]) for words in writes] == list(range(len(writes)))
+    table = {int(words[2], 16): int(words[3], 16) for words in writes}
+    assert table[loop.GEAR_SET] == loop.TRACK_GEAR == 0
+    assert table[host_script.OVERRIDE] == 0x04
+    assert writes[-2][2] == f"{host_script.OVERRIDE:02x}"
+    assert writes[-1] == [str(cycle), "W", "00", f"{loop.TRACK:04x}"]
+    # the state given is left as it was, and without the hold no override is written
+    assert state["gear"] == 2
+    plain, _ = loop.track_script(state, 16.3)
+    assert not any(line.split()[2] == f"{host_script.OVERRIDE:02x}" for line in plain if not line.startswith("#"))
+
+
 def test_state_from_host_takes_the_last_reads():
     lines = ["host 100 status 0000", "host 200 read 11 0005", "host 300 read 19 4410", "host 400 read 16 0000",
              "host 500 read 14 00d8", "host 600 read 17 0021", "host 700 read 18 fffd", "host 800 read 11 0006"]
@@ -196,17 +212,20 @@ def test_ring_phase_counts_interpolated_cycles():
 def test_phase_deviation_of_a_ring_that_falls_behind_and_catches_up():
     ratios = [16.3] * 30
     phases = [16.3 * index + (0.1 if 5 <= index < 10 else 0.0) + 7.0 for index in range(31)]
-    deviation = loop.phase_deviation(phases, ratios, 4)
+    deviation = loop.phase_deviation(phases, ratios, (0, 4))
     assert deviation[7] == pytest.approx(0.1)
     assert deviation[20] == pytest.approx(0.0)
     assert deviation[2] == pytest.approx(0.0)
-    assert loop.phase_deviation([-value for value in phases], [-value for value in ratios], 4)[7] == pytest.approx(-0.1)
+    assert loop.phase_deviation([-value for value in phases], [-value for value in ratios], (0, 4))[7] == \
+        pytest.approx(-0.1)
+    # the rest level is the mean over the rest edges given
+    assert loop.phase_deviation(phases, ratios, (5, 10))[20] == pytest.approx(-0.1)
     with pytest.raises(MeasurementError):
-        loop.phase_deviation(phases, ratios[:-1], 4)
+        loop.phase_deviation(phases, ratios[:-1], (0, 4))
     with pytest.raises(MeasurementError):
-        loop.phase_deviation(phases[:5], ratios[:4], 4)
+        loop.phase_deviation(phases[:5], ratios[:4], (0, 6))
     with pytest.raises(MeasurementError):
-        loop.phase_deviation(phases, ratios, 0)
+        loop.phase_deviation(phases, ratios, (4, 4))
 
 
 def test_phase_deviation_uses_the_ratio_of_each_cycle():
@@ -215,8 +234,8 @@ def test_phase_deviation_uses_the_ratio_of_each_cycle():
     phases = [0.0]
     for ratio in ratios:
         phases.append(phases[-1] + ratio)
-    assert loop.phase_deviation(phases, ratios, 5) == pytest.approx([0.0] * 31, abs=1e-12)
-    wrong = loop.phase_deviation(phases, loop.ratios_from(list(range(10, 41)), 16.3, 16.31, 22), 5)
+    assert loop.phase_deviation(phases, ratios, (0, 5)) == pytest.approx([0.0] * 31, abs=1e-12)
+    wrong = loop.phase_deviation(phases, loop.ratios_from(list(range(10, 41)), 16.3, 16.31, 22), (0, 5))
     assert wrong[-1] == pytest.approx(2 * 0.01)
 
 
@@ -302,7 +321,8 @@ def synthetic_run(lead=-6e-12):
     bits = 16
     for index in range(5):
         data[f"v(m{index})"] = np.full_like(time, 0.7 if (bits >> index) & 1 else 0.0)
-    text = "release 2 96000000\nplaced 28 97301000\nstepped 40 149000000\nloop 150000000 3 0 20900 315621\n"
+    text = ("release 2 96000000\nplaced 28 97301000\nstepped 40 149000000\nloop 150000000 3 0 20900 315621\n"
+            "fine 0 0\nfine 20000000 300\n")
     return loop.TransistorRun(time, data, text, 0.35)
 
 
@@ -386,58 +406,356 @@ def bench_at(tmp_path):
     return loop.LoopBench(tmp_path, {"name": "tt", "vdd": 0.7}, lambda name, value: None)
 
 
-def followed(shift, tau_cycles, count=40, step=10, ratio=16.3):
-    """Ring cycles at each reference edge of a loop that follows a late reference edge."""
-    indices = 100 + np.arange(count)
-    phases = []
-    for position, index in enumerate(indices):
-        lag = shift * np.exp(-(index - 100 - step) / tau_cycles) if index >= 100 + step else 0.0
-        phases.append(7.0 + ratio * position + lag * ratio / loop.REF_PERIOD)
-    edges = 1e-9 + loop.REF_PERIOD * np.arange(count) + np.where(indices >= 100 + step, shift, 0.0)
-    return indices, edges, np.array(phases)
+RATIO = 16.3
+FREQUENCY = RATIO / loop.REF_PERIOD
 
 
-def test_phase_step_settling_and_peak_in_both_signs(tmp_path):
-    bench = bench_at(tmp_path)
-    for shift in (20e-12, -20e-12):
-        indices, edges, phases = followed(shift, 20.0)
-        figures = bench.response(indices, edges, phases, 110, shift, None, "step")
-        assert figures["peak"] == pytest.approx(20e-12, rel=1e-6)
-        assert figures["settle"] == pytest.approx(20 * np.log(1 / 0.3) * loop.REF_PERIOD, abs=loop.REF_PERIOD)
-        assert figures["left_pct"] == pytest.approx(100 * np.exp(-29 / 20.0), rel=1e-3)
-    assert (tmp_path / "step_response.csv").read_text().startswith("cycle,time_s,deviation_s")
+def stepped_ring(shift=20e-12, change=0.0, slow=625e-6, step=12, count=40, wiggle=0.0):
+    """Edges and ring cycles of a ring that slows by slow for eight cycles after a step at edge step.
+
+    The reference's edges from step on come shift late and each period is
+    change longer; wiggle adds a period-8 square wave to the ring's phase
+    before the step, in seconds.
+    """
+    index = np.arange(count)
+    late = np.where(index >= step, shift + (index - step) * change, 0.0)
+    edges = 1e-9 + loop.REF_PERIOD * index + late
+    start, stop = 1e-9 + loop.REF_PERIOD * (step + 1), 1e-9 + loop.REF_PERIOD * (step + 9)
+    lost = slow * np.clip(np.minimum(edges, stop) - start, 0.0, None)
+    square = np.where((index % 8) < 4, wiggle / 2, -wiggle / 2) * (index < step)
+    phases = 7.0 + FREQUENCY * (edges - 1e-9 - lost + square)
+    return edges, phases
 
 
-def test_phase_step_that_has_not_settled_has_no_settling_time(tmp_path):
-    bench = bench_at(tmp_path)
-    for shift in (20e-12, -20e-12):
-        indices, edges, phases = followed(shift, 200.0)
-        figures = bench.response(indices, edges, phases, 110, shift, None, "step")
-        assert figures["settle"] is None and "not settled" in figures["unsettled"]
-        assert figures["left_pct"] == pytest.approx(100 * np.exp(-29 / 200.0), rel=1e-3)
-        assert figures["peak"] == pytest.approx(20e-12, rel=1e-6)
-    indices, edges, phases = followed(20e-12, 20.0)
+def test_ring_frequency_of_a_fast_ring_ignores_late_reference_edges():
+    edges, _ = stepped_ring(change=0.2e-12)
+    phases = 3.0 + FREQUENCY * (1 + 1e-4) * edges
+    found = loop.ring_frequency(edges, phases, np.full(edges.size - 1, RATIO))
+    assert found.size == edges.size - loop.FREQUENCY_SPAN
+    assert found == pytest.approx(np.full(found.size, 1e-4), abs=1e-9)
+    # against a ratio that rose by 1e-4 the same ring is on frequency
+    assert loop.ring_frequency(edges, phases, np.full(edges.size - 1, RATIO * (1 + 1e-4))) == \
+        pytest.approx(np.zeros(found.size), abs=1e-9)
+
+
+def test_ring_frequency_refuses_garbled_input():
+    edges, phases = stepped_ring()
+    ratios = np.full(edges.size - 1, RATIO)
     with pytest.raises(MeasurementError):
-        bench.response(indices, edges, phases, 150, 20e-12, None, "step")
+        loop.ring_frequency(edges[:-1], phases, ratios)
+    with pytest.raises(MeasurementError):
+        loop.ring_frequency(edges, phases, ratios[:-1])
+    with pytest.raises(MeasurementError):
+        loop.ring_frequency(edges[:4], phases[:4], ratios[:3])
+    with pytest.raises(MeasurementError):
+        loop.ring_frequency(edges[::-1], phases, ratios)
+    phases[5] = np.nan
+    with pytest.raises(MeasurementError):
+        loop.ring_frequency(edges, phases, ratios)
 
 
-def test_model_takes_the_step_counted_from_its_own_placed_edge(tmp_path):
+def test_step_response_of_a_ring_that_takes_up_a_phase_step_in_both_signs():
+    for sign in (1, -1):
+        edges, phases = stepped_ring(shift=sign * 20e-12, slow=sign * 625e-6)
+        figures = loop.step_response(edges, phases, np.full(edges.size - 1, RATIO), 12, sign * 20e-12, FREQUENCY)
+        assert figures["deviation"][12] == pytest.approx(sign * 20e-12, abs=1e-16)
+        assert figures["peak"] == pytest.approx(20e-12, abs=1e-15)
+        assert figures["frequency_peak"] == pytest.approx(625e-6, rel=1e-6)
+        assert figures["frequency"][12 + 4] == pytest.approx(-sign * 625e-6, rel=1e-6)
+        assert figures["wander"] == pytest.approx(0.0, abs=1e-18)
+        # 20 ps taken up at 2.5 ps a cycle from edge 13: within 6 ps after 6.6 cycles
+        assert figures["settle"] == pytest.approx(6.6 * loop.REF_PERIOD, abs=0.02 * loop.REF_PERIOD)
+        assert figures["left_pct"] == pytest.approx(0.0, abs=1e-6)
+        assert figures["start"] == edges[12]
+
+
+def test_step_response_wander_and_an_unsettled_ring():
+    edges, phases = stepped_ring(wiggle=0.8e-12, slow=300e-6)
+    figures = loop.step_response(edges, phases, np.full(edges.size - 1, RATIO), 12, 20e-12, FREQUENCY)
+    assert figures["wander"] == pytest.approx(0.8e-12, rel=1e-6)
+    assert figures["frequency_wander"] == pytest.approx(2 * 0.8e-12 / (4 * loop.REF_PERIOD), rel=1e-6)
+    assert figures["settle"] is None and "not settled" in figures["unsettled"]
+    assert figures["left_pct"] == pytest.approx(100 * (20e-12 - 300e-6 * 8 * loop.REF_PERIOD) / 20e-12, rel=1e-6)
+
+
+def test_step_response_needs_a_limit_cycle_before_the_step_and_a_record_after():
+    edges, phases = stepped_ring()
+    ratios = np.full(edges.size - 1, RATIO)
+    with pytest.raises(MeasurementError):
+        loop.step_response(edges, phases, ratios, loop.LIMIT_CYCLE - 1, 20e-12, FREQUENCY)
+    with pytest.raises(MeasurementError):
+        loop.step_response(edges, phases, ratios, edges.size - 1, 20e-12, FREQUENCY)
+    phases[20] = np.inf
+    with pytest.raises(MeasurementError):
+        loop.step_response(edges, phases, ratios, 12, 20e-12, FREQUENCY)
+
+
+# ------------------------------------------------------------------------------
+# the step's edge, gears and plan
+# ------------------------------------------------------------------------------
+def test_turn_edge_is_the_first_edge_after_d_turns_up():
+    decisions = [1, 1, 0, 0, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0, 1, 1]
+    # D turned up on edge 6, so edge 7 is the first to see it
+    assert loop.turn_edge(decisions, 2) == 7
+    assert loop.turn_edge(decisions, 7) == 7
+    assert loop.turn_edge(decisions, 8) == 15
+    # a turn down is not a turn up
+    assert loop.turn_edge([0, 1, 1, 0, 0, 1], 3) == 6
+
+
+def test_turn_edge_fails_without_a_turn_or_on_garbled_decisions():
+    with pytest.raises(MeasurementError):
+        loop.turn_edge([1, 1, 0, 0, 0, 0], 2)
+    with pytest.raises(MeasurementError):
+        loop.turn_edge([0, 1, 1, 0, 0, 1], 7)
+    with pytest.raises(MeasurementError):
+        loop.turn_edge([0, 2, 0, 1], 2)
+    with pytest.raises(MeasurementError):
+        loop.turn_edge([0, -1, 0, 1], 2)
+    with pytest.raises(MeasurementError):
+        loop.turn_edge([0, 1, 0, 1], 1)
+
+
+def test_gear_changes_after_a_time_from_either_kind_of_trace():
+    every_edge = [(1e-9, 3), (2e-9, 0), (3e-9, 0), (4e-9, 1), (5e-9, 1), (6e-9, 0)]
+    assert loop.gear_changes(every_edge, 2.5e-9) == [(4e-9, 0, 1), (6e-9, 1, 0)]
+    assert loop.gear_changes(every_edge, 1.5e-9) == [(2e-9, 3, 0), (4e-9, 0, 1), (6e-9, 1, 0)]
+    assert loop.gear_changes(every_edge, 7e-9) == []
+    changes_only = [(1e-9, 0), (40e-9, 2)]
+    assert loop.gear_changes(changes_only, 30e-9) == [(40e-9, 0, 2)]
+
+
+def test_gear_changes_refuse_an_empty_or_garbled_trace():
+    with pytest.raises(MeasurementError):
+        loop.gear_changes([], 0.0)
+    with pytest.raises(MeasurementError):
+        loop.gear_changes([(2e-9, 0), (1e-9, 1)], 0.0)
+    with pytest.raises(MeasurementError):
+        loop.gear_changes([(1e-9, 0), (2e-9, 4)], 0.0)
+    with pytest.raises(MeasurementError):
+        loop.gear_changes([(float("nan"), 0)], 0.0)
+
+
+NOMINAL_FIGURES = {"settle": 100e-9, "peak": 20e-12, "frequency_peak": 400e-6}
+
+
+def test_sensitivity_takes_the_smaller_of_the_largest_moves_in_both_orders():
+    slow = {"settle": 140e-9, "peak": 20.4e-12, "frequency_peak": 330e-6}
+    fast = {"settle": 80e-9, "peak": 20.2e-12, "frequency_peak": 460e-6}
+    assert loop.sensitivity_pct(NOMINAL_FIGURES, [slow, fast]) == pytest.approx(20.0)
+    assert loop.sensitivity_pct(NOMINAL_FIGURES, [fast, slow]) == pytest.approx(20.0)
+    assert loop.sensitivity_pct(NOMINAL_FIGURES, [slow]) == pytest.approx(40.0)
+    # the frequency peak is the largest move here
+    assert loop.sensitivity_pct(NOMINAL_FIGURES, [dict(NOMINAL_FIGURES, frequency_peak=200e-6)]) == \
+        pytest.approx(50.0)
+
+
+def test_sensitivity_refuses_missing_figures():
+    with pytest.raises(MeasurementError):
+        loop.sensitivity_pct(NOMINAL_FIGURES, [])
+    with pytest.raises(MeasurementError):
+        loop.sensitivity_pct(NOMINAL_FIGURES, [dict(NOMINAL_FIGURES, settle=None)])
+    with pytest.raises(MeasurementError):
+        loop.sensitivity_pct(dict(NOMINAL_FIGURES, peak=0.0), [NOMINAL_FIGURES])
+    with pytest.raises(MeasurementError):
+        loop.sensitivity_pct(NOMINAL_FIGURES, [{"settle": 1e-7, "peak": 2e-11}])
+
+
+def test_scaled_local_fit_keeps_the_settled_frequency():
+    local = {"band": 5, "f0": 3.95e9, "k1": 0.5e6, "k2": -50.0}
+    scaled = loop.scaled_local(local, 300.0, 0.7)
+
+    def frequency(fit, code):
+        return fit["f0"] + fit["k1"] * code + fit["k2"] * code ** 2
+
+    assert frequency(scaled, 300.0) == pytest.approx(frequency(local, 300.0), rel=1e-12)
+    assert loop.LoopBench.kdco_at(scaled, 300.0) == pytest.approx(0.7 * loop.LoopBench.kdco_at(local, 300.0))
+    assert scaled["band"] == 5
+    with pytest.raises(MeasurementError):
+        loop.scaled_local(local, 300.0, 0.0)
+
+
+def planned_bench(tmp_path, tails, settles):
     bench = bench_at(tmp_path)
-    bench.placed, bench.shift = 30, 20e-12
-    taken = {}
-    bench.model_step = lambda name, offset, shift, step_cycle, applied, cycles, drift=0.0: taken.update(
-        step=step_cycle, applied=applied, cycles=cycles, drift=drift)
+    bench.placed, bench.first_offset = 30, 3.9e-9
+    bench.settled = {"fine_full": 300 * 64, "norm": 210}
+    bench.local = {"band": 6, "f0": 3.7e9, "k1": 0.49e6, "k2": 0.0}
+    bench.model_turn = lambda name, first_offset, offset=0.0, model=None: 43
+    bench.model_for = lambda scale=1.0: None
+    steps = {}
+
+    def model_step(name, first_offset, edge, change, offset=0.0, model=None, record=loop.PLAN_CYCLES):
+        sign = 1 if change > 0 else -1
+        steps[sign] = (edge, change)
+        return {"deviation": np.full(20, tails[sign]), "settle": settles[sign], "step_cycle": 13}
+
+    bench.model_step = model_step
+    return bench, steps
+
+
+def test_plan_keeps_the_sign_with_the_smaller_tail_in_both_orders(tmp_path):
+    slow, _ = loop.loop_poles(0.49e6, 210)
+    for kept in (1, -1):
+        tails = {kept: 2e-12, -kept: -7e-12}
+        # the other sign passes the band first, on its way to the larger tail
+        bench, steps = planned_bench(tmp_path, tails, {kept: 150e-9, -kept: 80e-9})
+        first, second = bench.plan()
+        assert np.sign(bench.change) == kept
+        assert abs(bench.change) == pytest.approx(loop.period_change(bench.shift, slow))
+        assert bench.record == loop.record_cycles(150e-9)
+        assert first["settle"] == 150e-9 and second["settle"] == 80e-9
+        assert steps[1][0] == steps[-1][0] == 43
+
+
+def test_plan_fails_when_the_kept_sign_never_settles(tmp_path):
+    bench, _ = planned_bench(tmp_path, {1: 2e-12, -1: -7e-12}, {1: None, -1: 80e-9})
+    with pytest.raises(MeasurementError):
+        bench.plan()
+    assert bench.record == loop.UNPLANNED_RECORD and bench.change > 0
+
+
+def test_tail_is_the_mean_over_the_last_limit_cycle():
+    assert loop.tail([9.0] * 5 + [-2.0, -1.0] * 4) == pytest.approx(1.5)
+    assert loop.tail([9.0] * 5 + [2.0, 1.0] * 4) == pytest.approx(1.5)
+    with pytest.raises(MeasurementError):
+        loop.tail([1.0] * 7)
+    with pytest.raises(MeasurementError):
+        loop.tail([1.0] * 7 + [float("nan")])
+
+
+def test_record_and_period_change_of_the_plan():
+    assert loop.record_cycles(96e-9) == int(np.ceil(1.2 * 24)) + loop.RECORD_EXTRA
+    assert loop.record_cycles(0.0) == loop.RECORD_EXTRA
+    with pytest.raises(MeasurementError):
+        loop.record_cycles(None)
+    with pytest.raises(MeasurementError):
+        loop.record_cycles(float("nan"))
+    slow, _ = loop.loop_poles(0.4e6, 256)
+    change = loop.period_change(14.7e-12, slow)
+    assert change == pytest.approx(14.7e-12 * slow, abs=2e-15)
+    assert round(change * 1e15) % 4 == 0
+    with pytest.raises(MeasurementError):
+        loop.period_change(-14.7e-12, slow)
+    with pytest.raises(MeasurementError):
+        loop.period_change(14.7e-12, 0.0)
+
+
+def test_loop_takes_its_gains_from_the_loop_equations():
+    import loop_equations
+    assert loop.K_P is loop_equations.K_P and loop.K_I is loop_equations.K_I
+    assert loop.NORM_UNITY == loop_equations.NORM_UNITY
+
+
+class Decided:
+    def __init__(self, decisions):
+        self.decisions = np.asarray(decisions)
+
+
+def test_model_turn_finds_its_step_edge_from_a_run_without_the_step(tmp_path):
+    bench = bench_at(tmp_path)
+    bench.placed = 30
+    decisions = np.zeros(70, dtype=int)
+    decisions[36:42] = [0, 1, 1, 1, 0, 0]
+    decisions[42] = 1
+    asked = {}
+
+    def model_run(name, first_offset, last, step=None, offset=0.0, model=None):
+        asked.update(last=last, step=step, offset=offset)
+        return Decided(decisions), None, None
+
+    bench.model_run = model_run
+    assert bench.model_turn("rest", 4e-9, offset=1e-5) == 43
+    assert asked == {"last": 30 + loop.STEP_AFTER_PLACED + loop.TURN_WAIT, "step": None, "offset": 1e-5}
+    decisions[:] = 1
+    with pytest.raises(MeasurementError):
+        bench.model_turn("rest", 4e-9)
+
+
+def test_predicted_cycles_follow_the_rail_pole_through_a_code_step():
+    local = {"band": 5, "f0": 3.9e9, "k1": 0.5e6, "k2": -50.0}
+    pole = 30e6
+    tau = 1 / (2 * np.pi * pole)
+    codes = [(0.0, 300), (20e-9, 310)]
+    low, high = (local["f0"] + local["k1"] * code + local["k2"] * code ** 2 for code in (300, 310))
+    # from 20 ns the frequency rises from low to high with tau
+    expected = high * 30e-9 - (high - low) * tau * (1 - np.exp(-30e-9 / tau)) + low * 10e-9
+    assert loop.predicted_cycles(codes, local, pole, 10e-9, 50e-9) == pytest.approx(expected, rel=1e-12)
+    # a window wholly after the step starts with what is left of the rail's transient
+    late = high * 20e-9 - (high - low) * tau * np.exp(-10e-9 / tau) * (1 - np.exp(-20e-9 / tau))
+    assert loop.predicted_cycles(codes, local, pole, 30e-9, 50e-9) == pytest.approx(late, rel=1e-12)
+
+
+def test_ring_error_of_a_ring_that_runs_fast_at_the_codes_it_ran():
+    local = {"band": 5, "f0": 3.9e9, "k1": 0.5e6, "k2": -50.0}
+    codes = [(0.0, 300), (10e-9, 301), (14e-9, 299), (18e-9, 300)]
+    for error in (3e-5, -3e-5):
+        moments = np.linspace(0.0, 60e-9, 6001)
+        cycles = [loop.predicted_cycles(codes, local, 30e6, 1e-15, moment) if moment > 1e-15 else 0.0
+                  for moment in moments]
+        clock = np.interp(np.arange(1.0, (1 + error) * cycles[-1] - 1), (1 + error) * np.array(cycles), moments)
+        assert loop.ring_error(clock, codes, local, 30e6, 20e-9, 50e-9) == pytest.approx(error, abs=1e-7)
+
+
+def test_ring_error_refuses_codes_after_the_window_or_out_of_order():
+    local = {"band": 5, "f0": 3.9e9, "k1": 0.5e6, "k2": 0.0}
+    clock = np.arange(0.0, 60e-9, 0.25e-9)
+    with pytest.raises(MeasurementError):
+        loop.ring_error(clock, [], local, 30e6, 20e-9, 50e-9)
+    with pytest.raises(MeasurementError):
+        loop.ring_error(clock, [(25e-9, 300)], local, 30e6, 20e-9, 50e-9)
+    with pytest.raises(MeasurementError):
+        loop.ring_error(clock, [(0.0, 300), (10e-9, 301), (5e-9, 302)], local, 30e6, 20e-9, 50e-9)
+    with pytest.raises(MeasurementError):
+        loop.ring_error(clock, [(0.0, 300)], local, 30e6, 50e-9, 20e-9)
+    with pytest.raises(MeasurementError):
+        loop.ring_error(clock, [(0.0, 1500)], local, 30e6, 20e-9, 50e-9)
+    with pytest.raises(MeasurementError):
+        loop.ring_error(clock, [(0.0, 300)], local, 30e6, 20e-9, 70e-9)
+
+
+def test_fine_trace_from_a_log():
+    text = "fine 0 0\nloop 61001403 0 0 17408 314573\r Reference value :  5.71e-08fine 61036410 272\n"
+    assert loop.fine_trace(text) == [(0.0, 0), (pytest.approx(61.03641e-9), 272)]
+    with pytest.raises(MeasurementError):
+        loop.fine_trace("loop 61001403 0 0 17408 314573\n")
+    with pytest.raises(MeasurementError):
+        loop.fine_trace("fine 0 0\nfine 12 x\n")
+
+
+def test_ring_offset_is_measured_over_the_compared_cycles(tmp_path):
+    bench = bench_at(tmp_path)
     run = synthetic_run()
-    bench.model_response(run)
-    assert taken == {"step": 30 + 40 - 28, "applied": None, "cycles": loop.RESPONSE_CYCLES, "drift": 0.0}
-    bench.model_response(run, offset=1e-4)
-    assert taken["drift"] == 1e-4
-    bench.applied = 45
-    bench.model_response(run)
-    assert taken["applied"] == 30 + 45 - 28
+    bench.settled = {"band": 5}
+    bench.local = {"band": 5, "f0": 4.0e9 - 300 * 0.5e6, "k1": 0.5e6, "k2": 0.0}
+    bench.fits = {"rail_pole": 30e6}
+    # the synthetic ring runs 4 GHz at code 300, as the fit says, within the 1 ps grid of its record
+    matched = bench.ring_offset(run)
+    assert matched == pytest.approx(0.0, abs=3e-5)
+    bench.local = dict(bench.local, f0=bench.local["f0"] + 4e5)
+    assert (1 + bench.ring_offset(run)) / (1 + matched) == pytest.approx(1 / (1 + 1e-4), abs=1e-9)
+    bench.settled = {"band": 6}
+    with pytest.raises(MeasurementError):
+        bench.ring_offset(run)
+    bench.settled = {"band": 5}
+    run.stepped_cycle = run.placed_cycle + 4
+    with pytest.raises(MeasurementError):
+        bench.ring_offset(run)
+
+
+def test_transistor_response_reads_the_step_edge_and_the_turn(tmp_path):
+    bench = bench_at(tmp_path)
+    run = synthetic_run()
+    figures = bench.transistor_response(run)
+    assert figures["step_cycle"] == 40 - 28
+    # D stays at +1 in the synthetic run, so the record shows no turn
+    assert figures["turned"] is False
+    assert figures["gear_changes"] == []
+    lines = (tmp_path / "transistor_response.csv").read_text().splitlines()
+    assert lines[0] == "cycle,time_s,deviation_s"
+    assert lines[1].startswith("-12,")
     run.stepped_cycle = None
     with pytest.raises(MeasurementError):
-        bench.model_response(run)
+        bench.transistor_response(run)
 
 
 def test_first_count_covers_the_logic_delay():
@@ -452,42 +770,11 @@ def test_first_count_covers_the_logic_delay():
 
 
 # ------------------------------------------------------------------------------
-# the ring's frequency error fitted on the model
-# ------------------------------------------------------------------------------
-def test_offset_fit_known_answer():
-    cycles = np.arange(6, dtype=float)
-    model = 0.1e-12 * np.sin(cycles)
-    gain = 1e-12 * (cycles - cycles.mean()) / 2e-4
-    probed = model + 2e-4 * gain
-    transistor = model + 1.3e-4 * gain
-    assert loop.offset_fit(transistor, model, probed, 2e-4) == pytest.approx(1.3e-4)
-
-
-def test_offset_fit_negative_error():
-    cycles = np.arange(6, dtype=float)
-    model = np.zeros(6)
-    probed = 1e-12 * cycles
-    transistor = -0.5e-12 * cycles
-    assert loop.offset_fit(transistor, model, probed, 2e-4) == pytest.approx(-1e-4)
-
-
-@pytest.mark.parametrize("transistor, model, probed, probe", [
-    ([0.0, 1.0], [0.0, 0.0, 0.0], [0.0, 1.0], 2e-4),
-    ([0.0, float("nan")], [0.0, 0.0], [0.0, 1.0], 2e-4),
-    ([0.0, 1.0], [0.0, 0.0], [0.0, 0.0], 2e-4),
-    ([0.0, 1.0], [0.0, 0.0], [0.0, 1.0], 0.0),
-    ([1.0], [0.0], [1.0], 2e-4),
-])
-def test_offset_fit_refuses_garbled_input(transistor, model, probed, probe):
-    with pytest.raises(MeasurementError):
-        loop.offset_fit(transistor, model, probed, probe)
-
-
-# ------------------------------------------------------------------------------
 # run plan of the transistor run
 # ------------------------------------------------------------------------------
 PLAN = {"setup_half_fs": 125001, "link_half_fs": 500001, "first_offset_fs": 3970013, "step_after": 10,
-        "step_fraction": -1, "step_shift_fs": -19629, "done_after": 13}
+        "step_fraction": -1, "step_shift_fs": 14701, "step_half_fs": -84, "step_turn": 1, "record_after": 44,
+        "done_after": 70}
 
 
 def test_plan_text_writes_the_words_in_order_with_the_closing_word():
@@ -495,11 +782,13 @@ def test_plan_text_writes_the_words_in_order_with_the_closing_word():
     assert len(words) == loop.PLAN_WORDS
     assert words[:3] == ["0001e849", "0007a121", "003c93dd"]
     assert words[4] == "ffffffff"
-    assert int(words[5], 16) - (1 << 32) == -19629
+    assert int(words[5], 16) == 14701
+    assert int(words[6], 16) - (1 << 32) == -84
+    assert words[7:10] == ["00000001", "0000002c", "00000046"]
     assert words[-1] == "600d5e75"
 
 
-def test_plan_text_refuses_missing_extra_and_wide_words():
+def test_plan_text_refuses_missing_extra_wide_and_impossible_words():
     with pytest.raises(ValueError):
         loop.plan_text({name: value for name, value in PLAN.items() if name != "done_after"})
     with pytest.raises(ValueError):
@@ -508,3 +797,14 @@ def test_plan_text_refuses_missing_extra_and_wide_words():
         loop.plan_text(dict(PLAN, step_shift_fs=1 << 31))
     with pytest.raises(ValueError):
         loop.plan_text(dict(PLAN, link_half_fs=500001.0))
+    for name, value in (("step_shift_fs", -14701), ("step_half_fs", 83), ("step_turn", 2), ("record_after", -1),
+                        ("done_after", 0)):
+        with pytest.raises(ValueError):
+            loop.plan_text(dict(PLAN, **{name: value}))
+
+
+def test_plan_words_match_the_verilog():
+    text = (loop.BLOCKS / "transistor_model.v").read_text()
+    assert f"localparam integer PLAN_WORDS = {loop.PLAN_WORDS};" in text
+    for index, name in enumerate(loop.PLAN):
+        assert f"{name.ljust(15)} = plan[{index}];" in text

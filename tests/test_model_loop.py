@@ -67,6 +67,27 @@ def test_reference_edges_with_steps():
         model_loop.reference_edges(30e-9, steps=[(-1, 1e-12)])
 
 
+def test_reference_edges_with_a_period_step():
+    edges = model_loop.reference_edges(60e-9, steps=[(3, 5e-12)], period_steps=[(3, 0.2e-12)])
+    expected = 1e-9 + 4e-9 * np.arange(15)
+    expected[3:] += 5e-12 + 0.2e-12 * np.arange(12)
+    assert np.allclose(edges, expected, atol=1e-18)
+    shorter = model_loop.reference_edges(60e-9, period_steps=[(3, -0.2e-12)])
+    assert shorter[-1] == pytest.approx(1e-9 + 4e-9 * 14 - 0.2e-12 * 11)
+    with pytest.raises(ValueError):
+        model_loop.reference_edges(30e-9, period_steps=[(-1, 1e-15)])
+    with pytest.raises(ValueError):
+        model_loop.reference_edges(30e-9, period_steps=[(2, 0.1e-9)])
+
+
+def test_gear_trace_reads_the_model_gear_lines():
+    text = LOG + "model gear 1002000000 0\nmodel gear 1040000000 1\n"
+    assert model_loop.gear_trace(text) == [(pytest.approx(1.002e-6), 0), (pytest.approx(1.04e-6), 1)]
+    assert model_loop.gear_trace(LOG) == []
+    with pytest.raises(measure.MeasurementError):
+        model_loop.parse_log(LOG + "model gear 1002000000 5\n")
+
+
 def test_reference_source_is_at_zero_only_at_each_edge():
     edges = np.array([1e-9, 5e-9, 9.01e-9])
     text = model_loop.reference_source(edges, 20e-9)

@@ -4,6 +4,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -52,6 +53,41 @@ def test_quadratic_fit_refuses_bad_input():
 # ------------------------------------------------------------------------------
 # windows
 # ------------------------------------------------------------------------------
+def test_fitted_frequency_of_a_known_clock_on_every_phase():
+    frequency = 4.075e9
+    phases = [edges(frequency, start=0.013e-9 + index / (8 * frequency), stop=40e-9) for index in range(8)]
+    assert tuning.fitted_frequency(phases, 24e-9, 32e-9) == pytest.approx(frequency, rel=1e-12)
+    slow = [moment for moment in edges(2.0e9) if moment < 3e-9]
+    fast = [3.1e-9 + moment for moment in edges(4.0e9, 0.0)]
+    assert tuning.fitted_frequency([slow + fast], 3.05e-9, 9e-9) == pytest.approx(4.0e9, rel=1e-9)
+
+
+def test_fitted_frequency_averages_the_noise_of_the_window_ends():
+    frequency = 4.075e9
+    clock = np.array(edges(frequency, stop=40e-9))
+    window = (24e-9, 32e-9)
+    inside = np.nonzero((clock >= window[0]) & (clock <= window[1]))[0]
+    noisy = clock.copy()
+    noisy[inside[0]] += 0.1e-12
+    noisy[inside[-1]] -= 0.1e-12
+    counted = tuning.window_frequency([noisy], *window) / frequency - 1
+    fitted = tuning.fitted_frequency([noisy], *window) / frequency - 1
+    # 0.2 ps over 8 ns counted, the same spread over 33 edges fitted
+    assert counted == pytest.approx(0.2e-12 / (clock[inside[-1]] - clock[inside[0]]), rel=1e-3)
+    assert abs(fitted) < abs(counted) / 4
+
+
+def test_fitted_frequency_fails_without_two_edges_or_on_garbled_ones():
+    with pytest.raises(MeasurementError):
+        tuning.fitted_frequency([[]], 0.0, 1e-9)
+    with pytest.raises(MeasurementError):
+        tuning.fitted_frequency([edges(2.0e9)], 1.0e-9, 1.4e-9)
+    with pytest.raises(MeasurementError):
+        tuning.fitted_frequency([[1e-9, float("nan"), 2e-9]], 0.0, 3e-9)
+    with pytest.raises(MeasurementError):
+        tuning.fitted_frequency([[2e-9, 1.5e-9, 1e-9]], 0.0, 3e-9)
+
+
 def test_window_frequency_of_a_known_clock():
     assert tuning.window_frequency([edges(4.075e9)], 1e-9, 5e-9) == pytest.approx(4.075e9, rel=1e-9)
 

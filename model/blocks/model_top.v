@@ -65,6 +65,15 @@ module model_top #(
     always @(lock)
         $display("model lock %0d %0d", $time, lock);
 
+    // gear changes, printed on the CK_DIV edge that first runs the new gear
+    logic [1:0] gear_shown = 2'd3;
+
+    always @(posedge ck_div)
+        if (hosted.core.gear != gear_shown) begin
+            gear_shown <= hosted.core.gear;
+            $display("model gear %0d %0d", $time, hosted.core.gear);
+        end
+
     // -------------------------------------------------------------------------
     // phase-domain blocks
     // -------------------------------------------------------------------------

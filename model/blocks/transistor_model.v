@@ -58,7 +58,7 @@ module transistor_model #(
     // run, so the plan comes at run time. $readmemh, because the d_cosim shim
     // frees the Verilated context that $fopen needs. Errors are printed for
     // the bench to find, because $fatal hangs ngspice.
-    localparam integer PLAN_WORDS = 8;
+    localparam integer PLAN_WORDS = 11;
     localparam [31:0]  PLAN_CLOSE = 32'h600d5e75;
 
     reg [31:0] plan [PLAN_WORDS];
@@ -68,6 +68,9 @@ module transistor_model #(
     integer    step_after;
     integer    step_fraction;
     integer    step_shift_fs;
+    integer    step_half_fs;
+    integer    step_turn;
+    integer    record_after;
     integer    done_after;
 
     initial begin : read_plan
@@ -81,8 +84,13 @@ module transistor_model #(
         step_after      = plan[3];
         step_fraction   = plan[4];
         step_shift_fs   = plan[5];
-        done_after      = plan[6];
-        if (plan[PLAN_WORDS - 1] != PLAN_CLOSE || setup_half_fs <= 0 || link_half_fs <= 0 || done_after <= 0)
+        step_half_fs    = plan[6];
+        step_turn       = plan[7];
+        record_after    = plan[8];
+        done_after      = plan[9];
+        if (plan[PLAN_WORDS - 1] != PLAN_CLOSE || setup_half_fs <= 0 || link_half_fs <= 0 || done_after <= 0
+                || step_shift_fs < 0 || step_half_fs % 2 != 0 || step_turn < 0 || step_turn > 1
+                || record_after < 0)
             $display("plan: error: bad plan in transistor_plan.hex");
     end
 
@@ -95,17 +103,26 @@ module transistor_model #(
     // which leaves the logic's command link well inside its time-out. After
     // the last release the reference waits, and its next rising edge is placed
     // first_offset_fs after the first interpolator edge, so that it meets the
-    // second one where the loop's state puts it. From rising edge step_after
-    // after the placed one, or from the first after the loop takes the
-    // fraction step_fraction, every edge comes step_shift_fs late. Cycles
-    // count rising edges, and done rises half a cycle after edge done_after.
-    integer releases = 0;
-    reg     waiting  = 1'b0;
-    reg     placed   = 1'b0;
-    reg     stepping = 1'b0;
-    reg     stepped  = 1'b0;
-    integer cycle    = 0;
-    integer first    = 0;
+    // second one where the loop's state puts it.
+    //
+    // The step comes on rising edge step_after after the placed one, or with
+    // step_turn on the first edge from there that follows a turn of D from -1
+    // to +1, or on the first edge after the loop takes the fraction
+    // step_fraction. That edge and every later one come step_shift_fs late,
+    // and from it each half cycle is step_half_fs longer. D is sampled before
+    // each rising edge, where it holds the decision of the edge before. Cycles
+    // count rising edges, and done rises half a cycle after edge done_after
+    // or after edge record_after past the step.
+    integer releases   = 0;
+    reg     waiting    = 1'b0;
+    reg     placed     = 1'b0;
+    reg     stepping   = 1'b0;
+    reg     stepped    = 1'b0;
+    reg     d_last     = 1'b0;
+    integer cycle      = 0;
+    integer first      = 0;
+    integer stepped_at = -1;
+    integer half       = REF_HALF_FS;
 
     always @(posedge ck_div)
         if (placed && !stepped && step_after < 0 && {12'd0, hosted.core.n_frac} == step_fraction) begin
@@ -138,34 +155,51 @@ module transistor_model #(
             $display("placed %0d %0t", cycle, $time);
             fork begin
                 #(first_offset_fs);
+                d_last = d;
                 forever begin
-                    if (step_after >= 0 && !stepped && cycle == first + step_after) begin
+                    if (step_after >= 0 && !stepped && cycle >= first + step_after
+                            && (step_turn == 0 || (d && !d_last))) begin
                         stepping = 1'b1;
                         stepped  = 1'b1;
                     end
+                    d_last = d;
                     if (stepping) begin
-                        stepping = 1'b0;
+                        stepping   = 1'b0;
+                        stepped_at = cycle;
+                        half       = REF_HALF_FS + step_half_fs;
                         $display("stepped %0d %0t", cycle, $time);
                         #(step_shift_fs);
                     end
                     ref_out = 1'b1;
                     cycle = cycle + 1;
-                    #(REF_HALF_FS);
+                    #(half);
                     ref_out = 1'b0;
-                    if (cycle == first + done_after + 1) begin
+                    if (!done && (cycle == first + done_after + 1
+                                  || (record_after > 0 && stepped_at >= 0 && cycle == stepped_at + record_after + 1))) begin
                         done = 1'b1;
                         $display("done %0d %0t", cycle - 1, $time);
                     end
-                    #(REF_HALF_FS);
+                    #(half);
                 end
             end join_none
         end
     end
 
     // ---------------------------------------------------------------------------
-    // loop trace
+    // loop trace and the applied fine code
     // ---------------------------------------------------------------------------
     always @(posedge ck_div)
         $display("loop %0t %0d %0d %0d %0d", $time, hosted.core.error, hosted.core.gear, hosted.core.filter_fine,
                  hosted.core.n_frac);
+
+    logic [9:0] fine;
+
+    always_comb begin
+        fine = {4'd0, binary};
+        for (int i = 0; i < 15; i++)
+            fine = fine + (therm[i] ? 10'd64 : 10'd0);
+    end
+
+    always @(fine)
+        $display("fine %0t %0d", $time, fine);
 endmodule
