@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # loop.py: transistor loop run and its comparison with the model
 # ------------------------------------------------------------------------------
+import json
 import math
 import re
 import subprocess
@@ -767,8 +768,11 @@ class TrackModel(model_loop.ModelLoop):
         found.releases = [int(moment) * 1e-15 for moment, _ in model_loop.MODEL_RELEASE.findall(text)]
         placing, self.placing = self.placing, None
         if placing is not None:
+            # The logic's clock crosses the reference's threshold a femtosecond
+            # apart in the placing run, whose periodic reference comes from
+            # pulses, and in this run, whose reference is a piecewise line.
             release = self.last_release(text)
-            if release is None or abs(int(release.group(1)) * 1e-15 - placing["release"]) > 1e-15:
+            if release is None or abs(int(release.group(1)) * 1e-15 - placing["release"]) > 1e-12:
                 raise measure.MeasurementError("the model's last release moved once the reference was placed")
             first = self.first_divider_edge(folder, text, placing["phase_start"])
             if first is None or placing["cycle"] >= len(edges):
@@ -975,6 +979,7 @@ class LoopBench:
         self.report("fit_kdco_mhz", self.kdco_at(local, code) / 1e6)
         self.fits = dict(blocks, bands=bands, local=local)
         self.local, self.band, self.code = local, band, code
+        (self.base / "fits.json").write_text(json.dumps(self.fits, indent=1, default=lambda value: value.tolist()) + "\n")
         self.loop_model = self.model_for()
         return self.fits
 
