@@ -161,12 +161,15 @@ def run_loop():
          "counted from the placed edge); wander: peak to peak before the step; *_left_pct: share of the step "
          "left at the end of the record")
 
-    if transistor and model:
-        compare(transistor, model, report, failures)
-    else:
-        note("settle_error_pct, peak_error_pct: no comparison, because " + "; ".join(failures))
-    if model:
-        sensitivity(model, scaled, report, failures)
+    try:
+        if transistor and model:
+            compare(transistor, model, report, failures)
+        else:
+            note("settle_error_pct, peak_error_pct: no comparison, because " + "; ".join(failures))
+        if model:
+            sensitivity(model, scaled, report, failures)
+    except measure.MeasurementError as error:
+        failures.append(f"comparison: {error}")
     for failure in failures:
         print(f"bench loop: {failure}", file=sys.stderr)
     return []

@@ -808,3 +808,40 @@ def test_plan_words_match_the_verilog():
     assert f"localparam integer PLAN_WORDS = {loop.PLAN_WORDS};" in text
     for index, name in enumerate(loop.PLAN):
         assert f"{name.ljust(15)} = plan[{index}];" in text
+
+
+# ------------------------------------------------------------------------------
+# printed comparison
+# ------------------------------------------------------------------------------
+def printed_figures(function, *arguments):
+    """The figures and failures that one of bench.py's printing steps gives."""
+    found = {}
+    failures = []
+    function(*arguments, lambda name, value: found.update({name: value}), failures)
+    return found, failures
+
+
+def test_peak_error_is_the_larger_of_phase_and_frequency_in_both_orders():
+    import bench
+    transistor = {"settle": 100e-9, "peak": 25e-12, "frequency_peak": 300e-6}
+    for model, expected in (({"settle": 110e-9, "peak": 26e-12, "frequency_peak": 240e-6}, 20.0),
+                            ({"settle": 110e-9, "peak": 30e-12, "frequency_peak": 310e-6}, 20.0)):
+        found, failures = printed_figures(bench.compare, transistor, model)
+        assert found["peak_error_pct"] == pytest.approx(expected)
+        assert found["settle_error_pct"] == pytest.approx(10.0)
+        assert failures == []
+
+
+def test_sensitivity_figure_needs_every_scale_settled():
+    import bench
+    nominal = dict(NOMINAL_FIGURES, step_cycle=13, gear_changes=[])
+    slow = dict(nominal, settle=140e-9)
+    fast = dict(nominal, settle=80e-9)
+    found, failures = printed_figures(bench.sensitivity, nominal, {0.7: slow, 1.3: fast})
+    assert found["agree_sensitivity_pct"] == pytest.approx(20.0)
+    assert found["model_gain_07_move_pct"] == pytest.approx(40.0) and failures == []
+    found, failures = printed_figures(bench.sensitivity, nominal, {0.7: slow, 1.3: "no turn of D"})
+    assert "agree_sensitivity_pct" not in found and failures == ["model_gain_13: no turn of D"]
+    found, failures = printed_figures(bench.sensitivity, nominal, {0.7: slow, 1.3: dict(fast, settle=None,
+                                                                                         unsettled="not settled")})
+    assert "agree_sensitivity_pct" not in found and len(failures) == 1

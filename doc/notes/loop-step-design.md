@@ -2,52 +2,92 @@
 
 ## 1. Design
 
-The transistor run's reference comes one tenth of a ring period late, times a scale of 0.8 of
-either sign (about 20 ps at 4.075 GHz), from the first edge after the ten compared cycles on. The
-run ends 26 reference cycles after that edge. The model runs the same host script from the same
-state with the same placed reference and the same late edge, counted from its own placed edge.
-Both runs are measured the same way: the ring's phase at each reference edge, less the cycles
-that the ratio adds each reference cycle, less its mean over the six edges before the step. The
-settling time is the time from the step until this deviation stays within 30 % of the phase step,
-and the peak is its largest magnitude. The sign of the step is chosen on the model, which runs
-both and keeps the one that settles first.
+After the ten compared cycles the reference takes a frequency step with a phase step set against
+it, made by the reference source alone. The edge that takes it comes a tenth of a ring period
+late (24.539 ps at 4.075 GHz), and from that edge on every reference period is longer by
+c = p s, where p is the phase step and s the loop's slow pole per reference cycle at the settled
+K_DCO and NORM (benches/loop.py, loop_poles and period_change). A period change c is a ratio step
+of c f, so this is the r = p s of step_plan, which leaves the phase error p exp(-fast t) in the
+linear loop and hardly excites the slow mode. The change is rounded to 4 fs, so that each half
+cycle stays a whole, even number of femtoseconds. At tt it was about 0.28 ps.
 
-## 2. Why a phase step alone
+The step lands on the first reference edge, at or after the tenth after the placed one, that
+follows a turn of D from -1 to +1. The bench's Verilog samples D before each rising edge, where D
+holds the decision of the edge before, and applies the step there. The model is deterministic, so
+a model run of the same script without the step gives its step edge, and the step run then
+places the step there. Both runs therefore step at the same state of the FDC, and each run's step
+edge is printed (step_cycle, counted from the placed edge).
 
-A fraction write cannot be taken by the loop right after the ten compared cycles. The sequencer
-handles a write only in TRACK, which starts at the divider's last release, and it first computes
-the integrator's share of the step before the new ratio reaches the CK_DIV domain. A write made
-before the ARM record is sent rides in that record, so the loop starts at the new ratio and sees
-no step. The earliest step with a write is therefore about 18 cycles after the placed edge, eight
-cycles after the ten compared ones.
+The gear is held at track in every compared run: the host script writes GEAR_SET with gear 0 and
+OVERRIDE with bit 2, which selects GEAR_SET and freezes the gear, before TRACK. The bench prints
+the gear changes of each run after the placed edge, from the loop trace of the transistor log
+and from the model library's gear lines, and lists each change as a failure of the comparison.
 
-The table below compares the two steps on the model at tt (block and tuning fits of a loop bench
-run at tt, 4 ps largest step on transistors). The write is 1.17e-3 of the ratio (0.29 MHz), the
-size that would cancel the slow mode of a phase step of a tenth of a period.
+The words of transistor_plan.hex that set the reference of a transistor run are listed below.
 
-| phase step, ps | settling, phase step alone at placed edge + 10, ns | settling, write and phase step at placed edge + 18, ns |
+| word | name | meaning |
 |---|---|---|
-| -24.5 | 104.5 | 107.3 |
-| -19.6 | 96.8 | 97.9 |
-| +19.6 | 94.9 | 91.3 |
-| +24.5 | 103.8 | 90.1 |
+| 0 | setup_half_fs | half cycle of the reference during the register writes |
+| 1 | link_half_fs | half cycle between the divider's first and last release |
+| 2 | first_offset_fs | placed edge after the first interpolator edge |
+| 3 | step_after | placed edges before the step may come, -1 for none |
+| 4 | step_fraction | fraction whose arrival in the loop takes the step, -1 for none |
+| 5 | step_shift_fs | delay of the step edge and every later one, never negative |
+| 6 | step_half_fs | change of each half cycle from the step edge, even |
+| 7 | step_turn | 1: the step waits for a turn of D from -1 to +1 |
+| 8 | record_after | edges after the step edge before the run ends, 0 for none |
+| 9 | done_after | placed edges before the run ends at the latest |
+| 10 | closing word | 600d5e75 |
 
-With the write, the best step settles about 5 ns sooner, but it starts 32 ns later, so the phase
-step alone ends the run about 27 ns sooner. The write alone moves the ring's phase by about 1 ps,
-because the sequencer feeds its integrator share forward, so the comparison loses little without
-it. The plain frequency step (loop-step) keeps the write.
+## 2. Figures
 
-## 3. Response window
+Both runs are measured the same way, from the ring's phase at each reference edge. The deviation
+is that phase less the ratio's cycles, less its mean over the eight edges before the step, in
+seconds. Its peak to peak over every edge before the step is the wander, and the step must stand
+at least three times above it. The ring's frequency is the ring's cycles over four reference
+cycles divided by the time between their edges, against the ratio times 250 MHz. A late edge
+lengthens that time as much as it adds cycles, so the frequency shows the loop's answer and not
+the injected step.
 
-The loop's response to a phase step is close to a first-order decay with a time constant of
-about 20 reference cycles after three cycles of delay, so settling to 30 % takes about 24 cycles
-at any step size between 20 and 30 ps. The window of 26 cycles (104 ns) holds the model's
-settling at tt and ss (88.6 and 76.2 ns in the loop bench's comparison runs). A transistor loop
-that settles more than about 15 % slower than the model at tt is not measured within it, and the
-bench then prints no settling time for it, leaves out the comparison and says why. The window is
-set by the CPU budget of the loop bench, as the note on the loop bench's cost describes.
+| figure | definition |
+|---|---|
+| settle_ns | time from the step edge until the deviation stays within 30 % of the phase step |
+| phase_peak_ps | largest deviation from the step edge on |
+| frequency_peak_ppm | largest frequency error over windows that end after the step edge |
+| settle_error_pct | model against transistors, in percent of the transistor figure |
+| peak_error_pct | the larger error of the phase peak and the frequency peak |
+| agree_sensitivity_pct | for K_DCO scaled by 0.7 and by 1.3, the largest move of the three figures against the nominal model; the smaller of the two |
 
-In the loop bench at tt and ss the transistor loop had 45 % and 63 % of the step left at the end
-of the window, so no comparison was made there. At ff both settled within it (78.1 ns on
-transistors, 79.5 ns in the model). The note on the transistor loop's slower step
-gives the runs.
+The transistor run is recorded for the model's plan settling time plus 20 %, the margin that
+agree_settling allows, and two cycles. The model's runs go on for twice that, at least 72 cycles.
+
+## 3. Sign and size
+
+The sign of the period change is taken on the model, which runs both signs from the aimed state
+and keeps the one with the smaller mean deviation over the last eight edges of a 72-cycle record.
+Settling time is not the test: with the other sign the deviation crosses zero early, passes the
+settling band sooner and then leaves a slow tail of the other sign.
+
+The table below comes from development runs of the model on the revision of commit 7367b97, with
+the stand-in block figures of benches/model_loop.py (NOMINAL) and a straight local fit of band 6
+(3.7 to 4.2 GHz) at tt, from its own settled state. The comparison run took a first offset 1 ps
+later and a ring error of 20 ppm, to show how far a small change of the start moves the figures.
+
+| phase step | settling, kept sign (longer period) | other sign | comparison run | phase peak | frequency peak | wander, phase and frequency | sensitivity |
+|---|---|---|---|---|---|---|---|
+| 0.06 period, 14.7 ps | 140.1 ns | 287.1 ns | 179.8 ns | 15.8 ps | 177 ppm | 0.48 ps, 44 ppm | 36.2 % |
+| 0.08 period, 19.6 ps | 151.5 ns | 77.0 ns | 165.0 ns | 20.9 ps | 231 ppm | 0.48 ps, 44 ppm | 34.7 % |
+| 0.1 period, 24.5 ps | 152.1 ns | 80.2 ns | 154.1 ns | 26.1 ps | 299 ppm | 0.48 ps, 44 ppm | 24.8 % |
+
+The longer period cancels the slow mode at every size. A tenth of a period is used: its
+frequency peak stands 6.8 times above the frequency's wander, and its settling moved by 1.3 %
+with the changed start, where the smallest step's moved by 28 %. With the gear held, a step of
+6.4 interpolator steps no longer trips the widen rule.
+
+## 4. Cost
+
+The cancelled step settles to 30 % in about 38 cycles at the present gains (2.4 MHz), where a
+phase step alone reaches 30 % in about 23 because its slow mode undershoots. The transistor
+record after the step is therefore about 48 cycles, and the whole transistor run about 290 ns at
+tt, over the bench's budget of 60 minutes a corner. The note on the loop bench at rest gives the
+run's own minutes.
