@@ -82,6 +82,8 @@ run or not printed, and the reason stands in signoff/pending.
 | agree_settling | settling, model against transistors, % |  |  |  | at most 20 | loop, model and transistors |
 | agree_peak | peak deviation, model against transistors, % | 1.9 | 0.9 | 5.7 | at most 20 | loop, model and transistors |
 | transistor_in_lock (project) | largest quantizer input difference over the ten cycles, ps | 8.55 | 12.85 | 8.04 | at most 25 | loop, transistors |
+| ring_offset_abs (project) | transistor ring's frequency error against the model's fit, ppm | | | | at most 30 | loop, transistors and model |
+| agree_sensitivity (project) | least move of the compared figures for K_DCO × 0.7 or × 1.3, % | | | | at least 20 | loop, model |
 | divider_high_least (project) | least high share of the divider output, % | 35.5 | 35.5 | 35.6 | at least 30 | model, transistors |
 | divider_high_most (project) | largest high share of the divider output, % | 57.0 | 57.0 | 57.1 | at most 70 | model, transistors |
 | logic_failures | failed checks of the logic bench | 0 | | | 0 | logic, logic |
@@ -93,35 +95,49 @@ run or not printed, and the reason stands in signoff/pending.
 
 The loop bench fits the whole core netlist at its own corner and step (a table of all 16 bands at
 both ends of the fine range, a quadratic over three fine codes of the band that holds 4.075 GHz,
-and the block figures of the model bench, the parts side by side, every core run started from
-one solved operating point), then runs the model from 0.1 %
-frequency and 0.3 period phase error until it settles (lock_ns and hold_ps). The settled state
-(band, fine code with its fraction, gear, NORM, accumulator phase and error) is read back through
-the registers and loaded into the transistor run before the TRACK command. In the transistor run
-every analog block is on transistors and the logic and host run through d_cosim. The bench's
+each code in its own run and measured on the settled ring from 24 to 32 ns, and the block figures
+of the model bench, the parts side by side, every core run started from one solved operating
+point), then runs the model from 0.1 % frequency and 0.3 period phase error until it settles
+(lock_ns and hold_ps). The settled state (band, fine code with its fraction, NORM, accumulator
+phase and error) is read back through the registers and loaded into the transistor run before the
+TRACK command, with the gear held at track (GEAR_SET 0 and bit 2 of OVERRIDE). In the transistor
+run every analog block is on transistors and the logic and host run through d_cosim. The bench's
 Verilog places the reference a set offset after the first interpolator edge that follows the
 divider's last release, and the offset is aimed on the model so that its first compared
 difference equals the settled one. Ten reference cycles are then compared (count, sign and the
-largest quantizer input difference), and a reference phase step of about 19.6 ps follows at once;
-the run keeps three cycles after it. The model runs the same script from the same state with the
-same reference. The transistor ring runs a little off the frequency that the model's fit gives for
-the same code, so the model's ring is given a constant frequency error fitted over the six cycles
-before the step (ring_offset_ppm: the model is run with no error and with 200 ppm, and the error
-is the least-squares scale that takes its deviation onto the transistor run's), and the peaks of
-the two responses are compared. The largest step is 4 ps at tt and ss and 2.9 ps at ff (note
-"Largest time step of the transistor runs"), and no deck is rerun.
+largest quantizer input difference).
 
-The transistor loop settles more slowly than the model after the step. In the development runs of
-the loop bench with 26 cycles after the step, 45 % (tt) and 63 % (ss) of the step was left at the
-end of the record, where the model settled to 30 % in 89 and 76 ns. At ff both settled, in 78.1
-and 79.5 ns (1.7 % apart). The transistor ring runs off the frequency that the model's fit gives
-for the same code, and the loop is still taking that error up when the step comes. A second
-attempt gave the model the ring's error fitted before the step (`make loop-settle CORNER=ss`,
-652 ppm): the peaks then agreed within 0.9 %, but neither run settled to 30 % of the step within
-26 cycles (104.5 % and 119.6 % left), so settling cannot be judged from this start (note
-"Transistor loop slower than the model after a phase step"). A settled record costs about an hour
-a corner, so the CI run keeps three cycles after the step, enough for the peak, and agree_settling
-stays open.
+After them the reference takes a frequency step with a phase step set against it, on the first
+edge that follows a turn of D from -1 to +1: that edge comes a tenth of a ring period late
+(24.5 ps), and every later period is longer by the phase step times the loop's slow pole (284 fs
+at tt), which hardly excites the slow mode. The transistor run goes on for the model's planned
+settling time plus 20 %. The model runs the same script from the same state with the same
+reference, finds its own step edge by the same rule, and runs again with its K_DCO scaled by 0.7
+and by 1.3. The transistor ring's frequency error against the model's fit (ring_offset_ppm) is
+measured over the ten compared cycles at the fine codes the run applied, and the model's step
+runs take it. Settling to 30 % of the phase step, the peak of the ring's phase and the peak of
+its frequency over four cycles are compared (notes "Step that compares the model with the
+transistor loop" and "Transistor ring off the model's fit before the step"). The largest step is
+4 ps at tt and ss and 2.9 ps at ff (note "Largest time step of the transistor runs"), and no deck
+is rerun.
+
+The bench was run once at tt with `make loop CORNER=tt WORKERS=4` on commit 7c51da6 (transistors
+and model); ss and ff were not run. It took 49.4 minutes: 21.9 minutes of CPU for the fits and
+42.7 for the transistor run of 285 ns. The figures of the step are listed below.
+
+| figure | transistors | model | model, K_DCO × 0.7 | model, K_DCO × 1.3 |
+|---|---|---|---|---|
+| step edge after the placed edge | 16 | 13 | 13 | 13 |
+| wander before the step, ps | 2.36 | 1.32 | | |
+| settling to 30 %, ns | 136.6 | 142.1 | 199.8 | 99.1 |
+| phase peak, ps | 25.70 | 25.07 | 25.20 | 24.94 |
+| frequency peak, ppm | 336.9 | 328.2 | 248.8 | 386.2 |
+| gear changes after the placed edge | 0 | 0 | 0 | 0 |
+
+The ring's error was -12.8 ppm, settle_error_pct 4.0 %, peak_error_pct 2.6 % (phase 2.4 %) and
+agree_sensitivity_pct 30.2 %, with no count or sign error and a largest quantizer input
+difference of 10.8 ps over the ten cycles. The transistor FDC cycles about every eight reference
+cycles before the step, the model's about every six.
 
 The plain frequency step (`make loop-step`) was started once at tt. Its fits took about 13
 minutes, and its transistor run reached 217 ns of about 1035 ns before it was stopped to free the
@@ -265,9 +281,10 @@ and Python 3 with NumPy (pytest for the tests, Matplotlib for the plots).
 Every row of the specification not yet met, and every part not yet built, is listed with its
 reason in signoff/pending, which CI prints.
 
-- agree_settling: the transistor loop is still taking up its ring's frequency error when the
-  phase step comes, so its settling cannot be judged against the model's; two attempts are
-  recorded, and CI keeps only three cycles after the step.
+- agree_settling, agree_peak, ring_offset_abs and agree_sensitivity: the comparison was rebuilt
+  around a frequency step with a phase step set against it, and it met all four at tt (section
+  2.2); it has not run at ss and ff or in CI, and its transistor run at ff may pass the loop
+  bench's time limit on a loaded machine.
 - The ring drifts 391 MHz from -40 to 125 °C at a fixed code, past the fine range left after a
   band search (review findings L4 and L5), and the doubled wire loads and the corner crossings
   have not been run.

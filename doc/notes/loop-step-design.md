@@ -9,7 +9,7 @@ c = p s, where p is the phase step and s the loop's slow pole per reference cycl
 K_DCO and NORM (benches/loop.py, loop_poles and period_change). A period change c is a ratio step
 of c f, so this is the r = p s of step_plan, which leaves the phase error p exp(-fast t) in the
 linear loop and hardly excites the slow mode. The change is rounded to 4 fs, so that each half
-cycle stays a whole, even number of femtoseconds. At tt it was about 0.28 ps.
+cycle stays a whole, even number of femtoseconds. At tt it was 284 fs.
 
 The step lands on the first reference edge, at or after the tenth after the placed one, that
 follows a turn of D from -1 to +1. The bench's Verilog samples D before each rising edge, where D
@@ -86,8 +86,11 @@ with the changed start, where the smallest step's moved by 28 %. With the gear h
 
 ## 4. Cost
 
-The cancelled step settles to 30 % in about 38 cycles at the present gains (2.4 MHz), where a
-phase step alone reaches 30 % in about 23 because its slow mode undershoots. The transistor
-record after the step is therefore about 48 cycles, and the whole transistor run about 290 ns at
-tt, over the bench's budget of 60 minutes a corner. The note on the loop bench at rest gives the
-run's own minutes.
+The cancelled step settles to 30 % in about 36 cycles at the present gains (2.4 MHz), where a
+phase step alone reaches 30 % in about 23 because its slow mode undershoots. In the loop bench at
+tt (`make loop CORNER=tt WORKERS=4`, commit 7c51da6) the plan settled in 143.8 ns, the transistor
+record after the step was 46 cycles and the whole transistor run 285 ns. It cost 42.7 minutes of
+CPU (9.0 s a simulated nanosecond on a lightly loaded machine, against about 17 under CI's load),
+and the bench took 49.4 minutes with 21.9 minutes of CPU for the fits. At ff's 2.9 ps step under
+CI's load the same run would cost about 110 minutes. At 3 MHz the cancelled step is expected to
+settle in about 24 cycles, which would shorten the record to about 31.

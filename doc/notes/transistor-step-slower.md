@@ -85,3 +85,13 @@ time that moves by a fifth with the start also calls for the comparison to avera
 than one step. The second attempt above gave the model the ring's error; what stays is to start
 both runs from rest, that is from a state settled on transistors, or to judge the step against a
 second run without it from the same state, which doubles the transistor run.
+
+## 5. Third attempt: the ring at rest and a step the loop answers
+
+The local fit now measures the settled ring, the ring's error is measured at the codes the run
+applied, and the compared step is a frequency step with a phase step set against it, taken on the
+same state of the FDC in both runs with the gear held at track (notes "Transistor ring off the
+model's fit before the step" and "Step that compares the model with the transistor loop"). In
+the loop bench at tt (`make loop CORNER=tt WORKERS=4`, commit 7c51da6) the ring's error was
+-12.8 ppm, and the two runs settled to 30 % of the step in 136.6 ns on transistors and 142.1 ns
+in the model (4.0 %), with 19 % and 3 % of the step left at the ends of their records.
