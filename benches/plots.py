@@ -281,9 +281,10 @@ def draw_step(found, target):
         axes.plot(response["time_s"] * 1e9, response["deviation_s"] * 1e12, style, markersize=3, linewidth=1,
                   label=name)
     axes.axvline(0, color="0.5", linewidth=0.8)
-    axes.set_xlabel("time from the reference phase step (ns)")
+    axes.set_xlabel("time from the reference step (ns)")
     axes.set_ylabel("ring phase against the reference (ps)")
-    axes.set_title(f"Reference phase step at {found['corner']}, transistors and model", fontsize=10)
+    axes.set_title(f"Reference frequency step with a phase step set against it, {found['corner']}",
+                   fontsize=10)
     axes.legend(loc="best")
     axes.grid(alpha=0.3)
     finish(figure, found["footer"], target)

@@ -178,10 +178,11 @@ def test_placement_and_trace_from_a_log():
 # ------------------------------------------------------------------------------
 def test_loop_poles_of_the_nominal_gains():
     slow, fast = loop.loop_poles(0.4e6, 256)
-    # per cycle at 250 MHz: the review's 2.9e6 and 8.6e6 per second
-    assert slow * 250e6 == pytest.approx(2.9e6, rel=0.05)
-    assert fast * 250e6 == pytest.approx(8.6e6, rel=0.05)
-    assert slow + fast == pytest.approx(64 * 0.4e6 / 250e6 * 115 / 256, rel=1e-9)
+    # a = 64 x 0.4 MHz / 250 MHz: sum a K_P = 0.0592 and product a K_I = 4e-4 per cycle,
+    # so 1.945e6 and 12.86e6 per second at 250 MHz
+    assert slow * 250e6 == pytest.approx(1.945e6, rel=0.01)
+    assert fast * 250e6 == pytest.approx(12.86e6, rel=0.01)
+    assert slow + fast == pytest.approx(64 * 0.4e6 / 250e6 * 148 / 256, rel=1e-9)
 
 
 def test_loop_poles_follow_the_gain_and_refuse_nonsense():

@@ -13,7 +13,8 @@ import run_spans  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 
 PLAN = {"setup_half_fs": 125001, "link_half_fs": 500001, "first_offset_fs": 3897023, "step_after": 10,
-        "step_fraction": -1, "step_shift_fs": -19631, "done_after": 13}
+        "step_fraction": -1, "step_shift_fs": 19631, "step_half_fs": -84, "step_turn": 1, "record_after": 36,
+        "done_after": 60}
 
 
 def log(releases=(5545727, 29170776), placed=(31491107,), edges=(7876632, 12024468, 16164796, 20309936,
