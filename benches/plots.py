@@ -296,8 +296,8 @@ def draw_step(found, target):
 def load_phase_noise(run, corner):
     folder, provenance = bench_folder(run, "model", corner)
     found = read_budget(folder)
-    found["footer"] = run_text(folder, provenance, "Model, with noise sources and sensitivities simulated on "
-                                                   "transistors")
+    found["footer"] = run_text(folder, provenance, "Model estimate from sensitivities and device noise "
+                                                   "simulated on transistors")
     return found
 
 

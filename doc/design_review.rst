@@ -238,3 +238,95 @@ table below gives each finding and what covers it in this revision.
      - Logic bench case writes_3_to_40_mhz, benches/divider_duty.sp, and project rows
        divider_high_least and divider_high_most (model.divider_high_min_pct at least 30,
        model.divider_high_max_pct at most 70, at every corner).
+
+4. Review of the self-calibrating loop
+======================================
+
+The self-calibrating loop was reviewed after it landed: CI was rerun on a fresh clone, the logs of
+the model, loop and osc benches were read, the netlists were read by a review that ran nothing,
+and the model was run at held-out targets and fractional words that no bench uses. The plan
+revised for its findings was then reviewed once more by a review that had only the specification
+and the plan (N10 to N14). The table below gives each finding of the loop's check against
+transistors and of its gains, and what covers it in this revision. N4 to N9 concern the circuits
+(CK_DIV and its load, the clock phases' loads, sleep, the output buffers' noise, the divider's top
+speed and the supply); they are not mended in this revision and stand in signoff/pending
+(circuit_review_n4_to_n9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The transistor ring ran 346, 652 and 159 ppm off the model's fit at tt, ss and ff, because
+       the local fit measured each code 6 to 10.2 ns after the ring started, on the tail of the
+       buffers' self-bias.
+     - The transistor run did not start at rest, so settling could not be compared.
+     - Each code of the local fit runs alone and is measured from 24 to 32 ns on the settled
+       ring at the run's step. The ring's error is measured over the ten compared cycles (more
+       than one period of the limit cycle) against the fit at the codes the run applied.
+     - Project row ring_offset_abs (loop.ring_offset_abs_ppm at most 30 at every corner; 7.4,
+       4.2 and 3.8 ppm at tt, ss and ff in the CI run on commit 34d964d). Note "Transistor ring
+       off the model's fit before the step".
+   * - N2
+     - The compared peak came within three cycles of a reference phase step, before the loop
+       answered, so it was the injected step plus the ring error's ramp.
+     - agree_peak passed on a figure that could not fail on a wrong loop model.
+     - After the ten cycles the reference takes a frequency step with a phase step set against
+       it, and both runs are recorded until they settle.
+     - loop.settle_error_pct and loop.peak_error_pct at every corner in CI: met at tt and ss,
+       missed at ff (22.0 and 22.8 %), open in signoff/pending (agree_settling, agree_peak).
+       Note "Step that compares the model with the transistor loop".
+   * - N3
+     - The trimmed bandwidth sat at 2.39 to 2.40 MHz, and a gain fitted to the model's step
+       response gave 2.27 to 2.84 MHz.
+     - bandwidth_low had 12 % margin, and which figure was the bandwidth was open.
+     - K_P raised from 115/256 to 148/256, which centres the trimmed loop at 3.0 MHz. The step
+       fit, which overloaded the FDC and read a lag as gain, is replaced by a fit to three
+       reference phase tones, and the rows take the least and largest of both methods.
+     - model.bw_min_mhz, model.bw_max_mhz and model.peaking_db at every corner. Notes "Loop
+       bandwidth below its centre" and "Bandwidth fitted to phase steps".
+   * - N10
+     - With the slow mode cancelled the ring's phase peaks at about the injected step whatever
+       the loop gain.
+     - agree_peak would again pass on any loop model.
+     - The peak is also compared on the ring's frequency (first difference of its phase over
+       four cycles), and the larger error is the figure. The model runs with K_DCO scaled by 0.7
+       and 1.3 from the same state.
+     - loop.peak_error_pct, and project row agree_sensitivity (loop.agree_sensitivity_pct at
+       least 20 % at every corner; 34.3, 29.0 and 35.0 % in the CI run on commit 34d964d).
+   * - N11
+     - A step of 26 ps trips the widen rule in most phases of the limit cycle, so one run could
+       change gear and the other not.
+     - The comparison would pass or fail by the gear.
+     - The gear is held at track in every compared run (GEAR_SET 0 and OVERRIDE bit 2), and the
+       step's deviation is held at least three times above the wander before it.
+     - The gear changes and the wander that the loop bench prints for every run.
+   * - N12
+     - Once the decisions diverge, the limit cycles of the two runs sit at unrelated phases,
+       which moves settling by about ±20 % and a six-edge fit of the ring's error by ±43 to
+       ±54 ppm.
+     - Neither the rest row nor the settling row could be judged.
+     - Both runs step on the first reference edge after D turns from -1 to +1, and the ring's
+       error is measured on the transistor run alone, at the codes it applied.
+     - loop.ring_offset_abs_ppm and loop.settle_error_pct at every corner.
+   * - N13
+     - A record of about 180 ns costs about 67 minutes of CPU at ff at its 2.9 ps step.
+     - CI over its budget.
+     - Larger steps at ff were traced to a Newton iterate that turns NaN inside the core (the
+       quantizer's sense-amplifier nodes above the supply at the first reference edge), not to
+       ref_in or the bias enable, so ff stays at 2.9 ps. The record ends at the model's planned
+       settling time plus 20 %.
+     - The minutes that every bench prints and CI's wall time in the README (73.9 minutes; the
+       loop bench at ff 67.0 against its 60, open in signoff/pending as loop_bench_time_ff).
+       Note "Largest step at ff: the loop deck stops on a NaN inside the core".
+   * - N14
+     - Five cycles of loop delay take a 3.0 MHz loop past 3.9 MHz.
+     - A later pipeline change could break bandwidth_high unseen.
+     - The loop equations state 2 cycles, 3 tolerated.
+     - tests/rtl/tb_track.sv measures the latency from D to the fine code, and a unit test
+       holds it equal to the equations' delay and checks the design gains at 2, 3 and 5 cycles.

@@ -51,11 +51,12 @@ corner) or the logic alone. The limits are the specification's.
 ### 2.1 Rows of the specification
 
 The table below gives every row at the three corners, from the CI run of `signoff run` on commit
-01cf59e. "osc" is the oscillator bench, "model" the model bench, "loop" the loop bench and
-"logic" the logic bench (benches/bench.py and benches/logic.py). `.ci/run` took 53.9 minutes on
-eight cores, and its last line was SIGNOFF OPEN, so that revision is not signed off. Every failing
-row stood in signoff/pending, and both planted faults were caught. The loop's gain has changed
-since, and the model rows at tt after the change are given below the table.
+34d964d (`.ci/run` on a fresh clone with an empty HOME, 73.9 minutes on eight cores). "osc" is the
+oscillator bench, "model" the model bench, "loop" the loop bench and "logic" the logic bench
+(benches/bench.py and benches/logic.py). Its verdict was SIGNOFF FAIL, because sign at ss and
+agree_settling and agree_peak at ff missed and were not yet listed in signoff/pending; they are
+listed now with their figures and analysis, the revision is not signed off, and the two planted
+faults were caught.
 
 The logic rows hold at one corner, because the logic bench simulates none. A blank cell was not
 run or not printed, and the reason stands in signoff/pending.
@@ -69,22 +70,22 @@ run or not printed, and the reason stands in signoff/pending.
 | duty_low | lowest duty of the four outputs, % | 49.6 | 49.9 | 48.6 | at least 47 | osc, transistors |
 | duty_high | highest duty of the four outputs, % | 49.9 | 50.8 | 48.9 | at most 53 | osc, transistors |
 | power | every transistor block at 4.8 GHz, mW | 4.43 |  |  | at most 30 (tt) | osc, transistors |
-| bandwidth_low | least bandwidth after trim, MHz | 2.40 | 2.40 | 2.39 | at least 2.1 | model, model |
-| bandwidth_high | largest bandwidth after trim, MHz | 2.40 | 2.40 | 2.40 | at most 3.9 | model, model |
-| peaking | largest peaking after trim, dB | 1.06 | 1.06 | 1.06 | at most 2 | model, model |
-| jitter | rms jitter, 10 kHz to 100 MHz, 4 GHz, ps | 2.11 | 1.85 | 2.48 | at most 5 | model, model (estimate) |
-| relock | standby exit to lock, µs | 0.840 | 0.820 | 0.864 | at most 1 | model, model |
-| cold_start | reset release to lock, µs | 13.19 | 13.07 | 13.15 | at most 20 | model, model |
-| spur | largest fractional spur, dBc (stretch) | -45.1 | -47.4 | -54.1 | at most -35 | model, model |
-| lock_typical, lock | lock from 0.1 % and 0.3 period error, ns | 236 | 236 | 236 | at most 1000 | loop, model (settling run) |
-| hold_typical, hold | largest quantizer input difference, last 50 cycles, ps | 8.64 | 9.25 | 9.31 | at most 25 | loop, model (settling run) |
+| bandwidth_low | least bandwidth after trim, both methods, MHz | 2.94 | 2.96 | 2.99 | at least 2.1 | model, model |
+| bandwidth_high | largest bandwidth after trim, both methods, MHz | 3.03 | 3.11 | 3.05 | at most 3.9 | model, model |
+| peaking | largest peaking after trim, dB | 0.72 | 0.71 | 0.71 | at most 2 | model, model |
+| jitter | rms jitter, 10 kHz to 100 MHz, 4 GHz, ps | 1.92 | 1.71 | 2.22 | at most 5 | model, model (estimate) |
+| relock | standby exit to lock, µs | 0.844 | 0.840 | 0.800 | at most 1 | model, model |
+| cold_start | reset release to lock, µs | 13.47 | 13.26 | 13.78 | at most 20 | model, model |
+| spur | largest fractional spur, dBc (stretch) | -53.6 | -48.8 | -53.1 | at most -35 | model, model |
+| lock_typical, lock | lock from 0.1 % and 0.3 period error, ns | 256 | 256 | 256 | at most 1000 | loop, model (settling run) |
+| hold_typical, hold | largest quantizer input difference, last 50 cycles, ps | 9.12 | 10.09 | 10.15 | at most 25 | loop, model (settling run) |
 | count | division cycles with a wrong count | 0 | 0 | 0 | 0 | loop, transistors |
-| sign | decisions against a difference over 2 ps | 0 | 0 | 0 | 0 | loop, transistors |
-| agree_settling | settling, model against transistors, % |  |  |  | at most 20 | loop, model and transistors |
-| agree_peak | peak deviation, model against transistors, % | 1.9 | 0.9 | 5.7 | at most 20 | loop, model and transistors |
-| transistor_in_lock (project) | largest quantizer input difference over the ten cycles, ps | 8.55 | 12.85 | 8.04 | at most 25 | loop, transistors |
-| ring_offset_abs (project) | transistor ring's frequency error against the model's fit, ppm | | | | at most 30 | loop, transistors and model |
-| agree_sensitivity (project) | least move of the compared figures for K_DCO × 0.7 or × 1.3, % | | | | at least 20 | loop, model |
+| sign | decisions against a difference over 2 ps | 0 | 1 | 0 | 0 | loop, transistors |
+| agree_settling | settling, model against transistors, % | 1.5 | 0.1 | 22.0 | at most 20 | loop, model and transistors |
+| agree_peak | larger error of the phase and frequency peaks, model against transistors, % | 5.2 | 17.9 | 22.8 | at most 20 | loop, model and transistors |
+| transistor_in_lock (project) | largest quantizer input difference over the ten cycles, ps | 10.17 | 14.44 | 6.85 | at most 25 | loop, transistors |
+| ring_offset_abs (project) | transistor ring's frequency error against the model's fit, ppm | 7.4 | 4.2 | 3.8 | at most 30 | loop, transistors and model fit |
+| agree_sensitivity (project) | least move of the compared figures for K_DCO × 0.7 or × 1.3, % | 34.3 | 29.0 | 35.0 | at least 20 | loop, model |
 | divider_high_least (project) | least high share of the divider output, % | 35.5 | 35.5 | 35.6 | at least 30 | model, transistors |
 | divider_high_most (project) | largest high share of the divider output, % | 57.0 | 57.0 | 57.1 | at most 70 | model, transistors |
 | logic_failures | failed checks of the logic bench | 0 | | | 0 | logic, logic |
@@ -92,23 +93,11 @@ run or not printed, and the reason stands in signoff/pending.
 | reset_unknowns | output bits unknown after reset, Icarus | 0 | | | 0 | logic, logic |
 | route_violations, setup_slack, hold_slack | the logic through the OpenROAD flow | | | | 0, at least 0, at least 0 | not built |
 
-The loop filter's K_P was then raised from 115/256 to 148/256, which centres the trimmed loop at
-3.0 MHz (note "Loop bandwidth below its centre"), and the model bench's second bandwidth figure now
-comes from reference phase tones instead of phase steps (note "Bandwidth fitted to phase steps").
-The model rows below come from the model bench at tt after both changes (`make model CORNER=tt
-WORKERS=3`, commit e24328d, model). The model bench at ss and ff and the loop bench have not been
-rerun with the new gain, and the logic bench (`make logic`, commit e24328d) gave 0 failures over
-17 cases.
-
-| row | figure | tt | limit |
-|---|---|---|---|
-| bandwidth_low | least bandwidth after trim, both methods, MHz | 2.94 | at least 2.1 |
-| bandwidth_high | largest bandwidth after trim, both methods, MHz | 3.03 | at most 3.9 |
-| peaking | largest peaking after trim, dB | 0.72 | at most 2 |
-| jitter | rms jitter, 10 kHz to 100 MHz, 4 GHz, ps | 1.92 | at most 5 |
-| relock | standby exit to lock, µs | 0.844 | at most 1 |
-| cold_start | reset release to lock, µs | 13.47 | at most 20 |
-| spur | largest fractional spur, dBc (stretch) | -53.6 | at most -35 |
+Since the CI run on commit 01cf59e the loop filter's K_P was raised from 115/256 to 148/256,
+which centres the trimmed loop at 3.0 MHz (note "Loop bandwidth below its centre"), the model
+bench's second bandwidth figure comes from reference phase tones instead of phase steps (note
+"Bandwidth fitted to phase steps"), and the loop bench compares a frequency step on transistors
+and in the model (section 2.2).
 
 ### 2.2 The loop on transistors
 
@@ -140,23 +129,32 @@ transistor loop" and "Transistor ring off the model's fit before the step"). The
 4 ps at tt and ss and 2.9 ps at ff (note "Largest time step of the transistor runs"), and no deck
 is rerun.
 
-The bench was run once at tt with `make loop CORNER=tt WORKERS=4` on commit 7c51da6 (transistors
-and model); ss and ff were not run. It took 49.4 minutes: 21.9 minutes of CPU for the fits and
-42.7 for the transistor run of 285 ns. The figures of the step are listed below.
+The figures of the step at every corner are listed below (loop bench in the CI run on commit
+34d964d; the step's figures of transistors and model as named).
 
-| figure | transistors | model | model, K_DCO × 0.7 | model, K_DCO × 1.3 |
-|---|---|---|---|---|
-| step edge after the placed edge | 16 | 13 | 13 | 13 |
-| wander before the step, ps | 2.36 | 1.32 | | |
-| settling to 30 %, ns | 136.6 | 142.1 | 199.8 | 99.1 |
-| phase peak, ps | 25.70 | 25.07 | 25.20 | 24.94 |
-| frequency peak, ppm | 336.9 | 328.2 | 248.8 | 386.2 |
-| gear changes after the placed edge | 0 | 0 | 0 | 0 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ring's frequency error against the fit, ppm (transistors) | -7.4 | +4.2 | -3.8 |
+| step edge after the placed edge, transistors and model | 14, 13 | 10, 13 | 14, 12 |
+| period change set against the 24.5 ps phase step, fs | 192 | 192 | 192 |
+| cycles kept after the step | 34 | 34 | 40 |
+| wander before the step, transistors and model, ps | 1.00, 1.26 | 2.56, 0.99 | 1.74, 1.49 |
+| settling to 30 %, transistors and model, ns | 111.4, 109.7 | 107.0, 107.1 | 78.4, 95.6 |
+| phase peak, transistors and model, ps | 25.19, 26.12 | 25.82, 25.99 | 24.67, 25.20 |
+| frequency peak, transistors and model, ppm | 360, 378 | 343, 404 | 458, 354 |
+| settling, model with K_DCO × 0.7 and × 1.3, ns | 166.6, 75.0 | 159.5, 76.0 | 165.2, 69.5 |
+| frequency peak, model with K_DCO × 0.7 and × 1.3, ppm | 291, 508 | 273, 492 | 289, 478 |
+| gear changes after the placed edge, every run | 0 | 0 | 0 |
+| settle_error_pct | 1.5 | 0.1 | 22.0 |
+| peak_error_pct (phase, frequency) | 5.2 (3.7, 5.2) | 17.9 (0.7, 17.9) | 22.8 (2.1, 22.8) |
+| agree_sensitivity_pct | 34.3 | 29.0 | 35.0 |
 
-The ring's error was -12.8 ppm, settle_error_pct 4.0 %, peak_error_pct 2.6 % (phase 2.4 %) and
-agree_sensitivity_pct 30.2 %, with no count or sign error and a largest quantizer input
-difference of 10.8 ps over the ten cycles. The transistor FDC cycles about every eight reference
-cycles before the step, the model's about every six.
+The step's deviation stood 9.6 to 24.5 times above the wander before it. At ff the transistor loop
+answered as the model does with its K_DCO scaled by 1.3, so its loop gain there is about a
+quarter above the model's, and at ss the frequency peak points the other way. The gain that the
+model misses by corner is not traced yet (signoff/pending, agree_settling). At ss the first
+compared decision went against a difference of 3.32 ps (note "Quantizer: a wrong first decision
+in the transistor run at ss"). The step comparison at tt is plotted in doc/plots/step_tt.png.
 
 The plain frequency step (`make loop-step`) was started once at tt. Its fits took about 13
 minutes, and its transistor run reached 217 ns of about 1035 ns before it was stopped to free the
@@ -178,12 +176,12 @@ divider, retimer, interpolator and quantizer with the measured figures. Cold sta
 ratios 11.2, 16, 19.2 and 14.7 from five start phases each. Relock is the worst of standby exits
 at three ratios with a 10 °C temperature change in standby either way, whose drift the bench
 measures on the oscillator at that corner (-3366 ppm per 10 °C at tt in the CI run on commit
-01cf59e). Bandwidth and peaking come by two methods at ratios 11.2, 16 and 19.2. The first is the
+34d964d). Bandwidth and peaking come by two methods at ratios 11.2, 16 and 19.2. The first is the
 loop equations of the FDC paper (Section III-A) with K_DCO and NORM read from the model's logic
 after its own trim and K_PQ from its decisions. The second is the same equations with the loop
 gain fitted to the model's response to three reference phase tones of 4 ps at 1.5, 3 and 6 MHz.
 The rows take the least and largest of both. The figures at tt are listed below (model bench at
-tt, commit e24328d, model).
+tt in the CI run on commit 34d964d, model).
 
 | ratio | K_DCO from the trim, MHz/LSB | NORM | K_PQ T_DCO | equations, MHz | fitted to the tones, MHz | difference | peaking, dB |
 |---|---|---|---|---|---|---|---|
@@ -192,8 +190,8 @@ tt, commit e24328d, model).
 | 19.2 | 0.415 | 246 | 44.4 | 3.002 | 2.940 | -2.1 % | 0.71 to 0.72 |
 
 The jitter is an estimate from simulated sensitivities and device noise, summed over the sources
-below at 4 GHz, ratio 16, 10 kHz to 100 MHz (model bench at tt, commit e24328d, model with
-transistor sensitivities and device noise).
+below at 4 GHz, ratio 16, 10 kHz to 100 MHz (model bench at tt in the CI run on commit 34d964d,
+model with transistor sensitivities and device noise).
 
 | source | ring | bias | band legs | fine DAC | FDC quantization | edge thermal | interpolator INL | modulator | code dither | reference | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -209,12 +207,12 @@ reads from its bench's folder.
 | phase_noise_tt.png, phase noise and jitter by source and in total | model, model with transistor sensitivities and device noise | jitter_budget.csv, phase_noise.csv |
 | lock_tt.png, lock transient of the settling run | loop, model | settling_edges.csv, settling_code.csv |
 | tuning_tt.png, both ends of the fine range in every band | osc, transistors | tuning.csv |
-| step_tt.png, reference phase step on one axis | loop, transistors and model | transistor_response.csv, model_response.csv |
+| step_tt.png, the compared frequency step on one axis | loop, transistors and model | transistor_response.csv, model_response.csv |
 
-The PNG files committed at this revision were drawn before the benches named their runs, so they
-name none, and step_tt.png has not been drawn yet. The phase noise plot still shows an earlier run
-of the noise bench at tt, whose total of 9.77 ps was 9.57 ps of bias noise, where the model bench
-above gives 2.11 ps.
+The PNG files committed at this revision were drawn by `make plots
+RUN=build/signoff/quadclock/spec` from the CI run on commit 34d964d. The revision differs from
+that commit only in its documents, signoff/pending and the wording of the phase noise plot's
+footer, so no figure of a bench changed.
 
 ### 2.4 The logic
 
@@ -239,7 +237,7 @@ benches/spice.py run benches/bias_start.sp --corner C --temp T`.
 | ff, 0.735 V | 212 ns | | 256 ns | 1 µs |
 
 The block figures that the model takes, and the loop bench's fits, are listed below (model bench
-and loop bench of the CI run on commit 01cf59e, transistors unless the model is named).
+and loop bench of the CI run on commit 34d964d, transistors unless the model is named).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -253,42 +251,40 @@ and loop bench of the CI run on commit 01cf59e, transistors unless the model is 
 | rail pole after a fine-code step, GHz | 25.7 | 15.0 | 36.0 |
 | bias settling in the core, ns | 378 | 654 | 206 |
 | frequency drift for +10 °C at the locked code, ppm | -3366 | -2031 | -2995 |
-| K_PQ T_DCO at ratio 16 (model) | 44.8 | 44.3 | 45.3 |
+| K_PQ T_DCO at ratio 16 (model) | 46.2 | 45.4 | 46.0 |
 | band of 4.075 GHz (loop fit) | 5 | 8 | 2 |
-| fine code of 4.075 GHz (loop fit) | 297.9 | 481.6 | 812.4 |
+| fine code of 4.075 GHz (loop fit) | 295.0 | 474.2 | 811.5 |
 | K_DCO at that code, MHz/LSB (loop fit) | 0.472 | 0.305 | 0.698 |
 
 ### 2.6 Run time
 
 Every bench prints its own minutes. The table below gives each bench's wall time and CPU minutes
-in the CI run on commit 01cf59e. signoff runs at most eight bench jobs at once, in the order of
-the specification's rows, so the loop bench at ff waits for the first osc job to end. Every
-ngspice process of every bench takes one of eight slots (benches/spice.py): the loop bench at ff
-first, then the osc bench at ff (the shortest job, whose end lets the loop bench at ff start),
-then the osc bench elsewhere, then the loop bench at tt and ss, then the model bench. The planted
-faults then rerun the model and logic benches at every corner.
+in the CI run on commit 34d964d. signoff runs at most eight bench jobs at once, in the order of
+the specification's rows. Every ngspice process of every bench takes one of eight slots
+(benches/spice.py): the loop bench at ff first, then the osc bench at ff, then the osc bench
+elsewhere, then the loop bench at tt and ss, then the model bench. The planted faults then rerun
+the model and logic benches at every corner.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| osc, wall | 9.2 | 6.3 | 2.6 |
-| model, wall | 23.0 | 21.5 | 22.6 |
-| model, CPU | 20.4 | 17.7 | 23.7 |
-| loop: fits, CPU | 16.9 | 15.9 | 24.1 |
-| loop: transistor run, CPU | 24.7 | 23.7 | 33.2 |
-| loop: whole bench, wall | 37.1 | 36.2 | 42.4 |
+| osc, wall | 4.1 | 3.2 | 1.1 |
+| model, wall | 17.0 | 15.9 | 16.1 |
+| model, CPU | 12.5 | 10.9 | 13.8 |
+| loop: fits, CPU | 20.1 | 19.9 | 26.5 |
+| loop: transistor run, CPU | 39.7 | 33.3 | 57.9 |
+| loop: waiting for slots, wall | 22.1 | 28.6 | 0.7 |
+| loop: whole bench, wall | 49.5 | 47.8 | 67.0 |
 
-The whole of `.ci/run` took 53.9 minutes (3236 s): about 2 minutes of builds and tests, 45.0
-minutes of benches, of which the loop bench at ff was queued 3 minutes and ran 42.4 (fits 8.9,
-then its transistor run of 89 ns at the 2.9 ps step of ff), and 6.8 minutes of planted faults.
-The transistor run at ff sets the floor: its cost follows the number of steps (about 23 s of CPU
-a simulated nanosecond at 2.9 ps against 17 at the 4 ps of tt), and the core at ff stops with
-larger steps, with trap and with gear (note "Largest time step of the transistor runs").
-
-The same revision, rerun on a fresh clone after a change that left every deck as it was (commit
-4f80cd0), printed the same figures and took 46.1 minutes (2763 s): 36.6 minutes of benches, in
-which the loop bench at ff ran 33.4 (its transistor run 26.8 minutes of CPU), and 7.6 minutes of
-planted faults. The CPU minutes of every bench were 10 to 20 % lower than in the first run, so
-the machine's own speed moves the whole by several minutes.
+The whole of `.ci/run` took 73.9 minutes: about 2 minutes of builds and tests, 68.1 minutes of
+benches and 4.6 minutes of planted faults. The loop bench at ff sets the floor. Its transistor
+run keeps the model's planned settling time plus 20 % after the step (40 cycles at ff, about
+250 ns in all) at the 2.9 ps step of ff, and the whole bench took 67.0 minutes against the
+60-minute budget of a corner (signoff/pending, loop_bench_time_ff). The core at ff stops with
+larger steps on a Newton iterate that turns NaN inside the core (note "Largest step at ff: the
+loop deck stops on a NaN inside the core"), and the span before the first compared edge is set
+mostly by the product logic's handover (benches/run_spans.py and that note). The specification
+aims at 30 minutes for CI; a transistor record of about 250 ns, one ngspice thread a run, does
+not fit in that.
 
 ## 3. Use
 
@@ -331,10 +327,14 @@ and Python 3 with NumPy (pytest for the tests, Matplotlib for the plots).
 Every row of the specification not yet met, and every part not yet built, is listed with its
 reason in signoff/pending, which CI prints.
 
-- agree_settling, agree_peak, ring_offset_abs and agree_sensitivity: the comparison was rebuilt
-  around a frequency step with a phase step set against it, and it met all four at tt (section
-  2.2); it has not run at ss and ff or in CI, and its transistor run at ff may pass the loop
-  bench's time limit on a loaded machine.
+- agree_settling and agree_peak miss at ff (22.0 and 22.8 %), where the transistor loop answers
+  with about a quarter more gain than the model; both are met at tt and ss. This is
+  agree_settling's third recorded attempt.
+- sign: one decision at ss went against a difference of 3.32 ps, on the first compared edge after
+  the handover, because the quantizer's threshold in the core lies beyond the block fit's.
+- The loop bench at ff takes 67 minutes against its budget of 60.
+- The circuit findings N4 to N9 of the design review, and the code outputs of the logic that
+  reach the core through ideal bridges.
 - The ring drifts 391 MHz from -40 to 125 °C at a fixed code, past the fine range left after a
   band search (review findings L4 and L5), and the doubled wire loads and the corner crossings
   have not been run.
@@ -342,5 +342,3 @@ reason in signoff/pending, which CI prints.
   not yet recorded.
 - The OpenROAD flow of the logic, its planted fault and the osc bench's planted circuit fault are
   not built.
-- The loop filter's K_P was raised after the last CI run. The model bench at ss and ff, the loop
-  bench and the model bench's planted fault have not been rerun with it.

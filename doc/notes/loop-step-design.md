@@ -94,3 +94,33 @@ CPU (9.0 s a simulated nanosecond on a lightly loaded machine, against about 17 
 and the bench took 49.4 minutes with 21.9 minutes of CPU for the fits. At ff's 2.9 ps step under
 CI's load the same run would cost about 110 minutes. At 3 MHz the cancelled step is expected to
 settle in about 24 cycles, which would shorten the record to about 31.
+
+At the centred gain (K_P 148/256) the plans settled in 104.5, 106.2 and 126.1 ns at tt, ss and
+ff, so the records after the step were 34, 34 and 40 cycles, and the transistor runs cost 39.7,
+33.3 and 57.9 minutes of CPU in the CI run on commit 34d964d (the whole bench 49.5, 47.8 and
+67.0 minutes).
+
+## 5. Result at every corner
+
+The CI run on commit 34d964d gave the comparison below (transistors and model as named).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ring's error against the fit, ppm | -7.4 | +4.2 | -3.8 |
+| settling, transistors and model, ns | 111.4, 109.7 | 107.0, 107.1 | 78.4, 95.6 |
+| frequency peak, transistors and model, ppm | 360, 378 | 343, 404 | 458, 354 |
+| settling, model at K_DCO × 1.3, ns | 75.0 | 76.0 | 69.5 |
+| frequency peak, model at K_DCO × 1.3, ppm | 508 | 492 | 478 |
+| settle_error_pct, peak_error_pct | 1.5, 5.2 | 0.1, 17.9 | 22.0, 22.8 |
+
+With the ring at rest the settling agrees at tt and ss. At ff the transistor loop settles faster
+and overshoots more in frequency than the model, near what the model gives with its K_DCO scaled
+by 1.3, so the loop gain on transistors is about a quarter above the model's there. At ss the
+frequency peak is 15 % below the model's while the settling agrees. The ring's error is below
+8 ppm at every corner, so the rest state is not the cause. Not yet traced; the candidates are
+the local fit's slope at the settled code (a quadratic over codes 652, 812 and 972 of band 2 at
+ff, read at 812, where the DAC's segments may bend the curve between the three points) and the
+quantizer's gain in the core, whose threshold after a run of equal decisions lies beyond the
+block fit's (note "Quantizer: a wrong first decision in the transistor run at ss"). Both can be
+measured on the core: the fine code's gain by held codes around the settled one, and the
+quantizer's thresholds with the interpolator driving div.

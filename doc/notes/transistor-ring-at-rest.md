@@ -86,11 +86,17 @@ largest step, and the model for the comparison). ss and ff were not run.
 The fit's code agrees with the trial's 295.03 within 0.06 LSB (about 7 ppm), and the ring's
 error fell from 346 to 12.8 ppm.
 
+In the CI run on commit 34d964d, at the centred loop gain, the ring's error was -7.4, +4.2 and
+-3.8 ppm at tt, ss and ff, inside the 30 ppm of the project row ring_offset_abs at every corner
+(loop bench, transistors against the model's fit).
+
 ## 5. What stays open
 
 The transistor FDC and the model's do not cycle alike at rest. Over the 16 cycles before the step
-the transistor run decided 1111000011100001, runs of three and four, while the model from the
-same state decided 11100011100011001110, runs of two and three. Its deviation wandered 2.36 ps
-peak to peak against the model's 1.32 ps. The step's figures still agreed within 4 %, but a
-longer limit cycle on transistors points to a lower quantizer gain or a longer delay in the
-FDC's own loop than the model holds, and it has not been traced.
+the transistor run decided 1111000011100001, runs of three and four, while the model from the same
+state decided 11100011100011001110, runs of two and three. Its deviation wandered 2.36 ps peak to
+peak against the model's 1.32 ps. The step's figures still agreed within 4 %, but a longer limit
+cycle on transistors points to a lower quantizer gain or a longer delay in the FDC's own loop than
+the model holds, and it has not been traced. The quantizer's threshold after a run of equal
+decisions lies beyond the block fit's in the core (note "Quantizer: a wrong first decision in the
+transistor run at ss"), which fits a longer limit cycle.
