@@ -114,13 +114,14 @@ The CI run on commit 34d964d gave the comparison below (transistors and model as
 | settle_error_pct, peak_error_pct | 1.5, 5.2 | 0.1, 17.9 | 22.0, 22.8 |
 
 With the ring at rest the settling agrees at tt and ss. At ff the transistor loop settles faster
-and overshoots more in frequency than the model, near what the model gives with its K_DCO scaled
-by 1.3, so the loop gain on transistors is about a quarter above the model's there. At ss the
-frequency peak is 15 % below the model's while the settling agrees. The ring's error is below
-8 ppm at every corner, so the rest state is not the cause. Not yet traced; the candidates are
-the local fit's slope at the settled code (a quadratic over codes 652, 812 and 972 of band 2 at
-ff, read at 812, where the DAC's segments may bend the curve between the three points) and the
-quantizer's gain in the core, whose threshold after a run of equal decisions lies beyond the
-block fit's (note "Quantizer: a wrong first decision in the transistor run at ss"). Both can be
-measured on the core: the fine code's gain by held codes around the settled one, and the
-quantizer's thresholds with the interpolator driving div.
+and overshoots more in frequency than the model, near what the model gives with its K_DCO scaled by
+1.3, so the loop gain on transistors is about a quarter above the model's there. At ss the
+frequency peak is 15 % below the model's while the settling agrees. The ring's error is below 8 ppm
+at every corner, so the rest state is not the cause. Nor is the fine code's gain: held codes 796,
+812 and 828 of band 2 on the core at ff (tuning.core_frequency, 24 to 32 ns, 2.9 ps step,
+transistors, run by hand on commit 0bc49ef) gave 4.06419, 4.07536 and 4.08651 GHz, a slope of 0.697
+MHz/LSB against the local fit's 0.698 at 812. Not yet traced; the candidates left are the
+quantizer's gain in the core, whose threshold after a run of equal decisions lies beyond the block
+fit's (note "Quantizer: a wrong first decision in the transistor run at ss"), and the delays of the
+divider path in the core against the block fits. Both can be measured on the core, the quantizer's
+thresholds with the interpolator driving div.
