@@ -115,19 +115,19 @@ divider's last release, and the offset is aimed on the model so that its first c
 difference equals the settled one. Ten reference cycles are then compared (count, sign and the
 largest quantizer input difference).
 
-After them the reference takes a frequency step with a phase step set against it, on the first
-edge that follows a turn of D from -1 to +1: that edge comes a tenth of a ring period late
-(24.5 ps), and every later period is longer by the phase step times the loop's slow pole (284 fs
-at tt), which hardly excites the slow mode. The transistor run goes on for the model's planned
-settling time plus 20 %. The model runs the same script from the same state with the same
-reference, finds its own step edge by the same rule, and runs again with its K_DCO scaled by 0.7
-and by 1.3. The transistor ring's frequency error against the model's fit (ring_offset_ppm) is
-measured over the ten compared cycles at the fine codes the run applied, and the model's step
-runs take it. Settling to 30 % of the phase step, the peak of the ring's phase and the peak of
-its frequency over four cycles are compared (notes "Step that compares the model with the
-transistor loop" and "Transistor ring off the model's fit before the step"). The largest step is
-4 ps at tt and ss and 2.9 ps at ff (note "Largest time step of the transistor runs"), and no deck
-is rerun.
+After them the reference takes a frequency step with a phase step set against it, on the first edge
+that follows a turn of D from -1 to +1: that edge comes a tenth of a ring period late (24.5 ps),
+and every later period is longer by the phase step times the loop's slow pole (192 fs at every
+corner in the CI run on commit 34d964d), which hardly excites the slow mode. The transistor run
+goes on for the model's planned settling time plus 20 %. The model runs the same script from the
+same state with the same reference, finds its own step edge by the same rule, and runs again with
+its K_DCO scaled by 0.7 and by 1.3. The transistor ring's frequency error against the model's fit
+(ring_offset_ppm) is measured over the ten compared cycles at the fine codes the run applied, and
+the model's step runs take it. Settling to 30 % of the phase step, the peak of the ring's phase and
+the peak of its frequency over four cycles are compared (notes "Step that compares the model with
+the transistor loop" and "Transistor ring off the model's fit before the step"). The largest step
+is 4 ps at tt and ss and 2.9 ps at ff (note "Largest time step of the transistor runs"), and no
+deck is rerun.
 
 The figures of the step at every corner are listed below (loop bench in the CI run on commit
 34d964d; the step's figures of transistors and model as named).
