@@ -286,6 +286,13 @@ mostly by the product logic's handover (benches/run_spans.py and that note). The
 aims at 30 minutes for CI; a transistor record of about 250 ns, one ngspice thread a run, does
 not fit in that.
 
+`.ci/run` was run again on a fresh clone of commit 0bc49ef, which changed only documents and
+signoff/pending. It printed the same figures, ended in SIGNOFF OPEN, and took 83.2 minutes: the
+loop bench ran 58.6, 53.7 and 74.1 minutes at tt, ss and ff (the ff transistor run 61.7 minutes of
+CPU), and the faults 5.7 minutes. A run by hand at ff shared the machine for its first 15 minutes.
+So CI's 80 minutes is met on one run and missed on the other, and it stands in signoff/pending
+with the loop bench at ff (loop_bench_time_ff).
+
 ## 3. Use
 
 The project needs the `signoff` command of this machine, which runs every bench at the corners of
@@ -332,7 +339,8 @@ reason in signoff/pending, which CI prints.
   agree_settling's third recorded attempt.
 - sign: one decision at ss went against a difference of 3.32 ps, on the first compared edge after
   the handover, because the quantizer's threshold in the core lies beyond the block fit's.
-- The loop bench at ff takes 67 minutes against its budget of 60.
+- The loop bench at ff takes 67 to 74 minutes against its budget of 60, and CI took 73.9 and
+  83.2 minutes in two runs against its 80.
 - The circuit findings N4 to N9 of the design review, and the code outputs of the logic that
   reach the core through ideal bridges.
 - The ring drifts 391 MHz from -40 to 125 °C at a fixed code, past the fine range left after a
