@@ -558,26 +558,39 @@ def measure_interpolator(runner, offsets):
 # quantizer
 # ------------------------------------------------------------------------------
 def quantizer_body(offsets):
-    """One reference edge a cycle, the divider edge offset from it by each offset in turn."""
+    """One reference edge a cycle, the divider edge offset from it by each offset in turn.
+
+    The reference reaches the quantizer through the receiver, as in the core,
+    and div through a copy of it, whose last three stages are those of the
+    interpolator's output, so both inputs rise as they do in the core.
+    """
     changes = []
     for index, offset in enumerate(offsets):
         edge = QUANTIZER_START + index * REF_PERIOD + offset
         changes += [(edge, 1), (edge + REF_PERIOD / 2, 0)]
     return deck_head("quantizer, divider edges around the reference edge", ramp=True) + f"""\
 {clock_source("ref", "ref_in", QUANTIZER_START, REF_PERIOD, impedance=200)}
-{level_source("div", "div", changes)}
+{level_source("div", "div_in", changes)}
+Xrcv vdd 0 ref_in refq receiver
+Xdrv vdd 0 div_in div receiver
+Cw_refq refq 0 {{1f*wscale}}
 Cw_div div 0 {{1f*wscale}}
 * d and clk_ref loaded by the logic
-Xqnt vdd 0 ref_in div d clk_ref quantizer
+Xqnt vdd 0 refq div d clk_ref quantizer
 Cd d 0 5f
 Cclk clk_ref 0 20f
 """
 
 
 def quantizer_run(runner, name, offsets):
-    """Decision and amplifier timing for each offset, one reference cycle each."""
+    """Decision, amplifier timing and path delays for each offset, one reference cycle each.
+
+    Returns the decisions, the decision times, and for every cycle the
+    receiver's delay and the divider path's delay less the receiver's, which
+    turns an offset at the sources into a difference at the quantizer's inputs.
+    """
     stop = QUANTIZER_START + (len(offsets) - 0.4) * REF_PERIOD
-    vectors = ["v(ref_in)", "v(d)", "v(xqnt.o1)", "v(xqnt.o2)"]
+    vectors = ["v(ref_in)", "v(refq)", "v(div_in)", "v(div)", "v(d)", "v(xqnt.o1)", "v(xqnt.o2)"]
     # The run starts from zero (uic): the operating point does not converge at
     # ff, -40 C. The time before the first reference edge settles it.
     time, data = runner.run(name, "quantizer", quantizer_body(offsets), vectors, stop, uic=True)
@@ -588,7 +601,12 @@ def quantizer_run(runner, name, offsets):
                  for edge in reference]
     times = decision_times(reference, runner.edges(time, data, "xqnt.o1", "fall"),
                            runner.edges(time, data, "xqnt.o2", "fall"))
-    return decisions, times
+    receiver = measure.pair_edges(reference, runner.edges(time, data, "refq"))
+    divider_in = runner.edges(time, data, "div_in")
+    divider = measure.pair_edges(divider_in, runner.edges(time, data, "div"))
+    if divider_in.size != len(offsets) or np.any(receiver <= 0) or np.any(divider <= 0):
+        raise MeasurementError("a receiver output that does not follow its input edge")
+    return decisions, times, {"receiver": receiver, "skew": divider - receiver}
 
 
 def measure_quantizer(runner):
@@ -596,10 +614,11 @@ def measure_quantizer(runner):
 
     An upward sweep, each offset after a 1, gives the threshold after a 1; a
     downward sweep gives the one after a 0. A priming offset sets the decision
-    before each fine sweep and each decision-time cycle.
+    before each fine sweep and each decision-time cycle. The thresholds are
+    differences at the quantizer's inputs.
     """
     coarse = COARSE_SWEEP + COARSE_SWEEP[::-1]
-    decided, _ = quantizer_run(runner, "quantizer_coarse", coarse)
+    decided, _, paths = quantizer_run(runner, "quantizer_coarse", coarse)
     half = len(COARSE_SWEEP)
     after_one, gap = sweep_threshold(coarse[:half], decided[:half], 1)
     after_zero, _ = sweep_threshold(coarse[half:], decided[half:], 0)
@@ -608,28 +627,40 @@ def measure_quantizer(runner):
     upward = tuple(after_one - gap / 2 + splits)
     downward = tuple(after_zero + gap / 2 - splits)
     fine = (upward[0] - PRIME,) + upward + (downward[0] + PRIME,) + downward
-    decided, _ = quantizer_run(runner, "quantizer_fine", fine)
+    decided, _, found = quantizer_run(runner, "quantizer_fine", fine)
     after_one, _ = sweep_threshold(upward, decided[1:len(upward) + 1], 1)
     after_zero, _ = sweep_threshold(downward, decided[len(upward) + 2:], 0)
 
     sides = (after_one - DECISION_INPUT - PRIME, after_one - DECISION_INPUT,
              after_zero + DECISION_INPUT + PRIME, after_zero + DECISION_INPUT)
-    decided, times = quantizer_run(runner, "quantizer_decision", sides)
+    decided, times, last = quantizer_run(runner, "quantizer_decision", sides)
     if decided != [1, 1, 0, 0]:
         raise MeasurementError(f"decisions {decided} for 1 ps beyond each threshold")
-    return quantizer_figures(after_one, after_zero, times)
+    skew = np.concatenate([run["skew"] for run in (paths, found, last)])
+    receiver = np.concatenate([run["receiver"] for run in (paths, found, last)])
+    return quantizer_figures(after_one, after_zero, times, skew, receiver)
 
 
-def quantizer_figures(after_one, after_zero, times):
-    """Offset (positive when the divider edge must lead), hysteresis and the slower decision.
+def quantizer_figures(after_one, after_zero, times, skew, receiver):
+    """Offset (positive when the divider edge must lead), hysteresis, the slower decision and the receiver's delay.
 
-    times: decision times of the cycles prime, input below the threshold after
-    a 1, prime, input above the threshold after a 0.
+    after_one, after_zero: thresholds as offsets of the sources; skew: the
+    divider path's delay less the receiver's, every cycle, which moves them
+    to the quantizer's inputs. times: decision times of the cycles prime,
+    input below the threshold after a 1, prime, input above the threshold
+    after a 0.
     """
+    skew = np.asarray(skew, dtype=float)
+    receiver = np.asarray(receiver, dtype=float)
+    if skew.size == 0 or receiver.size == 0 or not (np.all(np.isfinite(skew)) and np.all(np.isfinite(receiver))):
+        raise MeasurementError("no path delays")
+    shift = float(np.mean(skew))
     return {
-        "quantizer_offset": -(after_one + after_zero) / 2,
+        "quantizer_offset": -(after_one + after_zero) / 2 - shift,
         "quantizer_hysteresis": (after_one - after_zero) / 2,
         "quantizer_decision_time": float(max(times[1], times[3])),
+        "quantizer_skew_spread": float(np.ptp(skew)),
+        "receiver_delay": float(np.mean(receiver)),
     }
 
 
@@ -784,6 +815,8 @@ def measure_blocks(base, corner, report, codes=RING_CODES):
     report("quantizer_offset_ps", fits["quantizer_offset"] * 1e12)
     report("quantizer_hysteresis_ps", fits["quantizer_hysteresis"] * 1e12)
     report("quantizer_decision_time_ps", fits["quantizer_decision_time"] * 1e12)
+    report("quantizer_skew_spread_ps", fits["quantizer_skew_spread"] * 1e12)
+    report("receiver_delay_ps", fits["receiver_delay"] * 1e12)
     report("quantizer_cpu_minutes", minutes)
 
     (found, size, ring), minutes = rail

@@ -113,6 +113,9 @@ ADC_DELAY = "1.013p"
 COSIM_DELAY = "20.029p"
 LOGIC_EDGE = "15.007p"
 REF_EDGE = "20.011p"
+# the reference at the quantizer's input, after the receiver
+RECEIVED = "v(xcore.refq)"
+RECEIVER_WINDOW = 200e-12
 REF_IMPEDANCE = 200
 
 STATE = (("band", BAND, BAND_SET), ("fine_full", FINE_FULL, FINE_SET), ("gear", GEAR, GEAR_SET),
@@ -485,6 +488,21 @@ def ring_error(clock_edges, codes, local, rail_pole, start, stop):
     """
     measured = float(np.diff(ring_phase(clock_edges, [start, stop]))[0])
     return measured / predicted_cycles(codes, local, rail_pole, start, stop) - 1.0
+
+
+def received_edges(reference, received, window=RECEIVER_WINDOW):
+    """The receiver's output edge that follows each reference edge, within window."""
+    reference = np.asarray(reference, dtype=float)
+    received = np.asarray(received, dtype=float)
+    if reference.size == 0 or received.size == 0:
+        raise measure.MeasurementError("no reference or no received edges")
+    later = np.searchsorted(received, reference, side="right")
+    if np.any(later >= received.size):
+        raise measure.MeasurementError("a reference edge with no received edge after it")
+    found = received[later]
+    if np.any(found - reference > window):
+        raise measure.MeasurementError(f"a received edge more than {window * 1e12:.0f} ps after its reference edge")
+    return found
 
 
 def ring_phase(clock_edges, moments):
@@ -870,6 +888,7 @@ class TransistorRun:
         self.reference = reference[reference > self.placed]
         if self.reference.size < TRANSISTOR_CYCLES:
             raise measure.MeasurementError(f"{self.reference.size} placed reference edges")
+        self.received = received_edges(self.reference, measure.crossings(time, data[RECEIVED], half))
         self.divider = measure.crossings(time, data["v(div)"], half)
         after = self.divider[self.divider > self.release]
         if after.size < 2:
@@ -879,8 +898,8 @@ class TransistorRun:
         self.clock = measure.crossings(time, data["v(c0)"], half)
 
     def differences(self, count):
-        """Divider minus reference at the first count placed reference edges."""
-        return measure.pair_edges(self.reference[:count], self.divider)
+        """Divider minus reference at the quantizer's inputs, at the first count placed reference edges."""
+        return measure.pair_edges(self.received[:count], self.divider)
 
     def decisions(self, count):
         """The retimed decision three quarters of a cycle after each of the first count edges."""
@@ -1165,7 +1184,8 @@ class LoopBench:
                 "done_after": done_after}
         (folder / "transistor_plan.hex").write_text(plan_text(plan))
         library = self.library or build_transistor_model(folder / "logic")
-        save = ["v(ref_in)", "v(div)", "v(d)", "v(divout)", "v(c0)"] + [f"v(m{index})" for index in range(5)]
+        save = ["v(ref_in)", RECEIVED, "v(div)", "v(d)", "v(divout)", "v(c0)"]
+        save += [f"v(m{index})" for index in range(5)]
         deck = transistor_deck(library, self.transistor_stop(done_after), self.step, save, self.half, self.point)
         text = spice.run(folder, deck, name=name)
         if "plan: error" in text:
@@ -1184,7 +1204,7 @@ class LoopBench:
         """The whole loop on transistors from preset codes with a phase and frequency error."""
         lines, _ = track_script(self.preset(), TARGET_RATIO)
         run = self.transistor("full", lines, REF_PERIOD + PHASE_ERROR / self.target, int(FULL_SPAN / REF_PERIOD))
-        edges = run.reference
+        edges = run.received
         lock = measure.lock_time(edges, run.divider, WINDOW, start=edges[0], hold_cycles=HOLD_CYCLES)
         return lock, measure.hold(edges, run.divider, HOLD_CYCLES)
 

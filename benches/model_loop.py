@@ -49,12 +49,13 @@ NOMINAL = {
     "interpolator_delay": 40e-12,
     "interpolator_inl": [0.0] * 64,
     "quantizer_offset": 0.0,
+    "receiver_delay": 25e-12,
     "bias_settle": 300e-9,
     "divider_high_min_pct": 50.0,
     "divider_high_max_pct": 50.0,
 }
 REQUIRED = ("bands", "rail_pole", "retimer_delay", "interpolator_delay", "interpolator_inl",
-            "quantizer_offset", "bias_settle")
+            "quantizer_offset", "receiver_delay", "bias_settle")
 
 
 # ------------------------------------------------------------------------------
@@ -222,7 +223,9 @@ def oscillator_parameters(fits, phase_start):
     values["fine_full"] = FINE_FULL_SCALE
     values["rail_pole"] = fits["rail_pole"]
     values["bias_time"] = fits["bias_settle"] / BIAS_SETTLE_SPAN
-    values["delay"] = fits["retimer_delay"] + fits["interpolator_delay"] + fits["quantizer_offset"]
+    # the quantizer sees the reference one receiver delay after its pin
+    values["delay"] = (fits["retimer_delay"] + fits["interpolator_delay"] + fits["quantizer_offset"]
+                       - fits["receiver_delay"])
     values["phase_start"] = phase_start
     values["release_count"] = RELEASE_COUNT
     return values

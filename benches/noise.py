@@ -612,6 +612,7 @@ LAUNCH = 150e-12
 DIVIDER_CYCLES = 1.8
 REFERENCE_EDGE = 150e-12
 DIVIDER_LEAD = 5e-12
+RECEIVER_ALLOWANCE = 60e-12
 SLEW_SPAN = 2e-12
 HOP_LIMIT = 1.0
 WHITE_POINT = "lin 1 1g 1g"
@@ -631,7 +632,8 @@ DIVIDER_CHAIN = (("retimer", "xret.xx0.qb", "fall"), ("retimer", "x0", "rise"),
                  ("interpolator", "xint.mix", "fall"), ("interpolator", "xint.r1", "rise"),
                  ("interpolator", "xint.r2", "fall"), ("interpolator", "div", "rise"),
                  ("quantizer", "xqa.diva", "fall"), ("quantizer", "xqa.divs", "rise"))
-REFERENCE_CHAIN = (("quantizer", "xqb.refa", "fall"), ("quantizer", "xqb.refs", "rise"))
+REFERENCE_CHAIN = (("receiver", "xrb.in0", "fall"), ("receiver", "xrb.r1", "rise"), ("receiver", "xrb.r2", "fall"),
+                   ("receiver", "refq_b", "rise"), ("quantizer", "xqb.refa", "fall"), ("quantizer", "xqb.refs", "rise"))
 # The sense amplifier's outputs race, so the noise of both is taken at the
 # winner's switching point and counted at unit gain back to its inputs. That
 # overstates it, since regeneration only adds gain.
@@ -640,14 +642,15 @@ SENSE_NODES = ("xqb.o1", "xqb.o2")
 # resistor, so its noise is slow; it is taken at 1 MHz and counted at the
 # density it has inside the loop bandwidth.
 COUPLED_NODE = ("clock buffer", "xcb.bias")
-EDGE_GROUPS = ("clock buffer", "retimer", "interpolator", "quantizer")
+EDGE_GROUPS = ("clock buffer", "retimer", "interpolator", "receiver", "quantizer")
 
 EDGE_INSTANCES = {
     "clock": "Xcb  vdd 0 ring cko clock_buffer",
     "divider": """Xret vdd 0 rst in c0 c90 c180 c270 x0 x1 x2 x3 x4 x5 retimer
 Xint vdd 0 x0 x1 x2 x3 x4 x5 q0 q1 w0 w1 w2 w3 div interpolator
 Xqa  vdd 0 ref_a div d_a clk_a quantizer""",
-    "reference": "Xqb  vdd 0 ref_b div_b d_b clk_b quantizer",
+    "reference": """Xrb  vdd 0 ref_b refq_b receiver
+Xqb  vdd 0 refq_b div_b d_b clk_b quantizer""",
 }
 
 
@@ -783,7 +786,7 @@ def clock_points(first, period, stop, rise=EDGE_RISE):
 def edge_timing(period):
     """Stop of the clock buffer, divider and reference runs."""
     return {"clock": 1.4 * period, "divider": LAUNCH + DIVIDER_CYCLES * period,
-            "reference": REFERENCE_EDGE + 0.3 * period}
+            "reference": REFERENCE_EDGE + RECEIVER_ALLOWANCE + 0.3 * period}
 
 
 def initial_lines(states):
@@ -796,6 +799,11 @@ def quantizer_states(instance):
     return [(f"{instance}.{node}", level) for node, level in
             (("refa", "{vdd}"), ("refs", "0"), ("diva", "{vdd}"), ("divs", "0"), ("o1", "{vdd}"),
              ("o2", "{vdd}"), ("sq", "0"), ("sqb", "{vdd}"))]
+
+
+def receiver_states(instance, output):
+    """A receiver at rest with its input low."""
+    return [(f"{instance}.in0", "{vdd}"), (f"{instance}.r1", "0"), (f"{instance}.r2", "{vdd}"), (output, "0")]
 
 
 def clock_body(period, cycle):
@@ -845,15 +853,21 @@ Cclk_a clk_a 0 20f
 
 
 def reference_body():
-    """A quantizer deciding on a reference edge with the divider edge just ahead."""
+    """The receiver and a quantizer deciding on its edge, with the divider edge just ahead.
+
+    div_b comes through a copy of the receiver, so that it leads the
+    received edge as it leads the reference at the sources.
+    """
     return f"""* quantizer decision
 {pwl("ref_b", "ref_b", step_points(REFERENCE_EDGE), 200)}
-{pwl("div_b", "div_b", step_points(REFERENCE_EDGE - DIVIDER_LEAD), 200)}
+{pwl("div_src_b", "div_src_b", step_points(REFERENCE_EDGE - DIVIDER_LEAD), 200)}
+Xdb  vdd 0 div_src_b div_b receiver
 {EDGE_INSTANCES["reference"]}
+Cw_refq_b refq_b 0 {{1f*wscale}}
 Cw_div_b div_b 0 {{1f*wscale}}
 Cd_b d_b 0 5f
 Cclk_b clk_b 0 20f
-{initial_lines(quantizer_states("xqb"))}
+{initial_lines(quantizer_states("xqb") + receiver_states("xrb", "refq_b") + receiver_states("xdb", "div_b"))}
 """
 
 

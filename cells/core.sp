@@ -6,6 +6,7 @@
 *   clock phase to divider or retimer 10 um   2.0 fF
 *   retimer outputs to interpolator    5 um   1.0 fF
 *   interpolator to quantizer          5 um   1.0 fF
+*   receiver to quantizer              5 um   1.0 fF
 *   bias lines to ring and DAC        20 um   4.0 fF
 *   DAC output to ring rail            5 um   1.0 fF
 * Each block has its own supply pin so that benches can measure its power.
@@ -63,7 +64,7 @@ Cw_p7 p7 vss {1f*wscale}
 .ends quadclock_osc
 
 * ------------------------------------------------------------------------------
-* whole core: oscillator, divider, retimer, interpolator, quantizer
+* whole core: oscillator, divider, retimer, interpolator, receiver, quantizer
 * ------------------------------------------------------------------------------
 .subckt quadclock_core vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf vdd_div vdd_ret
 + vdd_int vdd_qnt vss en_bias en band0 band1 band2 band3
@@ -79,7 +80,8 @@ Xosc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf vss en_bias en band0 band1 band
 Xdiv vdd_div vss c0 rst m0 m1 m2 m3 m4 divout divider
 Xret vdd_ret vss rst divout c0 c90 c180 c270 x0 x1 x2 x3 x4 x5 retimer
 Xint vdd_int vss x0 x1 x2 x3 x4 x5 q0 q1 w0 w1 w2 w3 div interpolator
-Xqnt vdd_qnt vss ref_in div d clk_ref quantizer
+Xrcv vdd_qnt vss ref_in refq receiver
+Xqnt vdd_qnt vss refq div d clk_ref quantizer
 
 * the odd clock phases drive dummy loads like the retimer's clock pins
 Cload45  c45  vss 1f
@@ -104,4 +106,5 @@ Cw_x3 x3 vss {1f*wscale}
 Cw_x4 x4 vss {1f*wscale}
 Cw_x5 x5 vss {1f*wscale}
 Cw_div div vss {1f*wscale}
+Cw_refq refq vss {1f*wscale}
 .ends quadclock_core

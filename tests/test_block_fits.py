@@ -255,10 +255,27 @@ def test_sweep_threshold_refuses_a_quantizer_that_alternates():
 
 def test_quantizer_figures_in_both_orders():
     for times in ([20e-12, 31e-12, 22e-12, 27e-12], [20e-12, 27e-12, 22e-12, 31e-12]):
-        figures = block_fits.quantizer_figures(0.6e-12, -0.4e-12, times)
+        figures = block_fits.quantizer_figures(0.6e-12, -0.4e-12, times, [0.0, 0.0], [25e-12, 27e-12])
         assert figures["quantizer_decision_time"] == pytest.approx(31e-12)
         assert figures["quantizer_offset"] == pytest.approx(-0.1e-12)
         assert figures["quantizer_hysteresis"] == pytest.approx(0.5e-12)
+        assert figures["receiver_delay"] == pytest.approx(26e-12)
+
+
+def test_quantizer_figures_move_the_thresholds_by_the_skew():
+    # the divider path 0.3 ps slower than the receiver: each threshold at the
+    # inputs lies 0.3 ps later than at the sources
+    figures = block_fits.quantizer_figures(0.6e-12, -0.4e-12, [0.0] * 4, [0.2e-12, 0.4e-12], [25e-12])
+    assert figures["quantizer_offset"] == pytest.approx(-0.4e-12)
+    assert figures["quantizer_hysteresis"] == pytest.approx(0.5e-12)
+    assert figures["quantizer_skew_spread"] == pytest.approx(0.2e-12)
+
+
+def test_quantizer_figures_refuse_missing_path_delays():
+    with pytest.raises(MeasurementError):
+        block_fits.quantizer_figures(0.6e-12, -0.4e-12, [0.0] * 4, [], [25e-12])
+    with pytest.raises(MeasurementError):
+        block_fits.quantizer_figures(0.6e-12, -0.4e-12, [0.0] * 4, [0.0], [float("nan")])
 
 
 def test_sweep_threshold_refuses_a_swapped_sign_or_a_second_turn():

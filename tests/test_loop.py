@@ -312,11 +312,13 @@ def synthetic_run(lead=-6e-12):
     time = np.arange(0.0, 200e-9, step)
     clock = np.arange(0.1e-9, 200e-9, 0.25e-9)
     reference = 101e-9 + 4e-9 * np.arange(20)
-    divider = np.concatenate(([97e-9 + 0.3e-9], reference + lead))
+    received = reference + 25e-12
+    divider = np.concatenate(([97e-9 + 0.3e-9], received + lead))
     decision = np.zeros_like(time)
     for edge in reference:
         decision[(time >= edge + 2e-9) & (time < edge + 6e-9)] = 0.7 if lead < 0 else 0.0
-    data = {"v(ref_in)": square(time, reference, 2e-9), "v(div)": square(time, divider, 2e-9),
+    data = {"v(ref_in)": square(time, reference, 2e-9), loop.RECEIVED: square(time, received, 2e-9),
+            "v(div)": square(time, divider, 2e-9),
             "v(d)": decision, "v(c0)": square(time, clock, 0.125e-9),
             "v(divout)": square(time, divider - 0.2e-9, 2.5e-9)}
     bits = 16
@@ -336,6 +338,18 @@ def test_transistor_run_reads_placement_and_ten_cycles():
     late = synthetic_run(lead=+6e-12)
     assert late.decisions(10) == [0] * 10
     assert run.applied_cycle(315621) == 28 + int(np.argmax(run.reference > 150e-9))
+
+
+def test_received_edges_follow_their_reference_edges():
+    reference = np.array([1e-9, 5e-9, 9e-9])
+    received = np.array([0.03e-9, 1.03e-9, 5.02e-9, 9.04e-9])
+    assert loop.received_edges(reference, received) == pytest.approx([1.03e-9, 5.02e-9, 9.04e-9])
+    with pytest.raises(MeasurementError):
+        loop.received_edges(reference, received[:-1])
+    with pytest.raises(MeasurementError):
+        loop.received_edges(reference, np.array([1.03e-9, 5.5e-9, 9.04e-9]))
+    with pytest.raises(MeasurementError):
+        loop.received_edges(reference, np.array([]))
 
 
 def test_transistor_run_fails_on_a_lost_output():

@@ -155,7 +155,7 @@ def test_periodic_reference_only_for_unshifted_edges():
 # ------------------------------------------------------------------------------
 def test_oscillator_parameters_check_the_fits():
     values = model_loop.oscillator_parameters(dict(model_loop.NOMINAL, quantizer_offset=1e-12), 0.25)
-    assert values["delay"] == pytest.approx(30e-12 + 40e-12 + 1e-12)
+    assert values["delay"] == pytest.approx(30e-12 + 40e-12 + 1e-12 - 25e-12)
     assert values["bias_time"] == pytest.approx(300e-9 / np.log(350.0))
     assert values["phase_start"] == 0.25
     with pytest.raises(ValueError):
