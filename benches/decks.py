@@ -251,7 +251,9 @@ Cout0 out0 0 20f
 Cout90 out90 0 20f
 Cout180 out180 0 20f
 Cout270 out270 0 20f
-Cclk_ref clk_ref 0 2f"""
+* the logic's clock tree and the pin of its decision flop
+Cclk_ref clk_ref 0 20f
+Cd d 0 5f"""
 
 
 def core_power_deck(band, fine, modulus, stop_ns, step_ps=1.0):
