@@ -384,22 +384,22 @@ def tran_line(step, stop, uic=False, first=None):
     return f".tran {first or step:.4g} {stop:.6e} 0 {step:.4g}{' uic' if uic else ''}\n"
 
 
-def clock_source(name, node, delay, period, impedance):
+def clock_source(name, node, delay, period, impedance, edge=EDGE):
     """Square clock with real edges behind a source impedance; delay is a rising mid-swing time."""
-    high = period / 2 - EDGE
-    return (f"V{name} {node}_src 0 pulse(0 {{vdd}} {delay - EDGE / 2:.6e} {EDGE:.4g} {EDGE:.4g} "
+    high = period / 2 - edge
+    return (f"V{name} {node}_src 0 pulse(0 {{vdd}} {delay - edge / 2:.6e} {edge:.6g} {edge:.6g} "
             f"{high:.6e} {period:.6e})\n"
             f"R{name} {node}_src {node} {impedance}")
 
 
-def level_source(name, node, changes, initial=0, impedance=200):
+def level_source(name, node, changes, initial=0, impedance=200, edge=EDGE):
     """Logic level behind a source impedance, set to each (time, level) at its mid-swing time."""
     points = [(0.0, initial)]
     level = initial
     for moment, new in changes:
         if new == level:
             continue
-        points += [(moment - EDGE / 2, level), (moment + EDGE / 2, new)]
+        points += [(moment - edge / 2, level), (moment + edge / 2, new)]
         level = new
     if len(points) == 1:
         return f"V{name} {node}_src 0 {{{initial}*vdd}}\nR{name} {node}_src {node} {impedance}"
@@ -568,9 +568,12 @@ def quantizer_body(offsets):
     for index, offset in enumerate(offsets):
         edge = QUANTIZER_START + index * REF_PERIOD + offset
         changes += [(edge, 1), (edge + REF_PERIOD / 2, 0)]
+    # both sources as the loop run's reference, whose edge sets the receiver's delay
+    ref = clock_source("ref", "ref_in", QUANTIZER_START, REF_PERIOD, decks.REFERENCE_IMPEDANCE, decks.REFERENCE_EDGE)
+    div = level_source("div", "div_in", changes, impedance=decks.REFERENCE_IMPEDANCE, edge=decks.REFERENCE_EDGE)
     return deck_head("quantizer, divider edges around the reference edge", ramp=True) + f"""\
-{clock_source("ref", "ref_in", QUANTIZER_START, REF_PERIOD, impedance=200)}
-{level_source("div", "div_in", changes)}
+{ref}
+{div}
 Xrcv vdd 0 ref_in refq receiver
 Xdrv vdd 0 div_in div receiver
 Cw_refq refq 0 {{1f*wscale}}

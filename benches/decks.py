@@ -8,6 +8,10 @@ import spice
 CORE = spice.ROOT / "cells" / "core.sp"
 FINE_FULL_SCALE = 1023
 
+# reference source of the loop run, also taken by the quantizer's fit
+REFERENCE_EDGE = 20.011e-12
+REFERENCE_IMPEDANCE = 200
+
 
 # ------------------------------------------------------------------------------
 # codes

@@ -112,11 +112,11 @@ HOST_LAG = 7
 ADC_DELAY = "1.013p"
 COSIM_DELAY = "20.029p"
 LOGIC_EDGE = "15.007p"
-REF_EDGE = "20.011p"
+REF_EDGE = f"{decks.REFERENCE_EDGE * 1e12:.3f}p"
 # the reference at the quantizer's input, after the receiver
 RECEIVED = "v(xcore.refq)"
 RECEIVER_WINDOW = 200e-12
-REF_IMPEDANCE = 200
+REF_IMPEDANCE = decks.REFERENCE_IMPEDANCE
 
 STATE = (("band", BAND, BAND_SET), ("fine_full", FINE_FULL, FINE_SET), ("gear", GEAR, GEAR_SET),
          ("norm", NORM, NORM_SET), ("phase", PHASE, PHASE_SET), ("error", ERROR, ERROR_SET))

@@ -28,10 +28,10 @@ Vdd     vdd     0       {vdd}
 Vdut    vddq    0       {vdd}
 
 * ------------------------------------------------------------
-* reference and divider edges behind 200 ohm
+* reference and divider edges behind 200 ohm, before the receivers
 * ------------------------------------------------------------
 Vref    sref    0       pulse(0 {vdd} {t0+tref-edge/2} {edge} {edge} {tref/2-edge} {tref})
-Rref    sref    ref_in  200
+Rref    sref    ref_pin 200
 Vdiv    sdiv    0       pwl(
 + 0 0 {t0+1*tref+(-10)*step+offset-edge/2} 0 {t0+1*tref+(-10)*step+offset+edge/2} {vdd} {t0+1*tref+(-10)*step+offset+tref/2-edge/2} {vdd} {t0+1*tref+(-10)*step+offset+tref/2+edge/2} 0
 + {t0+2*tref+(-9)*step+offset-edge/2} 0 {t0+2*tref+(-9)*step+offset+edge/2} {vdd} {t0+2*tref+(-9)*step+offset+tref/2-edge/2} {vdd} {t0+2*tref+(-9)*step+offset+tref/2+edge/2} 0 {t0+3*tref+(-8)*step+offset-edge/2} 0 {t0+3*tref+(-8)*step+offset+edge/2} {vdd} {t0+3*tref+(-8)*step+offset+tref/2-edge/2} {vdd} {t0+3*tref+(-8)*step+offset+tref/2+edge/2} 0
@@ -45,7 +45,17 @@ Vdiv    sdiv    0       pwl(
 + {t0+18*tref+(7)*step+offset-edge/2} 0 {t0+18*tref+(7)*step+offset+edge/2} {vdd} {t0+18*tref+(7)*step+offset+tref/2-edge/2} {vdd} {t0+18*tref+(7)*step+offset+tref/2+edge/2} 0 {t0+19*tref+(8)*step+offset-edge/2} 0 {t0+19*tref+(8)*step+offset+edge/2} {vdd} {t0+19*tref+(8)*step+offset+tref/2-edge/2} {vdd} {t0+19*tref+(8)*step+offset+tref/2+edge/2} 0
 + {t0+20*tref+(9)*step+offset-edge/2} 0 {t0+20*tref+(9)*step+offset+edge/2} {vdd} {t0+20*tref+(9)*step+offset+tref/2-edge/2} {vdd} {t0+20*tref+(9)*step+offset+tref/2+edge/2} 0 {t0+21*tref+(10)*step+offset-edge/2} 0 {t0+21*tref+(10)*step+offset+edge/2} {vdd} {t0+21*tref+(10)*step+offset+tref/2-edge/2} {vdd} {t0+21*tref+(10)*step+offset+tref/2+edge/2} 0
 + )
-Rdiv    sdiv    div     200
+Rdiv    sdiv    div_pin 200
+
+* ------------------------------------------------------------
+* receiver and a copy of it for div
+* ------------------------------------------------------------
+* As in the core: the reference reaches the quantizer through the receiver,
+* and the copy gives div the edge of the interpolator's output stage.
+Xrcv    vddq 0 ref_pin ref_in receiver
+Xdrv    vdd  0 div_pin div    receiver
+Cw_ref  ref_in  0       {1f*wscale}
+Cw_div  div     0       {1f*wscale}
 
 * ------------------------------------------------------------
 * quantizer, loaded by the logic
