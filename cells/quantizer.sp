@@ -121,11 +121,11 @@ Cw_diva  diva  vss {0.15f*wscale}
 Cw_divs  divs  vss {0.15f*wscale}
 Cw_dum1  dum1  vss {0.15f*wscale}
 Cw_dum2  dum2  vss {0.15f*wscale}
-Cw_tail  tail  vss {0.15f*wscale}
-Cw_x1    x1    vss {0.15f*wscale}
-Cw_x2    x2    vss {0.15f*wscale}
-Cw_o1    o1    vss {0.15f*wscale}
-Cw_o2    o2    vss {0.15f*wscale}
+Cw_tail  tail  vss {0.2f*wscale}    $ shared diffusion of three devices, 1 um
+Cw_x1    x1    vss {0.2f*wscale}
+Cw_x2    x2    vss {0.2f*wscale}
+Cw_o1    o1    vss {0.3f*wscale}    $ to four gates and three drains, 1.5 um
+Cw_o2    o2    vss {0.3f*wscale}
 Cw_sq    sq    vss {0.15f*wscale}
 Cw_sqb   sqb   vss {0.15f*wscale}
 Cw_ln1   ln1   vss {0.15f*wscale}
