@@ -260,8 +260,11 @@ Cclk_ref clk_ref 0 20f
 Cd d 0 5f"""
 
 
-def core_power_deck(band, fine, modulus, stop_ns, step_ps=1.0):
-    """Every block running at one code, divider at a fixed modulus, reference on."""
+def core_power_deck(band, fine, modulus, stop_ns, step_ps=1.0, guess=None):
+    """Every block running at one code, divider at a fixed modulus, reference on.
+
+    guess: node voltages of the core's solved operating point, as nodesets.
+    """
     levels = [f"Vm{index} m{index} 0 {{{(modulus >> index) & 1}*vdd}}" for index in range(5)]
     levels += [f"Vq{index} q{index} 0 0" for index in range(2)]
     levels += [f"Vw{index} w{index} 0 0" for index in range(4)]
@@ -280,7 +283,7 @@ Ven en 0 pwl(0 0 20p 0 35p {{vdd}})
 Vrst rst 0 pwl(0 {{vdd}} 1n {{vdd}} 1.015n 0)
 Vref refsrc 0 pulse(0 {{vdd}} 0.5n 20p 20p 1.98n 4n)
 Rref refsrc ref_in 200
-{core_instance()}
+{core_instance(guess)}
 Cx0 x0 0 2f
 .save v(out0) v(divout) {currents}
 .tran {step_ps:g}p {stop_ns}n 0 {step_ps:g}p

@@ -9,6 +9,7 @@ import numpy as np
 import decks
 import measure
 import spice
+import tuning
 
 BANDS = range(16)
 OUTPUTS = ("out0", "out90", "out180", "out270")
@@ -399,14 +400,17 @@ class Oscillator:
     def power(self, band, fine, frequency, modulus=MODULUS):
         """Supply power of every block of the core over one division cycle.
 
-        The core starts from its clamp, as the operating point of the divider,
-        retimer and quantizer has no guess to start from. The buffers' self-bias
-        and the bias line are then still settling, which moves the total by
-        well under 1 %, and the ring runs faster than settled, never slower.
+        The core starts from its clamp, its operating point solved from the
+        core's own point with the ring off, because from nodesets on the
+        buffers alone Newton failed at tt once the receiver was in. The buffers'
+        self-bias and the bias line are then still settling, which moves the
+        total by well under 1 %, and the ring runs faster than settled, never
+        slower.
         """
+        point = tuning.operating_point(self.base / "point", self.corner)
         folder = self.folder("power")
         stop_ns = round((POWER_START_NS * 1e-9 + (modulus + 1.5) * 1.03 / frequency) * 1e9, 4)
-        deck = decks.core_power_deck(band, fine, modulus, stop_ns, step_ps=STEP_PS)
+        deck = decks.core_power_deck(band, fine, modulus, stop_ns, step_ps=STEP_PS, guess=point)
         spice.run(folder, deck, name="power", stop_ns=stop_ns)
         names = [f"i(vdd_{name})" for name in decks.SUPPLIES_CORE]
         time, data = measure.read_wrdata(folder / "waves.txt", ["v(out0)"] + names)

@@ -330,3 +330,49 @@ speed and the supply); they are not mended in this revision and stand in signoff
      - The loop equations state 2 cycles, 3 tolerated.
      - tests/rtl/tb_track.sv measures the latency from D to the fine code, and a unit test
        holds it equal to the equations' delay and checks the design gains at 2, 3 and 5 cycles.
+
+5. Review of the reference receiver
+===================================
+
+The receiver that squares the reference before the quantizer is a new analog block, so it was
+reviewed as the plan was: by a review that had the specification, the plan and the change, which
+read the change and ran small decks of the receiver and the interpolator's output stage with the
+core's loads at tt, ss and ff (transistors). It ran no bench, and it did not run the whole core,
+mismatch seeds, the crossings or the doubled wire loads. The table below gives its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The quantizer's fit drove the receiver with a 15 ps edge, where the loop run's reference
+       has 20 ps. The receiver's delay differs by 1.16, 1.20 and 1.01 ps at tt, ss and ff, so
+       the model's quantizer sat about 1.1 ps off the transistor run's.
+     - Medium: the compared runs started about 1.1 ps apart, as much as the wander before the
+       step.
+     - The fit takes both sources from the loop run's reference source (20.011 ps behind
+       200 Ω, benches/decks.py).
+     - block_fits.receiver_delay_ps in the loop and model benches at every corner.
+   * - Q2
+     - benches/quantizer_balance.sp still drove the quantizer's pins from sources, with no
+       receiver.
+     - Low: the balance deck of `make blocks` no longer matched the core.
+     - The deck puts the receiver ahead of the reference and a copy of it ahead of div.
+     - `make blocks` (quantizer_balance).
+   * - Q3
+     - Figures of the quantizer quoted from a commit before the sense amplifier's wire loads
+       were raised, which lengthen its decision by 2.0 to 6.3 ps.
+     - Low: figures of the documents out of date.
+     - The figures are taken from the CI run of the revision that carries both changes.
+     - README section 2.5 and note "Quantizer: balance point moved by unequal input edges".
+
+The review also measured what holds. The 20 to 80 % rise of refq and div in the core differs by
+0.72, 1.27 and 0.49 ps at tt, ss and ff, where ref_in and div differed by 2.7, 1.9 and 5.6 ps
+before. The receiver's noise is in the edge path of the noise bench. Its delay moves by 0.042 to
+0.085 ps per mV of its supply (vdd_qnt), which no budget term carries, because the budget has no
+supply term for any block and the specification no supply-noise row.

@@ -24,7 +24,10 @@ integrator from the drift it measures. Registers, states and modes are in the da
 Blocks in capitals are transistor circuits (cells/), the others are SystemVerilog (rtl/).
 
 ```
- REF 250 MHz --> QUANTIZER --D--> fdc --modulus--> DIVIDER (TSPC 2/3 chain, 8 to 31)
+ REF 250 MHz --> RECEIVER
+                     |
+                     v
+                 QUANTIZER --D--> fdc --modulus--> DIVIDER (TSPC 2/3 chain, 8 to 31)
                      ^             |                    |
                      |             +--code--+           v
                 INTERPOLATOR <-------------+---- RETIMER (X0..X5 on c0, c90, c180, c270)
@@ -35,7 +38,7 @@ Blocks in capitals are transistor circuits (cells/), the others are SystemVerilo
    dco_control <-- loop_filter <-- D       sequencer, registers, freq_counter, gear_control
 ```
 
-The nine leaf blocks are one subcircuit a file in cells/, and cells/core.sp connects them with wire
+The ten leaf blocks are one subcircuit a file in cells/, and cells/core.sp connects them with wire
 loads estimated by length. The logic is co-simulated in ngspice through d_cosim, built by Verilator.
 The model (model/) is a phase-domain Verilog-A oscillator with behavioural divider, retimer,
 interpolator and quantizer around the product logic, the loop equations and the noise budget. The

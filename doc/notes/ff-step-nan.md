@@ -116,3 +116,28 @@ A 4 ps run at ff needs the core's fastest nodes to survive a 4 ps step at -40 °
 of the cells (their node capacitances) or of the simulator (a solve that restarts from the last
 accepted point after a failure), not of the bench. The span before the first compared edge is set
 by the logic's handover on CK_DIV. The record at ff therefore keeps the cost of the 2.9 ps step.
+
+## 6. The sense amplifier's wire loads
+
+The reference receiver (note "Quantizer: balance point moved by unequal input edges") sharpened the
+edges that reach the quantizer at ff, and the loop deck at ff stopped at 2.9 ps as well, first at
+1.71 ns (d with no load, now 5 fF) and then at 16.58 ns inside the sense amplifier. Variants of
+the deck at ff, run by hand to 25 ns or to their stop, are listed below.
+
+| change against the deck of commit a2b4fd1 | stopped at, ns |
+|---|---|
+| none, 2.9 ps | 16.58 |
+| 2.7 ps | 1.56 |
+| gear, 2.9 ps | 6.44 |
+| 0.3 fF on x1, x2, o1, o2 and tail, 2.9 ps | reached 25 |
+| the same, 3.3 ps | 14.44 (refs, the retimer's flops) |
+| the same, 4 ps | 5.93 |
+
+The amplifier's internal nodes now carry the wire loads of their routing (0.2 fF on x1, x2 and
+tail, 0.3 fF on o1 and o2). With them the loop bench ran through at ff in two runs by hand and in
+the CI run on commit 49a400e, still at 2.9 ps, because 3.3 and 4 ps stop on the retimer's flops and
+the reference edge. The transistor runs of that CI run cost 21.6, 20.8 and 31.9 minutes of CPU at
+tt, ss and ff (records of 32, 35 and 38 cycles after the step), against 39.7, 33.3 and 57.9 minutes
+in the CI run on commit 34d964d (34, 34 and 40 cycles), and the loop bench took 30.6, 27.8 and 37.6
+minutes. The solver's iterations were not counted, so the share of the saving that the wire loads
+account for is not measured.

@@ -125,3 +125,50 @@ quantizer's gain in the core, whose threshold after a run of equal decisions lie
 fit's (note "Quantizer: a wrong first decision in the transistor run at ss"), and the delays of the
 divider path in the core against the block fits. Both can be measured on the core, the quantizer's
 thresholds with the interpolator driving div.
+
+## 6. The comparison with the reference receiver
+
+The quantizer's balance point in the core moved with the corner by 1.5 to 3 ps against its block
+fit, because the reference reached it with a fixed edge and div with the corner's (note
+"Quantizer: balance point moved by unequal input edges"). A receiver now squares the reference
+before the quantizer. The loop bench was then run by hand at each corner (`python3 benches/bench.py
+loop`, two workers, transistors and model as named) on the commits given below.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| commit | 1432ac9 | 1432ac9 | a2b4fd1 with the wire loads of 49a400e |
+| settling to 30 %, transistors and model, ns | 103.4, 111.3 | 98.9, 104.8 | 90.5, 97.7 |
+| frequency peak, transistors and model, ppm | 366, 386 | 362, 421 | 459, 392 |
+| wander before the step, transistors and model, ps | 1.31, 1.05 | 2.08, 0.90 | 1.58, 1.46 |
+| settle_error_pct, peak_error_pct | 7.6, 5.3 | 6.0, 16.2 | 8.0, 14.7 |
+| sign_errors | 0 | 0 | 0 |
+
+At ff the run on commit a2b4fd1 stopped at 16.58 ns on a NaN inside the sense amplifier, and
+commit 49a400e gave the amplifier's nodes the wire loads of their routing (note "Largest step at
+ff: the loop deck stops on a NaN inside the core").
+
+The block fits give the quantizer a hysteresis of 0.25 to 0.625 ps, which the model does not take.
+A trial model whose balance point followed the last decision by that hysteresis (a change to the
+sampler of model/blocks/phase_blocks.v, not kept) was run the same way (the transistor netlist of
+commit a2b4fd1 at tt and ss, and with the wire loads of commit 49a400e at ff).
+
+| figure, model with the hysteresis | tt | ss | ff |
+|---|---|---|---|
+| settling to 30 %, transistors and model, ns | 91.2, 106.7 | 100.4, 93.2 | 87.8, 108.3 |
+| frequency peak, transistors and model, ppm | 432, 385 | 341, 418 | 411, 436 |
+| wander before the step, transistors and model, ps | 1.24, 1.10 | 2.25, 1.46 | 2.12, 1.26 |
+| settle_error_pct, peak_error_pct | 17.0, 11.0 | 7.2, 22.6 | 23.4, 6.1 |
+
+The model's wander moved toward the transistors' at tt and ss and away at ff, and two figures
+missed their 20 %, so the trial is not taken. The transistor runs of the two tables differ only in
+the placing and the step edge that each model aimed, and their own figures moved by up to 12 %
+(settling at tt 103.4 and 91.2 ns, frequency peak 366 and 432 ppm).
+
+The model alone shows the same scatter. It was run 21 times at ff from the fits of the bench on
+commit a2b4fd1, with the first offset moved by -1 to +1 ps and a ring error of -10, 0 and +10 ppm
+(a scratch script around LoopBench.model_turn and model_step, not kept). Settling ranged from 110.0
+to 132.7 ns, the frequency peak from 337 to 426 ppm (all but one from 337 to 378 ppm) and the phase
+peak from 25.7 to 26.7 ps. The loop answers the 24.5 ps step with two to three LSB of fine code
+(one LSB is 171 ppm at ff), and the limit cycle's phase at the step decides which cycles carry
+them. One step therefore resolves the loop gain to about 10 %, half of the 20 % that
+agree_settling and agree_peak allow.

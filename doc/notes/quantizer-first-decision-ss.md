@@ -43,18 +43,20 @@ interpolator and the 200 Ohm source) and samples the recorded waves at the run's
 the last 1 to 2 ps are not accounted for. The integration step is not the cause (1 and 4 ps agree
 in the replay).
 
-The model takes the block fit's offset and hysteresis, so its quantizer has a smaller dead band
-after a run of equal decisions than the core's. This is consistent with the transistor run's larger
-wander before the step (2.56 ps against the model's 0.99 ps at ss in the same run) and, in the loop
-bench at tt on commit 7c51da6, its longer limit cycle at rest (about 8 cycles against the model's
-6, note "Transistor ring off the model's fit before the step").
+The model takes the block fit's offset only and has no dead band at all, which is consistent with
+the transistor run's larger wander before the step (2.56 ps against the model's 0.99 ps at ss in the
+same run) and, in the loop bench at tt on commit 7c51da6, its longer limit cycle at rest (about 8
+cycles against the model's 6, note "Transistor ring off the model's fit before the step").
 
 ## 3. Fix
 
-Not made in this revision. The quantizer's thresholds are to be measured in the core, with the
-interpolator driving div and the reference behind its source, and taken by the model; the latch's
-loading of the amplifier outputs, the likely path of the hysteresis, is to be balanced in the
-cell. Until then quadclock:spec:sign stands in signoff/pending.
+The cause was found later: the reference reached the quantizer with its source's edge, which is the
+same at every corner, while div comes from the interpolator's restoring stage, whose edge is slower
+at ss (note "Quantizer: balance point moved by unequal input edges"). A receiver that copies the
+interpolator's restoring stage now squares the reference before the quantizer, and the sign row is
+judged on the differences at the quantizer's inputs. In the loop bench at ss (run by hand on
+commit a2b4fd1, transistors) the first compared edge lay at -4.94 ps and was decided 1, and no
+decision of the ten compared cycles went against its sign.
 
 Runs: the CI run of `.ci/run` on commit 34d964d (loop bench at ss, transistors), and eight replay
 decks of the quantizer alone built from its waves (transistors, not kept).
