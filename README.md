@@ -54,11 +54,10 @@ corner) or the logic alone. The limits are the specification's.
 ### 2.1 Rows of the specification
 
 The table below gives every row at the three corners, from the CI run of `signoff run` on commit
-34d964d (`.ci/run` on a fresh clone with an empty HOME, 73.9 minutes on eight cores). "osc" is the
+67d82e8 (`.ci/run` on a fresh clone with an empty HOME, 46.3 minutes on eight cores). "osc" is the
 oscillator bench, "model" the model bench, "loop" the loop bench and "logic" the logic bench
-(benches/bench.py and benches/logic.py). Its verdict was SIGNOFF FAIL, because sign at ss and
-agree_settling and agree_peak at ff missed and were not yet listed in signoff/pending; they are
-listed now with their figures and analysis, the revision is not signed off, and the two planted
+(benches/bench.py and benches/logic.py). Its verdict was SIGNOFF OPEN: every row built is met, the
+three rows of the OpenROAD flow are not built and stand in signoff/pending, and the two planted
 faults were caught.
 
 The logic rows hold at one corner, because the logic bench simulates none. A blank cell was not
@@ -73,22 +72,22 @@ run or not printed, and the reason stands in signoff/pending.
 | duty_low | lowest duty of the four outputs, % | 49.6 | 49.9 | 48.6 | at least 47 | osc, transistors |
 | duty_high | highest duty of the four outputs, % | 49.9 | 50.8 | 48.9 | at most 53 | osc, transistors |
 | power | every transistor block at 4.8 GHz, mW | 4.43 |  |  | at most 30 (tt) | osc, transistors |
-| bandwidth_low | least bandwidth after trim, both methods, MHz | 2.94 | 2.96 | 2.99 | at least 2.1 | model, model |
-| bandwidth_high | largest bandwidth after trim, both methods, MHz | 3.03 | 3.11 | 3.05 | at most 3.9 | model, model |
-| peaking | largest peaking after trim, dB | 0.72 | 0.71 | 0.71 | at most 2 | model, model |
+| bandwidth_low | least bandwidth after trim, both methods, MHz | 3.00 | 2.96 | 2.97 | at least 2.1 | model, model |
+| bandwidth_high | largest bandwidth after trim, both methods, MHz | 3.08 | 3.02 | 3.12 | at most 3.9 | model, model |
+| peaking | largest peaking after trim, dB | 0.71 | 0.71 | 0.71 | at most 2 | model, model |
 | jitter | rms jitter, 10 kHz to 100 MHz, 4 GHz, ps | 1.92 | 1.71 | 2.22 | at most 5 | model, model (estimate) |
-| relock | standby exit to lock, µs | 0.844 | 0.840 | 0.800 | at most 1 | model, model |
-| cold_start | reset release to lock, µs | 13.47 | 13.26 | 13.78 | at most 20 | model, model |
-| spur | largest fractional spur, dBc (stretch) | -53.6 | -48.8 | -53.1 | at most -35 | model, model |
-| lock_typical, lock | lock from 0.1 % and 0.3 period error, ns | 256 | 256 | 256 | at most 1000 | loop, model (settling run) |
-| hold_typical, hold | largest quantizer input difference, last 50 cycles, ps | 9.12 | 10.09 | 10.15 | at most 25 | loop, model (settling run) |
+| relock | standby exit to lock, µs | 0.824 | 0.860 | 0.828 | at most 1 | model, model |
+| cold_start | reset release to lock, µs | 13.46 | 13.25 | 14.00 | at most 20 | model, model |
+| spur | largest fractional spur, dBc (stretch) | -53.4 | -46.1 | -50.6 | at most -35 | model, model |
+| lock_typical, lock | lock from 0.1 % and 0.3 period error, ns | 224 | 256 | 224 | at most 1000 | loop, model (settling run) |
+| hold_typical, hold | largest quantizer input difference, last 50 cycles, ps | 9.80 | 9.80 | 9.79 | at most 25 | loop, model (settling run) |
 | count | division cycles with a wrong count | 0 | 0 | 0 | 0 | loop, transistors |
-| sign | decisions against a difference over 2 ps | 0 | 1 | 0 | 0 | loop, transistors |
-| agree_settling | settling, model against transistors, % | 1.5 | 0.1 | 22.0 | at most 20 | loop, model and transistors |
-| agree_peak | larger error of the phase and frequency peaks, model against transistors, % | 5.2 | 17.9 | 22.8 | at most 20 | loop, model and transistors |
-| transistor_in_lock (project) | largest quantizer input difference over the ten cycles, ps | 10.17 | 14.44 | 6.85 | at most 25 | loop, transistors |
-| ring_offset_abs (project) | transistor ring's frequency error against the model's fit, ppm | 7.4 | 4.2 | 3.8 | at most 30 | loop, transistors and model fit |
-| agree_sensitivity (project) | least move of the compared figures for K_DCO × 0.7 or × 1.3, % | 34.3 | 29.0 | 35.0 | at least 20 | loop, model |
+| sign | decisions against a difference over 2 ps at the quantizer's inputs | 0 | 0 | 0 | 0 | loop, transistors |
+| agree_settling | settling, model against transistors, % | 7.6 | 0.4 | 0.1 | at most 20 | loop, model and transistors |
+| agree_peak | larger error of the phase and frequency peaks, model against transistors, % | 2.8 | 13.6 | 4.0 | at most 20 | loop, model and transistors |
+| transistor_in_lock (project) | largest quantizer input difference over the ten cycles, ps | 9.09 | 10.08 | 7.54 | at most 25 | loop, transistors |
+| ring_offset_abs (project) | transistor ring's frequency error against the model's fit, ppm | 11.7 | 6.6 | 2.6 | at most 30 | loop, transistors and model fit |
+| agree_sensitivity (project) | least move of the compared figures for K_DCO × 0.7 or × 1.3, % | 33.6 | 35.1 | 34.9 | at least 20 | loop, model |
 | divider_high_least (project) | least high share of the divider output, % | 35.5 | 35.5 | 35.6 | at least 30 | model, transistors |
 | divider_high_most (project) | largest high share of the divider output, % | 57.0 | 57.0 | 57.1 | at most 70 | model, transistors |
 | logic_failures | failed checks of the logic bench | 0 | | | 0 | logic, logic |
@@ -96,11 +95,11 @@ run or not printed, and the reason stands in signoff/pending.
 | reset_unknowns | output bits unknown after reset, Icarus | 0 | | | 0 | logic, logic |
 | route_violations, setup_slack, hold_slack | the logic through the OpenROAD flow | | | | 0, at least 0, at least 0 | not built |
 
-Since the CI run on commit 01cf59e the loop filter's K_P was raised from 115/256 to 148/256,
-which centres the trimmed loop at 3.0 MHz (note "Loop bandwidth below its centre"), the model
-bench's second bandwidth figure comes from reference phase tones instead of phase steps (note
-"Bandwidth fitted to phase steps"), and the loop bench compares a frequency step on transistors
-and in the model (section 2.2).
+Since the CI run on commit 34d964d the reference reaches the quantizer through a receiver that
+copies the interpolator's output stage, so that both inputs rise alike at every corner (note
+"Quantizer: balance point moved by unequal input edges"). The core deck loads clk_ref and d with
+the logic's 20 fF and 5 fF, the sense amplifier's internal nodes carry wire loads estimated from
+their routing, and the osc bench's power deck starts from the core's solved operating point.
 
 ### 2.2 The loop on transistors
 
@@ -116,12 +115,12 @@ run every analog block is on transistors and the logic and host run through d_co
 Verilog places the reference a set offset after the first interpolator edge that follows the
 divider's last release, and the offset is aimed on the model so that its first compared
 difference equals the settled one. Ten reference cycles are then compared (count, sign and the
-largest quantizer input difference).
+largest quantizer input difference, taken between div and the receiver's output refq).
 
 After them the reference takes a frequency step with a phase step set against it, on the first edge
 that follows a turn of D from -1 to +1: that edge comes a tenth of a ring period late (24.5 ps),
 and every later period is longer by the phase step times the loop's slow pole (192 fs at every
-corner in the CI run on commit 34d964d), which hardly excites the slow mode. The transistor run
+corner in the CI run on commit 67d82e8), which hardly excites the slow mode. The transistor run
 goes on for the model's planned settling time plus 20 %. The model runs the same script from the
 same state with the same reference, finds its own step edge by the same rule, and runs again with
 its K_DCO scaled by 0.7 and by 1.3. The transistor ring's frequency error against the model's fit
@@ -133,31 +132,33 @@ is 4 ps at tt and ss and 2.9 ps at ff (note "Largest time step of the transistor
 deck is rerun.
 
 The figures of the step at every corner are listed below (loop bench in the CI run on commit
-34d964d; the step's figures of transistors and model as named).
+67d82e8; the step's figures of transistors and model as named).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| ring's frequency error against the fit, ppm (transistors) | -7.4 | +4.2 | -3.8 |
-| step edge after the placed edge, transistors and model | 14, 13 | 10, 13 | 14, 12 |
+| ring's frequency error against the fit, ppm (transistors) | -11.7 | +6.6 | -2.6 |
+| step edge after the placed edge, transistors and model | 14, 13 | 13, 12 | 14, 14 |
 | period change set against the 24.5 ps phase step, fs | 192 | 192 | 192 |
-| cycles kept after the step | 34 | 34 | 40 |
-| wander before the step, transistors and model, ps | 1.00, 1.26 | 2.56, 0.99 | 1.74, 1.49 |
-| settling to 30 %, transistors and model, ns | 111.4, 109.7 | 107.0, 107.1 | 78.4, 95.6 |
-| phase peak, transistors and model, ps | 25.19, 26.12 | 25.82, 25.99 | 24.67, 25.20 |
-| frequency peak, transistors and model, ppm | 360, 378 | 343, 404 | 458, 354 |
-| settling, model with K_DCO × 0.7 and × 1.3, ns | 166.6, 75.0 | 159.5, 76.0 | 165.2, 69.5 |
-| frequency peak, model with K_DCO × 0.7 and × 1.3, ppm | 291, 508 | 273, 492 | 289, 478 |
+| cycles kept after the step | 32 | 35 | 38 |
+| wander before the step, transistors and model, ps | 1.27, 1.12 | 1.06, 0.87 | 1.68, 1.48 |
+| settling to 30 %, transistors and model, ns | 104.8, 112.8 | 90.8, 90.4 | 97.6, 97.7 |
+| phase peak, transistors and model, ps | 25.12, 25.83 | 24.98, 24.90 | 25.25, 25.36 |
+| frequency peak, transistors and model, ppm | 380, 383 | 421, 363 | 367, 352 |
+| settling, model with K_DCO × 0.7 and × 1.3, ns | 169.3, 79.6 | 145.0, 73.6 | 160.4, 76.0 |
+| frequency peak, model with K_DCO × 0.7 and × 1.3, ppm | 256, 512 | 275, 491 | 290, 475 |
 | gear changes after the placed edge, every run | 0 | 0 | 0 |
-| settle_error_pct | 1.5 | 0.1 | 22.0 |
-| peak_error_pct (phase, frequency) | 5.2 (3.7, 5.2) | 17.9 (0.7, 17.9) | 22.8 (2.1, 22.8) |
-| agree_sensitivity_pct | 34.3 | 29.0 | 35.0 |
+| settle_error_pct | 7.6 | 0.4 | 0.1 |
+| peak_error_pct (phase, frequency) | 2.8 (2.8, 0.8) | 13.6 (0.3, 13.6) | 4.0 (0.5, 4.0) |
+| agree_sensitivity_pct | 33.6 | 35.1 | 34.9 |
 
-The step's deviation stood 9.6 to 24.5 times above the wander before it. At ff the transistor loop
-answered as the model does with its K_DCO scaled by 1.3, so its loop gain there is about a
-quarter above the model's, and at ss the frequency peak points the other way. The gain that the
-model misses by corner is not traced yet (signoff/pending, agree_settling). At ss the first
-compared decision went against a difference of 3.32 ps (note "Quantizer: a wrong first decision
-in the transistor run at ss"). The step comparison at tt is plotted in doc/plots/step_tt.png.
+The step's deviation stood 15 to 29 times above the wander before it. One step resolves the loop
+gain to about 10 %, because the loop answers it with two to three LSB of fine code: 21 runs of the
+model alone at ff, from first offsets up to 1 ps and ring errors up to 10 ppm apart, gave settling
+from 110.0 to 132.7 ns and frequency peaks from 337 to 426 ppm (note "Step that compares the model
+with the transistor loop", section 6). In the CI run on
+commit 34d964d, before the receiver, the quantizer's balance point in the core lay 1.5 to 3 ps off
+its block fit at ss and ff, one decision at ss went against its sign and the comparison missed at
+ff. The step comparison at tt is plotted in doc/plots/step_tt.png.
 
 The plain frequency step (`make loop-step`) was started once at tt. Its fits took about 13
 minutes, and its transistor run reached 217 ns of about 1035 ns before it was stopped to free the
@@ -179,26 +180,27 @@ divider, retimer, interpolator and quantizer with the measured figures. Cold sta
 ratios 11.2, 16, 19.2 and 14.7 from five start phases each. Relock is the worst of standby exits
 at three ratios with a 10 °C temperature change in standby either way, whose drift the bench
 measures on the oscillator at that corner (-3366 ppm per 10 °C at tt in the CI run on commit
-34d964d). Bandwidth and peaking come by two methods at ratios 11.2, 16 and 19.2. The first is the
+67d82e8). Bandwidth and peaking come by two methods at ratios 11.2, 16 and 19.2. The first is the
 loop equations of the FDC paper (Section III-A) with K_DCO and NORM read from the model's logic
 after its own trim and K_PQ from its decisions. The second is the same equations with the loop
 gain fitted to the model's response to three reference phase tones of 4 ps at 1.5, 3 and 6 MHz.
 The rows take the least and largest of both. The figures at tt are listed below (model bench at
-tt in the CI run on commit 34d964d, model).
+tt in the CI run on commit 67d82e8, model).
 
 | ratio | K_DCO from the trim, MHz/LSB | NORM | K_PQ T_DCO | equations, MHz | fitted to the tones, MHz | difference | peaking, dB |
 |---|---|---|---|---|---|---|---|
-| 11.2 | 0.631 | 162 | 44.8 | 3.003 | 2.945 | -1.9 % | 0.70 to 0.72 |
-| 16 | 0.463 | 221 | 46.2 | 2.996 | 3.028 | +1.1 % | 0.70 |
-| 19.2 | 0.415 | 246 | 44.4 | 3.002 | 2.940 | -2.1 % | 0.71 to 0.72 |
+| 11.2 | 0.629 | 163 | 44.4 | 3.015 | 3.081 | +2.2 % | 0.69 to 0.70 |
+| 16 | 0.463 | 221 | 45.8 | 2.999 | 3.031 | +1.1 % | 0.70 |
+| 19.2 | 0.413 | 248 | 44.5 | 3.011 | 2.995 | -0.5 % | 0.70 to 0.71 |
 
 The jitter is an estimate from simulated sensitivities and device noise, summed over the sources
-below at 4 GHz, ratio 16, 10 kHz to 100 MHz (model bench at tt in the CI run on commit 34d964d,
-model with transistor sensitivities and device noise).
+below at 4 GHz, ratio 16, 10 kHz to 100 MHz (model bench at tt in the CI run on commit 67d82e8,
+model with transistor sensitivities and device noise). The edge path's thermal term now includes
+the reference receiver (160 fs of the compared edge's 0.70 ps at tt).
 
 | source | ring | bias | band legs | fine DAC | FDC quantization | edge thermal | interpolator INL | modulator | code dither | reference | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| jitter, ps rms | 1.36 | 0.97 | 0.55 | 0.24 | 0.69 | 0.14 | 0.02 | 0.09 | 0.12 | 0.07 | 1.92 |
+| jitter, ps rms | 1.36 | 0.97 | 0.55 | 0.24 | 0.69 | 0.15 | 0.02 | 0.09 | 0.12 | 0.07 | 1.92 |
 
 The plots of doc/plots are drawn at tt from the files of one run by `make plots RUN=FOLDER`
 (benches/plots.py, section 3). Each names in its footer the bench, the corner, the commit and
@@ -213,9 +215,8 @@ reads from its bench's folder.
 | step_tt.png, the compared frequency step on one axis | loop, transistors and model | transistor_response.csv, model_response.csv |
 
 The PNG files committed at this revision were drawn by `make plots
-RUN=build/signoff/quadclock/spec` from the CI run on commit 34d964d. The revision differs from
-that commit only in its documents, signoff/pending and the wording of the phase noise plot's
-footer, so no figure of a bench changed.
+RUN=/tmp/ci4/build/signoff/quadclock/spec` from the CI run on commit 67d82e8, whose fresh clone
+stood in /tmp/ci4. The revision differs from that commit only in its documents and plots.
 
 ### 2.4 The logic
 
@@ -240,7 +241,9 @@ benches/spice.py run benches/bias_start.sp --corner C --temp T`.
 | ff, 0.735 V | 212 ns | | 256 ns | 1 µs |
 
 The block figures that the model takes, and the loop bench's fits, are listed below (model bench
-and loop bench of the CI run on commit 34d964d, transistors unless the model is named).
+and loop bench of the CI run on commit 67d82e8, transistors unless the model is named). The
+quantizer's figures are differences at its inputs, div against the receiver's output, and its
+decision time runs from the reference pin through the receiver.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -248,13 +251,14 @@ and loop bench of the CI run on commit 34d964d, transistors unless the model is 
 | retimer delay, ps | 24.3 | 33.4 | 18.1 |
 | interpolator delay, ps | 183 | 293 | 113 |
 | interpolator INL, largest, steps of T/64 | 0.102 | 0.206 | 0.157 |
-| quantizer balance point, ps | 0.375 | 0.500 | 0.500 |
-| quantizer hysteresis, ps | 0.500 | 0.625 | 0.375 |
-| quantizer decision time for 1 ps, ps | 24.7 | 34.7 | 18.7 |
+| receiver delay, ps | 30.7 | 41.0 | 23.5 |
+| quantizer balance point, ps | 0.513 | 0.635 | 0.389 |
+| quantizer hysteresis, ps | 0.375 | 0.500 | 0.250 |
+| quantizer decision time for 1 ps, from the reference pin, ps | 58.9 | 83.1 | 43.0 |
 | rail pole after a fine-code step, GHz | 25.7 | 15.0 | 36.0 |
 | bias settling in the core, ns | 378 | 654 | 206 |
 | frequency drift for +10 °C at the locked code, ppm | -3366 | -2031 | -2995 |
-| K_PQ T_DCO at ratio 16 (model) | 46.2 | 45.4 | 46.0 |
+| K_PQ T_DCO at ratio 16 (model) | 45.8 | 45.4 | 46.5 |
 | band of 4.075 GHz (loop fit) | 5 | 8 | 2 |
 | fine code of 4.075 GHz (loop fit) | 295.0 | 474.2 | 811.5 |
 | K_DCO at that code, MHz/LSB (loop fit) | 0.472 | 0.305 | 0.698 |
@@ -262,7 +266,7 @@ and loop bench of the CI run on commit 34d964d, transistors unless the model is 
 ### 2.6 Run time
 
 Every bench prints its own minutes. The table below gives each bench's wall time and CPU minutes
-in the CI run on commit 34d964d. signoff runs at most eight bench jobs at once, in the order of
+in the CI run on commit 67d82e8. signoff runs at most eight bench jobs at once, in the order of
 the specification's rows. Every ngspice process of every bench takes one of eight slots
 (benches/spice.py): the loop bench at ff first, then the osc bench at ff, then the osc bench
 elsewhere, then the loop bench at tt and ss, then the model bench. The planted faults then rerun
@@ -270,31 +274,23 @@ the model and logic benches at every corner.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| osc, wall | 4.1 | 3.2 | 1.1 |
-| model, wall | 17.0 | 15.9 | 16.1 |
-| model, CPU | 12.5 | 10.9 | 13.8 |
-| loop: fits, CPU | 20.1 | 19.9 | 26.5 |
-| loop: transistor run, CPU | 39.7 | 33.3 | 57.9 |
-| loop: waiting for slots, wall | 22.1 | 28.6 | 0.7 |
-| loop: whole bench, wall | 49.5 | 47.8 | 67.0 |
+| osc, wall | 4.2 | 2.5 | 1.1 |
+| model, wall | 12.3 | 11.7 | 12.1 |
+| model, CPU | 8.6 | 7.7 | 9.8 |
+| loop: fits, CPU | 14.1 | 13.6 | 18.2 |
+| loop: transistor run, CPU | 23.0 | 22.3 | 34.5 |
+| loop: waiting for slots, wall | 19.3 | 22.2 | 0.5 |
+| loop: whole bench, wall | 30.3 | 31.9 | 40.4 |
 
-The whole of `.ci/run` took 73.9 minutes: about 2 minutes of builds and tests, 68.1 minutes of
-benches and 4.6 minutes of planted faults. The loop bench at ff sets the floor. Its transistor
-run keeps the model's planned settling time plus 20 % after the step (40 cycles at ff, about
-250 ns in all) at the 2.9 ps step of ff, and the whole bench took 67.0 minutes against the
-60-minute budget of a corner (signoff/pending, loop_bench_time_ff). The core at ff stops with
-larger steps on a Newton iterate that turns NaN inside the core (note "Largest step at ff: the
-loop deck stops on a NaN inside the core"), and the span before the first compared edge is set
-mostly by the product logic's handover (benches/run_spans.py and that note). The specification
-aims at 30 minutes for CI; a transistor record of about 250 ns, one ngspice thread a run, does
-not fit in that.
-
-`.ci/run` was run again on a fresh clone of commit 0bc49ef, which changed only documents and
-signoff/pending. It printed the same figures, ended in SIGNOFF OPEN, and took 83.2 minutes: the
-loop bench ran 58.6, 53.7 and 74.1 minutes at tt, ss and ff (the ff transistor run 61.7 minutes of
-CPU), and the faults 5.7 minutes. A run by hand at ff shared the machine for its first 15 minutes.
-So CI's 80 minutes is met on one run and missed on the other, and it stands in signoff/pending
-with the loop bench at ff (loop_bench_time_ff).
+The whole of `.ci/run` took 46.3 minutes, with 41.6 minutes of benches and 3.8 minutes of planted
+faults. The loop bench at ff sets the floor. Its transistor run keeps the model's planned settling
+time plus 20 % after the step (38 cycles at ff, about 250 ns in all) at ff's 2.9 ps step, because
+larger steps at ff still stop on the retimer's flops and the reference edge (note "Largest step at
+ff: the loop deck stops on a NaN inside the core"). Since the CI run on commit 34d964d (loop bench
+49.5, 47.8 and 67.0 minutes, transistor runs 39.7, 33.3 and 57.9 minutes of CPU) the sense
+amplifier's nodes carry the wire loads of their routing, and the transistor runs cost 33 to 42 %
+less CPU, with records of 32, 35 and 38 cycles after the step against 34, 34 and 40. The specification aims at 30 minutes for CI; a transistor record of about 250 ns, one ngspice
+thread a run, does not fit in that.
 
 ## 3. Use
 
@@ -337,15 +333,8 @@ and Python 3 with NumPy (pytest for the tests, Matplotlib for the plots).
 Every row of the specification not yet met, and every part not yet built, is listed with its
 reason in signoff/pending, which CI prints.
 
-- agree_settling and agree_peak miss at ff (22.0 and 22.8 %), where the transistor loop answers
-  with about a quarter more gain than the model; both are met at tt and ss. This is
-  agree_settling's third recorded attempt.
-- sign: one decision at ss went against a difference of 3.32 ps, on the first compared edge after
-  the handover, because the quantizer's threshold in the core lies beyond the block fit's.
-- The loop bench at ff takes 67 to 74 minutes against its budget of 60, and CI took 73.9 and
-  83.2 minutes in two runs against its 80.
-- The circuit findings N4 to N9 of the design review, and the code outputs of the logic that
-  reach the core through ideal bridges.
+- The circuit findings N4 to N9 of the design review (clk_ref and d now carry the logic's loads,
+  CK_DIV not yet), and the code outputs of the logic that reach the core through ideal bridges.
 - The ring drifts 391 MHz from -40 to 125 °C at a fixed code, past the fine range left after a
   band search (review findings L4 and L5), and the doubled wire loads and the corner crossings
   have not been run.

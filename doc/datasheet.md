@@ -41,17 +41,17 @@ input enters its block through an inverter of its own.
 | rst | in | synchronous reset of the divider and retimer |
 | m0..m4 | in | divider modulus, 8 to 31 |
 | q0, q1, w0..w3 | in | interpolator quadrant and weight, latched at X5 |
-| ref_in | in | 250 MHz reference |
+| ref_in | in | 250 MHz reference, squared by the receiver before the quantizer |
 | out0, out90, out180, out270 | out | the four phases, each for 20 fF |
 | x0 | out | CK_DIV, the retimed divider edge that clocks the logic |
-| d | out | quantizer decision, retimed on the falling reference edge |
-| clk_ref | out | reference buffered for the logic |
+| d | out | quantizer decision, retimed on the falling reference edge, for 5 fF |
+| clk_ref | out | reference buffered for the logic, for 20 fF |
 | divout, c0 | out | divider output and buffered 0° phase, for benches |
 
 ## 4. Logic
 
 The loop logic is synthesisable SystemVerilog in rtl/, with quadclock_logic as its top. It runs in
-two clock domains. CK_REF, the reference buffered by the quantizer, clocks the register bus, the
+two clock domains. CK_REF, the reference buffered by the receiver and the quantizer, clocks the register bus, the
 sequencer and the frequency counter's sampling side. CK_DIV, the buffered X0 of the retimer, clocks
 the phase accumulator, the loop filter, the DAC codes and the gears. CK_DIV stops while the divider
 is held in reset and runs at a sixteenth of the ring during the searches. Everything is set through
