@@ -218,10 +218,11 @@ table below gives each finding and what covers it in this revision.
        model's loop, and the model runs the same step from the same state, its ring given the
        transistor ring's frequency error fitted before the step. The plain step runs as
        `make loop-step`, and the step with 26 cycles after it as `make loop-settle`.
-     - loop.peak_error_pct at every corner in CI. loop.settle_error_pct is open in
-       signoff/pending (agree_settling, two attempts, note "Transistor loop slower than the
-       model after a phase step"), and `make loop-step` is not yet recorded (loop_step_runs).
-       Note "Step that compares the model with the transistor loop".
+     - loop.peak_error_pct at every corner in CI. loop.settle_error_pct stood open after two
+       attempts (note "Transistor loop slower than the model after a phase step") and is met at
+       every corner since the step of N2 and the receiver (sections 4 and 5); `make loop-step`
+       is not yet recorded (loop_step_runs). `make loop-settle` is retired. Note "Step that
+       compares the model with the transistor loop".
    * - L7
      - Gain trim read K_DCO as half at high gain, because the gear widened during the trim.
      - Bandwidth and peaking at ff.
@@ -278,9 +279,10 @@ speed and the supply); they are not mended in this revision and stand in signoff
      - agree_peak passed on a figure that could not fail on a wrong loop model.
      - After the ten cycles the reference takes a frequency step with a phase step set against
        it, and both runs are recorded until they settle.
-     - loop.settle_error_pct and loop.peak_error_pct at every corner in CI: met at tt and ss,
-       missed at ff (22.0 and 22.8 %), open in signoff/pending (agree_settling, agree_peak).
-       Note "Step that compares the model with the transistor loop".
+     - loop.settle_error_pct and loop.peak_error_pct at every corner in CI: missed at ff (22.0
+       and 22.8 %) in the CI run on commit 34d964d, met at every corner (at most 7.6 and 13.6 %)
+       in the CI run on commit 67d82e8, once the reference reached the quantizer through the
+       receiver (section 5). Note "Step that compares the model with the transistor loop".
    * - N3
      - The trimmed bandwidth sat at 2.39 to 2.40 MHz, and a gain fitted to the model's step
        response gave 2.27 to 2.84 MHz.
@@ -321,9 +323,11 @@ speed and the supply); they are not mended in this revision and stand in signoff
        quantizer's sense-amplifier nodes above the supply at the first reference edge), not to
        ref_in or the bias enable, so ff stays at 2.9 ps. The record ends at the model's planned
        settling time plus 20 %.
-     - The minutes that every bench prints and CI's wall time in the README (73.9 minutes; the
-       loop bench at ff 67.0 against its 60, open in signoff/pending as loop_bench_time_ff).
-       Note "Largest step at ff: the loop deck stops on a NaN inside the core".
+     - The minutes that every bench prints and CI's wall time in the README: 73.9 minutes with
+       the loop bench at ff 67.0 against its 60 in the CI run on commit 34d964d, and 46.3 minutes
+       with the loop bench at ff 40.4 in the CI run on commit 67d82e8, after the sense
+       amplifier's nodes got the wire loads of their routing. Note "Largest step at ff: the loop
+       deck stops on a NaN inside the core".
    * - N14
      - Five cycles of loop delay take a 3.0 MHz loop past 3.9 MHz.
      - A later pipeline change could break bandwidth_high unseen.
