@@ -172,3 +172,7 @@ peak from 25.7 to 26.7 ps. The loop answers the 24.5 ps step with two to three L
 (one LSB is 171 ppm at ff), and the limit cycle's phase at the step decides which cycles carry
 them. One step therefore resolves the loop gain to about 10 %, half of the 20 % that
 agree_settling and agree_peak allow.
+
+The CI run on commit 67d82e8, with the receiver and the sense amplifier's wire loads at every
+corner, gave settle_error_pct 7.6, 0.4 and 0.1 and peak_error_pct 2.8, 13.6 and 4.0 at tt, ss and
+ff, and agree_sensitivity_pct 33.6, 35.1 and 34.9 (README section 2.2 lists the step's figures).
