@@ -8,7 +8,7 @@ import spice
 CORE = spice.ROOT / "cells" / "core.sp"
 FINE_FULL_SCALE = 1023
 
-# reference source of the loop run, also taken by the quantizer's fit
+# reference source ahead of the core's pin, also taken by the quantizer's fit
 REFERENCE_EDGE = 20.011e-12
 REFERENCE_IMPEDANCE = 200
 
@@ -282,7 +282,7 @@ Ven en 0 pwl(0 0 20p 0 35p {{vdd}})
 {chr(10).join(levels)}
 Vrst rst 0 pwl(0 {{vdd}} 1n {{vdd}} 1.015n 0)
 Vref refsrc 0 pulse(0 {{vdd}} 0.5n 20p 20p 1.98n 4n)
-Rref refsrc ref_in 200
+Rref refsrc ref_in {REFERENCE_IMPEDANCE}
 {core_instance(guess)}
 Cx0 x0 0 2f
 .save v(out0) v(divout) {currents}

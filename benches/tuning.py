@@ -100,7 +100,7 @@ Ven en 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + EDGE:.4e} {{vdd}})
 * The reference stays low: the quantizer's input buffers keep it off the ring,
 * and a sense amplifier deciding on unrelated edges can stop the run.
 Vref refsrc 0 0
-Rref refsrc ref_in 200
+Rref refsrc ref_in {decks.REFERENCE_IMPEDANCE}
 {decks.core_instance(guess)}"""
 
 
