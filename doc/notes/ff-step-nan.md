@@ -122,7 +122,8 @@ by the logic's handover on CK_DIV. The record at ff therefore keeps the cost of 
 The reference receiver (note "Quantizer: balance point moved by unequal input edges") sharpened the
 edges that reach the quantizer at ff, and the loop deck at ff stopped at 2.9 ps as well, first at
 1.71 ns (d with no load, now 5 fF) and then at 16.58 ns inside the sense amplifier. Variants of
-the deck at ff, run by hand to 25 ns or to their stop, are listed below.
+the deck at ff (transistors, the logic through d_cosim), run by hand to 25 ns or to their stop,
+are listed below.
 
 | change against the deck of commit a2b4fd1 | stopped at, ns |
 |---|---|

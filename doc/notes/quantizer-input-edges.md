@@ -90,4 +90,5 @@ deck stops on a NaN inside the core").
 
 The osc bench's power deck, which starts the core from nodesets on the buffers alone, then failed
 its operating point at tt in the CI run on commit 49a400e. It now starts from the core's solved
-operating point with the ring off, as the tuning runs do, and passed at tt (run by hand).
+operating point with the ring off, as the tuning runs do. It passed at tt in a run by hand and
+in the CI run on commit 67d82e8 (4.43 mW, transistors).
