@@ -580,8 +580,8 @@ Cw_refq refq 0 {{1f*wscale}}
 Cw_div div 0 {{1f*wscale}}
 * d and clk_ref loaded by the logic
 Xqnt vdd 0 refq div d clk_ref quantizer
-Cd d 0 5f
-Cclk clk_ref 0 20f
+Cd d 0 {decks.DECISION_LOAD}
+Cclk clk_ref 0 {decks.LOGIC_CLOCK_LOAD}
 """
 
 
@@ -686,7 +686,8 @@ def code_sources(band, fine, stepped=None):
 
 
 def rail_body(band, fine):
-    loads = "\n".join(f"Cl_{name} {name} 0 {2 if name == 'c0' else 1}f" for name in PHASES)
+    # as in the core: divider or its dummy, three flops and 4 fF on c0 to c270
+    loads = "\n".join(f"Cl_{name} {name} 0 {6 if name in ('c0', 'c90', 'c180', 'c270') else 3}f" for name in PHASES)
     return deck_head(f"oscillator rail, band {band}, fine {fine} stepped by {1 << RAIL_STEP_BIT}") + f"""\
 .include {decks.CORE}
 {decks.supplies(decks.SUPPLIES_OSC)}
@@ -695,7 +696,8 @@ Ven en 0 pwl(0 0 20p 0 35p {{vdd}})
 {code_sources(band, fine, RAIL_STEP_BIT)}
 Xosc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf 0 en_bias en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
-+ {" ".join(PHASES)} out0 out90 out180 out270 rail pbias quadclock_osc
++ {" ".join(PHASES)} out0 out90 out180 out270 rail pbias oe quadclock_osc
+Voe oe 0 {{vdd}}
 {decks.buffer_nodesets("xosc.")}
 * clock phases loaded like the divider and retimer clock pins
 {loads}
@@ -743,7 +745,7 @@ Ven en 0 0
 Xbias vdd 0 en_bias nbias pbias bias
 * The ring stays disabled so that the run needs no ring cycles; its band legs
 * and the fine DAC still load the gate line.
-Xdac vdd 0 pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 rail fine_dac
+Xdac vdd 0 en pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 rail fine_dac
 Xring vdd 0 en pbias band0 band1 band2 band3 rail p0 p1 p2 p3 p4 p5 p6 p7 ring
 Cw_nbias nbias 0 {{4f*wscale}}
 Cw_pbias pbias 0 {{4f*wscale}}

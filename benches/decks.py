@@ -12,6 +12,13 @@ FINE_FULL_SCALE = 1023
 REFERENCE_EDGE = 20.011e-12
 REFERENCE_IMPEDANCE = 200
 
+# Load of each of the logic's clock roots, CK_DIV and CK_REF: until the flow
+# reports its clock-root input, the input of the kit's largest clock buffer
+# (BUFx24_ASAP7_75t_R, 2.35 fF in its typical Liberty), doubled.
+LOGIC_CLOCK_LOAD = "4.7f"
+# the pin of the logic's decision flop and its wire
+DECISION_LOAD = "5f"
+
 
 # ------------------------------------------------------------------------------
 # codes
@@ -215,17 +222,20 @@ Ven_bias en_bias 0 {{vdd}}
 {code_sources(band, fine, previous)}
 Xosc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf 0 en_bias en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
-+ c0 c45 c90 c135 c180 c225 c270 c315 out0 out90 out180 out270 rail pbias quadclock_osc
++ c0 c45 c90 c135 c180 c225 c270 c315 out0 out90 out180 out270 rail pbias oe quadclock_osc
+Voe oe 0 {{vdd}}
 {initial}
-* clock phases loaded like the divider and retimer clock pins
-Cc0   c0   0 2f
-Cc45  c45  0 1f
-Cc90  c90  0 1f
-Cc135 c135 0 1f
-Cc180 c180 0 1f
-Cc225 c225 0 1f
-Cc270 c270 0 1f
-Cc315 c315 0 1f{loads}
+* clock phases loaded as in the core: the divider or its clock-pin dummy and
+* three retimer flops with 4 fF of wire on c0 to c270, a dummy flop and 2 fF
+* of wire on the odd phases
+Cc0   c0   0 6f
+Cc45  c45  0 3f
+Cc90  c90  0 6f
+Cc135 c135 0 3f
+Cc180 c180 0 6f
+Cc225 c225 0 3f
+Cc270 c270 0 6f
+Cc315 c315 0 3f{loads}
 .save {vectors} {currents}
 .tran {step_ps}p {stop_ns}n 0 {step_ps}p
 {spice.control(f"wrdata waves.txt {vectors} {currents}")}
@@ -236,28 +246,31 @@ Cc315 c315 0 1f{loads}
 # ------------------------------------------------------------------------------
 # whole core with static logic inputs, for power
 # ------------------------------------------------------------------------------
-def core_instance(guess=None):
-    """The whole core on its supplies, with the loads of the outputs and clk_ref.
+def core_instance(guess=None, output_enable=True):
+    """The whole core on its supplies, with the loads of the outputs and the logic.
 
     The tuning fits and the transistor loop run take the core from here, so
     that the fit sees the same loads as the run it serves. guess: node
     voltages of a solved operating point to start from, in place of the
-    buffers' mid-supply nodesets.
+    buffers' mid-supply nodesets. output_enable: the outputs' gate held open
+    by a source; without it the deck drives oe itself.
     """
     ports = " ".join(f"vdd_{name}" for name in SUPPLIES_CORE)
     start = start_lines({}, guess) if guess else buffer_nodesets("xcore.xosc.")
+    enable = "\nVoe oe 0 {vdd}" if output_enable else ""
     return f"""Xcore {ports} 0 en_bias en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
 + rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3 ref_in
-+ out0 out90 out180 out270 x0 div d clk_ref divout c0 quadclock_core
-{start}
++ out0 out90 out180 out270 x0 div d clk_ref divout c0 oe ck_div quadclock_core
+{start}{enable}
 Cout0 out0 0 20f
 Cout90 out90 0 20f
 Cout180 out180 0 20f
 Cout270 out270 0 20f
-* the logic's clock tree and the pin of its decision flop
-Cclk_ref clk_ref 0 20f
-Cd d 0 5f"""
+* the logic's two clock roots and the pin of its decision flop
+Cck_div ck_div 0 {LOGIC_CLOCK_LOAD}
+Cclk_ref clk_ref 0 {LOGIC_CLOCK_LOAD}
+Cd d 0 {DECISION_LOAD}"""
 
 
 def core_power_deck(band, fine, modulus, stop_ns, step_ps=1.0, guess=None):
@@ -284,7 +297,6 @@ Vrst rst 0 pwl(0 {{vdd}} 1n {{vdd}} 1.015n 0)
 Vref refsrc 0 pulse(0 {{vdd}} 0.5n 20p 20p 1.98n 4n)
 Rref refsrc ref_in {REFERENCE_IMPEDANCE}
 {core_instance(guess)}
-Cx0 x0 0 2f
 .save v(out0) v(divout) {currents}
 .tran {step_ps:g}p {stop_ns}n 0 {step_ps:g}p
 {spice.control(f"wrdata waves.txt v(out0) v(divout) {currents}")}

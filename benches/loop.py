@@ -128,7 +128,7 @@ LOGIC_OUTPUTS = (["m4", "m3", "m2", "m1", "m0", "q1", "q0", "w3", "w2", "w1", "w
                  + [f"t{index}" for index in range(14, -1, -1)]
                  + [f"b{index}" for index in range(5, -1, -1)])
 CONTROL_OUTPUTS = ["band3", "band2", "band1", "band0", "ring_en", "rst", "ref", "done"]
-LOGIC_INPUTS = ["clk_ref", "x0", "d", "div"]
+LOGIC_INPUTS = ["clk_ref", "ck_div", "d", "div"]
 
 
 # ------------------------------------------------------------------------------

@@ -91,7 +91,7 @@ Vb5       b5 0 {b5_v}
 * bias, DAC and ring, every ring node and the rail held
 * ------------------------------------------------------------
 Xbias vdd_bias 0 en_bias nbias pbias bias
-Xdac  vdd_dac 0 pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
+Xdac  vdd_dac 0 en pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 +     b0 b1 b2 b3 b4 b5 rail fine_dac
 Xring vdd_ring ring_vss en pbias band0 band1 band2 band3 rail p0 p1 p2 p3 p4 p5 p6 p7 ring
 

@@ -70,7 +70,7 @@ Rb5       b5_src       b5 200
 Vrail     fine     0 {rail_v}
 
 Xbias     vdd_bias 0 en nbias pbias bias
-Xdac      vdd_dac  0 pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
+Xdac      vdd_dac  0 en pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 +         b0 b1 b2 b3 b4 b5 fine fine_dac
 Xring     vdd_ring 0 en pbias band0 band1 band2 band3 fine p0 p1 p2 p3 p4 p5 p6 p7 ring
 

@@ -139,7 +139,7 @@ Cb5       b5           0 1f
 * tuning core
 * ------------------------------------------------------------
 Xbias     vdd_bias 0 en_bias nbias pbias bias
-Xdac      vdd_dac  0 pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
+Xdac      vdd_dac  0 en pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 +         b0 b1 b2 b3 b4 b5 fine fine_dac
 Xring     vdd_ring 0 en pbias band0 band1 band2 band3 fine p0 p1 p2 p3 p4 p5 p6 p7 ring
 Cw_pbias  pbias    0 {4f*wscale}
@@ -150,36 +150,36 @@ Cw_fine   fine     0 {1f*wscale}
 * loads: one clock buffer and one output buffer on every node
 * ------------------------------------------------------------
 Cw_p0     p0       0 {1f*wscale}
-Xcb0      vdd_buf  0 p0 c0 clock_buffer
-Xob0      vdd_buf  0 p0 o0 output_buffer
+Xcb0      vdd_buf  0 p0 c0 en clock_buffer
+Xob0      vdd_buf  0 p0 o0 en vdd_buf output_buffer
 Cload0    o0       0 20f
 Cw_p1     p1       0 {1f*wscale}
-Xcb1      vdd_buf  0 p1 c1 clock_buffer
-Xob1      vdd_buf  0 p1 o1 output_buffer
+Xcb1      vdd_buf  0 p1 c1 en clock_buffer
+Xob1      vdd_buf  0 p1 o1 en vdd_buf output_buffer
 Cload1    o1       0 20f
 Cw_p2     p2       0 {1f*wscale}
-Xcb2      vdd_buf  0 p2 c2 clock_buffer
-Xob2      vdd_buf  0 p2 o2 output_buffer
+Xcb2      vdd_buf  0 p2 c2 en clock_buffer
+Xob2      vdd_buf  0 p2 o2 en vdd_buf output_buffer
 Cload2    o2       0 20f
 Cw_p3     p3       0 {1f*wscale}
-Xcb3      vdd_buf  0 p3 c3 clock_buffer
-Xob3      vdd_buf  0 p3 o3 output_buffer
+Xcb3      vdd_buf  0 p3 c3 en clock_buffer
+Xob3      vdd_buf  0 p3 o3 en vdd_buf output_buffer
 Cload3    o3       0 20f
 Cw_p4     p4       0 {1f*wscale}
-Xcb4      vdd_buf  0 p4 c4 clock_buffer
-Xob4      vdd_buf  0 p4 o4 output_buffer
+Xcb4      vdd_buf  0 p4 c4 en clock_buffer
+Xob4      vdd_buf  0 p4 o4 en vdd_buf output_buffer
 Cload4    o4       0 20f
 Cw_p5     p5       0 {1f*wscale}
-Xcb5      vdd_buf  0 p5 c5 clock_buffer
-Xob5      vdd_buf  0 p5 o5 output_buffer
+Xcb5      vdd_buf  0 p5 c5 en clock_buffer
+Xob5      vdd_buf  0 p5 o5 en vdd_buf output_buffer
 Cload5    o5       0 20f
 Cw_p6     p6       0 {1f*wscale}
-Xcb6      vdd_buf  0 p6 c6 clock_buffer
-Xob6      vdd_buf  0 p6 o6 output_buffer
+Xcb6      vdd_buf  0 p6 c6 en clock_buffer
+Xob6      vdd_buf  0 p6 o6 en vdd_buf output_buffer
 Cload6    o6       0 20f
 Cw_p7     p7       0 {1f*wscale}
-Xcb7      vdd_buf  0 p7 c7 clock_buffer
-Xob7      vdd_buf  0 p7 o7 output_buffer
+Xcb7      vdd_buf  0 p7 c7 en clock_buffer
+Xob7      vdd_buf  0 p7 o7 en vdd_buf output_buffer
 Cload7    o7       0 20f
 
 * A 100 Mohm shunt on every node lets the operating point of the disabled ring

@@ -3,7 +3,11 @@
 * ------------------------------------------------------------------------------
 * Wire loads between blocks are estimates by length at 0.2 fF/um (no layout):
 *   ring node to its two buffers       5 um   1.0 fF
-*   clock phase to divider or retimer 10 um   2.0 fF
+*   clock phase to divider and retimer 20 um  4.0 fF (c0 to c270 alike, the
+*     divider's clock-pin dummies sit beside the divider)
+*   odd clock phase to its dummy      10 um   2.0 fF
+*   CK_DIV and CK_REF to the logic's clock roots: carried by the deck with the
+*     root's input (4.7 fF: the kit's largest clock buffer input, doubled)
 *   retimer outputs to interpolator    5 um   1.0 fF
 *   interpolator to quantizer          5 um   1.0 fF
 *   receiver to quantizer              5 um   1.0 fF
@@ -18,32 +22,36 @@
 + band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
 + c0 c45 c90 c135 c180 c225 c270 c315 out0 out90 out180 out270
-+ rail pbias
++ rail pbias oe
+* en stops the ring, its fine DAC and every buffer (held, outputs low); oe
+* gates the four outputs low, through each output buffer's own synchroniser.
 
 Xbias vdd_bias vss en_bias nbias pbias bias
-Xdac  vdd_dac vss pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
+Xdac  vdd_dac vss en pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 +     b0 b1 b2 b3 b4 b5 rail fine_dac
 Xring vdd_ring vss en pbias band0 band1 band2 band3 rail p0 p1 p2 p3 p4 p5 p6 p7 ring
 
 * one clock buffer on every ring node, equal loads
-Xcb0 vdd_cbuf vss p0 c0   clock_buffer
-Xcb1 vdd_cbuf vss p1 c45  clock_buffer
-Xcb2 vdd_cbuf vss p2 c90  clock_buffer
-Xcb3 vdd_cbuf vss p3 c135 clock_buffer
-Xcb4 vdd_cbuf vss p4 c180 clock_buffer
-Xcb5 vdd_cbuf vss p5 c225 clock_buffer
-Xcb6 vdd_cbuf vss p6 c270 clock_buffer
-Xcb7 vdd_cbuf vss p7 c315 clock_buffer
+Xcb0 vdd_cbuf vss p0 c0   en clock_buffer
+Xcb1 vdd_cbuf vss p1 c45  en clock_buffer
+Xcb2 vdd_cbuf vss p2 c90  en clock_buffer
+Xcb3 vdd_cbuf vss p3 c135 en clock_buffer
+Xcb4 vdd_cbuf vss p4 c180 en clock_buffer
+Xcb5 vdd_cbuf vss p5 c225 en clock_buffer
+Xcb6 vdd_cbuf vss p6 c270 en clock_buffer
+Xcb7 vdd_cbuf vss p7 c315 en clock_buffer
 
 * output buffers: four driven, four dummies on the odd nodes
-Xob0 vdd_obuf vss p0 out0   output_buffer
-Xob1 vdd_obuf vss p1 dummy1 output_buffer
-Xob2 vdd_obuf vss p2 out90  output_buffer
-Xob3 vdd_obuf vss p3 dummy3 output_buffer
-Xob4 vdd_obuf vss p4 out180 output_buffer
-Xob5 vdd_obuf vss p5 dummy5 output_buffer
-Xob6 vdd_obuf vss p6 out270 output_buffer
-Xob7 vdd_obuf vss p7 dummy7 output_buffer
+* The dummies load the odd nodes as the driven ones load the even nodes; their
+* outputs are gated low for good, so their 20 fF loads draw no power.
+Xob0 vdd_obuf vss p0 out0   en oe output_buffer
+Xob1 vdd_obuf vss p1 dummy1 en vss output_buffer
+Xob2 vdd_obuf vss p2 out90  en oe output_buffer
+Xob3 vdd_obuf vss p3 dummy3 en vss output_buffer
+Xob4 vdd_obuf vss p4 out180 en oe output_buffer
+Xob5 vdd_obuf vss p5 dummy5 en vss output_buffer
+Xob6 vdd_obuf vss p6 out270 en oe output_buffer
+Xob7 vdd_obuf vss p7 dummy7 en vss output_buffer
 Cdummy1 dummy1 vss 20f
 Cdummy3 dummy3 vss 20f
 Cdummy5 dummy5 vss 20f
@@ -70,11 +78,11 @@ Cw_p7 p7 vss {1f*wscale}
 + vdd_int vdd_qnt vss en_bias en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
 + rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3 ref_in
-+ out0 out90 out180 out270 x0 div d clk_ref divout c0
++ out0 out90 out180 out270 x0 div d clk_ref divout c0 oe ck_div
 
 Xosc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf vss en_bias en band0 band1 band2 band3
 +    t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
-+    c0 c45 c90 c135 c180 c225 c270 c315 out0 out90 out180 out270 rail pbias
++    c0 c45 c90 c135 c180 c225 c270 c315 out0 out90 out180 out270 rail pbias oe
 +    quadclock_osc
 
 Xdiv vdd_div vss c0 rst m0 m1 m2 m3 m4 divout divider
@@ -82,6 +90,15 @@ Xret vdd_ret vss rst divout c0 c90 c180 c270 x0 x1 x2 x3 x4 x5 retimer
 Xint vdd_int vss x0 x1 x2 x3 x4 x5 q0 q1 w0 w1 w2 w3 div interpolator
 Xrcv vdd_qnt vss ref_in refq receiver
 Xqnt vdd_qnt vss refq div d clk_ref quantizer
+
+* CK_DIV has its own driver, so the logic's clock tree does not load x0
+Xckd vdd_ret vss x0 ck_div clock_driver
+
+* c90, c180 and c270 carry a dummy of the divider's clock pin, as c0 carries
+* the divider, so the four retimer phases are loaded alike
+Xdl90  vdd_div vss c90  divider_clock_load
+Xdl180 vdd_div vss c180 divider_clock_load
+Xdl270 vdd_div vss c270 divider_clock_load
 
 * the odd clock phases drive dummy loads like the retimer's clock pins
 Cload45  c45  vss 1f
@@ -92,11 +109,11 @@ Cload315 c315 vss 1f
 * wire loads
 Cw_c0    c0     vss {4f*wscale}
 Cw_c45   c45    vss {2f*wscale}
-Cw_c90   c90    vss {2f*wscale}
+Cw_c90   c90    vss {4f*wscale}
 Cw_c135  c135   vss {2f*wscale}
-Cw_c180  c180   vss {2f*wscale}
+Cw_c180  c180   vss {4f*wscale}
 Cw_c225  c225   vss {2f*wscale}
-Cw_c270  c270   vss {2f*wscale}
+Cw_c270  c270   vss {4f*wscale}
 Cw_c315  c315   vss {2f*wscale}
 Cw_divout divout vss {2f*wscale}
 Cw_x0 x0 vss {1f*wscale}

@@ -287,7 +287,7 @@ def test_transistor_deck_uses_the_odd_delays(tmp_path):
     text = loop.transistor_deck(library, 50e-9, "4p", ["v(ref_in)"], half=0.3675)
     assert f"rise_delay={loop.ADC_DELAY} fall_delay={loop.ADC_DELAY}" in text
     assert f"delay={loop.COSIM_DELAY}" in text
-    assert "Alogic [lclk_ref lx0 ld ldiv] [lband3 lband2 lband1 lband0 lring_en lrst lref ldone lm4" in text
+    assert "Alogic [lclk_ref lck_div ld ldiv] [lband3 lband2 lband1 lband0 lring_en lrst lref ldone lm4" in text
     assert ".tran 4p 5.000000e-08 0 4p" in text
     assert "Adac_done [ldone] [done] logic_bridge" in text
     assert "stop when v(done) > 0.3675" in text
