@@ -696,8 +696,9 @@ Ven en 0 pwl(0 0 20p 0 35p {{vdd}})
 {code_sources(band, fine, RAIL_STEP_BIT)}
 Xosc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf 0 en_bias en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
-+ {" ".join(PHASES)} out0 out90 out180 out270 rail pbias oe quadclock_osc
++ {" ".join(PHASES)} out0 out90 out180 out270 rail pbias oe sleep quadclock_osc
 Voe oe 0 {{vdd}}
+Vsleep sleep 0 0
 {decks.buffer_nodesets("xosc.")}
 * clock phases loaded like the divider and retimer clock pins
 {loads}

@@ -15,8 +15,8 @@ buffer duty: clock and output buffer on one ring-like node
 Vring   source  vss pwl(0 {swing/2} {trise/2} {swing} {trise/2+plateau} {swing} {trise/2+plateau+tfall} 0 {trise/2+2*plateau+tfall} 0 {period} {swing/2}) r=0
 Rsource source  node 100
 Cw_node node    vss {0.15f*wscale}
-Xclock  vddc vss node clock  vddc clock_buffer
-Xoutput vddo vss node output vddo vddo output_buffer
+Xclock  vddc vss node clock  vss clock_buffer
+Xoutput vddo vss node output vss vddo output_buffer
 Cclock  clock   vss 5f
 Coutput output  vss 20f
 Vground vss     0   0

@@ -12,8 +12,8 @@ Vsupply vdd     0       {vdd}
 Vquiet  source  0       dc 0.2 ac 1 pwl(0 0.2 100p 0.2 120p 0.21)
 Rsource source  node    100
 Cw_node node    0       {0.15f*wscale}
-Xclock  vdd 0 node clock  vdd clock_buffer
-Xoutput vdd 0 node output vdd vdd output_buffer
+Xclock  vdd 0 node clock  0 clock_buffer
+Xoutput vdd 0 node output 0 vdd output_buffer
 Cclock  clock   0       5f
 Coutput output  0       20f
 

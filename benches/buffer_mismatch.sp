@@ -19,8 +19,8 @@ buffer mismatch: delay spread over 20 seeds at 4.8 GHz
 Vring   source  vss pwl(0 {swing/2} {trise/2} {swing} {trise/2+plateau} {swing} {trise/2+plateau+tfall} 0 {trise/2+2*plateau+tfall} 0 {period} {swing/2}) r=0 td={delay}
 Rsource source  node 100
 Cw_node node    vss {0.15f*wscale}
-Xclock  vdd vss node clock  vdd clock_buffer
-Xoutput vdd vss node output vdd vdd output_buffer
+Xclock  vdd vss node clock  vss clock_buffer
+Xoutput vdd vss node output vss vdd output_buffer
 Cclock  clock   vss 5f
 Coutput output  vss 20f
 Vground vss     0   0

@@ -133,44 +133,44 @@ Cw_nbias  nbias    vss {4f*wscale}
 Cw_fine   fine     vss {1f*wscale}
 
 Cw_p0     p0      vss {1f*wscale}
-Xclock0   vdd_buf vss p0 c0 en clock_buffer
+Xclock0   vdd_buf vss p0 c0 vss clock_buffer
 Cclock0   c0      vss 5f
-Xoutput0  vdd_buf vss p0 o0 en vdd_buf output_buffer
+Xoutput0  vdd_buf vss p0 o0 vss vdd_buf output_buffer
 Coutput0  o0      vss 20f
 Cw_p1     p1      vss {1f*wscale}
-Xclock1   vdd_buf vss p1 c1 en clock_buffer
+Xclock1   vdd_buf vss p1 c1 vss clock_buffer
 Cclock1   c1      vss 5f
-Xoutput1  vdd_buf vss p1 o1 en vdd_buf output_buffer
+Xoutput1  vdd_buf vss p1 o1 vss vdd_buf output_buffer
 Coutput1  o1      vss 20f
 Cw_p2     p2      vss {1f*wscale}
-Xclock2   vdd_buf vss p2 c2 en clock_buffer
+Xclock2   vdd_buf vss p2 c2 vss clock_buffer
 Cclock2   c2      vss 5f
-Xoutput2  vdd_buf vss p2 o2 en vdd_buf output_buffer
+Xoutput2  vdd_buf vss p2 o2 vss vdd_buf output_buffer
 Coutput2  o2      vss 20f
 Cw_p3     p3      vss {1f*wscale}
-Xclock3   vdd_buf vss p3 c3 en clock_buffer
+Xclock3   vdd_buf vss p3 c3 vss clock_buffer
 Cclock3   c3      vss 5f
-Xoutput3  vdd_buf vss p3 o3 en vdd_buf output_buffer
+Xoutput3  vdd_buf vss p3 o3 vss vdd_buf output_buffer
 Coutput3  o3      vss 20f
 Cw_p4     p4      vss {1f*wscale}
-Xclock4   vdd_buf vss p4 c4 en clock_buffer
+Xclock4   vdd_buf vss p4 c4 vss clock_buffer
 Cclock4   c4      vss 5f
-Xoutput4  vdd_buf vss p4 o4 en vdd_buf output_buffer
+Xoutput4  vdd_buf vss p4 o4 vss vdd_buf output_buffer
 Coutput4  o4      vss 20f
 Cw_p5     p5      vss {1f*wscale}
-Xclock5   vdd_buf vss p5 c5 en clock_buffer
+Xclock5   vdd_buf vss p5 c5 vss clock_buffer
 Cclock5   c5      vss 5f
-Xoutput5  vdd_buf vss p5 o5 en vdd_buf output_buffer
+Xoutput5  vdd_buf vss p5 o5 vss vdd_buf output_buffer
 Coutput5  o5      vss 20f
 Cw_p6     p6      vss {1f*wscale}
-Xclock6   vdd_buf vss p6 c6 en clock_buffer
+Xclock6   vdd_buf vss p6 c6 vss clock_buffer
 Cclock6   c6      vss 5f
-Xoutput6  vdd_buf vss p6 o6 en vdd_buf output_buffer
+Xoutput6  vdd_buf vss p6 o6 vss vdd_buf output_buffer
 Coutput6  o6      vss 20f
 Cw_p7     p7      vss {1f*wscale}
-Xclock7   vdd_buf vss p7 c7 en clock_buffer
+Xclock7   vdd_buf vss p7 c7 vss clock_buffer
 Cclock7   c7      vss 5f
-Xoutput7  vdd_buf vss p7 o7 en vdd_buf output_buffer
+Xoutput7  vdd_buf vss p7 o7 vss vdd_buf output_buffer
 Coutput7  o7      vss 20f
 .ends buffer_ring_core
 

@@ -116,7 +116,25 @@ def buffer_nodesets(prefix):
         for index in range(8):
             name = f"{prefix}x{kind}{index}"
             lines.append(f".nodeset v({name}.bias)={{vdd/2}} v({name}.restore)={{vdd/2}}")
+    for index in range(8):
+        lines.append(gate_nodesets(f"{prefix}xob{index}", index in OUTPUT_NODES))
     return "\n".join(lines)
+
+
+def gate_nodesets(name, open_):
+    """The output gate's flops held at the level of their oe for the operating point.
+
+    With the restorer at its trip point the flops' clocks sit mid-supply, so
+    both latches of each flop are half open and the operating point failed at
+    every corner, even from nodesets at these levels; held, the loops are open.
+    """
+    high, low = ("{vdd}", "0") if open_ else ("0", "{vdd}")
+    levels = []
+    for flop, output in (("xs1", "s1"), ("xs2", "s2")):
+        levels += [(f"{flop}.master", high), (f"{flop}.masterb", low), (f"{flop}.slave", low),
+                   (f"{flop}.slaveb", high), (output, high)]
+    levels += [("gb", low), ("g", high)]
+    return " ".join([".ic"] + [f"v({name}.{node})={value}" for node, value in levels])
 
 
 # ------------------------------------------------------------------------------
@@ -125,7 +143,10 @@ def buffer_nodesets(prefix):
 OUTPUT_NODES = {0: "out0", 2: "out90", 4: "out180", 6: "out270"}
 PHASE_NODES = ("c0", "c45", "c90", "c135", "c180", "c225", "c270", "c315")
 CLOCK_BUFFER_NODES = ("bias", "restore", "amplify", "square")
-OUTPUT_BUFFER_NODES = ("bias", "restore", "drive1", "drive2")
+OUTPUT_BUFFER_NODES = ("bias", "restore", "drive1", "drive2", "n3", "ck", "ckb", "s1", "s2", "gb", "g")
+# the output gate's synchroniser flops, static while oe stands still
+GATE_FLOP_NODES = tuple(f"{flop}.{node}" for flop in ("xs1", "xs2")
+                        for node in ("master", "masterb", "mfn", "mfp", "slave", "slaveb", "sfn", "sfp"))
 
 
 def state_nodes():
@@ -137,7 +158,7 @@ def state_nodes():
     nodes = [f"xosc.p{index}" for index in range(8)] + ["rail"]
     for index in range(8):
         nodes += [f"xosc.xcb{index}.{name}" for name in CLOCK_BUFFER_NODES] + [PHASE_NODES[index]]
-        nodes += [f"xosc.xob{index}.{name}" for name in OUTPUT_BUFFER_NODES]
+        nodes += [f"xosc.xob{index}.{name}" for name in OUTPUT_BUFFER_NODES + GATE_FLOP_NODES]
         nodes.append(OUTPUT_NODES.get(index, f"xosc.dummy{index}"))
     return nodes
 
@@ -192,23 +213,27 @@ def supplies(names):
 
 
 def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", "out270", "c0"),
-             seed=None, title="oscillator", start=None, output_load=False, previous=None):
+             seed=None, title="oscillator", start=None, output_load=False, previous=None,
+             enable=None, gate=None, hold=None):
     """The oscillator alone, its clock buffers loaded like the divider and retimer.
 
     With start=(held, guessed) the ring runs from the operating point through
     those node voltages (see start_lines) instead of starting from its clamp.
     output_load puts the output buffers' 20 fF on the four used outputs, as on
     their dummies. previous=(band, fine) steps the code from there (see code_sources).
+    enable, gate and hold: source values for en, oe and sleep in place of the
+    usual ones (ring enabled, outputs open, buffers not held).
     """
     seed_line = f".option seed={seed}" if seed is not None else ""
     currents = " ".join(f"i(Vdd_{name})" for name in SUPPLIES_OSC)
     vectors = " ".join(f"v({name})" for name in dict.fromkeys(list(save) + ["rail"]))
     if start is None:
-        enable = "Ven en 0 pwl(0 0 20p 0 35p {vdd})"
+        enable = f"Ven en 0 {enable or 'pwl(0 0 20p 0 35p {vdd})'}"
         initial = buffer_nodesets("xosc.")
     else:
-        enable = "Ven en 0 {vdd}"
+        enable = f"Ven en 0 {enable or '{vdd}'}"
         initial = start_lines(*start)
+    gate = f"Voe oe 0 {gate or '{vdd}'}\nVsleep sleep 0 {hold or '0'}"
     loads = "".join(f"\nCload_{name} {name} 0 20f" for name in OUTPUT_NODES.values()) if output_load else ""
     return f"""* {title}, band {band}, fine {fine}
 .include header.sp
@@ -222,8 +247,8 @@ Ven_bias en_bias 0 {{vdd}}
 {code_sources(band, fine, previous)}
 Xosc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf 0 en_bias en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
-+ c0 c45 c90 c135 c180 c225 c270 c315 out0 out90 out180 out270 rail pbias oe quadclock_osc
-Voe oe 0 {{vdd}}
++ c0 c45 c90 c135 c180 c225 c270 c315 out0 out90 out180 out270 rail pbias oe sleep quadclock_osc
+{gate}
 {initial}
 * clock phases loaded as in the core: the divider or its clock-pin dummy and
 * three retimer flops with 4 fF of wire on c0 to c270, a dummy flop and 2 fF
@@ -246,22 +271,24 @@ Cc315 c315 0 3f{loads}
 # ------------------------------------------------------------------------------
 # whole core with static logic inputs, for power
 # ------------------------------------------------------------------------------
-def core_instance(guess=None, output_enable=True):
+def core_instance(guess=None, output_enable=True, hold=False):
     """The whole core on its supplies, with the loads of the outputs and the logic.
 
     The tuning fits and the transistor loop run take the core from here, so
     that the fit sees the same loads as the run it serves. guess: node
     voltages of a solved operating point to start from, in place of the
     buffers' mid-supply nodesets. output_enable: the outputs' gate held open
-    by a source; without it the deck drives oe itself.
+    by a source; without it the deck drives oe itself. hold: the buffers held
+    as in sleep.
     """
     ports = " ".join(f"vdd_{name}" for name in SUPPLIES_CORE)
     start = start_lines({}, guess) if guess else buffer_nodesets("xcore.xosc.")
     enable = "\nVoe oe 0 {vdd}" if output_enable else ""
+    enable += f"\nVsleep sleep 0 {'{vdd}' if hold else '0'}"
     return f"""Xcore {ports} 0 en_bias en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
 + rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3 ref_in
-+ out0 out90 out180 out270 x0 div d clk_ref divout c0 oe ck_div quadclock_core
++ out0 out90 out180 out270 x0 div d clk_ref divout c0 oe sleep ck_div quadclock_core
 {start}{enable}
 Cout0 out0 0 20f
 Cout90 out90 0 20f
@@ -271,6 +298,41 @@ Cout270 out270 0 20f
 Cck_div ck_div 0 {LOGIC_CLOCK_LOAD}
 Cclk_ref clk_ref 0 {LOGIC_CLOCK_LOAD}
 Cd d 0 {DECISION_LOAD}"""
+
+
+def core_mode_deck(band, fine, ring, stop_ns, step_ps=1.0, guess=None):
+    """The core in sleep (ring False) or standby (ring True) at one code.
+
+    The divider and retimer are held in reset, the outputs gated, and the
+    reference keeps running, as the logic leaves them in these modes. In
+    sleep the buffers are held as well.
+    """
+    levels = [f"Vm{index} m{index} 0 {{{(16 >> index) & 1}*vdd}}" for index in range(5)]
+    levels += [f"Vq{index} q{index} 0 0" for index in range(2)]
+    levels += [f"Vw{index} w{index} 0 0" for index in range(4)]
+    currents = " ".join(f"i(Vdd_{name})" for name in SUPPLIES_CORE)
+    enable = "pwl(0 0 20p 0 35p {vdd})" if ring else "0"
+    mode = "standby" if ring else "sleep"
+    return f"""* core in {mode}, band {band}, fine {fine}
+.include header.sp
+.include cells.sp
+.include {CORE}
+.options method=trap rshunt=1e9 itl4=100
+{supplies(SUPPLIES_CORE)}
+Ven_bias en_bias 0 {{vdd}}
+Ven en 0 {enable}
+{static_code_sources(band, fine)}
+{chr(10).join(levels)}
+Vrst rst 0 {{vdd}}
+Voe oe 0 0
+Vref refsrc 0 pulse(0 {{vdd}} 0.5n 20p 20p 1.98n 4n)
+Rref refsrc ref_in {REFERENCE_IMPEDANCE}
+{core_instance(guess, output_enable=False, hold=not ring)}
+.save v(out0) v(c0) {currents}
+.tran {step_ps:g}p {stop_ns}n 0 {step_ps:g}p
+{spice.control(f"wrdata waves.txt v(out0) v(c0) {currents}")}
+.end
+"""
 
 
 def core_power_deck(band, fine, modulus, stop_ns, step_ps=1.0, guess=None):

@@ -222,6 +222,23 @@ def sign_errors(differences, decisions, threshold):
     return errors
 
 
+def pulse_widths(time, value, level):
+    """Width of every whole pulse, high and low alike, between crossings of level."""
+    edges = np.sort(np.concatenate([crossings(time, value, level, "rise"),
+                                    crossings(time, value, level, "fall")]))
+    return np.diff(edges)
+
+
+def average_current(time, current):
+    """Mean of a supply current over the record, by trapezoid."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.size < 2 or time[-1] <= time[0] or current.shape != time.shape:
+        raise MeasurementError("no span of time")
+    charge = np.trapezoid(current, time) if hasattr(np, "trapezoid") else np.trapz(current, time)
+    return float(charge / (time[-1] - time[0]))
+
+
 def average_power(time, current, vdd):
     """Mean supply power from the supply current, by trapezoid over the record."""
     time = np.asarray(time, dtype=float)

@@ -645,7 +645,7 @@ COUPLED_NODE = ("clock buffer", "xcb.bias")
 EDGE_GROUPS = ("clock buffer", "retimer", "interpolator", "receiver", "quantizer")
 
 EDGE_INSTANCES = {
-    "clock": "Xcb  vdd 0 ring cko vdd clock_buffer",
+    "clock": "Xcb  vdd 0 ring cko 0 clock_buffer",
     "divider": """Xret vdd 0 rst in c0 c90 c180 c270 x0 x1 x2 x3 x4 x5 retimer
 Xint vdd 0 x0 x1 x2 x3 x4 x5 q0 q1 w0 w1 w2 w3 div interpolator
 Xqa  vdd 0 ref_a div d_a clk_a quantizer""",

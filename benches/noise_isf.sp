@@ -89,22 +89,22 @@ Xdac  vdd_dac 0 en pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 +     b0 b1 b2 b3 b4 b5 rail fine_dac
 Xring vdd_ring 0 en pbias band0 band1 band2 band3 rail p0 p1 p2 p3 p4 p5 p6 p7 ring
 
-Xcb0 vdd_buf 0 p0 c0   en clock_buffer
-Xcb1 vdd_buf 0 p1 c45  en clock_buffer
-Xcb2 vdd_buf 0 p2 c90  en clock_buffer
-Xcb3 vdd_buf 0 p3 c135 en clock_buffer
-Xcb4 vdd_buf 0 p4 c180 en clock_buffer
-Xcb5 vdd_buf 0 p5 c225 en clock_buffer
-Xcb6 vdd_buf 0 p6 c270 en clock_buffer
-Xcb7 vdd_buf 0 p7 c315 en clock_buffer
-Xob0 vdd_buf 0 p0 o0 en vdd_buf output_buffer
-Xob1 vdd_buf 0 p1 o1 en vdd_buf output_buffer
-Xob2 vdd_buf 0 p2 o2 en vdd_buf output_buffer
-Xob3 vdd_buf 0 p3 o3 en vdd_buf output_buffer
-Xob4 vdd_buf 0 p4 o4 en vdd_buf output_buffer
-Xob5 vdd_buf 0 p5 o5 en vdd_buf output_buffer
-Xob6 vdd_buf 0 p6 o6 en vdd_buf output_buffer
-Xob7 vdd_buf 0 p7 o7 en vdd_buf output_buffer
+Xcb0 vdd_buf 0 p0 c0   0 clock_buffer
+Xcb1 vdd_buf 0 p1 c45  0 clock_buffer
+Xcb2 vdd_buf 0 p2 c90  0 clock_buffer
+Xcb3 vdd_buf 0 p3 c135 0 clock_buffer
+Xcb4 vdd_buf 0 p4 c180 0 clock_buffer
+Xcb5 vdd_buf 0 p5 c225 0 clock_buffer
+Xcb6 vdd_buf 0 p6 c270 0 clock_buffer
+Xcb7 vdd_buf 0 p7 c315 0 clock_buffer
+Xob0 vdd_buf 0 p0 o0 0 vdd_buf output_buffer
+Xob1 vdd_buf 0 p1 o1 0 vdd_buf output_buffer
+Xob2 vdd_buf 0 p2 o2 0 vdd_buf output_buffer
+Xob3 vdd_buf 0 p3 o3 0 vdd_buf output_buffer
+Xob4 vdd_buf 0 p4 o4 0 vdd_buf output_buffer
+Xob5 vdd_buf 0 p5 o5 0 vdd_buf output_buffer
+Xob6 vdd_buf 0 p6 o6 0 vdd_buf output_buffer
+Xob7 vdd_buf 0 p7 o7 0 vdd_buf output_buffer
 
 * clock phases loaded like the divider and retimer clock pins
 Cc0   c0   0 {2f + 4f*wscale}

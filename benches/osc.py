@@ -32,6 +32,20 @@ SEED_BLOCKS = 2
 SEED_MEASURE = 3
 POWER_START_NS = 1.2
 
+# sleep, standby and the outputs' gate
+MODE_START_NS = 4.0
+MODE_REFERENCE_CYCLES = 2
+REFERENCE_PERIOD_NS = 4.0
+STOP_GATE_NS = 0.3
+STOP_RING_NS = 1.3
+STOP_HOLD_NS = 1.8
+STOP_END_NS = 3.0
+RELEASE_DECAYS = 10
+RELEASE_MEASURE_NS = 1.5
+GATE_PERIODS = 3
+SHORTEST_PULSE = 0.4
+HELD_LEVEL = 0.05
+
 # A run that may be slower than the one it starts from is made this much
 # longer, and half as much again if that was not enough; mismatch moves a
 # seed's frequency by up to 13 % at tt.
@@ -422,6 +436,107 @@ class Oscillator:
         return {name: measure.average_power(time[keep], -data[f"i(vdd_{name})"][keep], self.vdd)
                 for name in decks.SUPPLIES_CORE}
 
+    # --------------------------------------------------------------------------
+    # sleep, standby and the outputs over a stop and a start
+    # --------------------------------------------------------------------------
+    def mode_currents(self, band, fine):
+        """Supply current of every block of the core in sleep and in standby.
+
+        Both runs start from the core's point with the ring off; in standby the
+        ring then starts, and the current is taken over whole reference cycles
+        once the ring runs. The bias line is still recovering from the legs'
+        switch-on there, which moves the ring's current by well under 1 %.
+        """
+        point = tuning.operating_point(self.base / "point", self.corner)
+        stop_ns = MODE_START_NS + MODE_REFERENCE_CYCLES * REFERENCE_PERIOD_NS
+        names = [f"i(vdd_{name})" for name in decks.SUPPLIES_CORE]
+        found = {}
+        for mode, ring in (("sleep", False), ("standby", True)):
+            folder = self.folder(mode)
+            deck = decks.core_mode_deck(band, fine, ring, stop_ns, step_ps=STEP_PS, guess=point)
+            spice.run(folder, deck, name=mode, stop_ns=stop_ns)
+            time, data = measure.read_wrdata(folder / "waves.txt", names)
+            keep = time >= MODE_START_NS * 1e-9
+            found[mode] = {name: -measure.average_current(time[keep], data[f"i(vdd_{name})"][keep])
+                           for name in decks.SUPPLIES_CORE}
+        return found
+
+    def stop_start(self, band, fine, settled):
+        """The four outputs over a stop from the settled run and a start from rest.
+
+        The stop gates the outputs, stops the ring a nanosecond later and then
+        holds the buffers, as the logic enters sleep. The start releases them
+        and enables the ring from sleep, and opens the gate once the buffers'
+        self-bias has recovered from ground (RELEASE_DECAYS of the settled
+        run's decay time), as the logic opens it only at lock. Returns the
+        figures and the problems seen.
+        """
+        period = 1.0 / settled.measured
+        outputs = [f"v({name})" for name in OUTPUTS]
+        gate = f"pwl(0 {{vdd}} {STOP_GATE_NS}n {{vdd}} {STOP_GATE_NS + 0.02}n 0)"
+        enable = f"pwl(0 {{vdd}} {STOP_RING_NS}n {{vdd}} {STOP_RING_NS + 0.02}n 0)"
+        hold = f"pwl(0 0 {STOP_HOLD_NS}n 0 {STOP_HOLD_NS + 0.02}n {{vdd}})"
+        folder = self.folder("stop")
+        deck = decks.osc_deck(band, fine, STOP_END_NS, step_ps=STEP_PS, save=OUTPUTS, start=settled.state,
+                              output_load=self.output_load, enable=enable, gate=gate, hold=hold)
+        spice.run(folder, deck, name="osc", stop_ns=STOP_END_NS)
+        time, data = measure.read_wrdata(folder / "waves.txt", outputs)
+        stop = gated_pulses(time, {name: data[f"v({name})"] for name in OUTPUTS}, self.vdd, period,
+                            STOP_GATE_NS * 1e-9, opening=False)
+
+        release_ns = round(0.035 + RELEASE_DECAYS * settled.decay_time * 1e9, 3)
+        end_ns = round(release_ns + RELEASE_MEASURE_NS, 3)
+        gate = f"pwl(0 0 {release_ns}n 0 {release_ns + 0.02}n {{vdd}})"
+        hold = "pwl(0 {vdd} 20p {vdd} 35p 0)"
+        folder = self.folder("start")
+        deck = decks.osc_deck(band, fine, end_ns, step_ps=STEP_PS, save=OUTPUTS,
+                              output_load=self.output_load, gate=gate, hold=hold)
+        spice.run(folder, deck, name="osc", stop_ns=end_ns)
+        time, data = measure.read_wrdata(folder / "waves.txt", outputs)
+        start = gated_pulses(time, {name: data[f"v({name})"] for name in OUTPUTS}, self.vdd, period,
+                             release_ns * 1e-9, opening=True)
+        figures = {"stop_shortest_pulse_pct": stop[0] * 100, "stop_gate_periods": stop[1],
+                   "start_shortest_pulse_pct": start[0] * 100, "start_gate_periods": start[1],
+                   "start_release_ns": release_ns}
+        return figures, stop[2] + start[2]
+
+
+def gated_pulses(time, values, vdd, period, moment, opening):
+    """Shortest pulse of the outputs over a stop or a start, and the problems seen.
+
+    A stop (opening False) gates the outputs at moment: each must make its
+    last edge within GATE_PERIODS periods and end held low. A start gates them
+    open at moment: no edge before it, whole pulses after it. Returns the
+    shortest pulse in periods, the most periods from moment to an output's
+    last (stop) or first (start) edge, and a list of problems.
+    """
+    if period <= 0 or not values:
+        raise measure.MeasurementError("a period and at least one output are needed")
+    shortest, delay, problems = math.inf, 0.0, []
+    for name, value in values.items():
+        edges = np.sort(np.concatenate([measure.crossings(time, value, vdd / 2, "rise"),
+                                        measure.crossings(time, value, vdd / 2, "fall")]))
+        if opening:
+            if np.any(edges < moment):
+                problems.append(f"{name} moved before its gate opened")
+            after = edges[edges >= moment]
+            if after.size < 4:
+                raise measure.MeasurementError(f"{name}: {after.size} edges after the gate opened")
+            delay = max(delay, (after[0] - moment) / period)
+        else:
+            if edges.size < 4:
+                raise measure.MeasurementError(f"{name}: {edges.size} edges before the gate closed")
+            if edges[-1] > moment + GATE_PERIODS * period:
+                problems.append(f"{name} still ran {GATE_PERIODS} periods after its gate closed")
+            if abs(value[-1]) > HELD_LEVEL * vdd:
+                problems.append(f"{name} ended at {value[-1] * 1e3:.0f} mV, not held low")
+            delay = max(delay, (edges[-1] - moment) / period)
+        if edges.size > 1:
+            shortest = min(shortest, float(np.min(np.diff(edges))) / period)
+    if shortest < SHORTEST_PULSE:
+        problems.append(f"a pulse of {shortest * 100:.1f} % of the period")
+    return shortest, delay, problems
+
 
 def band_chains(bands, count):
     """Consecutive bands split into count chains, any longer chains last.
@@ -540,6 +655,21 @@ def bench(base, corner, report, power=False):
         report("power_mw", sum(found.values()) * 1e3)
     elif power:
         failures.append("no code for 4.8 GHz, so no power run")
+
+    if 4.8e9 in settled:
+        part = cpu_minutes()
+        currents = oscillator.mode_currents(*codes[4.8e9])
+        for mode, found in currents.items():
+            for name, value in found.items():
+                report(f"{mode}_{name}_ua", value * 1e6)
+            report(f"{mode}_current_ua", sum(found.values()) * 1e6)
+        figures, problems = oscillator.stop_start(*codes[4.8e9], settled[4.8e9])
+        for name, value in figures.items():
+            report(name, value)
+        failures.extend(f"outputs over a stop and a start: {problem}" for problem in problems)
+        report("osc_modes_cpu_minutes", cpu_minutes() - part)
+    else:
+        failures.append("no code for 4.8 GHz, so no sleep, standby or stop and start runs")
 
     report("osc_cpu_minutes", cpu_minutes() - started)
     return table, codes, failures

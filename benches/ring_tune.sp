@@ -150,36 +150,36 @@ Cw_fine   fine     0 {1f*wscale}
 * loads: one clock buffer and one output buffer on every node
 * ------------------------------------------------------------
 Cw_p0     p0       0 {1f*wscale}
-Xcb0      vdd_buf  0 p0 c0 en clock_buffer
-Xob0      vdd_buf  0 p0 o0 en vdd_buf output_buffer
+Xcb0      vdd_buf  0 p0 c0 0 clock_buffer
+Xob0      vdd_buf  0 p0 o0 0 vdd_buf output_buffer
 Cload0    o0       0 20f
 Cw_p1     p1       0 {1f*wscale}
-Xcb1      vdd_buf  0 p1 c1 en clock_buffer
-Xob1      vdd_buf  0 p1 o1 en vdd_buf output_buffer
+Xcb1      vdd_buf  0 p1 c1 0 clock_buffer
+Xob1      vdd_buf  0 p1 o1 0 vdd_buf output_buffer
 Cload1    o1       0 20f
 Cw_p2     p2       0 {1f*wscale}
-Xcb2      vdd_buf  0 p2 c2 en clock_buffer
-Xob2      vdd_buf  0 p2 o2 en vdd_buf output_buffer
+Xcb2      vdd_buf  0 p2 c2 0 clock_buffer
+Xob2      vdd_buf  0 p2 o2 0 vdd_buf output_buffer
 Cload2    o2       0 20f
 Cw_p3     p3       0 {1f*wscale}
-Xcb3      vdd_buf  0 p3 c3 en clock_buffer
-Xob3      vdd_buf  0 p3 o3 en vdd_buf output_buffer
+Xcb3      vdd_buf  0 p3 c3 0 clock_buffer
+Xob3      vdd_buf  0 p3 o3 0 vdd_buf output_buffer
 Cload3    o3       0 20f
 Cw_p4     p4       0 {1f*wscale}
-Xcb4      vdd_buf  0 p4 c4 en clock_buffer
-Xob4      vdd_buf  0 p4 o4 en vdd_buf output_buffer
+Xcb4      vdd_buf  0 p4 c4 0 clock_buffer
+Xob4      vdd_buf  0 p4 o4 0 vdd_buf output_buffer
 Cload4    o4       0 20f
 Cw_p5     p5       0 {1f*wscale}
-Xcb5      vdd_buf  0 p5 c5 en clock_buffer
-Xob5      vdd_buf  0 p5 o5 en vdd_buf output_buffer
+Xcb5      vdd_buf  0 p5 c5 0 clock_buffer
+Xob5      vdd_buf  0 p5 o5 0 vdd_buf output_buffer
 Cload5    o5       0 20f
 Cw_p6     p6       0 {1f*wscale}
-Xcb6      vdd_buf  0 p6 c6 en clock_buffer
-Xob6      vdd_buf  0 p6 o6 en vdd_buf output_buffer
+Xcb6      vdd_buf  0 p6 c6 0 clock_buffer
+Xob6      vdd_buf  0 p6 o6 0 vdd_buf output_buffer
 Cload6    o6       0 20f
 Cw_p7     p7       0 {1f*wscale}
-Xcb7      vdd_buf  0 p7 c7 en clock_buffer
-Xob7      vdd_buf  0 p7 o7 en vdd_buf output_buffer
+Xcb7      vdd_buf  0 p7 c7 0 clock_buffer
+Xob7      vdd_buf  0 p7 o7 0 vdd_buf output_buffer
 Cload7    o7       0 20f
 
 * A 100 Mohm shunt on every node lets the operating point of the disabled ring

@@ -1,14 +1,14 @@
 * ------------------------------------------------------------
 * clock_buffer.sp: self-biased level restorer, then driver
 * ------------------------------------------------------------
-.subckt clock_buffer vdd vss in out en
+.subckt clock_buffer vdd vss in out sleep
 
-* hold while the ring is stopped
-* en low: the bias node is held at ground, so the restorer's output sits high
-* and the chain is static with the output low, drawing no through current.
-Nei_n   en_b    en      vss     vss     nmos_rvt  nfin=1
-Nei_p   en_b    en      vdd     vdd     pmos_rvt  nfin=1
-Nhold   bias    en_b    vss     vss     nmos_rvt  nfin=1    $ as the output buffer's, so the ring nodes see equal loads
+* hold in sleep
+* sleep high: the bias node is held at ground, so the restorer's output sits
+* high and the chain is static with the output low, drawing no through
+* current. Released, the bias needs some eight of its time constants to
+* settle again, so only sleep holds it and the ring's own enable does not.
+Nhold   bias    sleep   vss     vss     nmos_rvt  nfin=1    $ as the output buffer's, so the ring nodes see equal loads
 
 * level restorer
 * Rb holds the bias node at the restorer's own trip point, so the ring's swing
@@ -30,7 +30,6 @@ Nn4     out     square  vss     vss     nmos_rvt  nfin=12   $ 5 fF under 20 ps a
 Np4     out     square  vdd     vdd     pmos_rvt  nfin=15   $ wider pull-up centres duty at ss
 
 * wire loads
-Cw_en_b     en_b    vss     {0.15f*wscale}
 Cw_bias     bias    vss     {0.15f*wscale}
 Cw_restore  restore vss     {0.15f*wscale}
 Cw_amplify  amplify vss     {0.15f*wscale}

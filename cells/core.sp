@@ -22,9 +22,10 @@
 + band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
 + c0 c45 c90 c135 c180 c225 c270 c315 out0 out90 out180 out270
-+ rail pbias oe
-* en stops the ring, its fine DAC and every buffer (held, outputs low); oe
-* gates the four outputs low, through each output buffer's own synchroniser.
++ rail pbias oe sleep
+* en stops the ring and its fine DAC, sleep holds every buffer static with its
+* output low, and oe gates the four outputs low through each output buffer's
+* own synchroniser.
 
 Xbias vdd_bias vss en_bias nbias pbias bias
 Xdac  vdd_dac vss en pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
@@ -32,26 +33,26 @@ Xdac  vdd_dac vss en pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 Xring vdd_ring vss en pbias band0 band1 band2 band3 rail p0 p1 p2 p3 p4 p5 p6 p7 ring
 
 * one clock buffer on every ring node, equal loads
-Xcb0 vdd_cbuf vss p0 c0   en clock_buffer
-Xcb1 vdd_cbuf vss p1 c45  en clock_buffer
-Xcb2 vdd_cbuf vss p2 c90  en clock_buffer
-Xcb3 vdd_cbuf vss p3 c135 en clock_buffer
-Xcb4 vdd_cbuf vss p4 c180 en clock_buffer
-Xcb5 vdd_cbuf vss p5 c225 en clock_buffer
-Xcb6 vdd_cbuf vss p6 c270 en clock_buffer
-Xcb7 vdd_cbuf vss p7 c315 en clock_buffer
+Xcb0 vdd_cbuf vss p0 c0   sleep clock_buffer
+Xcb1 vdd_cbuf vss p1 c45  sleep clock_buffer
+Xcb2 vdd_cbuf vss p2 c90  sleep clock_buffer
+Xcb3 vdd_cbuf vss p3 c135 sleep clock_buffer
+Xcb4 vdd_cbuf vss p4 c180 sleep clock_buffer
+Xcb5 vdd_cbuf vss p5 c225 sleep clock_buffer
+Xcb6 vdd_cbuf vss p6 c270 sleep clock_buffer
+Xcb7 vdd_cbuf vss p7 c315 sleep clock_buffer
 
 * output buffers: four driven, four dummies on the odd nodes
 * The dummies load the odd nodes as the driven ones load the even nodes; their
 * outputs are gated low for good, so their 20 fF loads draw no power.
-Xob0 vdd_obuf vss p0 out0   en oe output_buffer
-Xob1 vdd_obuf vss p1 dummy1 en vss output_buffer
-Xob2 vdd_obuf vss p2 out90  en oe output_buffer
-Xob3 vdd_obuf vss p3 dummy3 en vss output_buffer
-Xob4 vdd_obuf vss p4 out180 en oe output_buffer
-Xob5 vdd_obuf vss p5 dummy5 en vss output_buffer
-Xob6 vdd_obuf vss p6 out270 en oe output_buffer
-Xob7 vdd_obuf vss p7 dummy7 en vss output_buffer
+Xob0 vdd_obuf vss p0 out0   sleep oe output_buffer
+Xob1 vdd_obuf vss p1 dummy1 sleep vss output_buffer
+Xob2 vdd_obuf vss p2 out90  sleep oe output_buffer
+Xob3 vdd_obuf vss p3 dummy3 sleep vss output_buffer
+Xob4 vdd_obuf vss p4 out180 sleep oe output_buffer
+Xob5 vdd_obuf vss p5 dummy5 sleep vss output_buffer
+Xob6 vdd_obuf vss p6 out270 sleep oe output_buffer
+Xob7 vdd_obuf vss p7 dummy7 sleep vss output_buffer
 Cdummy1 dummy1 vss 20f
 Cdummy3 dummy3 vss 20f
 Cdummy5 dummy5 vss 20f
@@ -78,11 +79,11 @@ Cw_p7 p7 vss {1f*wscale}
 + vdd_int vdd_qnt vss en_bias en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
 + rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3 ref_in
-+ out0 out90 out180 out270 x0 div d clk_ref divout c0 oe ck_div
++ out0 out90 out180 out270 x0 div d clk_ref divout c0 oe sleep ck_div
 
 Xosc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf vss en_bias en band0 band1 band2 band3
 +    t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
-+    c0 c45 c90 c135 c180 c225 c270 c315 out0 out90 out180 out270 rail pbias oe
++    c0 c45 c90 c135 c180 c225 c270 c315 out0 out90 out180 out270 rail pbias oe sleep
 +    quadclock_osc
 
 Xdiv vdd_div vss c0 rst m0 m1 m2 m3 m4 divout divider

@@ -45,17 +45,15 @@ Cw_sfp     sfp     vss {0.15f*wscale}
 * ------------------------------------------------------------
 * output buffer
 * ------------------------------------------------------------
-* en low (ring stopped): the bias node is held at ground, so the restorer's
-* output sits high and the chain is static with the output low.
+* sleep high: the bias node is held at ground, so the restorer's output sits
+* high and the chain is static with the output low.
 * oe low: the output is gated low. oe reaches the gate through two flops
 * clocked where drive1 falls, so the gate moves only while drive1 is low,
 * when drive2 is high whatever the gate: no edge is cut short.
-.subckt output_buffer vdd vss in out en oe
+.subckt output_buffer vdd vss in out sleep oe
 
-* hold while the ring is stopped
-Nei_n   en_b    en      vss     vss     nmos_rvt  nfin=1
-Nei_p   en_b    en      vdd     vdd     pmos_rvt  nfin=1
-Nhold   bias    en_b    vss     vss     nmos_rvt  nfin=1    $ one fin: its leakage across Rb moves the bias by under 3 mV
+* hold in sleep
+Nhold   bias    sleep   vss     vss     nmos_rvt  nfin=1    $ one fin: its leakage across Rb moves the bias by under 3 mV
 
 * level restorer
 * Same front end as clock_buffer, so every ring node sees the same load.
@@ -89,7 +87,6 @@ Ng_n    g       gb      vss     vss     nmos_rvt  nfin=8    $ 44 fins of gate in
 Ng_p    g       gb      vdd     vdd     pmos_rvt  nfin=8
 
 * wire loads
-Cw_en_b     en_b    vss     {0.15f*wscale}
 Cw_bias     bias    vss     {0.15f*wscale}
 Cw_restore  restore vss     {0.15f*wscale}
 Cw_drive1   drive1  vss     {0.15f*wscale}

@@ -93,8 +93,9 @@ def test_code_sources_step_only_the_bits_that_change():
 
 def test_state_nodes_cover_ring_buffers_and_every_output():
     nodes = decks.state_nodes()
-    assert len(nodes) == len(set(nodes)) == 89
-    for name in ("xosc.p7", "rail", "c315", "out270", "xosc.dummy7", "xosc.xob6.drive2", "xosc.xcb1.square"):
+    assert len(nodes) == len(set(nodes)) == 89 + 8 * 23
+    for name in ("xosc.p7", "rail", "c315", "out270", "xosc.dummy7", "xosc.xob6.drive2", "xosc.xcb1.square",
+                 "xosc.xob3.g", "xosc.xob0.xs2.slave"):
         assert name in nodes
     assert set(decks.bias_nodes()) <= set(nodes)
     assert len(decks.bias_nodes()) == 16
@@ -137,7 +138,9 @@ def test_started_deck_holds_the_state_and_guesses_the_rest():
     assert "Ven en 0 {vdd}" in deck and "xosc.xcb0.bias" not in deck
     assert deck.count(" 20f\n") == 4 and "Cload_out270 out270 0 20f" in deck
     plain = decks.osc_deck(7, 600, 1.0, step_ps=2.0)
-    assert "Ven en 0 pwl(" in plain and ".ic" not in plain and "Cload" not in plain
+    assert "Ven en 0 pwl(" in plain and ".ic v(xosc.p" not in plain and "Cload" not in plain
+    assert ".ic v(xosc.xob0.xs1.master)={vdd}" in plain and "v(xosc.xob1.g)=0" in plain
+    assert "Voe oe 0 {vdd}" in plain and "Vsleep sleep 0 0" in plain
     assert ".tran 2.0p 1.0n 0 2.0p" in plain
 
 

@@ -173,3 +173,20 @@ def test_read_wrdata_rejects_garbled_and_missing(tmp_path):
         measure.read_wrdata(path, ["v(b)"])
     with pytest.raises(MeasurementError):
         measure.read_wrdata(tmp_path / "absent.txt", ["v(a)"])
+
+
+def test_pulse_widths_of_a_known_clock():
+    time = np.arange(0.0, 1e-9, 1e-13)
+    value = np.where(((time / 2e-10) % 1.0) < 0.3, 0.7, 0.0)
+    widths = measure.pulse_widths(time, value, 0.35)
+    assert np.allclose(widths[1::2], 6e-11, atol=2e-13) or np.allclose(widths[0::2], 6e-11, atol=2e-13)
+    assert sorted({round(width * 1e12) for width in widths}) == [60, 140]
+
+
+def test_average_current_of_a_known_ramp_and_bad_input():
+    time = np.linspace(0.0, 1e-9, 101)
+    assert measure.average_current(time, 2e-6 * time / 1e-9) == pytest.approx(1e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.average_current(time[:1], time[:1])
+    with pytest.raises(measure.MeasurementError):
+        measure.average_current(time, time[:50])

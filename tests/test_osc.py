@@ -271,3 +271,55 @@ def test_cpu_minutes_count_runs_in_worker_threads():
     seconds = spice.parallel(child, range(3))
     assert (osc.cpu_minutes() - before) * 60 == pytest.approx(sum(seconds), abs=0.01)
     assert sum(seconds) >= 0.6
+
+
+# ------------------------------------------------------------------------------
+# outputs over a stop and a start
+# ------------------------------------------------------------------------------
+def square(time, period, start, stop, vdd=0.7, shift=0.0):
+    """A clock of 50 % duty running from start to stop, low elsewhere."""
+    phase = ((time - shift) / period) % 1.0
+    running = (time >= start) & (time < stop)
+    return np.where(running & (phase < 0.5), vdd, 0.0)
+
+
+def test_gated_pulses_pass_a_clean_stop_and_start():
+    time = np.arange(0.0, 3e-9, 1e-12)
+    period = 2.5e-10
+    stopped = {"out0": square(time, period, 0.0, 1.0e-9), "out90": square(time, period, 0.0, 1.0e-9, shift=6.25e-11)}
+    shortest, delay, problems = osc.gated_pulses(time, stopped, 0.7, period, 0.8e-9, opening=False)
+    assert problems == []
+    assert shortest == pytest.approx(0.5, abs=0.02)
+    assert 0.5 < delay < 1.5
+    started = {"out0": square(time, period, 1.01e-9, 3e-9, shift=1.01e-9)}
+    shortest, delay, problems = osc.gated_pulses(time, started, 0.7, period, 1.0e-9, opening=True)
+    assert problems == [] and shortest == pytest.approx(0.5, abs=0.02) and delay < 0.05
+
+
+def test_gated_pulses_catch_a_runt_and_a_late_or_early_edge():
+    time = np.arange(0.0, 3e-9, 1e-12)
+    period = 2.5e-10
+    runt = square(time, period, 0.0, 1.0e-9)
+    runt[(time >= 1.0e-9) & (time < 1.05e-9)] = 0.7
+    _, _, problems = osc.gated_pulses(time, {"out0": runt}, 0.7, period, 0.8e-9, opening=False)
+    assert any("pulse of 20" in problem for problem in problems)
+    late = square(time, period, 0.0, 2.5e-9)
+    _, _, problems = osc.gated_pulses(time, {"out0": late}, 0.7, period, 0.8e-9, opening=False)
+    assert any("still ran" in problem for problem in problems)
+    high = np.where(time > 1.1e-9, 0.7, square(time, period, 0.0, 1.0e-9))
+    _, _, problems = osc.gated_pulses(time, {"out0": high}, 0.7, period, 0.8e-9, opening=False)
+    assert any("not held low" in problem for problem in problems)
+    early = square(time, period, 0.5e-9, 3e-9)
+    _, _, problems = osc.gated_pulses(time, {"out0": early}, 0.7, period, 1.0e-9, opening=True)
+    assert any("before its gate opened" in problem for problem in problems)
+
+
+def test_gated_pulses_fail_without_edges_or_period():
+    time = np.arange(0.0, 3e-9, 1e-12)
+    flat = {"out0": np.zeros_like(time)}
+    with pytest.raises(MeasurementError):
+        osc.gated_pulses(time, flat, 0.7, 2.5e-10, 1e-9, opening=True)
+    with pytest.raises(MeasurementError):
+        osc.gated_pulses(time, flat, 0.7, 2.5e-10, 1e-9, opening=False)
+    with pytest.raises(MeasurementError):
+        osc.gated_pulses(time, {"out0": square(time, 2.5e-10, 0, 3e-9)}, 0.7, 0.0, 1e-9, opening=True)
