@@ -20,6 +20,7 @@ module quadclock_logic (
     /* verilator lint_off SYNCASYNCNET */
     output logic        div_rst,
     /* verilator lint_on SYNCASYNCNET */
+    output logic        out_en,
     output logic        lock
 );
 
@@ -45,7 +46,7 @@ module quadclock_logic (
     logic [5:0]  phase_set;
     logic [15:0] error_set;
     logic [7:0]  window;
-    logic [7:0]  status;
+    logic [8:0]  status;
     logic [15:0] kdco;
     logic [15:0] count;
 
@@ -171,6 +172,7 @@ module quadclock_logic (
         .bias_en          (bias_en),
         .ring_en          (ring_en),
         .div_rst          (div_rst),
+        .out_en           (out_en),
         .lock             (lock_ref),
         .status           (status),
         .kdco             (kdco));

@@ -24,7 +24,7 @@ module registers (
     output logic [15:0] error_set,
     output logic [7:0]  window,
 
-    input  logic [7:0]  status,
+    input  logic [8:0]  status,
     input  logic [3:0]  band,
     input  logic [9:0]  fine,
     input  logic [15:0] kdco,
@@ -139,7 +139,7 @@ module registers (
             PHASE_SET: read_value = {10'd0, phase_set};
             ERROR_SET: read_value = error_set;
             WINDOW:    read_value = {8'd0, window};
-            STATUS:    read_value = {8'd0, status};
+            STATUS:    read_value = {7'd0, status};
             BAND:      read_value = {12'd0, band};
             FINE:      read_value = {6'd0, fine};
             KDCO:      read_value = kdco;

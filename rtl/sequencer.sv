@@ -54,8 +54,9 @@ module sequencer (
     output logic               bias_en,
     output logic               ring_en,
     output logic               div_rst,
+    output logic               out_en,
     output logic               lock,
-    output logic [7:0]         status,
+    output logic [8:0]         status,
     output logic [15:0]        kdco
 );
 
@@ -75,6 +76,8 @@ module sequencer (
     localparam int WAKE_DELAY     = 16;
     localparam int WAKE_WINDOW    = 64;
     localparam int TRACK_SETTLE   = 16;
+    localparam int BUFFER_CYCLES  = 16;
+    localparam int OUTPUT_LEAD    = 8;
 
     // ------------------------------------------------------------
     // limits
@@ -153,6 +156,8 @@ module sequencer (
     logic               settings_pending;
     logic               calibrated;
     logic               from_sleep;
+    logic [4:0]         ring_cycles;
+    logic [4:0]         gated_cycles;
     logic [11:0]        norm_trimmed;
     logic [24:0]        ratio_applied;
     logic [24:0]        ratio_next;
@@ -475,10 +480,29 @@ module sequencer (
             bias_en          <= 1'b0;
             ring_en          <= 1'b0;
             div_rst          <= 1'b1;
+            out_en           <= 1'b0;
+            ring_cycles      <= '0;
+            gated_cycles     <= '0;
         end else begin
             count_start   <= 1'b0;
             average_start <= 1'b0;
             timer         <= (timer == 12'hfff) ? timer : timer + 12'd1;
+
+            // ------------------------------------------------------------
+            // output gate
+            // ------------------------------------------------------------
+            // The gate opens on the first lock in TRACK after a start or a
+            // wake, and stays open through later writes and recalibrations.
+            // The output buffers' AC-coupled bias takes about 50 ns to settle
+            // after ring_en rises, so the ring must also have run
+            // BUFFER_CYCLES (64 ns) first.
+            ring_cycles  <= !ring_en ? '0 : (ring_cycles == 5'd31) ? ring_cycles : ring_cycles + 5'd1;
+            gated_cycles <= out_en ? '0 : (gated_cycles == 5'd31) ? gated_cycles : gated_cycles + 5'd1;
+            if (state == TRACK && lock && ring_cycles >= 5'(BUFFER_CYCLES))
+                out_en <= 1'b1;
+            // a halted calibration leaves the ring off target, so the PHY gets no clock
+            if (state == HALT_SEND || state == HALT)
+                out_en <= 1'b0;
 
             if (ratio_apply)
                 ratio_pending <= 1'b1;
@@ -510,6 +534,7 @@ module sequencer (
             // ------------------------------------------------------------
             if (command[TRACK_BIT]) begin
                 state        <= ARM_SEND;
+                out_en       <= 1'b0;
                 after_reset  <= TRACK;
                 band_search  <= band_set;
                 norm_trimmed <= norm_set;
@@ -527,6 +552,7 @@ module sequencer (
                     state <= RING;
                 else
                     state <= BIAS;
+                out_en     <= 1'b0;
                 band_error <= 1'b0;
                 gain_error <= 1'b0;
                 calibrated <= 1'b0;
@@ -539,10 +565,12 @@ module sequencer (
                     state <= SLEEP_SEND;
                 else
                     state <= SLEEP;
-                sent  <= 1'b0;
-                timer <= '0;
+                out_en <= 1'b0;
+                sent   <= 1'b0;
+                timer  <= '0;
             end else if (command[STANDBY_BIT] && state == TRACK) begin
                 state       <= ARM_SEND;
+                out_en      <= 1'b0;
                 after_reset <= STANDBY;
                 sent        <= 1'b0;
                 timer       <= '0;
@@ -885,19 +913,23 @@ module sequencer (
                         end
 
                     // ------------------------------------------------------------
-                    // sleep: loop opened first, then ring and divider stopped
+                    // sleep: loop opened first, then divider and ring stopped
                     // ------------------------------------------------------------
                     SLEEP_SEND:
                         if (link_done || link_lost) begin
                             sent    <= 1'b0;
                             state   <= SLEEP;
                             div_rst <= 1'b1;
-                            ring_en <= 1'b0;
                         end
 
+                    // The ring stops at least OUTPUT_LEAD cycles after out_en
+                    // fell, so that every output buffer's synchroniser, clocked
+                    // by the ring, has gated its output on a whole pulse. The
+                    // link alone can take fewer cycles.
                     SLEEP: begin
                         div_rst <= 1'b1;
-                        ring_en <= 1'b0;
+                        if (gated_cycles >= 5'(OUTPUT_LEAD))
+                            ring_en <= 1'b0;
                     end
 
                     HALT_SEND:
@@ -946,6 +978,6 @@ module sequencer (
 
     assign band   = override[0] ? band_set : band_search;
     assign lock   = tracking && lock_synced && alive;
-    assign status = {range_seen, gain_error, band_error, state_code, lock};
+    assign status = {out_en, range_seen, gain_error, band_error, state_code, lock};
 
 endmodule

@@ -76,14 +76,14 @@ def test_reads_see_writes_and_status(simulator, tmp_path):
     assert "tb_host done" in text, text
     reads = re.findall(r"^host (\d+) read ([0-9a-f]{2}) ([0-9a-f]{4})$", text, re.MULTILINE)
     assert [(address, data) for _, address, data in reads] == [
-        ("06", "000b"), ("07", "c0de"), ("0c", "0021"), ("10", "002d")]
+        ("06", "000b"), ("07", "c0de"), ("0c", "0021"), ("10", "012d")]
     # a read at cycle c prints two edges later; cycle 0 is the third edge after reset
     first_edge = 2 * 2000000 + 2000000
     times = [int(at) for at, _, _ in reads]
     assert times[1] - times[0] == REF_FS
     assert (times[0] - first_edge) % REF_FS == 0
     status = re.findall(r"^host (\d+) status ([0-9a-f]{4})$", text, re.MULTILINE)
-    assert [value for _, value in status] == ["0021", "002d"]
+    assert [value for _, value in status] == ["0021", "012d"]
 
 
 def test_bad_lines_stop_the_run(simulator, tmp_path):

@@ -53,13 +53,14 @@ module model_top #(
     wire        bias_en;
     wire        ring_en;
     wire        div_rst;
+    wire        out_en;
     wire        lock;
     wire        run = started & ~div_rst;
 
     quadclock_cosim hosted (
         .in_vec      ({ck_ref, ck_div, rst, d}),
         .out_vec     ({modulus, code, therm, binary}),
-        .control_vec ({band, bias_en, ring_en, div_rst, lock})
+        .control_vec ({band, bias_en, ring_en, out_en, div_rst, lock})
     );
 
     always @(lock)

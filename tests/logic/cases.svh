@@ -21,10 +21,17 @@
         read(STATUS, status);
         check("status_track", state_of(status) == STATE_TRACK && status[0] && status[7:5] == 3'd0,
               $sformatf("status %h", status));
+        check("outputs_gated_until_lock", opens == 1 && lock_first_at > 0.0 && opened_at >= lock_first_at
+              && opened_state == STATE_TRACK,
+              $sformatf("%0d openings, at %.3f us in state %0d, lock at %.3f us", opens, opened_at / US,
+                        opened_state, lock_first_at / US));
         expect_frequency("frequency", word, 100.0);
         drops = 0;
         #(2.0 * US);
         check("holds_lock", drops == 0 && lock, $sformatf("%0d drops", drops));
+        read(STATUS, status);
+        check("outputs_on_in_track", out_en && status[8] && opens == 1 && closes == 0,
+              $sformatf("out_en %b, status %h, %0d openings, %0d closings", out_en, status, opens, closes));
         read(KDCO, value);
         expected_khz = core.kdco(band) / 1.0e3;
         check("kdco_register", real'(value) > expected_khz * 0.97 && real'(value) < expected_khz * 1.03,
@@ -141,6 +148,7 @@
               $sformatf("%.2f us", (at_fs - stopped) / US - 1.0));
         if (locked)
             expect_frequency("frequency_after_relock", word, 100.0);
+        check("outputs_kept", out_en && closes == 0, $sformatf("out_en %b, %0d closings", out_en, closes));
         end_case();
     endtask
 
@@ -184,6 +192,7 @@
               $sformatf("band %0d before, %0d after, lock %b", band_before, band, locked));
         if (locked)
             expect_frequency("frequency_after_recalibration", word, 100.0);
+        check("outputs_kept", out_en && closes == 0, $sformatf("out_en %b, %0d closings", out_en, closes));
         end_case();
     endtask
 
@@ -266,6 +275,7 @@
         end
         read(STATUS, status);
         check("still_tracking", state_of(status) == STATE_TRACK, $sformatf("status %h", status));
+        check("outputs_kept", out_en && closes == 0, $sformatf("out_en %b, %0d closings", out_en, closes));
         end_case();
     endtask
 
@@ -293,6 +303,7 @@
                   $sformatf("%0d drops, band %0d, locked %b", drops, band, locked));
             expect_frequency($sformatf("frequency_%0d_mhz", int'(steps[k] / 1e6)), word, 100.0);
         end
+        check("outputs_kept", out_en && closes == 0, $sformatf("out_en %b, %0d closings", out_en, closes));
         end_case();
     endtask
 
@@ -323,6 +334,7 @@
         check("relocks_at_3000_mhz", locked && int'(band) == low_band,
               $sformatf("band %0d in %.2f us", band, (at_fs - written_at) / US));
         expect_frequency("frequency_3000_mhz", low_word, 100.0);
+        check("outputs_kept", out_en && closes == 0, $sformatf("out_en %b, %0d closings", out_en, closes));
         end_case();
     endtask
 
@@ -338,6 +350,8 @@
         #(20.0 * REF_FS);
         check({name, "_standby"}, reached && !lock && div_rst && ring_en && bias_en,
               $sformatf("lock %b div_rst %b ring %b bias %b", lock, div_rst, ring_en, bias_en));
+        check({name, "_outputs_gated"}, reached && !out_en && !status[8], $sformatf("out_en %b status %h",
+              out_en, status));
         read(BAND, band_before);
         read(FINE_FULL, full_before);
         read(NORM, norm_before);
@@ -354,6 +368,11 @@
         woken = $realtime - REF_FS;
         wait_lock(5.0e3, relocked, at_fs);
         relock_us = (at_fs - woken) / US;
+        #(4.0 * REF_FS);
+        check({name, "_outputs_after_wake"}, relocked && out_en && lock_rose_at > woken && opened_at >= lock_rose_at
+              && opened_state == STATE_TRACK,
+              $sformatf("out_en %b, opened %.3f us after the wake in state %0d, lock %.3f us after it", out_en,
+                        (opened_at - woken) / US, opened_state, (lock_rose_at - woken) / US));
     endtask
 
     task automatic case_standby();
@@ -408,12 +427,22 @@
         #(10.0 * REF_FS);
         check("asleep", reached && !lock && !ring_en && div_rst,
               $sformatf("lock %b ring %b div_rst %b", lock, ring_en, div_rst));
+        // both move on REF edges, so 7.5 cycles means at least 8
+        check("outputs_gated_8_cycles_before_the_ring_stops", !out_en && closes == 1 && closed_at > 0.0
+              && stopped_at - closed_at >= 7.5 * REF_FS,
+              $sformatf("out_en %b, %0d closings, out_en fell %.1f REF cycles before ring_en", out_en, closes,
+                        (stopped_at - closed_at) / REF_FS));
         #(2.0 * US);
         write(CMD, WAKE);
         woken = $realtime;
         wait_lock(15.0e3, locked, at_fs);
         check("wakes_to_lock", locked && int'(band) == band_before,
               $sformatf("%.2f us, band %0d from %0d", (at_fs - woken) / US, band, band_before));
+        #(4.0 * REF_FS);
+        check("outputs_after_wake", locked && out_en && lock_rose_at > woken && opened_at >= lock_rose_at
+              && opened_state == STATE_TRACK,
+              $sformatf("out_en %b, opened %.3f us after the wake in state %0d, lock %.3f us after it", out_en,
+                        (opened_at - woken) / US, opened_state, (lock_rose_at - woken) / US));
         expect_frequency("frequency", word, 100.0);
         end_case();
     endtask
@@ -431,6 +460,7 @@
         check({name, "_flag"}, band_flag ? (status[5] && !status[6]) : (status[6] && !status[5]),
               $sformatf("status %h", status));
         check({name, "_never_locks"}, rises == 0 && !lock, $sformatf("%0d lock rises", rises));
+        check({name, "_outputs_gated"}, opens == 0 && !out_en, $sformatf("%0d openings", opens));
         check({name, "_loop_open"}, ring_en && !div_rst && modulus == 5'd16
               && (band_expected < 0 || int'(band) == band_expected),
               $sformatf("ring %b div_rst %b modulus %0d band %0d", ring_en, div_rst, modulus, band));
@@ -494,6 +524,11 @@
         started = $realtime;
         wait_lock(3.0e3, locked, at_fs);
         check("locks_after_track", locked, $sformatf("%.3f us", (at_fs - started) / US));
+        #(4.0 * REF_FS);
+        check("outputs_after_track", out_en && opens == 1 && opened_state == STATE_TRACK && opened_at >= lock_first_at
+              && opened_at - ring_rose_at >= 15.5 * REF_FS,
+              $sformatf("out_en %b, %0d openings in state %0d, %.1f REF cycles after ring_en", out_en, opens,
+                        opened_state, (opened_at - ring_rose_at) / REF_FS));
         read(BAND, value);
         check("band_from_band_set", value == state[0] && band == state[0][3:0], $sformatf("%0d", value));
         read(NORM, value);

@@ -65,6 +65,7 @@ module logic_bench;
     logic        bias_en;
     logic        ring_en;
     logic        div_rst;
+    logic        out_en;
     logic        lock;
 
     initial begin
@@ -195,6 +196,53 @@ module logic_bench;
     always @(negedge lock)
         drops++;
 
+    // ------------------------------------------------------------
+    // output gate monitor
+    // ------------------------------------------------------------
+    int  opens = 0;
+    int  closes = 0;
+    real lock_first_at = 0.0;
+    real lock_rose_at = 0.0;
+    real ring_rose_at = 0.0;
+    real opened_at = 0.0;
+    real closed_at = 0.0;
+    real stopped_at = 0.0;
+    int  opened_state = -1;
+
+    always @(posedge lock) begin
+        if (lock_first_at == 0.0)
+            lock_first_at = $realtime;
+        lock_rose_at = $realtime;
+    end
+
+    always @(posedge ring_en)
+        ring_rose_at = $realtime;
+
+    always @(negedge ring_en)
+        stopped_at = $realtime;
+
+    always @(posedge out_en) begin
+        opens++;
+        opened_at    = $realtime;
+        opened_state = int'(dut.status[4:1]);
+    end
+
+    always @(negedge out_en) begin
+        closes++;
+        closed_at = $realtime;
+    end
+
+    task automatic clear_gate_monitor();
+        opens         = 0;
+        closes        = 0;
+        lock_first_at = 0.0;
+        lock_rose_at  = 0.0;
+        opened_at     = 0.0;
+        closed_at     = 0.0;
+        stopped_at    = 0.0;
+        opened_state  = -1;
+    endtask
+
     // average ring frequency over a window
     task automatic measure(input real window_ns, output real hz);
         real first_phase, first_time;
@@ -267,6 +315,7 @@ module logic_bench;
         repeat (4) @(negedge ck_ref);
         write(SEARCH, 16'(search_code()));
         drops = 0;
+        clear_gate_monitor();
     endtask
 
     task automatic cold_start(input int word, output bit locked, output real took_us);

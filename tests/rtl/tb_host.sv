@@ -13,7 +13,7 @@ module tb_host #(
     logic        bus_write;
     logic [15:0] bus_rdata;
     logic        rst_sync;
-    logic [7:0]  status = 8'h21;
+    logic [8:0]  status = 9'h021;
 
     /* verilator lint_off PINCONNECTEMPTY */
     reset_synchroniser release_sync (.clk (ck_ref), .rst (rst), .rst_sync (rst_sync));
@@ -35,7 +35,7 @@ module tb_host #(
     initial begin
         #(1000000) rst = 1'b0;
         repeat (30) @(posedge ck_ref);
-        status = 8'h2d;
+        status = 9'h12d;
     end
 
     initial begin

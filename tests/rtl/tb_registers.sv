@@ -26,7 +26,7 @@ module tb_registers;
     logic [7:0]  window;
 
     // read-back inputs, each a different pattern
-    logic [7:0]  status    = 8'hA5;
+    logic [8:0]  status    = 9'h1A5;
     logic [3:0]  band      = 4'hC;
     logic [9:0]  fine      = 10'h2B7;
     logic [15:0] kdco      = 16'h01D9;
@@ -74,7 +74,7 @@ module tb_registers;
     localparam int READS = 10;
     logic [4:0]  read_addresses [READS] = '{5'h10, 5'h11, 5'h12, 5'h13, 5'h14, 5'h15, 5'h16, 5'h17,
                                            5'h18, 5'h19};
-    logic [15:0] read_values    [READS] = '{16'h00A5, 16'h000C, 16'h02B7, 16'h01D9, 16'h0DEA, 16'h0082,
+    logic [15:0] read_values    [READS] = '{16'h01A5, 16'h000C, 16'h02B7, 16'h01D9, 16'h0DEA, 16'h0082,
                                            16'h0002, 16'h002D, 16'hFFE3, 16'hB00F};
 
     int pulses;

@@ -24,6 +24,7 @@ module track_unit #(
     logic        bias_en;
     logic        ring_en;
     logic        div_rst;
+    logic        out_en;
     logic        lock;
 
     quadclock_logic dut (.*);
