@@ -16,8 +16,9 @@ proportional-integral filter turns into the oscillator's fine code.
 The loop calibrates itself. After reset the sequencer waits for the bias, searches the band and
 the fine code with a frequency counter, acquires through three gears, trims the loop gain from the
 oscillator gain it measures and then tracks. Standby keeps the codes, and a wake presets the
-integrator from the drift it measures. Registers, states and modes are in the datasheet
-(doc/datasheet.md, section 4).
+integrator from the drift it measures. The four outputs are gated low until the loop first locks
+in TRACK after a start or a wake, and again from the standby or sleep command. Registers, states
+and modes are in the datasheet (doc/datasheet.md, section 4).
 
 ## 1. Block diagram
 
@@ -34,7 +35,7 @@ Blocks in capitals are transistor circuits (cells/), the others are SystemVerilo
                                                         ^
  BIAS --> FINE_DAC + band legs --> RING (8 phases) --> CLOCK_BUFFERs
                 ^                        +-----------> OUTPUT_BUFFERs --> 0, 90, 180, 270 deg
-                |
+                |                             ^ oe
    dco_control <-- loop_filter <-- D       sequencer, registers, freq_counter, gear_control
 ```
 
@@ -223,7 +224,11 @@ stood in /tmp/ci4. The revision differs from that commit only in its documents a
 The logic bench closes the loops around a behavioural core whose tuning tables for tt, ss and ff
 (tests/cases/) were written by benches/tuning_tables.py from the osc bench's transistor figures.
 Its 17 cases and their checks are listed in the datasheet (section 4.7). It gave 0 failures over
-17 cases and 0 unknown output bits in the Icarus reset test. The planted logic fault
+17 cases and 0 unknown output bits in the Icarus reset test. The output enable (out_en, the core's
+pin oe, section 4.6 of the datasheet) came after that run. On commit f55e443, which added it,
+`python3 benches/logic.py` gave 0 failures over 17 cases with 216 checks and 0 unknown output bits
+(logic). That run is not yet in the table above, and the loop bench has not been run with the
+logic driving oe. The planted logic fault
 (tests/faults/logic_trim_weight.patch, a gain trim that ignores the K_FB weight of each decision)
 is a [[fault]] entry of the sign-off configuration that must fail logic_failures.
 

@@ -9,8 +9,9 @@ frequency-to-digital converter whose fractional divider is a phase interpolator 
 multi-modulus divider. The logic calibrates the loop by itself after reset: it waits for the bias,
 searches the band and the fine code with a frequency counter, acquires through three gears, trims
 the loop gain from the measured oscillator gain and then tracks. Standby keeps the codes and wakes
-within a microsecond. This revision is simulated as schematics with estimated wire loads on the
-ASAP7 predictive models, and nothing of it is drawn.
+within a microsecond. The four outputs run from the first lock until standby or sleep. This
+revision is simulated as schematics with estimated wire loads on the ASAP7 predictive models, and
+nothing of it is drawn.
 
 ## 2. Operating conditions
 
@@ -35,13 +36,14 @@ input enters its block through an inverter of its own.
 | vdd_bias, vdd_ring, vdd_dac, vdd_cbuf, vdd_obuf, vdd_div, vdd_ret, vdd_int, vdd_qnt | supply | one supply per block, 0.7 V |
 | vss | supply | ground |
 | en_bias | in | bias enable; the gate filter's start-up switch is timed inside the cell |
-| en | in | ring enable; low holds the ring stopped with its rail at ground |
+| en | in | ring enable; low holds the ring stopped with its rail at ground and every clock and output buffer static with its output low |
 | band0..band3 | in | band code, 0 to 15 |
 | t0..t14, b0..b5 | in | fine code: 15 thermometer cells of 64 units and binary cells of 1 to 32 units |
 | rst | in | synchronous reset of the divider and retimer |
 | m0..m4 | in | divider modulus, 8 to 31 |
 | q0, q1, w0..w3 | in | interpolator quadrant and weight, latched at X5 |
 | ref_in | in | 250 MHz reference, squared by the receiver before the quantizer |
+| oe | in | output gate, driven by the logic's out_en and not brought out of the chip; low gates out0..out270 low, each through its output buffer's own two-flop synchroniser clocked by the ring, so the outputs stop and start on whole pulses |
 | out0, out90, out180, out270 | out | the four phases, each for 20 fF |
 | x0 | out | CK_DIV, the retimed divider edge that clocks the logic |
 | d | out | quantizer decision, retimed on the falling reference edge, for 5 fF |
@@ -79,6 +81,7 @@ The ports of quadclock_logic are listed below.
 | bias_en | out | 1 | ck_ref | bias enable (core pin en_bias) |
 | ring_en | out | 1 | ck_ref | ring enable (core pin en) |
 | div_rst | out | 1 | ck_ref | divider and retimer reset (core pin rst), released on a REF edge |
+| out_en | out | 1 | ck_ref | output gate (core pin oe), also STATUS[8]; section 4.6 gives when it is high |
 | lock | out | 1 | ck_ref | lock flag, also STATUS[0] |
 
 Lock rises one synchroniser after the CK_DIV domain declares it and falls at once when that
@@ -107,7 +110,7 @@ The modules are listed below, one a file.
 The co-simulation wrapper rtl/quadclock_cosim.v holds the logic and the bus host
 (model/blocks/host.v) in one library, with the input vector {ck_ref, ck_div, rst, d} and the
 output vectors out_vec {modulus, code, therm, binary} and control_vec {band, bias_en, ring_en,
-div_rst, lock}. The library is built with `ngspice vlnggen -- --timing rtl/quadclock_cosim.v
+out_en, div_rst, lock}. The library is built with `ngspice vlnggen -- --timing rtl/quadclock_cosim.v
 model/blocks/host.v rtl/*.sv`. d_cosim takes a single output list, so a deck lists both vectors in
 the order of the generated header. The host reads host_script.txt from the run folder, with one
 command a line (`<ref_cycle> W <addr> <data>` or `<ref_cycle> R <addr>`, hexadecimal address and
@@ -169,6 +172,7 @@ unmapped addresses read as zero.
 | | | 5 | 0 | R | band error: no band reaches the target |
 | | | 6 | 0 | R | gain error: K_DCO outside the trim range |
 | | | 7 | 0 | R | a modulus left 8 to 31 since the loop was last armed |
+| | | 8 | 0 | R | out_en: the four outputs are running |
 | 0x11 | BAND | 3:0 | 8 | R | band in use |
 | 0x12 | FINE | 9:0 | 512 | R | fine code in use, integer part, with the proportional term and any trim offset |
 | 0x13 | KDCO | 15:0 | 0 | R | K_DCO from the last gain trim, kHz per LSB |
@@ -197,11 +201,11 @@ The sequencer reports its state in STATUS[4:1] with the codes below.
 | 3 | FINE | binary search over the four thermometer bits and the top two binary bits |
 | 4 | ACQUIRE | loop armed, divider reset and released on a REF edge, loop running from the widest gear |
 | 5 | TRIM | filter held, gear frozen, fine code stepped by +4 and -4 LSB, K_DCO and NORM computed |
-| 6 | TRACK | loop closed, lock flag shown, writes followed |
-| 7 | STANDBY | divider stopped, ring, bias and DAC running at the kept codes |
+| 6 | TRACK | loop closed, lock flag shown, writes followed, outputs running from the first lock |
+| 7 | STANDBY | outputs gated, divider stopped, ring, bias and DAC running at the kept codes |
 | 8 | WAKE | divider released, phase search, averaging of D, integrator preset |
-| 9 | SLEEP | ring and divider stopped, bias kept |
-| 10 | HALT | a calibration could not succeed: loop open at modulus 16 at the nearest band, error flag set |
+| 9 | SLEEP | outputs gated, ring and divider stopped, bias kept |
+| 10 | HALT | a calibration could not succeed: outputs gated, loop open at modulus 16 at the nearest band, error flag set |
 | 11 | LOAD | TRACK command: the loop is armed from the *_SET registers and the divider released |
 
 Each step of the band and fine searches sends the search code to the CK_DIV domain, waits 10 REF
@@ -231,9 +235,9 @@ loop's own settling are given as typical values and limits.
 | track | writes followed with a code step fed forward, lock kept | |
 | write while locked (N_FRAC_HI) | the code step dR NORM 2500/2^30 LSB is computed and sent with the ratio about 25 cycles after the write; the gear is raised to cover the step | applied within about 0.1 µs |
 | write beyond the fine range | a predicted code outside 8 to 1015 clears lock and reruns the band search, fine search, acquisition and trim | about 12 µs |
-| standby (STANDBY) | loop armed for the wake, divider held in reset, codes kept | about 10 cycles |
+| standby (STANDBY) | outputs gated, loop armed for the wake, divider held in reset, codes kept | about 10 cycles |
 | wake from standby (WAKE) | release, six search decisions of 32 down to 1 steps on top of the widest gear's feedback, average of D in gear 3 over at least 64 cycles, integrator preset by -S NORM 2500/(1024 M) in steps of 2^-6 LSB, loop closed in the 2^-4 gear, lock flag after 64 in-window cycles | about 200 cycles (0.8 µs), against 1 µs |
-| sleep (SLEEP) | loop opened, ring and divider stopped, bias kept | about 10 cycles |
+| sleep (SLEEP) | outputs gated, loop opened, divider stopped, ring stopped at least 8 cycles after the outputs, bias kept | about 10 cycles |
 | wake from sleep (WAKE) | ring started, fine search in the kept band, acquisition, no trim | about 1200 cycles (4.5 µs) |
 | TRACK command | bias and ring enabled, divider released, loop armed from the *_SET registers, divider reset for 2 cycles and released | state 6 about 11 cycles after the write |
 
@@ -245,6 +249,24 @@ fine code stays at either end for 64 cycles. A loss on a fine code at either end
 calibration from the band search when no override is set. A write's code step is fed forward
 because otherwise its phase error leaves the window for longer than 64 cycles at steps above about
 1.5 MHz, and lock would clear on a legal write.
+
+The four outputs run while out_en is high, from the first lock in TRACK until the STANDBY or SLEEP
+command, so the PHY gets no clock during the searches, the trim or a wake. Its transitions are
+listed below, each on a CK_REF edge.
+
+| event | out_en |
+|---|---|
+| reset | low |
+| lock flag in state TRACK, with ring_en high for at least 16 cycles | rises on the next edge |
+| writes, 50 MHz steps, loss of lock and a rerun calibration from TRACK | kept |
+| START or TRACK command | falls with the command |
+| STANDBY or SLEEP command | falls with the command |
+| a calibration that halts (HALT) | falls |
+
+The 16 cycles (64 ns) let the output buffers' AC-coupled bias settle after ring_en rises, which
+takes about 50 ns. On SLEEP, ring_en falls 9 cycles after out_en, or after the command link if that
+is later. The link alone can finish in 6 cycles, and each output buffer's synchroniser needs the
+running ring to gate its output on a whole pulse.
 
 ### 4.7 Logic bench
 
@@ -262,21 +284,21 @@ failures, cases, reset_unknowns and logic_run_minutes. Its cases are listed belo
 
 | case | checks |
 |---|---|
-| startup_lock | lock within 20 µs of START, STATUS, frequency within 100 ppm, lock held, KDCO within 3 % |
+| startup_lock | lock within 20 µs of START, STATUS, frequency within 100 ppm, lock held, KDCO within 3 %, outputs gated until the first lock and running in TRACK with STATUS[8] |
 | band_search_tt, _ss, _ff | targets from 2.8 to 4.8 GHz in 80 MHz steps, each with no band error, a band that brackets the target at its search point within a count, at least 20 MHz to either end of the fine range, and a fine code within a count and 8 LSB |
 | gain_trim | K_DCO of 0.2, 0.4, 0.8 and 1.3 MHz/LSB read within 3 %, NORM within 3 % |
-| lock_loss_reference | lock falls within 0.6 µs of stopping the reference, relocks when it returns |
-| lock_loss_rail | a drift of 2 MHz/µs saturates the fine code and leaves 10 MHz, lock falls within 1 µs, and the calibration relocks in another band |
+| lock_loss_reference | lock falls within 0.6 µs of stopping the reference, relocks when it returns, outputs kept running |
+| lock_loss_rail | a drift of 2 MHz/µs saturates the fine code and leaves 10 MHz, lock falls within 1 µs, and the calibration relocks in another band with the outputs kept running |
 | registers | read-back against the ports and the core, writes and read-back of the settings, band override |
-| writes_3_to_40_mhz | writes of 3, 10, 20 and 40 MHz both ways with no loss of lock, frequency after each |
-| steps_50_mhz | relock in the same band after 50 MHz both ways, frequency |
-| band_change_writes | relock in another band from 3.0 to 4.75 GHz and back, frequency |
-| standby_wake | codes kept in standby, relock within 1 µs of WAKE |
-| standby_wake_drift | drifts of ±12 and ±24 MHz in standby, relock within 1 µs |
-| sleep | ring stopped, wake through the fine search to lock in the same band |
-| band_error | targets above the top and below the bottom end in HALT with the band error, no lock and the loop open at band 15 or 0 |
-| gain_error | K_DCO of 0.1 and 2.0 MHz/LSB end in HALT with the gain error and no lock |
-| track_handover | state read from one run and written back before TRACK: lock, band and NORM kept, frequency |
+| writes_3_to_40_mhz | writes of 3, 10, 20 and 40 MHz both ways with no loss of lock, frequency after each, outputs kept running |
+| steps_50_mhz | relock in the same band after 50 MHz both ways, frequency, outputs kept running |
+| band_change_writes | relock in another band from 3.0 to 4.75 GHz and back, frequency, outputs kept running |
+| standby_wake | codes kept and outputs gated in standby, relock within 1 µs of WAKE, outputs running from the lock after it |
+| standby_wake_drift | drifts of ±12 and ±24 MHz in standby, relock within 1 µs, outputs as in standby_wake |
+| sleep | outputs gated at least 8 REF cycles before the ring stops, wake through the fine search to lock in the same band, outputs running from that lock |
+| band_error | targets above the top and below the bottom end in HALT with the band error, no lock, outputs never running and the loop open at band 15 or 0 |
+| gain_error | K_DCO of 0.1 and 2.0 MHz/LSB end in HALT with the gain error, no lock and outputs never running |
+| track_handover | state read from one run and written back before TRACK: lock, band and NORM kept, frequency, outputs running from the lock and at least 16 REF cycles after ring_en |
 
 ## 5. Performance
 
