@@ -122,18 +122,19 @@ def buffer_nodesets(prefix):
 
 
 def gate_nodesets(name, open_):
-    """The output gate's flops held at the level of their oe for the operating point.
+    """The output gate's flops and clock held at the level of their oe for the operating point.
 
     With the restorer at its trip point the flops' clocks sit mid-supply, so
-    both latches of each flop are half open and the operating point failed at
-    every corner, even from nodesets at these levels; held, the loops are open.
+    both latches of each flop are half open and the clock's two inverters add
+    gain to the restorer's chain; the operating point failed at every corner,
+    even from nodesets at these levels. Held, the loops and the chain are open.
     """
     high, low = ("{vdd}", "0") if open_ else ("0", "{vdd}")
     levels = []
     for flop, output in (("xs1", "s1"), ("xs2", "s2")):
         levels += [(f"{flop}.master", high), (f"{flop}.masterb", low), (f"{flop}.slave", low),
                    (f"{flop}.slaveb", high), (output, high)]
-    levels += [("gb", low), ("g", high)]
+    levels += [("gb", low), ("g", high), ("ck", "0"), ("ckb", "{vdd}")]
     return " ".join([".ic"] + [f"v({name}.{node})={value}" for node, value in levels])
 
 
@@ -279,12 +280,13 @@ def core_instance(guess=None, output_enable=True, hold=False):
     voltages of a solved operating point to start from, in place of the
     buffers' mid-supply nodesets. output_enable: the outputs' gate held open
     by a source; without it the deck drives oe itself. hold: the buffers held
-    as in sleep.
+    as in sleep (True) or not (False) by a source; None, the deck drives sleep.
     """
     ports = " ".join(f"vdd_{name}" for name in SUPPLIES_CORE)
     start = start_lines({}, guess) if guess else buffer_nodesets("xcore.xosc.")
     enable = "\nVoe oe 0 {vdd}" if output_enable else ""
-    enable += f"\nVsleep sleep 0 {'{vdd}' if hold else '0'}"
+    if hold is not None:
+        enable += f"\nVsleep sleep 0 {'{vdd}' if hold else '0'}"
     return f"""Xcore {ports} 0 en_bias en band0 band1 band2 band3
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
 + rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3 ref_in

@@ -127,7 +127,7 @@ BLOCKS = spice.ROOT / "model" / "blocks"
 LOGIC_OUTPUTS = (["m4", "m3", "m2", "m1", "m0", "q1", "q0", "w3", "w2", "w1", "w0"]
                  + [f"t{index}" for index in range(14, -1, -1)]
                  + [f"b{index}" for index in range(5, -1, -1)])
-CONTROL_OUTPUTS = ["band3", "band2", "band1", "band0", "ring_en", "oe", "rst", "ref", "done"]
+CONTROL_OUTPUTS = ["band3", "band2", "band1", "band0", "ring_en", "oe", "sleep", "rst", "ref", "done"]
 LOGIC_INPUTS = ["clk_ref", "ck_div", "d", "div"]
 
 
@@ -283,7 +283,8 @@ def transistor_deck(library, stop, step, save, half=0.35, guess=None):
 Ven_bias en_bias 0 {{vdd}}
 Adac_en [lring_en] [en] logic_bridge
 Adac_oe [loe] [oe] logic_bridge
-{decks.core_instance(guess, output_enable=False)}
+Adac_sleep [lsleep] [sleep] logic_bridge
+{decks.core_instance(guess, output_enable=False, hold=None)}
 Adac_ref [lref] [refsrc] ref_bridge
 .model ref_bridge dac_bridge out_low=0 out_high={{vdd}} t_rise={REF_EDGE} t_fall={REF_EDGE}
 Rref refsrc ref_in {REF_IMPEDANCE}

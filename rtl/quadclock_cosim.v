@@ -11,7 +11,7 @@
 module quadclock_cosim (
     input  logic [3:0]  in_vec,
     output logic [31:0] out_vec,
-    output logic [8:0]  control_vec
+    output logic [9:0]  control_vec
 );
 
     logic        ck_ref;
@@ -31,6 +31,7 @@ module quadclock_cosim (
     logic        ring_en;
     logic        div_rst;
     logic        out_en;
+    logic        buffer_hold;
     logic        lock;
 
     assign {ck_ref, ck_div, rst, d} = in_vec;
@@ -61,9 +62,10 @@ module quadclock_cosim (
         .ring_en   (ring_en),
         .div_rst   (div_rst),
         .out_en    (out_en),
+        .buffer_hold (buffer_hold),
         .lock      (lock));
 
     assign out_vec     = {modulus, code, therm, binary};
-    assign control_vec = {band, bias_en, ring_en, out_en, div_rst, lock};
+    assign control_vec = {band, bias_en, ring_en, out_en, buffer_hold, div_rst, lock};
 
 endmodule

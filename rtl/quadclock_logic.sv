@@ -21,6 +21,7 @@ module quadclock_logic (
     output logic        div_rst,
     /* verilator lint_on SYNCASYNCNET */
     output logic        out_en,
+    output logic        buffer_hold,
     output logic        lock
 );
 
@@ -173,6 +174,7 @@ module quadclock_logic (
         .ring_en          (ring_en),
         .div_rst          (div_rst),
         .out_en           (out_en),
+        .buffer_hold      (buffer_hold),
         .lock             (lock_ref),
         .status           (status),
         .kdco             (kdco));

@@ -55,6 +55,7 @@ module sequencer (
     output logic               ring_en,
     output logic               div_rst,
     output logic               out_en,
+    output logic               buffer_hold,
     output logic               lock,
     output logic [8:0]         status,
     output logic [15:0]        kdco
@@ -481,6 +482,7 @@ module sequencer (
             ring_en          <= 1'b0;
             div_rst          <= 1'b1;
             out_en           <= 1'b0;
+            buffer_hold      <= 1'b0;
             ring_cycles      <= '0;
             gated_cycles     <= '0;
         end else begin
@@ -503,6 +505,13 @@ module sequencer (
             // a halted calibration leaves the ring off target, so the PHY gets no clock
             if (state == HALT_SEND || state == HALT)
                 out_en <= 1'b0;
+
+            // Every clock and output buffer is held static in sleep once the
+            // ring has stopped, and let go as the state leaves sleep, on the
+            // edge that raises ring_en again. Held, a buffer's AC-coupled bias
+            // sits at ground and needs about 50 ns to settle after release,
+            // which the output gate's BUFFER_CYCLES covers.
+            buffer_hold <= (state == SLEEP) && !ring_en;
 
             if (ratio_apply)
                 ratio_pending <= 1'b1;

@@ -284,15 +284,15 @@ def test_transistor_deck_uses_the_odd_delays(tmp_path):
     headers = tmp_path / "transistor_model_obj_dir"
     headers.mkdir()
     (headers / "inputs.h").write_text("VL_DATA(8,in_vec,3,0)\n")
-    (headers / "outputs.h").write_text("VL_DATA(16,control_vec,8,0)\nVL_DATA(,out_vec,31,0)\n")
+    (headers / "outputs.h").write_text("VL_DATA(16,control_vec,9,0)\nVL_DATA(,out_vec,31,0)\n")
     text = loop.transistor_deck(library, 50e-9, "4p", ["v(ref_in)"], half=0.3675)
     assert f"rise_delay={loop.ADC_DELAY} fall_delay={loop.ADC_DELAY}" in text
     assert f"delay={loop.COSIM_DELAY}" in text
-    assert "Alogic [lclk_ref lck_div ld ldiv] [lband3 lband2 lband1 lband0 lring_en loe lrst lref ldone lm4" in text
+    assert "Alogic [lclk_ref lck_div ld ldiv] [lband3 lband2 lband1 lband0 lring_en loe lsleep lrst lref ldone lm4" in text
     assert ".tran 4p 5.000000e-08 0 4p" in text
     assert "Adac_done [ldone] [done] logic_bridge" in text
     assert "stop when v(done) > 0.3675" in text
-    for width in (8, 7):
+    for width in (9, 8):
         (headers / "outputs.h").write_text(f"VL_DATA(16,control_vec,{width - 1},0)\nVL_DATA(,out_vec,31,0)\n")
         with pytest.raises(Exception):
             loop.transistor_deck(library, 50e-9, "4p", ["v(ref_in)"])
@@ -303,12 +303,13 @@ def test_transistor_deck_gates_the_outputs_from_the_logic(tmp_path):
     headers = tmp_path / "transistor_model_obj_dir"
     headers.mkdir()
     (headers / "inputs.h").write_text("VL_DATA(8,in_vec,3,0)\n")
-    (headers / "outputs.h").write_text("VL_DATA(,out_vec,31,0)\nVL_DATA(16,control_vec,8,0)\n")
+    (headers / "outputs.h").write_text("VL_DATA(,out_vec,31,0)\nVL_DATA(16,control_vec,9,0)\n")
     text = loop.transistor_deck(library, 50e-9, "4p", ["v(ref_in)"])
     assert "Adac_oe [loe] [oe] logic_bridge" in text
-    assert "Voe" not in text
+    assert "Adac_sleep [lsleep] [sleep] logic_bridge" in text
+    assert "Voe" not in text and "Vsleep" not in text
     assert "Alogic [lclk_ref lck_div ld ldiv] [lm4" in text
-    assert "lb0 lband3 lband2 lband1 lband0 lring_en loe lrst lref ldone]" in text
+    assert "lb0 lband3 lband2 lband1 lband0 lring_en loe lsleep lrst lref ldone]" in text
     # the fits and the power deck hold the gate open with a source
     assert "\nVoe oe 0 {vdd}" in decks.core_instance()
     assert "Voe" not in decks.core_instance(output_enable=False)

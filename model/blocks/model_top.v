@@ -54,13 +54,14 @@ module model_top #(
     wire        ring_en;
     wire        div_rst;
     wire        out_en;
+    wire        buffer_hold;
     wire        lock;
     wire        run = started & ~div_rst;
 
     quadclock_cosim hosted (
         .in_vec      ({ck_ref, ck_div, rst, d}),
         .out_vec     ({modulus, code, therm, binary}),
-        .control_vec ({band, bias_en, ring_en, out_en, div_rst, lock})
+        .control_vec ({band, bias_en, ring_en, out_en, buffer_hold, div_rst, lock})
     );
 
     always @(lock)

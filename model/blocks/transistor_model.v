@@ -11,7 +11,7 @@ module transistor_model #(
 ) (
     input  wire [3:0]  in_vec,
     output wire [31:0] out_vec,
-    output wire [8:0]  control_vec
+    output wire [9:0]  control_vec
 );
     wire ck_ref    = in_vec[3];
     wire ck_div    = in_vec[2];
@@ -28,6 +28,7 @@ module transistor_model #(
     wire        ring_en;
     wire        div_rst;
     wire        out_en;
+    wire        buffer_hold;
     wire        lock;
     reg         ref_out = 1'b0;
     reg         done    = 1'b0;
@@ -46,11 +47,11 @@ module transistor_model #(
     quadclock_cosim hosted (
         .in_vec      ({ck_ref, ck_div, rst, d}),
         .out_vec     ({modulus, code, therm, binary}),
-        .control_vec ({band, bias_en, ring_en, out_en, div_rst, lock})
+        .control_vec ({band, bias_en, ring_en, out_en, buffer_hold, div_rst, lock})
     );
 
     assign out_vec     = {modulus, code, therm, binary};
-    assign control_vec = {band, ring_en, out_en, div_rst, ref_out, done};
+    assign control_vec = {band, ring_en, out_en, buffer_hold, div_rst, ref_out, done};
 
     // ---------------------------------------------------------------------------
     // run plan, read from transistor_plan.hex in the run folder

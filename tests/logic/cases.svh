@@ -432,6 +432,9 @@
               && stopped_at - closed_at >= 7.5 * REF_FS,
               $sformatf("out_en %b, %0d closings, out_en fell %.1f REF cycles before ring_en", out_en, closes,
                         (stopped_at - closed_at) / REF_FS));
+        check("buffers_held_once_the_ring_stops", buffer_hold && held_at > stopped_at,
+              $sformatf("hold %b, held %.1f REF cycles after ring_en fell", buffer_hold,
+                        (held_at - stopped_at) / REF_FS));
         #(2.0 * US);
         write(CMD, WAKE);
         woken = $realtime;
@@ -443,6 +446,11 @@
               && opened_state == STATE_TRACK,
               $sformatf("out_en %b, opened %.3f us after the wake in state %0d, lock %.3f us after it", out_en,
                         (opened_at - woken) / US, opened_state, (lock_rose_at - woken) / US));
+        // let go on the edge that raises ring_en again
+        check("buffers_released_as_the_ring_starts", !buffer_hold && released_at > woken
+              && released_at == ring_rose_at,
+              $sformatf("hold %b, released %.1f REF cycles after the wake, ring_en rose %.1f after it",
+                        buffer_hold, (released_at - woken) / REF_FS, (ring_rose_at - woken) / REF_FS));
         expect_frequency("frequency", word, 100.0);
         end_case();
     endtask

@@ -66,6 +66,7 @@ module logic_bench;
     logic        ring_en;
     logic        div_rst;
     logic        out_en;
+    logic        buffer_hold;
     logic        lock;
 
     initial begin
@@ -207,6 +208,8 @@ module logic_bench;
     real opened_at = 0.0;
     real closed_at = 0.0;
     real stopped_at = 0.0;
+    real held_at = 0.0;
+    real released_at = 0.0;
     int  opened_state = -1;
 
     always @(posedge lock) begin
@@ -220,6 +223,12 @@ module logic_bench;
 
     always @(negedge ring_en)
         stopped_at = $realtime;
+
+    always @(posedge buffer_hold)
+        held_at = $realtime;
+
+    always @(negedge buffer_hold)
+        released_at = $realtime;
 
     always @(posedge out_en) begin
         opens++;

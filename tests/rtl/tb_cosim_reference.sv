@@ -12,7 +12,7 @@ module tb_cosim_reference #(
     logic        rst = 1'b1;
     logic        d = 1'b0;
     logic [31:0] out_vec;
-    logic [8:0]  control_vec;
+    logic [9:0]  control_vec;
 
     quadclock_cosim wrapper (.in_vec ({ck_ref, ck_div, rst, d}), .out_vec (out_vec), .control_vec (control_vec));
 
