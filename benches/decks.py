@@ -116,9 +116,12 @@ def buffer_nodesets(prefix):
         for index in range(8):
             name = f"{prefix}x{kind}{index}"
             lines.append(f".nodeset v({name}.bias)={{vdd/2}} v({name}.restore)={{vdd/2}}")
-    for index in range(8):
-        lines.append(gate_nodesets(f"{prefix}xob{index}", index in OUTPUT_NODES))
-    return "\n".join(lines)
+    return "\n".join(lines) + "\n" + gate_holds(prefix)
+
+
+def gate_holds(prefix):
+    """.ic lines for the output gate of every output buffer (see gate_nodesets)."""
+    return "\n".join(gate_nodesets(f"{prefix}xob{index}", index in OUTPUT_NODES) for index in range(8))
 
 
 def gate_nodesets(name, open_):
@@ -283,7 +286,13 @@ def core_instance(guess=None, output_enable=True, hold=False):
     as in sleep (True) or not (False) by a source; None, the deck drives sleep.
     """
     ports = " ".join(f"vdd_{name}" for name in SUPPLIES_CORE)
-    start = start_lines({}, guess) if guess else buffer_nodesets("xcore.xosc.")
+    if guess:
+        # a solved point still needs the output gate held for Newton to converge
+        holds = gate_holds("xcore.xosc.")
+        held = set(re.findall(r"v\(([^)]+)\)", holds))
+        start = start_lines({}, {node: value for node, value in guess.items() if node not in held}) + "\n" + holds
+    else:
+        start = buffer_nodesets("xcore.xosc.")
     enable = "\nVoe oe 0 {vdd}" if output_enable else ""
     if hold is not None:
         enable += f"\nVsleep sleep 0 {'{vdd}' if hold else '0'}"

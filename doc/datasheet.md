@@ -36,7 +36,8 @@ input enters its block through an inverter of its own.
 | vdd_bias, vdd_ring, vdd_dac, vdd_cbuf, vdd_obuf, vdd_div, vdd_ret, vdd_int, vdd_qnt | supply | one supply per block, 0.7 V |
 | vss | supply | ground |
 | en_bias | in | bias enable; the gate filter's start-up switch is timed inside the cell |
-| en | in | ring enable; low holds the ring stopped with its rail at ground and every clock and output buffer static with its output low |
+| en | in | ring enable; low holds the ring stopped with its rail at ground and switches every fine DAC cell off |
+| sleep | in | buffer hold, driven by the logic's buffer_hold in sleep; high holds every clock and output buffer static with its output low and no through current |
 | band0..band3 | in | band code, 0 to 15 |
 | t0..t14, b0..b5 | in | fine code: 15 thermometer cells of 64 units and binary cells of 1 to 32 units |
 | rst | in | synchronous reset of the divider and retimer |
@@ -45,10 +46,18 @@ input enters its block through an inverter of its own.
 | ref_in | in | 250 MHz reference, squared by the receiver before the quantizer |
 | oe | in | output gate, driven by the logic's out_en and not brought out of the chip; low gates out0..out270 low, each through its output buffer's own two-flop synchroniser clocked by the ring, so the outputs stop and start on whole pulses |
 | out0, out90, out180, out270 | out | the four phases, each for 20 fF |
-| x0 | out | CK_DIV, the retimed divider edge that clocks the logic |
+| ck_div | out | CK_DIV, the retimer's X0 through its own driver, for the logic's clock root |
+| x0 | out | the retimer's X0 as the interpolator takes it, for benches |
 | d | out | quantizer decision, retimed on the falling reference edge, for 5 fF |
-| clk_ref | out | reference buffered for the logic, for 20 fF |
+| clk_ref | out | CK_REF, the reference buffered for the logic's clock root |
 | divout, c0 | out | divider output and buffered 0° phase, for benches |
+
+The benches load the logic's two clock roots, ck_div and clk_ref, with 4.7 fF each. Until the
+logic's flow reports its clock-root input, that figure is the input of the kit's largest clock
+buffer (BUFx24_ASAP7_75t_R, 2.35 fF in its typical Liberty) doubled to cover the wire. The CK_DIV
+driver (two fins, then eight and ten) keeps that load off X0, whose edge sets the interpolator's
+first quadrant. The four retimer clocks c0, c90, c180 and c270 carry equal loads: c0 drives the
+divider's clock pin, the others a dummy of it (cells/divider.sp, divider_clock_load).
 
 ## 4. Logic
 
