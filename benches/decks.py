@@ -105,7 +105,7 @@ def with_mismatch(cells):
     return "\n".join(lines) + "\n"
 
 
-def buffer_nodesets(prefix):
+def buffer_nodesets(prefix, gate_open=True):
     """Start every self-biased buffer at mid-supply.
 
     Sixteen self-biased stages in one deck can keep the operating point from
@@ -116,12 +116,17 @@ def buffer_nodesets(prefix):
         for index in range(8):
             name = f"{prefix}x{kind}{index}"
             lines.append(f".nodeset v({name}.bias)={{vdd/2}} v({name}.restore)={{vdd/2}}")
-    return "\n".join(lines) + "\n" + gate_holds(prefix)
+    return "\n".join(lines) + "\n" + gate_holds(prefix, gate_open)
 
 
-def gate_holds(prefix):
-    """.ic lines for the output gate of every output buffer (see gate_nodesets)."""
-    return "\n".join(gate_nodesets(f"{prefix}xob{index}", index in OUTPUT_NODES) for index in range(8))
+def gate_holds(prefix, gate_open=True):
+    """.ic lines for the output gate of every output buffer (see gate_nodesets).
+
+    gate_open: the level of oe at the operating point; the dummies' gates are
+    closed for good.
+    """
+    return "\n".join(gate_nodesets(f"{prefix}xob{index}", gate_open and index in OUTPUT_NODES)
+                     for index in range(8))
 
 
 def gate_nodesets(name, open_):
@@ -275,7 +280,7 @@ Cc315 c315 0 3f{loads}
 # ------------------------------------------------------------------------------
 # whole core with static logic inputs, for power
 # ------------------------------------------------------------------------------
-def core_instance(guess=None, output_enable=True, hold=False):
+def core_instance(guess=None, output_enable=True, hold=False, gate_open=None):
     """The whole core on its supplies, with the loads of the outputs and the logic.
 
     The tuning fits and the transistor loop run take the core from here, so
@@ -284,15 +289,18 @@ def core_instance(guess=None, output_enable=True, hold=False):
     buffers' mid-supply nodesets. output_enable: the outputs' gate held open
     by a source; without it the deck drives oe itself. hold: the buffers held
     as in sleep (True) or not (False) by a source; None, the deck drives sleep.
+    gate_open: the level of oe at the operating point, where the deck drives
+    it; by default that of output_enable.
     """
     ports = " ".join(f"vdd_{name}" for name in SUPPLIES_CORE)
+    gate_open = output_enable if gate_open is None else gate_open
     if guess:
         # a solved point still needs the output gate held for Newton to converge
-        holds = gate_holds("xcore.xosc.")
+        holds = gate_holds("xcore.xosc.", gate_open)
         held = set(re.findall(r"v\(([^)]+)\)", holds))
         start = start_lines({}, {node: value for node, value in guess.items() if node not in held}) + "\n" + holds
     else:
-        start = buffer_nodesets("xcore.xosc.")
+        start = buffer_nodesets("xcore.xosc.", gate_open)
     enable = "\nVoe oe 0 {vdd}" if output_enable else ""
     if hold is not None:
         enable += f"\nVsleep sleep 0 {'{vdd}' if hold else '0'}"
@@ -314,6 +322,9 @@ Cd d 0 {DECISION_LOAD}"""
 def core_mode_deck(band, fine, ring, stop_ns, step_ps=1.0, guess=None):
     """The core in sleep (ring False) or standby (ring True) at one code.
 
+    Like the power deck it starts at code zero, the code of the core's solved
+    point, and steps to its code at 5 ps.
+
     The divider and retimer are held in reset, the outputs gated, and the
     reference keeps running, as the logic leaves them in these modes. In
     sleep the buffers are held as well.
@@ -324,15 +335,19 @@ def core_mode_deck(band, fine, ring, stop_ns, step_ps=1.0, guess=None):
     currents = " ".join(f"i(Vdd_{name})" for name in SUPPLIES_CORE)
     enable = "pwl(0 0 20p 0 35p {vdd})" if ring else "0"
     mode = "standby" if ring else "sleep"
+    # In standby Newton failed at tt with 1 GOhm node shunts and converged with
+    # 100 MOhm, as in the tuning decks; sleep keeps 1 GOhm, whose 0.7 nA a node
+    # at the rail stays small against its current.
+    shunt = "1e8" if ring else "1e9"
     return f"""* core in {mode}, band {band}, fine {fine}
 .include header.sp
 .include cells.sp
 .include {CORE}
-.options method=trap rshunt=1e9 itl4=100
+.options method=trap rshunt={shunt} itl4=100
 {supplies(SUPPLIES_CORE)}
 Ven_bias en_bias 0 {{vdd}}
 Ven en 0 {enable}
-{static_code_sources(band, fine)}
+{code_sources(band, fine, previous=(0, 0))}
 {chr(10).join(levels)}
 Vrst rst 0 {{vdd}}
 Voe oe 0 0
@@ -350,6 +365,9 @@ def core_power_deck(band, fine, modulus, stop_ns, step_ps=1.0, guess=None):
     """Every block running at one code, divider at a fixed modulus, reference on.
 
     guess: node voltages of the core's solved operating point, as nodesets.
+    The codes start at zero, as in that point, and step to band and fine at
+    5 ps: from the point's nodesets at other codes Newton failed at tt once
+    the fine DAC's cells had their enable gates.
     """
     levels = [f"Vm{index} m{index} 0 {{{(modulus >> index) & 1}*vdd}}" for index in range(5)]
     levels += [f"Vq{index} q{index} 0 0" for index in range(2)]
@@ -364,7 +382,7 @@ def core_power_deck(band, fine, modulus, stop_ns, step_ps=1.0, guess=None):
 {supplies(SUPPLIES_CORE)}
 Ven_bias en_bias 0 {{vdd}}
 Ven en 0 pwl(0 0 20p 0 35p {{vdd}})
-{static_code_sources(band, fine)}
+{code_sources(band, fine, previous=(0, 0))}
 {chr(10).join(levels)}
 Vrst rst 0 pwl(0 {{vdd}} 1n {{vdd}} 1.015n 0)
 Vref refsrc 0 pulse(0 {{vdd}} 0.5n 20p 20p 1.98n 4n)
