@@ -603,12 +603,13 @@ class ModelBench:
                                            loop.fits["rail_pole"], 16.0)
         edge = self.sources.get("edge_jitter_s")
         result = noise_budget.jitter(self.sources, response, k_pq[16.0], loop.fits["interpolator_inl"],
-                                     0.0 if edge is None else edge)
+                                     0.0 if edge is None else edge, self.sources.get("output_buffer"))
         for name, value in result["by_source"].items():
             self.report(f"jitter_{name}_ps", value)
         self.note("jitter_*: estimates from simulated sensitivities and device noise (transistors) through "
                   "the loop equations with the model's K_DCO, NORM and K_PQ at 4 GHz, ratio 16, "
-                  "10 kHz to 100 MHz")
+                  "10 kHz to 100 MHz; jitter_output_buffer_ps is added at the output, outside the loop's "
+                  "transfers")
         if edge is None:
             self.report("jitter_without_edge_path_ps", result["total_ps"])
             self.note("jitter_ps is not printed: the noise sources give no thermal jitter of the divider, "

@@ -53,6 +53,8 @@ ESTIMATE = ("estimate from simulated sensitivities (charge kicks) and device noi
             "(.noise at held states of the cycle), transistors")
 EDGE_ESTIMATE = ("edge path thermal jitter: estimate from device noise at the switching points "
                  "(.noise with every node held) and the edges' slew, transistors")
+OUTPUT_ESTIMATE = ("output buffer jitter: estimate from device noise at its switching points and its "
+                   "coupled input's noise spectrum (.noise with every node held) and the edges' slew, transistors")
 
 
 # ------------------------------------------------------------------------------
@@ -1003,26 +1005,31 @@ def coupled_jitter(density, slew, reference=noise_budget.loop_equations.FREF):
 # ------------------------------------------------------------------------------
 # held states
 # ------------------------------------------------------------------------------
-def hold_control(states, nodes, outputs, released, slow=()):
+def hold_control(states, nodes, outputs, released, slow=(), spectra=()):
     """An op and the noise of each state's output nodes, with its released nodes let go.
 
     states: {node: voltage} for each state; outputs and released: node lists
     for each state. A node in slow is itself released and its noise voltage
     taken at SLOW_POINT; the others give their held current and white noise.
+    A node in spectra is a slow node whose noise voltage is swept over
+    SPECTRUM_SWEEP and written to edge_spectrum_STATE_NODE.txt.
     """
     index = {node: number for number, node in enumerate(nodes)}
-    lines = []
+    lines = ["set wr_singlescale", "set wr_vecnames"] if spectra else []
     for number, state in enumerate(states):
         lines += [f"alter vh{index[node]} = {state[node]:.6f}" for node in nodes]
         lines += [f"alter rh{index[node]} = {RELEASED:g}" for node in released[number]]
         lines.append("op")
         for output in outputs[number]:
-            if output not in slow:
+            if output not in slow and output not in spectra:
                 lines += [f"let held = i(vh{index[output]})",
                           f'echo "edge_current_{number}_{index[output]} = $&held"']
         for output in outputs[number]:
             key = f"{number}_{index[output]}"
-            if output in slow:
+            if output in spectra:
+                lines += [f"noise v({output}) vnoise_in {SPECTRUM_SWEEP} 1", "setplot noise1",
+                          f"wrdata edge_spectrum_{key}.txt onoise_spectrum"]
+            elif output in slow:
                 lines += [f"noise v({output}) vnoise_in {SLOW_POINT} 1", "setplot noise1",
                           "let density = onoise_spectrum^2", f'echo "edge_density_{key} = $&density"']
             else:
@@ -1147,11 +1154,121 @@ def edge_path(runs, period, cycle, report):
 
 
 # ------------------------------------------------------------------------------
+# output buffer
+# ------------------------------------------------------------------------------
+# The output buffer follows the ring, and its jitter reaches the pin without
+# passing the loop. Its stages are taken as the edge path's are. Its coupled
+# input moves every output edge, not one a reference cycle, and is taken by its
+# noise spectrum. With restore held, the duty's feedback through Rb is left
+# out, which would lower that noise, so the figure errs high.
+OUTPUT_INSTANCE = "Xob  vdd 0 ring out vdd vdd output_buffer"
+OUTPUT_CHAIN = (("output buffer", "xob.restore", "fall"), ("output buffer", "xob.drive1", "rise"),
+                ("output buffer", "xob.drive2", "fall"), ("output buffer", "out", "rise"))
+OUTPUT_COUPLED = "xob.bias"
+OUTPUT_PERIODS = 1.5
+SPECTRUM_SWEEP = "dec 10 1k 1g"
+
+
+def output_states():
+    """The output gate open: both synchroniser flops hold a one, so g is high."""
+    states = []
+    for flop, output in (("xob.xs1", "xob.s1"), ("xob.xs2", "xob.s2")):
+        states += [(f"{flop}.master", "{vdd}"), (f"{flop}.masterb", "0"), (f"{flop}.slave", "0"),
+                   (f"{flop}.slaveb", "{vdd}"), (output, "{vdd}")]
+    return states + [("xob.gb", "0"), ("xob.g", "{vdd}")]
+
+
+def output_body(cycle):
+    """One ring node's own waveform, cycle from a rising edge, into an output buffer with its pin load."""
+    times, values = cycle
+    ring = pwl("ring", "ring", [(time, f"{value:.5f}") for time, value in zip(times, values)], 200, repeat=True)
+    return f"""* output buffer on a ring node, en and oe high
+{ring}
+{OUTPUT_INSTANCE}
+Cpin out 0 20f
+{initial_lines(output_states())}
+"""
+
+
+def coupled_density(path, slew):
+    """Time error density (s^2/Hz, one-sided) of a coupled node from its swept noise voltage."""
+    frequencies, table = read_noise(path)
+    if "onoise_spectrum" not in table:
+        raise measure.MeasurementError(f"{path}: no onoise_spectrum")
+    if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise measure.MeasurementError(f"{path}: frequencies do not rise")
+    if not math.isfinite(slew) or slew == 0:
+        raise measure.MeasurementError("coupled node slew out of range")
+    return frequencies, table["onoise_spectrum"] ** 2 / slew ** 2
+
+
+def output_buffer(runs, period, cycle, report):
+    """White jitter of each rising output edge and the coupled input's time error density."""
+    started = spice.thread_cpu()
+    folder = runs.folder("output_edge")
+    for stale in folder.glob("edge_*.txt"):
+        stale.unlink()
+    devices = flatten((folder / "cells.sp").read_text(), OUTPUT_INSTANCE)
+    nodes = circuit_nodes(devices)
+    body = output_body(cycle)
+    stop = OUTPUT_PERIODS * period
+    spice.run(folder, edge_transient(body, nodes, stop, ramp=False), name="edge", stop_ns=stop * 1e9)
+    time, data = read_edge_waves(folder)
+
+    # switching points, the coupled input at the restorer's own threshold
+    supply = runs.vdd
+    points = follow_chain(time, data, OUTPUT_CHAIN, period / 2, period, supply)
+    level = float(np.interp(points[0]["time"], time, data[OUTPUT_COUPLED]))
+    coupled_time, coupled_slew = switching_point(time, data[OUTPUT_COUPLED], "rise", period / 2, 2 * level)
+
+    # held operating points and noise
+    moments = [point["time"] for point in points] + [coupled_time]
+    states = [{node: float(np.interp(moment, time, data[node])) for node in nodes} for moment in moments]
+    outputs = [[point["node"]] for point in points] + [[OUTPUT_COUPLED]]
+    released = [released_nodes(devices, point["node"]) for point in points] + [[OUTPUT_COUPLED]]
+    control = hold_control(states, nodes, outputs, released, spectra=(OUTPUT_COUPLED,))
+    hold = runs.folder("output_hold")
+    for stale in hold.glob("edge_spectrum_*.txt"):
+        stale.unlink()
+    text = spice.run(hold, edge_hold_deck([body], nodes, [point["node"] for point in points], control),
+                     name="output_hold")
+    found = spice.values(text)
+    index = {node: number for number, node in enumerate(nodes)}
+    stages, white = [], 0.0
+    for number, point in enumerate(points):
+        noise_key = f"edge_noise_{number}_{index[point['node']]}"
+        current_key = f"edge_current_{number}_{index[point['node']]}"
+        if noise_key not in found or current_key not in found:
+            raise measure.MeasurementError(f"held run printed no figures for {point['node']}")
+        sigma = stage_jitter(found[noise_key], found[current_key], point["slew"], supply, runs.corner["temp"])
+        white += sigma ** 2
+        stages.append({**point, "current": found[current_key], "noise": found[noise_key], "jitter": sigma})
+        report(f"noise_output_{point['node'].split('.')[-1]}_fs", sigma * 1e15)
+    frequencies, density = coupled_density(hold / f"edge_spectrum_{len(points)}_{index[OUTPUT_COUPLED]}.txt",
+                                           coupled_slew)
+    stages.append({"group": "output buffer", "node": OUTPUT_COUPLED, "direction": "rise", "time": coupled_time,
+                   "slew": coupled_slew})
+    figures = {"edge_jitter_s": math.sqrt(white), "frequencies": frequencies.tolist(),
+               "coupled_s2_per_hz": density.tolist(), "stages": stages}
+
+    # in the jitter row's band at the target frequency
+    band = np.geomspace(noise_budget.LOW, noise_budget.HIGH, noise_budget.POINTS)
+    coupled = noise_budget.output_density({**figures, "edge_jitter_s": 0.0}, band, TARGET)
+    total = noise_budget.output_density(figures, band, TARGET)
+    report("noise_output_edge_fs", figures["edge_jitter_s"] * 1e15)
+    report("noise_output_coupled_band_fs", math.sqrt(noise_budget.integrate(coupled, band)) * 1e15)
+    report("noise_output_band_fs", math.sqrt(noise_budget.integrate(total, band)) * 1e15)
+    report("noise_output_cpu_minutes", (spice.thread_cpu() - started) / 60)
+    return figures
+
+
+# ------------------------------------------------------------------------------
 # bench entry
 # ------------------------------------------------------------------------------
 def measure_sources(base, corner, report):
-    """ISF of the ring nodes, device noise of ring, bias, band legs and DAC, and the edge
-    path's thermal jitter (edge_jitter_s), all on transistors."""
+    """ISF of the ring nodes, device noise of ring, bias, band legs and DAC, the edge
+    path's thermal jitter (edge_jitter_s) and the output buffer's (output_buffer), all
+    on transistors."""
     started = spice.thread_cpu()
     runs = Runs(base, corner)
 
@@ -1184,8 +1301,9 @@ def measure_sources(base, corner, report):
         noise_budget.add_node_source(groups[group], node_gain, rail_phase_gain if carried == "rail" else 0.0,
                                      flicker[name], white[name])
 
-    # edge path
+    # edge path and output buffer
     edge_jitter, edge_stages = edge_path(runs, sensitivity["period"], sensitivity["cycle"], report)
+    output = output_buffer(runs, sensitivity["period"], sensitivity["cycle"], report)
 
     # figures
     sources = {
@@ -1207,8 +1325,10 @@ def measure_sources(base, corner, report):
         "current_density": {group: value.tolist() for group, value in currents.items()},
         "edge_jitter_s": edge_jitter,
         "edge_stages": [{key: value for key, value in stage.items()} for stage in edge_stages],
+        "output_buffer": output,
         "note": ESTIMATE,
         "edge_note": EDGE_ESTIMATE,
+        "output_note": OUTPUT_ESTIMATE,
     }
     at = int(np.argmin(np.abs(np.log(frequencies / 1e6))))
     for group, terms in groups.items():
@@ -1240,6 +1360,7 @@ def main(argv):
 
     print(f"# {ESTIMATE}, corner {corner_name}")
     print(f"# {EDGE_ESTIMATE}")
+    print(f"# {OUTPUT_ESTIMATE}")
     try:
         measure_sources(base, corner, report)
     except (spice.SimulationError, measure.MeasurementError) as error:

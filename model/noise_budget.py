@@ -148,6 +148,44 @@ def inl_variance(inl_steps, window=INL_WINDOW):
     return float(max(np.var(padded[start:start + window]) for start in range(inl.size)))
 
 
+def output_density(output, offsets, carrier):
+    """Time error density (s^2/Hz, one-sided) of the output buffer's edges at the offsets.
+
+    output: edge_jitter_s, the white rms jitter of its stages on each edge,
+    which edges at the carrier spread as 2 sigma^2 / carrier; frequencies and
+    coupled_s2_per_hz, the noise of its coupled input over the input's slew.
+    """
+    if output is None:
+        raise BudgetError("the output buffer's jitter is needed")
+    missing = [key for key in ("edge_jitter_s", "frequencies", "coupled_s2_per_hz") if key not in output]
+    if missing:
+        raise BudgetError(f"output buffer lacks {', '.join(missing)}")
+    sigma = output["edge_jitter_s"]
+    if sigma is None or not math.isfinite(sigma) or sigma < 0:
+        raise BudgetError("the output buffer's edge jitter must be finite and not negative")
+    if not math.isfinite(carrier) or carrier <= 0:
+        raise BudgetError("the carrier must be positive")
+    frequencies = np.asarray(output["frequencies"], dtype=float)
+    density = np.asarray(output["coupled_s2_per_hz"], dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < 2 or density.shape != frequencies.shape:
+        raise BudgetError("the coupled input's density does not fit its frequencies")
+    if not np.all(np.isfinite(frequencies)) or np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise BudgetError("the coupled input's frequencies must rise")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise BudgetError("the coupled input's density must be finite and not negative")
+    offsets = np.atleast_1d(np.asarray(offsets, dtype=float))
+    if offsets.min() < frequencies[0] * (1 - 1e-9) or offsets.max() > frequencies[-1] * (1 + 1e-9):
+        raise BudgetError("offsets lie outside the coupled input's frequencies")
+    return 2 * sigma ** 2 / carrier + _interpolate(frequencies, density, offsets)
+
+
+def integrate(values, frequencies):
+    """Trapezoid integral over frequency."""
+    if hasattr(np, "trapezoid"):
+        return float(np.trapezoid(values, frequencies))
+    return float(np.trapz(values, frequencies))
+
+
 def _validate_sources(sources):
     for key in ("frequencies", "groups"):
         if key not in sources:
@@ -168,7 +206,7 @@ def _validate_loop(loop):
 # ------------------------------------------------------------------------------
 # jitter
 # ------------------------------------------------------------------------------
-def jitter(sources, loop, k_pq, inl_steps, edge_jitter_s, pq_input_rms=None,
+def jitter(sources, loop, k_pq, inl_steps, edge_jitter_s, output_buffer, pq_input_rms=None,
            reference_dbc=REFERENCE_FLOOR_DBC, low=LOW, high=HIGH, points=POINTS):
     """Integrated jitter from low to high, total and by source, in ps rms.
 
@@ -176,7 +214,8 @@ def jitter(sources, loop, k_pq, inl_steps, edge_jitter_s, pq_input_rms=None,
     result (its parameters are reused on the integration grid); k_pq: the
     quantizer gain, 1/s; inl_steps: 64 INL values in steps of T/64;
     edge_jitter_s: rms thermal jitter a reference cycle of the divider,
-    retimer, interpolator and quantizer path at the quantizer's inputs.
+    retimer, interpolator and quantizer path at the quantizer's inputs;
+    output_buffer: the output buffer's figures, as output_density takes them.
     """
     noise_frequencies = _validate_sources(sources)
     _validate_loop(loop)
@@ -223,12 +262,15 @@ def jitter(sources, loop, k_pq, inl_steps, edge_jitter_s, pq_input_rms=None,
     # reference
     spectra["reference"] = np.abs(transfers["reference"]) ** 2 * 2 * 10 ** (reference_dbc / 10)
 
+    # output buffer
+    # The buffer follows the ring, and the loop does not shape its noise. Its
+    # time error is added at the output, outside every transfer.
+    spectra["output_buffer"] = (2 * math.pi * carrier) ** 2 * output_density(output_buffer, offsets, carrier)
+
     # integrals
     by_source = {}
     for name, spectrum in spectra.items():
-        power = float(np.trapezoid(spectrum, offsets) if hasattr(np, "trapezoid")
-                      else np.trapz(spectrum, offsets))
-        by_source[name] = math.sqrt(power) / (2 * math.pi * carrier) * 1e12
+        by_source[name] = math.sqrt(integrate(spectrum, offsets)) / (2 * math.pi * carrier) * 1e12
     total = math.sqrt(sum(value ** 2 for value in by_source.values()))
     total_spectrum = sum(spectra.values())
     return {
@@ -255,8 +297,7 @@ def integrate_jitter(frequencies, ssb_dbc, carrier):
     if not np.all(np.isfinite(ssb_dbc)):
         raise BudgetError("the spectrum has values that are not numbers")
     power = 2 * 10 ** (ssb_dbc / 10)
-    area = np.trapezoid(power, frequencies) if hasattr(np, "trapezoid") else np.trapz(power, frequencies)
-    return math.sqrt(area) / (2 * math.pi * carrier)
+    return math.sqrt(integrate(power, frequencies)) / (2 * math.pi * carrier)
 
 
 # ------------------------------------------------------------------------------
@@ -266,5 +307,5 @@ LABELS = {
     "ring": "ring devices", "bias": "bias reference", "band_legs": "band legs", "fine_dac": "fine DAC",
     "fdc_quantization": "FDC quantization", "interpolator_inl": "interpolator INL",
     "modulator": "modulator", "code_dither": "code dither", "edge_thermal": "edge path thermal",
-    "reference": "reference",
+    "reference": "reference", "output_buffer": "output buffer",
 }

@@ -180,9 +180,17 @@ def nominal():
     return le.response(0.4e6, 256, 30 / T, 0, 2, 30e6, 16)
 
 
+def output(sigma=0.0, density=0.0, frequencies=FREQUENCIES):
+    return {"edge_jitter_s": sigma, "frequencies": list(frequencies),
+            "coupled_s2_per_hz": list(np.broadcast_to(density, np.shape(frequencies)))}
+
+
+QUIET = output()
+
+
 def test_ring_white_frequency_noise_through_the_high_pass():
     rate = 1e5
-    result = nb.jitter(sources_with(rate), nominal(), 30 / T, np.zeros(64), 0.0)
+    result = nb.jitter(sources_with(rate), nominal(), 30 / T, np.zeros(64), 0.0, QUIET)
     offsets = np.geomspace(nb.LOW, nb.HIGH, nb.POINTS)
     leave = np.abs(le.response(0.4e6, 256, 30 / T, 0, 2, 30e6, 16, frequencies=offsets)
                    ["transfers"]["oscillator"]) ** 2
@@ -193,7 +201,7 @@ def test_ring_white_frequency_noise_through_the_high_pass():
 
 
 def test_reference_floor_in_band_is_raised_by_the_ratio():
-    result = nb.jitter(sources_with(), nominal(), 30 / T, np.zeros(64), 0.0)
+    result = nb.jitter(sources_with(), nominal(), 30 / T, np.zeros(64), 0.0, QUIET)
     spectrum = result["spectrum"]
     inside = spectrum["by_source"]["reference"][0]
     assert inside == pytest.approx(-150 + 20 * math.log10(16), abs=0.05)
@@ -201,52 +209,121 @@ def test_reference_floor_in_band_is_raised_by_the_ratio():
 
 def test_quantization_in_band_level():
     # S_phi = w0^2 2 var / (K_PQ^2 fref) = (2 pi)^2 2 (1 - 2/pi) / (30^2 fref) inside the band
-    result = nb.jitter(sources_with(), nominal(), 30 / T, np.zeros(64), 0.0)
+    result = nb.jitter(sources_with(), nominal(), 30 / T, np.zeros(64), 0.0, QUIET)
     level = result["spectrum"]["by_source"]["fdc_quantization"][0]
     expected = 10 * math.log10((2 * math.pi) ** 2 * 2 * (1 - 2 / math.pi) / (900 * 250e6) / 2)
     assert level == pytest.approx(expected, abs=0.05)
     doubled = nb.jitter(sources_with(), le.response(0.4e6, 256, 60 / T, 0, 2, 30e6, 16),
-                        60 / T, np.zeros(64), 0.0)
+                        60 / T, np.zeros(64), 0.0, QUIET)
     assert doubled["by_source"]["fdc_quantization"] == pytest.approx(
         result["by_source"]["fdc_quantization"] / 2, rel=0.15)
 
 
 def test_edge_jitter_and_inl_scale_as_expected():
-    base = nb.jitter(sources_with(), nominal(), 30 / T, np.zeros(64), 100e-15)
-    double = nb.jitter(sources_with(), nominal(), 30 / T, np.zeros(64), 200e-15)
+    base = nb.jitter(sources_with(), nominal(), 30 / T, np.zeros(64), 100e-15, QUIET)
+    double = nb.jitter(sources_with(), nominal(), 30 / T, np.zeros(64), 200e-15, QUIET)
     assert double["by_source"]["edge_thermal"] == pytest.approx(2 * base["by_source"]["edge_thermal"])
     spike = np.zeros(64)
     spike[20] = 1.0
-    inl = nb.jitter(sources_with(), nominal(), 30 / T, spike, 0.0)
-    bigger = nb.jitter(sources_with(), nominal(), 30 / T, 2 * spike, 0.0)
+    inl = nb.jitter(sources_with(), nominal(), 30 / T, spike, 0.0, QUIET)
+    bigger = nb.jitter(sources_with(), nominal(), 30 / T, 2 * spike, 0.0, QUIET)
     assert bigger["by_source"]["interpolator_inl"] == pytest.approx(2 * inl["by_source"]["interpolator_inl"])
 
 
 def test_budget_refuses_missing_or_garbled_input():
     good = sources_with()
     with pytest.raises(nb.BudgetError):
-        nb.jitter(good, nominal(), 30 / T, np.zeros(64), None)
+        nb.jitter(good, nominal(), 30 / T, np.zeros(64), None, QUIET)
     with pytest.raises(nb.BudgetError):
-        nb.jitter(good, nominal(), 45 / T, np.zeros(64), 0.0)
+        nb.jitter(good, nominal(), 45 / T, np.zeros(64), 0.0, QUIET)
     with pytest.raises(nb.BudgetError):
-        nb.jitter(good, nominal(), 30 / T, np.zeros(60), 0.0)
+        nb.jitter(good, nominal(), 30 / T, np.zeros(60), 0.0, QUIET)
     missing = sources_with()
     del missing["groups"]["dac"]
     with pytest.raises(nb.BudgetError):
-        nb.jitter(missing, nominal(), 30 / T, np.zeros(64), 0.0)
+        nb.jitter(missing, nominal(), 30 / T, np.zeros(64), 0.0, QUIET)
     loop = dict(nominal())
     del loop["rail_pole"]
     with pytest.raises(nb.BudgetError):
-        nb.jitter(good, loop, 30 / T, np.zeros(64), 0.0)
+        nb.jitter(good, loop, 30 / T, np.zeros(64), 0.0, QUIET)
     short = sources_with()
     short["frequencies"] = short["frequencies"][5:]
     with pytest.raises(nb.BudgetError):
-        nb.jitter(short, nominal(), 30 / T, np.zeros(64), 0.0)
+        nb.jitter(short, nominal(), 30 / T, np.zeros(64), 0.0, QUIET)
 
 
 def test_edge_term_follows_the_edge_jitter():
     sources = sources_with(1e5)
-    full = nb.jitter(sources, nominal(), 30 / T, np.zeros(64), 1e-12)
-    half = nb.jitter(sources, nominal(), 30 / T, np.zeros(64), 0.5e-12)
+    full = nb.jitter(sources, nominal(), 30 / T, np.zeros(64), 1e-12, QUIET)
+    half = nb.jitter(sources, nominal(), 30 / T, np.zeros(64), 0.5e-12, QUIET)
     assert 0 < full["by_source"]["edge_thermal"] < full["total_ps"]
     assert half["by_source"]["edge_thermal"] == pytest.approx(full["by_source"]["edge_thermal"] / 2, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# output buffer
+# ------------------------------------------------------------------------------
+def test_output_white_jitter_keeps_its_share_of_the_band():
+    # 100 fs on every edge at 4 GHz: 2 sigma^2 / 4 GHz over 10 kHz..100 MHz, 22.36 fs
+    result = nb.jitter(sources_with(), nominal(), 30 / T, np.zeros(64), 0.0, output(100e-15))
+    expected = math.sqrt(2 * 1e-26 / 4e9 * (nb.HIGH - nb.LOW))
+    assert result["by_source"]["output_buffer"] == pytest.approx(expected * 1e12, rel=1e-9)
+    assert result["by_source"]["output_buffer"] == pytest.approx(0.02236, rel=1e-3)
+    doubled = nb.jitter(sources_with(), nominal(), 30 / T, np.zeros(64), 0.0, output(200e-15))
+    assert doubled["by_source"]["output_buffer"] == pytest.approx(2 * result["by_source"]["output_buffer"])
+
+
+def test_output_noise_is_flat_and_outside_the_loop():
+    # white phase noise at the output: (2 pi f0)^2 2 sigma^2 / f0 / 2 at every offset, whatever the gain
+    spectra = []
+    for k_dco in (0.2e6, 0.4e6, 0.8e6):
+        loop = le.response(k_dco, 256, 30 / T, 0, 2, 30e6, 16)
+        result = nb.jitter(sources_with(), loop, 30 / T, np.zeros(64), 0.0, output(100e-15))
+        spectra.append(result["spectrum"]["by_source"]["output_buffer"])
+    level = 10 * math.log10((2 * math.pi * 4e9) ** 2 * 2 * 1e-26 / 4e9 / 2)
+    for spectrum in spectra:
+        assert np.allclose(spectrum, level, atol=1e-9)
+
+
+def test_output_coupled_density_and_white_add_in_power():
+    # a 1/f^2 density A (1 MHz / f)^2 integrates to A 1e12 (1/f1 - 1/f2)
+    frequencies = np.geomspace(1e3, 1e9, 61)
+    shaped = 1e-36 * (1e6 / frequencies) ** 2
+    offsets = np.geomspace(nb.LOW, nb.HIGH, 20001)
+    density = nb.output_density(output(0.0, shaped, frequencies), offsets, 4e9)
+    assert nb.integrate(density, offsets) == pytest.approx(1e-36 * 1e12 * (1 / nb.LOW - 1 / nb.HIGH), rel=1e-3)
+    white = nb.output_density(output(100e-15), offsets, 4e9)
+    both = nb.output_density(output(100e-15, shaped, frequencies), offsets, 4e9)
+    assert np.allclose(both, white + density, rtol=1e-12)
+    # a larger carrier spreads the same edge jitter thinner
+    assert nb.output_density(output(100e-15), 1e6, 8e9)[0] == pytest.approx(white[0] / 2, rel=1e-12)
+
+
+def test_output_term_in_the_total():
+    sources = sources_with(1e5)
+    without = nb.jitter(sources, nominal(), 30 / T, np.zeros(64), 1e-13, QUIET)
+    found = nb.jitter(sources, nominal(), 30 / T, np.zeros(64), 1e-13, output(300e-15, 1e-36))
+    assert found["total_ps"] ** 2 == pytest.approx(without["total_ps"] ** 2 + found["by_source"]["output_buffer"] ** 2,
+                                                   rel=1e-9)
+    assert found["by_source"]["edge_thermal"] == pytest.approx(without["by_source"]["edge_thermal"], rel=1e-12)
+
+
+def test_output_refuses_missing_or_garbled_figures():
+    offsets = np.geomspace(nb.LOW, nb.HIGH, 11)
+    with pytest.raises(nb.BudgetError):
+        nb.jitter(sources_with(), nominal(), 30 / T, np.zeros(64), 0.0, None)
+    bad = [dict(output(), edge_jitter_s=-1e-15), dict(output(), edge_jitter_s=float("nan")),
+           dict(output(), edge_jitter_s=None), output(0.0, -1e-36), output(0.0, float("nan")),
+           output(0.0, 1e-36, FREQUENCIES[::-1]), output(0.0, 1e-36, np.geomspace(1e5, 1e9, 25)),
+           output(0.0, 1e-36, np.geomspace(1e3, 1e7, 25)),
+           dict(output(), coupled_s2_per_hz=[1e-36] * 3)]
+    for figures in bad:
+        with pytest.raises(nb.BudgetError):
+            nb.output_density(figures, offsets, 4e9)
+    for key in ("edge_jitter_s", "frequencies", "coupled_s2_per_hz"):
+        figures = output()
+        del figures[key]
+        with pytest.raises(nb.BudgetError):
+            nb.output_density(figures, offsets, 4e9)
+    with pytest.raises(nb.BudgetError):
+        nb.output_density(output(), offsets, 0.0)

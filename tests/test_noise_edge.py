@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import measure  # noqa: E402
 import noise    # noqa: E402
+import spice    # noqa: E402
 
 KT = noise.BOLTZMANN * 300.0
 TEMPERATURE = 300.0 - 273.15
@@ -250,3 +251,74 @@ def test_read_edge_waves_joins_its_files(tmp_path):
         noise.read_edge_waves(tmp_path)
     with pytest.raises(measure.MeasurementError):
         noise.read_edge_waves(tmp_path / "none")
+
+
+# ------------------------------------------------------------------------------
+# output buffer
+# ------------------------------------------------------------------------------
+def test_output_buffer_chain_is_in_the_cell():
+    devices = noise.flatten(spice.cells_text(), noise.OUTPUT_INSTANCE)
+    nodes = noise.circuit_nodes(devices)
+    for _, node, _ in noise.OUTPUT_CHAIN:
+        assert node in nodes
+    assert noise.OUTPUT_COUPLED in nodes
+    assert all(node in nodes for node, _ in noise.output_states())
+    # the gate's series device below drive2 is let go with it, the gate line is held
+    assert noise.released_nodes(devices, "xob.drive2") == ["xob.n3"]
+    assert noise.released_nodes(devices, "out") == []
+    # each stage switches the way the one before it does not
+    directions = [direction for *_, direction in noise.OUTPUT_CHAIN]
+    assert directions == ["fall", "rise", "fall", "rise"]
+
+
+def test_output_states_open_the_gate():
+    states = dict(noise.output_states())
+    for flop, output in (("xob.xs1", "xob.s1"), ("xob.xs2", "xob.s2")):
+        assert states[f"{flop}.master"] == "{vdd}" and states[f"{flop}.masterb"] == "0"
+        assert states[f"{flop}.slave"] == "0" and states[output] == "{vdd}"
+    assert states["xob.gb"] == "0" and states["xob.g"] == "{vdd}"
+
+
+def test_hold_control_sweeps_a_spectrum_node():
+    nodes = ["a", "b"]
+    states = [{"a": 0.1, "b": 0.2}, {"a": 0.3, "b": 0.4}]
+    lines = noise.hold_control(states, nodes, [["a"], ["b"]], [[], ["b"]], spectra=("b",)).splitlines()
+    assert lines[:2] == ["set wr_singlescale", "set wr_vecnames"]
+    assert f"noise v(b) vnoise_in {noise.SPECTRUM_SWEEP} 1" in lines
+    assert "wrdata edge_spectrum_1_1.txt onoise_spectrum" in lines
+    assert 'echo "edge_current_0_0 = $&held"' in lines
+    assert not any(line.startswith('echo "edge_current_1_') or line.startswith('echo "edge_density_1_')
+                   for line in lines)
+
+
+def test_coupled_density_known_answer(tmp_path):
+    # 2 uV/rtHz over 10 mV/ps is 2e-16 s/rtHz, 4e-32 s^2/Hz; 1 uV/rtHz a quarter of it
+    path = tmp_path / "spectrum.txt"
+    path.write_text("frequency onoise_spectrum\n1e3 2e-6\n1e6 1e-6\n1e9 1e-7\n")
+    frequencies, density = noise.coupled_density(path, 10e9)
+    assert frequencies.tolist() == [1e3, 1e6, 1e9]
+    assert density == pytest.approx([4e-32, 1e-32, 1e-34], rel=1e-12)
+    _, falling = noise.coupled_density(path, -10e9)
+    assert falling == pytest.approx(density, rel=1e-12)
+    _, slower = noise.coupled_density(path, 5e9)
+    assert slower == pytest.approx(4 * density, rel=1e-12)
+
+
+def test_coupled_density_refuses_bad_input(tmp_path):
+    path = tmp_path / "spectrum.txt"
+    path.write_text("frequency onoise_spectrum\n1e3 2e-6\n1e6 1e-6\n")
+    with pytest.raises(measure.MeasurementError):
+        noise.coupled_density(path, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        noise.coupled_density(path, float("nan"))
+    (tmp_path / "falling.txt").write_text("frequency onoise_spectrum\n1e6 2e-6\n1e3 1e-6\n")
+    with pytest.raises(measure.MeasurementError):
+        noise.coupled_density(tmp_path / "falling.txt", 10e9)
+    (tmp_path / "other.txt").write_text("frequency inoise_spectrum\n1e3 2e-6\n1e6 1e-6\n")
+    with pytest.raises(measure.MeasurementError):
+        noise.coupled_density(tmp_path / "other.txt", 10e9)
+    (tmp_path / "garbled.txt").write_text("frequency onoise_spectrum\n1e3 2e-6\n1e6 x\n")
+    with pytest.raises(measure.MeasurementError):
+        noise.coupled_density(tmp_path / "garbled.txt", 10e9)
+    with pytest.raises(measure.MeasurementError):
+        noise.coupled_density(tmp_path / "none.txt", 10e9)
