@@ -1161,7 +1161,7 @@ def edge_path(runs, period, cycle, report):
 # input moves every output edge, not one a reference cycle, and is taken by its
 # noise spectrum. With restore held, the duty's feedback through Rb is left
 # out, which would lower that noise, so the figure errs high.
-OUTPUT_INSTANCE = "Xob  vdd 0 ring out vdd vdd output_buffer"
+OUTPUT_INSTANCE = "Xob  vdd 0 ring out 0 vdd output_buffer"
 OUTPUT_CHAIN = (("output buffer", "xob.restore", "fall"), ("output buffer", "xob.drive1", "rise"),
                 ("output buffer", "xob.drive2", "fall"), ("output buffer", "out", "rise"))
 OUTPUT_COUPLED = "xob.bias"
@@ -1182,7 +1182,7 @@ def output_body(cycle):
     """One ring node's own waveform, cycle from a rising edge, into an output buffer with its pin load."""
     times, values = cycle
     ring = pwl("ring", "ring", [(time, f"{value:.5f}") for time, value in zip(times, values)], 200, repeat=True)
-    return f"""* output buffer on a ring node, en and oe high
+    return f"""* output buffer on a ring node, running with its gate open
 {ring}
 {OUTPUT_INSTANCE}
 Cpin out 0 20f

@@ -225,10 +225,14 @@ def draw_phase_noise(found, target):
     noise = found["noise"]
     offsets = noise["offset_hz"]
     figure, axes = plt.subplots(figsize=(6.4, 4.6))
-    for name, value in found["jitter"].items():
-        if value > 0:
-            label = f"{noise_budget.LABELS.get(name, name.replace('_', ' '))} {value:.2f} ps"
-            axes.semilogx(offsets, noise[name], linewidth=1.0, label=label)
+    drawn = [(name, value) for name, value in found["jitter"].items() if value > 0]
+    colours = plt.get_cmap("tab10").colors
+    for index, (name, value) in enumerate(drawn):
+        label = f"{noise_budget.LABELS.get(name, name.replace('_', ' '))} {value:.2f} ps"
+        # past ten sources the colours repeat, so the later lines are dashed
+        style = "-" if index < len(colours) else "--"
+        axes.semilogx(offsets, noise[name], linewidth=1.0, color=colours[index % len(colours)], linestyle=style,
+                      label=label)
     axes.semilogx(offsets, noise["total"], color="black", linewidth=2.0, label=f"total {found['total_ps']:.2f} ps")
     top = 10 * math.ceil(np.max(noise["total"]) / 10) + 10
     axes.set_ylim(top - 100, top)

@@ -250,8 +250,8 @@ revised for its findings was then reviewed once more by a review that had only t
 and the plan (N10 to N14). The table below gives each finding of the loop's check against
 transistors and of its gains, and what covers it in this revision. N4 to N9 concern the circuits
 (CK_DIV and its load, the clock phases' loads, sleep, the output buffers' noise, the divider's top
-speed and the supply); they are not mended in this revision and stand in signoff/pending
-(circuit_review_n4_to_n9).
+speed and the supply). N6 is in the table below. The others are not mended in this revision and
+stand in signoff/pending (circuit_review_n4_to_n9).
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +292,20 @@ speed and the supply); they are not mended in this revision and stand in signoff
        reference phase tones, and the rows take the least and largest of both methods.
      - model.bw_min_mhz, model.bw_max_mhz and model.peaking_db at every corner. Notes "Loop
        bandwidth below its centre" and "Bandwidth fitted to phase steps".
+   * - N6
+     - Each output passes an AC-coupled restorer and a driver chain after the ring, whose noise
+       reaches the output unsuppressed by the loop, while the budget's edge term covered only the
+       divider path.
+     - The jitter row understated the output's jitter.
+     - The noise bench drives an output buffer from the ring node's own waveform into its 20 fF
+       pin load, with en and oe high, and takes .noise with every node held at each stage's
+       switching point, as for the edge path. The stages give white jitter on every edge, and
+       the coupled input's noise is taken as a spectrum. The budget adds both at the output,
+       outside the loop's transfers.
+     - model.jitter_output_buffer_ps in the jitter sum (model.jitter_ps) at every corner, 0.17
+       of 1.91 ps at tt and 0.27 of 1.77 ps at ss in the model bench on commit df09e86, and the
+       output buffer's line of the phase noise plot. Unit tests in tests/test_noise_budget.py
+       and tests/test_noise_edge.py.
    * - N10
      - With the slow mode cancelled the ring's phase peaks at about the injected step whatever
        the loop gain.

@@ -76,7 +76,7 @@ run or not printed, and the reason stands in signoff/pending.
 | bandwidth_low | least bandwidth after trim, both methods, MHz | 3.00 | 2.96 | 2.97 | at least 2.1 | model, model |
 | bandwidth_high | largest bandwidth after trim, both methods, MHz | 3.08 | 3.02 | 3.12 | at most 3.9 | model, model |
 | peaking | largest peaking after trim, dB | 0.71 | 0.71 | 0.71 | at most 2 | model, model |
-| jitter | rms jitter, 10 kHz to 100 MHz, 4 GHz, ps | 1.92 | 1.71 | 2.22 | at most 5 | model, model (estimate) |
+| jitter | rms jitter, 10 kHz to 100 MHz, 4 GHz, ps | 1.91 | 1.77 | 2.22 | at most 5 | model, model (estimate) |
 | relock | standby exit to lock, µs | 0.824 | 0.860 | 0.828 | at most 1 | model, model |
 | cold_start | reset release to lock, µs | 13.46 | 13.25 | 14.00 | at most 20 | model, model |
 | spur | largest fractional spur, dBc (stretch) | -53.4 | -46.1 | -50.6 | at most -35 | model, model |
@@ -95,6 +95,11 @@ run or not printed, and the reason stands in signoff/pending.
 | logic_cases | cases run | 17 | | | at least 8 | logic, logic |
 | reset_unknowns | output bits unknown after reset, Icarus | 0 | | | 0 | logic, logic |
 | route_violations, setup_slack, hold_slack | the logic through the OpenROAD flow | | | | 0, at least 0, at least 0 | not built |
+
+The jitter row at tt and ss comes from the model bench on commit df09e86 (`QUADCLOCK_WORKERS=1
+QUADCLOCK_CORNER=tt python3 benches/bench.py model`, and the same at ss, outside signoff), whose
+sum includes the output buffers' own jitter (section 2.3). Its ff cell is from the CI run and
+lacks that term.
 
 Since the CI run on commit 34d964d the reference reaches the quantizer through a receiver that
 copies the interpolator's output stage, so that both inputs rise alike at every corner (note
@@ -195,13 +200,36 @@ tt in the CI run on commit 67d82e8, model).
 | 19.2 | 0.413 | 248 | 44.5 | 3.011 | 2.995 | -0.5 % | 0.70 to 0.71 |
 
 The jitter is an estimate from simulated sensitivities and device noise, summed over the sources
-below at 4 GHz, ratio 16, 10 kHz to 100 MHz (model bench at tt in the CI run on commit 67d82e8,
-model with transistor sensitivities and device noise). The edge path's thermal term now includes
-the reference receiver (160 fs of the compared edge's 0.70 ps at tt).
+below at 4 GHz, ratio 16, 10 kHz to 100 MHz (model bench at tt and ss on commit df09e86, outside
+signoff, model with transistor sensitivities and device noise). The edge path's thermal term
+includes the reference receiver (160 fs of the compared edge's 0.70 ps at tt).
 
-| source | ring | bias | band legs | fine DAC | FDC quantization | edge thermal | interpolator INL | modulator | code dither | reference | total |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| jitter, ps rms | 1.36 | 0.97 | 0.55 | 0.24 | 0.69 | 0.15 | 0.02 | 0.09 | 0.12 | 0.07 | 1.92 |
+| source, ps rms | ring | bias | band legs | fine DAC | FDC quantization | edge thermal | interpolator INL | modulator | code dither | reference | output buffer | total |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.33 | 0.97 | 0.55 | 0.24 | 0.70 | 0.15 | 0.02 | 0.09 | 0.13 | 0.07 | 0.17 | 1.91 |
+| ss | 1.33 | 0.62 | 0.53 | 0.20 | 0.70 | 0.27 | 0.08 | 0.09 | 0.08 | 0.07 | 0.27 | 1.77 |
+
+The output buffer's term is the jitter of the buffer that each output passes after the ring. The
+loop does not shape it, and it is added at the output outside the loop's transfers. The noise
+bench drives one output buffer from the ring node's own waveform into its 20 fF pin load, with
+en and oe high, and takes .noise with every node held at each stage's switching point, as for the
+edge path. The stages give white jitter on every rising edge, of which the band holds a share of
+(2 × 100 MHz / 4 GHz)^½. The noise of the AC-coupled input, which is mostly that of the 2.5 MΩ
+feedback resistor and is flat up to about 25 MHz at tt, is integrated over the band as a
+spectrum. The restorer's output is held while that noise is taken, which leaves out the duty's
+feedback through the resistor. That feedback would lower the noise, so the term errs high. The
+figures are listed below (the same runs, transistors).
+
+| output buffer figure | tt | ss |
+|---|---|---|
+| restorer, fs rms on each edge | 155 | 238 |
+| first driver (drive1), fs rms on each edge | 48 | 85 |
+| second driver (drive2), fs rms on each edge | 23 | 41 |
+| output stage, fs rms on each edge | 12 | 21 |
+| stages together, fs rms on each edge | 164 | 257 |
+| coupled input, in the band, fs rms | 170 | 261 |
+| output buffer, in the band, fs rms | 174 | 267 |
+| CPU of its two decks, minutes | 0.009 | 0.007 |
 
 The plots of doc/plots are drawn at tt from the files of one run by `make plots RUN=FOLDER`
 (benches/plots.py, section 3). Each names in its footer the bench, the corner, the commit and
@@ -215,9 +243,10 @@ reads from its bench's folder.
 | tuning_tt.png, both ends of the fine range in every band | osc, transistors | tuning.csv |
 | step_tt.png, the compared frequency step on one axis | loop, transistors and model | transistor_response.csv, model_response.csv |
 
-The PNG files committed at this revision were drawn by `make plots
-RUN=/tmp/ci4/build/signoff/quadclock/spec` from the CI run on commit 67d82e8, whose fresh clone
-stood in /tmp/ci4. The revision differs from that commit only in its documents and plots.
+The phase noise plot (phase_noise_tt.png) was drawn by `python3 benches/plots.py build/bench
+phase_noise` from the model bench at tt on commit df09e86. The other three were drawn by `make
+plots RUN=/tmp/ci4/build/signoff/quadclock/spec` from the CI run on commit 67d82e8, whose fresh
+clone stood in /tmp/ci4.
 
 ### 2.4 The logic
 
@@ -338,8 +367,9 @@ and Python 3 with NumPy (pytest for the tests, Matplotlib for the plots).
 Every row of the specification not yet met, and every part not yet built, is listed with its
 reason in signoff/pending, which CI prints.
 
-- The circuit findings N4 to N9 of the design review (clk_ref and d now carry the logic's loads,
-  CK_DIV not yet), and the code outputs of the logic that reach the core through ideal bridges.
+- The circuit findings N4, N5 and N7 to N9 of the design review (clk_ref and d now carry the
+  logic's loads, CK_DIV not yet), and the code outputs of the logic that reach the core through
+  ideal bridges.
 - The ring drifts 391 MHz from -40 to 125 °C at a fixed code, past the fine range left after a
   band search (review findings L4 and L5), and the doubled wire loads and the corner crossings
   have not been run.
