@@ -292,6 +292,19 @@ stand in signoff/pending (circuit_review_n4_to_n9).
        reference phase tones, and the rows take the least and largest of both methods.
      - model.bw_min_mhz, model.bw_max_mhz and model.peaking_db at every corner. Notes "Loop
        bandwidth below its centre" and "Bandwidth fitted to phase steps".
+   * - N4
+     - x0, a three-fin retimer flop output, drove the interpolator, the next flop and the logic's
+       clock pin, no deck loaded it with the logic's clock input, and clk_ref carried 2 fF
+       against its driver's 20 fF.
+     - The transistor loop and the interpolator figures were measured without the load the chip
+       has.
+     - CK_DIV has its own driver (cells/clock_driver.sp) on x0, two fins and then eight and ten.
+       Every core deck loads ck_div and clk_ref with the logic's clock-root input, 4.7 fF, which
+       is the kit's largest clock buffer input (BUFx24_ASAP7_75t_R, 2.35 fF) doubled until the
+       flow reports its own; the quantizer's fit loads clk_ref alike. The loop's transistor run
+       clocks the logic from ck_div.
+     - The core netlist, decks.core_instance and decks.LOGIC_CLOCK_LOAD, and the loop bench's
+       transistor run at every corner. The datasheet's pin table gives both loads.
    * - N6
      - Each output passes an AC-coupled restorer and a driver chain after the ring, whose noise
        reaches the output unsuppressed by the loop, while the budget's edge term covered only the
@@ -306,6 +319,25 @@ stand in signoff/pending (circuit_review_n4_to_n9).
        of 1.91 ps at tt and 0.27 of 1.77 ps at ss in the model bench on commit df09e86, and the
        output buffer's line of the phase noise plot. Unit tests in tests/test_noise_budget.py
        and tests/test_noise_edge.py.
+   * - N7
+     - The fine DAC had no enable, so in sleep its code current flowed into the rail clamp, and
+       with the ring stopped every buffer rested at its own trip point.
+     - Sleep power, and glitches on the write clock while stopped.
+     - Each DAC cell's switch is driven by a NAND of its bit and the ring's enable, and the
+       quarter gate line is cut and held. A sleep pin, raised by the logic's buffer_hold in sleep
+       only, holds every clock and output buffer's bias at ground, so each is static with its
+       output low. Each output buffer gates its output low while oe (the logic's out_en) is
+       low, through two flops clocked where drive1 falls, so the gate moves only while the
+       output is low; the logic lowers out_en at least 8 cycles before the ring stops and
+       raises it only at lock, 64 ns or more after the ring starts.
+     - The osc bench at every corner: the core's supply current in sleep and standby
+       (osc.sleep_*_ua, osc.standby_*_ua) and the four outputs over a stop and a start
+       (osc.stop_shortest_pulse_pct, osc.start_shortest_pulse_pct, the bench fails on a pulse
+       shorter than 40 % of the period, an output still running three periods after its gate
+       closed, or one not held low). The logic bench's sleep case checks the order of out_en,
+       ring_en and buffer_hold. Notes "Output gate: the operating point from rest failed at every
+       corner", "Output gate: opened in TRACK before lock" and "Sleep: ring stopped six cycles
+       after the output gate closed".
    * - N10
      - With the slow mode cancelled the ring's phase peaks at about the injected step whatever
        the loop gain.
