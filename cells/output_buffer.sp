@@ -92,8 +92,8 @@ Cw_restore  restore vss     {0.15f*wscale}
 Cw_drive1   drive1  vss     {0.15f*wscale}
 Cw_drive2   drive2  vss     {0.15f*wscale}
 Cw_n3       n3      vss     {0.15f*wscale}
-Cw_ck       ck      vss     {0.15f*wscale}
-Cw_ckb      ckb     vss     {0.15f*wscale}
+Cw_ck       ck      vss     {0.3f*wscale}    $ ck and ckb each run to both flops
+Cw_ckb      ckb     vss     {0.3f*wscale}
 Cw_s1       s1      vss     {0.15f*wscale}
 Cw_s2       s2      vss     {0.15f*wscale}
 Cw_gb       gb      vss     {0.15f*wscale}
