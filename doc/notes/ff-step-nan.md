@@ -142,3 +142,24 @@ tt, ss and ff (records of 32, 35 and 38 cycles after the step), against 39.7, 33
 in the CI run on commit 34d964d (34, 34 and 40 cycles), and the loop bench took 30.6, 27.8 and 37.6
 minutes. The solver's iterations were not counted, so the share of the saving that the wire loads
 account for is not measured.
+
+## 7. The output gate's clock nets
+
+With the output gate and its synchroniser flops in every output buffer, the loop bench's
+transistor run at ff stopped again, at 10.44 ns, with the step collapsed to 3.6e-24 s and no cause
+recorded (loop bench at ff on commit 4722d31's tree, folder transistor). A record of every node to
+that time showed ordinary switching at the last accepted points, the fastest the output gates'
+clock nodes (ck) and the quantizer's reference path. The deck was then run by hand to 14 ns in
+four forms, listed below.
+
+| change against that deck | stopped at, ns |
+|---|---|
+| none | 10.44 |
+| the dummy output buffers without their flops and clock | 10.44 |
+| the gates held for the operating point (.ic), as the decks now do | 10.44 |
+| 0.3 fF on each output buffer's ck and ckb | reached 14 |
+| 2.8 ps in place of 2.9 ps | reached 14 |
+
+ck and ckb each run to both flops of their buffer, so they now carry 0.3 fF of wire in place of
+the generic 0.15 fF, and ff keeps its 2.9 ps step. As in section 6, this moves the failure off
+the run rather than explaining it.
