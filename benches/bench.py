@@ -4,7 +4,8 @@
 # ------------------------------------------------------------------------------
 """Command benches, run by signoff at each corner or by make outside it.
 
-    bench.py osc          tuning, duty, quadrature over 20 seeds, power of every block
+    bench.py osc          tuning, duty, quadrature over 20 seeds, power of every block,
+                          the divider counting 5 % above the top band
     bench.py loop         fits, model runs, ten transistor cycles and a step against the model
     bench.py loop-full    the whole loop on transistors from preset codes (long)
     bench.py loop-step    a plain frequency step on transistors and in the model (long)

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 import decks
+import divider_top
 import measure
 import spice
 import tuning
@@ -463,6 +464,30 @@ def cpu_minutes():
 
 
 # ------------------------------------------------------------------------------
+# divider at the ring's top speed
+# ------------------------------------------------------------------------------
+def divider_at_top(base, table, corner, report):
+    """Every modulus counted with the clock 5 % above the highest frequency of the tuning table.
+
+    Returns the failures: every miscounted modulus, or why the count could not be made.
+    """
+    top = max(high for _, high in table)
+    report("divider_top_ghz", top / 1e9)
+    started = cpu_minutes()
+    try:
+        clock, wrong = divider_top.count(Path(base) / "divider_top", corner, divider_top.CLOCK_MARGIN * top)
+    except measure.MeasurementError as error:
+        return [f"divider at the ring's top speed: {error}"]
+    finally:
+        report("osc_divider_cpu_minutes", cpu_minutes() - started)
+    report("divider_clock_ghz", clock / 1e9)
+    report("divider_top_margin_pct", 100.0 * (clock / top - 1.0))
+    report("divider_top_count_errors", len(wrong))
+    return [f"divider at {clock / 1e9:.3f} GHz: modulus {modulus} counted {counted} clock periods"
+            for modulus, counted in wrong]
+
+
+# ------------------------------------------------------------------------------
 # the bench at one corner
 # ------------------------------------------------------------------------------
 def bench(base, corner, report, power=False):
@@ -540,6 +565,8 @@ def bench(base, corner, report, power=False):
         report("power_mw", sum(found.values()) * 1e3)
     elif power:
         failures.append("no code for 4.8 GHz, so no power run")
+
+    failures += divider_at_top(base, table, corner, report)
 
     report("osc_cpu_minutes", cpu_minutes() - started)
     return table, codes, failures
