@@ -14,7 +14,7 @@ from measure import MeasurementError
 CLOCK_MARGIN     = 1.05
 CLOCK_START      = block_fits.CLOCK_START
 CLOCK_IMPEDANCE  = block_fits.CLOCK_IMPEDANCE
-PHASES           = ("c0", "c90", "c180", "c270")
+PHASES           = ("c0", "c180")
 STEP             = 2e-12
 
 # Every modulus from 8 to 31 once, in four runs side by side, each from its
@@ -85,21 +85,23 @@ def schedule(period, moduli):
 
 
 def body(frequency, release, words):
-    """The divider on c0 beside the retimer, as in the core, its word and reset from the logic."""
+    """The divider on c0 with the retimer's pins, as in the core, its word and reset from the logic."""
     period = 1.0 / frequency
-    clocks = "\n".join(block_fits.clock_source(name, name, CLOCK_START + index * period / 4, period, CLOCK_IMPEDANCE)
+    clocks = "\n".join(block_fits.clock_source(name, name, CLOCK_START + index * period / 2, period, CLOCK_IMPEDANCE)
                        + f"\nCw_{name} {name} 0 {{4f*wscale}}" for index, name in enumerate(PHASES))
-    loads = "\n".join(f"Cx{index} x{index} 0 1.5f\nCw_x{index} x{index} 0 {{1f*wscale}}" for index in range(6))
     title = f"divider at {frequency / 1e9:.4f} GHz, moduli {' '.join(str(word) for _, word in words)}"
-    return block_fits.deck_head(title) + f"""* clock phases behind the clock buffers' impedance
+    return block_fits.deck_head(title) + f"""* c0 and c180 behind the clock buffers' impedance
 {clocks}
 {block_fits.level_source("rst", "rst", [(release, 0)], initial=1)}
 {block_fits.bit_sources("m", words, RESET_MODULUS, 5)}
 Xdiv vdd 0 c0 rst m0 m1 m2 m3 m4 divout divider
 Cw_divout divout 0 {{2f*wscale}}
-* retimer on the divider's clock and output, loaded by the interpolator
-Xret vdd 0 rst divout c0 c90 c180 c270 x0 x1 x2 x3 x4 x5 retimer
-{loads}
+* The retimer's pins only: its three flops on c0 and its first hop on divout.
+* Its other phases would add their edges to the time steps of the run.
+Xrc0 vdd 0 c0 0 vdd rc0 retimer_flop
+Xrc1 vdd 0 c0 0 vdd rc1 retimer_flop
+Xrc2 vdd 0 c0 0 vdd rc2 retimer_flop
+Xra vdd 0 c180 divout vdd ra retimer_flop
 """
 
 

@@ -106,19 +106,20 @@ def test_words_follow_their_cycle_edge_by_the_set_periods():
     assert stop == pytest.approx(launches[-1] + 1.5 * PERIOD)
 
 
-def test_deck_runs_the_divider_beside_the_retimer_at_the_frequency():
+def test_deck_loads_the_divider_as_the_core_at_the_frequency():
     release, words, _ = divider_top.schedule(PERIOD, (17, 15))
     text = divider_top.body(FREQUENCY, release, words)
     assert text.startswith("* divider at 8.0000 GHz, moduli 17 15\n")
     assert "Xdiv vdd 0 c0 rst m0 m1 m2 m3 m4 divout divider" in text
-    assert "Xret vdd 0 rst divout c0 c90 c180 c270 x0 x1 x2 x3 x4 x5 retimer" in text
+    assert len(re.findall(r"^Xrc\d vdd 0 c0 0 vdd rc\d retimer_flop$", text, re.MULTILINE)) == 3
+    assert "Xra vdd 0 c180 divout vdd ra retimer_flop" in text
     assert "Cw_c0 c0 0 {4f*wscale}" in text and "Cw_divout divout 0 {2f*wscale}" in text
     pulses = re.findall(r"^V(c\d+) \S+ 0 pulse\(0 \{vdd\} (\S+) (\S+) \S+ \S+ (\S+)\)", text, re.MULTILINE)
-    assert [name for name, _, _, _ in pulses] == ["c0", "c90", "c180", "c270"]
+    assert [name for name, _, _, _ in pulses] == ["c0", "c180"]
     for index, (_, delay, edge, period) in enumerate(pulses):
         assert float(period) == pytest.approx(PERIOD)
         assert float(edge) == pytest.approx(15e-12)
-        assert float(delay) + float(edge) / 2 == pytest.approx(divider_top.CLOCK_START + index * PERIOD / 4)
+        assert float(delay) + float(edge) / 2 == pytest.approx(divider_top.CLOCK_START + index * PERIOD / 2)
     assert re.search(r"^Rc0 c0_src c0 100$", text, re.MULTILINE)
 
 
