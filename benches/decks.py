@@ -159,7 +159,7 @@ GATE_FLOP_NODES = tuple(f"{flop}.{node}" for flop in ("xs1", "xs2")
 
 
 def state_nodes():
-    """Every node of the oscillator deck that moves while the ring runs.
+    """Every node of the oscillator deck that moves while the ring runs, and the output gates' latches.
 
     A run started from a recorded state holds these at their recorded values
     for its operating point; every other node is solved there.
