@@ -187,18 +187,31 @@ SUPPLIES_OSC = ("bias", "ring", "dac", "cbuf", "obuf")
 SUPPLIES_CORE = SUPPLIES_OSC + ("div", "ret", "int", "qnt")
 
 
-def supplies(names):
-    return "\n".join(f"Vdd_{name} vdd_{name} 0 {{vdd}}" for name in names)
+def supplies(names, offset=0.0):
+    """One source a supply pin at vdd plus an offset in volts, for every pin or by pin name."""
+    moved = offset if isinstance(offset, dict) else dict.fromkeys(names, offset)
+    unknown = set(moved) - set(names)
+    if unknown:
+        raise ValueError(f"no supply pin {', '.join(sorted(unknown))}")
+    lines = []
+    for name in names:
+        step = moved.get(name, 0.0)
+        level = f"vdd{step:+.6g}" if step else "vdd"
+        lines.append(f"Vdd_{name} vdd_{name} 0 {{{level}}}")
+    return "\n".join(lines)
 
 
 def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", "out270", "c0"),
-             seed=None, title="oscillator", start=None, output_load=False, previous=None):
+             seed=None, title="oscillator", start=None, output_load=False, previous=None, supply=0.0):
     """The oscillator alone, its clock buffers loaded like the divider and retimer.
 
     With start=(held, guessed) the ring runs from the operating point through
     those node voltages (see start_lines) instead of starting from its clamp.
     output_load puts the output buffers' 20 fF on the four used outputs, as on
     their dummies. previous=(band, fine) steps the code from there (see code_sources).
+    supply moves the supply pins from vdd by that many volts, every pin or
+    by name (see supplies). The enables and code inputs stay at vdd, as the
+    logic drives them.
     """
     seed_line = f".option seed={seed}" if seed is not None else ""
     currents = " ".join(f"i(Vdd_{name})" for name in SUPPLIES_OSC)
@@ -216,7 +229,7 @@ def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", 
 .include {CORE}
 {seed_line}
 .options method=trap rshunt=1e9
-{supplies(SUPPLIES_OSC)}
+{supplies(SUPPLIES_OSC, supply)}
 Ven_bias en_bias 0 {{vdd}}
 {enable}
 {code_sources(band, fine, previous)}

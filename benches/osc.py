@@ -203,11 +203,12 @@ class Oscillator:
     def folder(self, name):
         return spice.prepare_folder(self.base / name, self.corner)
 
-    def run(self, name, band, fine, stop_ns, start=None, seed=None, previous=None, guess=False):
+    def run(self, name, band, fine, stop_ns, start=None, seed=None, previous=None, guess=False, supply=0.0):
         """One run from the clamp (start None) or from the state an earlier run ended in.
 
         previous steps the code from there at the start. With guess every node
         of the operating point is recorded too, for the next run's first guess.
+        supply moves the supply pins from vdd (see decks.supplies).
         """
         folder = self.folder(name)
         if seed is not None:
@@ -221,7 +222,7 @@ class Oscillator:
         stop_ns = round(stop_ns, 4)
         deck = decks.osc_deck(band, fine, stop_ns, step_ps=STEP_PS, save=save, seed=seed,
                               start=start.state if start is not None else None,
-                              output_load=self.output_load, previous=previous)
+                              output_load=self.output_load, previous=previous, supply=supply)
         log = spice.run(folder, deck, name="osc", stop_ns=stop_ns)
         return Run(folder, log, self.vdd, (band, fine))
 
@@ -463,6 +464,102 @@ def cpu_minutes():
 
 
 # ------------------------------------------------------------------------------
+# supply pushing
+# ------------------------------------------------------------------------------
+PUSH_TARGET = 4.0e9
+PUSH_STEP = 0.01
+PIN_STEP = 0.001
+PUSH_SETTLE = 0.4
+PUSH_PERIODS = 4
+
+
+def nearest_tuned(tuned, target):
+    """The code of the tuning runs whose frequency is nearest target, the lower code on a tie."""
+    if not tuned:
+        raise measure.MeasurementError("no tuning runs")
+    return min(tuned, key=lambda code: (abs(tuned[code].measured - target), code))
+
+
+def whole_period_frequency(events, after, count):
+    """Frequency over count whole ring periods from the first crossing after a time."""
+    bounds = whole_periods(events, after, count)
+    return count / (bounds[-1] - bounds[0])
+
+
+def pushing_slope(low, high, step):
+    """Frequency change per volt from runs at step volts below and above the supply."""
+    for value in (low, high):
+        if not 0 < value < math.inf:
+            raise measure.MeasurementError(f"frequency {value} is not a positive number")
+    if not 0 < step < math.inf:
+        raise measure.MeasurementError(f"supply step {step} is not positive")
+    return (high - low) / (2 * step)
+
+
+def pushed_frequencies(oscillator, start, name, step, pin=None, hold_gate=False):
+    """Frequency at the code of start with the supply step below, then above, vdd.
+
+    pin None moves every supply pin, otherwise that pin alone. Both runs go
+    on from the state that start ended in, so the buffers' self-bias drifts
+    alike in both and drops out of the difference. hold_gate starts pbias
+    moved with the supply from its level at start, as the gate line's filter
+    holds it against vdd_bias for microseconds after a fast step.
+    """
+    band, fine = start.code
+    period = 1.0 / start.measured
+    if hold_gate and "pbias" not in start.guessed:
+        raise measure.MeasurementError(f"{name}: no pbias in the operating point to hold")
+
+    def one(offset):
+        label = f"{name}_{'low' if offset < 0 else 'high'}"
+        begin = start
+        if hold_gate:
+            held = dict(start.held, pbias=start.guessed["pbias"] + offset)
+            begin = Start(held, start.guessed, start.code, start.measured)
+        stop = (PUSH_SETTLE + PUSH_PERIODS + 0.2) * SLOWER * period
+        supply = offset if pin is None else {pin: offset}
+        run = oscillator.run(label, band, fine, stop * 1e9, start=begin, supply=supply)
+        try:
+            return whole_period_frequency(run.events, run.time[0] + PUSH_SETTLE * period, PUSH_PERIODS)
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"{label}: {error}") from error
+
+    return tuple(parallel(one, (-step, step)))
+
+
+def pushing(oscillator, report):
+    """Supply pushing at the tuning code nearest 4 GHz; the failures, if any.
+
+    The common supply is moved with every node solved again (static), and
+    with the gate line held as a fast step leaves it. The bias pin is moved
+    alone for the drop between the oscillator's supply pins.
+    """
+    started = cpu_minutes()
+    figures = {}
+    try:
+        code = nearest_tuned(oscillator.tuned, PUSH_TARGET)
+        start = oscillator.tuned[code]
+        for name, step, pin, hold_gate in (("push", PUSH_STEP, None, False), ("push_held", PUSH_STEP, None, True),
+                                           ("push_bias", PIN_STEP, "bias", False)):
+            low, high = pushed_frequencies(oscillator, start, name, step, pin, hold_gate)
+            figures[name] = (low, high, pushing_slope(low, high, step))
+    except measure.MeasurementError as error:
+        return [f"pushing: {error}"]
+    report("osc_pushing_cpu_minutes", cpu_minutes() - started)
+    report("pushing_band", code[0])
+    report("pushing_fine", code[1])
+    report("pushing_at_ghz", start.measured / 1e9)
+    low, high, slope = figures["push"]
+    report("pushing_low_ghz", low / 1e9)
+    report("pushing_high_ghz", high / 1e9)
+    report("pushing_mhz_per_mv", slope / 1e9)
+    report("pushing_abs_mhz_per_mv", abs(slope) / 1e9)
+    report("pushing_held_gate_mhz_per_mv", figures["push_held"][2] / 1e9)
+    report("pushing_bias_pin_mhz_per_mv", figures["push_bias"][2] / 1e9)
+    return []
+
+
+# ------------------------------------------------------------------------------
 # the bench at one corner
 # ------------------------------------------------------------------------------
 def bench(base, corner, report, power=False):
@@ -540,6 +637,8 @@ def bench(base, corner, report, power=False):
         report("power_mw", sum(found.values()) * 1e3)
     elif power:
         failures.append("no code for 4.8 GHz, so no power run")
+
+    failures += pushing(oscillator, report)
 
     report("osc_cpu_minutes", cpu_minutes() - started)
     return table, codes, failures

@@ -260,6 +260,53 @@ def integrate_jitter(frequencies, ssb_dbc, carrier):
 
 
 # ------------------------------------------------------------------------------
+# supply noise
+# ------------------------------------------------------------------------------
+# White supply noise of density S (V/sqrt(Hz), one-sided) pushes the ring's
+# frequency by K S, so S_phi(f) = (K S)^2 / f^2 in rad^2/Hz. The loop leaves
+# it whole above its bandwidth f1 and is taken to remove it below, so up to f2
+#   sigma_t^2 = (K S)^2 (1/f1 - 1/f2) / (2 pi f0)^2
+SUPPLY_LOW = 3e6
+CARRIER = 4e9
+
+
+def _supply_band(pushing, carrier, low, high):
+    if not math.isfinite(pushing) or pushing == 0:
+        raise BudgetError("the pushing must be a non-zero number")
+    if not 0 < carrier < math.inf:
+        raise BudgetError("the carrier must be positive")
+    if not 0 < low < high < math.inf:
+        raise BudgetError("the supply noise band must rise")
+    return abs(pushing) * math.sqrt(1 / low - 1 / high) / (2 * math.pi * carrier)
+
+
+def supply_jitter(pushing, density, carrier=CARRIER, low=SUPPLY_LOW, high=HIGH):
+    """Rms jitter in s from white supply noise of density V/sqrt(Hz) between low and high.
+
+    pushing: frequency change per volt of the common supply, Hz/V, either sign.
+    """
+    if not 0 <= density < math.inf:
+        raise BudgetError("the supply noise density must be a non-negative number")
+    return density * _supply_band(pushing, carrier, low, high)
+
+
+def jitter_left(total, limit):
+    """The jitter that a limit leaves beside a budget's sum, root-sum-square."""
+    if not 0 <= total < math.inf or not 0 < limit < math.inf:
+        raise BudgetError("the budget's sum and the limit must be non-negative numbers")
+    if total >= limit:
+        raise BudgetError(f"the budget's sum {total:.4g} leaves nothing of the limit {limit:.4g}")
+    return math.sqrt(limit ** 2 - total ** 2)
+
+
+def supply_noise_allowed(pushing, left, carrier=CARRIER, low=SUPPLY_LOW, high=HIGH):
+    """Density in V/sqrt(Hz) of white supply noise between low and high that takes up left seconds rms."""
+    if not 0 < left < math.inf:
+        raise BudgetError("the jitter left must be positive")
+    return left / _supply_band(pushing, carrier, low, high)
+
+
+# ------------------------------------------------------------------------------
 # source names in plots
 # ------------------------------------------------------------------------------
 LABELS = {

@@ -144,3 +144,16 @@ def test_started_deck_holds_the_state_and_guesses_the_rest():
 def test_core_power_deck_keeps_its_step_text():
     assert ".tran 1p 6.0n 0 1p\n" in decks.core_power_deck(7, 600, 19, 6.0)
     assert ".tran 2p 5.5n 0 2p\n" in decks.core_power_deck(7, 600, 19, 5.5, step_ps=2.0)
+
+
+def test_supply_offset_moves_the_supply_pins_only():
+    deck = decks.osc_deck(5, 0, 1.0, step_ps=2.0, supply=-0.01)
+    for name in decks.SUPPLIES_OSC:
+        assert f"Vdd_{name} vdd_{name} 0 {{vdd-0.01}}\n" in deck
+    assert "Ven_bias en_bias 0 {vdd}" in deck and "Voe oe 0 {vdd}" in deck
+    assert "Vband0 band0 0 {1*vdd}" in deck
+    one = decks.osc_deck(5, 0, 1.0, step_ps=2.0, supply={"bias": 0.001})
+    assert "Vdd_bias vdd_bias 0 {vdd+0.001}\n" in one and "Vdd_ring vdd_ring 0 {vdd}\n" in one
+    assert decks.osc_deck(5, 0, 1.0, step_ps=2.0) == decks.osc_deck(5, 0, 1.0, step_ps=2.0, supply=0.0)
+    with pytest.raises(ValueError):
+        decks.supplies(decks.SUPPLIES_OSC, {"nokit": 0.01})

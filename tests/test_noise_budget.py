@@ -250,3 +250,49 @@ def test_edge_term_follows_the_edge_jitter():
     half = nb.jitter(sources, nominal(), 30 / T, np.zeros(64), 0.5e-12)
     assert 0 < full["by_source"]["edge_thermal"] < full["total_ps"]
     assert half["by_source"]["edge_thermal"] == pytest.approx(full["by_source"]["edge_thermal"] / 2, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# supply noise
+# ------------------------------------------------------------------------------
+def test_supply_jitter_of_a_known_case():
+    # 10 MHz/mV and 10 nV/sqrt(Hz) from 3 to 100 MHz at 4 GHz:
+    # 100 Hz/sqrt(Hz) sqrt(1/3e6 - 1/1e8) / (2 pi 4e9) = 2.262 ps
+    assert nb.supply_jitter(1e10, 10e-9) == pytest.approx(2.2624e-12, rel=1e-4)
+    assert nb.supply_jitter(-1e10, 10e-9) == pytest.approx(2.2624e-12, rel=1e-4)
+    assert nb.supply_jitter(2e10, 10e-9) == pytest.approx(2 * 2.2624e-12, rel=1e-4)
+    assert nb.supply_jitter(1e10, 10e-9, carrier=2e9) == pytest.approx(2 * 2.2624e-12, rel=1e-4)
+
+
+def test_supply_jitter_matches_the_integral_of_its_phase_noise():
+    pushing, density = 7e9, 30e-9
+    frequencies = np.geomspace(nb.SUPPLY_LOW, nb.HIGH, 20001)
+    ssb = 10 * np.log10((pushing * density / frequencies) ** 2 / 2)
+    expected = nb.integrate_jitter(frequencies, ssb, nb.CARRIER)
+    assert nb.supply_jitter(pushing, density) == pytest.approx(expected, rel=1e-4)
+
+
+def test_supply_noise_allowed_takes_up_what_is_left():
+    left = nb.jitter_left(2.22e-12, 5e-12)
+    assert left == pytest.approx(4.480e-12, rel=1e-3)
+    allowed = nb.supply_noise_allowed(7e9, left)
+    assert nb.supply_jitter(7e9, allowed) == pytest.approx(left, rel=1e-9)
+    assert nb.supply_noise_allowed(-14e9, left) == pytest.approx(allowed / 2, rel=1e-9)
+    assert nb.jitter_left(0.0, 5e-12) == pytest.approx(5e-12)
+
+
+def test_supply_noise_refuses_garbled_input():
+    with pytest.raises(nb.BudgetError):
+        nb.jitter_left(5e-12, 5e-12)
+    with pytest.raises(nb.BudgetError):
+        nb.jitter_left(float("nan"), 5e-12)
+    with pytest.raises(nb.BudgetError):
+        nb.supply_noise_allowed(0.0, 4e-12)
+    with pytest.raises(nb.BudgetError):
+        nb.supply_noise_allowed(float("nan"), 4e-12)
+    with pytest.raises(nb.BudgetError):
+        nb.supply_noise_allowed(7e9, 0.0)
+    with pytest.raises(nb.BudgetError):
+        nb.supply_jitter(7e9, 10e-9, low=1e8, high=3e6)
+    with pytest.raises(nb.BudgetError):
+        nb.supply_jitter(7e9, -10e-9)

@@ -271,3 +271,96 @@ def test_cpu_minutes_count_runs_in_worker_threads():
     seconds = spice.parallel(child, range(3))
     assert (osc.cpu_minutes() - before) * 60 == pytest.approx(sum(seconds), abs=0.01)
     assert sum(seconds) >= 0.6
+
+
+# ------------------------------------------------------------------------------
+# supply pushing
+# ------------------------------------------------------------------------------
+def tuned_runs(frequencies):
+    return {code: osc.Start({"rail": 0.6}, {"pbias": 0.28}, code, value) for code, value in frequencies.items()}
+
+
+def test_nearest_tuned_takes_the_nearest_frequency_in_either_order():
+    below, above = (5, 0), (4, decks.FINE_FULL_SCALE)
+    assert osc.nearest_tuned(tuned_runs({below: 3.92e9, above: 4.09e9}), 4.0e9) == below
+    assert osc.nearest_tuned(tuned_runs({below: 3.90e9, above: 4.07e9}), 4.0e9) == above
+    assert osc.nearest_tuned(tuned_runs({above: 4.07e9, below: 3.90e9}), 4.0e9) == above
+    assert osc.nearest_tuned(tuned_runs({above: 4.1e9, below: 3.9e9}), 4.0e9) == above
+    with pytest.raises(MeasurementError):
+        osc.nearest_tuned({}, 4.0e9)
+
+
+def test_whole_period_frequency_of_a_known_ring():
+    events = osc.ring_events(*ring(3.9e9, 3e-9))
+    assert osc.whole_period_frequency(events, 0.1e-9, 8) == pytest.approx(3.9e9, rel=1e-5)
+    with pytest.raises(MeasurementError):
+        osc.whole_period_frequency(events, 1.2e-9, 8)
+
+
+def test_pushing_slope_keeps_its_sign():
+    assert osc.pushing_slope(3.85e9, 3.99e9, 0.01) == pytest.approx(7.0e9)
+    assert osc.pushing_slope(3.99e9, 3.85e9, 0.01) == pytest.approx(-7.0e9)
+    assert osc.pushing_slope(3.85e9, 3.99e9, 0.005) == pytest.approx(14.0e9)
+    for low, high, step in ((0.0, 3.9e9, 0.01), (float("nan"), 3.9e9, 0.01), (3.8e9, 3.9e9, 0.0)):
+        with pytest.raises(MeasurementError):
+            osc.pushing_slope(low, high, step)
+
+
+class PushedOscillator:
+    """Runs whose ring frequency moves by a set slope per volt of supply, for span seconds.
+
+    A run with the gate line held moves at a fifth of the slope, and the bias
+    pin alone at minus four times it.
+    """
+
+    def __init__(self, slope, span=3e-9):
+        self.tuned = tuned_runs({(5, 0): 3.92e9, (4, decks.FINE_FULL_SCALE): 4.09e9, (6, 0): 4.24e9})
+        self.slope, self.span, self.runs = slope, span, {}
+
+    def run(self, name, band, fine, stop_ns, start=None, supply=0.0):
+        self.runs[name] = (supply, (band, fine), start)
+        if isinstance(supply, dict):
+            assert list(supply) == ["bias"]
+            change = -4 * self.slope * supply["bias"]
+        elif start.held.get("pbias") is not None:
+            change = 0.2 * self.slope * supply
+        else:
+            change = self.slope * supply
+        time, data = ring(3.92e9 + change, self.span)
+        return type("Record", (), {"time": time, "events": osc.ring_events(time, data)})
+
+
+@pytest.mark.parametrize("slope", [7.2e9, -3.1e9])
+def test_pushing_reports_each_slope_with_its_sign(slope):
+    oscillator = PushedOscillator(slope)
+    figures = {}
+    assert osc.pushing(oscillator, figures.__setitem__) == []
+    assert figures["pushing_mhz_per_mv"] == pytest.approx(slope / 1e9, rel=1e-4)
+    assert figures["pushing_abs_mhz_per_mv"] == pytest.approx(abs(slope) / 1e9, rel=1e-4)
+    assert figures["pushing_held_gate_mhz_per_mv"] == pytest.approx(0.2 * slope / 1e9, rel=1e-3)
+    assert figures["pushing_bias_pin_mhz_per_mv"] == pytest.approx(-4 * slope / 1e9, rel=1e-3)
+    assert (figures["pushing_band"], figures["pushing_fine"]) == (5, 0)
+    assert figures["pushing_at_ghz"] == pytest.approx(3.92)
+    assert figures["pushing_high_ghz"] - figures["pushing_low_ghz"] == pytest.approx(0.02 * slope / 1e9, rel=1e-4)
+    tuned = oscillator.tuned[5, 0]
+    for side, sign in (("low", -1), ("high", 1)):
+        supply, code, start = oscillator.runs[f"push_{side}"]
+        assert supply == pytest.approx(sign * osc.PUSH_STEP)
+        assert code == (5, 0) and start is tuned
+        supply, code, start = oscillator.runs[f"push_held_{side}"]
+        assert supply == pytest.approx(sign * osc.PUSH_STEP) and code == (5, 0)
+        assert start.held["pbias"] == pytest.approx(0.28 + sign * osc.PUSH_STEP)
+        assert start.held["rail"] == 0.6 and "pbias" not in tuned.held
+        supply, _, start = oscillator.runs[f"push_bias_{side}"]
+        assert supply == {"bias": pytest.approx(sign * osc.PIN_STEP)} and start is tuned
+
+
+def test_pushing_fails_on_missing_periods():
+    figures = {}
+    failures = osc.pushing(PushedOscillator(7.2e9, span=0.9e-9), figures.__setitem__)
+    assert len(failures) == 1 and "push_low" in failures[0] and "whole periods" in failures[0]
+    assert "pushing_mhz_per_mv" not in figures
+    assert osc.pushing(type("Untuned", (), {"tuned": {}}), figures.__setitem__) == ["pushing: no tuning runs"]
+    oscillator = PushedOscillator(7.2e9)
+    oscillator.tuned = {code: osc.Start(run.held, {}, code, run.measured) for code, run in oscillator.tuned.items()}
+    assert osc.pushing(oscillator, figures.__setitem__) == ["pushing: push_held: no pbias in the operating point to hold"]
