@@ -263,21 +263,25 @@ def integrate_jitter(frequencies, ssb_dbc, carrier):
 # supply noise
 # ------------------------------------------------------------------------------
 # White supply noise of density S (V/sqrt(Hz), one-sided) pushes the ring's
-# frequency by K S, so S_phi(f) = (K S)^2 / f^2 in rad^2/Hz. The loop leaves
-# it whole above its bandwidth f1 and is taken to remove it below, so up to f2
+# frequency by K S, so S_phi(f) = (K S)^2 / f^2 in rad^2/Hz. Taken whole above
+# the loop bandwidth f1 and removed below it, up to f2
 #   sigma_t^2 = (K S)^2 (1/f1 - 1/f2) / (2 pi f0)^2
+# Through the loop's own transfer from the oscillator (supply_jitter_in_loop)
+# the trimmed 3 MHz loop passes about 2.3 times that power, because its high
+# pass lets through part of the noise below f1 and peaks near it.
 SUPPLY_LOW = 3e6
 CARRIER = 4e9
 
 
-def _supply_band(pushing, carrier, low, high):
+def _check_supply(pushing, density, carrier, low, high):
     if not math.isfinite(pushing) or pushing == 0:
         raise BudgetError("the pushing must be a non-zero number")
+    if not 0 <= density < math.inf:
+        raise BudgetError("the supply noise density must be a non-negative number")
     if not 0 < carrier < math.inf:
         raise BudgetError("the carrier must be positive")
     if not 0 < low < high < math.inf:
         raise BudgetError("the supply noise band must rise")
-    return abs(pushing) * math.sqrt(1 / low - 1 / high) / (2 * math.pi * carrier)
 
 
 def supply_jitter(pushing, density, carrier=CARRIER, low=SUPPLY_LOW, high=HIGH):
@@ -285,9 +289,27 @@ def supply_jitter(pushing, density, carrier=CARRIER, low=SUPPLY_LOW, high=HIGH):
 
     pushing: frequency change per volt of the common supply, Hz/V, either sign.
     """
-    if not 0 <= density < math.inf:
-        raise BudgetError("the supply noise density must be a non-negative number")
-    return density * _supply_band(pushing, carrier, low, high)
+    _check_supply(pushing, density, carrier, low, high)
+    return abs(pushing) * density * math.sqrt(1 / low - 1 / high) / (2 * math.pi * carrier)
+
+
+def supply_jitter_in_loop(pushing, density, loop, low=LOW, high=HIGH, points=POINTS):
+    """Rms jitter in s from white supply noise through the loop's transfer from the oscillator.
+
+    loop: a loop_equations.response result, as jitter takes; the carrier is
+    its ratio times its reference.
+    """
+    _validate_loop(loop)
+    carrier = loop["ratio"] * loop["fref"]
+    _check_supply(pushing, density, carrier, low, high)
+    offsets = np.geomspace(low, high, points)
+    response = loop_equations.response(loop["k_dco"], loop["norm"], loop["k_pq"], loop["gear"],
+                                       loop["delay_cycles"], loop["rail_pole"], loop["ratio"],
+                                       loop["fref"], frequencies=offsets)
+    leave = np.abs(response["transfers"]["oscillator"]) ** 2
+    spectrum = leave * (pushing * density / offsets) ** 2
+    power = float(np.trapezoid(spectrum, offsets) if hasattr(np, "trapezoid") else np.trapz(spectrum, offsets))
+    return math.sqrt(power) / (2 * math.pi * carrier)
 
 
 def jitter_left(total, limit):
@@ -299,11 +321,16 @@ def jitter_left(total, limit):
     return math.sqrt(limit ** 2 - total ** 2)
 
 
-def supply_noise_allowed(pushing, left, carrier=CARRIER, low=SUPPLY_LOW, high=HIGH):
-    """Density in V/sqrt(Hz) of white supply noise between low and high that takes up left seconds rms."""
+def supply_noise_allowed(pushing, left, loop=None):
+    """Density in V/sqrt(Hz) of white supply noise that takes up left seconds rms.
+
+    Without loop the noise counts from SUPPLY_LOW to HIGH at CARRIER, with it
+    through the loop's transfer (supply_jitter_in_loop).
+    """
     if not 0 < left < math.inf:
         raise BudgetError("the jitter left must be positive")
-    return left / _supply_band(pushing, carrier, low, high)
+    unit = supply_jitter(pushing, 1.0) if loop is None else supply_jitter_in_loop(pushing, 1.0, loop)
+    return left / unit
 
 
 # ------------------------------------------------------------------------------

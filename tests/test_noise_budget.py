@@ -272,6 +272,29 @@ def test_supply_jitter_matches_the_integral_of_its_phase_noise():
     assert nb.supply_jitter(pushing, density) == pytest.approx(expected, rel=1e-4)
 
 
+def test_supply_noise_through_the_loop_matches_the_ring_term():
+    # K S of white frequency noise is a phase rate of (2 pi K S)^2 (rad/s)^2/Hz
+    pushing, density = 7e9, 30e-9
+    budget = nb.jitter(sources_with((2 * math.pi * pushing * density) ** 2), nominal(), 30 / T, np.zeros(64), 0.0)
+    assert nb.supply_jitter_in_loop(pushing, density, nominal()) * 1e12 == pytest.approx(
+        budget["by_source"]["ring"], rel=1e-3)
+    assert nb.supply_jitter_in_loop(-pushing, 2 * density, nominal()) == pytest.approx(
+        2 * nb.supply_jitter_in_loop(pushing, density, nominal()), rel=1e-9)
+
+
+def test_loop_passes_more_supply_noise_than_a_sharp_cut_at_its_bandwidth():
+    loop = le.response(0.463e6, 221, 45.8 / T, 0, 2, 25.7e9, 16)
+    assert loop["bandwidth_hz"] == pytest.approx(3.0e6, rel=0.01)
+    ratio = nb.supply_jitter_in_loop(7e9, 30e-9, loop) / nb.supply_jitter(7e9, 30e-9)
+    assert ratio == pytest.approx(1.52, abs=0.02)
+    left = 4e-12
+    assert nb.supply_noise_allowed(7e9, left, loop) == pytest.approx(nb.supply_noise_allowed(7e9, left) / ratio)
+    loop = dict(loop)
+    del loop["k_pq"]
+    with pytest.raises(nb.BudgetError):
+        nb.supply_jitter_in_loop(7e9, 30e-9, loop)
+
+
 def test_supply_noise_allowed_takes_up_what_is_left():
     left = nb.jitter_left(2.22e-12, 5e-12)
     assert left == pytest.approx(4.480e-12, rel=1e-3)
