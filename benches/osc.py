@@ -587,6 +587,7 @@ def bench(base, corner, report, power=False):
         report("overlap_pct", measure.band_overlap(table))
     except measure.MeasurementError as error:
         failures.append(f"overlap: {error}")
+    failures += pushing(oscillator, report)
 
     codes = {}
     for target in (2.8e9, 4.8e9):
@@ -637,8 +638,6 @@ def bench(base, corner, report, power=False):
         report("power_mw", sum(found.values()) * 1e3)
     elif power:
         failures.append("no code for 4.8 GHz, so no power run")
-
-    failures += pushing(oscillator, report)
 
     report("osc_cpu_minutes", cpu_minutes() - started)
     return table, codes, failures
