@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # noise_budget.py: phase noise and jitter of the loop by source
 # ------------------------------------------------------------------------------
+import argparse
 import math
 import sys
 from pathlib import Path
@@ -271,6 +272,11 @@ def integrate_jitter(frequencies, ssb_dbc, carrier):
 # pass lets through part of the noise below f1 and peaks near it.
 SUPPLY_LOW = 3e6
 CARRIER = 4e9
+JITTER_LIMIT = 5e-12
+
+# the trimmed loop of the datasheet at ratio 16, with the slowest measured rail pole
+DESIGN_LOOP = {"k_dco": 0.4e6, "norm": 256, "k_pq": 45 * CARRIER, "gear": 0, "delay_cycles": 2,
+               "rail_pole": 15e9, "ratio": 16, "fref": loop_equations.FREF}
 
 
 def _check_supply(pushing, density, carrier, low, high):
@@ -342,3 +348,33 @@ LABELS = {
     "modulator": "modulator", "code_dither": "code dither", "edge_thermal": "edge path thermal",
     "reference": "reference",
 }
+
+
+# ------------------------------------------------------------------------------
+# command line: the supply noise that the jitter row leaves
+# ------------------------------------------------------------------------------
+def main(argv):
+    parser = argparse.ArgumentParser(prog="noise_budget.py supply",
+                                     description="white supply noise that the jitter row leaves room for")
+    parser.add_argument("pushing", type=float, help="pushing of the common supply, MHz/mV")
+    parser.add_argument("jitter", type=float, help="the jitter budget's sum, ps rms")
+    if not argv or argv[0] != "supply":
+        parser.print_usage(sys.stderr)
+        return 2
+    arguments = parser.parse_args(argv[1:])
+    try:
+        pushing = arguments.pushing * 1e9
+        left = jitter_left(arguments.jitter * 1e-12, JITTER_LIMIT)
+        through = supply_noise_allowed(pushing, left, DESIGN_LOOP)
+        sharp = supply_noise_allowed(pushing, left)
+    except BudgetError as error:
+        print(f"noise_budget.py: {error}", file=sys.stderr)
+        return 1
+    print(f"jitter_left_ps = {left * 1e12:.4g}")
+    print(f"supply_noise_nv_per_rthz = {through * 1e9:.4g}")
+    print(f"supply_noise_sharp_cut_nv_per_rthz = {sharp * 1e9:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

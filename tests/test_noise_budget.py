@@ -319,3 +319,23 @@ def test_supply_noise_refuses_garbled_input():
         nb.supply_jitter(7e9, 10e-9, low=1e8, high=3e6)
     with pytest.raises(nb.BudgetError):
         nb.supply_jitter(7e9, -10e-9)
+
+
+def test_supply_command_prints_what_the_jitter_row_leaves(capsys):
+    assert nb.main(["supply", "7.0", "2.22"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["jitter_left_ps"]) == pytest.approx(4.480, abs=1e-3)
+    sharp = nb.supply_noise_allowed(7e9, nb.jitter_left(2.22e-12, 5e-12)) * 1e9
+    assert float(printed["supply_noise_sharp_cut_nv_per_rthz"]) == pytest.approx(sharp, rel=1e-3)
+    assert float(printed["supply_noise_nv_per_rthz"]) == pytest.approx(sharp / 1.522, rel=2e-3)
+    assert nb.DESIGN_LOOP["ratio"] * nb.DESIGN_LOOP["fref"] == nb.CARRIER
+
+
+def test_supply_command_fails_on_garbled_input(capsys):
+    assert nb.main(["supply", "0", "2.22"]) == 1
+    assert nb.main(["supply", "7.0", "5.5"]) == 1
+    assert nb.main([]) == 2
+    with pytest.raises(SystemExit):
+        nb.main(["supply", "seven", "2.22"])
+    with pytest.raises(SystemExit):
+        nb.main(["supply", "7.0"])
