@@ -126,10 +126,13 @@ OUTPUT_NODES = {0: "out0", 2: "out90", 4: "out180", 6: "out270"}
 PHASE_NODES = ("c0", "c45", "c90", "c135", "c180", "c225", "c270", "c315")
 CLOCK_BUFFER_NODES = ("bias", "restore", "amplify", "square")
 OUTPUT_BUFFER_NODES = ("bias", "restore", "drive1", "drive2")
+# Left to the operating point, the output gate's flops settle open or shut,
+# and a shut gate loses the output's first edges, so their state is held too.
+OUTPUT_GATE_NODES = ("xs1.master", "xs1.slave", "xs2.master", "xs2.slave")
 
 
 def state_nodes():
-    """Every node of the oscillator deck that moves while the ring runs.
+    """Every node of the oscillator deck that moves while the ring runs, and the output gate's state.
 
     A run started from a recorded state holds these at their recorded values
     for its operating point; every other node is solved there.
@@ -137,7 +140,7 @@ def state_nodes():
     nodes = [f"xosc.p{index}" for index in range(8)] + ["rail"]
     for index in range(8):
         nodes += [f"xosc.xcb{index}.{name}" for name in CLOCK_BUFFER_NODES] + [PHASE_NODES[index]]
-        nodes += [f"xosc.xob{index}.{name}" for name in OUTPUT_BUFFER_NODES]
+        nodes += [f"xosc.xob{index}.{name}" for name in OUTPUT_BUFFER_NODES + OUTPUT_GATE_NODES]
         nodes.append(OUTPUT_NODES.get(index, f"xosc.dummy{index}"))
     return nodes
 

@@ -93,8 +93,9 @@ def test_code_sources_step_only_the_bits_that_change():
 
 def test_state_nodes_cover_ring_buffers_and_every_output():
     nodes = decks.state_nodes()
-    assert len(nodes) == len(set(nodes)) == 89
-    for name in ("xosc.p7", "rail", "c315", "out270", "xosc.dummy7", "xosc.xob6.drive2", "xosc.xcb1.square"):
+    assert len(nodes) == len(set(nodes)) == 121
+    for name in ("xosc.p7", "rail", "c315", "out270", "xosc.dummy7", "xosc.xob6.drive2", "xosc.xcb1.square",
+                 "xosc.xob0.xs1.master", "xosc.xob7.xs2.slave"):
         assert name in nodes
     assert set(decks.bias_nodes()) <= set(nodes)
     assert len(decks.bias_nodes()) == 16
