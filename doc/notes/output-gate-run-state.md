@@ -1,0 +1,25 @@
+# Output gate: runs from a recorded state started with the gate shut
+
+## 1. What failed
+
+The osc bench at tt stopped in its duty runs with "fewer than two whole periods" (`QUADCLOCK_CORNER=tt
+python3 benches/bench.py osc` on commit 1c8039f, transistors). In the measuring run at 4.8 GHz
+(0.93 ns) out0 and out270 gave four and five rising edges, while out90 made its first rising edge
+at 470 ps and out180 at 522 ps.
+
+## 2. Cause
+
+Since the output buffers gained their gate, oe reaches each output through two flops clocked where
+drive1 falls. Every oscillator run after the first holds the ring and buffer nodes at the state
+that an earlier run ended in and solves the rest at its operating point. The flops were not among
+the held nodes, and their operating point is bistable, so each run found some gates open and some
+shut (out90 and out180 shut in this run, out0 and out270 open). A shut gate opens only after two
+falls of drive1, and the output misses its first edges. The tuning runs measure the ring nodes
+alone and were not affected.
+
+## 3. Fix
+
+The storage nodes of both flops in every output buffer (master and slave of xs1 and xs2) are
+now part of the run state (decks.state_nodes), so a run starts with each gate as the run before
+it ended. The start-up run still begins from the clamp and lasts long enough for every gate to
+open before its state is recorded.
