@@ -248,10 +248,10 @@ the model, loop and osc benches were read, the netlists were read by a review th
 and the model was run at held-out targets and fractional words that no bench uses. The plan
 revised for its findings was then reviewed once more by a review that had only the specification
 and the plan (N10 to N14). The table below gives each finding of the loop's check against
-transistors and of its gains, and what covers it in this revision. N4 to N9 concern the circuits
-(CK_DIV and its load, the clock phases' loads, sleep, the output buffers' noise, the divider's top
-speed and the supply); they are not mended in this revision and stand in signoff/pending
-(circuit_review_n4_to_n9).
+transistors and of its gains, and what covers it in this revision. N4 to N8 concern the circuits
+(CK_DIV and its load, the clock phases' loads, sleep, the output buffers' noise and the divider's
+top speed). They are not mended in this revision and stand in signoff/pending
+(circuit_review_n4_to_n9). N9, the supply, is in the table.
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +292,19 @@ speed and the supply); they are not mended in this revision and stand in signoff
        reference phase tones, and the rows take the least and largest of both methods.
      - model.bw_min_mhz, model.bw_max_mhz and model.peaking_db at every corner. Notes "Loop
        bandwidth below its centre" and "Bandwidth fitted to phase steps".
+   * - N9
+     - The bias line's filter capacitor holds pbias to vdd_bias, while the band legs and the DAC
+       cells sit on vdd_ring and vdd_dac, and every bench drove all pins from one source.
+     - An integrator who split the pins could lose the jitter row, and the pushing was not
+       measured.
+     - The datasheet states that vdd_bias, vdd_ring and vdd_dac are one net at the IP's boundary,
+       because the legs and the DAC cells take their gate drive from one line and one return
+       cannot serve two pins. The osc bench measures the pushing at the code nearest 4 GHz.
+     - osc.pushing_mhz_per_mv (+7.18, +4.83 and +6.92 MHz/mV at tt, ss and ff),
+       osc.pushing_held_gate_mhz_per_mv and osc.pushing_bias_pin_mhz_per_mv (-26.1, -19.2 and
+       -34.6 MHz/mV) at every corner, and the datasheet's supply section (section 3.1) with the
+       supply noise that the jitter row allows. Note "Supply: the legs' gate line returned to
+       another pin than the legs".
    * - N10
      - With the slow mode cancelled the ring's phase peaks at about the injected step whatever
        the loop gain.

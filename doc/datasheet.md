@@ -32,7 +32,7 @@ input enters its block through an inverter of its own.
 
 | pin | direction | function |
 |---|---|---|
-| vdd_bias, vdd_ring, vdd_dac, vdd_cbuf, vdd_obuf, vdd_div, vdd_ret, vdd_int, vdd_qnt | supply | one supply per block, 0.7 V |
+| vdd_bias, vdd_ring, vdd_dac, vdd_cbuf, vdd_obuf, vdd_div, vdd_ret, vdd_int, vdd_qnt | supply | one supply per block, 0.7 V, with vdd_bias, vdd_ring and vdd_dac joined (section 3.1) |
 | vss | supply | ground |
 | en_bias | in | bias enable; the gate filter's start-up switch is timed inside the cell |
 | en | in | ring enable; low holds the ring stopped with its rail at ground |
@@ -47,6 +47,56 @@ input enters its block through an inverter of its own.
 | d | out | quantizer decision, retimed on the falling reference edge, for 5 fF |
 | clk_ref | out | reference buffered for the logic, for 20 fF |
 | divout, c0 | out | divider output and buffered 0° phase, for benches |
+
+### 3.1 Supply
+
+The pins vdd_bias, vdd_ring and vdd_dac are one net at the IP's boundary and must be joined there
+by the integrator. They are separate inside the core only so that the benches can measure the
+power of each block. The bias cell's output diode on vdd_bias sets the gate line pbias, whose
+filter capacitor returns to vdd_bias, and the band legs on vdd_ring and the fine DAC's cells on
+vdd_dac copy its current. A voltage between vdd_bias and either other pin therefore adds directly
+to the gate drive of the legs or the cells, through the diode below the filter's 25 kHz corner and
+through the capacitor above it. The capacitor stays on vdd_bias. Returning it to vdd_ring would
+remove only the part above the corner, and for the legs alone, because the legs and the DAC cells
+take their gate drive from the same line and one return cannot serve two pins.
+
+The pushing is measured by the osc bench at the code of its tuning table nearest 4 GHz. Every
+supply pin of the oscillator is moved 10 mV below and above the corner's supply (vdd_bias alone by
+1 mV), while the enables and code inputs stay at the corner's supply, and each run is measured over
+four whole ring periods. The table below gives the figures at each corner (`QUADCLOCK_CORNER=C
+python3 benches/bench.py osc`, tt on commit e1436fd, ss on commit b470087, ff on commit 66afb43,
+transistors).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| code, band and fine | 5, 0 | 7, 1023 | 3, 0 |
+| frequency at the code, GHz | 3.923 | 4.027 | 3.967 |
+| common supply, every node solved at the new supply (pushing_mhz_per_mv), MHz/mV | +7.18 | +4.83 | +6.92 |
+| common supply, gate line held as a fast step leaves it (pushing_held_gate_mhz_per_mv), MHz/mV | +0.99 | +1.47 | +0.82 |
+| vdd_bias alone (pushing_bias_pin_mhz_per_mv), MHz/mV | -26.1 | -19.2 | -34.6 |
+
+Most of the static pushing is the bias reference's own supply sensitivity. Its current rises with
+the supply, and at tt the legs' gate drive rises by 1.9 mV for a 10 mV step. The filter removes
+that part above its corner, so above the loop bandwidth the ring sees the held figure. A drop
+between vdd_bias and vdd_ring moves the ring by 19 to 35 MHz per mV, which is why the pins must be
+one net. The drop along the core's own supply grid is not modelled, since nothing is drawn, and no
+pin other than vdd_bias has been moved alone.
+
+The jitter budget takes the supply as ideal, and no supply noise enters its sum. White noise of
+density S (V/√Hz) on the joined supply moves the ring's frequency by K S, where K is the pushing,
+which makes a phase noise of (K S)²/f² in rad²/Hz. Counted whole from the loop bandwidth f1 = 3 MHz
+to f2 = 100 MHz and nothing below, its jitter at f0 = 4 GHz is
+
+    σ² = (K S)² (1/f1 − 1/f2) / (2π f0)²
+
+The trimmed loop's own transfer from the oscillator (3.0 MHz and 0.70 dB of peaking at ratio 16)
+passes 2.32 times that power, because it lets through part of the noise below its bandwidth and
+peaks near it, and the allowance takes the loop's figure. The largest sum of the budget is 2.22 ps
+at ff (the README's results, model bench in the CI run on commit 67d82e8), which leaves
+√(5² − 2.22²) = 4.48 ps of the specification's 5 ps. With the largest static pushing, 7.18 MHz/mV
+at tt, white supply noise on the joined pins must stay below 18.1 nV/√Hz from 10 kHz to 100 MHz
+(`python3 model/noise_budget.py supply 7.18 2.22`, model). With the held figure, which is what the
+ring sees above the filter's corner, the same margin would allow about five times that density.
 
 ## 4. Logic
 
