@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # noise_budget.py: phase noise and jitter of the loop by source
 # ------------------------------------------------------------------------------
+import argparse
 import math
 import sys
 from pathlib import Path
@@ -301,6 +302,85 @@ def integrate_jitter(frequencies, ssb_dbc, carrier):
 
 
 # ------------------------------------------------------------------------------
+# supply noise
+# ------------------------------------------------------------------------------
+# White supply noise of density S (V/sqrt(Hz), one-sided) pushes the ring's
+# frequency by K S, so S_phi(f) = (K S)^2 / f^2 in rad^2/Hz. Taken whole above
+# the loop bandwidth f1 and removed below it, up to f2
+#   sigma_t^2 = (K S)^2 (1/f1 - 1/f2) / (2 pi f0)^2
+# Through the loop's own transfer from the oscillator (supply_jitter_in_loop)
+# the trimmed 3 MHz loop passes about 2.3 times that power, because its high
+# pass lets through part of the noise below f1 and peaks near it.
+SUPPLY_LOW = 3e6
+CARRIER = 4e9
+JITTER_LIMIT = 5e-12
+
+# the trimmed loop of the datasheet at ratio 16, with the slowest measured rail pole
+DESIGN_LOOP = {"k_dco": 0.4e6, "norm": 256, "k_pq": 45 * CARRIER, "gear": 0, "delay_cycles": 2,
+               "rail_pole": 15e9, "ratio": 16, "fref": loop_equations.FREF}
+
+
+def _check_supply(pushing, density, carrier, low, high):
+    if not math.isfinite(pushing) or pushing == 0:
+        raise BudgetError("the pushing must be a non-zero number")
+    if not 0 <= density < math.inf:
+        raise BudgetError("the supply noise density must be a non-negative number")
+    if not 0 < carrier < math.inf:
+        raise BudgetError("the carrier must be positive")
+    if not 0 < low < high < math.inf:
+        raise BudgetError("the supply noise band must rise")
+
+
+def supply_jitter(pushing, density, carrier=CARRIER, low=SUPPLY_LOW, high=HIGH):
+    """Rms jitter in s from white supply noise of density V/sqrt(Hz) between low and high.
+
+    pushing: frequency change per volt of the common supply, Hz/V, either sign.
+    """
+    _check_supply(pushing, density, carrier, low, high)
+    return abs(pushing) * density * math.sqrt(1 / low - 1 / high) / (2 * math.pi * carrier)
+
+
+def supply_jitter_in_loop(pushing, density, loop, low=LOW, high=HIGH, points=POINTS):
+    """Rms jitter in s from white supply noise through the loop's transfer from the oscillator.
+
+    loop: a loop_equations.response result, as jitter takes; the carrier is
+    its ratio times its reference.
+    """
+    _validate_loop(loop)
+    carrier = loop["ratio"] * loop["fref"]
+    _check_supply(pushing, density, carrier, low, high)
+    offsets = np.geomspace(low, high, points)
+    response = loop_equations.response(loop["k_dco"], loop["norm"], loop["k_pq"], loop["gear"],
+                                       loop["delay_cycles"], loop["rail_pole"], loop["ratio"],
+                                       loop["fref"], frequencies=offsets)
+    leave = np.abs(response["transfers"]["oscillator"]) ** 2
+    spectrum = leave * (pushing * density / offsets) ** 2
+    power = float(np.trapezoid(spectrum, offsets) if hasattr(np, "trapezoid") else np.trapz(spectrum, offsets))
+    return math.sqrt(power) / (2 * math.pi * carrier)
+
+
+def jitter_left(total, limit):
+    """The jitter that a limit leaves beside a budget's sum, root-sum-square."""
+    if not 0 <= total < math.inf or not 0 < limit < math.inf:
+        raise BudgetError("the budget's sum and the limit must be non-negative numbers")
+    if total >= limit:
+        raise BudgetError(f"the budget's sum {total:.4g} leaves nothing of the limit {limit:.4g}")
+    return math.sqrt(limit ** 2 - total ** 2)
+
+
+def supply_noise_allowed(pushing, left, loop=None):
+    """Density in V/sqrt(Hz) of white supply noise that takes up left seconds rms.
+
+    Without loop the noise counts from SUPPLY_LOW to HIGH at CARRIER, with it
+    through the loop's transfer (supply_jitter_in_loop).
+    """
+    if not 0 < left < math.inf:
+        raise BudgetError("the jitter left must be positive")
+    unit = supply_jitter(pushing, 1.0) if loop is None else supply_jitter_in_loop(pushing, 1.0, loop)
+    return left / unit
+
+
+# ------------------------------------------------------------------------------
 # source names in plots
 # ------------------------------------------------------------------------------
 LABELS = {
@@ -309,3 +389,33 @@ LABELS = {
     "modulator": "modulator", "code_dither": "code dither", "edge_thermal": "edge path thermal",
     "reference": "reference", "output_buffer": "output buffer",
 }
+
+
+# ------------------------------------------------------------------------------
+# command line: the supply noise that the jitter row leaves
+# ------------------------------------------------------------------------------
+def main(argv):
+    parser = argparse.ArgumentParser(prog="noise_budget.py supply",
+                                     description="white supply noise that the jitter row leaves room for")
+    parser.add_argument("pushing", type=float, help="pushing of the common supply, MHz/mV")
+    parser.add_argument("jitter", type=float, help="the jitter budget's sum, ps rms")
+    if not argv or argv[0] != "supply":
+        parser.print_usage(sys.stderr)
+        return 2
+    arguments = parser.parse_args(argv[1:])
+    try:
+        pushing = arguments.pushing * 1e9
+        left = jitter_left(arguments.jitter * 1e-12, JITTER_LIMIT)
+        through = supply_noise_allowed(pushing, left, DESIGN_LOOP)
+        sharp = supply_noise_allowed(pushing, left)
+    except BudgetError as error:
+        print(f"noise_budget.py: {error}", file=sys.stderr)
+        return 1
+    print(f"jitter_left_ps = {left * 1e12:.4g}")
+    print(f"supply_noise_nv_per_rthz = {through * 1e9:.4g}")
+    print(f"supply_noise_sharp_cut_nv_per_rthz = {sharp * 1e9:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

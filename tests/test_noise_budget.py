@@ -327,3 +327,91 @@ def test_output_refuses_missing_or_garbled_figures():
             nb.output_density(figures, offsets, 4e9)
     with pytest.raises(nb.BudgetError):
         nb.output_density(output(), offsets, 0.0)
+
+
+# supply noise
+# ------------------------------------------------------------------------------
+def test_supply_jitter_of_a_known_case():
+    # 10 MHz/mV and 10 nV/sqrt(Hz) from 3 to 100 MHz at 4 GHz:
+    # 100 Hz/sqrt(Hz) sqrt(1/3e6 - 1/1e8) / (2 pi 4e9) = 2.262 ps
+    assert nb.supply_jitter(1e10, 10e-9) == pytest.approx(2.2624e-12, rel=1e-4)
+    assert nb.supply_jitter(-1e10, 10e-9) == pytest.approx(2.2624e-12, rel=1e-4)
+    assert nb.supply_jitter(2e10, 10e-9) == pytest.approx(2 * 2.2624e-12, rel=1e-4)
+    assert nb.supply_jitter(1e10, 10e-9, carrier=2e9) == pytest.approx(2 * 2.2624e-12, rel=1e-4)
+
+
+def test_supply_jitter_matches_the_integral_of_its_phase_noise():
+    pushing, density = 7e9, 30e-9
+    frequencies = np.geomspace(nb.SUPPLY_LOW, nb.HIGH, 20001)
+    ssb = 10 * np.log10((pushing * density / frequencies) ** 2 / 2)
+    expected = nb.integrate_jitter(frequencies, ssb, nb.CARRIER)
+    assert nb.supply_jitter(pushing, density) == pytest.approx(expected, rel=1e-4)
+
+
+def test_supply_noise_through_the_loop_matches_the_ring_term():
+    # K S of white frequency noise is a phase rate of (2 pi K S)^2 (rad/s)^2/Hz
+    pushing, density = 7e9, 30e-9
+    budget = nb.jitter(sources_with((2 * math.pi * pushing * density) ** 2), nominal(), 30 / T, np.zeros(64), 0.0, QUIET)
+    assert nb.supply_jitter_in_loop(pushing, density, nominal()) * 1e12 == pytest.approx(
+        budget["by_source"]["ring"], rel=1e-3)
+    assert nb.supply_jitter_in_loop(-pushing, 2 * density, nominal()) == pytest.approx(
+        2 * nb.supply_jitter_in_loop(pushing, density, nominal()), rel=1e-9)
+
+
+def test_loop_passes_more_supply_noise_than_a_sharp_cut_at_its_bandwidth():
+    loop = le.response(0.463e6, 221, 45.8 / T, 0, 2, 25.7e9, 16)
+    assert loop["bandwidth_hz"] == pytest.approx(3.0e6, rel=0.01)
+    ratio = nb.supply_jitter_in_loop(7e9, 30e-9, loop) / nb.supply_jitter(7e9, 30e-9)
+    assert ratio == pytest.approx(1.52, abs=0.02)
+    left = 4e-12
+    assert nb.supply_noise_allowed(7e9, left, loop) == pytest.approx(nb.supply_noise_allowed(7e9, left) / ratio)
+    loop = dict(loop)
+    del loop["k_pq"]
+    with pytest.raises(nb.BudgetError):
+        nb.supply_jitter_in_loop(7e9, 30e-9, loop)
+
+
+def test_supply_noise_allowed_takes_up_what_is_left():
+    left = nb.jitter_left(2.22e-12, 5e-12)
+    assert left == pytest.approx(4.480e-12, rel=1e-3)
+    allowed = nb.supply_noise_allowed(7e9, left)
+    assert nb.supply_jitter(7e9, allowed) == pytest.approx(left, rel=1e-9)
+    assert nb.supply_noise_allowed(-14e9, left) == pytest.approx(allowed / 2, rel=1e-9)
+    assert nb.jitter_left(0.0, 5e-12) == pytest.approx(5e-12)
+
+
+def test_supply_noise_refuses_garbled_input():
+    with pytest.raises(nb.BudgetError):
+        nb.jitter_left(5e-12, 5e-12)
+    with pytest.raises(nb.BudgetError):
+        nb.jitter_left(float("nan"), 5e-12)
+    with pytest.raises(nb.BudgetError):
+        nb.supply_noise_allowed(0.0, 4e-12)
+    with pytest.raises(nb.BudgetError):
+        nb.supply_noise_allowed(float("nan"), 4e-12)
+    with pytest.raises(nb.BudgetError):
+        nb.supply_noise_allowed(7e9, 0.0)
+    with pytest.raises(nb.BudgetError):
+        nb.supply_jitter(7e9, 10e-9, low=1e8, high=3e6)
+    with pytest.raises(nb.BudgetError):
+        nb.supply_jitter(7e9, -10e-9)
+
+
+def test_supply_command_prints_what_the_jitter_row_leaves(capsys):
+    assert nb.main(["supply", "7.0", "2.22"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["jitter_left_ps"]) == pytest.approx(4.480, abs=1e-3)
+    sharp = nb.supply_noise_allowed(7e9, nb.jitter_left(2.22e-12, 5e-12)) * 1e9
+    assert float(printed["supply_noise_sharp_cut_nv_per_rthz"]) == pytest.approx(sharp, rel=1e-3)
+    assert float(printed["supply_noise_nv_per_rthz"]) == pytest.approx(sharp / 1.522, rel=2e-3)
+    assert nb.DESIGN_LOOP["ratio"] * nb.DESIGN_LOOP["fref"] == nb.CARRIER
+
+
+def test_supply_command_fails_on_garbled_input(capsys):
+    assert nb.main(["supply", "0", "2.22"]) == 1
+    assert nb.main(["supply", "7.0", "5.5"]) == 1
+    assert nb.main([]) == 2
+    with pytest.raises(SystemExit):
+        nb.main(["supply", "seven", "2.22"])
+    with pytest.raises(SystemExit):
+        nb.main(["supply", "7.0"])
