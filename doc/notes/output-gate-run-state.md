@@ -19,7 +19,8 @@ alone and were not affected.
 
 ## 3. Fix
 
-The storage nodes of both flops in every output buffer (master and slave of xs1 and xs2) are
-now part of the run state (decks.state_nodes), so a run starts with each gate as the run before
-it ended. The start-up run still begins from the clamp and lasts long enough for every gate to
-open before its state is recorded.
+The gate's nodes (its clock pair, the synchroniser outputs and the gate itself) and the storage
+nodes of both flops in every output buffer (master, slave, their complements and the feedback
+nodes of xs1 and xs2) are part of the run state (decks.state_nodes, GATE_FLOP_NODES), so a run
+starts with each gate as the run before it ended. The start-up run begins from the clamp with the
+gates held open for its operating point (decks.gate_holds).
