@@ -128,9 +128,29 @@ def _take_free_slot():
     return None
 
 
+# A bench's parts run side by side and each may run its decks side by side,
+# so the pools nest; this bound holds the bench's own ngspice processes to its
+# workers whatever the nesting.
+_OWN = []
+_OWN_LOCK = threading.Lock()
+
+
+def _own_runs():
+    with _OWN_LOCK:
+        if not _OWN:
+            _OWN.append(threading.BoundedSemaphore(workers()))
+        return _OWN[0]
+
+
 @contextmanager
 def slot():
-    """Hold one ngspice slot of the machine for the block's duration."""
+    """Hold one of the bench's workers and one ngspice slot of the machine for the block's duration."""
+    with _own_runs(), _machine_slot():
+        yield
+
+
+@contextmanager
+def _machine_slot():
     SLOTS.mkdir(parents=True, exist_ok=True)
     began = time.monotonic()
     level = LEVEL[0]

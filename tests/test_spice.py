@@ -79,6 +79,29 @@ def test_slots_hold_runs_to_the_count(tmp_path, monkeypatch):
     assert len(inside) == 3
 
 
+def test_nested_pools_hold_runs_to_the_workers(tmp_path, monkeypatch):
+    import threading
+    monkeypatch.setattr(spice, "SLOTS", tmp_path)
+    monkeypatch.setattr(spice, "slot_count", lambda: 8)
+    monkeypatch.setattr(spice, "SLOT_POLL", 0.01)
+    monkeypatch.setattr(spice, "_OWN", [])
+    monkeypatch.setenv("QUADCLOCK_WORKERS", "2")
+    lock = threading.Lock()
+    inside, most = [0], [0]
+
+    def hold(_):
+        with spice.slot():
+            with lock:
+                inside[0] += 1
+                most[0] = max(most[0], inside[0])
+            time.sleep(0.05)
+            with lock:
+                inside[0] -= 1
+
+    spice.side_by_side(lambda: spice.parallel(hold, range(3)), lambda: spice.parallel(hold, range(3)))
+    assert most[0] == 2
+
+
 def test_a_waiting_bench_of_a_higher_level_keeps_free_slots_from_the_lower(tmp_path, monkeypatch):
     import fcntl
     monkeypatch.setattr(spice, "SLOTS", tmp_path)
