@@ -185,12 +185,7 @@ def interpolator_errors(x0_edges, out_edges, codes, period):
     """Delay at code 0, the error of every code and the largest repeat spread, in steps of period/64.
 
     The code given in cycle k forms the output edge of cycle k+1, which ends at
-    the next X0 edge. An error is the edge's distance from X0 + delay + code
-    period/64, so code 0 has none. A code not given takes the error
-    interpolated between the nearest codes given on either side, which lie
-    at most CODE_SPACING apart. A code given twice must give the same edge
-    within REPEAT_TOLERANCE steps; a mixing node left short of the supply by
-    the cycle before moves it further than that.
+    the next X0 edge.
     """
     x0_edges = np.asarray(x0_edges, dtype=float)
     out_edges = np.asarray(out_edges, dtype=float)
@@ -203,17 +198,38 @@ def interpolator_errors(x0_edges, out_edges, codes, period):
         edge = out_edges[(out_edges > start) & (out_edges < stop)]
         if edge.size != 1:
             raise MeasurementError(f"code {code}: {edge.size} output edges in its cycle")
-        found.setdefault(int(code), []).append(edge[0] - start)
+        found.setdefault(int(code), []).append((edge[0] - start, lsb))
+    return code_errors(found, CODE_SPACING)
+
+
+def code_errors(found, spacing):
+    """Delay at code 0, the error of every code and the largest repeat spread, in steps.
+
+    found: for each code given, the (delay from X0, step) of every cycle it
+    formed, the step being that cycle's period/64. An error is the delay less
+    the mean delay of code 0, in steps of its own cycle, less the code, so
+    code 0 has none and the fixed delay is not scaled by a change of period. A code
+    not given takes the error interpolated between the nearest codes given on
+    either side, which lie at most spacing apart. A code given twice must give
+    the same delay within REPEAT_TOLERANCE steps; a mixing node left short of
+    the supply by the cycle before moves it further than that.
+    """
+    if any(not cycles for cycles in found.values()):
+        raise MeasurementError("a code with no cycle")
+    pairs = [pair for cycles in found.values() for pair in cycles]
+    if not all(np.isfinite(delay) and np.isfinite(step) and step > 0 for delay, step in pairs):
+        raise MeasurementError("a delay or step that is not a positive number")
     given = sorted(found)
     gaps = [high - low for low, high in zip(given[:-1], given[1:])]
-    if given[0] != 0 or given[-1] != STEPS_PER_PERIOD - 1 or max(gaps, default=0) > CODE_SPACING:
+    if given[0] != 0 or given[-1] != STEPS_PER_PERIOD - 1 or max(gaps, default=0) > spacing:
         missing = [code for code in range(STEPS_PER_PERIOD) if code not in found]
         raise MeasurementError(f"codes {missing} not measured, and some lie beyond interpolation")
-    spread = max((max(times) - min(times)) / lsb for times in found.values())
+    delay = float(np.mean([delay for delay, _ in found[0]]))
+    steps = {code: [(value - delay) / step - code for value, step in found[code]] for code in given}
+    spread = max(max(values) - min(values) for values in steps.values())
     if spread > REPEAT_TOLERANCE:
         raise MeasurementError(f"a code moved by {spread:.3f} steps between its cycles")
-    delay = float(np.mean(found[0]))
-    measured = [(float(np.mean(found[code])) - delay - code * lsb) / lsb for code in given]
+    measured = [float(np.mean(steps[code])) for code in given]
     errors = [float(value) for value in np.interp(np.arange(STEPS_PER_PERIOD), given, measured)]
     return delay, errors, float(spread)
 
@@ -810,9 +826,9 @@ def measure_blocks(base, corner, report, codes=RING_CODES):
     fits.update(found)
     inl = np.array(fits["interpolator_inl"])
     report("interpolator_delay_ps", fits["interpolator_delay"] * 1e12)
-    report("interpolator_inl_max_steps", float(np.max(np.abs(inl))))
-    report("interpolator_inl_midrange_steps", float((np.max(inl) - np.min(inl)) / 2))
-    report("interpolator_repeat_steps", spread)
+    report("interpolator_inl_block_max_steps", float(np.max(np.abs(inl))))
+    report("interpolator_inl_block_midrange_steps", float((np.max(inl) - np.min(inl)) / 2))
+    report("interpolator_block_repeat_steps", spread)
     report("interpolator_cpu_minutes", minutes)
 
     found, minutes = quantizer

@@ -49,11 +49,13 @@ CHANGE_STEP_PS = 2.0
 # ------------------------------------------------------------------------------
 # deck
 # ------------------------------------------------------------------------------
-def code_sources(schedule):
+def code_sources(schedule, modulus=MODULUS, release=RELEASE, interpolator=None):
     """Band and fine bits that take each (time, band, fine) of the schedule, and the rest.
 
     The ASAP7 models return NaN in the operating point at some code states,
     so every run solves it with all codes at zero and sets them from 20 ps.
+    interpolator: source lines of q0, q1 and w0 to w3, which are held at
+    zero without them.
     """
     levels = {}
     for moment, band, fine in schedule:
@@ -64,8 +66,8 @@ def code_sources(schedule):
         for name, bit in bits:
             levels.setdefault(name, []).append((moment, bit))
     for index in range(5):
-        levels[f"m{index}"] = [(schedule[0][0], (MODULUS >> index) & 1)]
-    levels["rst"] = [(schedule[0][0], 1), (RELEASE, 0)]
+        levels[f"m{index}"] = [(schedule[0][0], (modulus >> index) & 1)]
+    levels["rst"] = [(schedule[0][0], 1), (release, 0)]
 
     lines = []
     for name, changes in levels.items():
@@ -81,13 +83,20 @@ def code_sources(schedule):
             lines.append(f"V{name} {name} 0 0")
         else:
             lines.append(f"V{name} {name} 0 pwl({' '.join(points)})")
-    lines += [f"Vq{index} q{index} 0 0" for index in range(2)]
-    lines += [f"Vw{index} w{index} 0 0" for index in range(4)]
+    if interpolator is None:
+        lines += [f"Vq{index} q{index} 0 0" for index in range(2)]
+        lines += [f"Vw{index} w{index} 0 0" for index in range(4)]
+    else:
+        lines.append(interpolator)
     return "\n".join(lines)
 
 
-def core_circuit(schedule, guess=None):
-    """Every block of the core on its supplies, the codes following the schedule."""
+def core_circuit(schedule, guess=None, **codes):
+    """Every block of the core on its supplies, the codes following the schedule.
+
+    codes: the divider's modulus and release and the interpolator's sources,
+    as code_sources takes them.
+    """
     # the 100 MOhm node shunt of the transistor run, whose fits these are
     return f""".include header.sp
 .include cells.sp
@@ -96,7 +105,7 @@ def core_circuit(schedule, guess=None):
 {decks.supplies(decks.SUPPLIES_CORE)}
 Ven_bias en_bias 0 {{vdd}}
 Ven en 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + EDGE:.4e} {{vdd}})
-{code_sources(schedule)}
+{code_sources(schedule, **codes)}
 * The reference stays low: the quantizer's input buffers keep it off the ring,
 * and a sense amplifier deciding on unrelated edges can stop the run.
 Vref refsrc 0 0

@@ -143,6 +143,16 @@ def test_code_sources_follow_the_schedule():
     assert "2.000000e-09" in lines["Vb0"] and "2.000000e-09" in lines["Vb1"]
     assert lines["Vt1"].endswith(" 0")
     assert "{1*vdd}" in lines["Vm4"] and lines["Vm0"].endswith(" 0")
+    assert lines["Vq0"] == "Vq0 q0 0 0" and lines["Vw3"] == "Vw3 w3 0 0"
+
+
+def test_code_sources_take_another_modulus_release_and_interpolator_code():
+    text = tuning.code_sources([(20e-12, 5, 0)], modulus=10, release=2.5e-9, interpolator="Vw0 w0 0 {vdd}")
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert lines["Vm0"].endswith(" 0") and lines["Vm2"].endswith(" 0") and lines["Vm4"].endswith(" 0")
+    assert "{1*vdd}" in lines["Vm1"] and "{1*vdd}" in lines["Vm3"]
+    assert "2.500000e-09 {1*vdd} 2.515000e-09 {0*vdd}" in lines["Vrst"]
+    assert lines["Vw0"] == "Vw0 w0 0 {vdd}" and "Vq0" not in lines
 
 
 # ------------------------------------------------------------------------------
