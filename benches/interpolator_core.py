@@ -28,8 +28,10 @@ CODE_START    = 50e-12
 # Every code in turn, then code 0 again, whose edge after code 63 leaves the
 # least time to restore the mixing node. The runs overlap by one code, so a
 # code at the end of one run is measured again at the start of the next.
+# Four runs side by side keep the model bench's wall time inside its limit
+# at ff; two cost 10 % less CPU and twice the wall time.
 CODES         = tuple(range(STEPS)) + (0,)
-RUNS          = 2
+RUNS          = 4
 
 # The interpolator takes its code on x5's rising edge, 1.5 periods after x0.
 # Each change comes halfway between two of these edges, well clear of the

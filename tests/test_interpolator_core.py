@@ -116,9 +116,9 @@ def test_a_missing_edge_fails():
     with pytest.raises(MeasurementError, match="capture edges"):
         core.cycle_delays(clock, x0, np.delete(capture, 5), out, changes)
     with pytest.raises(MeasurementError, match="clock edges"):
-        core.cycle_delays(np.delete(clock, 200), x0, capture, out, changes)
+        core.cycle_delays(np.delete(clock, 100), x0, capture, out, changes)
     with pytest.raises(MeasurementError, match="x0 edges"):
-        core.cycle_delays(clock, x0[:20], capture, out, changes)
+        core.cycle_delays(clock, x0[:10], capture, out, changes)
 
 
 def test_swapped_edges_fail():
