@@ -42,6 +42,7 @@ CHANGE_SHARE  = (CAPTURE + MODULUS / 2) / MODULUS
 GUARD         = 1.0
 
 VECTORS       = ["v(c0)", "v(x0)", "v(xcore.x5)", "v(div)"]
+PHASES        = ["v(x0)"] + [f"v(xcore.x{index})" for index in range(1, 6)]
 
 
 # ------------------------------------------------------------------------------
@@ -129,6 +130,24 @@ def cycle_delays(clock, x0, capture, out, changes, modulus=MODULUS, guard=GUARD)
     return found, margin
 
 
+def spacing(clock, x_edges):
+    """Mean time of x1..x4 after x0 less whole quarter periods, from the run's mean c0 period.
+
+    Only x0 edges with two periods of record after them are taken, and each
+    must be followed by one edge of every other output (block_fits.retimed_offsets).
+    """
+    clock = np.asarray(clock, dtype=float)
+    x0 = np.asarray(x_edges[0], dtype=float)
+    if x0.size == 0 or clock.size < 2:
+        raise MeasurementError("no x0 or c0 edges")
+    period = float(np.mean(np.diff(clock[clock > x0[0]])))
+    complete = x0[x0 < clock[-1] - 2 * period]
+    if complete.size == 0:
+        raise MeasurementError("no x0 edge with two periods of record after it")
+    offsets = block_fits.retimed_offsets([complete] + list(x_edges[1:]), period)
+    return offsets[1:5] - period / 4 * np.arange(1, 5)
+
+
 def inl_summary(errors):
     """Largest INL and half its peak-to-peak range, in steps."""
     errors = np.asarray(errors, dtype=float)
@@ -157,23 +176,26 @@ def deck(band, fine, changes, stop, step, guess=None):
                                   interpolator=f"{weights}\n{quadrants}")
     return f"""* interpolator codes {changes[0][1]} to {changes[-1][1]} in the core, band {band}, fine {fine}, modulus {MODULUS}
 {circuit}
-.save {" ".join(VECTORS)}
+.save {" ".join(dict.fromkeys(VECTORS + PHASES))}
 .tran {step} {stop:.6e} 0 {step}
-{spice.control("wrdata waves.txt " + " ".join(VECTORS))}
+{spice.control("wrdata waves.txt " + " ".join(dict.fromkeys(VECTORS + PHASES)))}
 .end
 """
 
 
 def measure_run(folder, corner, band, fine, codes, first, period, step, guess=None):
-    """One run of codes in the core; returns found and the least change margin (see cycle_delays)."""
+    """One run of codes in the core; returns found, the least change margin (see cycle_delays) and
+    the spacing of x1..x4."""
     changes = code_changes(codes, first, period)
     stop = stop_time(codes, first, period)
     folder = spice.prepare_folder(folder, corner)
     spice.run(folder, deck(band, fine, changes, stop, step, guess), name="core", stop_ns=stop * 1e9)
-    time, data = measure.read_wrdata(folder / "waves.txt", VECTORS)
+    time, data = measure.read_wrdata(folder / "waves.txt", VECTORS + PHASES)
     half = corner["vdd"] / 2
-    clock, x0, capture, out = (measure.crossings(time, data[name], half) for name in VECTORS)
-    return cycle_delays(clock, x0[x0 > RELEASE], capture[capture > RELEASE], out, changes)
+    edges = {name: measure.crossings(time, data[name], half) for name in dict.fromkeys(VECTORS + PHASES)}
+    edges = {name: values[values > RELEASE] if name != "v(c0)" else values for name, values in edges.items()}
+    found, margin = cycle_delays(*(edges[name] for name in VECTORS), changes)
+    return found, margin, spacing(edges["v(c0)"], [edges[name] for name in PHASES])
 
 
 def measure_core_inl(base, corner, bands, step, guess=None):
@@ -195,15 +217,17 @@ def measure_core_inl(base, corner, bands, step, guess=None):
     parts = spice.parallel(lambda item: measure_run(base / f"codes{item[0]:02d}", corner, band, fine, item[1],
                                                     first, period, step, guess),
                            [(codes[0], codes) for codes in run_codes()])
-    delay, errors, spread = block_fits.code_errors(merge(found for found, _ in parts), 1)
+    delay, errors, spread = block_fits.code_errors(merge(found for found, _, _ in parts), 1)
     largest, midrange = inl_summary(errors)
+    offsets = np.mean([offsets for _, _, offsets in parts], axis=0)
     return {
         "interpolator_inl": errors,
         "interpolator_core_delay": delay,
         "interpolator_core_repeat": spread,
         "interpolator_inl_core_max": largest,
         "interpolator_inl_core_midrange": midrange,
-        "change_margin": min(margin for _, margin in parts),
+        "change_margin": min(margin for _, margin, _ in parts),
+        "spacing": [float(value) for value in offsets],
         "band": band,
         "fine": fine,
         "frequency": frequency,

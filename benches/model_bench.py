@@ -388,6 +388,9 @@ class ModelBench:
         self.report("interpolator_core_repeat_steps", core["interpolator_core_repeat"])
         self.report("interpolator_core_delay_ps", core["interpolator_core_delay"] * 1e12)
         self.report("interpolator_core_change_margin_periods", core["change_margin"])
+        for index, value in enumerate(core["spacing"], start=1):
+            self.report(f"interpolator_core_x{index}_offset_ps", value * 1e12)
+        self.report("interpolator_core_spacing_error_ps", max(abs(value) for value in core["spacing"]) * 1e12)
         self.report("interpolator_core_band", core["band"])
         self.report("interpolator_core_fine_code", core["fine"])
         self.report("interpolator_core_table_ghz", core["frequency"] / 1e9)
@@ -396,7 +399,9 @@ class ModelBench:
                   f"{core['fine']}, divider at modulus {interpolator_core.MODULUS}, every code and code 0 after "
                   f"63 in {interpolator_core.RUNS} runs, each edge from div against its cycle's x0 in steps of "
                   "that cycle's c0 period/64; the model takes it. interpolator_inl_block_*: the interpolator "
-                  "alone with ideal x0..x5 sources spaced as the retimer's outputs, every fourth code")
+                  "alone with ideal x0..x5 sources spaced as the retimer's outputs, every fourth code. "
+                  "interpolator_core_x*_offset_ps: mean time of each retimer output after x0 less its whole "
+                  "quarter periods in the same runs; interpolator_core_spacing_error_ps: the largest of x1 to x4")
         with open(self.base / "interpolator_inl.csv", "w") as handle:
             handle.write("code,core_steps,block_steps\n")
             for code, (inside, alone) in enumerate(zip(core["interpolator_inl"], block)):

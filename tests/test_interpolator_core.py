@@ -166,6 +166,20 @@ def test_a_code_left_out_fails():
         block_fits.code_errors(found, 1)
 
 
+def test_the_spacing_gives_each_output_against_its_quarter_period():
+    clock = 2.0e-9 + PERIOD * np.arange(200)
+    x0 = clock[[20, 30, 40, 50]] + RETIMER
+    late = (0.0, -0.5e-12, 0.0, 1.0e-12, 0.2e-12, 0.0)
+    moments = (0.0, 0.25, 0.5, 0.75, 1.0, 1.5)
+    x_edges = [x0 + moment * PERIOD + shift for moment, shift in zip(moments, late)]
+    assert core.spacing(clock, x_edges) == pytest.approx(late[1:5], abs=1e-16)
+    x_edges[2] = np.delete(x_edges[2], 1)
+    with pytest.raises(MeasurementError):
+        core.spacing(clock, x_edges)
+    with pytest.raises(MeasurementError):
+        core.spacing(clock[:0], x_edges)
+
+
 # ------------------------------------------------------------------------------
 # schedule and deck
 # ------------------------------------------------------------------------------
@@ -205,5 +219,5 @@ def test_the_deck_runs_the_core_at_the_modulus_with_the_code_sources():
     assert "Rw0 w0_src w0 200" in text and "Rq1 q1_src q1 200" in text
     assert "Vq0 q0 0 0" not in text
     assert ".tran 4p 1.200000e-08 0 4p" in text
-    assert "v(xcore.x5)" in text
+    assert "v(xcore.x5)" in text and "v(xcore.x3)" in text
     assert text.count("Xcore ") == 1
