@@ -12,6 +12,8 @@ import spice
 
 MODULUS = 16
 PHASES = ["v(c0)"] + [f"v(xcore.c{angle})" for angle in (45, 90, 135, 180, 225, 270, 315)]
+RING = [f"v(xcore.xosc.p{index})" for index in range(8)]
+RAIL = "v(xcore.rail)"
 ENABLE = 20e-12
 EDGE = 15e-12
 RELEASE = 0.3e-9
@@ -23,6 +25,10 @@ RELEASE = 0.3e-9
 # The table, which needs about 1 %, starts early. The precise fits place the
 # transistor run, which is compared 30 ns and more after its ring starts, so
 # they start after five time constants at ss.
+# The table and the change runs measure the ring nodes, not the clock phases.
+# Each clock buffer holds its bias at ground while en is low, and on the
+# oscillator deck at tt c0 started 0.8 ns after the ring, its first periods
+# up to 10 % short.
 START = 1.5e-9
 PRECISE_START = 24e-9
 SETTLE = 0.15e-9
@@ -49,11 +55,13 @@ CHANGE_STEP_PS = 2.0
 # ------------------------------------------------------------------------------
 # deck
 # ------------------------------------------------------------------------------
-def code_sources(schedule):
+def code_sources(schedule, modulus=MODULUS, release=RELEASE, interpolator=None):
     """Band and fine bits that take each (time, band, fine) of the schedule, and the rest.
 
     The ASAP7 models return NaN in the operating point at some code states,
     so every run solves it with all codes at zero and sets them from 20 ps.
+    interpolator: source lines of q0, q1 and w0 to w3, which are held at
+    zero without them.
     """
     levels = {}
     for moment, band, fine in schedule:
@@ -64,8 +72,8 @@ def code_sources(schedule):
         for name, bit in bits:
             levels.setdefault(name, []).append((moment, bit))
     for index in range(5):
-        levels[f"m{index}"] = [(schedule[0][0], (MODULUS >> index) & 1)]
-    levels["rst"] = [(schedule[0][0], 1), (RELEASE, 0)]
+        levels[f"m{index}"] = [(schedule[0][0], (modulus >> index) & 1)]
+    levels["rst"] = [(schedule[0][0], 1), (release, 0)]
 
     lines = []
     for name, changes in levels.items():
@@ -81,13 +89,20 @@ def code_sources(schedule):
             lines.append(f"V{name} {name} 0 0")
         else:
             lines.append(f"V{name} {name} 0 pwl({' '.join(points)})")
-    lines += [f"Vq{index} q{index} 0 0" for index in range(2)]
-    lines += [f"Vw{index} w{index} 0 0" for index in range(4)]
+    if interpolator is None:
+        lines += [f"Vq{index} q{index} 0 0" for index in range(2)]
+        lines += [f"Vw{index} w{index} 0 0" for index in range(4)]
+    else:
+        lines.append(interpolator)
     return "\n".join(lines)
 
 
-def core_circuit(schedule, guess=None):
-    """Every block of the core on its supplies, the codes following the schedule."""
+def core_circuit(schedule, guess=None, **codes):
+    """Every block of the core on its supplies, the codes following the schedule.
+
+    codes: the divider's modulus and release and the interpolator's sources,
+    as code_sources takes them.
+    """
     # the 100 MOhm node shunt of the transistor run, whose fits these are
     return f""".include header.sp
 .include cells.sp
@@ -96,7 +111,7 @@ def core_circuit(schedule, guess=None):
 {decks.supplies(decks.SUPPLIES_CORE)}
 Ven_bias en_bias 0 {{vdd}}
 Ven en 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + EDGE:.4e} {{vdd}})
-{code_sources(schedule)}
+{code_sources(schedule, **codes)}
 * The reference stays low: the quantizer's input buffers keep it off the ring,
 * and a sense amplifier deciding on unrelated edges can stop the run.
 Vref refsrc 0 0
@@ -104,13 +119,13 @@ Rref refsrc ref_in {decks.REFERENCE_IMPEDANCE}
 {decks.core_instance(guess)}"""
 
 
-def core_deck(schedule, stop, step, guess=None):
+def core_deck(schedule, stop, step, guess=None, vectors=PHASES):
     """The core with the divider at modulus 16, run through the schedule."""
     return f"""* core tuning over {len(schedule)} codes, {step} largest step
 {core_circuit(schedule, guess)}
-.save {" ".join(PHASES)}
+.save {" ".join(vectors)}
 .tran {step} {stop:.6e} 0 {step}
-{spice.control("wrdata waves.txt " + " ".join(PHASES))}
+{spice.control("wrdata waves.txt " + " ".join(vectors))}
 .end
 """
 
@@ -175,6 +190,15 @@ def operating_point(folder, corner):
 # ------------------------------------------------------------------------------
 # measurements
 # ------------------------------------------------------------------------------
+def ring_edges(time, data, nodes, rail):
+    """Rising crossings of each ring node through half of the rail, which moves with the code."""
+    missing = [name for name in list(nodes) + [rail] if name not in data]
+    if missing:
+        raise measure.MeasurementError(f"no waveform of {', '.join(missing)}")
+    half = np.asarray(data[rail], dtype=float) / 2
+    return [measure.crossings(time, np.asarray(data[name], dtype=float) - half, 0.0) for name in nodes]
+
+
 def window_frequency(phases, start, stop):
     """Mean frequency over the whole periods between start and stop of every phase given.
 
@@ -236,20 +260,26 @@ def schedule_for(points, settle, windows, start=START):
     return schedule, spans
 
 
-def sweep(folder, corner, points, step, settle, windows, start=START, guess=None, measure_window=None):
+def sweep(folder, corner, points, step, settle, windows, start=START, guess=None, measure_window=None,
+          on_ring=False):
     """Frequency of c0 at each (band, fine) point, all in one run of the core.
 
     guess: the operating point to start from, as node voltages.
     measure_window: the function that takes a frequency from the edges of a
-    window, window_frequency by default.
+    window, window_frequency by default. on_ring: the ring nodes are measured
+    in place of the clock phases.
     """
     measure_window = measure_window or window_frequency
     folder = spice.prepare_folder(folder, corner)
     schedule, spans = schedule_for(points, settle, windows, start)
     stop = spans[-1][1]
-    spice.run(folder, core_deck(schedule, stop, step, guess), name="core", stop_ns=stop * 1e9)
-    time, data = measure.read_wrdata(folder / "waves.txt", PHASES)
-    edges = [measure.crossings(time, data[name], corner["vdd"] / 2) for name in PHASES]
+    vectors = RING + [RAIL] if on_ring else PHASES
+    spice.run(folder, core_deck(schedule, stop, step, guess, vectors), name="core", stop_ns=stop * 1e9)
+    time, data = measure.read_wrdata(folder / "waves.txt", vectors)
+    if on_ring:
+        edges = ring_edges(time, data, RING, RAIL)
+    else:
+        edges = [measure.crossings(time, data[name], corner["vdd"] / 2) for name in PHASES]
     return [measure_window(edges, begin, end) for begin, end in spans]
 
 
@@ -266,13 +296,13 @@ def change_frequency(folder, corner, band, fine, header=None):
     """
     folder = spice.prepare_folder(folder, corner, header=header)
     stop = START + CHANGE_WINDOW
-    deck = decks.osc_deck(band, fine, stop_ns=stop * 1e9, step_ps=CHANGE_STEP_PS, save=decks.PHASE_NODES,
+    ring = [f"xosc.p{index}" for index in range(8)]
+    deck = decks.osc_deck(band, fine, stop_ns=stop * 1e9, step_ps=CHANGE_STEP_PS, save=ring,
                           title="oscillator frequency")
     spice.run(folder, deck, name="osc", stop_ns=stop * 1e9)
-    names = [f"v({name})" for name in decks.PHASE_NODES]
-    time, data = measure.read_wrdata(folder / "waves.txt", names)
-    edges = [measure.crossings(time, data[name], corner["vdd"] / 2) for name in names]
-    return window_frequency(edges, START, stop)
+    names = [f"v({name})" for name in ring]
+    time, data = measure.read_wrdata(folder / "waves.txt", names + ["v(rail)"])
+    return window_frequency(ring_edges(time, data, names, "v(rail)"), START, stop)
 
 
 def band_table(base, corner, step, parts=1, guess=None):
@@ -287,7 +317,7 @@ def band_table(base, corner, step, parts=1, guess=None):
         points = [(int(band), fine) for band in groups[index] for fine in (0, decks.FINE_FULL_SCALE)]
         windows = [table_window(band) for band, _ in points]
         name = "bands" if parts == 1 else f"bands{index}"
-        return sweep(Path(base) / name, corner, points, step, SETTLE, windows, guess=guess)
+        return sweep(Path(base) / name, corner, points, step, SETTLE, windows, guess=guess, on_ring=True)
 
     found = [value for part in spice.parallel(one, list(range(parts))) for value in part]
     return [(found[2 * band], found[2 * band + 1]) for band in range(16)]
