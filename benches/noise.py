@@ -25,7 +25,6 @@ TARGET = 4.0e9
 FINE_FULL_SCALE = 1023
 SEARCH_FINE = 256
 SEARCH_SPAN_NS = (1.4, 2.5)
-SEARCH_NODE = "xosc.p0"
 SEARCH_STEP_PS = 2.0
 TARGET_TOLERANCE = 0.03
 
@@ -217,20 +216,14 @@ class Runs:
         return spice.prepare_folder(self.base / name, self.corner)
 
     def frequency(self, band, fine, name):
-        """Frequency and mean rail voltage on the oscillator deck, after its start.
-
-        The ring node is measured, not c0. The clock buffer's bias is held at
-        ground until en rises and comes back through its 2.5 Mohm, so c0 starts
-        about 0.8 ns after the ring, and its first periods are short.
-        """
+        """Frequency and mean rail voltage on the oscillator deck, after its start."""
         start, stop = SEARCH_SPAN_NS
         folder = self.folder(name)
-        deck = decks.osc_deck(band=band, fine=fine, stop_ns=stop, step_ps=SEARCH_STEP_PS, save=(SEARCH_NODE,))
+        deck = decks.osc_deck(band=band, fine=fine, stop_ns=stop, step_ps=SEARCH_STEP_PS, save=("c0",))
         spice.run(folder, deck, name="osc", stop_ns=stop)
-        time, data = measure.read_wrdata(folder / "waves.txt", [f"v({SEARCH_NODE})", "v(rail)"])
+        time, data = measure.read_wrdata(folder / "waves.txt", ["v(c0)", "v(rail)"])
         keep = time >= start * 1e-9
-        ring = data[f"v({SEARCH_NODE})"][keep]
-        edges = measure.crossings(time[keep], ring, 0.5 * (np.max(ring) + np.min(ring)))
+        edges = measure.crossings(time[keep], data["v(c0)"][keep], self.vdd / 2)
         return measure.frequency(edges, skip=1), float(np.mean(data["v(rail)"][keep]))
 
     def with_guesses(self, folder, deck):

@@ -12,8 +12,6 @@ import spice
 
 MODULUS = 16
 PHASES = ["v(c0)"] + [f"v(xcore.c{angle})" for angle in (45, 90, 135, 180, 225, 270, 315)]
-RING = [f"v(xcore.xosc.p{index})" for index in range(8)]
-RAIL = "v(xcore.rail)"
 ENABLE = 20e-12
 EDGE = 15e-12
 RELEASE = 0.3e-9
@@ -25,10 +23,6 @@ RELEASE = 0.3e-9
 # The table, which needs about 1 %, starts early. The precise fits place the
 # transistor run, which is compared 30 ns and more after its ring starts, so
 # they start after five time constants at ss.
-# The table and the change runs measure the ring nodes, not the clock phases.
-# Each clock buffer holds its bias at ground while en is low, and on the
-# oscillator deck at tt c0 started 0.8 ns after the ring, its first periods
-# up to 10 % short.
 START = 1.5e-9
 PRECISE_START = 24e-9
 SETTLE = 0.15e-9
@@ -119,13 +113,13 @@ Rref refsrc ref_in {decks.REFERENCE_IMPEDANCE}
 {decks.core_instance(guess)}"""
 
 
-def core_deck(schedule, stop, step, guess=None, vectors=PHASES):
+def core_deck(schedule, stop, step, guess=None):
     """The core with the divider at modulus 16, run through the schedule."""
     return f"""* core tuning over {len(schedule)} codes, {step} largest step
 {core_circuit(schedule, guess)}
-.save {" ".join(vectors)}
+.save {" ".join(PHASES)}
 .tran {step} {stop:.6e} 0 {step}
-{spice.control("wrdata waves.txt " + " ".join(vectors))}
+{spice.control("wrdata waves.txt " + " ".join(PHASES))}
 .end
 """
 
@@ -190,15 +184,6 @@ def operating_point(folder, corner):
 # ------------------------------------------------------------------------------
 # measurements
 # ------------------------------------------------------------------------------
-def ring_edges(time, data, nodes, rail):
-    """Rising crossings of each ring node through half of the rail, which moves with the code."""
-    missing = [name for name in list(nodes) + [rail] if name not in data]
-    if missing:
-        raise measure.MeasurementError(f"no waveform of {', '.join(missing)}")
-    half = np.asarray(data[rail], dtype=float) / 2
-    return [measure.crossings(time, np.asarray(data[name], dtype=float) - half, 0.0) for name in nodes]
-
-
 def window_frequency(phases, start, stop):
     """Mean frequency over the whole periods between start and stop of every phase given.
 
@@ -260,26 +245,20 @@ def schedule_for(points, settle, windows, start=START):
     return schedule, spans
 
 
-def sweep(folder, corner, points, step, settle, windows, start=START, guess=None, measure_window=None,
-          on_ring=False):
+def sweep(folder, corner, points, step, settle, windows, start=START, guess=None, measure_window=None):
     """Frequency of c0 at each (band, fine) point, all in one run of the core.
 
     guess: the operating point to start from, as node voltages.
     measure_window: the function that takes a frequency from the edges of a
-    window, window_frequency by default. on_ring: the ring nodes are measured
-    in place of the clock phases.
+    window, window_frequency by default.
     """
     measure_window = measure_window or window_frequency
     folder = spice.prepare_folder(folder, corner)
     schedule, spans = schedule_for(points, settle, windows, start)
     stop = spans[-1][1]
-    vectors = RING + [RAIL] if on_ring else PHASES
-    spice.run(folder, core_deck(schedule, stop, step, guess, vectors), name="core", stop_ns=stop * 1e9)
-    time, data = measure.read_wrdata(folder / "waves.txt", vectors)
-    if on_ring:
-        edges = ring_edges(time, data, RING, RAIL)
-    else:
-        edges = [measure.crossings(time, data[name], corner["vdd"] / 2) for name in PHASES]
+    spice.run(folder, core_deck(schedule, stop, step, guess), name="core", stop_ns=stop * 1e9)
+    time, data = measure.read_wrdata(folder / "waves.txt", PHASES)
+    edges = [measure.crossings(time, data[name], corner["vdd"] / 2) for name in PHASES]
     return [measure_window(edges, begin, end) for begin, end in spans]
 
 
@@ -296,13 +275,13 @@ def change_frequency(folder, corner, band, fine, header=None):
     """
     folder = spice.prepare_folder(folder, corner, header=header)
     stop = START + CHANGE_WINDOW
-    ring = [f"xosc.p{index}" for index in range(8)]
-    deck = decks.osc_deck(band, fine, stop_ns=stop * 1e9, step_ps=CHANGE_STEP_PS, save=ring,
+    deck = decks.osc_deck(band, fine, stop_ns=stop * 1e9, step_ps=CHANGE_STEP_PS, save=decks.PHASE_NODES,
                           title="oscillator frequency")
     spice.run(folder, deck, name="osc", stop_ns=stop * 1e9)
-    names = [f"v({name})" for name in ring]
-    time, data = measure.read_wrdata(folder / "waves.txt", names + ["v(rail)"])
-    return window_frequency(ring_edges(time, data, names, "v(rail)"), START, stop)
+    names = [f"v({name})" for name in decks.PHASE_NODES]
+    time, data = measure.read_wrdata(folder / "waves.txt", names)
+    edges = [measure.crossings(time, data[name], corner["vdd"] / 2) for name in names]
+    return window_frequency(edges, START, stop)
 
 
 def band_table(base, corner, step, parts=1, guess=None):
@@ -317,7 +296,7 @@ def band_table(base, corner, step, parts=1, guess=None):
         points = [(int(band), fine) for band in groups[index] for fine in (0, decks.FINE_FULL_SCALE)]
         windows = [table_window(band) for band, _ in points]
         name = "bands" if parts == 1 else f"bands{index}"
-        return sweep(Path(base) / name, corner, points, step, SETTLE, windows, guess=guess, on_ring=True)
+        return sweep(Path(base) / name, corner, points, step, SETTLE, windows, guess=guess)
 
     found = [value for part in spice.parallel(one, list(range(parts))) for value in part]
     return [(found[2 * band], found[2 * band + 1]) for band in range(16)]

@@ -196,28 +196,3 @@ def test_point_deck_solves_the_operating_point_alone():
     deck = tuning.point_deck()
     assert "\nop\n" in deck and f"print all > {tuning.POINT_FILE}" in deck
     assert ".tran" not in deck
-
-
-def test_ring_edges_cross_half_of_a_moving_rail():
-    # a ring node swinging from ground to a rail that steps from 0.30 to 0.40 V at 1 ns
-    time = np.arange(0, 2e-9, 1e-12)
-    rail = np.where(time < 1e-9, 0.30, 0.40)
-    phase = (time / 250e-12) % 1.0
-    node = rail * np.clip(4 * np.abs(phase - 0.5) - 1, 0, 1)
-    late = node.copy()
-    late[time >= 1e-9] = 0.0
-    edges = tuning.ring_edges(time, {"p": node, "q": late, "rail": rail}, ["p", "q"], "rail")
-    # rises through half the rail 5/8 of the way into each period
-    expected = 250e-12 * (np.arange(8) + 0.875)
-    assert np.allclose(edges[0], expected, atol=0.6e-12)
-    assert np.allclose(edges[1], expected[expected < 1e-9], atol=0.6e-12)
-    # half of the supply misses every edge of the lower rail
-    assert tuning.measure.crossings(time[time < 1e-9], node[time < 1e-9], 0.35).size == 0
-
-
-def test_ring_edges_refuse_a_missing_node():
-    time = np.arange(0, 1e-9, 1e-12)
-    with pytest.raises(MeasurementError):
-        tuning.ring_edges(time, {"p": time}, ["p"], "rail")
-    with pytest.raises(MeasurementError):
-        tuning.ring_edges(time, {"rail": time}, ["p"], "rail")
