@@ -94,6 +94,13 @@ Xqnt vdd_qnt vss refq div d clk_ref quantizer
 
 * CK_DIV has its own driver, so the logic's clock tree does not load x0
 Xckd vdd_ret vss x0 ck_div clock_driver
+* x1 to x4 carry a copy of that driver, its output unloaded, so the
+* interpolator's five edges see the same input load: CK_DIV's driver alone on
+* x0 made x0 late by 0.74 ps against x4 at tt and set the core's INL
+Xckl1 vdd_ret vss x1 ckl1 clock_driver
+Xckl2 vdd_ret vss x2 ckl2 clock_driver
+Xckl3 vdd_ret vss x3 ckl3 clock_driver
+Xckl4 vdd_ret vss x4 ckl4 clock_driver
 
 * c90, c180 and c270 carry a dummy of the divider's clock pin, as c0 carries
 * the divider, so the four retimer phases are loaded alike
