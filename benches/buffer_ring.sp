@@ -218,6 +218,25 @@ Xslow     vdd_buf  s0 s2 s4 s6 sc0 sc2 sc4 sc6 buffer_ring_core band=1 fine=512
 .nodeset v(xslow.xoutput7.bias)={vdd/2} v(xslow.xoutput7.restore)={vdd/2}
 
 .options method=trap rshunt=1e9
+* The output gate's flops, clock and gate held open (oe high) for the
+* operating point only: left free, both latches sit half open with the
+* restorer at its trip point and the operating point fails.
+.ic v(xfast.xoutput0.xs1.master)={vdd} v(xfast.xoutput0.xs1.masterb)=0 v(xfast.xoutput0.xs1.slave)=0 v(xfast.xoutput0.xs1.slaveb)={vdd} v(xfast.xoutput0.s1)={vdd} v(xfast.xoutput0.xs2.master)={vdd} v(xfast.xoutput0.xs2.masterb)=0 v(xfast.xoutput0.xs2.slave)=0 v(xfast.xoutput0.xs2.slaveb)={vdd} v(xfast.xoutput0.s2)={vdd} v(xfast.xoutput0.gb)=0 v(xfast.xoutput0.g)={vdd} v(xfast.xoutput0.ck)=0 v(xfast.xoutput0.ckb)={vdd}
+.ic v(xfast.xoutput1.xs1.master)={vdd} v(xfast.xoutput1.xs1.masterb)=0 v(xfast.xoutput1.xs1.slave)=0 v(xfast.xoutput1.xs1.slaveb)={vdd} v(xfast.xoutput1.s1)={vdd} v(xfast.xoutput1.xs2.master)={vdd} v(xfast.xoutput1.xs2.masterb)=0 v(xfast.xoutput1.xs2.slave)=0 v(xfast.xoutput1.xs2.slaveb)={vdd} v(xfast.xoutput1.s2)={vdd} v(xfast.xoutput1.gb)=0 v(xfast.xoutput1.g)={vdd} v(xfast.xoutput1.ck)=0 v(xfast.xoutput1.ckb)={vdd}
+.ic v(xfast.xoutput2.xs1.master)={vdd} v(xfast.xoutput2.xs1.masterb)=0 v(xfast.xoutput2.xs1.slave)=0 v(xfast.xoutput2.xs1.slaveb)={vdd} v(xfast.xoutput2.s1)={vdd} v(xfast.xoutput2.xs2.master)={vdd} v(xfast.xoutput2.xs2.masterb)=0 v(xfast.xoutput2.xs2.slave)=0 v(xfast.xoutput2.xs2.slaveb)={vdd} v(xfast.xoutput2.s2)={vdd} v(xfast.xoutput2.gb)=0 v(xfast.xoutput2.g)={vdd} v(xfast.xoutput2.ck)=0 v(xfast.xoutput2.ckb)={vdd}
+.ic v(xfast.xoutput3.xs1.master)={vdd} v(xfast.xoutput3.xs1.masterb)=0 v(xfast.xoutput3.xs1.slave)=0 v(xfast.xoutput3.xs1.slaveb)={vdd} v(xfast.xoutput3.s1)={vdd} v(xfast.xoutput3.xs2.master)={vdd} v(xfast.xoutput3.xs2.masterb)=0 v(xfast.xoutput3.xs2.slave)=0 v(xfast.xoutput3.xs2.slaveb)={vdd} v(xfast.xoutput3.s2)={vdd} v(xfast.xoutput3.gb)=0 v(xfast.xoutput3.g)={vdd} v(xfast.xoutput3.ck)=0 v(xfast.xoutput3.ckb)={vdd}
+.ic v(xfast.xoutput4.xs1.master)={vdd} v(xfast.xoutput4.xs1.masterb)=0 v(xfast.xoutput4.xs1.slave)=0 v(xfast.xoutput4.xs1.slaveb)={vdd} v(xfast.xoutput4.s1)={vdd} v(xfast.xoutput4.xs2.master)={vdd} v(xfast.xoutput4.xs2.masterb)=0 v(xfast.xoutput4.xs2.slave)=0 v(xfast.xoutput4.xs2.slaveb)={vdd} v(xfast.xoutput4.s2)={vdd} v(xfast.xoutput4.gb)=0 v(xfast.xoutput4.g)={vdd} v(xfast.xoutput4.ck)=0 v(xfast.xoutput4.ckb)={vdd}
+.ic v(xfast.xoutput5.xs1.master)={vdd} v(xfast.xoutput5.xs1.masterb)=0 v(xfast.xoutput5.xs1.slave)=0 v(xfast.xoutput5.xs1.slaveb)={vdd} v(xfast.xoutput5.s1)={vdd} v(xfast.xoutput5.xs2.master)={vdd} v(xfast.xoutput5.xs2.masterb)=0 v(xfast.xoutput5.xs2.slave)=0 v(xfast.xoutput5.xs2.slaveb)={vdd} v(xfast.xoutput5.s2)={vdd} v(xfast.xoutput5.gb)=0 v(xfast.xoutput5.g)={vdd} v(xfast.xoutput5.ck)=0 v(xfast.xoutput5.ckb)={vdd}
+.ic v(xfast.xoutput6.xs1.master)={vdd} v(xfast.xoutput6.xs1.masterb)=0 v(xfast.xoutput6.xs1.slave)=0 v(xfast.xoutput6.xs1.slaveb)={vdd} v(xfast.xoutput6.s1)={vdd} v(xfast.xoutput6.xs2.master)={vdd} v(xfast.xoutput6.xs2.masterb)=0 v(xfast.xoutput6.xs2.slave)=0 v(xfast.xoutput6.xs2.slaveb)={vdd} v(xfast.xoutput6.s2)={vdd} v(xfast.xoutput6.gb)=0 v(xfast.xoutput6.g)={vdd} v(xfast.xoutput6.ck)=0 v(xfast.xoutput6.ckb)={vdd}
+.ic v(xfast.xoutput7.xs1.master)={vdd} v(xfast.xoutput7.xs1.masterb)=0 v(xfast.xoutput7.xs1.slave)=0 v(xfast.xoutput7.xs1.slaveb)={vdd} v(xfast.xoutput7.s1)={vdd} v(xfast.xoutput7.xs2.master)={vdd} v(xfast.xoutput7.xs2.masterb)=0 v(xfast.xoutput7.xs2.slave)=0 v(xfast.xoutput7.xs2.slaveb)={vdd} v(xfast.xoutput7.s2)={vdd} v(xfast.xoutput7.gb)=0 v(xfast.xoutput7.g)={vdd} v(xfast.xoutput7.ck)=0 v(xfast.xoutput7.ckb)={vdd}
+.ic v(xslow.xoutput0.xs1.master)={vdd} v(xslow.xoutput0.xs1.masterb)=0 v(xslow.xoutput0.xs1.slave)=0 v(xslow.xoutput0.xs1.slaveb)={vdd} v(xslow.xoutput0.s1)={vdd} v(xslow.xoutput0.xs2.master)={vdd} v(xslow.xoutput0.xs2.masterb)=0 v(xslow.xoutput0.xs2.slave)=0 v(xslow.xoutput0.xs2.slaveb)={vdd} v(xslow.xoutput0.s2)={vdd} v(xslow.xoutput0.gb)=0 v(xslow.xoutput0.g)={vdd} v(xslow.xoutput0.ck)=0 v(xslow.xoutput0.ckb)={vdd}
+.ic v(xslow.xoutput1.xs1.master)={vdd} v(xslow.xoutput1.xs1.masterb)=0 v(xslow.xoutput1.xs1.slave)=0 v(xslow.xoutput1.xs1.slaveb)={vdd} v(xslow.xoutput1.s1)={vdd} v(xslow.xoutput1.xs2.master)={vdd} v(xslow.xoutput1.xs2.masterb)=0 v(xslow.xoutput1.xs2.slave)=0 v(xslow.xoutput1.xs2.slaveb)={vdd} v(xslow.xoutput1.s2)={vdd} v(xslow.xoutput1.gb)=0 v(xslow.xoutput1.g)={vdd} v(xslow.xoutput1.ck)=0 v(xslow.xoutput1.ckb)={vdd}
+.ic v(xslow.xoutput2.xs1.master)={vdd} v(xslow.xoutput2.xs1.masterb)=0 v(xslow.xoutput2.xs1.slave)=0 v(xslow.xoutput2.xs1.slaveb)={vdd} v(xslow.xoutput2.s1)={vdd} v(xslow.xoutput2.xs2.master)={vdd} v(xslow.xoutput2.xs2.masterb)=0 v(xslow.xoutput2.xs2.slave)=0 v(xslow.xoutput2.xs2.slaveb)={vdd} v(xslow.xoutput2.s2)={vdd} v(xslow.xoutput2.gb)=0 v(xslow.xoutput2.g)={vdd} v(xslow.xoutput2.ck)=0 v(xslow.xoutput2.ckb)={vdd}
+.ic v(xslow.xoutput3.xs1.master)={vdd} v(xslow.xoutput3.xs1.masterb)=0 v(xslow.xoutput3.xs1.slave)=0 v(xslow.xoutput3.xs1.slaveb)={vdd} v(xslow.xoutput3.s1)={vdd} v(xslow.xoutput3.xs2.master)={vdd} v(xslow.xoutput3.xs2.masterb)=0 v(xslow.xoutput3.xs2.slave)=0 v(xslow.xoutput3.xs2.slaveb)={vdd} v(xslow.xoutput3.s2)={vdd} v(xslow.xoutput3.gb)=0 v(xslow.xoutput3.g)={vdd} v(xslow.xoutput3.ck)=0 v(xslow.xoutput3.ckb)={vdd}
+.ic v(xslow.xoutput4.xs1.master)={vdd} v(xslow.xoutput4.xs1.masterb)=0 v(xslow.xoutput4.xs1.slave)=0 v(xslow.xoutput4.xs1.slaveb)={vdd} v(xslow.xoutput4.s1)={vdd} v(xslow.xoutput4.xs2.master)={vdd} v(xslow.xoutput4.xs2.masterb)=0 v(xslow.xoutput4.xs2.slave)=0 v(xslow.xoutput4.xs2.slaveb)={vdd} v(xslow.xoutput4.s2)={vdd} v(xslow.xoutput4.gb)=0 v(xslow.xoutput4.g)={vdd} v(xslow.xoutput4.ck)=0 v(xslow.xoutput4.ckb)={vdd}
+.ic v(xslow.xoutput5.xs1.master)={vdd} v(xslow.xoutput5.xs1.masterb)=0 v(xslow.xoutput5.xs1.slave)=0 v(xslow.xoutput5.xs1.slaveb)={vdd} v(xslow.xoutput5.s1)={vdd} v(xslow.xoutput5.xs2.master)={vdd} v(xslow.xoutput5.xs2.masterb)=0 v(xslow.xoutput5.xs2.slave)=0 v(xslow.xoutput5.xs2.slaveb)={vdd} v(xslow.xoutput5.s2)={vdd} v(xslow.xoutput5.gb)=0 v(xslow.xoutput5.g)={vdd} v(xslow.xoutput5.ck)=0 v(xslow.xoutput5.ckb)={vdd}
+.ic v(xslow.xoutput6.xs1.master)={vdd} v(xslow.xoutput6.xs1.masterb)=0 v(xslow.xoutput6.xs1.slave)=0 v(xslow.xoutput6.xs1.slaveb)={vdd} v(xslow.xoutput6.s1)={vdd} v(xslow.xoutput6.xs2.master)={vdd} v(xslow.xoutput6.xs2.masterb)=0 v(xslow.xoutput6.xs2.slave)=0 v(xslow.xoutput6.xs2.slaveb)={vdd} v(xslow.xoutput6.s2)={vdd} v(xslow.xoutput6.gb)=0 v(xslow.xoutput6.g)={vdd} v(xslow.xoutput6.ck)=0 v(xslow.xoutput6.ckb)={vdd}
+.ic v(xslow.xoutput7.xs1.master)={vdd} v(xslow.xoutput7.xs1.masterb)=0 v(xslow.xoutput7.xs1.slave)=0 v(xslow.xoutput7.xs1.slaveb)={vdd} v(xslow.xoutput7.s1)={vdd} v(xslow.xoutput7.xs2.master)={vdd} v(xslow.xoutput7.xs2.masterb)=0 v(xslow.xoutput7.xs2.slave)=0 v(xslow.xoutput7.xs2.slaveb)={vdd} v(xslow.xoutput7.s2)={vdd} v(xslow.xoutput7.gb)=0 v(xslow.xoutput7.g)={vdd} v(xslow.xoutput7.ck)=0 v(xslow.xoutput7.ckb)={vdd}
 .tran 1p 10n 0 1p
 
 .control

@@ -233,7 +233,7 @@ def supplies(names, offset=0.0):
 
 def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", "out270", "c0"),
              seed=None, title="oscillator", start=None, output_load=False, previous=None,
-             enable=None, gate=None, hold=None, supply=0.0):
+             enable=None, gate=None, hold=None, supply=0.0, gate_open=True):
     """The oscillator alone, its clock buffers loaded like the divider and retimer.
 
     With start=(held, guessed) the ring runs from the operating point through
@@ -241,7 +241,9 @@ def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", 
     output_load puts the output buffers' 20 fF on the four used outputs, as on
     their dummies. previous=(band, fine) steps the code from there (see code_sources).
     enable, gate and hold: source values for en, oe and sleep in place of the
-    usual ones (ring enabled, outputs open, buffers not held).
+    usual ones (ring enabled, outputs open, buffers not held). gate_open: the
+    level of oe at the operating point of a run from rest, at which the output
+    gates' flops are held for it (see gate_holds).
     supply moves the supply pins from vdd by that many volts, every pin or
     by name (see supplies). The enables and code inputs stay at vdd, as the
     logic drives them.
@@ -251,7 +253,7 @@ def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", 
     vectors = " ".join(f"v({name})" for name in dict.fromkeys(list(save) + ["rail"]))
     if start is None:
         enable = f"Ven en 0 {enable or 'pwl(0 0 20p 0 35p {vdd})'}"
-        initial = buffer_nodesets("xosc.")
+        initial = buffer_nodesets("xosc.", gate_open)
     else:
         enable = f"Ven en 0 {enable or '{vdd}'}"
         initial = start_lines(*start)

@@ -168,6 +168,17 @@ Ikick 0 p0 pwl(0 0 1999.000p 0 2000.000p 0.001 2001.000p 0
 * run
 * ------------------------------------------------------------
 .options method=trap rshunt=1e9
+* The output gate's flops, clock and gate held open (oe high) for the
+* operating point only: left free, both latches sit half open with the
+* restorer at its trip point and the operating point fails.
+.ic v(xob0.xs1.master)={vdd} v(xob0.xs1.masterb)=0 v(xob0.xs1.slave)=0 v(xob0.xs1.slaveb)={vdd} v(xob0.s1)={vdd} v(xob0.xs2.master)={vdd} v(xob0.xs2.masterb)=0 v(xob0.xs2.slave)=0 v(xob0.xs2.slaveb)={vdd} v(xob0.s2)={vdd} v(xob0.gb)=0 v(xob0.g)={vdd} v(xob0.ck)=0 v(xob0.ckb)={vdd}
+.ic v(xob1.xs1.master)={vdd} v(xob1.xs1.masterb)=0 v(xob1.xs1.slave)=0 v(xob1.xs1.slaveb)={vdd} v(xob1.s1)={vdd} v(xob1.xs2.master)={vdd} v(xob1.xs2.masterb)=0 v(xob1.xs2.slave)=0 v(xob1.xs2.slaveb)={vdd} v(xob1.s2)={vdd} v(xob1.gb)=0 v(xob1.g)={vdd} v(xob1.ck)=0 v(xob1.ckb)={vdd}
+.ic v(xob2.xs1.master)={vdd} v(xob2.xs1.masterb)=0 v(xob2.xs1.slave)=0 v(xob2.xs1.slaveb)={vdd} v(xob2.s1)={vdd} v(xob2.xs2.master)={vdd} v(xob2.xs2.masterb)=0 v(xob2.xs2.slave)=0 v(xob2.xs2.slaveb)={vdd} v(xob2.s2)={vdd} v(xob2.gb)=0 v(xob2.g)={vdd} v(xob2.ck)=0 v(xob2.ckb)={vdd}
+.ic v(xob3.xs1.master)={vdd} v(xob3.xs1.masterb)=0 v(xob3.xs1.slave)=0 v(xob3.xs1.slaveb)={vdd} v(xob3.s1)={vdd} v(xob3.xs2.master)={vdd} v(xob3.xs2.masterb)=0 v(xob3.xs2.slave)=0 v(xob3.xs2.slaveb)={vdd} v(xob3.s2)={vdd} v(xob3.gb)=0 v(xob3.g)={vdd} v(xob3.ck)=0 v(xob3.ckb)={vdd}
+.ic v(xob4.xs1.master)={vdd} v(xob4.xs1.masterb)=0 v(xob4.xs1.slave)=0 v(xob4.xs1.slaveb)={vdd} v(xob4.s1)={vdd} v(xob4.xs2.master)={vdd} v(xob4.xs2.masterb)=0 v(xob4.xs2.slave)=0 v(xob4.xs2.slaveb)={vdd} v(xob4.s2)={vdd} v(xob4.gb)=0 v(xob4.g)={vdd} v(xob4.ck)=0 v(xob4.ckb)={vdd}
+.ic v(xob5.xs1.master)={vdd} v(xob5.xs1.masterb)=0 v(xob5.xs1.slave)=0 v(xob5.xs1.slaveb)={vdd} v(xob5.s1)={vdd} v(xob5.xs2.master)={vdd} v(xob5.xs2.masterb)=0 v(xob5.xs2.slave)=0 v(xob5.xs2.slaveb)={vdd} v(xob5.s2)={vdd} v(xob5.gb)=0 v(xob5.g)={vdd} v(xob5.ck)=0 v(xob5.ckb)={vdd}
+.ic v(xob6.xs1.master)={vdd} v(xob6.xs1.masterb)=0 v(xob6.xs1.slave)=0 v(xob6.xs1.slaveb)={vdd} v(xob6.s1)={vdd} v(xob6.xs2.master)={vdd} v(xob6.xs2.masterb)=0 v(xob6.xs2.slave)=0 v(xob6.xs2.slaveb)={vdd} v(xob6.s2)={vdd} v(xob6.gb)=0 v(xob6.g)={vdd} v(xob6.ck)=0 v(xob6.ckb)={vdd}
+.ic v(xob7.xs1.master)={vdd} v(xob7.xs1.masterb)=0 v(xob7.xs1.slave)=0 v(xob7.xs1.slaveb)={vdd} v(xob7.s1)={vdd} v(xob7.xs2.master)={vdd} v(xob7.xs2.masterb)=0 v(xob7.xs2.slave)=0 v(xob7.xs2.slaveb)={vdd} v(xob7.s2)={vdd} v(xob7.gb)=0 v(xob7.g)={vdd} v(xob7.ck)=0 v(xob7.ckb)={vdd}
 .tran {step} {stop} 0 {step}
 .control
 set wr_singlescale

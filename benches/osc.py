@@ -492,7 +492,7 @@ class Oscillator:
         hold = "pwl(0 {vdd} 20p {vdd} 35p 0)"
         folder = self.folder("start")
         deck = decks.osc_deck(band, fine, end_ns, step_ps=STEP_PS, save=OUTPUTS,
-                              output_load=self.output_load, gate=gate, hold=hold)
+                              output_load=self.output_load, gate=gate, hold=hold, gate_open=False)
         spice.run(folder, deck, name="osc", stop_ns=end_ns)
         time, data = measure.read_wrdata(folder / "waves.txt", outputs)
         start = gated_pulses(time, {name: data[f"v({name})"] for name in OUTPUTS}, self.vdd, period,

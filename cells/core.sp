@@ -94,13 +94,19 @@ Xqnt vdd_qnt vss refq div d clk_ref quantizer
 
 * CK_DIV has its own driver, so the logic's clock tree does not load x0
 Xckd vdd_ret vss x0 ck_div clock_driver
-* x1 to x4 carry a copy of that driver, its output unloaded, so the
-* interpolator's five edges see the same input load: CK_DIV's driver alone on
-* x0 made x0 late by 0.74 ps against x4 at tt and set the core's INL
+* x1 to x4 carry a copy of that driver, so the interpolator's five edges see
+* the same input load: CK_DIV's driver alone on x0 made x0 late by 0.74 ps
+* against x4 at tt and set the core's INL. Each copy drives the clock root's
+* 4.7 fF (a MOS capacitor in layout), so it switches as CK_DIV's driver does:
+* unloaded, its output's sub-picosecond edges stopped the ff runs' steps.
 Xckl1 vdd_ret vss x1 ckl1 clock_driver
 Xckl2 vdd_ret vss x2 ckl2 clock_driver
 Xckl3 vdd_ret vss x3 ckl3 clock_driver
 Xckl4 vdd_ret vss x4 ckl4 clock_driver
+Cckl1 ckl1 vss 4.7f
+Cckl2 ckl2 vss 4.7f
+Cckl3 ckl3 vss 4.7f
+Cckl4 ckl4 vss 4.7f
 
 * c90, c180 and c270 carry a dummy of the divider's clock pin, as c0 carries
 * the divider, so the four retimer phases are loaded alike

@@ -142,6 +142,9 @@ def test_started_deck_holds_the_state_and_guesses_the_rest():
     assert ".ic v(xosc.xob0.xs1.master)={vdd}" in plain and "v(xosc.xob1.g)=0" in plain
     assert "Voe oe 0 {vdd}" in plain and "Vsleep sleep 0 0" in plain
     assert ".tran 2.0p 1.0n 0 2.0p" in plain
+    shut = decks.osc_deck(7, 600, 1.0, step_ps=2.0, gate="pwl(0 0 5n 0 5.02n {vdd})", gate_open=False)
+    assert ".ic v(xosc.xob0.xs1.master)=0" in shut and "v(xosc.xob0.g)=0" in shut
+    assert "v(xosc.xob0.gb)={vdd}" in shut and "Voe oe 0 pwl(0 0 5n" in shut
 
 
 def test_core_power_deck_keeps_its_step_text():

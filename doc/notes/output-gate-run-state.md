@@ -24,3 +24,15 @@ nodes of both flops in every output buffer (master, slave, their complements and
 nodes of xs1 and xs2) are part of the run state (decks.state_nodes, GATE_FLOP_NODES), so a run
 starts with each gate as the run before it ended. The start-up run begins from the clamp with the
 gates held open for its operating point (decks.gate_holds).
+
+## 4. The start from rest
+
+The osc bench's start run (the outputs over a start, from rest with oe low until the release)
+failed at tt and ff: every output moved before its gate opened, and a pulse of 8.2 % (tt) and
+8.6 % (ff) of the period was cut (`QUADCLOCK_WORKERS=2 QUADCLOCK_CORNER=C python3
+benches/bench.py osc` on commit 290f63c with the merged branches, transistors). Cause: a deck from
+rest held every gate's flops open for its operating point whatever its oe, so the gates started
+open and closed two falls of drive1 later, on a ring that was starting. Fix: the oscillator deck
+takes the level of oe at its operating point (decks.osc_deck, gate_open), and the start run holds
+its gates shut. The start deck of that tt run, rerun by hand with the gates held shut, kept every
+output low until the release and then gave whole pulses, the shortest 49.2 % of the period.
