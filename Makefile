@@ -8,9 +8,11 @@ CORNER  ?= tt
 # of as many slots as there are cores (benches/spice.py)
 WORKERS ?= $(shell nproc)
 BUILD   := build
+SHELL   := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: all build lock test unit rtl-test signoff pending osc model logic loop loop-step loop-full blocks plots clean
+.PHONY: all build lock test unit rtl-test signoff pending osc modes inl model logic loop loop-step loop-full blocks plots clean
 
 all: build
 
@@ -37,6 +39,12 @@ lock: build
 # ------------------------------------------------------------------------------
 osc: build
 	QUADCLOCK_WORKERS=$(WORKERS) QUADCLOCK_CORNER=$(CORNER) $(PYTHON) benches/bench.py osc
+
+modes: build
+	QUADCLOCK_WORKERS=$(WORKERS) QUADCLOCK_CORNER=$(CORNER) $(PYTHON) benches/bench.py modes
+
+inl: build
+	QUADCLOCK_WORKERS=$(WORKERS) QUADCLOCK_CORNER=$(CORNER) $(PYTHON) benches/bench.py inl | tee $(BUILD)/inl-$(CORNER).log
 
 loop: build
 	QUADCLOCK_WORKERS=$(WORKERS) QUADCLOCK_CORNER=$(CORNER) $(PYTHON) benches/bench.py loop

@@ -4,8 +4,10 @@
 # ------------------------------------------------------------------------------
 """Command benches, run by signoff at each corner or by make outside it.
 
-    bench.py osc          tuning, duty, quadrature over 20 seeds, power of every block,
-                          the divider counting 5 % above the top band
+    bench.py osc          tuning, duty, quadrature over 20 seeds, power of every block
+    bench.py modes        pushing, sleep and standby currents, a stop and a start, the
+                          divider counting 5 % above the top band
+    bench.py inl          the interpolator's INL in the whole core beside its block figure (long)
     bench.py loop         fits, model runs, ten transistor cycles and a step against the model
     bench.py loop-full    the whole loop on transistors from preset codes (long)
     bench.py loop-step    a plain frequency step on transistors and in the model (long)
@@ -83,6 +85,26 @@ def run_osc():
         note("power_mw: every transistor block of the core at 4.8 GHz over one division cycle "
              "at modulus 19, 2 ps step; logic not included")
     return failures
+
+
+def run_modes():
+    corner = spice.corner_from_environment()
+    report = reporter()
+    note(f"modes bench at {corner['name']}: transistors (schematic with wire-load estimates)")
+    return osc.modes_bench(work_folder("modes"), corner, report)
+
+
+def run_inl():
+    """The interpolator's INL in the whole core beside its block figure (long, outside signoff)."""
+    import interpolator_core
+    import model_bench
+    corner = spice.corner_from_environment()
+    report = reporter()
+    started = cpu_minutes()
+    step = model_bench.TUNING_STEPS.get(corner["name"], model_bench.TUNING_STEP)
+    interpolator_core.bench(work_folder("inl"), corner, report, note, step, model_bench.BAND_PARTS)
+    report("inl_cpu_minutes", cpu_minutes() - started)
+    return []
 
 
 # ------------------------------------------------------------------------------
@@ -298,7 +320,7 @@ def run_loop_step():
     return []
 
 
-BENCHES = {"osc": run_osc, "loop": run_loop, "loop-full": run_loop_full, "loop-step": run_loop_step}
+BENCHES = {"osc": run_osc, "modes": run_modes, "inl": run_inl, "loop": run_loop, "loop-full": run_loop_full, "loop-step": run_loop_step}
 BENCHES["model"] = lambda: __import__("model_bench").run_bench()
 
 

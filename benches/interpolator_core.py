@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # interpolator_core.py: interpolator INL measured in the whole core
 # ------------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 
 import block_fits
@@ -233,3 +235,53 @@ def measure_core_inl(base, corner, bands, step, guess=None):
         "frequency": frequency,
         "cpu_minutes": (spice.thread_cpu() - started) / 60,
     }
+
+
+# ------------------------------------------------------------------------------
+# bench
+# ------------------------------------------------------------------------------
+def bench(base, corner, report, note, step, band_parts):
+    """The INL in the core beside the block figure that the model takes; writes interpolator_inl.csv.
+
+    step: the largest time step of the core runs; band_parts: the band table's runs side by side.
+    """
+    base = Path(base)
+
+    def core():
+        point = tuning.operating_point(base / "point", corner)
+        table = tuning.band_table(base / "tuning", corner, step, parts=band_parts, guess=point)
+        return measure_core_inl(base / "core", corner, table, step, guess=point)
+
+    def block():
+        runner = block_fits.Runner(base / "blocks", corner)
+        _, offsets, _ = block_fits.measure_retimer(runner)
+        found, _ = block_fits.measure_interpolator(runner, offsets)
+        return found["interpolator_inl"]
+
+    inside, alone = spice.side_by_side(core, block)
+    report("interpolator_inl_block_max_steps", float(np.max(np.abs(alone))))
+    report("interpolator_inl_block_midrange_steps", float((np.max(alone) - np.min(alone)) / 2))
+    report("interpolator_inl_core_max_steps", inside["interpolator_inl_core_max"])
+    report("interpolator_inl_core_midrange_steps", inside["interpolator_inl_core_midrange"])
+    report("interpolator_inl_difference_max_steps",
+           float(np.max(np.abs(np.asarray(inside["interpolator_inl"]) - np.asarray(alone)))))
+    report("interpolator_core_repeat_steps", inside["interpolator_core_repeat"])
+    report("interpolator_core_delay_ps", inside["interpolator_core_delay"] * 1e12)
+    report("interpolator_core_change_margin_periods", inside["change_margin"])
+    for index, value in enumerate(inside["spacing"], start=1):
+        report(f"interpolator_core_x{index}_offset_ps", value * 1e12)
+    report("interpolator_core_spacing_error_ps", max(abs(value) for value in inside["spacing"]) * 1e12)
+    report("interpolator_core_band", inside["band"])
+    report("interpolator_core_fine_code", inside["fine"])
+    report("interpolator_core_table_ghz", inside["frequency"] / 1e9)
+    report("interpolator_core_cpu_minutes", inside["cpu_minutes"])
+    note(f"interpolator_inl_core_*: transistors, the whole core at band {inside['band']}, fine code "
+         f"{inside['fine']}, divider at modulus {MODULUS}, every code and code 0 after 63 in {RUNS} runs, "
+         "each edge from div against its cycle's x0 in steps of that cycle's c0 period/64. "
+         "interpolator_inl_block_*: the interpolator alone with ideal x0..x5 sources spaced as the "
+         "retimer's outputs, every fourth code, which the model takes. interpolator_core_x*_offset_ps: "
+         "mean time of each retimer output after x0 less its whole quarter periods")
+    with open(base / "interpolator_inl.csv", "w") as handle:
+        handle.write("code,core_steps,block_steps\n")
+        for code, (value, figure) in enumerate(zip(inside["interpolator_inl"], alone)):
+            handle.write(f"{code},{value:.4f},{figure:.4f}\n")

@@ -12,7 +12,6 @@ import numpy as np
 
 import block_fits
 import host_script
-import interpolator_core
 import measure
 import model_loop
 import noise
@@ -358,10 +357,7 @@ class ModelBench:
             started = spice.thread_cpu()
             point = tuning.operating_point(self.base / "tuning" / "point", self.corner)
             table = tuning.band_table(self.base / "tuning", self.corner, self.step, parts=BAND_PARTS, guess=point)
-            minutes = (spice.thread_cpu() - started) / 60
-            core = interpolator_core.measure_core_inl(self.base / "interpolator_core", self.corner, table,
-                                                      self.step, guess=point)
-            return table, minutes, core
+            return table, (spice.thread_cpu() - started) / 60
 
         def blocks():
             return block_fits.measure_blocks(self.base / "blocks", self.corner, self.report)
@@ -370,42 +366,15 @@ class ModelBench:
             return noise.measure_sources(self.base / "noise", self.corner, self.report)
 
         # the band table, the block figures and the noise sources side by side
-        (table, minutes, core), blocks, self.sources = spice.side_by_side(tuned, blocks, sources)
+        (table, minutes), blocks, self.sources = spice.side_by_side(tuned, blocks, sources)
         for band, (low, high) in enumerate(table):
             self.report(f"band{band:02d}_low_ghz", low / 1e9)
             self.report(f"band{band:02d}_high_ghz", high / 1e9)
         self.report("tuning_cpu_minutes", minutes)
         self.note(f"band table: core netlist, transistors, {self.step} largest step, in {BAND_PARTS} runs")
-        self.core_inl(core, blocks["interpolator_inl"])
-        fits = dict(blocks, interpolator_inl=core["interpolator_inl"], interpolator_inl_block=blocks["interpolator_inl"])
+        fits = dict(blocks)
         fits["bands"] = table
         return fits
-
-    def core_inl(self, core, block):
-        """The interpolator's INL in the core, which the model takes, beside the block figure."""
-        self.report("interpolator_inl_core_max_steps", core["interpolator_inl_core_max"])
-        self.report("interpolator_inl_core_midrange_steps", core["interpolator_inl_core_midrange"])
-        self.report("interpolator_core_repeat_steps", core["interpolator_core_repeat"])
-        self.report("interpolator_core_delay_ps", core["interpolator_core_delay"] * 1e12)
-        self.report("interpolator_core_change_margin_periods", core["change_margin"])
-        for index, value in enumerate(core["spacing"], start=1):
-            self.report(f"interpolator_core_x{index}_offset_ps", value * 1e12)
-        self.report("interpolator_core_spacing_error_ps", max(abs(value) for value in core["spacing"]) * 1e12)
-        self.report("interpolator_core_band", core["band"])
-        self.report("interpolator_core_fine_code", core["fine"])
-        self.report("interpolator_core_table_ghz", core["frequency"] / 1e9)
-        self.report("interpolator_core_cpu_minutes", core["cpu_minutes"])
-        self.note(f"interpolator_inl_core_*: transistors, the whole core at band {core['band']}, fine code "
-                  f"{core['fine']}, divider at modulus {interpolator_core.MODULUS}, every code and code 0 after "
-                  f"63 in {interpolator_core.RUNS} runs, each edge from div against its cycle's x0 in steps of "
-                  "that cycle's c0 period/64; the model takes it. interpolator_inl_block_*: the interpolator "
-                  "alone with ideal x0..x5 sources spaced as the retimer's outputs, every fourth code. "
-                  "interpolator_core_x*_offset_ps: mean time of each retimer output after x0 less its whole "
-                  "quarter periods in the same runs; interpolator_core_spacing_error_ps: the largest of x1 to x4")
-        with open(self.base / "interpolator_inl.csv", "w") as handle:
-            handle.write("code,core_steps,block_steps\n")
-            for code, (inside, alone) in enumerate(zip(core["interpolator_inl"], block)):
-                handle.write(f"{code},{inside:.4f},{alone:.4f}\n")
 
     def temperature_drift(self, band, fine):
         """Relative frequency change for DRIFT_TEMPERATURE at the corner, on transistors.

@@ -595,7 +595,7 @@ def divider_at_top(base, table, corner, report):
     except measure.MeasurementError as error:
         return [f"divider at the ring's top speed: {error}"]
     finally:
-        report("osc_divider_cpu_minutes", cpu_minutes() - started)
+        report("modes_divider_cpu_minutes", cpu_minutes() - started)
     report("divider_clock_ghz", clock / 1e9)
     report("divider_top_margin_pct", 100.0 * (clock / top - 1.0))
     report("divider_top_count_errors", len(wrong))
@@ -684,7 +684,7 @@ def pushing(oscillator, report):
             figures[name] = (low, high, pushing_slope(low, high, step))
     except measure.MeasurementError as error:
         return [f"pushing: {error}"]
-    report("osc_pushing_cpu_minutes", cpu_minutes() - started)
+    report("modes_pushing_cpu_minutes", cpu_minutes() - started)
     report("pushing_band", code[0])
     report("pushing_fine", code[1])
     report("pushing_at_ghz", start.measured / 1e9)
@@ -701,35 +701,22 @@ def pushing(oscillator, report):
 # ------------------------------------------------------------------------------
 # the bench at one corner
 # ------------------------------------------------------------------------------
-def bench(base, corner, report, power=False):
-    """The osc bench: every figure it can measure, then failure if any could not be.
-
-    With power the supply power of the whole core at 4.8 GHz is measured too.
-    """
+def tune(oscillator, base, report):
+    """The band table of the corner, written to tuning.csv."""
     started = cpu_minutes()
-    oscillator = Oscillator(base, corner)
-    failures = []
-
     table = oscillator.tuning()
     report("osc_tuning_cpu_minutes", cpu_minutes() - started)
     with open(Path(base) / "tuning.csv", "w") as handle:
         handle.write("band,low_hz,high_hz\n")
         for band, (bottom, top) in enumerate(table):
             handle.write(f"{band},{bottom:.6e},{top:.6e}\n")
-    for band, (bottom, top) in enumerate(table):
-        report(f"band{band:02d}_low_ghz", bottom / 1e9)
-        report(f"band{band:02d}_high_ghz", top / 1e9)
-    report("clock_swing_lowest_band_v", oscillator.lowest_band_swing)
-    report("fmin_ghz", table[0][0] / 1e9)
-    report("fmax_ghz", table[-1][1] / 1e9)
-    try:
-        report("overlap_pct", measure.band_overlap(table))
-    except measure.MeasurementError as error:
-        failures.append(f"overlap: {error}")
-    failures += pushing(oscillator, report)
+    return table
 
+
+def settle_targets(oscillator, table, targets, failures):
+    """Codes of the targets in the table, and the settled run at each."""
     codes = {}
-    for target in (2.8e9, 4.8e9):
+    for target in targets:
         try:
             codes[target] = code_for(table, target)
         except measure.MeasurementError as error:
@@ -740,8 +727,32 @@ def bench(base, corner, report, power=False):
         name = f"duty_{target / 1e9:.1f}"
         return oscillator.settle(name, band, fine, oscillator.nearest(band, fine), NOMINAL_MEASURE)
 
+    return codes, dict(zip(codes, parallel(nominal, list(codes))))
+
+
+def bench(base, corner, report, power=False):
+    """The osc bench: every figure it can measure, then failure if any could not be.
+
+    With power the supply power of the whole core at 4.8 GHz is measured too.
+    """
+    started = cpu_minutes()
+    oscillator = Oscillator(base, corner)
+    failures = []
+
+    table = tune(oscillator, base, report)
+    for band, (bottom, top) in enumerate(table):
+        report(f"band{band:02d}_low_ghz", bottom / 1e9)
+        report(f"band{band:02d}_high_ghz", top / 1e9)
+    report("clock_swing_lowest_band_v", oscillator.lowest_band_swing)
+    report("fmin_ghz", table[0][0] / 1e9)
+    report("fmax_ghz", table[-1][1] / 1e9)
+    try:
+        report("overlap_pct", measure.band_overlap(table))
+    except measure.MeasurementError as error:
+        failures.append(f"overlap: {error}")
+
     part = cpu_minutes()
-    settled = dict(zip(codes, parallel(nominal, list(codes))))
+    codes, settled = settle_targets(oscillator, table, (2.8e9, 4.8e9), failures)
     report("osc_duty_cpu_minutes", cpu_minutes() - part)
 
     duties = []
@@ -778,6 +789,24 @@ def bench(base, corner, report, power=False):
     elif power:
         failures.append("no code for 4.8 GHz, so no power run")
 
+    report("osc_cpu_minutes", cpu_minutes() - started)
+    return table, codes, failures
+
+
+def modes_bench(base, corner, report):
+    """The modes bench: pushing, sleep and standby currents, a stop and a start, the divider at the top.
+
+    It tunes the oscillator again, so that the osc bench holds only the
+    specification's rows.
+    """
+    started = cpu_minutes()
+    oscillator = Oscillator(base, corner)
+    failures = []
+
+    table = tune(oscillator, base, report)
+    failures += pushing(oscillator, report)
+
+    codes, settled = settle_targets(oscillator, table, (4.8e9,), failures)
     if 4.8e9 in settled:
         part = cpu_minutes()
         currents = oscillator.mode_currents(*codes[4.8e9])
@@ -789,11 +818,11 @@ def bench(base, corner, report, power=False):
         for name, value in figures.items():
             report(name, value)
         failures.extend(f"outputs over a stop and a start: {problem}" for problem in problems)
-        report("osc_modes_cpu_minutes", cpu_minutes() - part)
+        report("modes_stop_start_cpu_minutes", cpu_minutes() - part)
     else:
         failures.append("no code for 4.8 GHz, so no sleep, standby or stop and start runs")
 
     failures += divider_at_top(base, table, corner, report)
 
-    report("osc_cpu_minutes", cpu_minutes() - started)
-    return table, codes, failures
+    report("modes_cpu_minutes", cpu_minutes() - started)
+    return failures

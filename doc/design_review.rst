@@ -304,6 +304,22 @@ speed and the supply), and each is in the table below.
        clocks the logic from ck_div.
      - The core netlist, decks.core_instance and decks.LOGIC_CLOCK_LOAD, and the loop bench's
        transistor run at every corner. The datasheet's pin table gives both loads.
+   * - N5
+     - c0 carried the divider's clock pin, three retimer flops and 4 fF of wire, the other phases
+       three flops and 2 fF, and the INL that the model took came from ideal x0 to x5 sources
+       exactly a quarter period apart.
+     - The spur row and the jitter budget's interpolator term rested on an INL measured without
+       the skew of the clock buffers and the retimer.
+     - c90, c180 and c270 each carry a dummy of the divider's clock pin (cells/divider.sp,
+       divider_clock_load) and 4 fF of wire beside their three flops. The model bench measures the
+       INL in the whole core at the band table's code nearest 4 GHz, every code and code 0 after
+       63, and the model takes it (benches/interpolator_core.py). The first core runs gave 0.39
+       steps at tt against 0.10 for the block, because CK_DIV's driver loaded x0 alone, so x1 to
+       x4 now carry a copy of that driver. The ideal-input figure is kept as a block figure.
+     - model.interpolator_inl_core_max_steps beside model.interpolator_inl_block_max_steps at every
+       corner (@@N5FIG@@), and the spur row and model.jitter_interpolator_inl_ps, which take the
+       core's INL. Notes "Interpolator: INL in the core four times the block figure" and "Band
+       table at ff: unloaded dummy drivers stopped the time steps".
    * - N6
      - Each output passes an AC-coupled restorer and a driver chain after the ring, whose noise
        reaches the output unsuppressed by the loop, while the budget's edge term covered only the
@@ -329,14 +345,27 @@ speed and the supply), and each is in the table below.
        low, through two flops clocked where drive1 falls, so the gate moves only while the
        output is low; the logic lowers out_en at least 8 cycles before the ring stops and
        raises it only at lock, 64 ns or more after the ring starts.
-     - The osc bench at every corner: the core's supply current in sleep and standby
-       (osc.sleep_*_ua, osc.standby_*_ua) and the four outputs over a stop and a start
-       (osc.stop_shortest_pulse_pct, osc.start_shortest_pulse_pct, the bench fails on a pulse
+     - The modes bench at every corner: the core's supply current in sleep and standby
+       (modes.sleep_*_ua, modes.standby_*_ua) and the four outputs over a stop and a start
+       (modes.stop_shortest_pulse_pct, modes.start_shortest_pulse_pct, the bench fails on a pulse
        shorter than 40 % of the period, an output still running three periods after its gate
        closed, or one not held low). The logic bench's sleep case checks the order of out_en,
        ring_en and buffer_hold. Notes "Output gate: the operating point from rest failed at every
        corner", "Output gate: opened in TRACK before lock" and "Sleep: ring stopped six cycles
        after the output gate closed".
+   * - N8
+     - The divider's top-speed deck took its clock from the supply (5.3, 6.8 or 8.5 GHz), so at
+       ff, 125 °C and 0.665 V it ran 5.3 GHz where the top band still runs near 8 GHz.
+     - The crossings could not show that the divider counts at the fastest band that a band
+       search can reach.
+     - The modes bench counts every modulus from 8 to 31 with the divider's clock 5 % above the
+       highest frequency of its own tuning table (band 15 at fine code 1023), from a source
+       behind the clock buffer's 100 Ω with 15 ps edges, c0 and the divider's output loaded by
+       the retimer's pins and the core's wire loads. A miscounted modulus fails the bench. The
+       supply-picked deck is retired.
+     - modes.divider_top_ghz, modes.divider_clock_ghz, modes.divider_top_margin_pct and
+       modes.divider_top_count_errors at every corner (@@N8FIG@@). The crossings are not yet run
+       (corner_crossings).
    * - N9
      - The bias line's filter capacitor holds pbias to vdd_bias, while the band legs and the DAC
        cells sit on vdd_ring and vdd_dac, and every bench drove all pins from one source.
@@ -344,9 +373,9 @@ speed and the supply), and each is in the table below.
        measured.
      - The datasheet states that vdd_bias, vdd_ring and vdd_dac are one net at the IP's boundary,
        because the legs and the DAC cells take their gate drive from one line and one return
-       cannot serve two pins. The osc bench measures the pushing at the code nearest 4 GHz.
-     - osc.pushing_mhz_per_mv (+7.18, +4.83 and +6.92 MHz/mV at tt, ss and ff),
-       osc.pushing_held_gate_mhz_per_mv and osc.pushing_bias_pin_mhz_per_mv (-26.1, -19.2 and
+       cannot serve two pins. The modes bench measures the pushing at the code nearest 4 GHz.
+     - modes.pushing_mhz_per_mv (+7.18, +4.83 and +6.92 MHz/mV at tt, ss and ff),
+       modes.pushing_held_gate_mhz_per_mv and modes.pushing_bias_pin_mhz_per_mv (-26.1, -19.2 and
        -34.6 MHz/mV) at every corner, and the datasheet's supply section (section 3.1) with the
        supply noise that the jitter row allows. Note "Supply: the legs' gate line returned to
        another pin than the legs".

@@ -217,4 +217,4 @@ def test_divider_at_top_fails_on_a_miscount_or_a_lost_count(monkeypatch):
     figures, report = reported()
     failures = osc.divider_at_top("unused", table, CORNER, report)
     assert failures == ["divider at the ring's top speed: run0: 3 divider edges for 7 division cycles"]
-    assert "divider_top_count_errors" not in figures and "osc_divider_cpu_minutes" in figures
+    assert "divider_top_count_errors" not in figures and "modes_divider_cpu_minutes" in figures

@@ -71,12 +71,10 @@ through the capacitor above it. The capacitor stays on vdd_bias. Returning it to
 remove only the part above the corner, and for the legs alone, because the legs and the DAC cells
 take their gate drive from the same line and one return cannot serve two pins.
 
-The pushing is measured by the osc bench at the code of its tuning table nearest 4 GHz. Every
+The pushing is measured by the modes bench at the code of its tuning table nearest 4 GHz. Every
 supply pin of the oscillator is moved 10 mV below and above the corner's supply (vdd_bias alone by
 1 mV), while the enables and code inputs stay at the corner's supply, and each run is measured over
-four whole ring periods. The table below gives the figures at each corner (`QUADCLOCK_CORNER=C
-python3 benches/bench.py osc`, tt on commit e1436fd, ss on commit b470087, ff on commit 66afb43,
-transistors).
+four whole ring periods. The table below gives the figures at each corner (@@PUSHRUN@@, transistors).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -326,6 +324,17 @@ The 16 cycles (64 ns) let the output buffers' AC-coupled bias settle after ring_
 takes about 50 ns. On SLEEP, ring_en falls 9 cycles after out_en, or after the command link if that
 is later. The link alone can finish in 6 cycles, and each output buffer's synchroniser needs the
 running ring to gate its output on a whole pulse.
+
+The core's supply current in sleep and in standby is listed below, summed over every supply pin at
+the corner's supply and temperature with the ring at the code of 4.8 GHz (modes bench, @@MODESRUN@@,
+transistors). In sleep the ring, the fine DAC's cells and the buffers are stopped, and the bias cell
+keeps running so that a wake needs no bias start-up; it draws most of the sleep current. In
+standby the ring, the DAC and the clock buffers run at the kept code while the divider is held in
+reset and the outputs are gated.
+
+| mode | tt | ss | ff |
+|---|---|---|---|
+@@MODESROWS@@
 
 ### 4.7 Logic bench
 
