@@ -37,6 +37,10 @@ SIGN_THRESHOLD = 2e-12
 # at 2.9 ps.
 STEPS = {"ff": "2.9p"}
 STEP = "4p"
+# The transistor run at ff stopped at 10.44 ns at 2.9 ps once x1 to x4 carried
+# copies of CK_DIV's driver, and ran through at 2.8 ps (note "Largest step at
+# ff: the loop deck stops on a NaN inside the core"); its fits keep 2.9 ps.
+TRANSISTOR_STEPS = {"ff": "2.8p"}
 
 # fine codes of the local fit around the band table's estimate of the target
 LOCAL_OFFSETS = (-160, 0, 160)
@@ -954,6 +958,7 @@ class LoopBench:
         self.corner = corner
         self.report = report
         self.step = STEPS.get(corner["name"], STEP)
+        self.transistor_step = TRANSISTOR_STEPS.get(corner["name"], self.step)
         self.half = corner["vdd"] / 2
         self.target = TARGET_RATIO / REF_PERIOD
         self.ratio_step = 0.0
@@ -1188,7 +1193,8 @@ class LoopBench:
         library = self.library or build_transistor_model(folder / "logic")
         save = ["v(ref_in)", RECEIVED, "v(div)", "v(d)", "v(divout)", "v(c0)"]
         save += [f"v(m{index})" for index in range(5)]
-        deck = transistor_deck(library, self.transistor_stop(done_after), self.step, save, self.half, self.point)
+        deck = transistor_deck(library, self.transistor_stop(done_after), self.transistor_step, save, self.half,
+                               self.point)
         text = spice.run(folder, deck, name=name)
         if "plan: error" in text:
             raise spice.SimulationError(f"{folder / 'transistor_plan.hex'} was not read as written")
