@@ -344,7 +344,7 @@ def core_mode_deck(band, fine, ring, stop_ns, step_ps=1.0, guess=None):
     reference keeps running, as the logic leaves them in these modes. In
     sleep the buffers are held as well.
     """
-    levels = [f"Vm{index} m{index} 0 {{{(16 >> index) & 1}*vdd}}" for index in range(5)]
+    levels = modulus_sources(16)
     levels += [f"Vq{index} q{index} 0 0" for index in range(2)]
     levels += [f"Vw{index} w{index} 0 0" for index in range(4)]
     currents = " ".join(f"i(Vdd_{name})" for name in SUPPLIES_CORE)
@@ -364,7 +364,7 @@ Ven_bias en_bias 0 {{vdd}}
 Ven en 0 {enable}
 {code_sources(band, fine, previous=(0, 0))}
 {chr(10).join(levels)}
-Vrst rst 0 {{vdd}}
+Vrst rst 0 pwl(0 0 5p 0 25p {{vdd}})
 Voe oe 0 0
 Vref refsrc 0 pulse(0 {{vdd}} 0.5n 20p 20p 1.98n 4n)
 Rref refsrc ref_in {REFERENCE_IMPEDANCE}
@@ -376,15 +376,26 @@ Rref refsrc ref_in {REFERENCE_IMPEDANCE}
 """
 
 
+def modulus_sources(modulus):
+    """The modulus bits, from zero as at the core's solved point, stepped at 5 ps.
+
+    At other levels the divider's nodes lie away from the point's nodesets,
+    and the operating point failed at tt under signoff's netlist.
+    """
+    return [f"Vm{index} m{index} 0 pwl(0 0 5p 0 25p {{{(modulus >> index) & 1}*vdd}})"
+            if (modulus >> index) & 1 else f"Vm{index} m{index} 0 0" for index in range(5)]
+
+
 def core_power_deck(band, fine, modulus, stop_ns, step_ps=1.0, guess=None):
     """Every block running at one code, divider at a fixed modulus, reference on.
 
     guess: node voltages of the core's solved operating point, as nodesets.
-    The codes start at zero, as in that point, and step to band and fine at
-    5 ps: from the point's nodesets at other codes Newton failed at tt once
-    the fine DAC's cells had their enable gates.
+    The codes, the modulus and the reset start at zero, as in that point, and
+    step at 5 ps: from the point's nodesets at other levels Newton failed at
+    tt. The nodes carry the 100 MOhm shunt of the core's other decks, with
+    which the operating point converged where 1 GOhm did not.
     """
-    levels = [f"Vm{index} m{index} 0 {{{(modulus >> index) & 1}*vdd}}" for index in range(5)]
+    levels = modulus_sources(modulus)
     levels += [f"Vq{index} q{index} 0 0" for index in range(2)]
     levels += [f"Vw{index} w{index} 0 0" for index in range(4)]
     ports = " ".join(f"vdd_{name}" for name in SUPPLIES_CORE)
@@ -393,13 +404,13 @@ def core_power_deck(band, fine, modulus, stop_ns, step_ps=1.0, guess=None):
 .include header.sp
 .include cells.sp
 .include {CORE}
-.options method=trap rshunt=1e9 itl4=100
+.options method=trap rshunt=1e8 itl4=100
 {supplies(SUPPLIES_CORE)}
 Ven_bias en_bias 0 {{vdd}}
 Ven en 0 pwl(0 0 20p 0 35p {{vdd}})
 {code_sources(band, fine, previous=(0, 0))}
 {chr(10).join(levels)}
-Vrst rst 0 pwl(0 {{vdd}} 1n {{vdd}} 1.015n 0)
+Vrst rst 0 pwl(0 0 5p 0 25p {{vdd}} 1n {{vdd}} 1.015n 0)
 Vref refsrc 0 pulse(0 {{vdd}} 0.5n 20p 20p 1.98n 4n)
 Rref refsrc ref_in {REFERENCE_IMPEDANCE}
 {core_instance(guess)}

@@ -163,3 +163,11 @@ def test_supply_offset_moves_the_supply_pins_only():
     assert decks.osc_deck(5, 0, 1.0, step_ps=2.0) == decks.osc_deck(5, 0, 1.0, step_ps=2.0, supply=0.0)
     with pytest.raises(ValueError):
         decks.supplies(decks.SUPPLIES_OSC, {"nokit": 0.01})
+
+
+def test_modulus_sources_start_from_the_point():
+    lines = decks.modulus_sources(19)
+    assert lines[0] == "Vm0 m0 0 pwl(0 0 5p 0 25p {1*vdd})"
+    assert lines[2] == "Vm2 m2 0 0" and lines[4].startswith("Vm4 m4 0 pwl(0 0 5p")
+    deck = decks.core_power_deck(7, 600, 19, 5.5, step_ps=2.0)
+    assert "Vrst rst 0 pwl(0 0 5p 0 25p {vdd} 1n {vdd} 1.015n 0)" in deck and "rshunt=1e8" in deck
