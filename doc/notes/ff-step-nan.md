@@ -163,3 +163,20 @@ four forms, listed below.
 ck and ckb each run to both flops of their buffer, so they now carry 0.3 fF of wire in place of
 the generic 0.15 fF, and ff keeps its 2.9 ps step. As in section 6, this moves the failure off
 the run rather than explaining it.
+
+## 8. Copies of CK_DIV's driver on x1 to x4
+
+Once x1 to x4 carried copies of CK_DIV's driver with their 4.7 fF, the transistor run at ff
+stopped at 10.44 ns once more, with the step collapsed and no cause recorded (loop bench at ff on
+commit f8650bb, folder transistor). The deck was copied and rerun with `ngspice -b` at other
+largest steps, as listed below.
+
+| largest step | stopped at, ns |
+|---|---|
+| 2.9 ps | 10.44 |
+| 2.8 ps | passed 178 ns of 317.5, then stopped by hand to free a core for CI |
+| 2.7 ps | 18.44 |
+
+The transistor run at ff now takes 2.8 ps (loop.TRANSISTOR_STEPS), and its fits keep 2.9 ps.
+As before, this moves the failure off the run rather than explaining it, and a smaller step is no
+safer than a larger one.
