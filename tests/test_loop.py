@@ -279,12 +279,17 @@ def test_digital_delays_stay_off_the_step_grid():
     assert all(total % 250 != 0 for total in sums)
 
 
-def test_transistor_deck_uses_the_odd_delays(tmp_path):
-    library = tmp_path / "transistor_model.so"
-    headers = tmp_path / "transistor_model_obj_dir"
+def verilated_library(folder, outputs):
+    """A stand-in for the Verilated logic: its library path and a header folder with these outputs."""
+    headers = folder / "transistor_model_obj_dir"
     headers.mkdir()
     (headers / "inputs.h").write_text("VL_DATA(8,in_vec,3,0)\n")
-    (headers / "outputs.h").write_text("VL_DATA(16,control_vec,9,0)\nVL_DATA(,out_vec,31,0)\n")
+    (headers / "outputs.h").write_text(outputs)
+    return folder / "transistor_model.so", headers
+
+
+def test_transistor_deck_uses_the_odd_delays(tmp_path):
+    library, headers = verilated_library(tmp_path, "VL_DATA(16,control_vec,9,0)\nVL_DATA(,out_vec,31,0)\n")
     text = loop.transistor_deck(library, 50e-9, "4p", ["v(ref_in)"], half=0.3675)
     assert f"rise_delay={loop.ADC_DELAY} fall_delay={loop.ADC_DELAY}" in text
     assert f"delay={loop.COSIM_DELAY}" in text
@@ -299,11 +304,7 @@ def test_transistor_deck_uses_the_odd_delays(tmp_path):
 
 
 def test_transistor_deck_gates_the_outputs_from_the_logic(tmp_path):
-    library = tmp_path / "transistor_model.so"
-    headers = tmp_path / "transistor_model_obj_dir"
-    headers.mkdir()
-    (headers / "inputs.h").write_text("VL_DATA(8,in_vec,3,0)\n")
-    (headers / "outputs.h").write_text("VL_DATA(,out_vec,31,0)\nVL_DATA(16,control_vec,9,0)\n")
+    library, _ = verilated_library(tmp_path, "VL_DATA(,out_vec,31,0)\nVL_DATA(16,control_vec,9,0)\n")
     text = loop.transistor_deck(library, 50e-9, "4p", ["v(ref_in)"])
     assert "Adac_oe [loe] [oe] logic_bridge" in text
     assert "Adac_sleep [lsleep] [sleep] logic_bridge" in text

@@ -55,51 +55,53 @@ corner) or the logic alone. The limits are the specification's.
 ### 2.1 Rows of the specification
 
 The table below gives every row at the three corners, from the CI run of `signoff run` on commit
-67d82e8 (`.ci/run` on a fresh clone with an empty HOME, 46.3 minutes on eight cores). "osc" is the
-oscillator bench, "model" the model bench, "loop" the loop bench and "logic" the logic bench
-(benches/bench.py and benches/logic.py). Its verdict was SIGNOFF OPEN: every row built is met, the
-three rows of the OpenROAD flow are not built and stand in signoff/pending, and the two planted
-faults were caught.
+b54b020 (`.ci/run` on a fresh clone with an empty HOME on eight cores, its spec check 97.5
+minutes). "osc" is the oscillator bench, "modes" the modes bench, "model" the model bench, "loop"
+the loop bench and "logic" the logic bench (benches/bench.py and benches/logic.py). Its verdict was
+SIGNOFF FAIL, for two causes. The modes bench at tt was stopped by signoff's time-out of 40
+minutes, so its three rows had no value at tt (the same bench outside signoff met them, section
+2.6), and the time-outs are now 150, 60 and 70 minutes for the loop, model and modes benches.
+ring_offset_abs missed at ff and stands in signoff/pending (section 2.2). The three rows of the
+OpenROAD flow are not built and stand in signoff/pending. The run took longer than the 80 minutes
+that CI is allowed, which also stands in signoff/pending (section 2.7).
 
 The logic rows hold at one corner, because the logic bench simulates none. A blank cell was not
 run or not printed, and the reason stands in signoff/pending.
 
 | row | figure | tt | ss | ff | limit | bench, source |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency, GHz | 1.890 | 1.602 | 2.300 | at most 2.8 | osc, transistors |
+| range_low | lowest frequency, GHz | 1.889 | 1.602 | 2.300 | at most 2.8 | osc, transistors |
 | range_high | highest frequency, GHz | 6.814 | 5.432 | 8.500 | at least 4.8 | osc, transistors |
 | band_overlap | least band overlap over 2.8 to 4.8 GHz, % | 31.9 | 32.1 | 31.6 | at least 10 | osc, transistors |
-| quadrature | worst phase spacing error over 20 seeds at 4.8 GHz, degrees | 2.80 | 3.21 | 2.45 | at most 5 | osc, transistors |
-| duty_low | lowest duty of the four outputs, % | 49.6 | 49.9 | 48.6 | at least 47 | osc, transistors |
-| duty_high | highest duty of the four outputs, % | 49.9 | 50.8 | 48.9 | at most 53 | osc, transistors |
-| power | every transistor block at 4.8 GHz, mW | 4.43 |  |  | at most 30 (tt) | osc, transistors |
-| bandwidth_low | least bandwidth after trim, both methods, MHz | 3.00 | 2.96 | 2.97 | at least 2.1 | model, model |
-| bandwidth_high | largest bandwidth after trim, both methods, MHz | 3.08 | 3.02 | 3.12 | at most 3.9 | model, model |
-| peaking | largest peaking after trim, dB | 0.71 | 0.71 | 0.71 | at most 2 | model, model |
-| jitter | rms jitter, 10 kHz to 100 MHz, 4 GHz, ps | 1.91 | 1.77 | 2.22 | at most 5 | model, model (estimate) |
-| relock | standby exit to lock, µs | 0.824 | 0.860 | 0.828 | at most 1 | model, model |
-| cold_start | reset release to lock, µs | 13.46 | 13.25 | 14.00 | at most 20 | model, model |
-| spur | largest fractional spur, dBc (stretch) | -53.4 | -46.1 | -50.6 | at most -35 | model, model |
+| quadrature | worst phase spacing error over 20 seeds at 4.8 GHz, degrees | 2.40 | 3.24 | 1.97 | at most 5 | osc, transistors |
+| duty_low | lowest duty of the four outputs, % | 50.7 | 51.3 | 49.3 | at least 47 | osc, transistors |
+| duty_high | highest duty of the four outputs, % | 50.8 | 51.6 | 50.0 | at most 53 | osc, transistors |
+| power | every transistor block at 4.8 GHz, mW | 4.22 |  |  | at most 30 (tt) | osc, transistors |
+| bandwidth_low | least bandwidth after trim, both methods, MHz | 2.98 | 2.91 | 2.97 | at least 2.1 | model, model |
+| bandwidth_high | largest bandwidth after trim, both methods, MHz | 3.03 | 3.24 | 3.08 | at most 3.9 | model, model |
+| peaking | largest peaking after trim, dB | 0.71 | 0.72 | 0.71 | at most 2 | model, model |
+| jitter | rms jitter, 10 kHz to 100 MHz, 4 GHz, ps | 1.93 | 1.73 | 2.21 | at most 5 | model, model (estimate) |
+| relock | standby exit to lock, µs | 0.848 | 0.848 | 0.836 | at most 1 | model, model |
+| cold_start | reset release to lock, µs | 13.31 | 13.52 | 14.56 | at most 20 | model, model |
+| spur | largest fractional spur, dBc (stretch) | -48.6 | -53.7 | -53.2 | at most -35 | model, model |
 | lock_typical, lock | lock from 0.1 % and 0.3 period error, ns | 224 | 256 | 224 | at most 1000 | loop, model (settling run) |
-| hold_typical, hold | largest quantizer input difference, last 50 cycles, ps | 9.80 | 9.80 | 9.79 | at most 25 | loop, model (settling run) |
+| hold_typical, hold | largest quantizer input difference, last 50 cycles, ps | 9.86 | 9.92 | 9.44 | at most 25 | loop, model (settling run) |
 | count | division cycles with a wrong count | 0 | 0 | 0 | 0 | loop, transistors |
 | sign | decisions against a difference over 2 ps at the quantizer's inputs | 0 | 0 | 0 | 0 | loop, transistors |
-| agree_settling | settling, model against transistors, % | 7.6 | 0.4 | 0.1 | at most 20 | loop, model and transistors |
-| agree_peak | larger error of the phase and frequency peaks, model against transistors, % | 2.8 | 13.6 | 4.0 | at most 20 | loop, model and transistors |
-| transistor_in_lock (project) | largest quantizer input difference over the ten cycles, ps | 9.09 | 10.08 | 7.54 | at most 25 | loop, transistors |
-| ring_offset_abs (project) | transistor ring's frequency error against the model's fit, ppm | 11.7 | 6.6 | 2.6 | at most 30 | loop, transistors and model fit |
-| agree_sensitivity (project) | least move of the compared figures for K_DCO × 0.7 or × 1.3, % | 33.6 | 35.1 | 34.9 | at least 20 | loop, model |
+| agree_settling | settling, model against transistors, % | 6.8 | 6.3 | 16.0 | at most 20 | loop, model and transistors |
+| agree_peak | larger error of the phase and frequency peaks, model against transistors, % | 13.1 | 14.1 | 5.4 | at most 20 | loop, model and transistors |
+| transistor_in_lock (project) | largest quantizer input difference over the ten cycles, ps | 9.88 | 9.16 | 8.80 | at most 25 | loop, transistors |
+| ring_offset_abs (project) | transistor ring's frequency error against the model's fit, ppm | 5.3 | 12.1 | 47.5 | at most 30 | loop, transistors and model fit |
+| agree_sensitivity (project) | least move of the compared figures for K_DCO × 0.7 or × 1.3, % | 25.0 | 35.9 | 26.2 | at least 20 | loop, model |
 | divider_high_least (project) | least high share of the divider output, % | 35.5 | 35.5 | 35.6 | at least 30 | model, transistors |
 | divider_high_most (project) | largest high share of the divider output, % | 57.0 | 57.0 | 57.1 | at most 70 | model, transistors |
+| stop_pulse (project) | shortest output pulse over a stop, % of the period | | 48.7 | 50.0 | at least 40 | modes, transistors |
+| start_pulse (project) | shortest output pulse over a start, % of the period | | 48.7 | 49.9 | at least 40 | modes, transistors |
+| divider_top_errors (project) | miscounted division cycles 5 % above the top band | | 0 | 0 | 0 | modes, transistors |
 | logic_failures | failed checks of the logic bench | 0 | | | 0 | logic, logic |
 | logic_cases | cases run | 17 | | | at least 8 | logic, logic |
 | reset_unknowns | output bits unknown after reset, Icarus | 0 | | | 0 | logic, logic |
 | route_violations, setup_slack, hold_slack | the logic through the OpenROAD flow | | | | 0, at least 0, at least 0 | not built |
-
-The jitter row at tt and ss comes from the model bench on commit df09e86 (`QUADCLOCK_WORKERS=1
-QUADCLOCK_CORNER=tt python3 benches/bench.py model`, and the same at ss, outside signoff), whose
-sum includes the output buffers' own jitter (section 2.3). Its ff cell is from the CI run and
-lacks that term.
 
 Since the CI run on commit 34d964d the reference reaches the quantizer through a receiver that
 copies the interpolator's output stage, so that both inputs rise alike at every corner (note
@@ -126,7 +128,7 @@ largest quantizer input difference, taken between div and the receiver's output 
 After them the reference takes a frequency step with a phase step set against it, on the first edge
 that follows a turn of D from -1 to +1: that edge comes a tenth of a ring period late (24.5 ps),
 and every later period is longer by the phase step times the loop's slow pole (192 fs at every
-corner in the CI run on commit 67d82e8), which hardly excites the slow mode. The transistor run
+corner in the CI run on commit b54b020), which hardly excites the slow mode. The transistor run
 goes on for the model's planned settling time plus 20 %. The model runs the same script from the
 same state with the same reference, finds its own step edge by the same rule, and runs again with
 its K_DCO scaled by 0.7 and by 1.3. The transistor ring's frequency error against the model's fit
@@ -134,28 +136,31 @@ its K_DCO scaled by 0.7 and by 1.3. The transistor ring's frequency error agains
 the model's step runs take it. Settling to 30 % of the phase step, the peak of the ring's phase and
 the peak of its frequency over four cycles are compared (notes "Step that compares the model with
 the transistor loop" and "Transistor ring off the model's fit before the step"). The largest step
-is 4 ps at tt and ss and 2.9 ps at ff (note "Largest time step of the transistor runs"), and no
-deck is rerun.
+is 4 ps at tt and ss. At ff the fits take 2.9 ps and the transistor run 2.8 ps (note "Largest step
+at ff: the loop deck stops on a NaN inside the core", section 8), and no deck is rerun. The ring's
+frequency moves with the step, so at ff the transistor ring runs 47.5 ppm off the fit, past the
+project row's 30 ppm, and that row stands in signoff/pending until the fits at ff take the run's
+step. The model's step runs take the measured error, and the agreement rows hold there.
 
 The figures of the step at every corner are listed below (loop bench in the CI run on commit
-67d82e8; the step's figures of transistors and model as named).
+b54b020; the step's figures of transistors and model as named).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| ring's frequency error against the fit, ppm (transistors) | -11.7 | +6.6 | -2.6 |
-| step edge after the placed edge, transistors and model | 14, 13 | 13, 12 | 14, 14 |
+| ring's frequency error against the fit, ppm (transistors) | +5.3 | +12.1 | +47.5 |
+| step edge after the placed edge, transistors and model | 14, 12 | 14, 12 | 17, 17 |
 | period change set against the 24.5 ps phase step, fs | 192 | 192 | 192 |
-| cycles kept after the step | 32 | 35 | 38 |
-| wander before the step, transistors and model, ps | 1.27, 1.12 | 1.06, 0.87 | 1.68, 1.48 |
-| settling to 30 %, transistors and model, ns | 104.8, 112.8 | 90.8, 90.4 | 97.6, 97.7 |
-| phase peak, transistors and model, ps | 25.12, 25.83 | 24.98, 24.90 | 25.25, 25.36 |
-| frequency peak, transistors and model, ppm | 380, 383 | 421, 363 | 367, 352 |
-| settling, model with K_DCO × 0.7 and × 1.3, ns | 169.3, 79.6 | 145.0, 73.6 | 160.4, 76.0 |
-| frequency peak, model with K_DCO × 0.7 and × 1.3, ppm | 256, 512 | 275, 491 | 290, 475 |
+| cycles kept after the step | 33 | 35 | 40 |
+| wander before the step, transistors and model, ps | 1.46, 1.13 | 1.41, 1.04 | 3.09, 3.06 |
+| settling to 30 %, transistors and model, ns | 86.0, 91.8 | 94.2, 100.2 | 106.9, 124.0 |
+| phase peak, transistors and model, ps | 24.71, 25.06 | 24.66, 25.10 | 26.96, 27.25 |
+| frequency peak, transistors and model, ppm | 418, 363 | 402, 345 | 408, 386 |
+| settling, model with K_DCO × 0.7 and × 1.3, ns | 146.1, 76.2 | 151.5, 77.4 | 232.9, 91.5 |
+| frequency peak, model with K_DCO × 0.7 and × 1.3, ppm | 275, 454 | 260, 469 | 238, 421 |
 | gear changes after the placed edge, every run | 0 | 0 | 0 |
-| settle_error_pct | 7.6 | 0.4 | 0.1 |
-| peak_error_pct (phase, frequency) | 2.8 (2.8, 0.8) | 13.6 (0.3, 13.6) | 4.0 (0.5, 4.0) |
-| agree_sensitivity_pct | 33.6 | 35.1 | 34.9 |
+| settle_error_pct | 6.8 | 6.3 | 16.0 |
+| peak_error_pct (phase, frequency) | 13.1 (1.4, 13.1) | 14.1 (1.8, 14.1) | 5.4 (1.1, 5.4) |
+| agree_sensitivity_pct | 25.0 | 35.9 | 26.2 |
 
 The step's deviation stood 15 to 29 times above the wander before it. One step resolves the loop
 gain to about 10 %, because the loop answers it with two to three LSB of fine code: 21 runs of the
@@ -185,29 +190,30 @@ phase-domain Verilog-A oscillator, the product logic and host through d_cosim, a
 divider, retimer, interpolator and quantizer with the measured figures. Cold start is the worst of
 ratios 11.2, 16, 19.2 and 14.7 from five start phases each. Relock is the worst of standby exits
 at three ratios with a 10 °C temperature change in standby either way, whose drift the bench
-measures on the oscillator at that corner (-3366 ppm per 10 °C at tt in the CI run on commit
-67d82e8). Bandwidth and peaking come by two methods at ratios 11.2, 16 and 19.2. The first is the
+measures on the oscillator at that corner (-3357 ppm per 10 °C at tt in the CI run on commit
+b54b020). Bandwidth and peaking come by two methods at ratios 11.2, 16 and 19.2. The first is the
 loop equations of the FDC paper (Section III-A) with K_DCO and NORM read from the model's logic
 after its own trim and K_PQ from its decisions. The second is the same equations with the loop
 gain fitted to the model's response to three reference phase tones of 4 ps at 1.5, 3 and 6 MHz.
 The rows take the least and largest of both. The figures at tt are listed below (model bench at
-tt in the CI run on commit 67d82e8, model).
+tt in the CI run on commit b54b020, model).
 
 | ratio | K_DCO from the trim, MHz/LSB | NORM | K_PQ T_DCO | equations, MHz | fitted to the tones, MHz | difference | peaking, dB |
 |---|---|---|---|---|---|---|---|
-| 11.2 | 0.629 | 163 | 44.4 | 3.015 | 3.081 | +2.2 % | 0.69 to 0.70 |
-| 16 | 0.463 | 221 | 45.8 | 2.999 | 3.031 | +1.1 % | 0.70 |
-| 19.2 | 0.413 | 248 | 44.5 | 3.011 | 2.995 | -0.5 % | 0.70 to 0.71 |
+| 11.2 | 0.630 | 163 | 43.7 | 3.026 | 2.981 | -1.5 % | 0.70 to 0.71 |
+| 16 | 0.464 | 220 | 45.8 | 2.991 | 2.989 | -0.1 % | 0.70 |
+| 19.2 | 0.414 | 247 | 44.2 | 3.009 | 2.984 | -0.8 % | 0.70 to 0.71 |
 
 The jitter is an estimate from simulated sensitivities and device noise, summed over the sources
-below at 4 GHz, ratio 16, 10 kHz to 100 MHz (model bench at tt and ss on commit df09e86, outside
-signoff, model with transistor sensitivities and device noise). The edge path's thermal term
-includes the reference receiver (160 fs of the compared edge's 0.70 ps at tt).
+below at 4 GHz, ratio 16, 10 kHz to 100 MHz (model bench in the CI run on commit b54b020, model with
+transistor sensitivities and device noise). The edge path's thermal term includes the reference
+receiver.
 
 | source, ps rms | ring | bias | band legs | fine DAC | FDC quantization | edge thermal | interpolator INL | modulator | code dither | reference | output buffer | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.33 | 0.97 | 0.55 | 0.24 | 0.70 | 0.15 | 0.02 | 0.09 | 0.13 | 0.07 | 0.17 | 1.91 |
-| ss | 1.33 | 0.62 | 0.53 | 0.20 | 0.70 | 0.27 | 0.08 | 0.09 | 0.08 | 0.07 | 0.27 | 1.77 |
+| tt | 1.37 | 0.97 | 0.55 | 0.24 | 0.69 | 0.15 | 0.02 | 0.09 | 0.12 | 0.07 | 0.18 | 1.93 |
+| ss | 1.27 | 0.61 | 0.55 | 0.11 | 0.71 | 0.27 | 0.08 | 0.08 | 0.08 | 0.07 | 0.27 | 1.73 |
+| ff | 1.37 | 1.45 | 0.55 | 0.27 | 0.68 | 0.09 | 0.02 | 0.09 | 0.19 | 0.07 | 0.14 | 2.21 |
 
 The output buffer's term is the jitter of the buffer that each output passes after the ring. The
 loop does not shape it, and it is added at the output outside the loop's transfers. The noise
@@ -220,16 +226,16 @@ spectrum. The restorer's output is held while that noise is taken, which leaves 
 feedback through the resistor. That feedback would lower the noise, so the term errs high. The
 figures are listed below (the same runs, transistors).
 
-| output buffer figure | tt | ss |
-|---|---|---|
-| restorer, fs rms on each edge | 155 | 238 |
-| first driver (drive1), fs rms on each edge | 48 | 85 |
-| second driver (drive2), fs rms on each edge | 23 | 41 |
-| output stage, fs rms on each edge | 12 | 21 |
-| stages together, fs rms on each edge | 164 | 257 |
-| coupled input, in the band, fs rms | 170 | 261 |
-| output buffer, in the band, fs rms | 174 | 267 |
-| CPU of its two decks, minutes | 0.009 | 0.007 |
+| output buffer figure | tt | ss | ff |
+|---|---|---|---|
+| restorer, fs rms on each edge | 155 | 238 | 130 |
+| first driver (drive1), fs rms on each edge | 48 | 85 | 29 |
+| second driver (drive2), fs rms on each edge | 23 | 41 | 14 |
+| output stage, fs rms on each edge | 12 | 21 | 8 |
+| stages together, fs rms on each edge | 164 | 257 | 134 |
+| coupled input, in the band, fs rms | 172 | 259 | 135 |
+| output buffer, in the band, fs rms | 176 | 266 | 138 |
+| CPU of its two decks, minutes | 0.008 | 0.008 | 0.006 |
 
 The plots of doc/plots are drawn at tt from the files of one run by `make plots RUN=FOLDER`
 (benches/plots.py, section 3). Each names in its footer the bench, the corner, the commit and
@@ -243,21 +249,17 @@ reads from its bench's folder.
 | tuning_tt.png, both ends of the fine range in every band | osc, transistors | tuning.csv |
 | step_tt.png, the compared frequency step on one axis | loop, transistors and model | transistor_response.csv, model_response.csv |
 
-The phase noise plot (phase_noise_tt.png) was drawn by `python3 benches/plots.py build/bench
-phase_noise` from the model bench at tt on commit df09e86. The other three were drawn by `make
-plots RUN=/tmp/ci4/build/signoff/quadclock/spec` from the CI run on commit 67d82e8, whose fresh
-clone stood in /tmp/ci4.
+The four plots were drawn by `make plots RUN=/tmp/ci3/build/signoff/quadclock/spec` from the CI
+run on commit b54b020, whose fresh clone stood in /tmp/ci3.
 
 ### 2.4 The logic
 
 The logic bench closes the loops around a behavioural core whose tuning tables for tt, ss and ff
 (tests/cases/) were written by benches/tuning_tables.py from the osc bench's transistor figures.
-Its 17 cases and their checks are listed in the datasheet (section 4.7). It gave 0 failures over
-17 cases and 0 unknown output bits in the Icarus reset test. The output enable (out_en, the core's
-pin oe, section 4.6 of the datasheet) came after that run. On commit f55e443, which added it,
-`python3 benches/logic.py` gave 0 failures over 17 cases with 216 checks and 0 unknown output bits
-(logic). That run is not yet in the table above, and the loop bench has not been run with the
-logic driving oe. The planted logic fault
+Its 17 cases and their checks are listed in the datasheet (section 4.7). In the CI run on commit
+b54b020 it gave 0 failures over 17 cases and 0 unknown output bits in the Icarus reset test, with
+the logic driving the core's output enable (oe) and buffer hold (sleep), which the loop bench's
+transistor run takes from the logic as well. The planted logic fault
 (tests/faults/logic_trim_weight.patch, a gain trim that ignores the K_FB weight of each decision)
 is a [[fault]] entry of the sign-off configuration that must fail logic_failures.
 
@@ -275,7 +277,7 @@ benches/spice.py run benches/bias_start.sp --corner C --temp T`.
 | ff, 0.735 V | 212 ns | | 256 ns | 1 µs |
 
 The block figures that the model takes, and the loop bench's fits, are listed below (model bench
-and loop bench of the CI run on commit 67d82e8, transistors unless the model is named). The
+and loop bench of the CI run on commit b54b020, transistors unless the model is named). The
 quantizer's figures are differences at its inputs, div against the receiver's output, and its
 decision time runs from the reference pin through the receiver.
 
@@ -284,47 +286,101 @@ decision time runs from the reference pin through the receiver.
 | divider clock to output, ps | 31.4 | 42.3 | 24.0 |
 | retimer delay, ps | 24.3 | 33.4 | 18.1 |
 | interpolator delay, ps | 183 | 293 | 113 |
-| interpolator INL, largest, steps of T/64 | 0.102 | 0.206 | 0.157 |
+| interpolator INL, largest, steps of T/64 (block, ideal inputs) | 0.102 | 0.206 | 0.157 |
 | receiver delay, ps | 30.7 | 41.0 | 23.5 |
 | quantizer balance point, ps | 0.513 | 0.635 | 0.389 |
 | quantizer hysteresis, ps | 0.375 | 0.500 | 0.250 |
-| quantizer decision time for 1 ps, from the reference pin, ps | 58.9 | 83.1 | 43.0 |
-| rail pole after a fine-code step, GHz | 25.7 | 15.0 | 36.0 |
+| quantizer decision time for 1 ps, from the reference pin, ps | 58.9 | 83.1 | 43.1 |
+| rail pole after a fine-code step, GHz | 49.1 | 13.8 | 20.9 |
 | bias settling in the core, ns | 378 | 654 | 206 |
-| frequency drift for +10 °C at the locked code, ppm | -3366 | -2031 | -2995 |
-| K_PQ T_DCO at ratio 16 (model) | 45.8 | 45.4 | 46.5 |
+| frequency drift for +10 °C at the locked code, ppm | -3357 | -1940 | -2976 |
+| K_PQ T_DCO at ratio 16 (model) | 45.8 | 43.9 | 47.2 |
 | band of 4.075 GHz (loop fit) | 5 | 8 | 2 |
-| fine code of 4.075 GHz (loop fit) | 295.0 | 474.2 | 811.5 |
+| fine code of 4.075 GHz (loop fit) | 295.4 | 475.0 | 811.8 |
 | K_DCO at that code, MHz/LSB (loop fit) | 0.472 | 0.305 | 0.698 |
 
-### 2.6 Run time
+The interpolator's INL is also measured in the whole core, with the ring, clock buffers, divider,
+retimer and interpolator on transistors, every code and code 0 after 63 at the band table's code
+nearest 4 GHz (`make inl`, benches/interpolator_core.py). It costs 31 to 60 minutes of CPU a corner,
+so it runs outside signoff, and the model takes the block figure above. Both are listed below (tt
+from the model bench on commit f8650bb, which then measured it; ss from `make inl` on commit 5f761cc
+and ff on commit b54b020, whose tree differed from it only in documents, tests and sign-off time-
+outs; transistors). Note "Interpolator: INL in the core four times the block figure" gives the load
+on x0 that set the first core figures and its repair.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| largest INL in the core, steps of T/64 | 0.152 | 0.243 | 0.113 |
+| largest INL of the block, ideal inputs, steps of T/64 | 0.102 | 0.206 | 0.157 |
+| largest difference of one code, core against block, steps | | 0.247 | 0.269 |
+| largest spread of a code measured twice in the core, steps | 0.209 | 0.111 | 0.034 |
+| largest offset of x1 to x4 from their quarter periods, ps | 0.57 | 0.77 | 0.45 |
+
+### 2.6 Modes, the supply and the divider's top speed
+
+The modes bench runs the oscillator at its own corner, as the osc bench does, and measures what
+the modes and the supply ask of the core. The sleep and standby runs start from the core's solved
+point with the ring at the code of 4.8 GHz and give each supply pin's current once the ring runs
+(or, in sleep, with everything held). The stop gates the outputs of a settled ring, stops the ring
+a nanosecond later and then holds the buffers, as the logic enters sleep. The start releases the
+buffers, enables the ring with the gates shut and opens them once the buffers' bias has
+recovered, as the logic opens them only at lock. The pushing moves every supply pin of the
+oscillator 10 mV either way at the code nearest 4 GHz. The divider counts every modulus from 8 to
+31 with its clock 5 % above the highest frequency of the corner's tuning table. The figures are
+listed below (modes bench in the CI run on commit b54b020, transistors).
+
+| figure | tt | ss | ff | project row |
+|---|---|---|---|---|
+| supply current in sleep, µA | 594 | 506 | 803 | |
+| of which the bias cell (vdd_bias), µA | 583 | 444 | 793 | |
+| supply current in standby, µA | 5504 | 5577 | 5870 | |
+| shortest output pulse over a stop, % of the period | 49.2 | 48.7 | 50.0 | stop_pulse, at least 40 |
+| last output edge after the gate closed, periods | 1.93 | 1.94 | 1.92 | |
+| shortest output pulse over a start, % of the period | 49.2 | 48.7 | 49.9 | start_pulse, at least 40 |
+| first output edge after the gate opened, periods | 2.45 | 2.47 | 2.40 | |
+| pushing at the code nearest 4 GHz, MHz/mV | +7.17 | +4.82 | +6.92 | |
+| top of the tuning table, GHz | 6.814 | 5.432 | 8.500 | |
+| divider's clock, GHz | 7.154 | 5.703 | 8.925 | |
+| miscounted division cycles, moduli 8 to 31 | 0 | 0 | 0 | divider_top_errors, 0 |
+
+In that CI run the modes bench at tt was stopped by signoff's time-out of 40 minutes during its
+divider runs, so the two divider cells at tt come from the same bench at tt outside signoff
+(`QUADCLOCK_WORKERS=2 QUADCLOCK_CORNER=tt python3 benches/bench.py modes` on commit 5f761cc,
+transistors), whose other figures at tt equal those of the CI run. The bias cell keeps running in
+sleep, so that a wake needs no bias start-up, and draws most of the sleep current. The pushing sets
+the supply noise that the jitter row leaves room for (datasheet, section 3.1).
+
+### 2.7 Run time
 
 Every bench prints its own minutes. The table below gives each bench's wall time and CPU minutes
-in the CI run on commit 67d82e8. signoff runs at most eight bench jobs at once, in the order of
-the specification's rows. Every ngspice process of every bench takes one of eight slots
-(benches/spice.py): the loop bench at ff first, then the osc bench at ff, then the osc bench
-elsewhere, then the loop bench at tt and ss, then the model bench. The planted faults then rerun
-the model and logic benches at every corner.
+in the CI run on commit b54b020. signoff runs at most eight bench jobs at once. Every ngspice
+process of every bench takes one of eight slots (benches/spice.py): the loop bench at ff first,
+then the osc bench at ff, then the osc bench elsewhere, then the loop bench at tt and ss, then the
+model and modes benches. The planted faults then rerun the osc, model and logic benches at every
+corner.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| osc, wall | 4.2 | 2.5 | 1.1 |
-| model, wall | 12.3 | 11.7 | 12.1 |
-| model, CPU | 8.6 | 7.7 | 9.8 |
-| loop: fits, CPU | 14.1 | 13.6 | 18.2 |
-| loop: transistor run, CPU | 23.0 | 22.3 | 34.5 |
-| loop: waiting for slots, wall | 19.3 | 22.2 | 0.5 |
-| loop: whole bench, wall | 30.3 | 31.9 | 40.4 |
+| osc, wall | 13.5 | 8.9 | 4.5 |
+| osc, CPU | 13.1 | 13.3 | 10.1 |
+| modes, wall | stopped at 40 | 38.0 | 19.8 |
+| modes, CPU | | 28.3 | 25.6 |
+| model, wall | 39.1 | 40.1 | 38.9 |
+| model, CPU | 15.7 | 14.8 | 26.8 |
+| loop: fits, CPU | 27.7 | 25.4 | 48.4 |
+| loop: transistor run, CPU | 43.3 | 45.7 | 74.6 |
+| loop: waiting for slots, wall | 41.7 | 51.7 | 2.2 |
+| loop: whole bench, wall | 64.9 | 69.4 | 92.9 |
 
-The whole of `.ci/run` took 46.3 minutes, with 41.6 minutes of benches and 3.8 minutes of planted
-faults. The loop bench at ff sets the floor. Its transistor run keeps the model's planned settling
-time plus 20 % after the step (38 cycles at ff, about 250 ns in all) at ff's 2.9 ps step, because
-larger steps at ff still stop on the retimer's flops and the reference edge (note "Largest step at
-ff: the loop deck stops on a NaN inside the core"). Since the CI run on commit 34d964d (loop bench
-49.5, 47.8 and 67.0 minutes, transistor runs 39.7, 33.3 and 57.9 minutes of CPU) the sense
-amplifier's nodes carry the wire loads of their routing, and the transistor runs cost 33 to 42 %
-less CPU, with records of 32, 35 and 38 cycles after the step against 34, 34 and 40. The specification aims at 30 minutes for CI; a transistor record of about 250 ns, one ngspice
-thread a run, does not fit in that.
+The spec check took 97.5 minutes, past the 80 minutes that the whole of `.ci/run` may take, and
+this stands in signoff/pending (ci_run_time). The loop bench at ff sets the floor, and its
+transistor run alone took 74.6 minutes of one core. Against the CI run on commit 67d82e8 (loop
+bench at ff 40.4 minutes, transistor run 34.5 minutes of CPU) the transistor runs cost 1.8 to 2.1
+times their CPU per cycle of record. The largest change between them is the output gate: each of
+the eight output buffers now holds two synchroniser flops and a clock pair driven from its own
+first stage, which switch with the ring in every run. That it sets the cost is inferred, not yet
+measured apart. The transistor run at ff also takes 2.8 ps in place of 2.9 ps. The modes bench, new in this run, adds about 25 minutes of CPU a
+corner, and the interpolator's INL in the core was kept out of signoff for its cost (section 2.5).
 
 ## 3. Use
 
@@ -342,6 +398,8 @@ benches that signoff starts side by side never run more ngspice processes than c
 |---|---|
 | `make test` | what CI runs: builds, unit and logic tests, `signoff run signoff/quadclock.toml`, and prints signoff/pending |
 | `make osc CORNER=ss` | the oscillator bench at one corner |
+| `make modes CORNER=ss` | pushing, sleep and standby currents, the outputs over a stop and a start, and the divider 5 % above the top band |
+| `make inl CORNER=ss` | the interpolator's INL in the whole core beside its block figure (about 40 minutes of CPU, outside signoff) |
 | `make model CORNER=ss` | block figures on transistors and the model's loop figures at one corner |
 | `make loop CORNER=ss` | fits on the core, the model's settling run and the transistor run with its step |
 | `make logic` | the logic bench and the reset test |
@@ -351,7 +409,7 @@ benches that signoff starts side by side never run more ngspice processes than c
 | `make blocks CORNER=tt` | every block deck in benches/ at one corner |
 | `make plots RUN=build/signoff/quadclock/spec` | redraws the four plots of doc/plots at tt from one run |
 
-Every bench of benches/bench.py (osc, model, loop and the long loop runs) writes run.txt into its
+Every bench of benches/bench.py (osc, modes, model, loop, inl and the long loop runs) writes run.txt into its
 folder when it starts, with the bench, the corner, the commit (`git rev-parse --short HEAD`, with
 -dirty when the tree has changes) and whether signoff started it. Under signoff each bench works
 in build/signoff/quadclock/spec/BENCH/CORNER, and outside it in build/bench/BENCH-CORNER, so
@@ -367,13 +425,10 @@ and Python 3 with NumPy (pytest for the tests, Matplotlib for the plots).
 Every row of the specification not yet met, and every part not yet built, is listed with its
 reason in signoff/pending, which CI prints.
 
-- The circuit findings N4, N5 and N7 to N9 of the design review (clk_ref and d now carry the
-  logic's loads, CK_DIV not yet), and the code outputs of the logic that reach the core through
-  ideal bridges.
+- The code outputs of the logic reach the core through ideal bridges.
 - The ring drifts 391 MHz from -40 to 125 °C at a fixed code, past the fine range left after a
   band search (review findings L4 and L5), and the doubled wire loads and the corner crossings
   have not been run.
 - The plain frequency step on transistors and the whole transistor loop from preset codes are
   not yet recorded.
-- The OpenROAD flow of the logic, its planted fault and the osc bench's planted circuit fault are
-  not built.
+- The OpenROAD flow of the logic and its planted fault are not built.

@@ -56,8 +56,9 @@ The benches load the logic's two clock roots, ck_div and clk_ref, with 4.7 fF ea
 logic's flow reports its clock-root input, that figure is the input of the kit's largest clock
 buffer (BUFx24_ASAP7_75t_R, 2.35 fF in its typical Liberty) doubled to cover the wire. The CK_DIV
 driver (two fins, then eight and ten) keeps that load off X0, whose edge sets the interpolator's
-first quadrant. The four retimer clocks c0, c90, c180 and c270 carry equal loads: c0 drives the
-divider's clock pin, the others a dummy of it (cells/divider.sp, divider_clock_load).
+first quadrant. x1 to x4 each drive a copy of that driver with its 4.7 fF, so the interpolator's
+five edges see one load. The four retimer clocks c0, c90, c180 and c270 carry equal loads: c0
+drives the divider's clock pin, the others a dummy of it (cells/divider.sp, divider_clock_load).
 
 ### 3.1 Supply
 
@@ -72,24 +73,25 @@ remove only the part above the corner, and for the legs alone, because the legs 
 take their gate drive from the same line and one return cannot serve two pins.
 
 The pushing is measured by the modes bench at the code of its tuning table nearest 4 GHz. Every
-supply pin of the oscillator is moved 10 mV below and above the corner's supply (vdd_bias alone by
-1 mV), while the enables and code inputs stay at the corner's supply, and each run is measured over
-four whole ring periods. The table below gives the figures at each corner (@@PUSHRUN@@, transistors).
+supply pin of the oscillator is moved 10 mV below and above the corner's supply (vdd_bias alone by 1
+mV), while the enables and code inputs stay at the corner's supply, and each run is measured over
+four whole ring periods. The table below gives the figures at each corner (modes bench in the CI run
+on commit b54b020, transistors).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | code, band and fine | 5, 0 | 7, 1023 | 3, 0 |
 | frequency at the code, GHz | 3.923 | 4.027 | 3.967 |
-| common supply, every node solved at the new supply (pushing_mhz_per_mv), MHz/mV | +7.18 | +4.83 | +6.92 |
+| common supply, every node solved at the new supply (pushing_mhz_per_mv), MHz/mV | +7.17 | +4.82 | +6.92 |
 | common supply, gate line held as a fast step leaves it (pushing_held_gate_mhz_per_mv), MHz/mV | +0.99 | +1.47 | +0.82 |
-| vdd_bias alone (pushing_bias_pin_mhz_per_mv), MHz/mV | -26.1 | -19.2 | -34.6 |
+| vdd_bias alone (pushing_bias_pin_mhz_per_mv), MHz/mV | -25.3 | -19.2 | -34.6 |
 
 Most of the static pushing is the bias reference's own supply sensitivity. Its current rises with
-the supply, and at tt the legs' gate drive rises by 1.9 mV for a 10 mV step. The filter removes
-that part above its corner, so above the loop bandwidth the ring sees the held figure. A drop
-between vdd_bias and vdd_ring moves the ring by 19 to 35 MHz per mV, which is why the pins must be
-one net. The drop along the core's own supply grid is not modelled, since nothing is drawn, and no
-pin other than vdd_bias has been moved alone.
+the supply, and at tt the legs' gate drive rises by 1.9 mV for a 10 mV step (osc bench at tt on
+commit e1436fd, transistors). The filter removes that part above its corner, so above the loop
+bandwidth the ring sees the held figure. A drop between vdd_bias and vdd_ring moves the ring by 19
+to 35 MHz per mV, which is why the pins must be one net. The drop along the core's own supply grid
+is not modelled, since nothing is drawn, and no pin other than vdd_bias has been moved alone.
 
 The jitter budget takes the supply as ideal, and no supply noise enters its sum. White noise of
 density S (V/√Hz) on the joined supply moves the ring's frequency by K S, where K is the pushing,
@@ -100,12 +102,12 @@ to f2 = 100 MHz and nothing below, its jitter at f0 = 4 GHz is
 
 The trimmed loop's own transfer from the oscillator (3.0 MHz and 0.70 dB of peaking at ratio 16)
 passes 2.32 times that power, because it lets through part of the noise below its bandwidth and
-peaks near it, and the allowance takes the loop's figure. The largest sum of the budget is 2.22 ps
-at ff (the README's results, model bench in the CI run on commit 67d82e8), which leaves
-√(5² − 2.22²) = 4.48 ps of the specification's 5 ps. With the largest static pushing, 7.18 MHz/mV
-at tt, white supply noise on the joined pins must stay below 18.1 nV/√Hz from 10 kHz to 100 MHz
-(`python3 model/noise_budget.py supply 7.18 2.22`, model). With the held figure, which is what the
-ring sees above the filter's corner, the same margin would allow about five times that density.
+peaks near it, and the allowance takes the loop's figure. The largest sum of the budget is 2.21 ps
+at ff (the README's results, model bench in the CI run on commit b54b020), which leaves √(5² −
+2.21²) = 4.48 ps of the specification's 5 ps. With the largest static pushing, 7.17 MHz/mV at tt,
+white supply noise on the joined pins must stay below 18.2 nV/√Hz from 10 kHz to 100 MHz (`python3
+model/noise_budget.py supply 7.17 2.21`, model). With the held figure, which is what the ring sees
+above the filter's corner, the same margin would allow about five times that density.
 
 ## 4. Logic
 
@@ -326,15 +328,16 @@ is later. The link alone can finish in 6 cycles, and each output buffer's synchr
 running ring to gate its output on a whole pulse.
 
 The core's supply current in sleep and in standby is listed below, summed over every supply pin at
-the corner's supply and temperature with the ring at the code of 4.8 GHz (modes bench, @@MODESRUN@@,
-transistors). In sleep the ring, the fine DAC's cells and the buffers are stopped, and the bias cell
-keeps running so that a wake needs no bias start-up; it draws most of the sleep current. In
-standby the ring, the DAC and the clock buffers run at the kept code while the divider is held in
-reset and the outputs are gated.
+the corner's supply and temperature with the ring at the code of 4.8 GHz (modes bench in the CI run
+on commit b54b020, transistors). In sleep the ring, the fine DAC's cells and the buffers are
+stopped, and the bias cell keeps running so that a wake needs no bias start-up; it draws most of the
+sleep current. In standby the ring, the DAC and the clock buffers run at the kept code while the
+divider is held in reset and the outputs are gated.
 
 | mode | tt | ss | ff |
 |---|---|---|---|
-@@MODESROWS@@
+| sleep | 594 µA | 506 µA | 803 µA |
+| standby | 5.50 mA | 5.58 mA | 5.87 mA |
 
 ### 4.7 Logic bench
 

@@ -41,28 +41,47 @@ core at tt, and the clock phases for the rest.
 
 ## 3. Fix
 
-The model bench measures the INL in the whole core (benches/interpolator_core.py) and the model
-takes it. The ring, clock buffers, divider, retimer and interpolator run on transistors at the
-band table's code nearest 4 GHz, with the divider at modulus 10 and the code stepped through all
-64 values and back to 0. Each code changes halfway between two of x5's rising edges, which latch
-it, and forms the output edge of the next cycle. That edge is timed from the same cycle's x0 edge
-in steps of a 64th of the c0 period before it, and the INL keeps the block deck's definition
-(delay less that of code 0, less the code). The 64 codes run in four runs of 16 side by side,
-each ending on the first code of the next and the last on code 0 after 63, so four codes are
-measured twice and their spread is checked against 0.25 steps.
+x1 to x4 each carry a copy of CK_DIV's driver, which drives the clock root's 4.7 fF as CK_DIV's
+own does (cells/core.sp), so the interpolator's five edges see the same load. The INL is measured
+in the whole core by its own bench (`make inl CORNER=C`, benches/interpolator_core.py). The ring,
+clock buffers, divider, retimer and interpolator run on transistors at the band table's code
+nearest 4 GHz, with the divider at modulus 10 and the code stepped through all 64 values and back
+to 0. Each code changes halfway between two of x5's rising edges, which latch it, and forms the
+output edge of the next cycle. That edge is timed from the same cycle's x0 edge in steps of a
+64th of the c0 period before it, and the INL keeps the block deck's definition (delay less that of
+code 0, less the code). The 64 codes run in four runs of 16 side by side, each ending on the first
+code of the next and the last on code 0 after 63, so four codes are measured twice and their
+spread is checked against 0.25 steps.
 
 The divider runs at modulus 10, because at modulus 8 its output stayed high for five periods of
 eight at tt, ss and ff (probe runs of the core on commit b3b7115), which leaves the mixing node
 2.25 periods to restore after code 63 against the block deck's 3.25.
 
-The circuit is not changed here. A load on x1 to x4 that matches CK_DIV's driver (or a driver
-that x0 reaches through a smaller input) would remove most of the skew, and the retimer's deck,
-whose offsets place the block deck's inputs, does not yet carry the driver.
+With the loads balanced, the largest INL in the core lies within 0.05 steps of the block figure at
+every corner (below it at ff), though single codes differ by up to 0.25 steps at ss and 0.27 at ff.
+The table below gives both (tt from the model bench on commit f8650bb, `QUADCLOCK_WORKERS=3
+QUADCLOCK_CORNER=tt python3 benches/bench.py model`, which then measured the core's INL; ss and ff
+from `QUADCLOCK_WORKERS=4 QUADCLOCK_CORNER=C python3 benches/bench.py inl`, ss on commit 5f761cc and
+ff on commit b54b020, whose tree differed only in documents, tests and sign-off time-outs;
+transistors).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| largest INL in the core, steps | 0.152 | 0.243 | 0.113 |
+| largest INL of the block, ideal inputs, steps | 0.102 | 0.206 | 0.157 |
+| largest spread of a code measured twice, steps | 0.209 | 0.111 | 0.034 |
+| x4 after x0 less a period, ps | -0.21 | -0.29 | -0.17 |
+| largest offset of x1 to x4, ps | 0.57 | 0.77 | 0.45 |
+
+The model takes the block figure. At tt the model bench with the core's INL gave a largest
+fractional spur of -50.9 dBc and a jitter sum of 1.93 ps (the tt run above, model), against the
+figures with the block's INL in the README's results.
 
 ## 4. Cost
 
-The four runs cost 37.6 minutes of CPU at tt (47.5 ns each at a 4 ps largest step, about 12 s of
-CPU per simulated ns), against 12 minutes for the rest of the model bench. Two runs of 32 codes
-would cost about 10 % less CPU for twice the wall time, which the model bench's limit of 45
-minutes does not allow at ff. One code needs one division cycle of at least eight periods, so
-all 64 codes cannot cost less than about 130 ns of the core.
+The four runs cost 39.2 minutes of CPU at tt, 31.0 at ss and 59.7 at ff (48.4 ns each at the model
+bench's largest step, 4 ps and 3 ps at ff, about 12 s of CPU per simulated ns at tt). In the model
+bench they would run at every corner in every CI run and again under the planted DAC fault, which
+would take the CI run past its 80 minutes, so the INL in the core is its own bench, run outside
+signoff. One code needs one division cycle of at least eight periods, so all 64 codes cannot cost
+less than about 130 ns of the core.
