@@ -62,8 +62,11 @@ SIGNOFF FAIL, for two causes. The modes bench at tt was stopped by signoff's tim
 minutes, so its three rows had no value at tt (the same bench outside signoff met them, section
 2.6), and the time-outs are now 150, 60 and 70 minutes for the loop, model and modes benches.
 ring_offset_abs missed at ff and stands in signoff/pending (section 2.2). The three rows of the
-OpenROAD flow are not built and stand in signoff/pending. The run took longer than the 80 minutes
-that CI is allowed, which also stands in signoff/pending (section 2.7).
+OpenROAD flow are not built and stand in signoff/pending. Of the planted faults the logic fault was
+caught, and the two circuit faults were not counted, because runs of their faulty circuits stopped
+at some corners (note "Planted circuit faults: runs of the faulty circuits stopped"); both are
+listed misses in signoff/pending. The whole run took 113 minutes, past the 80 that CI is allowed,
+which also stands in signoff/pending (section 2.7).
 
 The logic rows hold at one corner, because the logic bench simulates none. A blank cell was not
 run or not printed, and the reason stands in signoff/pending.
@@ -372,8 +375,8 @@ corner.
 | loop: waiting for slots, wall | 41.7 | 51.7 | 2.2 |
 | loop: whole bench, wall | 64.9 | 69.4 | 92.9 |
 
-The spec check took 97.5 minutes, past the 80 minutes that the whole of `.ci/run` may take, and
-this stands in signoff/pending (ci_run_time). The loop bench at ff sets the floor, and its
+The spec check took 97.5 minutes and the whole of `.ci/run` 113 minutes, past the 80 minutes it
+may take, and this stands in signoff/pending (ci_run_time). The loop bench at ff sets the floor, and its
 transistor run alone took 74.6 minutes of one core. Against the CI run on commit 67d82e8 (loop
 bench at ff 40.4 minutes, transistor run 34.5 minutes of CPU) the transistor runs cost 1.8 to 2.1
 times their CPU per cycle of record. The largest change between them is the output gate: each of
@@ -432,3 +435,7 @@ reason in signoff/pending, which CI prints.
 - The plain frequency step on transistors and the whole transistor loop from preset codes are
   not yet recorded.
 - The OpenROAD flow of the logic and its planted fault are not built.
+- The two planted circuit faults are listed misses, and .ci/run takes longer than its 80 minutes
+  (sections 2.1 and 2.7).
+- The transistor ring at ff runs 47.5 ppm off the model's fit, past the project row's 30 ppm
+  (section 2.2).
