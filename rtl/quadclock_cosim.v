@@ -30,7 +30,10 @@ module quadclock_cosim (
     logic        bias_en;
     logic        ring_en;
     logic        div_rst;
+    /* verilator lint_off UNUSEDSIGNAL */
     logic        out_en;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic        oe;
     logic        buffer_hold;
     logic        lock;
 
@@ -62,10 +65,11 @@ module quadclock_cosim (
         .ring_en   (ring_en),
         .div_rst   (div_rst),
         .out_en    (out_en),
+        .oe        (oe),
         .buffer_hold (buffer_hold),
         .lock      (lock));
 
     assign out_vec     = {modulus, code, therm, binary};
-    assign control_vec = {band, bias_en, ring_en, out_en, buffer_hold, div_rst, lock};
+    assign control_vec = {band, bias_en, ring_en, oe, buffer_hold, div_rst, lock};
 
 endmodule

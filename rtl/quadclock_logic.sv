@@ -21,6 +21,7 @@ module quadclock_logic (
     output logic        div_rst,
     /* verilator lint_on SYNCASYNCNET */
     output logic        out_en,
+    output logic        oe,
     output logic        buffer_hold,
     output logic        lock
 );
@@ -72,6 +73,7 @@ module quadclock_logic (
 
     logic        lock_synced;
     logic        d_synced;
+    logic        oe_synced;
     logic [9:0]  fine_read;
     logic [15:0] integral_read;
     logic [1:0]  gear_read;
@@ -160,6 +162,7 @@ module quadclock_logic (
         .busy             (link_busy),
         .lock_synced      (lock_synced),
         .d_synced         (d_synced),
+        .oe_synced        (oe_synced),
         .fine             (fine_read),
         .integral         (integral_read),
         .railed           (railed_read),
@@ -277,6 +280,31 @@ module quadclock_logic (
         .d                    (d),
         .lock_synced          (lock_synced),
         .d_synced             (d_synced));
+
+    // ------------------------------------------------------------
+    // output gate, retimed on CK_DIV
+    // ------------------------------------------------------------
+    // oe changes only on a CK_DIV edge, at a fixed phase of the ring, so each
+    // output buffer's latch takes it while its first stage is low. The held
+    // divider clears it asynchronously, which is safe because the sequencer
+    // raises div_rst only after oe_synced has shown oe low, with out_en low
+    // since, so the clear never changes oe. The same wait stands before the
+    // ring stops.
+    logic gate_clear;
+
+    assign gate_clear = rst_div || div_rst;
+
+    synchroniser gate_retime (
+        .clk    (ck_div),
+        .rst    (gate_clear),
+        .source (out_en),
+        .synced (oe));
+
+    synchroniser gate_return (
+        .clk    (ck_ref),
+        .rst    (rst_ref),
+        .source (oe),
+        .synced (oe_synced));
 
     freq_counter counter (
         .ck_div  (ck_div),

@@ -39,6 +39,7 @@ module sequencer (
 
     input  logic               lock_synced,
     input  logic               d_synced,
+    input  logic               oe_synced,
     input  logic [9:0]         fine,
     input  logic [15:0]        integral,
     input  logic               railed,
@@ -79,6 +80,7 @@ module sequencer (
     localparam int TRACK_SETTLE   = 16;
     localparam int BUFFER_CYCLES  = 16;
     localparam int OUTPUT_LEAD    = 8;
+    localparam int GATE_RETURN    = 6;
 
     // ------------------------------------------------------------
     // limits
@@ -159,6 +161,8 @@ module sequencer (
     logic               from_sleep;
     logic [4:0]         ring_cycles;
     logic [4:0]         gated_cycles;
+    logic               gate_kept;
+    logic               gate_shut;
     logic [11:0]        norm_trimmed;
     logic [24:0]        ratio_applied;
     logic [24:0]        ratio_next;
@@ -287,6 +291,15 @@ module sequencer (
         tracking  = (state == TRACK) || (state == UPDATE_SEND) || (state == RATIO_SEND)
                  || (state == RATIO_CHECK);
     end
+
+    // ------------------------------------------------------------
+    // output gate shut
+    // ------------------------------------------------------------
+    // oe_synced shows the gate shut only once it has sampled oe after the
+    // first CK_DIV edge that followed the fall of out_en; GATE_RETURN
+    // covers a CK_DIV cycle of up to 4 REF cycles, twice the slowest one
+    // in the searches. A held divider clears oe, so the gate is shut then.
+    assign gate_shut = div_rst || (!out_en && !oe_synced && gated_cycles >= 5'(GATE_RETURN));
 
     assign send       = sending && !sent && !busy;
     assign link_done  = sent && !busy && timer >= 12'(GUARD_CYCLES);
@@ -485,6 +498,7 @@ module sequencer (
             buffer_hold      <= 1'b0;
             ring_cycles      <= '0;
             gated_cycles     <= '0;
+            gate_kept        <= 1'b0;
         end else begin
             count_start   <= 1'b0;
             average_start <= 1'b0;
@@ -544,6 +558,7 @@ module sequencer (
             if (command[TRACK_BIT]) begin
                 state        <= ARM_SEND;
                 out_en       <= 1'b0;
+                gate_kept    <= 1'b0;
                 after_reset  <= TRACK;
                 band_search  <= band_set;
                 norm_trimmed <= norm_set;
@@ -580,6 +595,7 @@ module sequencer (
             end else if (command[STANDBY_BIT] && state == TRACK) begin
                 state       <= ARM_SEND;
                 out_en      <= 1'b0;
+                gate_kept   <= 1'b0;
                 after_reset <= STANDBY;
                 sent        <= 1'b0;
                 timer       <= '0;
@@ -703,14 +719,19 @@ module sequencer (
                         end else begin
                             state       <= ARM_SEND;
                             after_reset <= ACQUIRE;
+                            gate_kept   <= out_en;
+                            out_en      <= 1'b0;
                         end
                     end
 
                     // ------------------------------------------------------------
                     // loop closing: arm, reset the divider, release on REF
                     // ------------------------------------------------------------
+                    // A held divider clears oe at once, so the divider is held
+                    // only with the gate seen shut. A rerun calibration shuts
+                    // the gate for the arming and opens it again at the release.
                     ARM_SEND:
-                        if (link_done) begin
+                        if (link_done && gate_shut) begin
                             sent    <= 1'b0;
                             state   <= RESET;
                             div_rst <= 1'b1;
@@ -724,8 +745,10 @@ module sequencer (
                         if (timer >= 12'(RESET_CYCLES - 1)) begin
                             state <= after_reset;
                             timer <= '0;
-                            if (after_reset != STANDBY)
+                            if (after_reset != STANDBY) begin
                                 div_rst <= 1'b0;
+                                out_en  <= gate_kept;
+                            end
                         end
 
                     ACQUIRE:
@@ -924,20 +947,21 @@ module sequencer (
                     // ------------------------------------------------------------
                     // sleep: loop opened first, then divider and ring stopped
                     // ------------------------------------------------------------
+                    // a lost link means CK_DIV has stopped, and oe with it
                     SLEEP_SEND:
-                        if (link_done || link_lost) begin
+                        if ((link_done && gate_shut) || link_lost) begin
                             sent    <= 1'b0;
                             state   <= SLEEP;
                             div_rst <= 1'b1;
                         end
 
                     // The ring stops at least OUTPUT_LEAD cycles after out_en
-                    // fell, so that every output buffer's synchroniser, clocked
-                    // by the ring, has gated its output on a whole pulse. The
+                    // fell and never before the gate is shut, so that every
+                    // output buffer has gated its output on a whole pulse. The
                     // link alone can take fewer cycles.
                     SLEEP: begin
                         div_rst <= 1'b1;
-                        if (gated_cycles >= 5'(OUTPUT_LEAD))
+                        if (gated_cycles >= 5'(OUTPUT_LEAD) && gate_shut)
                             ring_en <= 1'b0;
                     end
 

@@ -30,8 +30,9 @@
         #(2.0 * US);
         check("holds_lock", drops == 0 && lock, $sformatf("%0d drops", drops));
         read(STATUS, status);
-        check("outputs_on_in_track", out_en && status[8] && opens == 1 && closes == 0,
-              $sformatf("out_en %b, status %h, %0d openings, %0d closings", out_en, status, opens, closes));
+        check("outputs_on_in_track", out_en && oe && status[8] && opens == 1 && closes == 0 && gate_opens == 1,
+              $sformatf("out_en %b, oe %b, status %h, %0d openings, %0d closings", out_en, oe, status, opens,
+                        closes));
         read(KDCO, value);
         expected_khz = core.kdco(band) / 1.0e3;
         check("kdco_register", real'(value) > expected_khz * 0.97 && real'(value) < expected_khz * 1.03,
@@ -148,7 +149,9 @@
               $sformatf("%.2f us", (at_fs - stopped) / US - 1.0));
         if (locked)
             expect_frequency("frequency_after_relock", word, 100.0);
-        check("outputs_kept", out_en && closes == 0, $sformatf("out_en %b, %0d closings", out_en, closes));
+        check("outputs_kept_but_for_the_arming", out_en && oe && gate_gap_longest <= GATE_GAP_CYCLES * REF_FS,
+              $sformatf("out_en %b, oe %b, %0d closings, longest gap %.1f REF cycles", out_en, oe, closes,
+                        gate_gap_longest / REF_FS));
         end_case();
     endtask
 
@@ -192,7 +195,9 @@
               $sformatf("band %0d before, %0d after, lock %b", band_before, band, locked));
         if (locked)
             expect_frequency("frequency_after_recalibration", word, 100.0);
-        check("outputs_kept", out_en && closes == 0, $sformatf("out_en %b, %0d closings", out_en, closes));
+        check("outputs_kept_but_for_the_arming", out_en && oe && gate_gap_longest <= GATE_GAP_CYCLES * REF_FS,
+              $sformatf("out_en %b, oe %b, %0d closings, longest gap %.1f REF cycles", out_en, oe, closes,
+                        gate_gap_longest / REF_FS));
         end_case();
     endtask
 
@@ -275,7 +280,8 @@
         end
         read(STATUS, status);
         check("still_tracking", state_of(status) == STATE_TRACK, $sformatf("status %h", status));
-        check("outputs_kept", out_en && closes == 0, $sformatf("out_en %b, %0d closings", out_en, closes));
+        check("outputs_kept", out_en && oe && closes == 0 && gate_opens == 1,
+              $sformatf("out_en %b, oe %b, %0d closings", out_en, oe, closes));
         end_case();
     endtask
 
@@ -303,7 +309,8 @@
                   $sformatf("%0d drops, band %0d, locked %b", drops, band, locked));
             expect_frequency($sformatf("frequency_%0d_mhz", int'(steps[k] / 1e6)), word, 100.0);
         end
-        check("outputs_kept", out_en && closes == 0, $sformatf("out_en %b, %0d closings", out_en, closes));
+        check("outputs_kept", out_en && oe && closes == 0 && gate_opens == 1,
+              $sformatf("out_en %b, oe %b, %0d closings", out_en, oe, closes));
         end_case();
     endtask
 
@@ -334,7 +341,9 @@
         check("relocks_at_3000_mhz", locked && int'(band) == low_band,
               $sformatf("band %0d in %.2f us", band, (at_fs - written_at) / US));
         expect_frequency("frequency_3000_mhz", low_word, 100.0);
-        check("outputs_kept", out_en && closes == 0, $sformatf("out_en %b, %0d closings", out_en, closes));
+        check("outputs_kept_but_for_the_arming", out_en && oe && gate_gap_longest <= GATE_GAP_CYCLES * REF_FS,
+              $sformatf("out_en %b, oe %b, %0d closings, longest gap %.1f REF cycles", out_en, oe, closes,
+                        gate_gap_longest / REF_FS));
         end_case();
     endtask
 
@@ -350,8 +359,8 @@
         #(20.0 * REF_FS);
         check({name, "_standby"}, reached && !lock && div_rst && ring_en && bias_en,
               $sformatf("lock %b div_rst %b ring %b bias %b", lock, div_rst, ring_en, bias_en));
-        check({name, "_outputs_gated"}, reached && !out_en && !status[8], $sformatf("out_en %b status %h",
-              out_en, status));
+        check({name, "_outputs_gated"}, reached && !out_en && !oe && !status[8],
+              $sformatf("out_en %b oe %b status %h", out_en, oe, status));
         read(BAND, band_before);
         read(FINE_FULL, full_before);
         read(NORM, norm_before);
@@ -369,7 +378,7 @@
         wait_lock(5.0e3, relocked, at_fs);
         relock_us = (at_fs - woken) / US;
         #(4.0 * REF_FS);
-        check({name, "_outputs_after_wake"}, relocked && out_en && lock_rose_at > woken && opened_at >= lock_rose_at
+        check({name, "_outputs_after_wake"}, relocked && out_en && oe && lock_rose_at > woken && opened_at >= lock_rose_at
               && opened_state == STATE_TRACK,
               $sformatf("out_en %b, opened %.3f us after the wake in state %0d, lock %.3f us after it", out_en,
                         (opened_at - woken) / US, opened_state, (lock_rose_at - woken) / US));
@@ -432,6 +441,11 @@
               && stopped_at - closed_at >= 7.5 * REF_FS,
               $sformatf("out_en %b, %0d closings, out_en fell %.1f REF cycles before ring_en", out_en, closes,
                         (stopped_at - closed_at) / REF_FS));
+        check("gate_shut_before_the_ring_stops", !oe && stops_with_gate_open == 0 && holds_with_gate_open == 0
+              && gate_closed_at > closed_at && gate_closed_at < stopped_at,
+              $sformatf("oe %b, oe fell %.1f REF cycles after out_en and %.1f before ring_en, %0d stops and %0d holds with oe high",
+                        oe, (gate_closed_at - closed_at) / REF_FS, (stopped_at - gate_closed_at) / REF_FS,
+                        stops_with_gate_open, holds_with_gate_open));
         check("buffers_held_once_the_ring_stops", buffer_hold && held_at > stopped_at,
               $sformatf("hold %b, held %.1f REF cycles after ring_en fell", buffer_hold,
                         (held_at - stopped_at) / REF_FS));
@@ -442,7 +456,7 @@
         check("wakes_to_lock", locked && int'(band) == band_before,
               $sformatf("%.2f us, band %0d from %0d", (at_fs - woken) / US, band, band_before));
         #(4.0 * REF_FS);
-        check("outputs_after_wake", locked && out_en && lock_rose_at > woken && opened_at >= lock_rose_at
+        check("outputs_after_wake", locked && out_en && oe && lock_rose_at > woken && opened_at >= lock_rose_at
               && opened_state == STATE_TRACK,
               $sformatf("out_en %b, opened %.3f us after the wake in state %0d, lock %.3f us after it", out_en,
                         (opened_at - woken) / US, opened_state, (lock_rose_at - woken) / US));
@@ -468,7 +482,8 @@
         check({name, "_flag"}, band_flag ? (status[5] && !status[6]) : (status[6] && !status[5]),
               $sformatf("status %h", status));
         check({name, "_never_locks"}, rises == 0 && !lock, $sformatf("%0d lock rises", rises));
-        check({name, "_outputs_gated"}, opens == 0 && !out_en, $sformatf("%0d openings", opens));
+        check({name, "_outputs_gated"}, opens == 0 && !out_en && gate_opens == 0 && !oe,
+              $sformatf("%0d openings, oe %b", opens, oe));
         check({name, "_loop_open"}, ring_en && !div_rst && modulus == 5'd16
               && (band_expected < 0 || int'(band) == band_expected),
               $sformatf("ring %b div_rst %b modulus %0d band %0d", ring_en, div_rst, modulus, band));
@@ -533,7 +548,7 @@
         wait_lock(3.0e3, locked, at_fs);
         check("locks_after_track", locked, $sformatf("%.3f us", (at_fs - started) / US));
         #(4.0 * REF_FS);
-        check("outputs_after_track", out_en && opens == 1 && opened_state == STATE_TRACK && opened_at >= lock_first_at
+        check("outputs_after_track", out_en && oe && opens == 1 && opened_state == STATE_TRACK && opened_at >= lock_first_at
               && opened_at - ring_rose_at >= 15.5 * REF_FS,
               $sformatf("out_en %b, %0d openings in state %0d, %.1f REF cycles after ring_en", out_en, opens,
                         opened_state, (opened_at - ring_rose_at) / REF_FS));

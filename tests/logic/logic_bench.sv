@@ -9,6 +9,9 @@ module logic_bench;
     localparam real MHZ       = 1.0e6;
     localparam real US        = 1.0e9;
 
+    // longest oe gap of a rerun calibration's arming, in REF cycles
+    localparam real GATE_GAP_CYCLES = 16.0;
+
     localparam logic [4:0] CMD       = 5'h00;
     localparam logic [4:0] N_INT     = 5'h01;
     localparam logic [4:0] N_FRAC_LO = 5'h02;
@@ -66,6 +69,7 @@ module logic_bench;
     logic        ring_en;
     logic        div_rst;
     logic        out_en;
+    logic        oe;
     logic        buffer_hold;
     logic        lock;
 
@@ -241,6 +245,33 @@ module logic_bench;
         closed_at = $realtime;
     end
 
+    // the gate itself: oe, retimed on CK_DIV
+    int  gate_opens = 0;
+    real gate_opened_at = 0.0;
+    real gate_closed_at = 0.0;
+    real gate_gap_longest = 0.0;
+    int  stops_with_gate_open = 0;
+    int  holds_with_gate_open = 0;
+
+    always @(posedge oe) begin
+        if (gate_opens > 0 && $realtime - gate_closed_at > gate_gap_longest)
+            gate_gap_longest = $realtime - gate_closed_at;
+        gate_opens++;
+        gate_opened_at = $realtime;
+    end
+
+    always @(negedge oe)
+        gate_closed_at = $realtime;
+
+    // chip reset clears both at once
+    always @(negedge ring_en)
+        if (oe && !rst)
+            stops_with_gate_open++;
+
+    always @(posedge buffer_hold)
+        if (oe && !rst)
+            holds_with_gate_open++;
+
     task automatic clear_gate_monitor();
         opens         = 0;
         closes        = 0;
@@ -250,6 +281,12 @@ module logic_bench;
         closed_at     = 0.0;
         stopped_at    = 0.0;
         opened_state  = -1;
+        gate_opens           = 0;
+        gate_opened_at       = 0.0;
+        gate_closed_at       = 0.0;
+        gate_gap_longest     = 0.0;
+        stops_with_gate_open = 0;
+        holds_with_gate_open = 0;
     endtask
 
     // average ring frequency over a window

@@ -67,10 +67,11 @@ declare -A SOURCES=(
     [tb_decision_average]="rtl/decision_average.sv"
     [tb_track]="tests/rtl/track_unit.sv $(echo rtl/*.sv)"
     [tb_reset]="$(echo rtl/*.sv)"
+    [tb_output_gate]="$(echo rtl/*.sv)"
 )
 
 for bench in tb_fdc tb_r2 tb_loop_filter tb_dco_control tb_gear_control tb_registers tb_freq_counter \
-             tb_arithmetic tb_decision_average tb_track tb_reset; do
+             tb_arithmetic tb_decision_average tb_track tb_reset tb_output_gate; do
     start=$(date +%s.%N)
     rm -f "$OUT/$bench.vvp"
     iverilog -g2012 -I tests/rtl -s "$bench" -o "$OUT/$bench.vvp" "tests/rtl/$bench.sv" ${SOURCES[$bench]} \

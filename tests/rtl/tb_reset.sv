@@ -22,13 +22,14 @@ module tb_reset;
     logic        ring_en;
     logic        div_rst;
     logic        out_en;
+    logic        oe;
     logic        buffer_hold;
     logic        lock;
 
     quadclock_logic dut (.*);
 
-    wire [63:0] outputs = {bus_rdata, modulus, code, therm, binary, band, bias_en, ring_en, out_en, buffer_hold,
-                           div_rst, lock};
+    wire [63:0] outputs = {bus_rdata, modulus, code, therm, binary, band, bias_en, ring_en, out_en, oe,
+                           buffer_hold, div_rst, lock};
 
     function automatic int unknown_bits(input logic [63:0] value);
         int count = 0;
@@ -40,12 +41,12 @@ module tb_reset;
 
     task automatic check_reset_values(input string name);
         check(name, modulus == 16 && code == 0 && therm == 15'h00ff && binary == 6'd0 && band == 4'd8
-                    && bias_en == 1'b0 && ring_en == 1'b0 && out_en == 1'b0 && buffer_hold == 1'b0 && div_rst == 1'b1
+                    && bias_en == 1'b0 && ring_en == 1'b0 && out_en == 1'b0 && oe == 1'b0 && buffer_hold == 1'b0 && div_rst == 1'b1
                     && lock == 1'b0 && bus_rdata == 16'd0,
-              $sformatf({"modulus %0d code %0d therm %h binary %0d band %0d bias %b ring %b out_en %b ",
+              $sformatf({"modulus %0d code %0d therm %h binary %0d band %0d bias %b ring %b out_en %b oe %b ",
                          "hold %b div_rst %b lock %b rdata %h"},
-                        modulus, code, therm, binary, band, bias_en, ring_en, out_en, buffer_hold, div_rst, lock,
-                        bus_rdata));
+                        modulus, code, therm, binary, band, bias_en, ring_en, out_en, oe, buffer_hold, div_rst,
+                        lock, bus_rdata));
     endtask
 
     // ------------------------------------------------------------

@@ -25,6 +25,7 @@ module track_unit #(
     logic        ring_en;
     logic        div_rst;
     logic        out_en;
+    logic        oe;
     logic        buffer_hold;
     logic        lock;
 
