@@ -295,10 +295,12 @@ module sequencer (
     // ------------------------------------------------------------
     // output gate shut
     // ------------------------------------------------------------
-    // oe_synced shows the gate shut only once it has sampled oe after the
-    // first CK_DIV edge that followed the fall of out_en; GATE_RETURN
-    // covers a CK_DIV cycle of up to 4 REF cycles, twice the slowest one
-    // in the searches. A held divider clears oe, so the gate is shut then.
+    // oe_synced shows the gate shut only once it samples oe after the CK_DIV
+    // edge that takes the fall of out_en. After a long opening its own fall
+    // shows that. An opening cut short, which happens only with the loop
+    // closed and CK_DIV near the reference rate, is covered by GATE_RETURN,
+    // two CK_DIV cycles (one more for a metastable first flop) and the way
+    // back. A held divider clears oe, so the gate is shut then.
     assign gate_shut = div_rst || (!out_en && !oe_synced && gated_cycles >= 5'(GATE_RETURN));
 
     assign send       = sending && !sent && !busy;

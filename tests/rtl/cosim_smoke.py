@@ -31,7 +31,7 @@ LOAD_STATE = 11
 OUT_BITS = (["m4", "m3", "m2", "m1", "m0", "q1", "q0", "w3", "w2", "w1", "w0"]
             + [f"t{index}" for index in range(14, -1, -1)]
             + [f"b{index}" for index in range(5, -1, -1)])
-CONTROL_BITS = ["band3", "band2", "band1", "band0", "bias_en", "ring_en", "out_en", "buffer_hold", "div_rst", "lock"]
+CONTROL_BITS = ["band3", "band2", "band1", "band0", "bias_en", "ring_en", "oe", "buffer_hold", "div_rst", "lock"]
 VECTORS = {"out_vec": OUT_BITS, "control_vec": CONTROL_BITS}
 
 results = []
@@ -175,12 +175,12 @@ def main():
 
         # the decisions are a fixed pattern, so the loop never locks and the outputs stay gated
         gated = [k for k, (_, control) in enumerate(samples) if control & 0x9]
-        check("outputs_gated_without_lock", not gated, f"out_en or lock set in samples {gated}")
+        check("outputs_gated_without_lock", not gated, f"oe or lock set in samples {gated}")
         for k in (0, SAMPLES - 1):
             out, control = samples[k]
             print(f"  sample {k}: modulus {out >> 27} code {(out >> 21) & 0x3F} therm {(out >> 6) & 0x7FFF:04x} "
                   f"binary {out & 0x3F} band {control >> 6} bias {control >> 5 & 1} ring {control >> 4 & 1} "
-                  f"out_en {control >> 3 & 1} hold {control >> 2 & 1} div_rst {control >> 1 & 1} lock {control & 1}")
+                  f"oe {control >> 3 & 1} hold {control >> 2 & 1} div_rst {control >> 1 & 1} lock {control & 1}")
 
         # the host's status lines, in femtoseconds, LOAD then TRACK
         states = [(int(at), int(value, 16) >> 1 & 0xF)
