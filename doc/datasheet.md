@@ -44,7 +44,7 @@ input enters its block through an inverter of its own.
 | m0..m4 | in | divider modulus, 8 to 31 |
 | q0, q1, w0..w3 | in | interpolator quadrant and weight, latched at X5 |
 | ref_in | in | 250 MHz reference, squared by the receiver before the quantizer |
-| oe | in | output gate, driven by the logic's out_en and not brought out of the chip; low gates out0..out270 low, each through its output buffer's own two-flop synchroniser clocked by the ring, so the outputs stop and start on whole pulses |
+| oe | in | output gate, driven by the logic's oe (out_en retimed on CK_DIV) and not brought out of the chip; low gates out0..out270 low, each through its output buffer's own two-flop synchroniser clocked by the ring, so the outputs stop and start on whole pulses |
 | out0, out90, out180, out270 | out | the four phases, each for 20 fF |
 | ck_div | out | CK_DIV, the retimer's X0 through its own driver, for the logic's clock root |
 | x0 | out | the retimer's X0 as the interpolator takes it, for benches |
@@ -114,7 +114,7 @@ above the filter's corner, the same margin would allow about five times that den
 The loop logic is synthesisable SystemVerilog in rtl/, with quadclock_logic as its top. It runs in
 two clock domains. CK_REF, the reference buffered by the receiver and the quantizer, clocks the register bus, the
 sequencer and the frequency counter's sampling side. CK_DIV, the buffered X0 of the retimer, clocks
-the phase accumulator, the loop filter, the DAC codes and the gears. CK_DIV stops while the divider
+the phase accumulator, the loop filter, the DAC codes, the gears and the output gate oe. CK_DIV stops while the divider
 is held in reset and runs at a sixteenth of the ring during the searches. Everything is set through
 the register bus, and no parameter is left on the top.
 
@@ -140,7 +140,8 @@ The ports of quadclock_logic are listed below.
 | bias_en | out | 1 | ck_ref | bias enable (core pin en_bias) |
 | ring_en | out | 1 | ck_ref | ring enable (core pin en) |
 | div_rst | out | 1 | ck_ref | divider and retimer reset (core pin rst), released on a REF edge |
-| out_en | out | 1 | ck_ref | output gate (core pin oe), also STATUS[8]; section 4.6 gives when it is high |
+| out_en | out | 1 | ck_ref | output gate request, also STATUS[8]; section 4.6 gives when it is high |
+| oe | out | 1 | ck_div | output gate (core pin oe), out_en through a two-flop synchroniser on CK_DIV, low while div_rst is high |
 | lock | out | 1 | ck_ref | lock flag, also STATUS[0] |
 
 Lock rises one synchroniser after the CK_DIV domain declares it and falls at once when that
@@ -152,7 +153,7 @@ The modules are listed below, one a file.
 
 | module | clock | function |
 |---|---|---|
-| quadclock_logic | both | top, wiring of the two domains |
+| quadclock_logic | both | top, wiring of the two domains, synchronisers of the output gate |
 | registers | CK_REF | register bus, settings, commands and read-back |
 | sequencer | CK_REF | start-up, band and fine search, acquisition, gain trim, track, standby, wake, sleep |
 | decision_average | CK_REF | weighted sum of D between rising edges of D, for the trim and the wake |
@@ -169,7 +170,7 @@ The modules are listed below, one a file.
 The co-simulation wrapper rtl/quadclock_cosim.v holds the logic and the bus host
 (model/blocks/host.v) in one library, with the input vector {ck_ref, ck_div, rst, d} and the
 output vectors out_vec {modulus, code, therm, binary} and control_vec {band, bias_en, ring_en,
-out_en, div_rst, lock}. The library is built with `ngspice vlnggen -- --timing rtl/quadclock_cosim.v
+oe, buffer_hold, div_rst, lock}. The library is built with `ngspice vlnggen -- --timing rtl/quadclock_cosim.v
 model/blocks/host.v rtl/*.sv`. d_cosim takes a single output list, so a deck lists both vectors in
 the order of the generated header. The host reads host_script.txt from the run folder, with one
 command a line (`<ref_cycle> W <addr> <data>` or `<ref_cycle> R <addr>`, hexadecimal address and
@@ -188,7 +189,9 @@ they can be constrained as asynchronous clock groups.
 | read-back shadow | CK_DIV to CK_REF | the same handshake in the other direction, refreshed about every six REF cycles while CK_DIV runs |
 | frequency count | CK_DIV to CK_REF | 10-bit Gray counter, two-flop synchroniser |
 | D and lock | CK_DIV to CK_REF | two-flop synchronisers; D changes on the falling REF edge, so each value is seen exactly once |
-| div_rst | CK_REF to CK_DIV | clears the running flag asynchronously; its release comes a whole division cycle before the next CK_DIV edge |
+| div_rst | CK_REF to CK_DIV | clears the running flag and oe asynchronously; its release comes a whole division cycle before the next CK_DIV edge |
+| out_en | CK_REF to CK_DIV | two-flop synchroniser whose last flop is oe, cleared by div_rst and by the CK_DIV reset |
+| oe | CK_DIV to CK_REF | two-flop synchroniser, which the sequencer waits on before it holds the divider or stops the ring |
 
 The first CK_DIV edge after a divider release carries a decision taken while the divider was
 stopped, so the CK_DIV domain only waits on it and runs the loop from the second edge. During the
@@ -317,15 +320,28 @@ listed below, each on a CK_REF edge.
 |---|---|
 | reset | low |
 | lock flag in state TRACK, with ring_en high for at least 16 cycles | rises on the next edge |
-| writes, 50 MHz steps, loss of lock and a rerun calibration from TRACK | kept |
+| writes, 50 MHz steps and loss of lock | kept |
+| a rerun calibration from TRACK | kept through the searches, falls as the loop is armed, rises as the divider is released |
 | START or TRACK command | falls with the command |
 | STANDBY or SLEEP command | falls with the command |
 | a calibration that halts (HALT) | falls |
 
 The 16 cycles (64 ns) let the output buffers' AC-coupled bias settle after ring_en rises, which
 takes about 50 ns. On SLEEP, ring_en falls 9 cycles after out_en, or after the command link if that
-is later. The link alone can finish in 6 cycles, and each output buffer's synchroniser needs the
-running ring to gate its output on a whole pulse.
+is later. The link alone can finish in 6 cycles, and each output buffer needs the running ring to
+gate its output on a whole pulse.
+
+The core's oe pin is driven by oe, which follows out_en on the second CK_DIV rising edge after it
+changes (the third when the first flop is metastable). It therefore changes only just after a
+CK_DIV edge, at a fixed phase of the ring's edges. A held divider stops CK_DIV and clears oe at
+once, so the sequencer raises div_rst only with the gate shut: out_en low for at least 6 cycles and
+oe seen low through the synchroniser back. State SLEEP lowers ring_en under the same condition, which
+the held divider then meets, and buffer_hold rises only after ring_en has fallen. A rerun
+calibration therefore lowers out_en as it arms the loop and raises it again on the edge that
+releases the divider. In the logic bench on commit 8066641 (logic alone) oe stayed low for at most
+9.8 REF cycles at such an arming, and on SLEEP oe fell 2.0 cycles after out_en and 7.0 cycles
+before ring_en. The unit bench tests/rtl/tb_output_gate.sv checks the same rules with an ideal
+CK_DIV through sleep, standby, sleep from standby, halt and the START and TRACK commands.
 
 The core's supply current in sleep and in standby is listed below, summed over every supply pin at
 the corner's supply and temperature with the ring at the code of 4.8 GHz (modes bench in the CI run
@@ -358,15 +374,15 @@ failures, cases, reset_unknowns and logic_run_minutes. Its cases are listed belo
 | startup_lock | lock within 20 µs of START, STATUS, frequency within 100 ppm, lock held, KDCO within 3 %, outputs gated until the first lock and running in TRACK with STATUS[8] |
 | band_search_tt, _ss, _ff | targets from 2.8 to 4.8 GHz in 80 MHz steps, each with no band error, a band that brackets the target at its search point within a count, at least 20 MHz to either end of the fine range, and a fine code within a count and 8 LSB |
 | gain_trim | K_DCO of 0.2, 0.4, 0.8 and 1.3 MHz/LSB read within 3 %, NORM within 3 % |
-| lock_loss_reference | lock falls within 0.6 µs of stopping the reference, relocks when it returns, outputs kept running |
-| lock_loss_rail | a drift of 2 MHz/µs saturates the fine code and leaves 10 MHz, lock falls within 1 µs, and the calibration relocks in another band with the outputs kept running |
+| lock_loss_reference | lock falls within 0.6 µs of stopping the reference, relocks when it returns, outputs kept running but for the arming (oe low for at most 16 REF cycles) |
+| lock_loss_rail | a drift of 2 MHz/µs saturates the fine code and leaves 10 MHz, lock falls within 1 µs, and the calibration relocks in another band with the outputs kept running but for the arming |
 | registers | read-back against the ports and the core, writes and read-back of the settings, band override |
 | writes_3_to_40_mhz | writes of 3, 10, 20 and 40 MHz both ways with no loss of lock, frequency after each, outputs kept running |
 | steps_50_mhz | relock in the same band after 50 MHz both ways, frequency, outputs kept running |
-| band_change_writes | relock in another band from 3.0 to 4.75 GHz and back, frequency, outputs kept running |
+| band_change_writes | relock in another band from 3.0 to 4.75 GHz and back, frequency, outputs kept running but for the arming |
 | standby_wake | codes kept and outputs gated in standby, relock within 1 µs of WAKE, outputs running from the lock after it |
 | standby_wake_drift | drifts of ±12 and ±24 MHz in standby, relock within 1 µs, outputs as in standby_wake |
-| sleep | outputs gated at least 8 REF cycles before the ring stops, wake through the fine search to lock in the same band, outputs running from that lock |
+| sleep | outputs gated at least 8 REF cycles before the ring stops, oe low before ring_en falls and buffer_hold rises, wake through the fine search to lock in the same band, outputs running from that lock |
 | band_error | targets above the top and below the bottom end in HALT with the band error, no lock, outputs never running and the loop open at band 15 or 0 |
 | gain_error | K_DCO of 0.1 and 2.0 MHz/LSB end in HALT with the gain error, no lock and outputs never running |
 | track_handover | state read from one run and written back before TRACK: lock, band and NORM kept, frequency, outputs running from the lock and at least 16 REF cycles after ring_en |
