@@ -78,12 +78,15 @@ module tb_output_gate;
                 oe_off_edge++;
         end
 
-    // CK_DIV edges from a change of out_en until oe equals it
+    // CK_DIV edges from the last change of out_en until oe equals it
     int lag = 0;
     int rise_edges_worst = 0;
     int fall_edges_worst = 0;
     int rises_timed = 0;
     int falls_timed = 0;
+
+    always @(out_en)
+        lag = 0;
 
     always @(posedge ck_div) begin
         #1;
@@ -174,7 +177,7 @@ module tb_output_gate;
         bus(5'h00, bits);
     endtask
 
-    task automatic handover();
+    task automatic handover(input int period);
         bus(5'h06, 16'd5);
         bus(5'h07, 16'h8000);
         bus(5'h08, 16'd1);
@@ -182,7 +185,7 @@ module tb_output_gate;
         bus(5'h0A, 16'd17);
         bus(5'h0B, 16'd0);
         set_ratio(5'd15, 20'h80000);
-        div_period = 4122;
+        div_period = period;
         command(TRACK);
     endtask
 
@@ -232,7 +235,7 @@ module tb_output_gate;
         repeat (3) @(posedge ck_ref);
 
         // handover at ratio 15.5, the count of a 4.122 ns CK_DIV
-        handover();
+        handover(4122);
         step("track_opens", OPEN, 2000);
 
         // sleep from TRACK through SLEEP_SEND, and the wake
@@ -270,13 +273,20 @@ module tb_output_gate;
 
         // a write beyond the fine range reruns the calibration with the gate
         // kept; CK_DIV follows the new ratio so the searches pass
-        handover();
+        handover(4122);
         step("handover_opens", OPEN, 2000);
         div_period = 3878;
         set_ratio(5'd16, 20'h80000);
         step("rerun_halts", HALTED, 12000);
         command(SLEEP);
         step("sleep_after_rerun", ASLEEP, 400);
+
+        // sleep as the gate opens, with CK_DIV at half the reference rate,
+        // so oe rises after out_en has fallen again
+        handover(7998);
+        @(posedge out_en);
+        command(SLEEP);
+        step("sleep_as_the_gate_opens", ASLEEP, 400);
 
         // ------------------------------------------------------------
         // results
