@@ -288,8 +288,9 @@ module quadclock_logic (
     // output buffer's latch takes it while its first stage is low. The held
     // divider clears it asynchronously, which is safe because the sequencer
     // raises div_rst only after oe_synced has shown oe low, with out_en low
-    // since, so the clear never changes oe. The same wait stands before the
-    // ring stops.
+    // since, so the clear never changes oe. The one exception is a command
+    // link lost for 64 cycles on SLEEP, which means CK_DIV has stopped. The
+    // same wait stands before the ring stops.
     logic gate_clear;
 
     assign gate_clear = rst_div || div_rst;

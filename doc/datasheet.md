@@ -341,7 +341,9 @@ calibration therefore lowers out_en as it arms the loop and raises it again on t
 releases the divider. In the logic bench on commit 8066641 (logic alone) oe stayed low for at most
 9.8 REF cycles at such an arming, and on SLEEP oe fell 2.0 cycles after out_en and 7.0 cycles
 before ring_en. The unit bench tests/rtl/tb_output_gate.sv checks the same rules with an ideal
-CK_DIV through sleep, standby, sleep from standby, halt and the START and TRACK commands.
+CK_DIV through sleep, standby, sleep from standby, halt, the START and TRACK commands and a
+SLEEP command two cycles after the gate opens. In every one of these flows the command link takes
+at least as long as the gate's round trip, so the wait adds no cycle there.
 
 The core's supply current in sleep and in standby is listed below, summed over every supply pin at
 the corner's supply and temperature with the ring at the code of 4.8 GHz (modes bench in the CI run
