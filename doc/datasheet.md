@@ -342,8 +342,10 @@ releases the divider. In the logic bench on commit 8066641 (logic alone) oe stay
 9.8 REF cycles at such an arming, and on SLEEP oe fell 2.0 cycles after out_en and 7.0 cycles
 before ring_en. The unit bench tests/rtl/tb_output_gate.sv checks the same rules with an ideal
 CK_DIV through sleep, standby, sleep from standby, halt, the START and TRACK commands and a
-SLEEP command two cycles after the gate opens. In every one of these flows the command link takes
-at least as long as the gate's round trip, so the wait adds no cycle there.
+SLEEP command two cycles after the gate opens. Against a copy of the same logic with the wait
+removed (uncommitted, same bench on commit 0fa4cdc), the wait made no difference to the sleep entry
+and added one REF cycle to the arming for STANDBY and for the TRACK command and two to a rerun
+calibration's arming. tests/rtl/tb_track.sv still reaches state 6 in 11 cycles after a TRACK write.
 
 The core's supply current in sleep and in standby is listed below, summed over every supply pin at
 the corner's supply and temperature with the ring at the code of 4.8 GHz (modes bench in the CI run
