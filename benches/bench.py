@@ -338,12 +338,13 @@ def main(argv):
     except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
         print(f"bench {argv[0]} failed: {error}", file=sys.stderr)
         print(f"{argv[0].replace('-', '_')}_run_minutes = {(clock.time() - started) / 60:.3f}")
+        print(f"step_retries = {spice.step_retries()}")
         return 1
     print(f"{argv[0].replace('-', '_')}_run_minutes = {(clock.time() - started) / 60:.3f}")
     # the time its ngspice runs waited for a slot, summed over runs side by side
     print(f"{argv[0].replace('-', '_')}_slot_wait_minutes = {spice.WAITED[0] / 60:.3f}")
-    # every deck runs once, at its own largest step; a collapsed step fails the bench
-    print(f"{argv[0].replace('-', '_')}_step_retries = 0")
+    # decks rerun at half their step after a collapsed step or a NaN
+    print(f"step_retries = {spice.step_retries()}")
     for failure in failures:
         print(f"bench {argv[0]}: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -464,10 +464,11 @@ def retimer_body():
     return deck_head(f"retimer at 4 GHz behind the divider at modulus {DIVIDER_MODULI[0]}") + f"""{clocks}
 {level_source("rst", "rst", [(RELEASE, 0)], initial=1)}
 {bit_sources("m", [], DIVIDER_MODULI[0], 5)}
-Xdiv vdd 0 c0 rst m0 m1 m2 m3 m4 in divider
+{decks.logic_drivers(decks.DIVIDER_PINS)}
+{decks.through_drivers("Xdiv vdd 0 c0 rst m0 m1 m2 m3 m4 in divider")}
 Cw_in in 0 {{2f*wscale}}
 * outputs loaded by the interpolator's inputs
-Xret vdd 0 rst in c0 c90 c180 c270 x0 x1 x2 x3 x4 x5 retimer
+{decks.through_drivers("Xret vdd 0 rst in c0 c90 c180 c270 x0 x1 x2 x3 x4 x5 retimer")}
 {loads}
 """
 
@@ -507,8 +508,9 @@ def divider_body(schedule):
 Cw_clk clk 0 {{2f*wscale}}
 {level_source("rst", "rst", [(RELEASE, 0)], initial=1)}
 {bit_sources("m", schedule, DIVIDER_MODULI[0], 5)}
+{decks.logic_drivers(decks.DIVIDER_PINS)}
 * divider loaded by the retimer's input and its wire
-Xdiv vdd 0 clk rst m0 m1 m2 m3 m4 out divider
+{decks.through_drivers("Xdiv vdd 0 clk rst m0 m1 m2 m3 m4 out divider")}
 Cload out 0 1f
 Cw_out out 0 {{2f*wscale}}
 """
@@ -551,8 +553,9 @@ def interpolator_body(offsets, codes):
 {sources}
 {weights}
 {quadrants}
+{decks.logic_drivers(decks.INTERPOLATOR_PINS)}
 * output loaded by the quantizer's div input and its wire
-Xint vdd 0 x0 x1 x2 x3 x4 x5 q0 q1 w0 w1 w2 w3 out interpolator
+{decks.through_drivers("Xint vdd 0 x0 x1 x2 x3 x4 x5 q0 q1 w0 w1 w2 w3 out interpolator")}
 Cload out 0 2f
 Cw_out out 0 {{1f*wscale}}
 """
@@ -710,8 +713,9 @@ def rail_body(band, fine):
 Ven_bias en_bias 0 {{vdd}}
 Ven en 0 pwl(0 0 20p 0 35p {{vdd}})
 {code_sources(band, fine, RAIL_STEP_BIT)}
-Xosc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf 0 en_bias en band0 band1 band2 band3
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
+{decks.logic_drivers(decks.BAND_PINS + decks.FINE_PINS)}
+Xosc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf 0 en_bias en {decks.through_drivers("band0 band1 band2 band3")}
++ {decks.through_drivers("t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5")}
 + {" ".join(PHASES)} out0 out90 out180 out270 rail pbias oe sleep quadclock_osc
 Voe oe 0 {{vdd}}
 Vsleep sleep 0 0
@@ -725,9 +729,11 @@ def measure_rail(runner, codes):
     band, fine = codes
     stop = RAIL_STEP_TIME + RAIL_AFTER + 0.3e-9
     nodes = [f"xosc.p{index}" for index in range(8)]
-    vectors = ["v(rail)", f"v(b{RAIL_STEP_BIT})"] + [f"v({node})" for node in nodes]
+    # the step is timed at the DAC's pin, behind its logic driver
+    stepped = decks.driven(f"b{RAIL_STEP_BIT}")
+    vectors = ["v(rail)", f"v({stepped})"] + [f"v({node})" for node in nodes]
     time, data = runner.run("rail", "rail", rail_body(band, fine), vectors, stop)
-    steps = runner.edges(time, data, f"b{RAIL_STEP_BIT}")
+    steps = runner.edges(time, data, stepped)
     if steps.size != 1:
         raise MeasurementError(f"{steps.size} steps of the fine code")
     step_time = steps[0]
@@ -759,11 +765,12 @@ def bias_body(band, fine):
 {level_source("en_bias", "en_bias", [(BIAS_ENABLE, 1)])}
 {code_sources(band, fine)}
 Ven en 0 0
+{decks.logic_drivers(decks.BAND_PINS + decks.FINE_PINS)}
 Xbias vdd 0 en_bias nbias pbias bias
 * The ring stays disabled so that the run needs no ring cycles; its band legs
 * and the fine DAC still load the gate line.
-Xdac vdd 0 en pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 rail fine_dac
-Xring vdd 0 en pbias band0 band1 band2 band3 rail p0 p1 p2 p3 p4 p5 p6 p7 ring
+{decks.through_drivers("Xdac vdd 0 en pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 rail fine_dac")}
+{decks.through_drivers("Xring vdd 0 en pbias band0 band1 band2 band3 rail p0 p1 p2 p3 p4 p5 p6 p7 ring")}
 Cw_nbias nbias 0 {{4f*wscale}}
 Cw_pbias pbias 0 {{4f*wscale}}
 Cw_rail rail 0 {{1f*wscale}}
@@ -867,7 +874,10 @@ def main(argv):
     def report(name, value):
         print(f"{name} = {value:.6g}", flush=True)
 
-    measure_blocks(base, corner, report)
+    try:
+        measure_blocks(base, corner, report)
+    finally:
+        report("step_retries", spice.step_retries())
     return 0
 
 

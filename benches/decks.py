@@ -67,6 +67,37 @@ def code_sources(band, fine, previous=None):
 
 
 # ------------------------------------------------------------------------------
+# logic's outputs
+# ------------------------------------------------------------------------------
+BAND_PINS         = tuple(f"band{index}" for index in range(4))
+FINE_PINS         = tuple(f"t{index}" for index in range(15)) + tuple(f"b{index}" for index in range(6))
+DIVIDER_PINS      = ("rst",) + tuple(f"m{index}" for index in range(5))
+INTERPOLATOR_PINS = ("q0", "q1") + tuple(f"w{index}" for index in range(4))
+LOGIC_PINS        = BAND_PINS + FINE_PINS + DIVIDER_PINS + INTERPOLATOR_PINS
+
+
+def driven(pin):
+    """The block's side of a logic output whose driver the deck's source or bridge feeds on PIN."""
+    return f"{pin}_pin" if pin in LOGIC_PINS else pin
+
+
+def through_drivers(line):
+    """An instance line with every logic output replaced by its driven node."""
+    return " ".join(driven(word) for word in line.split(" "))
+
+
+def logic_drivers(pins):
+    """The logic's own supply and a copy of its output flop's last two stages on each pin.
+
+    The driver's current stays off the blocks' supplies, as the logic's power
+    is not part of theirs.
+    """
+    lines = ["Vdd_logic vdd_logic 0 {vdd}"]
+    lines += [f"Xld_{pin} vdd_logic 0 {pin} {driven(pin)} logic_driver" for pin in pins]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
 # mismatch
 # ------------------------------------------------------------------------------
 SEED_OPTION = re.compile(r"^\s*\.options?\s+seed\s*=.*$", re.IGNORECASE | re.MULTILINE)
@@ -246,7 +277,8 @@ def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", 
     gates' flops are held for it (see gate_holds).
     supply moves the supply pins from vdd by that many volts, every pin or
     by name (see supplies). The enables and code inputs stay at vdd, as the
-    logic drives them.
+    logic drives them. The band and fine inputs come through logic
+    drivers (see logic_drivers), the deck's sources on their inputs.
     """
     seed_line = f".option seed={seed}" if seed is not None else ""
     currents = " ".join(f"i(Vdd_{name})" for name in SUPPLIES_OSC)
@@ -269,8 +301,9 @@ def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", 
 Ven_bias en_bias 0 {{vdd}}
 {enable}
 {code_sources(band, fine, previous)}
-Xosc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf 0 en_bias en band0 band1 band2 band3
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
+{logic_drivers(BAND_PINS + FINE_PINS)}
+Xosc vdd_bias vdd_ring vdd_dac vdd_cbuf vdd_obuf 0 en_bias en {through_drivers("band0 band1 band2 band3")}
++ {through_drivers("t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5")}
 + c0 c45 c90 c135 c180 c225 c270 c315 out0 out90 out180 out270 rail pbias oe sleep quadclock_osc
 {gate}
 {initial}
@@ -298,6 +331,9 @@ Cc315 c315 0 3f{loads}
 def core_instance(guess=None, output_enable=True, hold=False, gate_open=None):
     """The whole core on its supplies, with the loads of the outputs and the logic.
 
+    Every code input and the divider's reset come through a logic driver
+    (see logic_drivers), the deck's sources and bridges on its input.
+
     The tuning fits and the transistor loop run take the core from here, so
     that the fit sees the same loads as the run it serves. guess: node
     voltages of a solved operating point to start from, in place of the
@@ -319,9 +355,10 @@ def core_instance(guess=None, output_enable=True, hold=False, gate_open=None):
     enable = "\nVoe oe 0 {vdd}" if output_enable else ""
     if hold is not None:
         enable += f"\nVsleep sleep 0 {'{vdd}' if hold else '0'}"
-    return f"""Xcore {ports} 0 en_bias en band0 band1 band2 band3
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5
-+ rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3 ref_in
+    return f"""{logic_drivers(LOGIC_PINS)}
+Xcore {ports} 0 en_bias en {through_drivers("band0 band1 band2 band3")}
++ {through_drivers("t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5")}
++ {through_drivers("rst m0 m1 m2 m3 m4 q0 q1 w0 w1 w2 w3")} ref_in
 + out0 out90 out180 out270 x0 div d clk_ref divout c0 oe sleep ck_div quadclock_core
 {start}{enable}
 Cout0 out0 0 20f

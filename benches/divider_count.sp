@@ -24,8 +24,10 @@ Cw_clk  clk     0       {2f*wscale}
 .param te0 = {td+8*tclk+20p}
 .param te1 = {td+204*tclk+20p}
 .param te2 = {td+216*tclk+20p}
+* code pins through copies of the logic's output flop, on their own supply
+Vdd_logic vdd_logic 0 {vdd}
 Vrst    rsts    0       pwl(0 {vdd} {te0} {vdd} {te0+tedge} 0 {te1} 0 {te1+tedge} {vdd} {te2} {vdd} {te2+tedge} 0)
-Rrst    rsts    rst     200
+Xld_rst   vdd_logic 0 rsts rst logic_driver
 
 * modulus words, changed 1.2 T after out rises, the last four 2.0 T after
 .param tm1  = {td+15*tclk+tcq+1.2*tclk}    $ to 17
@@ -44,31 +46,31 @@ Vm0     m0s     0       pwl(
 + {tm3} {vdd} {tm3+tedge} 0 {tm4} 0 {tm4+tedge} 0 {tm5} 0 {tm5+tedge} {vdd}
 + {tm6} {vdd} {tm6+tedge} 0 {tm7} 0 {tm7+tedge} {vdd} {tm8} {vdd} {tm8+tedge} {vdd}
 + {tm9} {vdd} {tm9+tedge} 0 {tm10} 0 {tm10+tedge} {vdd} {tm11} {vdd} {tm11+tedge} {vdd})
-Rm0     m0s     m0      200
+Xld_m0    vdd_logic 0 m0s m0 logic_driver
 Vm1     m1s     0       pwl(
 + 0 0 {tm1} 0 {tm1+tedge} 0 {tm2} 0 {tm2+tedge} {vdd}
 + {tm3} {vdd} {tm3+tedge} {vdd} {tm4} {vdd} {tm4+tedge} {vdd} {tm5} {vdd} {tm5+tedge} 0
 + {tm6} 0 {tm6+tedge} 0 {tm7} 0 {tm7+tedge} {vdd} {tm8} {vdd} {tm8+tedge} 0
 + {tm9} 0 {tm9+tedge} 0 {tm10} 0 {tm10+tedge} {vdd} {tm11} {vdd} {tm11+tedge} {vdd})
-Rm1     m1s     m1      200
+Xld_m1    vdd_logic 0 m1s m1 logic_driver
 Vm2     m2s     0       pwl(
 + 0 0 {tm1} 0 {tm1+tedge} 0 {tm2} 0 {tm2+tedge} {vdd}
 + {tm3} {vdd} {tm3+tedge} 0 {tm4} 0 {tm4+tedge} 0 {tm5} 0 {tm5+tedge} {vdd}
 + {tm6} {vdd} {tm6+tedge} 0 {tm7} 0 {tm7+tedge} {vdd} {tm8} {vdd} {tm8+tedge} {vdd}
 + {tm9} {vdd} {tm9+tedge} {vdd} {tm10} {vdd} {tm10+tedge} 0 {tm11} 0 {tm11+tedge} 0)
-Rm2     m2s     m2      200
+Xld_m2    vdd_logic 0 m2s m2 logic_driver
 Vm3     m3s     0       pwl(
 + 0 0 {tm1} 0 {tm1+tedge} 0 {tm2} 0 {tm2+tedge} {vdd}
 + {tm3} {vdd} {tm3+tedge} 0 {tm4} 0 {tm4+tedge} {vdd} {tm5} {vdd} {tm5+tedge} 0
 + {tm6} 0 {tm6+tedge} {vdd} {tm7} {vdd} {tm7+tedge} {vdd} {tm8} {vdd} {tm8+tedge} {vdd}
 + {tm9} {vdd} {tm9+tedge} 0 {tm10} 0 {tm10+tedge} {vdd} {tm11} {vdd} {tm11+tedge} 0)
-Rm3     m3s     m3      200
+Xld_m3    vdd_logic 0 m3s m3 logic_driver
 Vm4     m4s     0       pwl(
 + 0 {vdd} {tm1} {vdd} {tm1+tedge} {vdd} {tm2} {vdd} {tm2+tedge} 0
 + {tm3} 0 {tm3+tedge} {vdd} {tm4} {vdd} {tm4+tedge} 0 {tm5} 0 {tm5+tedge} {vdd}
 + {tm6} {vdd} {tm6+tedge} 0 {tm7} 0 {tm7+tedge} {vdd} {tm8} {vdd} {tm8+tedge} 0
 + {tm9} 0 {tm9+tedge} {vdd} {tm10} {vdd} {tm10+tedge} 0 {tm11} 0 {tm11+tedge} {vdd})
-Rm4     m4s     m4      200
+Xld_m4    vdd_logic 0 m4s m4 logic_driver
 
 * divider, loaded by the retimer's input and its wire
 Xdiv    vdd_div 0 clk rst m0 m1 m2 m3 m4 out divider

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 import block_fits
+import decks
 import measure
 import spice
 
@@ -94,7 +95,8 @@ def body(frequency, release, words):
 {clocks}
 {block_fits.level_source("rst", "rst", [(release, 0)], initial=1)}
 {block_fits.bit_sources("m", words, RESET_MODULUS, 5)}
-Xdiv vdd 0 c0 rst m0 m1 m2 m3 m4 divout divider
+{decks.logic_drivers(decks.DIVIDER_PINS)}
+{decks.through_drivers("Xdiv vdd 0 c0 rst m0 m1 m2 m3 m4 divout divider")}
 Cw_divout divout 0 {{2f*wscale}}
 * The retimer's pins only: its three flops on c0 and its first hop on divout.
 * Its other phases would add their edges to the time steps of the run.

@@ -44,18 +44,20 @@ Rx4     sx4    x4  200
 Rx5     sx5    x5  200
 
 * ------------------------------------------------------------
-* code bits behind 200 ohm
+* code bits through logic drivers
 * ------------------------------------------------------------
+* code pins through copies of the logic's output flop, on their own supply
+Vdd_logic vdd_logic 0 {vdd}
 Vq0     sq0   0 pwl(
 + 0 {0*vdd} {tc(16)-7.5p} {0*vdd} {tc(16)+7.5p} {1*vdd} {tc(32)-7.5p} {1*vdd} {tc(32)+7.5p} {0*vdd} {tc(48)-7.5p} {0*vdd} {tc(48)+7.5p} {1*vdd}
 + {tc(64)-7.5p} {1*vdd} {tc(64)+7.5p} {0*vdd} {tc(65)-7.5p} {0*vdd} {tc(65)+7.5p} {1*vdd} {tc(66)-7.5p} {1*vdd} {tc(66)+7.5p} {0*vdd}
 + )
-Rq0     sq0   q0   200
+Xld_q0    vdd_logic 0 sq0 q0 logic_driver
 Vq1     sq1   0 pwl(
 + 0 {0*vdd} {tc(32)-7.5p} {0*vdd} {tc(32)+7.5p} {1*vdd} {tc(64)-7.5p} {1*vdd} {tc(64)+7.5p} {0*vdd} {tc(65)-7.5p} {0*vdd} {tc(65)+7.5p} {1*vdd}
 + {tc(66)-7.5p} {1*vdd} {tc(66)+7.5p} {0*vdd}
 + )
-Rq1     sq1   q1   200
+Xld_q1    vdd_logic 0 sq1 q1 logic_driver
 Vw0     sw0   0 pwl(
 + 0 {0*vdd} {tc(1)-7.5p} {0*vdd} {tc(1)+7.5p} {1*vdd} {tc(2)-7.5p} {1*vdd} {tc(2)+7.5p} {0*vdd} {tc(3)-7.5p} {0*vdd} {tc(3)+7.5p} {1*vdd}
 + {tc(4)-7.5p} {1*vdd} {tc(4)+7.5p} {0*vdd} {tc(5)-7.5p} {0*vdd} {tc(5)+7.5p} {1*vdd} {tc(6)-7.5p} {1*vdd} {tc(6)+7.5p} {0*vdd} {tc(7)-7.5p} {0*vdd} {tc(7)+7.5p} {1*vdd}
@@ -75,7 +77,7 @@ Vw0     sw0   0 pwl(
 + {tc(60)-7.5p} {1*vdd} {tc(60)+7.5p} {0*vdd} {tc(61)-7.5p} {0*vdd} {tc(61)+7.5p} {1*vdd} {tc(62)-7.5p} {1*vdd} {tc(62)+7.5p} {0*vdd} {tc(63)-7.5p} {0*vdd} {tc(63)+7.5p} {1*vdd}
 + {tc(64)-7.5p} {1*vdd} {tc(64)+7.5p} {0*vdd} {tc(65)-7.5p} {0*vdd} {tc(65)+7.5p} {1*vdd} {tc(66)-7.5p} {1*vdd} {tc(66)+7.5p} {0*vdd}
 + )
-Rw0     sw0   w0   200
+Xld_w0    vdd_logic 0 sw0 w0 logic_driver
 Vw1     sw1   0 pwl(
 + 0 {0*vdd} {tc(2)-7.5p} {0*vdd} {tc(2)+7.5p} {1*vdd} {tc(4)-7.5p} {1*vdd} {tc(4)+7.5p} {0*vdd} {tc(6)-7.5p} {0*vdd} {tc(6)+7.5p} {1*vdd}
 + {tc(8)-7.5p} {1*vdd} {tc(8)+7.5p} {0*vdd} {tc(10)-7.5p} {0*vdd} {tc(10)+7.5p} {1*vdd} {tc(12)-7.5p} {1*vdd} {tc(12)+7.5p} {0*vdd} {tc(14)-7.5p} {0*vdd} {tc(14)+7.5p} {1*vdd}
@@ -87,7 +89,7 @@ Vw1     sw1   0 pwl(
 + {tc(56)-7.5p} {1*vdd} {tc(56)+7.5p} {0*vdd} {tc(58)-7.5p} {0*vdd} {tc(58)+7.5p} {1*vdd} {tc(60)-7.5p} {1*vdd} {tc(60)+7.5p} {0*vdd} {tc(62)-7.5p} {0*vdd} {tc(62)+7.5p} {1*vdd}
 + {tc(64)-7.5p} {1*vdd} {tc(64)+7.5p} {0*vdd} {tc(65)-7.5p} {0*vdd} {tc(65)+7.5p} {1*vdd} {tc(66)-7.5p} {1*vdd} {tc(66)+7.5p} {0*vdd}
 + )
-Rw1     sw1   w1   200
+Xld_w1    vdd_logic 0 sw1 w1 logic_driver
 Vw2     sw2   0 pwl(
 + 0 {0*vdd} {tc(4)-7.5p} {0*vdd} {tc(4)+7.5p} {1*vdd} {tc(8)-7.5p} {1*vdd} {tc(8)+7.5p} {0*vdd} {tc(12)-7.5p} {0*vdd} {tc(12)+7.5p} {1*vdd}
 + {tc(16)-7.5p} {1*vdd} {tc(16)+7.5p} {0*vdd} {tc(20)-7.5p} {0*vdd} {tc(20)+7.5p} {1*vdd} {tc(24)-7.5p} {1*vdd} {tc(24)+7.5p} {0*vdd} {tc(28)-7.5p} {0*vdd} {tc(28)+7.5p} {1*vdd}
@@ -95,13 +97,13 @@ Vw2     sw2   0 pwl(
 + {tc(48)-7.5p} {1*vdd} {tc(48)+7.5p} {0*vdd} {tc(52)-7.5p} {0*vdd} {tc(52)+7.5p} {1*vdd} {tc(56)-7.5p} {1*vdd} {tc(56)+7.5p} {0*vdd} {tc(60)-7.5p} {0*vdd} {tc(60)+7.5p} {1*vdd}
 + {tc(64)-7.5p} {1*vdd} {tc(64)+7.5p} {0*vdd} {tc(65)-7.5p} {0*vdd} {tc(65)+7.5p} {1*vdd} {tc(66)-7.5p} {1*vdd} {tc(66)+7.5p} {0*vdd}
 + )
-Rw2     sw2   w2   200
+Xld_w2    vdd_logic 0 sw2 w2 logic_driver
 Vw3     sw3   0 pwl(
 + 0 {0*vdd} {tc(8)-7.5p} {0*vdd} {tc(8)+7.5p} {1*vdd} {tc(16)-7.5p} {1*vdd} {tc(16)+7.5p} {0*vdd} {tc(24)-7.5p} {0*vdd} {tc(24)+7.5p} {1*vdd}
 + {tc(32)-7.5p} {1*vdd} {tc(32)+7.5p} {0*vdd} {tc(40)-7.5p} {0*vdd} {tc(40)+7.5p} {1*vdd} {tc(48)-7.5p} {1*vdd} {tc(48)+7.5p} {0*vdd} {tc(56)-7.5p} {0*vdd} {tc(56)+7.5p} {1*vdd}
 + {tc(64)-7.5p} {1*vdd} {tc(64)+7.5p} {0*vdd} {tc(65)-7.5p} {0*vdd} {tc(65)+7.5p} {1*vdd} {tc(66)-7.5p} {1*vdd} {tc(66)+7.5p} {0*vdd}
 + )
-Rw3     sw3   w3   200
+Xld_w3    vdd_logic 0 sw3 w3 logic_driver
 
 * ------------------------------------------------------------
 * interpolator, loaded by the quantizer's div input and its wire

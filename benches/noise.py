@@ -1365,7 +1365,9 @@ def main(argv):
         measure_sources(base, corner, report)
     except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"noise sources failed: {error}", file=sys.stderr)
+        report("step_retries", spice.step_retries())
         return 1
+    report("step_retries", spice.step_retries())
     print(f"# sources written to {base / 'sources.json'}")
     return 0
 

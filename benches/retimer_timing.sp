@@ -32,8 +32,10 @@ Rc270   c270s   c270    100
 Cw_c270 c270    0       {2f*wscale}
 
 * reset released after the c0 edge e0, modulus 12
+* code pins through copies of the logic's output flop, on their own supply
+Vdd_logic vdd_logic 0 {vdd}
 Vrst    rsts    0       pwl(0 {vdd} {td+e0*tclk+20p} {vdd} {td+e0*tclk+20p+tedge} 0)
-Rrst    rsts    rst     200
+Xld_rst   vdd_logic 0 rsts rst logic_driver
 Vmh     mh      0       {vdd}
 Vml     ml      0       0
 

@@ -15,56 +15,58 @@ Vdac_dd   vdd_dac  0 {vdd}
 Vring_dd  vdd_ring 0 {vdd}
 Ven       en_src   0 {vdd}
 Ren       en_src   en 200
+* code pins through copies of the logic's output flop, on their own supply
+Vdd_logic vdd_logic 0 {vdd}
 Vband0    band0_src    0 0
-Rband0    band0_src    band0 200
+Xld_band0 vdd_logic 0 band0_src band0 logic_driver
 Vband1    band1_src    0 0
-Rband1    band1_src    band1 200
+Xld_band1 vdd_logic 0 band1_src band1 logic_driver
 Vband2    band2_src    0 0
-Rband2    band2_src    band2 200
+Xld_band2 vdd_logic 0 band2_src band2 logic_driver
 Vband3    band3_src    0 0
-Rband3    band3_src    band3 200
+Xld_band3 vdd_logic 0 band3_src band3 logic_driver
 Vt0       t0_src       0 0
-Rt0       t0_src       t0 200
+Xld_t0    vdd_logic 0 t0_src t0 logic_driver
 Vt1       t1_src       0 0
-Rt1       t1_src       t1 200
+Xld_t1    vdd_logic 0 t1_src t1 logic_driver
 Vt2       t2_src       0 0
-Rt2       t2_src       t2 200
+Xld_t2    vdd_logic 0 t2_src t2 logic_driver
 Vt3       t3_src       0 0
-Rt3       t3_src       t3 200
+Xld_t3    vdd_logic 0 t3_src t3 logic_driver
 Vt4       t4_src       0 0
-Rt4       t4_src       t4 200
+Xld_t4    vdd_logic 0 t4_src t4 logic_driver
 Vt5       t5_src       0 0
-Rt5       t5_src       t5 200
+Xld_t5    vdd_logic 0 t5_src t5 logic_driver
 Vt6       t6_src       0 0
-Rt6       t6_src       t6 200
+Xld_t6    vdd_logic 0 t6_src t6 logic_driver
 Vt7       t7_src       0 0
-Rt7       t7_src       t7 200
+Xld_t7    vdd_logic 0 t7_src t7 logic_driver
 Vt8       t8_src       0 0
-Rt8       t8_src       t8 200
+Xld_t8    vdd_logic 0 t8_src t8 logic_driver
 Vt9       t9_src       0 0
-Rt9       t9_src       t9 200
+Xld_t9    vdd_logic 0 t9_src t9 logic_driver
 Vt10      t10_src      0 0
-Rt10      t10_src      t10 200
+Xld_t10   vdd_logic 0 t10_src t10 logic_driver
 Vt11      t11_src      0 0
-Rt11      t11_src      t11 200
+Xld_t11   vdd_logic 0 t11_src t11 logic_driver
 Vt12      t12_src      0 0
-Rt12      t12_src      t12 200
+Xld_t12   vdd_logic 0 t12_src t12 logic_driver
 Vt13      t13_src      0 0
-Rt13      t13_src      t13 200
+Xld_t13   vdd_logic 0 t13_src t13 logic_driver
 Vt14      t14_src      0 0
-Rt14      t14_src      t14 200
+Xld_t14   vdd_logic 0 t14_src t14 logic_driver
 Vb0       b0_src       0 0
-Rb0       b0_src       b0 200
+Xld_b0    vdd_logic 0 b0_src b0 logic_driver
 Vb1       b1_src       0 0
-Rb1       b1_src       b1 200
+Xld_b1    vdd_logic 0 b1_src b1 logic_driver
 Vb2       b2_src       0 0
-Rb2       b2_src       b2 200
+Xld_b2    vdd_logic 0 b2_src b2 logic_driver
 Vb3       b3_src       0 0
-Rb3       b3_src       b3 200
+Xld_b3    vdd_logic 0 b3_src b3 logic_driver
 Vb4       b4_src       0 0
-Rb4       b4_src       b4 200
+Xld_b4    vdd_logic 0 b4_src b4 logic_driver
 Vb5       b5_src       0 0
-Rb5       b5_src       b5 200
+Xld_b5    vdd_logic 0 b5_src b5 logic_driver
 
 * the rail held at its 4 GHz level, so the source measures the tuning current
 Vrail     fine     0 {rail_v}

@@ -52,87 +52,89 @@ Vbuf_dd   vdd_buf  0 {vdd}
 Vlogic_dd vdd_log  0 {vdd}
 
 * ------------------------------------------------------------
-* control inputs, 200 ohm source and 1 fF of wire each
+* control inputs with 1 fF of wire each: en behind 200 ohm, codes through logic drivers
 * ------------------------------------------------------------
 * the bias starts enabled, so the operating point holds its settled gate line
 Ven_bias  en_bias  0 {vdd}
 Ven       en_src   0 pwl(0 0 {t_en} 0 {t_en+20p} {vdd})
 Ren       en_src   en 200
 Cen       en       0 1f
+* code pins through copies of the logic's output flop, on their own supply
+Vdd_logic vdd_logic 0 {vdd}
 Vband0    band0_src    0 {band0_v}
-Rband0    band0_src    band0 200
+Xld_band0 vdd_logic 0 band0_src band0 logic_driver
 Cband0    band0        0 1f
 Vband1    band1_src    0 {band1_v}
-Rband1    band1_src    band1 200
+Xld_band1 vdd_logic 0 band1_src band1 logic_driver
 Cband1    band1        0 1f
 Vband2    band2_src    0 {band2_v}
-Rband2    band2_src    band2 200
+Xld_band2 vdd_logic 0 band2_src band2 logic_driver
 Cband2    band2        0 1f
 Vband3    band3_src    0 {band3_v}
-Rband3    band3_src    band3 200
+Xld_band3 vdd_logic 0 band3_src band3 logic_driver
 Cband3    band3        0 1f
 Vt0       t0_src       0 {t0_v}
-Rt0       t0_src       t0 200
+Xld_t0    vdd_logic 0 t0_src t0 logic_driver
 Ct0       t0           0 1f
 Vt1       t1_src       0 {t1_v}
-Rt1       t1_src       t1 200
+Xld_t1    vdd_logic 0 t1_src t1 logic_driver
 Ct1       t1           0 1f
 Vt2       t2_src       0 {t2_v}
-Rt2       t2_src       t2 200
+Xld_t2    vdd_logic 0 t2_src t2 logic_driver
 Ct2       t2           0 1f
 Vt3       t3_src       0 {t3_v}
-Rt3       t3_src       t3 200
+Xld_t3    vdd_logic 0 t3_src t3 logic_driver
 Ct3       t3           0 1f
 Vt4       t4_src       0 {t4_v}
-Rt4       t4_src       t4 200
+Xld_t4    vdd_logic 0 t4_src t4 logic_driver
 Ct4       t4           0 1f
 Vt5       t5_src       0 {t5_v}
-Rt5       t5_src       t5 200
+Xld_t5    vdd_logic 0 t5_src t5 logic_driver
 Ct5       t5           0 1f
 Vt6       t6_src       0 {t6_v}
-Rt6       t6_src       t6 200
+Xld_t6    vdd_logic 0 t6_src t6 logic_driver
 Ct6       t6           0 1f
 Vt7       t7_src       0 {t7_v}
-Rt7       t7_src       t7 200
+Xld_t7    vdd_logic 0 t7_src t7 logic_driver
 Ct7       t7           0 1f
 Vt8       t8_src       0 {t8_v}
-Rt8       t8_src       t8 200
+Xld_t8    vdd_logic 0 t8_src t8 logic_driver
 Ct8       t8           0 1f
 Vt9       t9_src       0 {t9_v}
-Rt9       t9_src       t9 200
+Xld_t9    vdd_logic 0 t9_src t9 logic_driver
 Ct9       t9           0 1f
 Vt10      t10_src      0 {t10_v}
-Rt10      t10_src      t10 200
+Xld_t10   vdd_logic 0 t10_src t10 logic_driver
 Ct10      t10          0 1f
 Vt11      t11_src      0 {t11_v}
-Rt11      t11_src      t11 200
+Xld_t11   vdd_logic 0 t11_src t11 logic_driver
 Ct11      t11          0 1f
 Vt12      t12_src      0 {t12_v}
-Rt12      t12_src      t12 200
+Xld_t12   vdd_logic 0 t12_src t12 logic_driver
 Ct12      t12          0 1f
 Vt13      t13_src      0 {t13_v}
-Rt13      t13_src      t13 200
+Xld_t13   vdd_logic 0 t13_src t13 logic_driver
 Ct13      t13          0 1f
 Vt14      t14_src      0 {t14_v}
-Rt14      t14_src      t14 200
+Xld_t14   vdd_logic 0 t14_src t14 logic_driver
 Ct14      t14          0 1f
 Vb0       b0_src       0 {b0_v}
-Rb0       b0_src       b0 200
+Xld_b0    vdd_logic 0 b0_src b0 logic_driver
 Cb0       b0           0 1f
 Vb1       b1_src       0 {b1_v}
-Rb1       b1_src       b1 200
+Xld_b1    vdd_logic 0 b1_src b1 logic_driver
 Cb1       b1           0 1f
 Vb2       b2_src       0 {b2_v}
-Rb2       b2_src       b2 200
+Xld_b2    vdd_logic 0 b2_src b2 logic_driver
 Cb2       b2           0 1f
 Vb3       b3_src       0 {b3_v}
-Rb3       b3_src       b3 200
+Xld_b3    vdd_logic 0 b3_src b3 logic_driver
 Cb3       b3           0 1f
 Vb4       b4_src       0 {b4_v}
-Rb4       b4_src       b4 200
+Xld_b4    vdd_logic 0 b4_src b4 logic_driver
 Cb4       b4           0 1f
 Vb5       b5_src       0 {b5_v}
-Rb5       b5_src       b5 200
+Xld_b5    vdd_logic 0 b5_src b5 logic_driver
 Cb5       b5           0 1f
 
 * ------------------------------------------------------------

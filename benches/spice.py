@@ -9,6 +9,7 @@ $SIGNOFF_NETLIST; outside it they are written here from the locked corners.
 """
 
 import fcntl
+import math
 import os
 import re
 import resource
@@ -293,9 +294,36 @@ def run(folder, deck_text, name="deck", stop_ns=None):
     """Run one deck in folder; return the log text.
 
     Fails on a non-zero exit, an error line, or a transient that stopped short:
-    ngspice can abort a transient on a too-small step and still exit 0.
+    ngspice can abort a transient on a too-small step and still exit 0. A
+    transient that stopped on a collapsed step or a NaN is rerun once, in the
+    same folder as NAME_half, at half its largest step (see half_step).
     """
     folder = Path(folder)
+    text, returncode = _ngspice(folder, name, deck_text)
+    problem = judge_log(text, returncode, stop_ns)
+    if not problem:
+        return text
+    stopped = stopped_at(text, returncode, stop_ns)
+    if stopped is None:
+        raise SimulationError(f"{folder / (name + '.sp')}: {problem}, see {folder / (name + '.log')}")
+
+    rerun, step = half_step(deck_text)
+    retry = f"{name}_half"
+    _count_retry()
+    print(f"# rerun: {folder / name}.sp stopped at {_time_text(stopped)} ({problem}), "
+          f"rerun as {retry}.sp at a {step} largest step", flush=True)
+    text, returncode = _ngspice(folder, retry, rerun)
+    problem = judge_log(text, returncode, stop_ns)
+    if not problem:
+        return text
+    stopped = stopped_at(text, returncode, stop_ns)
+    where = f"stopped at {_time_text(stopped)}" if stopped is not None else "failed"
+    raise SimulationError(f"{folder / retry}.sp, the rerun of {name} at a {step} largest step, also {where}: "
+                          f"{problem}, see {folder / retry}.log")
+
+
+def _ngspice(folder, name, deck_text):
+    """Write NAME.sp, run it into NAME.log and return the log and the exit code."""
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
@@ -307,13 +335,12 @@ def run(folder, deck_text, name="deck", stop_ns=None):
             env={**os.environ, "OMP_NUM_THREADS": "1"},
         )
         _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+        returncode = os.waitstatus_to_exitcode(status)
     _add_thread_cpu(usage.ru_utime + usage.ru_stime)
-    text = log.read_text(errors="replace")
-    problem = judge_log(text, process.returncode, stop_ns)
-    if problem:
-        raise SimulationError(f"{deck}: {problem}, see {log}")
-    return text
+    try:
+        return log.read_text(errors="replace"), returncode
+    except OSError as error:
+        raise SimulationError(f"{deck}: no log after the run ({error})")
 
 
 def judge_log(text, returncode, stop_ns=None):
@@ -342,9 +369,131 @@ def judge_log(text, returncode, stop_ns=None):
         return f"ngspice exit {returncode}"
     if stop_ns is not None:
         reached = re.findall(r"^reached_ns\s*=\s*(\S+)", text, re.MULTILINE)
-        if not reached or float(reached[-1]) < stop_ns * 0.999:
+        try:
+            last = float(reached[-1]) if reached else None
+        except ValueError:
+            last = None
+        if last is None or math.isnan(last) or last < stop_ns * 0.999:
             return f"transient stopped short of {stop_ns} ns"
     return None
+
+
+# ------------------------------------------------------------------------------
+# reruns at half the step
+# ------------------------------------------------------------------------------
+RETRIES = [0]
+_RETRIES_LOCK = threading.Lock()
+
+
+def _count_retry():
+    with _RETRIES_LOCK:
+        RETRIES[0] += 1
+
+
+def step_retries():
+    """Reruns at half the step that this process has started."""
+    with _RETRIES_LOCK:
+        return RETRIES[0]
+
+
+def _time_text(stopped):
+    return "an unknown time" if math.isnan(stopped) else f"{stopped:.6g} ns"
+
+
+STEP_MESSAGE = re.compile(r"^[^\n]*timestep too small(?:; time = ([-+0-9.eE]+))?[^\n]*$",
+                          re.IGNORECASE | re.MULTILINE)
+NAN_MESSAGE = re.compile(r"^reached_ns\s*=\s*[-+]?nan\b|\bis nan\b", re.IGNORECASE | re.MULTILINE)
+ABORT_LINES = ("run simulation(s) aborted", "Error: incomplete or empty netlist",
+               'or no ".plot", ".print", or ".fourier" lines in batch mode;', "no simulations run!")
+
+
+def stopped_at(text, returncode, stop_ns=None):
+    """Simulated time in ns at which a transient stopped on a collapsed step or a NaN, or None.
+
+    None for a complete run and for any other failure (an error line, a
+    non-zero exit with no step message, a log that says nothing of the
+    transient). A NaN with no time in the log gives nan.
+    """
+    if judge_log(text, returncode, stop_ns) is None:
+        return None
+    messages = list(STEP_MESSAGE.finditer(text))
+    nan = NAN_MESSAGE.search(text)
+    reached = None
+    for value in re.findall(r"^reached_ns\s*=\s*(\S+)", text, re.MULTILINE):
+        try:
+            reached = float(value)
+        except ValueError:
+            continue
+    if reached is not None and not math.isfinite(reached):
+        reached = None
+
+    rest = text
+    for match in messages:
+        rest = rest.replace(match.group(0), "")
+    for line in ABORT_LINES:
+        rest = rest.replace(line, "")
+    if re.search(r"^\s*Error", rest, re.MULTILINE | re.IGNORECASE):
+        return None
+    if messages or nan:
+        times = [float(match.group(1)) * 1e9 for match in messages if match.group(1)]
+        if times:
+            return times[-1]
+        return reached if reached is not None else math.nan
+
+    # ngspice can also end a collapsed transient with exit 0 and no message
+    if returncode == 0 and stop_ns is not None and reached is not None and reached < stop_ns * 0.999:
+        return reached
+    return None
+
+
+TRAN_LINE = re.compile(r"^(\s*\.?tran\s+)([^\n]*)$", re.IGNORECASE | re.MULTILINE)
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?s?$", re.IGNORECASE)
+SCALES = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(word):
+    """A SPICE number with an optional scale suffix, in base units; ValueError otherwise."""
+    match = NUMBER.match(word.strip())
+    if not match:
+        raise ValueError(f"not a number: {word!r}")
+    scale = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * SCALES[scale]
+
+
+def half_step(deck_text):
+    """The deck with every transient at half its largest step, and that step as text.
+
+    The largest step is the .tran line's tmax, or its tstep where it has no
+    tmax. tstep is kept unless it is above the new largest step. Transient
+    commands in a .control block are rewritten alike.
+    """
+    steps = []
+
+    def halved(match):
+        words = match.group(2).split()
+        numbers = [word for word in words if word.lower() != "uic"]
+        if len(numbers) < 2:
+            raise SimulationError(f"a transient line without a step and a stop: {match.group(0).strip()}")
+        try:
+            if len(numbers) >= 4:
+                largest = spice_number(numbers[3]) / 2
+                numbers[3] = f"{largest:.6g}"
+                if spice_number(numbers[0]) > largest:
+                    numbers[0] = f"{largest:.6g}"
+            else:
+                largest = spice_number(numbers[0]) / 2
+                numbers[0] = f"{largest:.6g}"
+        except ValueError as error:
+            raise SimulationError(f"no step to halve in {match.group(0).strip()!r}: {error}")
+        steps.append(largest)
+        tail = " uic" if any(word.lower() == "uic" for word in words) else ""
+        return match.group(1) + " ".join(numbers) + tail
+
+    text = TRAN_LINE.sub(halved, deck_text)
+    if not steps:
+        raise SimulationError("the deck has no transient to rerun at half its step")
+    return text, f"{max(steps) * 1e12:.4g} ps"
 
 
 def values(text):
@@ -379,6 +528,7 @@ def main(argv):
     text = run(folder, deck.read_text(), name=deck.stem)
     for key, value in values(text).items():
         print(f"{key} = {value:g}")
+    print(f"step_retries = {step_retries()}")
     return 0
 
 

@@ -171,3 +171,44 @@ def test_modulus_sources_start_from_the_point():
     assert lines[2] == "Vm2 m2 0 0" and lines[4].startswith("Vm4 m4 0 pwl(0 0 5p")
     deck = decks.core_power_deck(7, 600, 19, 5.5, step_ps=2.0)
     assert "Vrst rst 0 pwl(0 0 5p 0 25p {vdd} 1n {vdd} 1.015n 0)" in deck and "rshunt=1e8" in deck
+
+
+# ------------------------------------------------------------------------------
+# logic drivers
+# ------------------------------------------------------------------------------
+def instance_ports(text, name):
+    """Ports of one instance line and its continuation lines."""
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(name + " "))
+    words = lines[start].split()[1:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
+def test_every_code_pin_of_the_core_comes_through_a_driver():
+    text = decks.core_instance()
+    ports = instance_ports(text, "Xcore")
+    for pin in decks.LOGIC_PINS:
+        assert pin not in ports and f"{pin}_pin" in ports
+        assert f"Xld_{pin} vdd_logic 0 {pin} {pin}_pin logic_driver" in text
+    assert "Vdd_logic vdd_logic 0 {vdd}" in text
+    assert len(decks.LOGIC_PINS) == 4 + 15 + 6 + 6 + 6
+
+
+def test_the_oscillator_deck_takes_its_static_codes_through_drivers():
+    text = decks.osc_deck(5, 300, 1.0)
+    ports = instance_ports(text, "Xosc")
+    for pin in decks.BAND_PINS + decks.FINE_PINS:
+        assert f"{pin}_pin" in ports and f"Xld_{pin} vdd_logic 0 {pin} {pin}_pin logic_driver" in text
+    assert "Vband0 band0 0 {1*vdd}" in text
+    assert "rst" not in ports
+
+
+def test_the_driver_has_the_sizes_of_the_flops_output_stage():
+    cell = (decks.spice.ROOT / "cells" / "logic_driver.sp").read_text()
+    fins = {line.split()[0]: line.split("nfin=")[1].split()[0] for line in cell.splitlines() if line.startswith("N")}
+    assert fins == {"Nn1": "1", "Np1": "1", "Nn2": "3", "Np2": "3"}
+    assert ".subckt logic_driver vdd vss in out" in cell

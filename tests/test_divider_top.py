@@ -110,7 +110,8 @@ def test_deck_loads_the_divider_as_the_core_at_the_frequency():
     release, words, _ = divider_top.schedule(PERIOD, (17, 15))
     text = divider_top.body(FREQUENCY, release, words)
     assert text.startswith("* divider at 8.0000 GHz, moduli 17 15\n")
-    assert "Xdiv vdd 0 c0 rst m0 m1 m2 m3 m4 divout divider" in text
+    assert "Xdiv vdd 0 c0 rst_pin m0_pin m1_pin m2_pin m3_pin m4_pin divout divider" in text
+    assert "Xld_rst vdd_logic 0 rst rst_pin logic_driver" in text
     assert len(re.findall(r"^Xrc\d vdd 0 c0 0 vdd rc\d retimer_flop$", text, re.MULTILINE)) == 3
     assert "Xra vdd 0 c180 divout vdd ra retimer_flop" in text
     assert "Cw_c0 c0 0 {4f*wscale}" in text and "Cw_divout divout 0 {2f*wscale}" in text

@@ -1,9 +1,12 @@
 # ------------------------------------------------------------------------------
 # test_spice.py: judging a finished ngspice run
 # ------------------------------------------------------------------------------
+import os
 import sys
 import time
 from pathlib import Path
+
+import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
@@ -129,3 +132,116 @@ def test_the_loop_bench_at_ff_runs_before_the_loop_bench_elsewhere(monkeypatch):
 
 def test_the_locked_corners_are_read():
     assert set(spice.corners()) >= {"tt", "ss", "ff"}
+
+
+# ------------------------------------------------------------------------------
+# reruns at half the step
+# ------------------------------------------------------------------------------
+DECK = """* test deck
+V1 a 0 1
+R1 a 0 1k
+.tran 2p 6.5n 0 2p
+.end
+"""
+# A stand-in for ngspice: prints the log and exits with the code kept under
+# the deck's name in FAKE_LOGS, or removes its own log where none is kept.
+FAKE_NGSPICE = """#!/bin/sh
+name=$(basename "$2" .sp)
+if [ ! -f "$FAKE_LOGS/$name.log" ]; then
+    rm -f "$name.log"
+    exit 0
+fi
+cat "$FAKE_LOGS/$name.log"
+exit $(cat "$FAKE_LOGS/$name.rc")
+"""
+
+
+def fake_ngspice(tmp_path, monkeypatch, logs):
+    """ngspice on PATH that answers each deck name with its (log, exit code)."""
+    tools, kept = tmp_path / "tools", tmp_path / "logs"
+    tools.mkdir()
+    kept.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE)
+    script.chmod(0o755)
+    for name, (text, code) in logs.items():
+        (kept / f"{name}.log").write_text(text)
+        (kept / f"{name}.rc").write_text(f"{code}\n")
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_LOGS", str(kept))
+    monkeypatch.setattr(spice, "SLOTS", tmp_path / "slots")
+    monkeypatch.setattr(spice, "RETRIES", [0])
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+STOPPED = ABORT_AT.format(time="3.2e-09") + "reached_ns = 3.2\n" + EPILOGUE
+
+
+def test_a_stopped_run_is_rerun_once_at_half_its_step(tmp_path, monkeypatch, capsys):
+    folder = fake_ngspice(tmp_path, monkeypatch, {"deck": (STOPPED, 1), "deck_half": ("reached_ns = 6.5\n", 0)})
+    text = spice.run(folder, DECK, name="deck", stop_ns=6.5)
+    assert text == "reached_ns = 6.5\n"
+    assert spice.step_retries() == 1
+    assert ".tran 1e-12 6.5n 0 1e-12\n" in (folder / "deck_half.sp").read_text()
+    assert (folder / "deck.sp").read_text() == DECK
+    assert "deck_half.sp at a 1 ps largest step" in capsys.readouterr().out
+
+
+def test_a_rerun_that_also_stops_fails_with_its_name_and_time(tmp_path, monkeypatch):
+    stopped = ABORT_AT.format(time="4.75e-09") + "reached_ns = 4.75\n" + EPILOGUE
+    folder = fake_ngspice(tmp_path, monkeypatch, {"deck": (STOPPED, 1), "deck_half": (stopped, 1)})
+    with pytest.raises(spice.SimulationError, match=r"deck_half\.sp.*also stopped at 4\.75 ns"):
+        spice.run(folder, DECK, name="deck", stop_ns=6.5)
+    assert spice.step_retries() == 1
+
+
+def test_a_nan_is_rerun(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, {"deck": ("reached_ns = nan\n", 0),
+                                                  "deck_half": ("reached_ns = 6.5\n", 0)})
+    spice.run(folder, DECK, name="deck", stop_ns=6.5)
+    assert spice.step_retries() == 1
+
+
+def test_a_garbled_or_missing_log_fails_without_a_rerun(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, {"garbled": ("\x00\x17 no time here\n", 0)})
+    with pytest.raises(spice.SimulationError, match="stopped short"):
+        spice.run(folder, DECK, name="garbled", stop_ns=6.5)
+    with pytest.raises(spice.SimulationError, match="no log"):
+        spice.run(folder, DECK, name="missing", stop_ns=6.5)
+    assert spice.step_retries() == 0
+    assert not list(folder.glob("*_half.sp"))
+
+
+def test_errors_of_other_kinds_are_not_rerun(tmp_path, monkeypatch):
+    syntax = "Error on line 3 :\n  r1 a 0 1q\nreached_ns = 0\n"
+    folder = fake_ngspice(tmp_path, monkeypatch, {"syntax": (syntax, 1), "crash": ("reached_ns = 6.5\n", 139)})
+    with pytest.raises(spice.SimulationError, match="Error"):
+        spice.run(folder, DECK, name="syntax", stop_ns=6.5)
+    with pytest.raises(spice.SimulationError, match="exit 139"):
+        spice.run(folder, DECK, name="crash", stop_ns=6.5)
+    assert spice.step_retries() == 0
+
+
+def test_where_a_run_stopped():
+    assert spice.stopped_at(STOPPED, 1, 6.5) == 3.2
+    assert spice.stopped_at(ABORT_AT.format(time="6.5e-09") + "reached_ns = 6.5\n" + EPILOGUE, 1, 6.5) is None
+    assert spice.stopped_at("reached_ns = 4.0\n", 0, 6.5) == 4.0
+    assert spice.stopped_at("reached_ns = 4.0\n", 1, 6.5) is None
+    assert spice.stopped_at(STOPPED.replace("\nrun", "\nError: no such vector\nrun"), 1, 6.5) is None
+    # a run with no stop of its own, such as one ended by its done signal
+    assert spice.stopped_at(ABORT_AT.format(time="1.2e-08") + EPILOGUE, 1) == 12.0
+
+
+def test_half_step_rewrites_every_transient():
+    text, step = spice.half_step(".tran 0.5p 12n 0 1p\n.control\n  tran 2.9p 40n 0 2.9p uic\n.endc\n")
+    assert text == ".tran 0.5p 12n 0 5e-13\n.control\n  tran 1.45e-12 40n 0 1.45e-12 uic\n.endc\n"
+    assert step == "1.45 ps"
+    assert spice.half_step(".tran 10p {t_stop} 0 20p uic\n")[0] == ".tran 10p {t_stop} 0 1e-11 uic\n"
+    assert spice.half_step(".tran 4p 20n\n")[0] == ".tran 2e-12 20n\n"
+    assert spice.half_step(".tran 2.000e-12 1.5e-08 0 2.000e-12\n")[1] == "1 ps"
+    with pytest.raises(spice.SimulationError):
+        spice.half_step(".tran {step} 20n 0 {step}\n")
+    with pytest.raises(spice.SimulationError):
+        spice.half_step(".op\n.end\n")
