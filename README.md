@@ -420,6 +420,10 @@ RUN=build/bench draws from the benches last run by make. The plot script checks 
 reads and writes no plot when run.txt or a data file is missing, garbled or older than run.txt.
 `make plots` rewrites the files of doc/plots, and every other target writes only under build/.
 
+A transient that stops on a collapsed step or a NaN before its stop time is rerun once, in its own
+folder as NAME_half, at half its largest step, and a rerun that stops as well fails the bench
+(note "Reruns at half the step"). Every bench prints the count of its reruns as `step_retries`.
+
 The tools are those of this machine: ngspice 45 with d_cosim, Verilator 5, OpenVAF, Icarus Verilog
 and Python 3 with NumPy (pytest for the tests, Matplotlib for the plots).
 
@@ -428,7 +432,8 @@ and Python 3 with NumPy (pytest for the tests, Matplotlib for the plots).
 Every row of the specification not yet met, and every part not yet built, is listed with its
 reason in signoff/pending, which CI prints.
 
-- The code outputs of the logic reach the core through ideal bridges.
+- The logic's code outputs reach the core through copies of its flops' output stage (note "Logic
+  drivers on the core's code pins"), run so far only in the osc bench and one band-table run at tt.
 - The ring drifts 391 MHz from -40 to 125 °C at a fixed code, past the fine range left after a
   band search (review findings L4 and L5), and the doubled wire loads and the corner crossings
   have not been run.

@@ -52,8 +52,10 @@ as it comes.
 The deck's digital delays are odd numbers of femtoseconds: adc bridges 1.013 ps, co-simulation
 output 20.029 ps, logic bridges 15.007 ps edges and the reference bridge 20.011 ps edges (benches/
 loop.py). No sum of up to three of them is a multiple of 0.25 ps, so the short chains that follow
-one breakpoint no longer fall back onto the step grid. The rerun with another step is removed from
-benches/spice.py, and the bench's `*_step_retries` line prints 0.
+one breakpoint no longer fall back onto the step grid. The rerun with a step of 0.97 times the
+largest was removed from benches/spice.py. A transient that still stops on a collapsed step or a
+NaN is now rerun once at half its largest step (note "Reruns at half the step"), and each bench
+counts such reruns in its `step_retries` figure.
 
 Since the fix, the loop deck ran 30 ns at 1 ps (the run that used to stop at 11.88 ns) and 110 ns
 at 4 ps at tt without a collapse. Largest steps of 5 ps and more stop for another reason, described
