@@ -307,7 +307,10 @@ def run(folder, deck_text, name="deck", stop_ns=None):
     if stopped is None:
         raise SimulationError(f"{folder / (name + '.sp')}: {problem}, see {folder / (name + '.log')}")
 
-    rerun, step = half_step(deck_text)
+    try:
+        rerun, step = half_step(deck_text)
+    except SimulationError as error:
+        raise SimulationError(f"{folder / (name + '.sp')}: {problem}, and no rerun: {error}") from None
     retry = f"{name}_half"
     _count_retry()
     print(f"# rerun: {folder / name}.sp stopped at {_time_text(stopped)} ({problem}), "

@@ -245,3 +245,10 @@ def test_half_step_rewrites_every_transient():
         spice.half_step(".tran {step} 20n 0 {step}\n")
     with pytest.raises(spice.SimulationError):
         spice.half_step(".op\n.end\n")
+
+
+def test_a_stopped_run_whose_step_cannot_be_halved_fails_with_its_name(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, {"deck": (STOPPED, 1)})
+    with pytest.raises(spice.SimulationError, match=r"deck\.sp.*no rerun"):
+        spice.run(folder, DECK.replace(".tran 2p 6.5n 0 2p", ".tran {step} 6.5n 0 {step}"), name="deck", stop_ns=6.5)
+    assert spice.step_retries() == 0

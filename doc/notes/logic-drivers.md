@@ -57,3 +57,48 @@ minutes of CPU, with no rerun.
 The quadrature figure comes from new mismatch draws, because each device of the netlist draws its
 own offset in turn and the drivers' devices now stand among them. Its move is not a measure of the
 drivers.
+
+The core decks of the loop bench's fits were run at tt with and without the drivers, from the same
+tree (the decks of commit eb6708b, and the same decks with the drivers taken out and the sources on
+the core's pins, transistors, 4 ps largest step, each from its own solved operating point, which
+converged in both). The first is part 0 of the band table (bands 0 to 3 at fine codes 0 and 1023 in
+one run), the second the settled ring at band 8 and fine code 100, as one code of the local fit.
+
+| run | point | with drivers, GHz | without, GHz | change, ppm |
+|---|---|---|---|---|
+| band table, part 0 | band 0, fine 0 | 1.88497 | 1.88497 | 0.0 |
+| | band 0, fine 1023 | 2.60715 | 2.60742 | -104.8 |
+| | band 1, fine 0 | 2.38245 | 2.38240 | 18.9 |
+| | band 1, fine 1023 | 3.02762 | 3.02774 | -37.7 |
+| | band 2, fine 0 | 2.82399 | 2.82455 | -197.2 |
+| | band 2, fine 1023 | 3.41079 | 3.41097 | -53.8 |
+| | band 3, fine 0 | 3.22220 | 3.22232 | -37.8 |
+| | band 3, fine 1023 | 3.76463 | 3.76471 | -19.2 |
+| local fit, one code | band 8, fine 100 | 4.8812998 | 4.8812998 | 0.007 |
+
+The settled ring does not see the drivers. The band table's points after the first move by up to
+200 ppm, because each of them is measured 0.15 ns after a code change, in a short window of the
+ring's settling, and the drivers deliver the change later and with slower edges. The band table
+only chooses the band, and the local fit that the model takes runs one code a run. The band-table
+part took 1.64 minutes of CPU with the drivers and 1.58 without, and the local code 6.03 and 5.38.
+
+The block fits that the model and loop benches take were run at tt with the drivers
+(`QUADCLOCK_WORKERS=1 python3 benches/block_fits.py --corner tt`, the same tree, transistors, 2.6
+minutes of CPU, no rerun). They are listed below beside the CI run on commit b54b020, which had
+200 Ω sources on the pins.
+
+| figure | with drivers | CI run on commit b54b020 |
+|---|---|---|
+| divider clock to output, ps | 31.42 | 31.4 |
+| retimer delay, ps | 24.26 | 24.3 |
+| divider high share, least and largest, % | 35.54, 57.03 | 35.5, 57.0 |
+| interpolator delay, ps | 183.2 | 183 |
+| interpolator INL, largest, steps of T/64 | 0.102 | 0.102 |
+| bias settling in the core, ns | 377.6 | 378 |
+| rail pole after a fine-code step, GHz | 92.3 | 49.1 |
+
+Every figure but the rail pole stayed where it was. The rail fit times the step of b2 at the DAC's
+pin, as before, and the driver's edge there differs in shape from the RC edge of a 200 Ω source.
+Both poles lie well under one ring period (1.7 and 3.2 ps), where the fit's windows of whole ring
+periods resolve them poorly. Their effect on the loop bench's ring offset, which takes the pole
+through the model, has not been run.
