@@ -97,8 +97,12 @@ minutes of CPU, no rerun). They are listed below beside the CI run on commit b54
 | bias settling in the core, ns | 377.6 | 378 |
 | rail pole after a fine-code step, GHz | 92.3 | 49.1 |
 
-Every figure but the rail pole stayed where it was. The rail fit times the step of b2 at the DAC's
-pin, as before, and the driver's edge there differs in shape from the RC edge of a 200 Ω source.
-Both poles lie well under one ring period (1.7 and 3.2 ps), where the fit's windows of whole ring
-periods resolve them poorly. Their effect on the loop bench's ring offset, which takes the pole
-through the model, has not been run.
+Every figure but the rail pole stayed where it was. The rail fit without the drivers, run from the
+same tree with the drivers taken out, gave 49.09 GHz again (0.77 minutes of CPU), so the move comes
+from the drivers. The fit times the step of b2 at the DAC's pin, and its time constant includes
+the delay from that edge to the rail's response, so the pole it gives is a lower bound. Behind the
+driver the pin's edge takes 4 ps from 10 to 90 %, against 12 ps behind the 200 Ω source, and it
+reaches mid-swing 11 ps after the source does, so the DAC follows the pin's mid-swing sooner. The
+step of the rail (46.1 against 45.8 µV) and the ring's frequency (4.0489 GHz) did not move. Both
+time constants (1.7 and 3.2 ps) lie far under one ring period. The effect on the loop bench's ring
+offset, which takes the pole through the model, has not been run.
