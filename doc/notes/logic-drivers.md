@@ -106,3 +106,8 @@ reaches mid-swing 11 ps after the source does, so the DAC follows the pin's mid-
 step of the rail (46.1 against 45.8 µV) and the ring's frequency (4.0489 GHz) did not move. Both
 time constants (1.7 and 3.2 ps) lie far under one ring period. The effect on the loop bench's ring
 offset, which takes the pole through the model, has not been run.
+
+Of the hand-written block benches, divider_duty ran at tt with the drivers (`python3
+benches/spice.py run benches/divider_duty.sp --corner tt`, the same tree, transistors, 40 s of wall
+time): no missing edge, no count error, high share 35.40 to 56.93 %, clock to output 35.06 ps at
+7.3 GHz. divider_count, ring_tune, ring_dac_steps and retimer_timing have not been run with them.
