@@ -107,7 +107,17 @@ step of the rail (46.1 against 45.8 µV) and the ring's frequency (4.0489 GHz) d
 time constants (1.7 and 3.2 ps) lie far under one ring period. The effect on the loop bench's ring
 offset, which takes the pole through the model, has not been run.
 
-Of the hand-written block benches, divider_duty ran at tt with the drivers (`python3
-benches/spice.py run benches/divider_duty.sp --corner tt`, the same tree, transistors, 40 s of wall
-time): no missing edge, no count error, high share 35.40 to 56.93 %, clock to output 35.06 ps at
-7.3 GHz. divider_count, ring_tune, ring_dac_steps and retimer_timing have not been run with them.
+Of the hand-written block benches, two ran at tt with the drivers (`python3 benches/spice.py run
+benches/DECK.sp --corner tt`, the same tree, transistors). divider_duty (40 s of wall time) gave no
+missing edge, no count error, a high share of 35.40 to 56.93 % and 35.06 ps from clock to output at
+7.3 GHz. interpolator_codes (13.8 minutes) gave an INL of 0.079 steps and a DNL of 0.104 steps at
+4.8 GHz, 0.054 and 0.058 at 2.8 GHz, and 179.9 ps of fixed delay. divider_count, ring_tune,
+ring_dac_steps and retimer_timing have not been run with them.
+
+The loop bench's transistor deck (every analog block on transistors, the logic and host through
+d_cosim, the bridges on the drivers' inputs, 4 ps largest step) was run once at tt from preset
+codes at band 5 and fine code 295.4, the band and code of the CI run's loop fit, started from the
+operating point solved above. Its operating point converged, the logic wrote fine codes 304, 308
+and 304 over the first reference cycles through the drivers, and the run reached its done signal
+at 44.3 ns in 7.9 minutes. It was cut to two placed edges, too few for the bench's figures, so it
+shows that the deck runs and no more. The loop bench itself has not been run with the drivers.
