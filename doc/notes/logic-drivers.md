@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The logic's code outputs leave the logic from DFFHQNx1_ASAP7_75t_R flops. Every deck now gives
+The logic's code outputs leave the logic from DFFHQNx1_ASAP7_75t_R flops. The core and block decks give
 each of these pins a copy of that flop's last two stages (cells/logic_driver.sp), so that the core
 sees the flop's source impedance and edges in place of an ideal source. The deck's source, or the
 d_cosim dac bridge in the transistor run, drives the driver's input on the pin's own name (for
@@ -121,3 +121,8 @@ operating point solved above. Its operating point converged, the logic wrote fin
 and 304 over the first reference cycles through the drivers, and the run reached its done signal
 at 44.3 ns in 7.9 minutes. It was cut to two placed edges, too few for the bench's figures, so it
 shows that the deck runs and no more. The loop bench itself has not been run with the drivers.
+
+No run at ss or ff has been made with the drivers. The note on the ff band table records that a
+stage whose output carries little but its own drains stopped the ff runs' steps; the drivers'
+outputs carry the blocks' code inputs, and their first stages a wire load of 0.15 fF and the gates
+of the output stage.
