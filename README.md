@@ -433,8 +433,9 @@ Every row of the specification not yet met, and every part not yet built, is lis
 reason in signoff/pending, which CI prints.
 
 - The logic's code outputs reach the core through copies of its flops' output stage (note "Logic
-  drivers on the core's code pins"), run so far only at tt, in the osc bench, the block fits and
-  single fit and loop decks; the loop, model and modes benches have not been run with them.
+  drivers on the core's code pins"), run so far in the osc bench at tt and ff and, at tt, in the
+  block fits and single fit and loop decks; the loop, model and modes benches have not been run
+  with them.
 - The ring drifts 391 MHz from -40 to 125 °C at a fixed code, past the fine range left after a
   band search (review findings L4 and L5), and the doubled wire loads and the corner crossings
   have not been run.

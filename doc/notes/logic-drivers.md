@@ -122,7 +122,12 @@ and 304 over the first reference cycles through the drivers, and the run reached
 at 44.3 ns in 7.9 minutes. It was cut to two placed edges, too few for the bench's figures, so it
 shows that the deck runs and no more. The loop bench itself has not been run with the drivers.
 
-No run at ss or ff has been made with the drivers. The note on the ff band table records that a
-stage whose output carries little but its own drains stopped the ff runs' steps; the drivers'
-outputs carry the blocks' code inputs, and their first stages a wire load of 0.15 fF and the gates
-of the output stage.
+The osc bench at ff (`make osc CORNER=ff WORKERS=2` on commit d780e05, transistors) ran 4.9
+minutes of wall time and 8.2 minutes of CPU with no rerun. It gave 2.300 to 8.499 GHz, a least band
+overlap of 31.6 %, duty from 49.33 to 50.00 % and a worst quadrature error of 1.74 degrees, against
+2.300, 8.500, 31.6, 49.3 to 50.0 and 1.97 in the CI run on commit b54b020 (the quadrature from new
+mismatch draws, as at tt). No run at ss has been made with the drivers, and at ff only this one.
+The note on the ff band table records that a stage whose output carries little but its own drains
+stopped the ff runs' steps. The drivers' outputs carry the blocks' code inputs, and their first
+stages a wire load of 0.15 fF and the gates of the output stage, so the loop bench at ff, whose
+transistor run steps the fine code every reference cycle, is the run still to be made.
