@@ -120,29 +120,24 @@ def buffer_nodesets(prefix, gate_open=True):
 
 
 def gate_holds(prefix, gate_open=True):
-    """.ic lines for the output gate of every output buffer (see gate_nodesets).
+    """.ic lines for the output gate of every driven output buffer (see gate_nodesets).
 
-    gate_open: the level of oe at the operating point; the dummies' gates are
-    closed for good.
+    gate_open: the level of oe at the operating point. The dummies on the odd
+    nodes have no gate.
     """
-    return "\n".join(gate_nodesets(f"{prefix}xob{index}", gate_open and index in OUTPUT_NODES)
-                     for index in range(8))
+    return "\n".join(gate_nodesets(f"{prefix}xob{index}", gate_open) for index in OUTPUT_NODES)
 
 
 def gate_nodesets(name, open_):
-    """The output gate's flops and clock held at the level of their oe for the operating point.
+    """The output gate's latch and gate held at the level of their oe for the operating point.
 
-    With the restorer at its trip point the flops' clocks sit mid-supply, so
-    both latches of each flop are half open and the clock's two inverters add
-    gain to the restorer's chain; the operating point failed at every corner,
-    even from nodesets at these levels. Held, the loops and the chain are open.
+    With the restorer at its trip point, restore and drive1 sit mid-supply, so
+    the latch's pass pair and keeper are both half on and its loop adds gain to
+    the restorer's chain; the synchroniser flops that the gate replaced failed
+    the operating point at every corner that way. Held, the loop is open.
     """
     high, low = ("{vdd}", "0") if open_ else ("0", "{vdd}")
-    levels = []
-    for flop, output in (("xs1", "s1"), ("xs2", "s2")):
-        levels += [(f"{flop}.master", high), (f"{flop}.masterb", low), (f"{flop}.slave", low),
-                   (f"{flop}.slaveb", high), (output, high)]
-    levels += [("gb", low), ("g", high), ("ck", "0"), ("ckb", "{vdd}")]
+    levels = [("latch", high), ("latchb", low), ("g", high)]
     return " ".join([".ic"] + [f"v({name}.{node})={value}" for node, value in levels])
 
 
@@ -152,10 +147,9 @@ def gate_nodesets(name, open_):
 OUTPUT_NODES = {0: "out0", 2: "out90", 4: "out180", 6: "out270"}
 PHASE_NODES = ("c0", "c45", "c90", "c135", "c180", "c225", "c270", "c315")
 CLOCK_BUFFER_NODES = ("bias", "restore", "amplify", "square")
-OUTPUT_BUFFER_NODES = ("bias", "restore", "drive1", "drive2", "n3", "ck", "ckb", "s1", "s2", "gb", "g")
-# the output gate's synchroniser flops, static while oe stands still
-GATE_FLOP_NODES = tuple(f"{flop}.{node}" for flop in ("xs1", "xs2")
-                        for node in ("master", "masterb", "mfn", "mfp", "slave", "slaveb", "sfn", "sfp"))
+OUTPUT_BUFFER_NODES = ("bias", "restore", "drive1", "drive2", "n3", "latch", "latchb", "kp", "kn", "g")
+# the dummies on the odd nodes end at drive1
+DUMMY_NODES = ("bias", "restore", "drive1")
 
 
 def state_nodes():
@@ -167,8 +161,10 @@ def state_nodes():
     nodes = [f"xosc.p{index}" for index in range(8)] + ["rail"]
     for index in range(8):
         nodes += [f"xosc.xcb{index}.{name}" for name in CLOCK_BUFFER_NODES] + [PHASE_NODES[index]]
-        nodes += [f"xosc.xob{index}.{name}" for name in OUTPUT_BUFFER_NODES + GATE_FLOP_NODES]
-        nodes.append(OUTPUT_NODES.get(index, f"xosc.dummy{index}"))
+        if index in OUTPUT_NODES:
+            nodes += [f"xosc.xob{index}.{name}" for name in OUTPUT_BUFFER_NODES] + [OUTPUT_NODES[index]]
+        else:
+            nodes += [f"xosc.xob{index}.{name}" for name in DUMMY_NODES]
     return nodes
 
 
@@ -238,12 +234,11 @@ def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", 
 
     With start=(held, guessed) the ring runs from the operating point through
     those node voltages (see start_lines) instead of starting from its clamp.
-    output_load puts the output buffers' 20 fF on the four used outputs, as on
-    their dummies. previous=(band, fine) steps the code from there (see code_sources).
+    output_load puts the pins' 20 fF on the four outputs. previous=(band, fine) steps the code from there (see code_sources).
     enable, gate and hold: source values for en, oe and sleep in place of the
     usual ones (ring enabled, outputs open, buffers not held). gate_open: the
     level of oe at the operating point of a run from rest, at which the output
-    gates' flops are held for it (see gate_holds).
+    gates' latches are held for it (see gate_holds).
     supply moves the supply pins from vdd by that many volts, every pin or
     by name (see supplies). The enables and code inputs stay at vdd, as the
     logic drives them.

@@ -25,7 +25,7 @@
 + rail pbias oe sleep
 * en stops the ring and its fine DAC, sleep holds every buffer static with its
 * output low, and oe gates the four outputs low through each output buffer's
-* own synchroniser.
+* latch. oe must come from a flop on CK_DIV, which is timed by the ring.
 
 Xbias vdd_bias vss en_bias nbias pbias bias
 Xdac  vdd_dac vss en pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
@@ -43,20 +43,16 @@ Xcb6 vdd_cbuf vss p6 c270 sleep clock_buffer
 Xcb7 vdd_cbuf vss p7 c315 sleep clock_buffer
 
 * output buffers: four driven, four dummies on the odd nodes
-* The dummies load the odd nodes as the driven ones load the even nodes; their
-* outputs are gated low for good, so their 20 fF loads draw no power.
+* Each dummy has the output buffer's front end and first stage with that
+* stage's load, so the odd nodes are loaded as the driven ones are.
 Xob0 vdd_obuf vss p0 out0   sleep oe output_buffer
-Xob1 vdd_obuf vss p1 dummy1 sleep vss output_buffer
+Xob1 vdd_obuf vss p1        sleep    output_buffer_dummy
 Xob2 vdd_obuf vss p2 out90  sleep oe output_buffer
-Xob3 vdd_obuf vss p3 dummy3 sleep vss output_buffer
+Xob3 vdd_obuf vss p3        sleep    output_buffer_dummy
 Xob4 vdd_obuf vss p4 out180 sleep oe output_buffer
-Xob5 vdd_obuf vss p5 dummy5 sleep vss output_buffer
+Xob5 vdd_obuf vss p5        sleep    output_buffer_dummy
 Xob6 vdd_obuf vss p6 out270 sleep oe output_buffer
-Xob7 vdd_obuf vss p7 dummy7 sleep vss output_buffer
-Cdummy1 dummy1 vss 20f
-Cdummy3 dummy3 vss 20f
-Cdummy5 dummy5 vss 20f
-Cdummy7 dummy7 vss 20f
+Xob7 vdd_obuf vss p7        sleep    output_buffer_dummy
 
 * wire loads
 Cw_nbias nbias vss {4f*wscale}

@@ -93,10 +93,13 @@ def test_code_sources_step_only_the_bits_that_change():
 
 def test_state_nodes_cover_ring_buffers_and_every_output():
     nodes = decks.state_nodes()
-    assert len(nodes) == len(set(nodes)) == 89 + 8 * 23
-    for name in ("xosc.p7", "rail", "c315", "out270", "xosc.dummy7", "xosc.xob6.drive2", "xosc.xcb1.square",
-                 "xosc.xob3.g", "xosc.xob0.xs2.slave"):
+    assert len(nodes) == len(set(nodes)) == 9 + 8 * 5 + 4 * 11 + 4 * 3
+    for name in ("xosc.p7", "rail", "c315", "out270", "xosc.xob7.drive1", "xosc.xob6.drive2", "xosc.xcb1.square",
+                 "xosc.xob2.latch", "xosc.xob0.g"):
         assert name in nodes
+    # the dummies end at drive1 and have no gate
+    for name in ("xosc.xob7.drive2", "xosc.xob3.g", "xosc.dummy7"):
+        assert name not in nodes
     assert set(decks.bias_nodes()) <= set(nodes)
     assert len(decks.bias_nodes()) == 16
 
@@ -139,12 +142,13 @@ def test_started_deck_holds_the_state_and_guesses_the_rest():
     assert deck.count(" 20f\n") == 4 and "Cload_out270 out270 0 20f" in deck
     plain = decks.osc_deck(7, 600, 1.0, step_ps=2.0)
     assert "Ven en 0 pwl(" in plain and ".ic v(xosc.p" not in plain and "Cload" not in plain
-    assert ".ic v(xosc.xob0.xs1.master)={vdd}" in plain and "v(xosc.xob1.g)=0" in plain
+    assert ".ic v(xosc.xob0.latch)={vdd} v(xosc.xob0.latchb)=0 v(xosc.xob0.g)={vdd}" in plain
+    assert "xosc.xob1." not in plain.split(".ic", 1)[1]
     assert "Voe oe 0 {vdd}" in plain and "Vsleep sleep 0 0" in plain
     assert ".tran 2.0p 1.0n 0 2.0p" in plain
     shut = decks.osc_deck(7, 600, 1.0, step_ps=2.0, gate="pwl(0 0 5n 0 5.02n {vdd})", gate_open=False)
-    assert ".ic v(xosc.xob0.xs1.master)=0" in shut and "v(xosc.xob0.g)=0" in shut
-    assert "v(xosc.xob0.gb)={vdd}" in shut and "Voe oe 0 pwl(0 0 5n" in shut
+    assert ".ic v(xosc.xob0.latch)=0" in shut and "v(xosc.xob6.g)=0" in shut
+    assert "v(xosc.xob0.latchb)={vdd}" in shut and "Voe oe 0 pwl(0 0 5n" in shut
 
 
 def test_core_power_deck_keeps_its_step_text():
