@@ -229,7 +229,7 @@ def supplies(names, offset=0.0):
 
 def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", "out270", "c0"),
              seed=None, title="oscillator", start=None, output_load=False, previous=None,
-             enable=None, gate=None, hold=None, supply=0.0, gate_open=True):
+             enable=None, gate=None, hold=None, supply=0.0, gate_open=True, launch=None):
     """The oscillator alone, its clock buffers loaded like the divider and retimer.
 
     With start=(held, guessed) the ring runs from the operating point through
@@ -238,7 +238,8 @@ def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", 
     enable, gate and hold: source values for en, oe and sleep in place of the
     usual ones (ring enabled, outputs open, buffers not held). gate_open: the
     level of oe at the operating point of a run from rest, at which the output
-    gates' latches are held for it (see gate_holds).
+    gates' latches are held for it (see gate_holds). launch: oe from the
+    logic's flop on CK_DIV (see oe_launch) in place of a source.
     supply moves the supply pins from vdd by that many volts, every pin or
     by name (see supplies). The enables and code inputs stay at vdd, as the
     logic drives them.
@@ -252,7 +253,8 @@ def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", 
     else:
         enable = f"Ven en 0 {enable or '{vdd}'}"
         initial = start_lines(*start)
-    gate = f"Voe oe 0 {gate or '{vdd}'}\nVsleep sleep 0 {hold or '0'}"
+    gate = launch or f"Voe oe 0 {gate or '{vdd}'}"
+    gate += f"\nVsleep sleep 0 {hold or '0'}"
     loads = "".join(f"\nCload_{name} {name} 0 20f" for name in OUTPUT_NODES.values()) if output_load else ""
     return f"""* {title}, band {band}, fine {fine}
 .include header.sp
@@ -285,6 +287,50 @@ Cc315 c315 0 3f{loads}
 {spice.control(f"wrdata waves.txt {vectors} {currents}")}
 .end
 """
+
+
+# ------------------------------------------------------------------------------
+# oe as the logic launches it
+# ------------------------------------------------------------------------------
+# Clock to QN of the logic's flop (DFFHQNx1_ASAP7_75t_R) at 0.72 fF and a
+# 10 ps clock edge, mean of both edges, from the kit's RVT Liberty at TT, SS
+# and FF. The flop's output stage is simulated on top, so the figure errs late
+# by that stage's own delay.
+OE_CLOCK_TO_Q_PS = {"tt": 47.9, "ss": 70.7, "ff": 34.5}
+# oe runs to the four output buffers, about 20 um
+OE_LINE_LOAD = "4f"
+
+
+def oe_launch(request_ns, opening, vdd, process):
+    """oe from the logic's flop on CK_DIV, for an oscillator deck.
+
+    The divider's output rises once, 50 ps after the request, and a retimer
+    flop on c0 and the core's CK_DIV driver make CK_DIV's edge from it, so oe
+    keeps the phase to the ring that the logic gives it. The flop itself is
+    digital, with its clock to Q from the kit's Liberty, and drives oe through
+    the kit cell's three-fin output stage. The clock tree between CK_DIV and
+    the flop is not built, so its insertion delay is left out.
+    """
+    before, after = (0, 1) if opening else (1, 0)
+    level = vdd / 2
+    return f"""* oe from the logic's flop on CK_DIV
+Vdd_logic vdd_logic 0 {{vdd}}
+Vrequest  oe_request 0 pwl(0 {before * vdd:g} {request_ns:g}n {before * vdd:g} {request_ns + 0.015:g}n {after * vdd:g})
+Vdivider  oe_divider 0 pwl(0 0 {request_ns + 0.05:g}n 0 {request_ns + 0.065:g}n {{vdd}})
+Xoe_x0    vdd_logic 0 c0 oe_divider vdd_logic oe_x0 retimer_flop
+Xoe_ck    vdd_logic 0 oe_x0 ck_div clock_driver
+Cw_oe_x0  oe_x0 0 {{1f*wscale}}
+Cck_div   ck_div 0 {LOGIC_CLOCK_LOAD}
+Aoe_in    [ck_div oe_request] [oe_clock oe_data] oe_adc
+Aoe_flop  oe_data oe_clock NULL NULL oe_q oe_qn oe_flop
+Aoe_out   [oe_qn] [oe_stage] oe_dac
+.model oe_adc  adc_bridge(in_low={level:g} in_high={level:g} rise_delay=1e-13 fall_delay=1e-13)
+.model oe_flop d_dff(clk_delay={OE_CLOCK_TO_Q_PS[process] * 1e-12:g} set_delay=1e-13 reset_delay=1e-13
++ ic={before} rise_delay=1e-13 fall_delay=1e-13)
+.model oe_dac  dac_bridge(out_low=0 out_high={vdd:g} t_rise=5e-12 t_fall=5e-12)
+Noe_n     oe oe_stage 0 0 nmos_rvt nfin=3
+Noe_p     oe oe_stage vdd_logic vdd_logic pmos_rvt nfin=3
+Cw_oe     oe 0 {{{OE_LINE_LOAD}*wscale}}"""
 
 
 # ------------------------------------------------------------------------------

@@ -470,37 +470,55 @@ class Oscillator:
         holds the buffers, as the logic enters sleep. The start releases them
         and enables the ring from sleep, and opens the gate once the buffers'
         self-bias has recovered from ground (RELEASE_DECAYS of the settled
-        run's decay time), as the logic opens it only at lock. Returns the
-        figures and the problems seen.
+        run's decay time), as the logic opens it only at lock. oe comes from
+        the logic's flop on CK_DIV (decks.oe_launch), and each output is judged
+        from oe's own edge. Returns the figures and the problems seen.
         """
         period = 1.0 / settled.measured
         outputs = [f"v({name})" for name in OUTPUTS]
-        gate = f"pwl(0 {{vdd}} {STOP_GATE_NS}n {{vdd}} {STOP_GATE_NS + 0.02}n 0)"
+        process = self.corner["process"]
+        launch = decks.oe_launch(STOP_GATE_NS, False, self.vdd, process)
         enable = f"pwl(0 {{vdd}} {STOP_RING_NS}n {{vdd}} {STOP_RING_NS + 0.02}n 0)"
         hold = f"pwl(0 0 {STOP_HOLD_NS}n 0 {STOP_HOLD_NS + 0.02}n {{vdd}})"
         folder = self.folder("stop")
-        deck = decks.osc_deck(band, fine, STOP_END_NS, step_ps=STEP_PS, save=OUTPUTS, start=settled.state,
-                              output_load=self.output_load, enable=enable, gate=gate, hold=hold)
+        deck = decks.osc_deck(band, fine, STOP_END_NS, step_ps=STEP_PS, save=OUTPUTS + ("oe",), start=settled.state,
+                              output_load=self.output_load, enable=enable, hold=hold, launch=launch)
         spice.run(folder, deck, name="osc", stop_ns=STOP_END_NS)
-        time, data = measure.read_wrdata(folder / "waves.txt", outputs)
+        time, data = measure.read_wrdata(folder / "waves.txt", outputs + ["v(oe)"])
+        closed = gate_edge(time, data["v(oe)"], self.vdd, "fall", STOP_GATE_NS * 1e-9)
+        if closed > STOP_RING_NS * 1e-9:
+            raise measure.MeasurementError(f"stop: oe fell at {closed * 1e9:.3f} ns, after the ring's stop")
         stop = gated_pulses(time, {name: data[f"v({name})"] for name in OUTPUTS}, self.vdd, period,
-                            STOP_GATE_NS * 1e-9, opening=False)
+                            closed, opening=False)
 
         release_ns = round(0.035 + RELEASE_DECAYS * settled.decay_time * 1e9, 3)
         end_ns = round(release_ns + RELEASE_MEASURE_NS, 3)
-        gate = f"pwl(0 0 {release_ns}n 0 {release_ns + 0.02}n {{vdd}})"
+        launch = decks.oe_launch(release_ns, True, self.vdd, process)
         hold = "pwl(0 {vdd} 20p {vdd} 35p 0)"
         folder = self.folder("start")
-        deck = decks.osc_deck(band, fine, end_ns, step_ps=STEP_PS, save=OUTPUTS,
-                              output_load=self.output_load, gate=gate, hold=hold, gate_open=False)
+        deck = decks.osc_deck(band, fine, end_ns, step_ps=STEP_PS, save=OUTPUTS + ("oe",),
+                              output_load=self.output_load, hold=hold, gate_open=False, launch=launch)
         spice.run(folder, deck, name="osc", stop_ns=end_ns)
-        time, data = measure.read_wrdata(folder / "waves.txt", outputs)
+        time, data = measure.read_wrdata(folder / "waves.txt", outputs + ["v(oe)"])
+        opened = gate_edge(time, data["v(oe)"], self.vdd, "rise", release_ns * 1e-9)
         start = gated_pulses(time, {name: data[f"v({name})"] for name in OUTPUTS}, self.vdd, period,
-                             release_ns * 1e-9, opening=True)
+                             opened, opening=True)
         figures = {"stop_shortest_pulse_pct": stop[0] * 100, "stop_gate_periods": stop[1],
                    "start_shortest_pulse_pct": start[0] * 100, "start_gate_periods": start[1],
-                   "start_release_ns": release_ns}
+                   "start_release_ns": release_ns, "stop_oe_delay_ns": closed * 1e9 - STOP_GATE_NS,
+                   "start_oe_delay_ns": opened * 1e9 - release_ns}
         return figures, stop[2] + start[2]
+
+
+def gate_edge(time, value, vdd, direction, request):
+    """oe's one edge after the logic's request: it must cross mid-supply exactly once, and after the request."""
+    edges = measure.crossings(time, value, vdd / 2, direction)
+    back = measure.crossings(time, value, vdd / 2, "rise" if direction == "fall" else "fall")
+    if edges.size != 1 or back.size:
+        raise measure.MeasurementError(f"oe made {edges.size} {direction} and {back.size} other edges, one expected")
+    if edges[0] < request:
+        raise measure.MeasurementError(f"oe moved at {edges[0] * 1e9:.3f} ns, before the request")
+    return float(edges[0])
 
 
 def gated_pulses(time, values, vdd, period, moment, opening):
