@@ -40,10 +40,10 @@ X4g8.053.slowfall vdd vdd  vdd  n8 c8 o8 buffer_duty_node period=208.33p swing=0
 * Without rshunt the operating point of the self-biased restorers returns NaN
 * at the first iteration in some decks; 1 Gohm moves the bias node about 1 mV.
 .options method=trap rshunt=1e9
-* The output gate's flops, clock and gate held open (oe high) for the
-* operating point only: left free, both latches sit half open with the
-* restorer at its trip point and the operating point fails.
-.ic v(xoutput.xs1.master)={vdd} v(xoutput.xs1.masterb)=0 v(xoutput.xs1.slave)=0 v(xoutput.xs1.slaveb)={vdd} v(xoutput.s1)={vdd} v(xoutput.xs2.master)={vdd} v(xoutput.xs2.masterb)=0 v(xoutput.xs2.slave)=0 v(xoutput.xs2.slaveb)={vdd} v(xoutput.s2)={vdd} v(xoutput.gb)=0 v(xoutput.g)={vdd} v(xoutput.ck)=0 v(xoutput.ckb)={vdd}
+* The output gate's latch and gate held open (oe high) for the operating
+* point only: left free, the latch's loop is half open with the restorer at
+* its trip point.
+.ic v(xoutput.latch)={vdd} v(xoutput.latchb)=0 v(xoutput.g)={vdd}
 .tran 0.5p 12n 0 1p
 
 .control

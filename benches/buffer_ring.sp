@@ -9,7 +9,7 @@ buffer ring: buffered ring phases at two bands
 * tuning core with its buffers
 * ------------------------------------------------------------
 * Every node carries one clock buffer and one output buffer, the odd nodes'
-* output buffers being the dummies; all see 20 fF.
+* being the dummies that end at drive1; the driven outputs see 20 fF.
 .subckt buffer_ring_core vdd_buf o0 o2 o4 o6 c0 c2 c4 c6 band=8 fine=512
 .param therm = {floor(fine/64)}
 .param low   = {fine - 64*therm}
@@ -140,8 +140,7 @@ Coutput0  o0      vss 20f
 Cw_p1     p1      vss {1f*wscale}
 Xclock1   vdd_buf vss p1 c1 vss clock_buffer
 Cclock1   c1      vss 5f
-Xoutput1  vdd_buf vss p1 o1 vss vdd_buf output_buffer
-Coutput1  o1      vss 20f
+Xoutput1  vdd_buf vss p1 vss output_buffer_dummy
 Cw_p2     p2      vss {1f*wscale}
 Xclock2   vdd_buf vss p2 c2 vss clock_buffer
 Cclock2   c2      vss 5f
@@ -150,8 +149,7 @@ Coutput2  o2      vss 20f
 Cw_p3     p3      vss {1f*wscale}
 Xclock3   vdd_buf vss p3 c3 vss clock_buffer
 Cclock3   c3      vss 5f
-Xoutput3  vdd_buf vss p3 o3 vss vdd_buf output_buffer
-Coutput3  o3      vss 20f
+Xoutput3  vdd_buf vss p3 vss output_buffer_dummy
 Cw_p4     p4      vss {1f*wscale}
 Xclock4   vdd_buf vss p4 c4 vss clock_buffer
 Cclock4   c4      vss 5f
@@ -160,8 +158,7 @@ Coutput4  o4      vss 20f
 Cw_p5     p5      vss {1f*wscale}
 Xclock5   vdd_buf vss p5 c5 vss clock_buffer
 Cclock5   c5      vss 5f
-Xoutput5  vdd_buf vss p5 o5 vss vdd_buf output_buffer
-Coutput5  o5      vss 20f
+Xoutput5  vdd_buf vss p5 vss output_buffer_dummy
 Cw_p6     p6      vss {1f*wscale}
 Xclock6   vdd_buf vss p6 c6 vss clock_buffer
 Cclock6   c6      vss 5f
@@ -170,8 +167,7 @@ Coutput6  o6      vss 20f
 Cw_p7     p7      vss {1f*wscale}
 Xclock7   vdd_buf vss p7 c7 vss clock_buffer
 Cclock7   c7      vss 5f
-Xoutput7  vdd_buf vss p7 o7 vss vdd_buf output_buffer
-Coutput7  o7      vss 20f
+Xoutput7  vdd_buf vss p7 vss output_buffer_dummy
 .ends buffer_ring_core
 
 * ------------------------------------------------------------
@@ -218,25 +214,17 @@ Xslow     vdd_buf  s0 s2 s4 s6 sc0 sc2 sc4 sc6 buffer_ring_core band=1 fine=512
 .nodeset v(xslow.xoutput7.bias)={vdd/2} v(xslow.xoutput7.restore)={vdd/2}
 
 .options method=trap rshunt=1e9
-* The output gate's flops, clock and gate held open (oe high) for the
-* operating point only: left free, both latches sit half open with the
-* restorer at its trip point and the operating point fails.
-.ic v(xfast.xoutput0.xs1.master)={vdd} v(xfast.xoutput0.xs1.masterb)=0 v(xfast.xoutput0.xs1.slave)=0 v(xfast.xoutput0.xs1.slaveb)={vdd} v(xfast.xoutput0.s1)={vdd} v(xfast.xoutput0.xs2.master)={vdd} v(xfast.xoutput0.xs2.masterb)=0 v(xfast.xoutput0.xs2.slave)=0 v(xfast.xoutput0.xs2.slaveb)={vdd} v(xfast.xoutput0.s2)={vdd} v(xfast.xoutput0.gb)=0 v(xfast.xoutput0.g)={vdd} v(xfast.xoutput0.ck)=0 v(xfast.xoutput0.ckb)={vdd}
-.ic v(xfast.xoutput1.xs1.master)={vdd} v(xfast.xoutput1.xs1.masterb)=0 v(xfast.xoutput1.xs1.slave)=0 v(xfast.xoutput1.xs1.slaveb)={vdd} v(xfast.xoutput1.s1)={vdd} v(xfast.xoutput1.xs2.master)={vdd} v(xfast.xoutput1.xs2.masterb)=0 v(xfast.xoutput1.xs2.slave)=0 v(xfast.xoutput1.xs2.slaveb)={vdd} v(xfast.xoutput1.s2)={vdd} v(xfast.xoutput1.gb)=0 v(xfast.xoutput1.g)={vdd} v(xfast.xoutput1.ck)=0 v(xfast.xoutput1.ckb)={vdd}
-.ic v(xfast.xoutput2.xs1.master)={vdd} v(xfast.xoutput2.xs1.masterb)=0 v(xfast.xoutput2.xs1.slave)=0 v(xfast.xoutput2.xs1.slaveb)={vdd} v(xfast.xoutput2.s1)={vdd} v(xfast.xoutput2.xs2.master)={vdd} v(xfast.xoutput2.xs2.masterb)=0 v(xfast.xoutput2.xs2.slave)=0 v(xfast.xoutput2.xs2.slaveb)={vdd} v(xfast.xoutput2.s2)={vdd} v(xfast.xoutput2.gb)=0 v(xfast.xoutput2.g)={vdd} v(xfast.xoutput2.ck)=0 v(xfast.xoutput2.ckb)={vdd}
-.ic v(xfast.xoutput3.xs1.master)={vdd} v(xfast.xoutput3.xs1.masterb)=0 v(xfast.xoutput3.xs1.slave)=0 v(xfast.xoutput3.xs1.slaveb)={vdd} v(xfast.xoutput3.s1)={vdd} v(xfast.xoutput3.xs2.master)={vdd} v(xfast.xoutput3.xs2.masterb)=0 v(xfast.xoutput3.xs2.slave)=0 v(xfast.xoutput3.xs2.slaveb)={vdd} v(xfast.xoutput3.s2)={vdd} v(xfast.xoutput3.gb)=0 v(xfast.xoutput3.g)={vdd} v(xfast.xoutput3.ck)=0 v(xfast.xoutput3.ckb)={vdd}
-.ic v(xfast.xoutput4.xs1.master)={vdd} v(xfast.xoutput4.xs1.masterb)=0 v(xfast.xoutput4.xs1.slave)=0 v(xfast.xoutput4.xs1.slaveb)={vdd} v(xfast.xoutput4.s1)={vdd} v(xfast.xoutput4.xs2.master)={vdd} v(xfast.xoutput4.xs2.masterb)=0 v(xfast.xoutput4.xs2.slave)=0 v(xfast.xoutput4.xs2.slaveb)={vdd} v(xfast.xoutput4.s2)={vdd} v(xfast.xoutput4.gb)=0 v(xfast.xoutput4.g)={vdd} v(xfast.xoutput4.ck)=0 v(xfast.xoutput4.ckb)={vdd}
-.ic v(xfast.xoutput5.xs1.master)={vdd} v(xfast.xoutput5.xs1.masterb)=0 v(xfast.xoutput5.xs1.slave)=0 v(xfast.xoutput5.xs1.slaveb)={vdd} v(xfast.xoutput5.s1)={vdd} v(xfast.xoutput5.xs2.master)={vdd} v(xfast.xoutput5.xs2.masterb)=0 v(xfast.xoutput5.xs2.slave)=0 v(xfast.xoutput5.xs2.slaveb)={vdd} v(xfast.xoutput5.s2)={vdd} v(xfast.xoutput5.gb)=0 v(xfast.xoutput5.g)={vdd} v(xfast.xoutput5.ck)=0 v(xfast.xoutput5.ckb)={vdd}
-.ic v(xfast.xoutput6.xs1.master)={vdd} v(xfast.xoutput6.xs1.masterb)=0 v(xfast.xoutput6.xs1.slave)=0 v(xfast.xoutput6.xs1.slaveb)={vdd} v(xfast.xoutput6.s1)={vdd} v(xfast.xoutput6.xs2.master)={vdd} v(xfast.xoutput6.xs2.masterb)=0 v(xfast.xoutput6.xs2.slave)=0 v(xfast.xoutput6.xs2.slaveb)={vdd} v(xfast.xoutput6.s2)={vdd} v(xfast.xoutput6.gb)=0 v(xfast.xoutput6.g)={vdd} v(xfast.xoutput6.ck)=0 v(xfast.xoutput6.ckb)={vdd}
-.ic v(xfast.xoutput7.xs1.master)={vdd} v(xfast.xoutput7.xs1.masterb)=0 v(xfast.xoutput7.xs1.slave)=0 v(xfast.xoutput7.xs1.slaveb)={vdd} v(xfast.xoutput7.s1)={vdd} v(xfast.xoutput7.xs2.master)={vdd} v(xfast.xoutput7.xs2.masterb)=0 v(xfast.xoutput7.xs2.slave)=0 v(xfast.xoutput7.xs2.slaveb)={vdd} v(xfast.xoutput7.s2)={vdd} v(xfast.xoutput7.gb)=0 v(xfast.xoutput7.g)={vdd} v(xfast.xoutput7.ck)=0 v(xfast.xoutput7.ckb)={vdd}
-.ic v(xslow.xoutput0.xs1.master)={vdd} v(xslow.xoutput0.xs1.masterb)=0 v(xslow.xoutput0.xs1.slave)=0 v(xslow.xoutput0.xs1.slaveb)={vdd} v(xslow.xoutput0.s1)={vdd} v(xslow.xoutput0.xs2.master)={vdd} v(xslow.xoutput0.xs2.masterb)=0 v(xslow.xoutput0.xs2.slave)=0 v(xslow.xoutput0.xs2.slaveb)={vdd} v(xslow.xoutput0.s2)={vdd} v(xslow.xoutput0.gb)=0 v(xslow.xoutput0.g)={vdd} v(xslow.xoutput0.ck)=0 v(xslow.xoutput0.ckb)={vdd}
-.ic v(xslow.xoutput1.xs1.master)={vdd} v(xslow.xoutput1.xs1.masterb)=0 v(xslow.xoutput1.xs1.slave)=0 v(xslow.xoutput1.xs1.slaveb)={vdd} v(xslow.xoutput1.s1)={vdd} v(xslow.xoutput1.xs2.master)={vdd} v(xslow.xoutput1.xs2.masterb)=0 v(xslow.xoutput1.xs2.slave)=0 v(xslow.xoutput1.xs2.slaveb)={vdd} v(xslow.xoutput1.s2)={vdd} v(xslow.xoutput1.gb)=0 v(xslow.xoutput1.g)={vdd} v(xslow.xoutput1.ck)=0 v(xslow.xoutput1.ckb)={vdd}
-.ic v(xslow.xoutput2.xs1.master)={vdd} v(xslow.xoutput2.xs1.masterb)=0 v(xslow.xoutput2.xs1.slave)=0 v(xslow.xoutput2.xs1.slaveb)={vdd} v(xslow.xoutput2.s1)={vdd} v(xslow.xoutput2.xs2.master)={vdd} v(xslow.xoutput2.xs2.masterb)=0 v(xslow.xoutput2.xs2.slave)=0 v(xslow.xoutput2.xs2.slaveb)={vdd} v(xslow.xoutput2.s2)={vdd} v(xslow.xoutput2.gb)=0 v(xslow.xoutput2.g)={vdd} v(xslow.xoutput2.ck)=0 v(xslow.xoutput2.ckb)={vdd}
-.ic v(xslow.xoutput3.xs1.master)={vdd} v(xslow.xoutput3.xs1.masterb)=0 v(xslow.xoutput3.xs1.slave)=0 v(xslow.xoutput3.xs1.slaveb)={vdd} v(xslow.xoutput3.s1)={vdd} v(xslow.xoutput3.xs2.master)={vdd} v(xslow.xoutput3.xs2.masterb)=0 v(xslow.xoutput3.xs2.slave)=0 v(xslow.xoutput3.xs2.slaveb)={vdd} v(xslow.xoutput3.s2)={vdd} v(xslow.xoutput3.gb)=0 v(xslow.xoutput3.g)={vdd} v(xslow.xoutput3.ck)=0 v(xslow.xoutput3.ckb)={vdd}
-.ic v(xslow.xoutput4.xs1.master)={vdd} v(xslow.xoutput4.xs1.masterb)=0 v(xslow.xoutput4.xs1.slave)=0 v(xslow.xoutput4.xs1.slaveb)={vdd} v(xslow.xoutput4.s1)={vdd} v(xslow.xoutput4.xs2.master)={vdd} v(xslow.xoutput4.xs2.masterb)=0 v(xslow.xoutput4.xs2.slave)=0 v(xslow.xoutput4.xs2.slaveb)={vdd} v(xslow.xoutput4.s2)={vdd} v(xslow.xoutput4.gb)=0 v(xslow.xoutput4.g)={vdd} v(xslow.xoutput4.ck)=0 v(xslow.xoutput4.ckb)={vdd}
-.ic v(xslow.xoutput5.xs1.master)={vdd} v(xslow.xoutput5.xs1.masterb)=0 v(xslow.xoutput5.xs1.slave)=0 v(xslow.xoutput5.xs1.slaveb)={vdd} v(xslow.xoutput5.s1)={vdd} v(xslow.xoutput5.xs2.master)={vdd} v(xslow.xoutput5.xs2.masterb)=0 v(xslow.xoutput5.xs2.slave)=0 v(xslow.xoutput5.xs2.slaveb)={vdd} v(xslow.xoutput5.s2)={vdd} v(xslow.xoutput5.gb)=0 v(xslow.xoutput5.g)={vdd} v(xslow.xoutput5.ck)=0 v(xslow.xoutput5.ckb)={vdd}
-.ic v(xslow.xoutput6.xs1.master)={vdd} v(xslow.xoutput6.xs1.masterb)=0 v(xslow.xoutput6.xs1.slave)=0 v(xslow.xoutput6.xs1.slaveb)={vdd} v(xslow.xoutput6.s1)={vdd} v(xslow.xoutput6.xs2.master)={vdd} v(xslow.xoutput6.xs2.masterb)=0 v(xslow.xoutput6.xs2.slave)=0 v(xslow.xoutput6.xs2.slaveb)={vdd} v(xslow.xoutput6.s2)={vdd} v(xslow.xoutput6.gb)=0 v(xslow.xoutput6.g)={vdd} v(xslow.xoutput6.ck)=0 v(xslow.xoutput6.ckb)={vdd}
-.ic v(xslow.xoutput7.xs1.master)={vdd} v(xslow.xoutput7.xs1.masterb)=0 v(xslow.xoutput7.xs1.slave)=0 v(xslow.xoutput7.xs1.slaveb)={vdd} v(xslow.xoutput7.s1)={vdd} v(xslow.xoutput7.xs2.master)={vdd} v(xslow.xoutput7.xs2.masterb)=0 v(xslow.xoutput7.xs2.slave)=0 v(xslow.xoutput7.xs2.slaveb)={vdd} v(xslow.xoutput7.s2)={vdd} v(xslow.xoutput7.gb)=0 v(xslow.xoutput7.g)={vdd} v(xslow.xoutput7.ck)=0 v(xslow.xoutput7.ckb)={vdd}
+* The output gate's latch and gate held open (oe high) for the operating
+* point only: left free, the latch's loop is half open with the restorer at
+* its trip point.
+.ic v(xfast.xoutput0.latch)={vdd} v(xfast.xoutput0.latchb)=0 v(xfast.xoutput0.g)={vdd}
+.ic v(xfast.xoutput2.latch)={vdd} v(xfast.xoutput2.latchb)=0 v(xfast.xoutput2.g)={vdd}
+.ic v(xfast.xoutput4.latch)={vdd} v(xfast.xoutput4.latchb)=0 v(xfast.xoutput4.g)={vdd}
+.ic v(xfast.xoutput6.latch)={vdd} v(xfast.xoutput6.latchb)=0 v(xfast.xoutput6.g)={vdd}
+.ic v(xslow.xoutput0.latch)={vdd} v(xslow.xoutput0.latchb)=0 v(xslow.xoutput0.g)={vdd}
+.ic v(xslow.xoutput2.latch)={vdd} v(xslow.xoutput2.latchb)=0 v(xslow.xoutput2.g)={vdd}
+.ic v(xslow.xoutput4.latch)={vdd} v(xslow.xoutput4.latchb)=0 v(xslow.xoutput4.g)={vdd}
+.ic v(xslow.xoutput6.latch)={vdd} v(xslow.xoutput6.latchb)=0 v(xslow.xoutput6.g)={vdd}
 .tran 1p 10n 0 1p
 
 .control

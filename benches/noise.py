@@ -1170,12 +1170,8 @@ SPECTRUM_SWEEP = "dec 10 1k 1g"
 
 
 def output_states():
-    """The output gate open: both synchroniser flops hold a one, so g is high."""
-    states = []
-    for flop, output in (("xob.xs1", "xob.s1"), ("xob.xs2", "xob.s2")):
-        states += [(f"{flop}.master", "{vdd}"), (f"{flop}.masterb", "0"), (f"{flop}.slave", "0"),
-                   (f"{flop}.slaveb", "{vdd}"), (output, "{vdd}")]
-    return states + [("xob.gb", "0"), ("xob.g", "{vdd}")]
+    """The output gate open: the latch holds a one, so g is high."""
+    return [("xob.latch", "{vdd}"), ("xob.latchb", "0"), ("xob.g", "{vdd}")]
 
 
 def output_body(cycle):

@@ -147,7 +147,7 @@ Cw_nbias  nbias    0 {4f*wscale}
 Cw_fine   fine     0 {1f*wscale}
 
 * ------------------------------------------------------------
-* loads: one clock buffer and one output buffer on every node
+* loads: one clock buffer and one output buffer on every node, dummies on the odd ones
 * ------------------------------------------------------------
 Cw_p0     p0       0 {1f*wscale}
 Xcb0      vdd_buf  0 p0 c0 0 clock_buffer
@@ -155,47 +155,39 @@ Xob0      vdd_buf  0 p0 o0 0 vdd_buf output_buffer
 Cload0    o0       0 20f
 Cw_p1     p1       0 {1f*wscale}
 Xcb1      vdd_buf  0 p1 c1 0 clock_buffer
-Xob1      vdd_buf  0 p1 o1 0 vdd_buf output_buffer
-Cload1    o1       0 20f
+Xob1      vdd_buf  0 p1 0 output_buffer_dummy
 Cw_p2     p2       0 {1f*wscale}
 Xcb2      vdd_buf  0 p2 c2 0 clock_buffer
 Xob2      vdd_buf  0 p2 o2 0 vdd_buf output_buffer
 Cload2    o2       0 20f
 Cw_p3     p3       0 {1f*wscale}
 Xcb3      vdd_buf  0 p3 c3 0 clock_buffer
-Xob3      vdd_buf  0 p3 o3 0 vdd_buf output_buffer
-Cload3    o3       0 20f
+Xob3      vdd_buf  0 p3 0 output_buffer_dummy
 Cw_p4     p4       0 {1f*wscale}
 Xcb4      vdd_buf  0 p4 c4 0 clock_buffer
 Xob4      vdd_buf  0 p4 o4 0 vdd_buf output_buffer
 Cload4    o4       0 20f
 Cw_p5     p5       0 {1f*wscale}
 Xcb5      vdd_buf  0 p5 c5 0 clock_buffer
-Xob5      vdd_buf  0 p5 o5 0 vdd_buf output_buffer
-Cload5    o5       0 20f
+Xob5      vdd_buf  0 p5 0 output_buffer_dummy
 Cw_p6     p6       0 {1f*wscale}
 Xcb6      vdd_buf  0 p6 c6 0 clock_buffer
 Xob6      vdd_buf  0 p6 o6 0 vdd_buf output_buffer
 Cload6    o6       0 20f
 Cw_p7     p7       0 {1f*wscale}
 Xcb7      vdd_buf  0 p7 c7 0 clock_buffer
-Xob7      vdd_buf  0 p7 o7 0 vdd_buf output_buffer
-Cload7    o7       0 20f
+Xob7      vdd_buf  0 p7 0 output_buffer_dummy
 
 * A 100 Mohm shunt on every node lets the operating point of the disabled ring
 * converge; without it the kit models return NaN in some Newton steps.
 .options method=trap rshunt=1e8
-* The output gate's flops, clock and gate held open (oe high) for the
-* operating point only: left free, both latches sit half open with the
-* restorer at its trip point and the operating point fails.
-.ic v(xob0.xs1.master)={vdd} v(xob0.xs1.masterb)=0 v(xob0.xs1.slave)=0 v(xob0.xs1.slaveb)={vdd} v(xob0.s1)={vdd} v(xob0.xs2.master)={vdd} v(xob0.xs2.masterb)=0 v(xob0.xs2.slave)=0 v(xob0.xs2.slaveb)={vdd} v(xob0.s2)={vdd} v(xob0.gb)=0 v(xob0.g)={vdd} v(xob0.ck)=0 v(xob0.ckb)={vdd}
-.ic v(xob1.xs1.master)={vdd} v(xob1.xs1.masterb)=0 v(xob1.xs1.slave)=0 v(xob1.xs1.slaveb)={vdd} v(xob1.s1)={vdd} v(xob1.xs2.master)={vdd} v(xob1.xs2.masterb)=0 v(xob1.xs2.slave)=0 v(xob1.xs2.slaveb)={vdd} v(xob1.s2)={vdd} v(xob1.gb)=0 v(xob1.g)={vdd} v(xob1.ck)=0 v(xob1.ckb)={vdd}
-.ic v(xob2.xs1.master)={vdd} v(xob2.xs1.masterb)=0 v(xob2.xs1.slave)=0 v(xob2.xs1.slaveb)={vdd} v(xob2.s1)={vdd} v(xob2.xs2.master)={vdd} v(xob2.xs2.masterb)=0 v(xob2.xs2.slave)=0 v(xob2.xs2.slaveb)={vdd} v(xob2.s2)={vdd} v(xob2.gb)=0 v(xob2.g)={vdd} v(xob2.ck)=0 v(xob2.ckb)={vdd}
-.ic v(xob3.xs1.master)={vdd} v(xob3.xs1.masterb)=0 v(xob3.xs1.slave)=0 v(xob3.xs1.slaveb)={vdd} v(xob3.s1)={vdd} v(xob3.xs2.master)={vdd} v(xob3.xs2.masterb)=0 v(xob3.xs2.slave)=0 v(xob3.xs2.slaveb)={vdd} v(xob3.s2)={vdd} v(xob3.gb)=0 v(xob3.g)={vdd} v(xob3.ck)=0 v(xob3.ckb)={vdd}
-.ic v(xob4.xs1.master)={vdd} v(xob4.xs1.masterb)=0 v(xob4.xs1.slave)=0 v(xob4.xs1.slaveb)={vdd} v(xob4.s1)={vdd} v(xob4.xs2.master)={vdd} v(xob4.xs2.masterb)=0 v(xob4.xs2.slave)=0 v(xob4.xs2.slaveb)={vdd} v(xob4.s2)={vdd} v(xob4.gb)=0 v(xob4.g)={vdd} v(xob4.ck)=0 v(xob4.ckb)={vdd}
-.ic v(xob5.xs1.master)={vdd} v(xob5.xs1.masterb)=0 v(xob5.xs1.slave)=0 v(xob5.xs1.slaveb)={vdd} v(xob5.s1)={vdd} v(xob5.xs2.master)={vdd} v(xob5.xs2.masterb)=0 v(xob5.xs2.slave)=0 v(xob5.xs2.slaveb)={vdd} v(xob5.s2)={vdd} v(xob5.gb)=0 v(xob5.g)={vdd} v(xob5.ck)=0 v(xob5.ckb)={vdd}
-.ic v(xob6.xs1.master)={vdd} v(xob6.xs1.masterb)=0 v(xob6.xs1.slave)=0 v(xob6.xs1.slaveb)={vdd} v(xob6.s1)={vdd} v(xob6.xs2.master)={vdd} v(xob6.xs2.masterb)=0 v(xob6.xs2.slave)=0 v(xob6.xs2.slaveb)={vdd} v(xob6.s2)={vdd} v(xob6.gb)=0 v(xob6.g)={vdd} v(xob6.ck)=0 v(xob6.ckb)={vdd}
-.ic v(xob7.xs1.master)={vdd} v(xob7.xs1.masterb)=0 v(xob7.xs1.slave)=0 v(xob7.xs1.slaveb)={vdd} v(xob7.s1)={vdd} v(xob7.xs2.master)={vdd} v(xob7.xs2.masterb)=0 v(xob7.xs2.slave)=0 v(xob7.xs2.slaveb)={vdd} v(xob7.s2)={vdd} v(xob7.gb)=0 v(xob7.g)={vdd} v(xob7.ck)=0 v(xob7.ckb)={vdd}
+* The output gate's latch and gate held open (oe high) for the operating
+* point only: left free, the latch's loop is half open with the restorer at
+* its trip point.
+.ic v(xob0.latch)={vdd} v(xob0.latchb)=0 v(xob0.g)={vdd}
+.ic v(xob2.latch)={vdd} v(xob2.latchb)=0 v(xob2.g)={vdd}
+.ic v(xob4.latch)={vdd} v(xob4.latchb)=0 v(xob4.g)={vdd}
+.ic v(xob6.latch)={vdd} v(xob6.latchb)=0 v(xob6.g)={vdd}
 .csparam supply = {vdd}
 .csparam tmeas  = {t_meas}
 .tran 1p {t_stop} 0 1p

@@ -273,10 +273,7 @@ def test_output_buffer_chain_is_in_the_cell():
 
 def test_output_states_open_the_gate():
     states = dict(noise.output_states())
-    for flop, output in (("xob.xs1", "xob.s1"), ("xob.xs2", "xob.s2")):
-        assert states[f"{flop}.master"] == "{vdd}" and states[f"{flop}.masterb"] == "0"
-        assert states[f"{flop}.slave"] == "0" and states[output] == "{vdd}"
-    assert states["xob.gb"] == "0" and states["xob.g"] == "{vdd}"
+    assert states == {"xob.latch": "{vdd}", "xob.latchb": "0", "xob.g": "{vdd}"}
 
 
 def test_hold_control_sweeps_a_spectrum_node():
