@@ -35,15 +35,19 @@ Nn4     out     drive2  vss     vss     nmos_rvt  nfin=72   $ 20 fF load
 Np4     out     drive2  vdd     vdd     pmos_rvt  nfin=82
 
 * output gate: latch open while drive1 is low
-* restore is drive1's complement a stage early, so the latch needs no clock
-* inverter and shuts on restore's fall, ahead of drive1's rise. A falling oe
-* then passes only while restore is high, and a rising one only until drive1
-* rises, where the pass device that holds it turns off.
-Nln     oe      restore latch   vss     nmos_rvt  nfin=1    $ pass pair of one fin each, a light load on restore and drive1
-Nlp     oe      drive1  latch   vdd     pmos_rvt  nfin=1
+* restore is drive1's complement a stage early, so the latch shuts on
+* restore's fall, ahead of drive1's rise, and g settles before drive1 rises
+* whichever way oe moved. The pMOS side passes only while drive1 is low and
+* early (restore's own small inverter) is low: it opens on drive1's fall, so
+* an oe held back by the latch cannot lift g while drive1 is still high.
+Nen_n   early   restore vss     vss     nmos_rvt  nfin=1    $ light: one gate to drive, well ahead of drive1
+Nen_p   early   restore vdd     vdd     pmos_rvt  nfin=1
+Nln     oe      restore latch   vss     nmos_rvt  nfin=1    $ pass devices of one fin, a light load on restore and drive1
+Nlp1    oe      drive1  lp      vdd     pmos_rvt  nfin=1
+Nlp2    lp      early   latch   vdd     pmos_rvt  nfin=1
 Nli_n   latchb  latch   vss     vss     nmos_rvt  nfin=2    $ drives g's 16 fins and the keeper at a fan-out near 5
 Nli_p   latchb  latch   vdd     vdd     pmos_rvt  nfin=2
-Nkp1    kp      latchb  vdd     vdd     pmos_rvt  nfin=1    $ keeper, on only while drive1 is high
+Nkp1    kp      latchb  vdd     vdd     pmos_rvt  nfin=1    $ keeper: on from restore's fall (pMOS) and drive1's rise (nMOS)
 Nkp2    latch   restore kp      vdd     pmos_rvt  nfin=1
 Nkn2    latch   drive1  kn      vss     nmos_rvt  nfin=1
 Nkn1    kn      latchb  vss     vss     nmos_rvt  nfin=1
@@ -56,6 +60,8 @@ Cw_restore  restore vss     {0.3f*wscale}    $ also runs to the latch
 Cw_drive1   drive1  vss     {0.3f*wscale}    $ also runs to the latch
 Cw_drive2   drive2  vss     {0.15f*wscale}
 Cw_n3       n3      vss     {0.15f*wscale}
+Cw_early    early   vss     {0.15f*wscale}
+Cw_lp       lp      vss     {0.15f*wscale}
 Cw_latch    latch   vss     {0.15f*wscale}
 Cw_latchb   latchb  vss     {0.3f*wscale}    $ runs to the keeper and to g's driver
 Cw_kp       kp      vss     {0.15f*wscale}

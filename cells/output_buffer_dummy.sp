@@ -25,8 +25,8 @@ Nn2     drive1  restore vss     vss     nmos_rvt  nfin=6
 Np2     drive1  restore vdd     vdd     pmos_rvt  nfin=7
 
 * the output buffer's loads, gates only
-Nlr_n   vss     restore vss     vss     nmos_rvt  nfin=1    $ latch pass device
-Nlr_p   vdd     restore vdd     vdd     pmos_rvt  nfin=1    $ latch keeper
+Nlr_n   vss     restore vss     vss     nmos_rvt  nfin=2    $ latch pass device and early's inverter
+Nlr_p   vdd     restore vdd     vdd     pmos_rvt  nfin=2    $ latch keeper and early's inverter
 Nld_n   vss     drive1  vss     vss     nmos_rvt  nfin=41   $ Nn3 and the latch keeper
 Nld_p   vdd     drive1  vdd     vdd     pmos_rvt  nfin=24   $ Np3 and the latch pass device
 
