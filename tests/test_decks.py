@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import decks    # noqa: E402
 import measure  # noqa: E402
 import osc      # noqa: E402
+import spice    # noqa: E402
 
 
 def test_fine_bits_split_thermometer_and_binary():
@@ -175,3 +176,16 @@ def test_modulus_sources_start_from_the_point():
     assert lines[2] == "Vm2 m2 0 0" and lines[4].startswith("Vm4 m4 0 pwl(0 0 5p")
     deck = decks.core_power_deck(7, 600, 19, 5.5, step_ps=2.0)
     assert "Vrst rst 0 pwl(0 0 5p 0 25p {vdd} 1n {vdd} 1.015n 0)" in deck and "rshunt=1e8" in deck
+
+
+def test_oe_launch_takes_the_corner_clock_to_q_and_replaces_the_source():
+    launch = decks.oe_launch(0.3, False, 0.7, "ss")
+    assert "Xoe_x0    vdd_logic 0 c0 oe_divider vdd_logic oe_x0 retimer_flop" in launch
+    assert "Xoe_ck    vdd_logic 0 oe_x0 ck_div clock_driver" in launch
+    assert "clk_delay=7.07e-11" in launch and "ic=1" in launch
+    assert "pwl(0 0.7 0.3n 0.7 0.315n 0)" in launch and "Cw_oe     oe 0 {4f*wscale}" in launch
+    opening = decks.oe_launch(30.0, True, 0.735, "ff")
+    assert "ic=0" in opening and "clk_delay=3.45e-11" in opening and "in_low=0.3675" in opening
+    deck = decks.osc_deck(7, 600, 1.0, step_ps=2.0, launch=launch, gate_open=False)
+    assert "Voe oe" not in deck and "Aoe_flop" in deck and "Vsleep sleep 0 0" in deck
+    assert set(decks.OE_CLOCK_TO_Q_PS) == set(spice.corners())

@@ -325,6 +325,19 @@ def test_gated_pulses_fail_without_edges_or_period():
         osc.gated_pulses(time, {"out0": square(time, 2.5e-10, 0, 3e-9)}, 0.7, 0.0, 1e-9, opening=True)
 
 
+
+def test_gate_edge_takes_oe_single_edge_after_the_request():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    falling = np.where(time < 0.5e-9, 0.7, 0.0)
+    assert osc.gate_edge(time, falling, 0.7, "fall", 0.3e-9) == pytest.approx(0.5e-9, abs=2e-12)
+    with pytest.raises(MeasurementError):
+        osc.gate_edge(time, falling, 0.7, "fall", 0.6e-9)
+    with pytest.raises(MeasurementError):
+        osc.gate_edge(time, falling, 0.7, "rise", 0.3e-9)
+    bounced = np.where((time < 0.5e-9) | (time > 0.7e-9), 0.7, 0.0)
+    with pytest.raises(MeasurementError):
+        osc.gate_edge(time, bounced, 0.7, "fall", 0.3e-9)
+
 # supply pushing
 # ------------------------------------------------------------------------------
 def tuned_runs(frequencies):

@@ -327,7 +327,11 @@ point with the ring at the code of 4.8 GHz and give each supply pin's current on
 (or, in sleep, with everything held). The stop gates the outputs of a settled ring, stops the ring
 a nanosecond later and then holds the buffers, as the logic enters sleep. The start releases the
 buffers, enables the ring with the gates shut and opens them once the buffers' bias has
-recovered, as the logic opens them only at lock. The pushing moves every supply pin of the
+recovered, as the logic opens them only at lock. In both, oe comes as the logic launches it: a
+retimer flop on c0 and the core's CK_DIV driver make CK_DIV's edge, and a flop with the clock to Q
+of the kit's Liberty drives oe through the kit cell's three-fin output stage into the line to the
+four buffers (decks.oe_launch). The clock tree between CK_DIV and that flop is not yet built and
+is left out. Each output is judged from oe's own edge. The pushing moves every supply pin of the
 oscillator 10 mV either way at the code nearest 4 GHz. The divider counts every modulus from 8 to
 31 with its clock 5 % above the highest frequency of the corner's tuning table. The figures are
 listed below (modes bench in the CI run on commit b54b020, transistors).
@@ -379,10 +383,12 @@ The spec check took 97.5 minutes and the whole of `.ci/run` 113 minutes, past th
 may take, and this stands in signoff/pending (ci_run_time). The loop bench at ff sets the floor, and its
 transistor run alone took 74.6 minutes of one core. Against the CI run on commit 67d82e8 (loop
 bench at ff 40.4 minutes, transistor run 34.5 minutes of CPU) the transistor runs cost 1.8 to 2.1
-times their CPU per cycle of record. The largest change between them is the output gate: each of
-the eight output buffers now holds two synchroniser flops and a clock pair driven from its own
-first stage, which switch with the ring in every run. That it sets the cost is inferred, not yet
-measured apart. The transistor run at ff also takes 2.8 ps in place of 2.9 ps. The modes bench, new in this run, adds about 25 minutes of CPU a
+times their CPU per cycle of record. The largest change between them was the output gate, which
+then held two synchroniser flops and a clock pair in each of the eight output buffers, switching
+with the ring in every run. The gate is now one latch in each of the four driven buffers, and the
+dummies on the odd nodes end at drive1 (note "Output gate: one latch a buffer, dummies that end at
+drive1"). The osc bench at tt then took 6.6 minutes of CPU on commit d2e1e34 against 13.1 in the
+CI run. The loop bench has not been run since. The transistor run at ff also takes 2.8 ps in place of 2.9 ps. The modes bench, new in this run, adds about 25 minutes of CPU a
 corner, and the interpolator's INL in the core was kept out of signoff for its cost (section 2.5).
 
 ## 3. Use

@@ -44,7 +44,7 @@ input enters its block through an inverter of its own.
 | m0..m4 | in | divider modulus, 8 to 31 |
 | q0, q1, w0..w3 | in | interpolator quadrant and weight, latched at X5 |
 | ref_in | in | 250 MHz reference, squared by the receiver before the quantizer |
-| oe | in | output gate, driven by the logic's out_en and not brought out of the chip; low gates out0..out270 low, each through its output buffer's own two-flop synchroniser clocked by the ring, so the outputs stop and start on whole pulses |
+| oe | in | output gate, driven by the logic's out_en and not brought out of the chip; low gates out0..out270 low, each through a latch in its output buffer that is open only while the buffer's first stage is low, so the outputs stop and start on whole pulses; it must come from a flop on CK_DIV |
 | out0, out90, out180, out270 | out | the four phases, each for 20 fF |
 | ck_div | out | CK_DIV, the retimer's X0 through its own driver, for the logic's clock root |
 | x0 | out | the retimer's X0 as the interpolator takes it, for benches |
@@ -324,7 +324,7 @@ listed below, each on a CK_REF edge.
 
 The 16 cycles (64 ns) let the output buffers' AC-coupled bias settle after ring_en rises, which
 takes about 50 ns. On SLEEP, ring_en falls 9 cycles after out_en, or after the command link if that
-is later. The link alone can finish in 6 cycles, and each output buffer's synchroniser needs the
+is later. The link alone can finish in 6 cycles, and each output buffer's latch needs the
 running ring to gate its output on a whole pulse.
 
 The core's supply current in sleep and in standby is listed below, summed over every supply pin at
