@@ -387,7 +387,7 @@ times their CPU per cycle of record. The largest change between them was the out
 then held two synchroniser flops and a clock pair in each of the eight output buffers, switching
 with the ring in every run. The gate is now one latch in each of the four driven buffers, and the
 dummies on the odd nodes end at drive1 (note "Output gate: one latch a buffer, dummies that end at
-drive1"). The osc bench at tt then took 6.6 minutes of CPU on commit d2e1e34 against 13.1 in the
+drive1"). The osc bench at tt then took 9.6 minutes of CPU on commit 756880d against 13.1 in the
 CI run. The loop bench has not been run since. The transistor run at ff also takes 2.8 ps in place of 2.9 ps. The modes bench, new in this run, adds about 25 minutes of CPU a
 corner, and the interpolator's INL in the core was kept out of signoff for its cost (section 2.5).
 
