@@ -43,7 +43,7 @@ X4g8.053.slowfall vdd vdd  vdd  n8 c8 o8 buffer_duty_node period=208.33p swing=0
 * The output gate's latch and gate held open (oe high) for the operating
 * point only: left free, the latch's loop is half open with the restorer at
 * its trip point.
-.ic v(xoutput.latch)={vdd} v(xoutput.latchb)=0 v(xoutput.g)={vdd}
+.ic v(xoutput.latch)={vdd} v(xoutput.latchb)=0 v(xoutput.g)={vdd} v(xoutput.early)=0 v(xoutput.lp)={vdd}
 .tran 0.5p 12n 0 1p
 
 .control

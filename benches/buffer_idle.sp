@@ -23,7 +23,7 @@ Coutput output  0       20f
 * The output gate's latch and gate held open (oe high) for the operating
 * point only: left free, the latch's loop is half open with the restorer at
 * its trip point.
-.ic v(xoutput.latch)={vdd} v(xoutput.latchb)=0 v(xoutput.g)={vdd}
+.ic v(xoutput.latch)={vdd} v(xoutput.latchb)=0 v(xoutput.g)={vdd} v(xoutput.early)=0 v(xoutput.lp)={vdd}
 .tran 0.5p 8n 0 1p
 
 .control

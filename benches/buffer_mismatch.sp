@@ -39,7 +39,7 @@ Xq3     vdd n3 c3 o3 buffer_mismatch_node delay={3*period/4}
 * The output gate's latch and gate held open (oe high) for the operating
 * point only: left free, the latch's loop is half open with the restorer at
 * its trip point.
-.ic v(xoutput.latch)={vdd} v(xoutput.latchb)=0 v(xoutput.g)={vdd}
+.ic v(xoutput.latch)={vdd} v(xoutput.latchb)=0 v(xoutput.g)={vdd} v(xoutput.early)=0 v(xoutput.lp)={vdd}
 .tran 0.5p 6n 0 1p
 
 .control

@@ -217,14 +217,14 @@ Xslow     vdd_buf  s0 s2 s4 s6 sc0 sc2 sc4 sc6 buffer_ring_core band=1 fine=512
 * The output gate's latch and gate held open (oe high) for the operating
 * point only: left free, the latch's loop is half open with the restorer at
 * its trip point.
-.ic v(xfast.xoutput0.latch)={vdd} v(xfast.xoutput0.latchb)=0 v(xfast.xoutput0.g)={vdd}
-.ic v(xfast.xoutput2.latch)={vdd} v(xfast.xoutput2.latchb)=0 v(xfast.xoutput2.g)={vdd}
-.ic v(xfast.xoutput4.latch)={vdd} v(xfast.xoutput4.latchb)=0 v(xfast.xoutput4.g)={vdd}
-.ic v(xfast.xoutput6.latch)={vdd} v(xfast.xoutput6.latchb)=0 v(xfast.xoutput6.g)={vdd}
-.ic v(xslow.xoutput0.latch)={vdd} v(xslow.xoutput0.latchb)=0 v(xslow.xoutput0.g)={vdd}
-.ic v(xslow.xoutput2.latch)={vdd} v(xslow.xoutput2.latchb)=0 v(xslow.xoutput2.g)={vdd}
-.ic v(xslow.xoutput4.latch)={vdd} v(xslow.xoutput4.latchb)=0 v(xslow.xoutput4.g)={vdd}
-.ic v(xslow.xoutput6.latch)={vdd} v(xslow.xoutput6.latchb)=0 v(xslow.xoutput6.g)={vdd}
+.ic v(xfast.xoutput0.latch)={vdd} v(xfast.xoutput0.latchb)=0 v(xfast.xoutput0.g)={vdd} v(xfast.xoutput0.early)=0 v(xfast.xoutput0.lp)={vdd}
+.ic v(xfast.xoutput2.latch)={vdd} v(xfast.xoutput2.latchb)=0 v(xfast.xoutput2.g)={vdd} v(xfast.xoutput2.early)=0 v(xfast.xoutput2.lp)={vdd}
+.ic v(xfast.xoutput4.latch)={vdd} v(xfast.xoutput4.latchb)=0 v(xfast.xoutput4.g)={vdd} v(xfast.xoutput4.early)=0 v(xfast.xoutput4.lp)={vdd}
+.ic v(xfast.xoutput6.latch)={vdd} v(xfast.xoutput6.latchb)=0 v(xfast.xoutput6.g)={vdd} v(xfast.xoutput6.early)=0 v(xfast.xoutput6.lp)={vdd}
+.ic v(xslow.xoutput0.latch)={vdd} v(xslow.xoutput0.latchb)=0 v(xslow.xoutput0.g)={vdd} v(xslow.xoutput0.early)=0 v(xslow.xoutput0.lp)={vdd}
+.ic v(xslow.xoutput2.latch)={vdd} v(xslow.xoutput2.latchb)=0 v(xslow.xoutput2.g)={vdd} v(xslow.xoutput2.early)=0 v(xslow.xoutput2.lp)={vdd}
+.ic v(xslow.xoutput4.latch)={vdd} v(xslow.xoutput4.latchb)=0 v(xslow.xoutput4.g)={vdd} v(xslow.xoutput4.early)=0 v(xslow.xoutput4.lp)={vdd}
+.ic v(xslow.xoutput6.latch)={vdd} v(xslow.xoutput6.latchb)=0 v(xslow.xoutput6.g)={vdd} v(xslow.xoutput6.early)=0 v(xslow.xoutput6.lp)={vdd}
 .tran 1p 10n 0 1p
 
 .control

@@ -135,9 +135,11 @@ def gate_nodesets(name, open_):
     the latch's pass pair and keeper are both half on and its loop adds gain to
     the restorer's chain; the synchroniser flops that the gate replaced failed
     the operating point at every corner that way. Held, the loop is open.
+    early, restore's own inverter, adds a gain stage at mid-supply too: left
+    free, the oscillator's start from rest failed its operating point at ff.
     """
     high, low = ("{vdd}", "0") if open_ else ("0", "{vdd}")
-    levels = [("latch", high), ("latchb", low), ("g", high)]
+    levels = [("latch", high), ("latchb", low), ("g", high), ("early", "0"), ("lp", high)]
     return " ".join([".ic"] + [f"v({name}.{node})={value}" for node, value in levels])
 
 

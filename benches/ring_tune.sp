@@ -184,10 +184,10 @@ Xob7      vdd_buf  0 p7 0 output_buffer_dummy
 * The output gate's latch and gate held open (oe high) for the operating
 * point only: left free, the latch's loop is half open with the restorer at
 * its trip point.
-.ic v(xob0.latch)={vdd} v(xob0.latchb)=0 v(xob0.g)={vdd}
-.ic v(xob2.latch)={vdd} v(xob2.latchb)=0 v(xob2.g)={vdd}
-.ic v(xob4.latch)={vdd} v(xob4.latchb)=0 v(xob4.g)={vdd}
-.ic v(xob6.latch)={vdd} v(xob6.latchb)=0 v(xob6.g)={vdd}
+.ic v(xob0.latch)={vdd} v(xob0.latchb)=0 v(xob0.g)={vdd} v(xob0.early)=0 v(xob0.lp)={vdd}
+.ic v(xob2.latch)={vdd} v(xob2.latchb)=0 v(xob2.g)={vdd} v(xob2.early)=0 v(xob2.lp)={vdd}
+.ic v(xob4.latch)={vdd} v(xob4.latchb)=0 v(xob4.g)={vdd} v(xob4.early)=0 v(xob4.lp)={vdd}
+.ic v(xob6.latch)={vdd} v(xob6.latchb)=0 v(xob6.g)={vdd} v(xob6.early)=0 v(xob6.lp)={vdd}
 .csparam supply = {vdd}
 .csparam tmeas  = {t_meas}
 .tran 1p {t_stop} 0 1p
