@@ -149,7 +149,7 @@ def gate_nodesets(name, open_):
 OUTPUT_NODES = {0: "out0", 2: "out90", 4: "out180", 6: "out270"}
 PHASE_NODES = ("c0", "c45", "c90", "c135", "c180", "c225", "c270", "c315")
 CLOCK_BUFFER_NODES = ("bias", "restore", "amplify", "square")
-OUTPUT_BUFFER_NODES = ("bias", "restore", "drive1", "drive2", "n3", "latch", "latchb", "kp", "kn", "g")
+OUTPUT_BUFFER_NODES = ("bias", "restore", "drive1", "drive2", "n3", "early", "lp", "latch", "latchb", "kp", "kn", "g")
 # the dummies on the odd nodes end at drive1
 DUMMY_NODES = ("bias", "restore", "drive1")
 

@@ -94,7 +94,7 @@ def test_code_sources_step_only_the_bits_that_change():
 
 def test_state_nodes_cover_ring_buffers_and_every_output():
     nodes = decks.state_nodes()
-    assert len(nodes) == len(set(nodes)) == 9 + 8 * 5 + 4 * 11 + 4 * 3
+    assert len(nodes) == len(set(nodes)) == 9 + 8 * 5 + 4 * 13 + 4 * 3
     for name in ("xosc.p7", "rail", "c315", "out270", "xosc.xob7.drive1", "xosc.xob6.drive2", "xosc.xcb1.square",
                  "xosc.xob2.latch", "xosc.xob0.g"):
         assert name in nodes
