@@ -55,3 +55,34 @@ buffer).
 
 Before the change the four dummies also clocked their flops. A dummy now draws 15.2 µW at tt
 (12.3 at ss, 21.4 at ff) against the buffer's 94.8.
+
+## 3. Benches
+
+The osc bench was run at tt and ss on commit 756880d and at ff on commit 1f96538, which holds the
+same cells (note "Output gate: the start from rest failed its operating point at ff"), and the
+modes bench at tt on commit 756880d (`make osc CORNER=C WORKERS=3`, `make modes CORNER=tt
+WORKERS=3`, transistors). Their figures are listed below beside the CI run on commit b54b020,
+whose buffers held the two flops. In the modes bench oe now comes from the logic's flop on CK_DIV
+(decks.oe_launch), where the CI run drove it from a source.
+
+| figure | tt | ss | ff | CI run, tt, ss, ff |
+|---|---|---|---|---|
+| range, GHz | 1.889 to 6.814 | 1.602 to 5.432 | 2.300 to 8.500 | the same |
+| band overlap, % | 31.9 | 32.1 | 31.6 | 31.9, 32.1, 31.6 |
+| quadrature over 20 seeds, degrees | 2.97 | 3.75 | 2.51 | 2.40, 3.24, 1.97 |
+| duty, lowest, % | 50.64 | 51.28 | 49.33 | 50.7, 51.3, 49.3 |
+| duty, highest, % | 50.79 | 51.52 | 49.99 | 50.8, 51.6, 50.0 |
+| power of every block at 4.8 GHz, mW | 4.206 | | | 4.22 |
+| of which the output buffers (vdd_obuf), mW | 0.470 | | | |
+| osc bench, CPU minutes | 9.6 | 8.1 | 3.9 | 13.1, 13.3, 10.1 |
+| osc bench, wall minutes | 5.2 | 3.5 | 1.9 | 13.5, 8.9, 4.5 |
+| shortest pulse over a stop, % | 49.2 | | | 49.2, 48.7, 50.0 |
+| shortest pulse over a start, % | 49.2 | | | 49.2, 48.7, 49.9 |
+| oe's edge after the logic's request, stop and start, ns | 0.247, 0.252 | | | |
+| miscounted division cycles at 5 % above the top band | 0 | | | 0, 0, 0 |
+| modes bench, CPU minutes | 17.6 | | | |
+
+The seeds' spacing error moved because every device draws its own offset and the buffers now
+hold other devices. The first form of the gate (commit d2e1e34) took 6.6 minutes of CPU in the osc
+bench at tt, and the machine's load differed between the runs, so the CPU figures compare only
+roughly. The CI run's wall minutes ran beside the other benches.
