@@ -1170,8 +1170,8 @@ SPECTRUM_SWEEP = "dec 10 1k 1g"
 
 
 def output_states():
-    """The output gate open: the latch holds a one, so g is high."""
-    return [("xob.latch", "{vdd}"), ("xob.latchb", "0"), ("xob.g", "{vdd}")]
+    """The output gate open: the latch holds a one, so g is high, with early and lp as the decks hold them."""
+    return [("xob.latch", "{vdd}"), ("xob.latchb", "0"), ("xob.g", "{vdd}"), ("xob.early", "0"), ("xob.lp", "{vdd}")]
 
 
 def output_body(cycle):

@@ -273,7 +273,7 @@ def test_output_buffer_chain_is_in_the_cell():
 
 def test_output_states_open_the_gate():
     states = dict(noise.output_states())
-    assert states == {"xob.latch": "{vdd}", "xob.latchb": "0", "xob.g": "{vdd}"}
+    assert states == {"xob.latch": "{vdd}", "xob.latchb": "0", "xob.g": "{vdd}", "xob.early": "0", "xob.lp": "{vdd}"}
 
 
 def test_hold_control_sweeps_a_spectrum_node():
