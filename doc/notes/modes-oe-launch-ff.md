@@ -7,8 +7,8 @@ tuning, pushing, sleep and standby runs and its stop (3 ns reached), and then it
 stopped at 22.98 ns with "Timestep too small; time = 2.2982e-08, timestep = 2.5e-24: trouble with
 node vdivider#branch" (`make modes CORNER=ff WORKERS=3` on the worktree at commit 1f96538 with only
 documents and signoff/pending changed, transistors, 2 ps largest step). The request to open the
-gate stood at 22.974 ns and the divider's edge at 50 ps after it, so the run stopped at the
-request's edge, before oe moved. The same bench at tt on commit 756880d ran to its end.
+gate rose from 22.982 ns and the divider's edge 50 ps later, so the run stopped on the request's
+own breakpoint, before oe moved. The same bench at tt on commit 756880d ran to its end.
 
 ## 2. Cause
 
