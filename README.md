@@ -445,3 +445,9 @@ reason in signoff/pending, which CI prints.
   (sections 2.1 and 2.7).
 - The transistor ring at ff runs 47.5 ppm off the model's fit, past the project row's 30 ppm
   (section 2.2).
+- With oe launched from CK_DIV the modes bench has run at tt only. At ff its start stopped on a
+  collapsed step at the request's edge (note "Modes bench at ff: the start with oe from CK_DIV
+  stopped on a collapsed step"), and ss is not yet run.
+- The one-latch output gate cuts the first pulse below 40 % for a rising oe within about 0.7 ps
+  of its shutting edge at tt (note "Output gate: a rising oe at drive1's rise shortened the first
+  pulse"), and the clock tree that sets oe's phase is not built.
