@@ -151,29 +151,26 @@ def buffer_nodesets(prefix, gate_open=True):
 
 
 def gate_holds(prefix, gate_open=True):
-    """.ic lines for the output gate of every output buffer (see gate_nodesets).
+    """.ic lines for the output gate of every driven output buffer (see gate_nodesets).
 
-    gate_open: the level of oe at the operating point; the dummies' gates are
-    closed for good.
+    gate_open: the level of oe at the operating point. The dummies on the odd
+    nodes have no gate.
     """
-    return "\n".join(gate_nodesets(f"{prefix}xob{index}", gate_open and index in OUTPUT_NODES)
-                     for index in range(8))
+    return "\n".join(gate_nodesets(f"{prefix}xob{index}", gate_open) for index in OUTPUT_NODES)
 
 
 def gate_nodesets(name, open_):
-    """The output gate's flops and clock held at the level of their oe for the operating point.
+    """The output gate's latch and gate held at the level of their oe for the operating point.
 
-    With the restorer at its trip point the flops' clocks sit mid-supply, so
-    both latches of each flop are half open and the clock's two inverters add
-    gain to the restorer's chain; the operating point failed at every corner,
-    even from nodesets at these levels. Held, the loops and the chain are open.
+    With the restorer at its trip point, restore and drive1 sit mid-supply, so
+    the latch's pass pair and keeper are both half on and its loop adds gain to
+    the restorer's chain; the synchroniser flops that the gate replaced failed
+    the operating point at every corner that way. Held, the loop is open.
+    early, restore's own inverter, adds a gain stage at mid-supply too: left
+    free, the oscillator's start from rest failed its operating point at ff.
     """
     high, low = ("{vdd}", "0") if open_ else ("0", "{vdd}")
-    levels = []
-    for flop, output in (("xs1", "s1"), ("xs2", "s2")):
-        levels += [(f"{flop}.master", high), (f"{flop}.masterb", low), (f"{flop}.slave", low),
-                   (f"{flop}.slaveb", high), (output, high)]
-    levels += [("gb", low), ("g", high), ("ck", "0"), ("ckb", "{vdd}")]
+    levels = [("latch", high), ("latchb", low), ("g", high), ("early", "0"), ("lp", high)]
     return " ".join([".ic"] + [f"v({name}.{node})={value}" for node, value in levels])
 
 
@@ -183,10 +180,9 @@ def gate_nodesets(name, open_):
 OUTPUT_NODES = {0: "out0", 2: "out90", 4: "out180", 6: "out270"}
 PHASE_NODES = ("c0", "c45", "c90", "c135", "c180", "c225", "c270", "c315")
 CLOCK_BUFFER_NODES = ("bias", "restore", "amplify", "square")
-OUTPUT_BUFFER_NODES = ("bias", "restore", "drive1", "drive2", "n3", "ck", "ckb", "s1", "s2", "gb", "g")
-# the output gate's synchroniser flops, static while oe stands still
-GATE_FLOP_NODES = tuple(f"{flop}.{node}" for flop in ("xs1", "xs2")
-                        for node in ("master", "masterb", "mfn", "mfp", "slave", "slaveb", "sfn", "sfp"))
+OUTPUT_BUFFER_NODES = ("bias", "restore", "drive1", "drive2", "n3", "early", "lp", "latch", "latchb", "kp", "kn", "g")
+# the dummies on the odd nodes end at drive1
+DUMMY_NODES = ("bias", "restore", "drive1")
 
 
 def state_nodes():
@@ -198,8 +194,10 @@ def state_nodes():
     nodes = [f"xosc.p{index}" for index in range(8)] + ["rail"]
     for index in range(8):
         nodes += [f"xosc.xcb{index}.{name}" for name in CLOCK_BUFFER_NODES] + [PHASE_NODES[index]]
-        nodes += [f"xosc.xob{index}.{name}" for name in OUTPUT_BUFFER_NODES + GATE_FLOP_NODES]
-        nodes.append(OUTPUT_NODES.get(index, f"xosc.dummy{index}"))
+        if index in OUTPUT_NODES:
+            nodes += [f"xosc.xob{index}.{name}" for name in OUTPUT_BUFFER_NODES] + [OUTPUT_NODES[index]]
+        else:
+            nodes += [f"xosc.xob{index}.{name}" for name in DUMMY_NODES]
     return nodes
 
 
@@ -264,17 +262,17 @@ def supplies(names, offset=0.0):
 
 def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", "out270", "c0"),
              seed=None, title="oscillator", start=None, output_load=False, previous=None,
-             enable=None, gate=None, hold=None, supply=0.0, gate_open=True):
+             enable=None, gate=None, hold=None, supply=0.0, gate_open=True, launch=None):
     """The oscillator alone, its clock buffers loaded like the divider and retimer.
 
     With start=(held, guessed) the ring runs from the operating point through
     those node voltages (see start_lines) instead of starting from its clamp.
-    output_load puts the output buffers' 20 fF on the four used outputs, as on
-    their dummies. previous=(band, fine) steps the code from there (see code_sources).
+    output_load puts the pins' 20 fF on the four outputs. previous=(band, fine) steps the code from there (see code_sources).
     enable, gate and hold: source values for en, oe and sleep in place of the
     usual ones (ring enabled, outputs open, buffers not held). gate_open: the
     level of oe at the operating point of a run from rest, at which the output
-    gates' flops are held for it (see gate_holds).
+    gates' latches are held for it (see gate_holds). launch: oe from the
+    logic's flop on CK_DIV (see oe_launch) in place of a source.
     supply moves the supply pins from vdd by that many volts, every pin or
     by name (see supplies). The enables and code inputs stay at vdd, as the
     logic drives them. The band and fine inputs come through logic
@@ -289,7 +287,8 @@ def osc_deck(band, fine, stop_ns, step_ps=1.0, save=("out0", "out90", "out180", 
     else:
         enable = f"Ven en 0 {enable or '{vdd}'}"
         initial = start_lines(*start)
-    gate = f"Voe oe 0 {gate or '{vdd}'}\nVsleep sleep 0 {hold or '0'}"
+    gate = launch or f"Voe oe 0 {gate or '{vdd}'}"
+    gate += f"\nVsleep sleep 0 {hold or '0'}"
     loads = "".join(f"\nCload_{name} {name} 0 20f" for name in OUTPUT_NODES.values()) if output_load else ""
     return f"""* {title}, band {band}, fine {fine}
 .include header.sp
@@ -323,6 +322,50 @@ Cc315 c315 0 3f{loads}
 {spice.control(f"wrdata waves.txt {vectors} {currents}")}
 .end
 """
+
+
+# ------------------------------------------------------------------------------
+# oe as the logic launches it
+# ------------------------------------------------------------------------------
+# Clock to QN of the logic's flop (DFFHQNx1_ASAP7_75t_R) at 0.72 fF and a
+# 10 ps clock edge, mean of both edges, from the kit's RVT Liberty at TT, SS
+# and FF. The flop's output stage is simulated on top, so the figure errs late
+# by that stage's own delay.
+OE_CLOCK_TO_Q_PS = {"tt": 47.9, "ss": 70.7, "ff": 34.5}
+# oe runs to the four output buffers, about 20 um
+OE_LINE_LOAD = "4f"
+
+
+def oe_launch(request_ns, opening, vdd, process):
+    """oe from the logic's flop on CK_DIV, for an oscillator deck.
+
+    The divider's output rises once, 50 ps after the request, and a retimer
+    flop on c0 and the core's CK_DIV driver make CK_DIV's edge from it, so oe
+    keeps the phase to the ring that the logic gives it. The flop itself is
+    digital, with its clock to Q from the kit's Liberty, and drives oe through
+    the kit cell's three-fin output stage. The clock tree between CK_DIV and
+    the flop is not built, so its insertion delay is left out.
+    """
+    before, after = (0, 1) if opening else (1, 0)
+    level = vdd / 2
+    return f"""* oe from the logic's flop on CK_DIV
+Vdd_logic vdd_logic 0 {{vdd}}
+Vrequest  oe_request 0 pwl(0 {before * vdd:g} {request_ns:g}n {before * vdd:g} {request_ns + 0.015:g}n {after * vdd:g})
+Vdivider  oe_divider 0 pwl(0 0 {request_ns + 0.05:g}n 0 {request_ns + 0.065:g}n {{vdd}})
+Xoe_x0    vdd_logic 0 c0 oe_divider vdd_logic oe_x0 retimer_flop
+Xoe_ck    vdd_logic 0 oe_x0 ck_div clock_driver
+Cw_oe_x0  oe_x0 0 {{1f*wscale}}
+Cck_div   ck_div 0 {LOGIC_CLOCK_LOAD}
+Aoe_in    [ck_div oe_request] [oe_clock oe_data] oe_adc
+Aoe_flop  oe_data oe_clock NULL NULL oe_q oe_qn oe_flop
+Aoe_out   [oe_qn] [oe_stage] oe_dac
+.model oe_adc  adc_bridge(in_low={level:g} in_high={level:g} rise_delay=1e-13 fall_delay=1e-13)
+.model oe_flop d_dff(clk_delay={OE_CLOCK_TO_Q_PS[process] * 1e-12:g} set_delay=1e-13 reset_delay=1e-13
++ ic={before} rise_delay=1e-13 fall_delay=1e-13)
+.model oe_dac  dac_bridge(out_low=0 out_high={vdd:g} t_rise=5e-12 t_fall=5e-12)
+Noe_n     oe oe_stage 0 0 nmos_rvt nfin=3
+Noe_p     oe oe_stage vdd_logic vdd_logic pmos_rvt nfin=3
+Cw_oe     oe 0 {{{OE_LINE_LOAD}*wscale}}"""
 
 
 # ------------------------------------------------------------------------------

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import decks    # noqa: E402
 import measure  # noqa: E402
 import osc      # noqa: E402
+import spice    # noqa: E402
 
 
 def test_fine_bits_split_thermometer_and_binary():
@@ -93,10 +94,13 @@ def test_code_sources_step_only_the_bits_that_change():
 
 def test_state_nodes_cover_ring_buffers_and_every_output():
     nodes = decks.state_nodes()
-    assert len(nodes) == len(set(nodes)) == 89 + 8 * 23
-    for name in ("xosc.p7", "rail", "c315", "out270", "xosc.dummy7", "xosc.xob6.drive2", "xosc.xcb1.square",
-                 "xosc.xob3.g", "xosc.xob0.xs2.slave"):
+    assert len(nodes) == len(set(nodes)) == 9 + 8 * 5 + 4 * 13 + 4 * 3
+    for name in ("xosc.p7", "rail", "c315", "out270", "xosc.xob7.drive1", "xosc.xob6.drive2", "xosc.xcb1.square",
+                 "xosc.xob2.latch", "xosc.xob0.g"):
         assert name in nodes
+    # the dummies end at drive1 and have no gate
+    for name in ("xosc.xob7.drive2", "xosc.xob3.g", "xosc.dummy7"):
+        assert name not in nodes
     assert set(decks.bias_nodes()) <= set(nodes)
     assert len(decks.bias_nodes()) == 16
 
@@ -139,12 +143,13 @@ def test_started_deck_holds_the_state_and_guesses_the_rest():
     assert deck.count(" 20f\n") == 4 and "Cload_out270 out270 0 20f" in deck
     plain = decks.osc_deck(7, 600, 1.0, step_ps=2.0)
     assert "Ven en 0 pwl(" in plain and ".ic v(xosc.p" not in plain and "Cload" not in plain
-    assert ".ic v(xosc.xob0.xs1.master)={vdd}" in plain and "v(xosc.xob1.g)=0" in plain
+    assert ".ic v(xosc.xob0.latch)={vdd} v(xosc.xob0.latchb)=0 v(xosc.xob0.g)={vdd}" in plain
+    assert "xosc.xob1." not in plain.split(".ic", 1)[1]
     assert "Voe oe 0 {vdd}" in plain and "Vsleep sleep 0 0" in plain
     assert ".tran 2.0p 1.0n 0 2.0p" in plain
     shut = decks.osc_deck(7, 600, 1.0, step_ps=2.0, gate="pwl(0 0 5n 0 5.02n {vdd})", gate_open=False)
-    assert ".ic v(xosc.xob0.xs1.master)=0" in shut and "v(xosc.xob0.g)=0" in shut
-    assert "v(xosc.xob0.gb)={vdd}" in shut and "Voe oe 0 pwl(0 0 5n" in shut
+    assert ".ic v(xosc.xob0.latch)=0" in shut and "v(xosc.xob6.g)=0" in shut
+    assert "v(xosc.xob0.latchb)={vdd}" in shut and "Voe oe 0 pwl(0 0 5n" in shut
 
 
 def test_core_power_deck_keeps_its_step_text():
@@ -212,3 +217,16 @@ def test_the_driver_has_the_sizes_of_the_flops_output_stage():
     fins = {line.split()[0]: line.split("nfin=")[1].split()[0] for line in cell.splitlines() if line.startswith("N")}
     assert fins == {"Nn1": "1", "Np1": "1", "Nn2": "3", "Np2": "3"}
     assert ".subckt logic_driver vdd vss in out" in cell
+
+
+def test_oe_launch_takes_the_corner_clock_to_q_and_replaces_the_source():
+    launch = decks.oe_launch(0.3, False, 0.7, "ss")
+    assert "Xoe_x0    vdd_logic 0 c0 oe_divider vdd_logic oe_x0 retimer_flop" in launch
+    assert "Xoe_ck    vdd_logic 0 oe_x0 ck_div clock_driver" in launch
+    assert "clk_delay=7.07e-11" in launch and "ic=1" in launch
+    assert "pwl(0 0.7 0.3n 0.7 0.315n 0)" in launch and "Cw_oe     oe 0 {4f*wscale}" in launch
+    opening = decks.oe_launch(30.0, True, 0.735, "ff")
+    assert "ic=0" in opening and "clk_delay=3.45e-11" in opening and "in_low=0.3675" in opening
+    deck = decks.osc_deck(7, 600, 1.0, step_ps=2.0, launch=launch, gate_open=False)
+    assert "Voe oe" not in deck and "Aoe_flop" in deck and "Vsleep sleep 0 0" in deck
+    assert set(decks.OE_CLOCK_TO_Q_PS) == set(spice.corners())
