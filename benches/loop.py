@@ -31,16 +31,12 @@ TARGET_RATIO = 16.3
 TRANSISTOR_CYCLES = 10
 SIGN_THRESHOLD = 2e-12
 
-# Largest steps, chosen in the note on the transistor runs' time step. At ff the
-# cold models stop a 4 ps run within the first nanosecond, and the loop deck
-# stopped at 3 ps on an event a rounding error past a time point, so ff runs
-# at 2.9 ps.
+# Largest steps, shared by the fits and the transistor run so that the ring's
+# frequency error at the step cancels (note "Largest time step of the
+# transistor runs"). At ff the local fit's core decks still stop at 4 ps
+# (note "Largest step at ff: the loop deck stops on a NaN inside the core").
 STEPS = {"ff": "2.9p"}
 STEP = "4p"
-# The transistor run at ff stopped at 10.44 ns at 2.9 ps once x1 to x4 carried
-# copies of CK_DIV's driver, and ran through at 2.8 ps (note "Largest step at
-# ff: the loop deck stops on a NaN inside the core"); its fits keep 2.9 ps.
-TRANSISTOR_STEPS = {"ff": "2.8p"}
 
 # fine codes of the local fit around the band table's estimate of the target
 LOCAL_OFFSETS = (-160, 0, 160)
@@ -958,7 +954,6 @@ class LoopBench:
         self.corner = corner
         self.report = report
         self.step = STEPS.get(corner["name"], STEP)
-        self.transistor_step = TRANSISTOR_STEPS.get(corner["name"], self.step)
         self.half = corner["vdd"] / 2
         self.target = TARGET_RATIO / REF_PERIOD
         self.ratio_step = 0.0
@@ -1193,7 +1188,7 @@ class LoopBench:
         library = self.library or build_transistor_model(folder / "logic")
         save = ["v(ref_in)", RECEIVED, "v(div)", "v(d)", "v(divout)", "v(c0)"]
         save += [f"v(m{index})" for index in range(5)]
-        deck = transistor_deck(library, self.transistor_stop(done_after), self.transistor_step, save, self.half,
+        deck = transistor_deck(library, self.transistor_stop(done_after), self.step, save, self.half,
                                self.point)
         text = spice.run(folder, deck, name=name)
         if "plan: error" in text:

@@ -98,4 +98,8 @@ Cw_s1       s1      vss     {0.15f*wscale}
 Cw_s2       s2      vss     {0.15f*wscale}
 Cw_gb       gb      vss     {0.15f*wscale}
 Cw_g        g       vss     {0.15f*wscale}
+
+* diffusion of the gate's clock drivers, 0.04 fF a fin
+Cd_ck       ck      vss     0.16f    $ 4 fins
+Cd_ckb      ckb     vss     0.08f    $ 2 fins
 .ends output_buffer

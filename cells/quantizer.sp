@@ -135,4 +135,15 @@ Cw_rckb  rckb  vss {0.15f*wscale}
 Cw_rq    rq    vss {0.15f*wscale}
 Cw_rqb   rqb   vss {0.15f*wscale}
 Cw_cka   cka   vss {0.15f*wscale}
+
+* diffusion, 0.04 fF a fin of drain or source
+* The models carry no junction or fringe capacitance, so these nodes need it
+* beside them; a region shared by two devices counts once.
+Cd_refs  refs  vss 0.32f    $ 8 fins, the driver's two drains
+Cd_divs  divs  vss 0.32f
+Cd_tail  tail  vss 0.32f    $ 8 fins, the pair's shared source and the tail's drain
+Cd_x1    x1    vss 0.2f     $ 5 fins, input drain shared with the cross-coupled source, precharge
+Cd_x2    x2    vss 0.2f
+Cd_o1    o1    vss 0.16f    $ 4 fins, the n drain and the two p drains shared
+Cd_o2    o2    vss 0.16f
 .ends quantizer

@@ -42,6 +42,18 @@ Cw_ny   ny      vss     {0.15f*wscale}
 Cw_qb   qb      vss     {0.15f*wscale}
 Cw_nq   nq      vss     {0.15f*wscale}
 Cw_pk   pk      vss     {0.15f*wscale}
+
+* diffusion, 0.04 fF a fin of drain or source
+* The models carry no junction or fringe capacitance; a region shared by two
+* devices counts once.
+Cd_px   px      vss     0.16f    $ 4 fins, two drains and the clocked device's source
+Cd_x    x       vss     0.16f    $ 4 fins
+Cd_nx   nx      vss     0.08f    $ 2 fins, shared
+Cd_y    y       vss     0.24f    $ 6 fins
+Cd_ny   ny      vss     0.16f    $ 4 fins, shared
+Cd_qb   qb      vss     0.24f    $ 6 fins
+Cd_nq   nq      vss     0.12f    $ 3 fins, shared
+Cd_pk   pk      vss     0.04f    $ 1 fin, shared
 .ends retimer_flop
 
 * ------------------------------------------------------------

@@ -2,19 +2,18 @@
 
 ## 1. Result
 
-The transistor run at ff stays at a 2.9 ps largest step. At every largest step from 3.3 to
-4.01 ps, with trap and with gear, the loop deck at ff stopped within its first 8 ns, and no change
-to the bench's own circuit moved the stop past the second reference edge at 4 ps. The nodes that
-the earlier records name (ref_in, the bias cell's enable, the bias line) are not where the runs
-fail. They are the first node in ngspice's list that no source holds, which ngspice names when the
-whole solution has gone NaN. The first nodes to fail are the quantizer's sense amplifier nodes at a
-reference edge, and after those the retimer's flops and the clock buffers once the ring runs. Both
-are inside the core.
+The loop bench at ff takes a 2.9 ps largest step in its fits and in its transistor run alike, so
+the ring's frequency error at the step is common to both, as at tt and ss with 4 ps. The runs at
+ff had stopped on a NaN in one Newton iterate at the core's lightest nodes (the quantizer's sense
+amplifier, the retimer's flops, the output gates' clock nets), and a cause was the missing
+diffusion capacitance of the devices on those nodes, which the ASAP7 model cards do not carry
+(section 9). With each such node given the capacitance of its drain and source diffusion, the
+loop bench's transistor deck at ff ran through 30 ns at 3.5 and 4 ps and stopped at 5 ps, and the
+band table's core deck ran through at 4 ps. The local fit's core decks still stopped at 4 ps, at a
+node not yet found, so ff stays at 2.9 ps.
 
-The bench's Verilog can shorten the span before the first compared edge by 3.4 ns of 34.4 ns (the
-REF side of the handover), which is about 2 % of the 180 ns record. It is not taken, because it
-shortens the divider's reset pulse to 0.5 ns and would need the loop bench at every corner to
-confirm, for a small part of the 40 ns that the record would have to lose.
+Sections 2 to 8 record the earlier trials, in which the stop was moved by steps of 2.7 to 2.9 ps
+and by wire loads, without a cause.
 
 ## 2. How the runs stop
 
@@ -112,10 +111,8 @@ of CPU). The divider's reset pulse is then two REF cycles of 250 ps.
 
 ## 5. What stays open
 
-A 4 ps run at ff needs the core's fastest nodes to survive a 4 ps step at -40 °C, which is a matter
-of the cells (their node capacitances) or of the simulator (a solve that restarts from the last
-accepted point after a failure), not of the bench. The span before the first compared edge is set
-by the logic's handover on CK_DIV. The record at ff therefore keeps the cost of the 2.9 ps step.
+The span before the first compared edge is set by the logic's handover on CK_DIV, and the record
+at ff keeps it.
 
 ## 6. The sense amplifier's wire loads
 
@@ -180,3 +177,47 @@ largest steps, as listed below.
 The transistor run at ff now takes 2.8 ps (loop.TRANSISTOR_STEPS), and its fits keep 2.9 ps.
 As before, this moves the failure off the run rather than explaining it, and a smaller step is no
 safer than a larger one.
+
+## 9. Diffusion capacitance on the fastest nodes
+
+The ASAP7 model cards (7nm_TT.pm, 7nm_SS.pm, 7nm_FF.pm) set cfs and cfd to zero and give no
+junction parameters, and no deck gives the devices junction areas or perimeters. The gate overlap
+(cgso and cgdo, 0.16 nF/m over the 75 nm of gate a fin of 34 nm height and 7 nm width has) gives
+0.012 fF a fin, and only to the device's own gate. A node between devices therefore carried its
+gates and its 0.15 to 0.3 fF of wire and nothing for its diffusion, far less than in silicon. On
+such a node one trap step of 3 to 4 ps could carry an iterate past the supply (section 2), and
+the run failed there.
+
+Each node that failed now carries a capacitor beside it for the drain and source diffusion of its
+devices, at 0.04 fF a fin. The estimate is taken from the geometry of the kit (27 nm fin pitch,
+54 nm contacted gate pitch, 21 nm gate, so 33 nm of diffusion between gates), as listed below.
+
+| part, one fin of one drain or source | basis | fF |
+|---|---|---|
+| junction at the floor of the raised diffusion | 27 nm by 33 nm at about 10 fF/µm² against the doped sub-fin | 0.009 |
+| trench contact to the two gates beside it | 27 nm wide, about 50 nm high, 8 nm of spacer with a permittivity near 5, two sides | 0.014 |
+| raised diffusion to the gate beside it, and the contact's via | the fringe that the model's overlap leaves out | about 0.015 |
+| total, rounded | | 0.04 |
+
+A region that two devices in series share counts once. The capacitors are fixed values, neither
+wire (wscale) nor drawn capacitors (cscale), and the wire loads stay as they were. The added
+values are listed below.
+
+| cell | node | diffusion | added, fF | wire, fF |
+|---|---|---|---|---|
+| quantizer | refs, divs | the buffer's two drains, 8 fins | 0.32 | 0.15 |
+| quantizer | tail | the pair's shared source and the tail device's drain, 8 fins | 0.32 | 0.2 |
+| quantizer | x1, x2 | input drain shared with the cross-coupled source, precharge drain, 5 fins | 0.2 | 0.2 |
+| quantizer | o1, o2 | n drain, the two p drains shared, 4 fins | 0.16 | 0.3 |
+| retimer flop | px | two drains and the clocked device's source, 4 fins | 0.16 | 0.15 |
+| retimer flop | x | 4 fins | 0.16 | 0.15 |
+| retimer flop | nx | shared, 2 fins | 0.08 | 0.15 |
+| retimer flop | y | 6 fins | 0.24 | 0.15 |
+| retimer flop | ny | shared, 4 fins | 0.16 | 0.15 |
+| retimer flop | qb | 6 fins | 0.24 | 0.15 |
+| retimer flop | nq | shared, 3 fins | 0.12 | 0.15 |
+| retimer flop | pk | shared, 1 fin | 0.04 | 0.15 |
+| output buffer | ck | 4 fins | 0.16 | 0.3 |
+| output buffer | ckb | 2 fins | 0.08 | 0.3 |
+
+refs and divs take the same load, so the sense amplifier stays symmetric. No device size changed.

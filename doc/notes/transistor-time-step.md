@@ -5,7 +5,9 @@
 The transistor loop run and every fit that serves it use a largest step of 4 ps at tt and ss and
 2.9 ps at ff. It is the largest step at which both the whole core and the loop deck with the logic
 reach their stop time, and the ring's frequency error it leaves is common to the fit and the run,
-so it cancels.
+so it cancels. With the diffusion capacitance of the cells' fastest nodes the loop deck at ff runs
+at 4 ps, but the local fit's core decks at ff do not yet (note "Largest step at ff: the loop deck
+stops on a NaN inside the core", section 9).
 
 ## 2. Cost and accuracy
 
