@@ -221,3 +221,52 @@ values are listed below.
 | output buffer | ckb | 2 fins | 0.08 | 0.3 |
 
 refs and divs take the same load, so the sense amplifier stays symmetric. No device size changed.
+
+The trials below ran on this tree at ff. The hand runs are the transistor deck of a loop bench run
+at 2.9 ps (`make loop CORNER=ff WORKERS=3`, fits at 2.9 ps, every analog block on transistors, the
+logic through d_cosim), copied with only its largest step and a stop of 30 ns changed, and run
+with `ngspice -b`, one thread each, two or three side by side beside other helpers' runs. The
+core decks are the band table's first part (7.2 ns) and the local fit's three codes (32 ns) of the
+loop bench. Times per simulated nanosecond are wall time of the one-thread run where no CPU time
+was recorded.
+
+| deck | largest step | stopped at, ns | cost |
+|---|---|---|---|
+| loop transistor deck | 3.5 ps | reached 30 | 14.2 s/ns of wall time |
+| loop transistor deck | 4 ps | reached 30 | 13.4 s/ns of wall time |
+| loop transistor deck | 5 ps | 9.22, step collapsed, t0_b named | 9.6 s/ns of CPU |
+| band table, first part, by hand | 4 ps | reached 7.23 | 164 s of CPU with the operating point |
+| band table, four parts, in the bench | 4 ps | reached 7.23 each | |
+| local fit, code 670, in the bench | 4 ps | reached 32 | |
+| local fit, code 830, in the bench | 4 ps | 7.62, step collapsed, en_b named | |
+| local fit, code 990, in the bench | 4 ps | 1.23, step collapsed, en_b named | |
+
+The loop bench with 4 ps at ff (fits and transistor run) therefore failed in its local fit after
+16.8 minutes, and ff stays at 2.9 ps, now for the fits and the transistor run alike. The node
+ngspice named (en_b) is the first unknown of its list, not the failing node (section 2).
+
+At the last accepted point of the local fit's code 990 at 4 ps (rerun by hand to its stop with
+every node saved) the nodes outside the supply were inside the divider and the interpolator: the
+first divider cell's pa1 at 0.796 V (0.764 V a step before), the second cell's xa at -0.077 V, the
+node ny of the reset synchroniser's flop at -0.069 V and the interpolator's d3p at 0.812 V. These
+are the same kind of node, stacked or precharged and carrying only wire, in cells that this change
+did not touch.
+
+The loop bench at ff with both steps at 2.9 ps (`QUADCLOCK_WORKERS=3 make loop CORNER=ff` on
+commit 5d5fcdd) ran its band table and local fit through and gave the figures below (transistors,
+block fits and loop fits), beside those of the CI run on commit b54b020 without the diffusion
+capacitance.
+
+| figure | CI run on commit b54b020 | this tree |
+|---|---|---|
+| retimer delay, ps | 18.1 | 20.1 |
+| quantizer balance point, ps | 0.389 | 0.389 |
+| quantizer hysteresis, ps | 0.250 | 0.250 |
+| quantizer decision time for 1 ps, from the reference pin, ps | 43.1 | 47.1 |
+| receiver delay, ps | 23.5 | 23.5 |
+| band and fine code of 4.075 GHz (loop fit) | 2, 811.8 | 2, 811.8 |
+| K_DCO at that code, MHz/LSB (loop fit) | 0.698 | 0.698 |
+
+The quantizer's balance point and hysteresis did not move at the bench's resolution, because the
+added load is the same on both sides of the sense amplifier. Its decision time grew by 4 ps and the
+retimer's delay by 2 ps, the cost of the diffusion that silicon carries.
