@@ -111,6 +111,14 @@ of CPU). The divider's reset pulse is then two REF cycles of 250 ps.
 
 ## 5. What stays open
 
+A 4 ps step at ff needs the same diffusion capacitance in the cells that section 9 did not reach.
+In the local fit's core decks at 4 ps the failing nodes were the divider's cell and flop nodes, then
+(with the divider's diffusion added by hand as a diagnosis, every fin at 0.04 fF) the
+interpolator's nodes (b, shut) at code 830, which then stopped sooner (2.75 ns), and the
+quantizer's dummy first stages (dum1, dum2) on a divider edge at code 990, which stopped later
+(10.17 ns) and with those stages loaded too ran through its 32 ns. The divider, the interpolator and the quantizer's first stages (refa, diva, dum1, dum2
+alike) are to carry their diffusion too, and the loop bench at ff is then to be run at 4 ps.
+
 The span before the first compared edge is set by the logic's handover on CK_DIV, and the record
 at ff keeps it.
 
@@ -270,3 +278,12 @@ capacitance.
 The quantizer's balance point and hysteresis did not move at the bench's resolution, because the
 added load is the same on both sides of the sense amplifier. Its decision time grew by 4 ps and the
 retimer's delay by 2 ps, the cost of the diffusion that silicon carries.
+
+The diagnosis runs of section 5 are listed below (the local fit's core decks of the 4 ps bench
+run, by hand, one thread each, 4 ps largest step).
+
+| change against the bench's deck | code 830, stopped at, ns | code 990, stopped at, ns |
+|---|---|---|
+| none | 7.62 | 1.23 |
+| divider's diffusion, 0.04 fF a fin on every node of its cells | 2.75 | 10.17 |
+| the same and 0.16 fF on the quantizer's refa, diva, dum1 and dum2 | not run | reached 32, 13.7 s of CPU a ns |
