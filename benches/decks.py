@@ -344,12 +344,12 @@ def oe_launch(request_ns, opening, vdd, process):
     keeps the phase to the ring that the logic gives it. The flop itself is
     digital, with its clock to Q from the kit's Liberty, and drives oe through
     the kit cell's three-fin output stage. The clock tree between CK_DIV and
-    the flop is not built, so its insertion delay is left out.
+    the flop is not built, so its insertion delay is left out. The deck's
+    logic drivers (see logic_drivers) bring the supply vdd_logic.
     """
     before, after = (0, 1) if opening else (1, 0)
     level = vdd / 2
-    return f"""* oe from the logic's flop on CK_DIV
-Vdd_logic vdd_logic 0 {{vdd}}
+    return f"""* oe from the logic's flop on CK_DIV, on the logic's supply of the code drivers
 Vrequest  oe_request 0 pwl(0 {before * vdd:g} {request_ns:g}n {before * vdd:g} {request_ns + 0.015:g}n {after * vdd:g})
 Vdivider  oe_divider 0 pwl(0 0 {request_ns + 0.05:g}n 0 {request_ns + 0.065:g}n {{vdd}})
 Xoe_x0    vdd_logic 0 c0 oe_divider vdd_logic oe_x0 retimer_flop

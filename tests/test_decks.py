@@ -229,4 +229,5 @@ def test_oe_launch_takes_the_corner_clock_to_q_and_replaces_the_source():
     assert "ic=0" in opening and "clk_delay=3.45e-11" in opening and "in_low=0.3675" in opening
     deck = decks.osc_deck(7, 600, 1.0, step_ps=2.0, launch=launch, gate_open=False)
     assert "Voe oe" not in deck and "Aoe_flop" in deck and "Vsleep sleep 0 0" in deck
+    assert deck.count("\nVdd_logic ") == 1
     assert set(decks.OE_CLOCK_TO_Q_PS) == set(spice.corners())
