@@ -296,13 +296,17 @@ def run(folder, deck_text, name="deck", stop_ns=None):
     Fails on a non-zero exit, an error line, or a transient that stopped short:
     ngspice can abort a transient on a too-small step and still exit 0. A
     transient that stopped on a collapsed step or a NaN is rerun once, in the
-    same folder as NAME_half, at half its largest step (see half_step).
+    same folder as NAME_half, at half its largest step (see half_step), and
+    one whose operating point failed is rerun once as NAME_shunt with lower
+    node shunts (see shunted).
     """
     folder = Path(folder)
     text, returncode = _ngspice(folder, name, deck_text)
     problem = judge_log(text, returncode, stop_ns)
     if not problem:
         return text
+    if OPERATING_POINT_FAILED.search(text):
+        return _rerun_shunted(folder, name, deck_text, problem, stop_ns)
     stopped = stopped_at(text, returncode, stop_ns)
     if stopped is None:
         raise SimulationError(f"{folder / (name + '.sp')}: {problem}, see {folder / (name + '.log')}")
@@ -323,6 +327,46 @@ def run(folder, deck_text, name="deck", stop_ns=None):
     where = f"stopped at {_time_text(stopped)}" if stopped is not None else "failed"
     raise SimulationError(f"{folder / retry}.sp, the rerun of {name} at a {step} largest step, also {where}: "
                           f"{problem}, see {folder / retry}.log")
+
+
+# An operating point of the self-biased buffers that fails gmin and source
+# stepping at ff converged with 100 MOhm node shunts, the shunt the loop and
+# tuning decks use, so such a run is rerun once with them.
+OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|Transient op failed", re.IGNORECASE)
+SHUNT_OPTION = re.compile(r"(?im)^(\.options?\b.*?\brshunt\s*=\s*)(\S+)")
+RERUN_SHUNT = 1e8
+
+
+def shunted(deck_text):
+    """The deck with its node shunts lowered to RERUN_SHUNT."""
+    match = SHUNT_OPTION.search(deck_text)
+    if not match:
+        raise SimulationError("the deck sets no rshunt to lower")
+    try:
+        shunt = spice_number(match.group(2))
+    except ValueError as error:
+        raise SimulationError(f"no shunt to lower in {match.group(0).strip()!r}: {error}")
+    if shunt <= RERUN_SHUNT:
+        raise SimulationError(f"its shunt {match.group(2)} is already at most {RERUN_SHUNT:g} Ohm")
+    return SHUNT_OPTION.sub(lambda found: found.group(1) + f"{RERUN_SHUNT:g}", deck_text, count=1)
+
+
+def _rerun_shunted(folder, name, deck_text, problem, stop_ns):
+    """Rerun once, as NAME_shunt, a deck whose operating point failed."""
+    try:
+        rerun = shunted(deck_text)
+    except SimulationError as error:
+        raise SimulationError(f"{folder / (name + '.sp')}: {problem} in its operating point, and no rerun: {error}") from None
+    retry = f"{name}_shunt"
+    _count_retry()
+    print(f"# rerun: {folder / name}.sp failed its operating point ({problem}), "
+          f"rerun as {retry}.sp with {RERUN_SHUNT:g} Ohm node shunts", flush=True)
+    text, returncode = _ngspice(folder, retry, rerun)
+    problem = judge_log(text, returncode, stop_ns)
+    if problem:
+        raise SimulationError(f"{folder / retry}.sp, the rerun of {name} with {RERUN_SHUNT:g} Ohm node shunts, "
+                              f"also failed: {problem}, see {folder / retry}.log")
+    return text
 
 
 def _ngspice(folder, name, deck_text):

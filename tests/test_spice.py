@@ -252,3 +252,39 @@ def test_a_stopped_run_whose_step_cannot_be_halved_fails_with_its_name(tmp_path,
     with pytest.raises(spice.SimulationError, match=r"deck\.sp.*no rerun"):
         spice.run(folder, DECK.replace(".tran 2p 6.5n 0 2p", ".tran {step} 6.5n 0 {step}"), name="deck", stop_ns=6.5)
     assert spice.step_retries() == 0
+
+
+OP_FAILED = """Warning: source stepping failed
+Error: Transient op failed, timestep too small
+Error: The operating point could not be simulated successfully.
+doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "t7_pin"
+Error: &reached_ns: no such variable.
+"""
+SHUNTED_DECK = DECK.replace("V1 a 0 1\n", ".options method=trap rshunt=1e9\nV1 a 0 1\n")
+
+
+def test_a_failed_operating_point_is_rerun_once_with_lower_shunts(tmp_path, monkeypatch, capsys):
+    folder = fake_ngspice(tmp_path, monkeypatch, {"deck": (OP_FAILED, 1), "deck_shunt": ("reached_ns = 6.5\n", 0)})
+    assert spice.run(folder, SHUNTED_DECK, name="deck", stop_ns=6.5) == "reached_ns = 6.5\n"
+    assert spice.step_retries() == 1
+    rerun = (folder / "deck_shunt.sp").read_text()
+    assert ".options method=trap rshunt=1e+08\n" in rerun and ".tran 2p 6.5n 0 2p\n" in rerun
+    assert not list(folder.glob("*_half.sp"))
+    assert "deck_shunt.sp with 1e+08 Ohm node shunts" in capsys.readouterr().out
+
+
+def test_a_failed_operating_point_without_a_shunt_to_lower_fails(tmp_path, monkeypatch):
+    already = SHUNTED_DECK.replace("rshunt=1e9", "rshunt=1e8")
+    folder = fake_ngspice(tmp_path, monkeypatch, {"plain": (OP_FAILED, 1), "low": (OP_FAILED, 1)})
+    with pytest.raises(spice.SimulationError, match="no rshunt to lower"):
+        spice.run(folder, DECK, name="plain", stop_ns=6.5)
+    with pytest.raises(spice.SimulationError, match="already at most"):
+        spice.run(folder, already, name="low", stop_ns=6.5)
+    assert spice.step_retries() == 0
+
+
+def test_a_shunted_rerun_that_fails_names_itself(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, {"deck": (OP_FAILED, 1), "deck_shunt": (OP_FAILED, 1)})
+    with pytest.raises(spice.SimulationError, match=r"deck_shunt\.sp, the rerun of deck .* also failed"):
+        spice.run(folder, SHUNTED_DECK, name="deck", stop_ns=6.5)
+    assert spice.step_retries() == 1
