@@ -306,27 +306,38 @@ def run(folder, deck_text, name="deck", stop_ns=None):
     if not problem:
         return text
     if OPERATING_POINT_FAILED.search(text):
-        return _rerun_shunted(folder, name, deck_text, problem, stop_ns)
-    stopped = stopped_at(text, returncode, stop_ns)
-    if stopped is None:
-        raise SimulationError(f"{folder / (name + '.sp')}: {problem}, see {folder / (name + '.log')}")
+        suffix, why, change = "shunt", "failed its operating point", _with_lower_shunts
+    else:
+        stopped = stopped_at(text, returncode, stop_ns)
+        if stopped is None:
+            raise SimulationError(f"{folder / (name + '.sp')}: {problem}, see {folder / (name + '.log')}")
+        suffix, why, change = "half", f"stopped at {_time_text(stopped)}", _at_half_step
 
     try:
-        rerun, step = half_step(deck_text)
+        rerun, how = change(deck_text)
     except SimulationError as error:
         raise SimulationError(f"{folder / (name + '.sp')}: {problem}, and no rerun: {error}") from None
-    retry = f"{name}_half"
+    retry = f"{name}_{suffix}"
     _count_retry()
-    print(f"# rerun: {folder / name}.sp stopped at {_time_text(stopped)} ({problem}), "
-          f"rerun as {retry}.sp at a {step} largest step", flush=True)
+    print(f"# rerun: {folder / name}.sp {why} ({problem}), rerun as {retry}.sp {how}", flush=True)
     text, returncode = _ngspice(folder, retry, rerun)
     problem = judge_log(text, returncode, stop_ns)
     if not problem:
         return text
     stopped = stopped_at(text, returncode, stop_ns)
-    where = f"stopped at {_time_text(stopped)}" if stopped is not None else "failed"
-    raise SimulationError(f"{folder / retry}.sp, the rerun of {name} at a {step} largest step, also {where}: "
+    failed = stopped is None or OPERATING_POINT_FAILED.search(text)
+    where = "failed" if failed else f"stopped at {_time_text(stopped)}"
+    raise SimulationError(f"{folder / retry}.sp, the rerun of {name} {how}, also {where}: "
                           f"{problem}, see {folder / retry}.log")
+
+
+def _at_half_step(deck_text):
+    rerun, step = half_step(deck_text)
+    return rerun, f"at a {step} largest step"
+
+
+def _with_lower_shunts(deck_text):
+    return shunted(deck_text), f"with {RERUN_SHUNT:g} Ohm node shunts"
 
 
 # An operating point of the self-biased buffers that fails gmin and source
@@ -349,24 +360,6 @@ def shunted(deck_text):
     if shunt <= RERUN_SHUNT:
         raise SimulationError(f"its shunt {match.group(2)} is already at most {RERUN_SHUNT:g} Ohm")
     return SHUNT_OPTION.sub(lambda found: found.group(1) + f"{RERUN_SHUNT:g}", deck_text, count=1)
-
-
-def _rerun_shunted(folder, name, deck_text, problem, stop_ns):
-    """Rerun once, as NAME_shunt, a deck whose operating point failed."""
-    try:
-        rerun = shunted(deck_text)
-    except SimulationError as error:
-        raise SimulationError(f"{folder / (name + '.sp')}: {problem} in its operating point, and no rerun: {error}") from None
-    retry = f"{name}_shunt"
-    _count_retry()
-    print(f"# rerun: {folder / name}.sp failed its operating point ({problem}), "
-          f"rerun as {retry}.sp with {RERUN_SHUNT:g} Ohm node shunts", flush=True)
-    text, returncode = _ngspice(folder, retry, rerun)
-    problem = judge_log(text, returncode, stop_ns)
-    if problem:
-        raise SimulationError(f"{folder / retry}.sp, the rerun of {name} with {RERUN_SHUNT:g} Ohm node shunts, "
-                              f"also failed: {problem}, see {folder / retry}.log")
-    return text
 
 
 def _ngspice(folder, name, deck_text):

@@ -469,3 +469,84 @@ The review also measured what holds. The 20 to 80 % rise of refq and div in the 
 before. The receiver's noise is in the edge path of the noise bench. Its delay moves by 0.042 to
 0.085 ps per mV of its supply (vdd_qnt), which no budget term carries, because the budget has no
 supply term for any block and the specification no supply-noise row.
+
+6. Cost and robustness of the transistor runs
+=============================================
+
+The CI runs on commits b54b020 and 9cb4603 showed three faults of the benches rather than of the
+loop: the transistor runs cost about twice their CPU of commit 67d82e8, the ring at ff ran 47.5 ppm
+off the model's fit, and both planted circuit faults went uncounted because runs of the faulty
+circuits stopped. The table below gives each case, what was changed and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The cause of the doubled cost was inferred, not measured.
+     - Medium: a cheaper design could not be aimed.
+     - The core deck's CPU per simulated ns measured at tt and ff with the output gates'
+       synchronisers, the dummy buffers' back ends and the CK_DIV driver copies taken out in
+       turn. Cost follows device count times time points, switching or not.
+     - Note "Whole-core deck cost" (runs on commit 9cb4603, transistors).
+   * - T2
+     - Every output buffer held a two-flop synchroniser and a clock pair switching at up to
+       4.8 GHz (22 % of the core's transistors), which also spent 3.8 % of a buffer's power.
+     - Medium: CI past its time, and power spent on a gate that moves once a lock.
+     - oe leaves the logic from a two-flop synchroniser on CK_DIV, and each driven buffer
+       gates with one latch open while drive1 is low. The sequencer stops the ring and holds
+       the divider only once the retimed oe is seen low.
+     - tests/rtl/tb_output_gate.sv (24 checks), the logic bench, and the rows stop_pulse and
+       start_pulse (modes bench, transistors, oe from a flop on CK_DIV) at every corner in the
+       CI run on commit 51c2b36. Notes "Output gate: one latch a buffer, dummies that end at
+       drive1" and "Output gate: shut at a rerun calibration's arming".
+   * - T3
+     - The odd ring nodes' dummy buffers were whole output buffers with a gate and a 20 fF
+       output stage that drive nothing.
+     - Low: cost only.
+     - A dummy of the front end and drive1, with the real buffer's later stages as gate-only
+       loads of the same fins (cells/output_buffer_dummy.sp).
+     - Rows quadrature, duty_low and duty_high (osc bench, transistors) at every corner in the
+       CI run on commit 51c2b36.
+   * - T4
+     - The fastest internal nodes (the sense amplifier's, the retimer flops') carried only
+       0.15 to 0.3 fF, because the ASAP7 cards give no junction or fringe capacitance, so a
+       step above 2.9 ps at ff turned a Newton iterate NaN. The ff fits and run then took
+       different steps and the ring ran 47.5 ppm off its fit.
+     - High: ring_offset_abs missed at ff.
+     - Diffusion capacitance of 0.04 fF a fin beside those nodes, and one largest step for the
+       fits and the transistor run of each corner (2.9 ps at ff, 4 ps at tt and ss).
+     - Row ring_offset_abs (loop bench, transistors and model fit) at every corner in the CI
+       run on commit 51c2b36. Note "Largest step at ff: the loop deck stops on a NaN inside the
+       core".
+   * - T5
+     - A run that stopped on a collapsed step or failed its operating point ended the bench
+       with no second try, and a log reading reached_ns = nan passed as complete.
+     - High: one chaotic stop failed a whole corner.
+     - A stopped run is rerun once at half its largest step, and one whose operating point
+       failed once with 100 MΩ node shunts, each counted in step_retries; a rerun that fails
+       fails the bench with its name and time.
+     - tests/test_spice.py (stand-in ngspice logs), and the step_retries figure of every bench
+       in the CI run on commit 51c2b36. Note "Reruns at half the step".
+   * - T6
+     - Both planted circuit faults went uncounted, because runs of the faulty circuits stopped
+       at some corner.
+     - High: two of four faults not caught.
+     - Each fault run at every corner by itself before entering the configuration. The model
+       fault in the bias (gate-line filter capacitor at 1.2 pF) fails the jitter row; the DAC
+       and output-buffer faults stay in where their runs still end early.
+     - The [[fault]] entries in the CI run on commit 51c2b36. Note "Planted circuit faults:
+       runs of the faulty circuits stopped".
+   * - T7
+     - The logic's code outputs reached the core through ideal bridges with no source
+       impedance.
+     - Low: edges at the code pins faster than the chip's.
+     - A copy of the DFFHQNx1 flop's last two stages on each code pin (cells/logic_driver.sp)
+       in every core deck and block fit.
+     - tests/test_decks.py, and every bench of the CI run on commit 51c2b36. Note "Logic
+       drivers on the core's code pins".

@@ -54,19 +54,11 @@ corner) or the logic alone. The limits are the specification's.
 
 ### 2.1 Rows of the specification
 
-The table below gives every row at the three corners, from the CI run of `signoff run` on commit
-b54b020 (`.ci/run` on a fresh clone with an empty HOME on eight cores, its spec check 97.5
-minutes). "osc" is the oscillator bench, "modes" the modes bench, "model" the model bench, "loop"
-the loop bench and "logic" the logic bench (benches/bench.py and benches/logic.py). Its verdict was
-SIGNOFF FAIL, for two causes. The modes bench at tt was stopped by signoff's time-out of 40
-minutes, so its three rows had no value at tt (the same bench outside signoff met them, section
-2.6), and the time-outs are now 150, 60 and 70 minutes for the loop, model and modes benches.
-ring_offset_abs missed at ff and stands in signoff/pending (section 2.2). The three rows of the
-OpenROAD flow are not built and stand in signoff/pending. Of the planted faults the logic fault was
-caught, and the two circuit faults were not counted, because runs of their faulty circuits stopped
-at some corners (note "Planted circuit faults: runs of the faulty circuits stopped"); both are
-listed misses in signoff/pending. The whole run took 113 minutes, past the 80 that CI is allowed,
-which also stands in signoff/pending (section 2.7).
+The table below gives every row at the three corners, from the run of `.ci/run` on commit 51c2b36
+(a fresh clone with an empty HOME on eight cores, whole run @CIMIN@ minutes). "osc" is the oscillator
+bench, "modes" the modes bench, "model" the model bench, "loop" the loop bench and "logic" the
+logic bench (benches/bench.py and benches/logic.py). Its verdict was @VERDICT@. The three rows of
+the OpenROAD flow are not built and stand in signoff/pending. @FAULTS@
 
 The logic rows hold at one corner, because the logic bench simulates none. A blank cell was not
 run or not printed, and the reason stands in signoff/pending.
@@ -360,36 +352,21 @@ the supply noise that the jitter row leaves room for (datasheet, section 3.1).
 ### 2.7 Run time
 
 Every bench prints its own minutes. The table below gives each bench's wall time and CPU minutes
-in the CI run on commit b54b020. signoff runs at most eight bench jobs at once. Every ngspice
-process of every bench takes one of eight slots (benches/spice.py): the loop bench at ff first,
-then the osc bench at ff, then the osc bench elsewhere, then the loop bench at tt and ss, then the
-model and modes benches. The planted faults then rerun the osc, model and logic benches at every
-corner.
+in the run of `.ci/run` on commit 51c2b36 (fresh clone, empty HOME, eight cores). signoff runs at
+most eight bench jobs at once, and every ngspice process of every bench takes one of eight slots
+(benches/spice.py), the loop bench at ff first. The planted faults then rerun the osc, model and
+logic benches at every corner.
 
-| bench | tt | ss | ff |
-|---|---|---|---|
-| osc, wall | 13.5 | 8.9 | 4.5 |
-| osc, CPU | 13.1 | 13.3 | 10.1 |
-| modes, wall | stopped at 40 | 38.0 | 19.8 |
-| modes, CPU | | 28.3 | 25.6 |
-| model, wall | 39.1 | 40.1 | 38.9 |
-| model, CPU | 15.7 | 14.8 | 26.8 |
-| loop: fits, CPU | 27.7 | 25.4 | 48.4 |
-| loop: transistor run, CPU | 43.3 | 45.7 | 74.6 |
-| loop: waiting for slots, wall | 41.7 | 51.7 | 2.2 |
-| loop: whole bench, wall | 64.9 | 69.4 | 92.9 |
+@RUNTABLE@
 
-The spec check took 97.5 minutes and the whole of `.ci/run` 113 minutes, past the 80 minutes it
-may take, and this stands in signoff/pending (ci_run_time). The loop bench at ff sets the floor, and its
-transistor run alone took 74.6 minutes of one core. Against the CI run on commit 67d82e8 (loop
-bench at ff 40.4 minutes, transistor run 34.5 minutes of CPU) the transistor runs cost 1.8 to 2.1
-times their CPU per cycle of record. The largest change between them was the output gate, which
-then held two synchroniser flops and a clock pair in each of the eight output buffers, switching
-with the ring in every run. The gate is now one latch in each of the four driven buffers, and the
-dummies on the odd nodes end at drive1 (note "Output gate: one latch a buffer, dummies that end at
-drive1"). The osc bench at tt then took 9.6 minutes of CPU on commit 756880d against 13.1 in the
-CI run. The loop bench has not been run since. The transistor run at ff also takes 2.8 ps in place of 2.9 ps. The modes bench, new in this run, adds about 25 minutes of CPU a
-corner, and the interpolator's INL in the core was kept out of signoff for its cost (section 2.5).
+The whole of `.ci/run` took @CIMIN@ minutes, past the 80 minutes it may take and far from the
+specification's aim of 30, and this stands in signoff/pending (ci_run_time). The floor is the
+loop bench at ff: its transistor run is one ngspice process of about 300 ns at a 2.9 ps step (the
+register writes and the logic's handover to CK_DIV, ten compared cycles, then the step and its
+settling), which no number of cores shortens, and the faults' model benches run only after it.
+The transistor decks cost CPU in proportion to their devices times their time points, switching
+or not (note "Whole-core deck cost"). The one-latch output gate and the dummies that end at drive1
+took 308 of the core's 1636 transistors out, and the logic drivers put 148 back (37 code pins).
 
 ## 3. Use
 
@@ -438,23 +415,23 @@ and Python 3 with NumPy (pytest for the tests, Matplotlib for the plots).
 Every row of the specification not yet met, and every part not yet built, is listed with its
 reason in signoff/pending, which CI prints.
 
-- The logic's code outputs reach the core through copies of its flops' output stage (note "Logic
-  drivers on the core's code pins"), run so far in the osc bench at tt and ff and, at tt, in the
-  block fits and single fit and loop decks; the loop, model and modes benches have not been run
-  with them.
+- The logic's code outputs reach the core through copies of its flops' output stage in every
+  core deck and block fit (note "Logic drivers on the core's code pins"). The noise bench's held
+  and kicked decks and benches/buffer_ring.sp still take their static codes from sources behind
+  200 Ω, and the enable, oe and sleep pins come from bridges alone.
 - The ring drifts 391 MHz from -40 to 125 °C at a fixed code, past the fine range left after a
   band search (review findings L4 and L5), and the doubled wire loads and the corner crossings
   have not been run.
 - The plain frequency step on transistors and the whole transistor loop from preset codes are
   not yet recorded.
 - The OpenROAD flow of the logic and its planted fault are not built.
-- The two planted circuit faults are listed misses, and .ci/run takes longer than its 80 minutes
-  (sections 2.1 and 2.7).
-- The transistor ring at ff runs 47.5 ppm off the model's fit, past the project row's 30 ppm
-  (section 2.2).
-- With oe launched from CK_DIV the modes bench has run at tt only. At ff its start stopped on a
-  collapsed step at the request's edge (note "Modes bench at ff: the start with oe from CK_DIV
-  stopped on a collapsed step"), and ss is not yet run.
+- The DAC fault (tests/faults/model_dac_thermometer_fins.patch) is a listed miss: at ff the noise
+  search finds no code within 3 % of 4 GHz in the faulty circuit, so the model bench gives no
+  value there (note "Planted circuit faults: runs of the faulty circuits stopped").
+- .ci/run takes @CIMIN@ minutes, past its 80 minutes (section 2.7).
+- Some operating points of the oscillator from rest fail at ff and converge only in the rerun
+  with 100 MΩ node shunts (note "Reruns at half the step", section 4); a cure in the decks'
+  starting state is still open.
 - The one-latch output gate cuts the first pulse below 40 % for a rising oe within about 0.7 ps
   of its shutting edge at tt (note "Output gate: a rising oe at drive1's rise shortened the first
-  pulse"), and the clock tree that sets oe's phase is not built.
+  pulse"), and the clock tree that sets oe's phase against the ring is not built.
