@@ -119,9 +119,21 @@ its operating point alone.
 | the output's pull-down 27 fins | converged, but duty at ff reached only 52.5 % on one buffer |
 | the output's pull-down 12 or 17 fins | failed |
 
-The osc fault therefore still stands as a listed miss. The start from rest at ff is to be made to
-converge with margin (for example from the clean circuit's solved point rather than from
-mid-supply nodesets) before the fault is changed again.
+The osc fault then stood as a listed miss. On commit 51c2b36 (the one-latch gate with the logic
+drivers, the diffusion capacitance and the rerun of a failed operating point with 100 MΩ shunts)
+the same patch was run again on a copy at every corner, one osc bench each (`QUADCLOCK_WORKERS=1
+QUADCLOCK_CORNER=C python3 benches/bench.py osc`, transistors). Every run ended, none needed a
+rerun, and duty_high failed at each corner, so the fault is now counted.
+
+| corner | duty, lowest and highest, % | reruns |
+|---|---|---|
+| tt | 57.6, 62.6 | 0 |
+| ss | 61.6, 68.1 | 0 |
+| ff | 54.6, 58.8 | 0 |
+
+The clean circuit's start from rest at ff converged only by source stepping in the runs on commit
+1f96538, so it is still to be made to converge with margin (for example from the clean circuit's solved point rather than from
+mid-supply nodesets).
 
 ## 6. A model fault in the bias: the gate-line filter's capacitor
 
