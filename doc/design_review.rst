@@ -503,7 +503,8 @@ circuits stopped. The table below gives each case, what was changed and the run 
        the divider only once the retimed oe is seen low.
      - tests/rtl/tb_output_gate.sv (24 checks), the logic bench, and the rows stop_pulse and
        start_pulse (modes bench, transistors, oe from a flop on CK_DIV) at every corner in the
-       CI run on commit 51c2b36. Notes "Output gate: one latch a buffer, dummies that end at
+       run of .ci/run on commit 51c2b36 (stop 49.2, 48.6 and 49.9 %, start 49.2, 48.7 and 49.9 %
+       at tt, ss and ff). Notes "Output gate: one latch a buffer, dummies that end at
        drive1" and "Output gate: shut at a rerun calibration's arming".
    * - T3
      - The odd ring nodes' dummy buffers were whole output buffers with a gate and a 20 fF
@@ -512,7 +513,7 @@ circuits stopped. The table below gives each case, what was changed and the run 
      - A dummy of the front end and drive1, with the real buffer's later stages as gate-only
        loads of the same fins (cells/output_buffer_dummy.sp).
      - Rows quadrature, duty_low and duty_high (osc bench, transistors) at every corner in the
-       CI run on commit 51c2b36.
+       run of .ci/run on commit 51c2b36 (2.74, 3.57 and 2.23 degrees, duty 49.3 to 51.5 %).
    * - T4
      - The fastest internal nodes (the sense amplifier's, the retimer flops') carried only
        0.15 to 0.3 fF, because the ASAP7 cards give no junction or fringe capacitance, so a
@@ -521,8 +522,8 @@ circuits stopped. The table below gives each case, what was changed and the run 
      - High: ring_offset_abs missed at ff.
      - Diffusion capacitance of 0.04 fF a fin beside those nodes, and one largest step for the
        fits and the transistor run of each corner (2.9 ps at ff, 4 ps at tt and ss).
-     - Row ring_offset_abs (loop bench, transistors and model fit) at every corner in the CI
-       run on commit 51c2b36. Note "Largest step at ff: the loop deck stops on a NaN inside the
+     - Row ring_offset_abs (loop bench, transistors and model fit) at every corner in the run of
+       .ci/run on commit 51c2b36 (4.6, 6.8 and 2.9 ppm at tt, ss and ff). Note "Largest step at ff: the loop deck stops on a NaN inside the
        core".
    * - T5
      - A run that stopped on a collapsed step or failed its operating point ended the bench
@@ -532,7 +533,7 @@ circuits stopped. The table below gives each case, what was changed and the run 
        failed once with 100 MΩ node shunts, each counted in step_retries; a rerun that fails
        fails the bench with its name and time.
      - tests/test_spice.py (stand-in ngspice logs), and the step_retries figure of every bench
-       in the CI run on commit 51c2b36. Note "Reruns at half the step".
+       in the run of .ci/run on commit 51c2b36. Note "Reruns at half the step".
    * - T6
      - Both planted circuit faults went uncounted, because runs of the faulty circuits stopped
        at some corner.
@@ -540,7 +541,7 @@ circuits stopped. The table below gives each case, what was changed and the run 
      - Each fault run at every corner by itself before entering the configuration. The model
        fault in the bias (gate-line filter capacitor at 1.2 pF) fails the jitter row; the DAC
        and output-buffer faults stay in where their runs still end early.
-     - The [[fault]] entries in the CI run on commit 51c2b36. Note "Planted circuit faults:
+     - The [[fault]] entries in the run of .ci/run on commit 51c2b36. Note "Planted circuit faults:
        runs of the faulty circuits stopped".
    * - T7
      - The logic's code outputs reached the core through ideal bridges with no source
@@ -548,5 +549,5 @@ circuits stopped. The table below gives each case, what was changed and the run 
      - Low: edges at the code pins faster than the chip's.
      - A copy of the DFFHQNx1 flop's last two stages on each code pin (cells/logic_driver.sp)
        in every core deck and block fit.
-     - tests/test_decks.py, and every bench of the CI run on commit 51c2b36. Note "Logic
+     - tests/test_decks.py, and every bench of the run of .ci/run on commit 51c2b36. Note "Logic
        drivers on the core's code pins".

@@ -55,10 +55,10 @@ corner) or the logic alone. The limits are the specification's.
 ### 2.1 Rows of the specification
 
 The table below gives every row at the three corners, from the run of `.ci/run` on commit 51c2b36
-(a fresh clone with an empty HOME on eight cores, whole run @CIMIN@ minutes). "osc" is the oscillator
+(a fresh clone with an empty HOME on eight cores, whole run 73.9 minutes). "osc" is the oscillator
 bench, "modes" the modes bench, "model" the model bench, "loop" the loop bench and "logic" the
-logic bench (benches/bench.py and benches/logic.py). Its verdict was @VERDICT@. The three rows of
-the OpenROAD flow are not built and stand in signoff/pending. @FAULTS@
+logic bench (benches/bench.py and benches/logic.py). Its verdict was SIGNOFF FAIL, for one cause: the pending row of the output-buffer fault still stood although that run caught the fault at every corner, and signoff fails a pending row under which nothing fails; the row has been removed since. Every row that is built passed at every corner (spec 32 of 35 items). The three rows of
+the OpenROAD flow are not built and stand in signoff/pending. Of the planted faults the logic fault, the output-buffer fault (tests/faults/osc_taper_pullups.patch, duty_high) and the bias fault (tests/faults/model_bias_filter.patch, jitter) were caught at every corner. The DAC fault (tests/faults/model_dac_thermometer_fins.patch) is a listed miss, because at ff its model bench finds no code near 4 GHz (note "Planted circuit faults: runs of the faulty circuits stopped").
 
 The logic rows hold at one corner, because the logic bench simulates none. A blank cell was not
 run or not printed, and the reason stands in signoff/pending.
@@ -66,36 +66,36 @@ run or not printed, and the reason stands in signoff/pending.
 | row | figure | tt | ss | ff | limit | bench, source |
 |---|---|---|---|---|---|---|
 | range_low | lowest frequency, GHz | 1.889 | 1.602 | 2.300 | at most 2.8 | osc, transistors |
-| range_high | highest frequency, GHz | 6.814 | 5.432 | 8.500 | at least 4.8 | osc, transistors |
+| range_high | highest frequency, GHz | 6.813 | 5.432 | 8.499 | at least 4.8 | osc, transistors |
 | band_overlap | least band overlap over 2.8 to 4.8 GHz, % | 31.9 | 32.1 | 31.6 | at least 10 | osc, transistors |
-| quadrature | worst phase spacing error over 20 seeds at 4.8 GHz, degrees | 2.40 | 3.24 | 1.97 | at most 5 | osc, transistors |
-| duty_low | lowest duty of the four outputs, % | 50.7 | 51.3 | 49.3 | at least 47 | osc, transistors |
-| duty_high | highest duty of the four outputs, % | 50.8 | 51.6 | 50.0 | at most 53 | osc, transistors |
+| quadrature | worst phase spacing error over 20 seeds at 4.8 GHz, degrees | 2.74 | 3.57 | 2.23 | at most 5 | osc, transistors |
+| duty_low | lowest duty of the four outputs, % | 50.6 | 51.3 | 49.3 | at least 47 | osc, transistors |
+| duty_high | highest duty of the four outputs, % | 50.8 | 51.5 | 50.0 | at most 53 | osc, transistors |
 | power | every transistor block at 4.8 GHz, mW | 4.22 |  |  | at most 30 (tt) | osc, transistors |
-| bandwidth_low | least bandwidth after trim, both methods, MHz | 2.98 | 2.91 | 2.97 | at least 2.1 | model, model |
-| bandwidth_high | largest bandwidth after trim, both methods, MHz | 3.03 | 3.24 | 3.08 | at most 3.9 | model, model |
-| peaking | largest peaking after trim, dB | 0.71 | 0.72 | 0.71 | at most 2 | model, model |
-| jitter | rms jitter, 10 kHz to 100 MHz, 4 GHz, ps | 1.93 | 1.73 | 2.21 | at most 5 | model, model (estimate) |
-| relock | standby exit to lock, µs | 0.848 | 0.848 | 0.836 | at most 1 | model, model |
-| cold_start | reset release to lock, µs | 13.31 | 13.52 | 14.56 | at most 20 | model, model |
-| spur | largest fractional spur, dBc (stretch) | -48.6 | -53.7 | -53.2 | at most -35 | model, model |
+| bandwidth_low | least bandwidth after trim, both methods, MHz | 3.00 | 2.93 | 2.94 | at least 2.1 | model, model |
+| bandwidth_high | largest bandwidth after trim, both methods, MHz | 3.10 | 3.06 | 3.05 | at most 3.9 | model, model |
+| peaking | largest peaking after trim, dB | 0.71 | 0.72 | 0.72 | at most 2 | model, model |
+| jitter | rms jitter, 10 kHz to 100 MHz, 4 GHz, ps | 1.93 | 1.73 | 2.22 | at most 5 | model, model (estimate) |
+| relock | standby exit to lock, µs | 0.824 | 0.816 | 0.780 | at most 1 | model, model |
+| cold_start | reset release to lock, µs | 13.30 | 13.51 | 13.72 | at most 20 | model, model |
+| spur | largest fractional spur, dBc (stretch) | -50.8 | -49.1 | -49.2 | at most -35 | model, model |
 | lock_typical, lock | lock from 0.1 % and 0.3 period error, ns | 224 | 256 | 224 | at most 1000 | loop, model (settling run) |
-| hold_typical, hold | largest quantizer input difference, last 50 cycles, ps | 9.86 | 9.92 | 9.44 | at most 25 | loop, model (settling run) |
+| hold_typical, hold | largest quantizer input difference, last 50 cycles, ps | 9.85 | 9.97 | 9.43 | at most 25 | loop, model (settling run) |
 | count | division cycles with a wrong count | 0 | 0 | 0 | 0 | loop, transistors |
 | sign | decisions against a difference over 2 ps at the quantizer's inputs | 0 | 0 | 0 | 0 | loop, transistors |
-| agree_settling | settling, model against transistors, % | 6.8 | 6.3 | 16.0 | at most 20 | loop, model and transistors |
-| agree_peak | larger error of the phase and frequency peaks, model against transistors, % | 13.1 | 14.1 | 5.4 | at most 20 | loop, model and transistors |
-| transistor_in_lock (project) | largest quantizer input difference over the ten cycles, ps | 9.88 | 9.16 | 8.80 | at most 25 | loop, transistors |
-| ring_offset_abs (project) | transistor ring's frequency error against the model's fit, ppm | 5.3 | 12.1 | 47.5 | at most 30 | loop, transistors and model fit |
-| agree_sensitivity (project) | least move of the compared figures for K_DCO × 0.7 or × 1.3, % | 25.0 | 35.9 | 26.2 | at least 20 | loop, model |
+| agree_settling | settling, model against transistors, % | 1.3 | 2.1 | 16.1 | at most 20 | loop, model and transistors |
+| agree_peak | larger error of the phase and frequency peaks, model against transistors, % | 1.9 | 3.5 | 5.0 | at most 20 | loop, model and transistors |
+| transistor_in_lock (project) | largest quantizer input difference over the ten cycles, ps | 8.34 | 8.37 | 9.40 | at most 25 | loop, transistors |
+| ring_offset_abs (project) | transistor ring's frequency error against the model's fit, ppm | 4.6 | 6.8 | 2.9 | at most 30 | loop, transistors and model fit |
+| agree_sensitivity (project) | least move of the compared figures for K_DCO × 0.7 or × 1.3, % | 35.1 | 35.2 | 25.8 | at least 20 | loop, model |
 | divider_high_least (project) | least high share of the divider output, % | 35.5 | 35.5 | 35.6 | at least 30 | model, transistors |
 | divider_high_most (project) | largest high share of the divider output, % | 57.0 | 57.0 | 57.1 | at most 70 | model, transistors |
-| stop_pulse (project) | shortest output pulse over a stop, % of the period | | 48.7 | 50.0 | at least 40 | modes, transistors |
-| start_pulse (project) | shortest output pulse over a start, % of the period | | 48.7 | 49.9 | at least 40 | modes, transistors |
-| divider_top_errors (project) | miscounted division cycles 5 % above the top band | | 0 | 0 | 0 | modes, transistors |
+| stop_pulse (project) | shortest output pulse over a stop, % of the period | 49.2 | 48.6 | 49.9 | at least 40 | modes, transistors |
+| start_pulse (project) | shortest output pulse over a start, % of the period | 49.2 | 48.7 | 49.9 | at least 40 | modes, transistors |
+| divider_top_errors (project) | miscounted division cycles 5 % above the top band | 0 | 0 | 0 | 0 | modes, transistors |
 | logic_failures | failed checks of the logic bench | 0 | | | 0 | logic, logic |
 | logic_cases | cases run | 17 | | | at least 8 | logic, logic |
-| reset_unknowns | output bits unknown after reset, Icarus | 0 | | | 0 | logic, logic |
+| logic_reset_unknowns | output bits unknown after reset, Icarus | 0 | | | 0 | logic, logic |
 | route_violations, setup_slack, hold_slack | the logic through the OpenROAD flow | | | | 0, at least 0, at least 0 | not built |
 
 Since the CI run on commit 34d964d the reference reaches the quantizer through a receiver that
@@ -134,8 +134,11 @@ the transistor loop" and "Transistor ring off the model's fit before the step").
 is 4 ps at tt and ss and 2.9 ps at ff, the same in the fits and the transistor run (note "Largest
 step at ff: the loop deck stops on a NaN inside the core", section 9). In the CI run on commit
 b54b020 the transistor run at ff took 2.8 ps against fits at 2.9 ps, and as the ring's frequency
-moves with the step, it ran 47.5 ppm off the fit, past the project row's 30 ppm. That row stands
-in signoff/pending until a run with the shared step meets it. The model's step runs take the measured error, and the agreement rows hold there.
+moves with the step, it ran 47.5 ppm off the fit, past the project row's 30 ppm. With the shared
+step it ran 4.6, 6.8 and 2.9 ppm off at tt, ss and ff in the run of `.ci/run` on commit 51c2b36
+(section 2.1). The model's step runs take the measured error, and the agreement rows hold there.
+The table below is from the earlier run, before the shared step, the one-latch gate and the logic
+drivers; section 2.1 gives the rows of the later one.
 
 The figures of the step at every corner are listed below (loop bench in the CI run on commit
 b54b020; the step's figures of transistors and model as named).
@@ -357,11 +360,26 @@ most eight bench jobs at once, and every ngspice process of every bench takes on
 (benches/spice.py), the loop bench at ff first. The planted faults then rerun the osc, model and
 logic benches at every corner.
 
-@RUNTABLE@
+| bench | tt | ss | ff |
+|---|---|---|---|
+| osc, wall | 5.9 | 3.9 | 2.0 |
+| osc, CPU | 7.5 | 6.4 | 4.9 |
+| modes, wall | 27.8 | 28.0 | 14.2 |
+| modes, CPU | 19.9 | 20.4 | 17.2 |
+| model, wall | 20.9 | 21.2 | 22.2 |
+| model, CPU | 11.5 | 11.5 | 14.8 |
+| loop: fits, CPU | 23.8 | 20.6 | 29.8 |
+| loop: transistor run, CPU | 36.5 | 36.6 | 48.4 |
+| loop: whole bench, wall | 51.7 | 48.3 | 58.4 |
+| reruns (step_retries) | 0 | 0 | 1 |
 
-The whole of `.ci/run` took @CIMIN@ minutes, past the 80 minutes it may take and far from the
-specification's aim of 30, and this stands in signoff/pending (ci_run_time). The floor is the
-loop bench at ff: its transistor run is one ngspice process of about 300 ns at a 2.9 ps step (the
+signoff's time-outs are 100, 45 and 40 minutes for the loop, model and modes benches, against the
+walls above.
+
+The whole of `.ci/run` took 73.9 minutes (its spec check 60.5 and its faults 12.3), within the 80
+minutes it may take but past the 60 aimed at and far from the specification's aim of 30, and
+this stands in signoff/pending (ci_run_time). The floor is the
+loop bench at ff: its transistor run is one ngspice process of 230 ns at a 2.9 ps step (the
 register writes and the logic's handover to CK_DIV, ten compared cycles, then the step and its
 settling), which no number of cores shortens, and the faults' model benches run only after it.
 The transistor decks cost CPU in proportion to their devices times their time points, switching
@@ -428,7 +446,7 @@ reason in signoff/pending, which CI prints.
 - The DAC fault (tests/faults/model_dac_thermometer_fins.patch) is a listed miss: at ff the noise
   search finds no code within 3 % of 4 GHz in the faulty circuit, so the model bench gives no
   value there (note "Planted circuit faults: runs of the faulty circuits stopped").
-- .ci/run takes @CIMIN@ minutes, past its 80 minutes (section 2.7).
+- .ci/run takes 73.9 minutes, within its 80 but past the 60 aimed at (section 2.7).
 - Some operating points of the oscillator from rest fail at ff and converge only in the rerun
   with 100 MΩ node shunts (note "Reruns at half the step", section 4); a cure in the decks'
   starting state is still open.
